@@ -1,0 +1,170 @@
+# Cell deck templates and the context every measurement shares
+
+package require allcorner::spice
+package require allcorner::corner
+package require allcorner::netlist
+package provide allcorner::deck 1.0
+
+namespace eval deck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# DFFHQNx1_ASAP7_75t_SL -> decks/DFFHQNx1.sp
+proc deck::template_path {cell} {
+    variable root
+    if {![regexp {^([A-Za-z0-9]+)_ASAP7_75t_(R|L|SL)$} $cell -> base]} {
+        error "cell name '$cell' is not an ASAP7 7.5-track cell of flavour R, L or SL"
+    }
+    set path [file join $root decks $base.sp]
+    if {![file readable $path]} {
+        error "no deck template decks/$base.sp for $cell"
+    }
+    return $path
+}
+
+# The circuit is the text before the first '*@ NAME' line; each such line
+# starts a control section
+proc deck::parse {text} {
+    set circuit {}
+    set sections [dict create]
+    set name {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*@ +([a-z_]+) *$} $line -> next]} {
+            if {[dict exists $sections $next]} {
+                error "deck section '$next' appears twice"
+            }
+            set name $next
+            dict set sections $name {}
+            continue
+        }
+        if {$name eq ""} {
+            append circuit $line\n
+        } elseif {[string index $line 0] ne "*" && [string trim $line] ne ""} {
+            dict append sections $name $line\n
+        }
+    }
+    if {![dict size $sections]} {
+        error "deck template has no control sections"
+    }
+    return [dict create circuit $circuit sections $sections]
+}
+
+proc deck::section {context name} {
+    set sections [dict get $context template sections]
+    if {![dict exists $sections $name]} {
+        error "deck template of [dict get $context cell] has no section '$name'"
+    }
+    return [dict get $sections $name]
+}
+
+proc deck::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Everything a measurement needs for one cell at one corner
+proc deck::context {cell corner conventions skeleton build jobs} {
+    set template [parse [read_file [template_path $cell]]]
+    set netlist_path [netlist::write $cell [file join $build netlist]]
+    set card_path [corner::card_path [dict get $corner card]]
+    set circuit [spice::render [dict get $template circuit] [dict create \
+        card $card_path \
+        netlist ../../netlist/$cell.sp \
+        vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] \
+        cell $cell]]
+    set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]]]
+    return [dict create cell $cell corner $corner conventions $conventions \
+        skeleton $skeleton build $build jobs $jobs template $template \
+        circuit $circuit files $files]
+}
+
+# Full-swing ramp of a table slew: the slew is measured between the slew
+# thresholds, so a straight ramp is slew / (upper - lower) long
+proc deck::ramp {conventions slew edge} {
+    if {[dict get $conventions slew_derate_from_library] != 1} {
+        error "slew_derate_from_library [dict get $conventions slew_derate_from_library] is not handled"
+    }
+    set low [dict get $conventions slew_lower_threshold_pct_$edge]
+    set high [dict get $conventions slew_upper_threshold_pct_$edge]
+    if {$high <= $low} {
+        error "slew thresholds $low and $high of $edge are out of order"
+    }
+    return [expr {$slew / (($high - $low) / 100.0)}]
+}
+
+proc deck::ps {value} {
+    return [format %.3fp $value]
+}
+
+proc deck::ff {value} {
+    return [format %.6gf $value]
+}
+
+# alterparam values for the stimulus section; unused edges go after tstop
+proc deck::stimulus {times tstop cload tmax} {
+    set values [dict create tstop [ps $tstop] cload [ff $cload] tmax [ps $tmax]]
+    set spare [expr {$tstop + 100.0}]
+    foreach {prefix count} {c 6 d 4} {
+        set last -1.0
+        set unused 0
+        for {set i 1} {$i <= $count} {incr i} {
+            if {[dict exists $times $prefix$i]} {
+                if {$unused} {
+                    error "edge $prefix$i follows an unused edge"
+                }
+                lassign [dict get $times $prefix$i] start ramp
+                if {$start <= $last || $ramp <= 0 || $start + $ramp >= $tstop} {
+                    error "edge $prefix$i at $start ps (ramp $ramp ps) is out of order or past tstop"
+                }
+                set last [expr {$start + $ramp}]
+            } else {
+                set unused 1
+                set start $spare
+                set ramp 6.25
+                set spare [expr {$spare + 100.0}]
+            }
+            dict set values $prefix$i [ps $start]
+            dict set values r$prefix$i [ps $ramp]
+        }
+    }
+    return $values
+}
+
+# Run points, and run again those that failed in a way a longer window or a
+# finer step can mend: an output or input that had not settled, or a measure
+# that found no crossing in its window, gets twice the window; a run that
+# stopped with 'timestep too small' half the maximum step.
+# The number of repeats is fixed.
+#   remake   command prefix called with a point and {factor F tmax T}
+proc deck::run_points {context points post post_source remake {retries 2}} {
+    set results [dict create]
+    for {set attempt 0} {$attempt <= $retries && [llength $points]} {incr attempt} {
+        set batch [spice::run_batch [dict get $context build] [dict get $context circuit] \
+            $points $post $post_source [dict get $context files] [dict get $context jobs]]
+        set again {}
+        foreach point $points {
+            set id [dict get $point id]
+            set entry [dict get $batch $id]
+            dict set results $id $entry
+            if {![dict exists $entry void] || $attempt == $retries} {
+                continue
+            }
+            set reason [dict get $entry void]
+            set factor [dict get $point factor]
+            set tmax [dict get $point tmax]
+            if {[string match unsettled* $reason] || [string match "*out of interval*" $reason]} {
+                set factor [expr {2.0 * $factor}]
+            } elseif {[string match "*Timestep too small*" $reason]} {
+                set tmax [expr {$tmax / 2.0}]
+            } else {
+                continue
+            }
+            lappend again [{*}$remake $point [dict create factor $factor tmax $tmax]]
+        }
+        set points $again
+    }
+    return $results
+}

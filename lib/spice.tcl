@@ -1,0 +1,372 @@
+# Deck rendering, ngspice runs, output classification and the result cache
+
+package require sha256
+package provide allcorner::spice 1.0
+
+namespace eval spice {
+    # Known harmless output, by exact text. The OSDI BSIM-CMG model ignores four
+    # HSPICE-style card parameters; the cards differ only in line numbers.
+    variable harmless {
+        {Note: No compatibility mode selected!}
+        {unrecognized parameter (version) - ignored}
+        {unrecognized parameter (coremod) - ignored}
+        {unrecognized parameter (capmod) - ignored}
+        {unrecognized parameter (nseg) - ignored}
+        {Warning: Model issue on line 35 :}
+        {Warning: Model issue on line 99 :}
+        {Warning: Model issue on line 163 :}
+        {Warning: Model issue on line 291 :}
+        {Warning: Model issue on line 355 :}
+        {Warning: Model issue on line 356 :}
+        {Warning: Model issue on line 419 :}
+        {Warning: Model issue on line 420 :}
+        {  .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...}
+        {  .model nmos_rvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...}
+        {  .model nmos_slvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod ...}
+        {  .model pmos_lvt bsimcmg_va type=-1 version=107 bulkmod=1 igcmod=1 igbmod ...}
+        {  .model pmos_rvt bsimcmg_va type=-1 version=107 bulkmod=1 igcmod=1 igbmod ...}
+        {  .model pmos_slvt bsimcmg_va type=-1 version=107 bulkmod=1 igcmod=1 igbmo ...}
+        {Using KLU as Direct Linear Solver}
+        {Operating point simulation skipped by 'uic',}
+        {  now using transient initial conditions.}
+        {ngspice-45 done}
+    }
+
+    # ngspice's progress and banner lines that carry a number or the title
+    variable progress {
+        {^Circuit: \* .*$}
+        {^Reset re-loads circuit \* .*$}
+        {^Doing analysis at TEMP = -?[0-9.]+ and TNOM = [0-9.]+$}
+        {^ *Reference value : +[-+0-9.e]+$}
+        {^No\. of Data Rows : [0-9]+$}
+    }
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable version {}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0]
+}
+
+# Template text with @name@ fields; every field must be given and used
+proc spice::render {template values} {
+    set mapping {}
+    dict for {name value} $values {
+        if {[string first @$name@ $template] < 0} {
+            error "deck template has no field @$name@"
+        }
+        lappend mapping @$name@ $value
+    }
+    set text [string map $mapping $template]
+    if {[regexp {@[A-Za-z_][A-Za-z0-9_]*@} $text field]} {
+        error "deck field $field has no value"
+    }
+    return $text
+}
+
+proc spice::ngspice_version {} {
+    variable version
+    if {$version eq ""} {
+        if {[auto_execok ngspice] eq ""} {
+            error "ngspice is not on PATH"
+        }
+        set text [exec ngspice -v 2>@1]
+        if {![regexp {ngspice-([0-9]+)} $text -> major]} {
+            error "ngspice -v printed no version: $text"
+        }
+        set version [string trim $text]
+    }
+    return $version
+}
+
+proc spice::key {args} {
+    return [sha2::sha256 -hex [join $args \x00]]
+}
+
+# Sort every printed line into results, known harmless lines and anything else.
+# Lines between 'run = K' markers belong to point K; an unknown line before the
+# first marker voids every point.
+proc spice::classify {text} {
+    variable harmless
+    variable progress
+    variable number
+    set points [dict create]
+    set current {}
+    set preamble_void {}
+    foreach line [split [string map {\r \n} $text] \n] {
+        set line [string trimright $line]
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^run = (\S+)$} $line -> id]} {
+            set current $id
+            dict set points $id [dict create values {} void {}]
+            continue
+        }
+        set known 0
+        if {$line in $harmless} {
+            set known 1
+        } else {
+            foreach pattern $progress {
+                if {[regexp $pattern $line]} {
+                    set known 1
+                    break
+                }
+            }
+        }
+        if {$known} {
+            continue
+        }
+        # A measure echoes its own m_ result, which the deck prints again
+        if {[regexp "^m_\\w+ +=  ?${number}( from= +${number} to= +${number})?\$" $line]} {
+            continue
+        }
+        if {[regexp "^(\\w+) = (${number})\$" $line -> name value] && $current ne ""} {
+            if {[dict exists $points $current values $name]} {
+                dict set points $current void "$name printed twice"
+            } else {
+                dict set points $current values $name $value
+            }
+            continue
+        }
+        if {$current eq ""} {
+            if {$preamble_void eq ""} {
+                set preamble_void $line
+            }
+        } elseif {[dict get $points $current void] eq ""} {
+            dict set points $current void $line
+        }
+    }
+    if {$preamble_void ne ""} {
+        dict for {id point} $points {
+            dict set points $id void $preamble_void
+        }
+        dict set points {} [dict create values {} void $preamble_void]
+    }
+    return $points
+}
+
+# A worker's run folder with its own .spiceinit
+proc spice::run_folder {build worker} {
+    set dir [file join $build run $worker]
+    file mkdir $dir
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "osdi [corner::osdi_path]"
+    puts $handle "set num_threads=1"
+    close $handle
+    return $dir
+}
+
+proc spice::cache_path {build key} {
+    return [file join $build cache [string range $key 0 1] $key]
+}
+
+proc spice::cache_get {build key} {
+    set path [cache_path $build $key]
+    if {![file exists $path]} {
+        return {}
+    }
+    set handle [open $path]
+    set value [read $handle]
+    close $handle
+    if {![dict exists $value result]} {
+        error "cache entry $path is garbled"
+    }
+    return $value
+}
+
+proc spice::cache_put {build key value} {
+    set path [cache_path $build $key]
+    file mkdir [file dirname $path]
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $value
+    close $handle
+    file rename -force $path.tmp $path
+}
+
+# Run a batch of points that share one circuit.
+#
+#   circuit   deck text up to the control block (title, includes, sources)
+#   points    list of dicts: id, control (the point's control lines with an
+#             @wave@ field for its waveform file), sim_ns (simulated length)
+#   post      command prefix called as {*}$post point values wavefile; its
+#             result is what is cached and returned for the point
+#   post_source  text that identifies the post-processing (its code), so a
+#             changed measurement never returns a stale cache entry
+#   files     digests of the files that the deck includes (netlist, card)
+#
+# Returns a dict id -> {result R} or {void REASON}.
+proc spice::run_batch {build circuit points post post_source files jobs} {
+    variable stats
+    set results [dict create]
+    set todo {}
+    set version [ngspice_version]
+    foreach point $points {
+        set id [dict get $point id]
+        set single [render [dict get $point control] [wave_field $point wave.dat]]
+        set key [key $circuit $single {*}$files $version $post_source]
+        set cached [cache_get $build $key]
+        if {$cached ne ""} {
+            dict set results $id $cached
+            dict incr stats cached
+            continue
+        }
+        dict set point key $key
+        lappend todo $point
+    }
+    if {![llength $todo]} {
+        return $results
+    }
+
+    # Deal points out to the workers in turn
+    set workers [expr {min($jobs, [llength $todo])}]
+    set shares {}
+    for {set w 0} {$w < $workers} {incr w} {
+        lappend shares {}
+    }
+    set index 0
+    foreach point $todo {
+        set w [expr {$index % $workers}]
+        lset shares $w [concat [lindex $shares $w] [list $point]]
+        incr index
+    }
+
+    set pipes {}
+    for {set w 0} {$w < $workers} {incr w} {
+        set dir [run_folder $build w$w]
+        file delete {*}[glob -nocomplain -directory $dir w*.dat]
+        set deck $circuit\n.control\n
+        foreach point [lindex $shares $w] {
+            set wave w[string range [dict get $point key] 0 15].dat
+            append deck "echo run = [dict get $point id]\n"
+            append deck [render [dict get $point control] [wave_field $point $wave]]\n
+        }
+        append deck "quit\n.endc\n.end\n"
+        set handle [open [file join $dir deck.sp] w]
+        puts -nonewline $handle $deck
+        close $handle
+        file delete [file join $dir ngspice.out] [file join $dir cpu.txt]
+        # The shell's 'times' gives the CPU time of ngspice, its child
+        set script "cd '$dir' && { ngspice -b deck.sp > ngspice.out 2>&1; status=\$?; times > cpu.txt; exit \$status; }"
+        set pipe [open [list | sh -c $script] r]
+        fconfigure $pipe -blocking 0
+        dict set pipes $pipe [dict create worker $w dir $dir]
+        fileevent $pipe readable [list spice::collect $pipe]
+    }
+    variable pending $workers
+    variable collected $pipes
+    while {$pending > 0} {
+        vwait spice::pending
+    }
+
+    set void_points {}
+    dict for {pipe info} $collected {
+        set w [dict get $info worker]
+        set dir [dict get $info dir]
+        set handle [open [file join $dir ngspice.out]]
+        set output [read $handle]
+        close $handle
+        set parsed [classify $output]
+        foreach point [lindex $shares $w] {
+            set id [dict get $point id]
+            dict incr stats runs
+            dict set stats simulated_ns [expr {[dict get $stats simulated_ns] + [dict get $point sim_ns]}]
+            if {[dict get $info status] ne ""} {
+                set entry [dict create void "ngspice [dict get $info status]"]
+            } elseif {![dict exists $parsed $id]} {
+                set entry [dict create void "no output for point $id"]
+            } elseif {[dict get $parsed $id void] ne ""} {
+                set entry [dict create void [dict get $parsed $id void]]
+            } else {
+                set wave [file join $dir w[string range [dict get $point key] 0 15].dat]
+                if {[catch {{*}$post $point [dict get $parsed $id values] $wave} value]} {
+                    set entry [dict create void $value]
+                } else {
+                    set entry [dict create result $value]
+                    cache_put $build [dict get $point key] $entry
+                }
+                file delete $wave
+            }
+            dict set results $id $entry
+        }
+        dict set stats cpu [expr {[dict get $stats cpu] + [dict get $info cpu]}]
+    }
+    return $results
+}
+
+# A point that writes a waveform has a @wave@ field in its control lines
+proc spice::wave_field {point name} {
+    if {[string first @wave@ [dict get $point control]] < 0} {
+        return {}
+    }
+    return [dict create wave $name]
+}
+
+proc spice::collect {pipe} {
+    variable collected
+    variable pending
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status {}
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "exit [lindex $code 2]"
+        } elseif {[lindex $code 0] ne "NONE"} {
+            set status "failed: $message"
+        }
+    }
+    dict set collected $pipe status $status
+    dict set collected $pipe cpu [child_cpu [file join [dict get $collected $pipe dir] cpu.txt]]
+    incr pending -1
+}
+
+# Second line of 'times': user and system time of the children, as 0m1.23s
+proc spice::child_cpu {path} {
+    if {![file exists $path]} {
+        return 0.0
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set total 0.0
+    foreach field [lindex $lines 1] {
+        if {[regexp {^([0-9]+)m([0-9.]+)s$} $field -> minutes seconds]} {
+            set total [expr {$total + 60 * $minutes + $seconds}]
+        }
+    }
+    return $total
+}
+
+# Waveform file written by 'wrdata FILE v1 v2 ...': columns time v1 time v2 ...
+proc spice::read_wave {path count} {
+    if {![file exists $path]} {
+        error "waveform file [file tail $path] is missing"
+    }
+    set handle [open $path]
+    set columns {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend columns {}
+    }
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2 * $count} {
+            close $handle
+            error "waveform file [file tail $path] has a line of [llength $fields] fields"
+        }
+        lset columns 0 end+1 [lindex $fields 0]
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns [expr {$i + 1}] end+1 [lindex $fields [expr {2 * $i + 1}]]
+        }
+    }
+    close $handle
+    if {[llength [lindex $columns 0]] < 3} {
+        error "waveform file [file tail $path] is empty"
+    }
+    return $columns
+}
