@@ -57,6 +57,28 @@ proc deck::section {context name} {
     return [dict get $sections $name]
 }
 
+proc deck::read_binary {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+# Digest of every package under lib/, so a change of any measurement code
+# (and of the harmless-line list and .spiceinit it writes) is a new key
+proc deck::code_digest {} {
+    variable root
+    variable digest
+    if {![info exists digest]} {
+        set texts {}
+        foreach path [lsort [glob -directory [file join $root lib] *.tcl]] {
+            lappend texts [file tail $path] [read_file $path]
+        }
+        set digest [spice::key {*}$texts]
+    }
+    return $digest
+}
+
 proc deck::read_file {path} {
     set handle [open $path]
     set text [read $handle]
@@ -75,7 +97,10 @@ proc deck::context {cell corner conventions skeleton build jobs} {
         vdd [dict get $corner vdd] \
         temp [dict get $corner temp] \
         cell $cell]]
-    set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]]]
+    # The cache key holds everything a number depends on: the netlist, the
+    # card, the OSDI model and the code that runs and measures
+    set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]] \
+        [spice::key [read_binary [corner::osdi_path]]] [code_digest]]
     return [dict create cell $cell corner $corner conventions $conventions \
         skeleton $skeleton build $build jobs $jobs template $template \
         circuit $circuit files $files]
@@ -139,11 +164,11 @@ proc deck::stimulus {times tstop cload tmax} {
 # stopped with 'timestep too small' half the maximum step.
 # The number of repeats is fixed.
 #   remake   command prefix called with a point and {factor F tmax T}
-proc deck::run_points {context points post post_source remake {retries 2}} {
+proc deck::run_points {context points post remake {retries 2}} {
     set results [dict create]
     for {set attempt 0} {$attempt <= $retries && [llength $points]} {incr attempt} {
         set batch [spice::run_batch [dict get $context build] [dict get $context circuit] \
-            $points $post $post_source [dict get $context files] [dict get $context jobs]]
+            $points $post {} [dict get $context files] [dict get $context jobs]]
         set again {}
         foreach point $points {
             set id [dict get $point id]

@@ -189,11 +189,12 @@ proc driver::charge_crossing {times currents target} {
     foreach t $times i $currents {
         if {$previous_t ne ""} {
             set step [expr {0.5 * ($i + $previous_i) * ($t - $previous_t)}]
-            if {abs($total + $step) >= abs($target) && $step != 0} {
+            set reached [expr {$target >= 0 ? $total + $step >= $target : $total + $step <= $target}]
+            if {$reached && $step != 0} {
                 # Solve the quadratic charge of the segment for the remainder
-                set need [expr {$target - $total}]
-                set h [expr {$t - $previous_t}]
-                set slope [expr {($i - $previous_i) / $h}]
+                set need [expr {double($target) - $total}]
+                set h [expr {double($t) - $previous_t}]
+                set slope [expr {($i - double($previous_i)) / $h}]
                 if {abs($slope) < 1e-15} {
                     return [expr {$previous_t + $need / $previous_i}]
                 }
@@ -317,7 +318,7 @@ proc driver::fit {times currents chosen split} {
     for {set j 0} {$j < $n - 1} {incr j} {
         set left [lindex $chosen $j]
         set right [lindex $chosen [expr {$j + 1}]]
-        set t0 [lindex $knots $j]
+        set t0 [expr {double([lindex $knots $j])}]
         set h [expr {[lindex $knots [expr {$j + 1}]] - $t0}]
         foreach index [list $j [expr {$j + 1}]] {
             lset diagonal $index [expr {[lindex $diagonal $index] + $h / 3.0}]
@@ -400,15 +401,13 @@ proc driver::check_vector {times currents reduced_times reduced_currents load vd
 # The whole slew by load grid of one clock-to-output arc
 proc driver::characterise {context arc} {
     variable tmax
-    set post_source [join [lmap name {post integral charge_crossing reduce tridiagonal dot fit check_vector} {
-        info body driver::$name}] \n]
     set points {}
     foreach slew [dict get $arc slews] {
         foreach load [dict get $arc loads] {
             lappend points [point $context $arc $slew $load 1.0 $tmax]
         }
     }
-    set results [deck::run_points $context $points driver::post $post_source \
+    set results [deck::run_points $context $points driver::post \
         [list driver::remake $context $arc]]
     foreach point $points {
         dict set results [dict get $point id] slew [dict get $point slew]

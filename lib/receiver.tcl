@@ -175,7 +175,7 @@ proc receiver::characterise {context pin} {
             lappend points [point $context $pin $state $slew 1.0 $tmax]
         }
     }
-    set results [deck::run_points $context $points receiver::post [info body receiver::post] \
+    set results [deck::run_points $context $points receiver::post \
         [list receiver::remake $context]]
     foreach point $points {
         dict set results [dict get $point id] state [dict get $point state]

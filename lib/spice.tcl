@@ -66,6 +66,7 @@ proc spice::render {template values} {
 proc spice::ngspice_version {} {
     variable version
     if {$version eq ""} {
+        array unset ::auto_execs ngspice
         if {[auto_execok ngspice] eq ""} {
             error "ngspice is not on PATH"
         }
@@ -190,9 +191,10 @@ proc spice::cache_put {build key value} {
 #             @wave@ field for its waveform file), sim_ns (simulated length)
 #   post      command prefix called as {*}$post point values wavefile; its
 #             result is what is cached and returned for the point
-#   post_source  text that identifies the post-processing (its code), so a
-#             changed measurement never returns a stale cache entry
-#   files     digests of the files that the deck includes (netlist, card)
+#   post_source  text that identifies the post-processing, so a changed
+#             measurement never returns a stale cache entry
+#   files     digests of what else a result depends on (netlist, card,
+#             OSDI model, code)
 #
 # Returns a dict id -> {result R} or {void REASON}.
 proc spice::run_batch {build circuit points post post_source files jobs} {

@@ -1,0 +1,213 @@
+# Tests for lib/driver.tcl: CCS vector reduction and hand checks at one real point
+
+package require tcltest 2
+namespace import ::tcltest::*
+set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::build
+
+set scratch [file join $repo build tests driver]
+file delete -force $scratch
+file mkdir $scratch
+
+# A flat-topped current pulse of 1 mA from 10 to 60 ps, sampled every 0.1 ps;
+# its charge is 50 fC, so on C = 50/0.7 fF at 0.7 V it crosses 50 % at
+# 34.95 ps (0.05 fC come from the 0.1 ps edge before 10 ps)
+proc flat_pulse {} {
+    set times {}
+    set currents {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 0.1}]
+        lappend times $t
+        lappend currents [expr {($t >= 10.0 && $t <= 60.0) ? 1.0 : 0.0}]
+    }
+    return [list $times $currents]
+}
+
+proc pulse_vector {start end} {
+    return [list [list 0 [expr {$start - 0.1}] $start $end [expr {$end + 0.1}] 100] {0 0 1 1 0 0}]
+}
+
+# A smooth output current pulse: a rise over about 10 ps and an exponential
+# tail, sampled every 0.5 ps as ngspice writes it at a 0.5 ps maximum step
+proc smooth_pulse {peak_time tau scale} {
+    set times {}
+    set currents {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k * 0.5}]
+        set x [expr {$t - 20.0}]
+        set i [expr {$x <= 0 ? 0.0 : $scale * ($x / $peak_time) * exp(1.0 - $x / $peak_time) * exp(-$x / $tau)}]
+        lappend times $t
+        lappend currents $i
+    }
+    return [list $times $currents]
+}
+
+test driver-1.1 {CCS loads keep both ends and the odd interior points} -body {
+    list [driver::ccs_load_indices 7] [driver::ccs_load_indices 2]
+} -result {{0 1 3 5 6} {0 1}}
+
+test driver-1.2 {a load index of one point fails} -body {
+    driver::ccs_load_indices 1
+} -returnCodes error -result {load index of 1 points is too short}
+
+test driver-2.1 {exact vector passes the charge and crossing checks} -body {
+    lassign [flat_pulse] times currents
+    lassign [pulse_vector 10.0 60.0] reduced_times reduced_currents
+    lassign [driver::check_vector $times $currents $reduced_times $reduced_currents [expr {50.0 / 0.7}] 0.7 1.0 34.95] charge crossing
+    list [expr {$charge < 0.001}] [expr {$crossing < 0.01}]
+} -result {1 1}
+
+test driver-2.2 {charge 0.99 % off passes, 1.01 % off fails} -body {
+    lassign [flat_pulse] times currents
+    set results {}
+    foreach extra {0.495 0.505} {
+        lassign [pulse_vector 10.0 [expr {60.0 + $extra}]] reduced_times reduced_currents
+        lappend results [catch {driver::check_vector $times $currents $reduced_times $reduced_currents \
+            [expr {50.0 / 0.7}] 0.7 1.0 34.95}]
+    }
+    set results
+} -result {0 1}
+
+test driver-2.3 {crossing 0.19 ps off passes, 0.21 ps off fails} -body {
+    lassign [flat_pulse] times currents
+    set results {}
+    foreach shift {0.19 0.21} {
+        lassign [pulse_vector [expr {10.0 + $shift}] [expr {60.0 + $shift}]] reduced_times reduced_currents
+        lappend results [catch {driver::check_vector $times $currents $reduced_times $reduced_currents \
+            [expr {50.0 / 0.7}] 0.7 1.0 34.95}]
+    }
+    set results
+} -result {0 1}
+
+test driver-2.4 {a falling edge needs negative current} -body {
+    lassign [flat_pulse] times currents
+    lassign [pulse_vector 10.0 60.0] reduced_times reduced_currents
+    driver::check_vector $times $currents $reduced_times $reduced_currents [expr {50.0 / 0.7}] 0.7 -1.0 34.95
+} -returnCodes error -result {reduced vector never reaches 50 % of the swing}
+
+test driver-2.5 {more than 12 points fail} -body {
+    lassign [flat_pulse] times currents
+    set reduced_times [lrange $times 0 12]
+    driver::check_vector $times $currents $reduced_times [lrange $currents 0 12] 1.0 0.7 1.0 34.95
+} -returnCodes error -result {vector has 13 points, more than 12}
+
+test driver-3.1 {smooth pulse: 12 points within 1 % charge and 0.2 ps crossing} -body {
+    lassign [smooth_pulse 8.0 15.0 0.05] times currents
+    set charge [driver::integral $times $currents]
+    set load [expr {$charge / 0.7}]
+    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
+    lassign [driver::reduce $times $currents $load 0.7 1.0 $crossing] reduced_times reduced_currents
+    lassign [driver::check_vector $times $currents $reduced_times $reduced_currents $load 0.7 1.0 $crossing] charge_error crossing_error
+    list [llength $reduced_times] [expr {$charge_error < 0.01}] [expr {$crossing_error < 0.2}]
+} -result {12 1 1}
+
+test driver-3.2 {plain samples at the same 12 times miss the charge} -body {
+    lassign [smooth_pulse 2.0 3.0 0.05] times currents
+    set charge [driver::integral $times $currents]
+    set load [expr {$charge / 0.7}]
+    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
+    set picks {}
+    foreach t {0 20 21 22 23 24 26 28 31 35 40 400} {
+        lappend picks [lsearch -exact -real $times $t]
+    }
+    set reduced_times [lmap k $picks {lindex $times $k}]
+    set reduced_currents [lmap k $picks {lindex $currents $k}]
+    driver::check_vector $times $currents $reduced_times $reduced_currents $load 0.7 1.0 $crossing
+} -returnCodes error -match glob -result {vector reduction misses: charge *}
+
+test driver-3.3 {a pulse whose stated crossing the waveform cannot meet fails} -body {
+    lassign [smooth_pulse 8.0 15.0 0.05] times currents
+    set charge [driver::integral $times $currents]
+    set load [expr {$charge / 0.7}]
+    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
+    driver::reduce $times $currents $load 0.7 1.0 [expr {$crossing + 0.5}]
+} -returnCodes error -match glob -result {vector reduction misses: charge 0.000 %, 50 % crossing *}
+
+test driver-3.4 {the larger of two peaks is kept, in either order} -body {
+    set results {}
+    foreach {first second} {0.05 0.02 0.02 0.05} {
+        set times {}
+        set currents {}
+        for {set k 0} {$k <= 400} {incr k} {
+            set t [expr {$k * 0.5}]
+            lappend times $t
+            lappend currents [expr {$first * exp(-((($t - 50.0) / 4.0) ** 2)) + $second * exp(-((($t - 120.0) / 4.0) ** 2))}]
+        }
+        set charge [driver::integral $times $currents]
+        set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
+        lassign [driver::reduce $times $currents [expr {$charge / 0.7}] 0.7 1.0 $crossing] reduced_times reduced_currents
+        lappend results [expr {($first > $second ? 50.0 : 120.0) in $reduced_times}]
+    }
+    set results
+} -result {1 1}
+
+test driver-3.5 {mismatched or too short input fails} -body {
+    list [catch {driver::reduce {0 1 2} {0 1} 1.0 0.7 1.0 1.0} message] $message \
+        [catch {driver::reduce {0 1} {0 1} 1.0 0.7 1.0 1.0}]
+} -result {1 {vector reduction needs matching times and currents} 1}
+
+test driver-3.6 {charge crossing solves inside a linear segment} -body {
+    # 0 to 2 mA over 0 to 10 ps: the charge is t^2 / 10, so 2.5 fC at 5 ps
+    format %.6f [driver::charge_crossing {0 10} {0 2} 2.5]
+} -result 5.000000
+
+# One real point of DFFHQNx1_ASAP7_75t_R at tt: slew 20 ps, load 2.88 fF
+set liberty [kit::liberty_path R]
+set conventions [kit::conventions $liberty]
+set skeleton [kit::skeleton $liberty DFFHQNx1_ASAP7_75t_R]
+set corner [corner::get tt [dict get $conventions nom_voltage]]
+set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
+set results [driver::characterise $context [dict create slews {20} loads {2.88}]]
+set point [dict get $results s20c2.88]
+
+test driver-4.1 {hand check: the vector's charge is C times VDD, with the sign of its edge} -body {
+    set vdd [dict get $corner vdd]
+    set checks {}
+    foreach edge {rise fall} sign {1 -1} {
+        lassign [dict get $point result $edge vector] times currents
+        set charge [driver::integral $times $currents]
+        lappend checks [expr {abs($sign * $charge / (2.88 * $vdd) - 1.0) < 0.02}]
+    }
+    set checks
+} -result {1 1}
+
+test driver-4.2 {hand check: reference_time is the input ramp's 50 % crossing} -body {
+    # A 20 ps slew between 10 and 90 % is a 25 ps ramp, so 50 % is 12.5 ps
+    # after the ramp starts
+    lmap edge {rise fall} {format %.3f [dict get $point result $edge reference_time]}
+} -result {12.500 12.500}
+
+# Second simulation: ngspice drives the load from a PWL current that holds
+# the written vector, and the 50 % crossing must come at reference_time plus
+# the NLDM delay of the same run
+test driver-4.3 {second simulation: the vector alone gives the NLDM delay} -body {
+    set vdd [dict get $corner vdd]
+    set errors {}
+    foreach edge {rise fall} {
+        set data [dict get $point result $edge]
+        lassign [dict get $data vector] times currents
+        set pwl [join [lmap t $times i $currents {format "%.6gp %.6gm" $t $i}] " "]
+        set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+        set deck [file join $scratch playback_$edge.sp]
+        set handle [open $deck w]
+        puts $handle "* vector playback\ni1 0 out pwl($pwl)\ncl out 0 2.88f\n.ic v(out)=$start\n.tran 0.05p [lindex $times end]p uic\n.control\nrun\nmeas tran t50 when v(out)=[expr {0.5 * $vdd}]\nprint t50\nquit\n.endc\n.end"
+        close $handle
+        set output [exec ngspice -b $deck 2>@1]
+        regexp -line {^t50 = (\S+)$} $output -> t50
+        set expected [expr {[dict get $data reference_time] + [dict get $data delay]}]
+        lappend errors [expr {abs($t50 * 1e12 - $expected) < 0.3}]
+    }
+    set errors
+} -result {1 1}
+
+test driver-4.4 {NLDM and vector of a real point have the right edge} -body {
+    set rise [dict get $point result rise]
+    set fall [dict get $point result fall]
+    list [expr {[dict get $rise delay] > 20 && [dict get $rise delay] < 200}] \
+        [expr {[dict get $fall delay] > 20 && [dict get $fall delay] < 200}] \
+        [expr {[dict get $rise charge] > 0}] [expr {[dict get $fall charge] < 0}]
+} -result {1 1 1 1}
+
+file delete -force $scratch
+cleanupTests
