@@ -33,8 +33,9 @@ vq QN QL 0
 cl QL 0 {cload}
 
 * KLU can stop with 'timestep too small' at the corner of a slow ramp; such
-* a point is run again with half the maximum step
-.tran {tmax} {tstop} 0 {tmax} uic
+* a point is run again with half the maximum step. Every time above lies on
+* the print step's grid.
+.tran @tstep@ {tstop} 0 {tmax} uic
 
 *@ stimulus
 alterparam tmax=@tmax@

@@ -6,19 +6,21 @@ package require allcorner::deck
 package require allcorner::driver
 package require allcorner::receiver
 package require allcorner::liberty
+package require allcorner::grid
 package provide allcorner::build 1.0
 
 namespace eval build {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable project allcorner
     variable todo allcorner_ccs:todo
+    variable pending_path [file join $root signoff pending]
 }
 
 # signoff/pending: 'KEY reason' rows, '#' comments. The build only reads it.
 proc build::pending {{path {}}} {
-    variable root
+    variable pending_path
     if {$path eq ""} {
-        set path [file join $root signoff pending]
+        set path $pending_path
     }
     if {![file exists $path]} {
         error "pending list $path is missing"
@@ -106,53 +108,50 @@ proc build::arc_grid {arc} {
     return [dict create slews [lindex $grid 0] loads [lindex $grid 1]]
 }
 
-# NLDM tables and CCS vectors of one arc from its driver runs; misses are
-# returned, not thrown, so the caller can name them all
-proc build::driver_tables {grid results} {
+# NLDM tables on the kit's grid and CCS vectors on the cell's CCS grid, from
+# one arc's driver runs. Misses are returned, not thrown, so the caller can
+# name them all, and a table is made only when every point of it ran.
+proc build::driver_tables {grid ccs_grid results} {
     set misses {}
+    set worst_charge 0.0
+    dict for {id entry} $results {
+        if {![dict exists $entry result]} {
+            lappend misses "driver point slew [dict get $entry slew] ps load [dict get $entry load] fF: [dict get $entry void]"
+            continue
+        }
+        foreach edge {rise fall} {
+            set worst_charge [expr {max($worst_charge, abs([dict get $entry result $edge charge_error]))}]
+        }
+    }
+    if {[llength $misses]} {
+        return [dict create tables {} ccs {} misses $misses worst_charge $worst_charge]
+    }
+
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
-    set ccs_loads [lmap i [driver::ccs_load_indices [llength $loads]] {lindex $loads $i}]
     set tables [dict create]
-    set ccs [dict create rise {} fall {}]
-    set worst_charge 0.0
     foreach {table edge quantity} {cell_rise rise delay cell_fall fall delay
             rise_transition rise transition fall_transition fall transition} {
         set rows {}
         foreach slew $slews {
-            set row {}
-            foreach load $loads {
-                set entry [dict get $results [format s%gc%g $slew $load]]
-                if {![dict exists $entry result]} {
-                    lappend row 0
-                    continue
-                }
-                lappend row [dict get $entry result $edge $quantity]
-            }
-            lappend rows $row
+            lappend rows [lmap load $loads {
+                dict get $results [format s%gc%g $slew $load] result $edge $quantity
+            }]
         }
         dict set tables $table [dict create index_1 $slews index_2 $loads values $rows]
     }
-    foreach slew $slews {
-        foreach load $loads {
-            set id [format s%gc%g $slew $load]
-            set entry [dict get $results $id]
-            if {![dict exists $entry result]} {
-                lappend misses "driver point slew $slew ps load $load fF: [dict get $entry void]"
-                continue
-            }
+    set ccs [dict create rise {} fall {}]
+    foreach slew [dict get $ccs_grid slews] {
+        foreach load [dict get $ccs_grid loads] {
             foreach edge {rise fall} {
-                set data [dict get $entry result $edge]
-                set worst_charge [expr {max($worst_charge, abs([dict get $data charge_error]))}]
-                if {$load in $ccs_loads} {
-                    lassign [dict get $data vector] times currents
-                    dict lappend ccs $edge [dict create slew $slew load $load \
-                        reference_time [dict get $data reference_time] times $times currents $currents]
-                }
+                set data [dict get $results [format s%gc%g $slew $load] result $edge]
+                lassign [dict get $data vector] times currents
+                dict lappend ccs $edge [dict create slew $slew load $load \
+                    reference_time [dict get $data reference_time] times $times currents $currents]
             }
         }
     }
-    return [dict create tables $tables ccs $ccs misses $misses worst_charge $worst_charge]
+    return [dict create tables $tables ccs $ccs misses {} worst_charge $worst_charge]
 }
 
 # Characterise and write the fragment of CELL at CORNER; returns a summary
@@ -166,15 +165,22 @@ proc build::characterise {cell corner_name build jobs} {
     set corner [corner::get $corner_name [dict get $conventions nom_voltage]]
     set context [deck::context $cell $corner $conventions $skeleton $build $jobs]
     set plan [plan $cell $skeleton $pending]
-    set misses [dict get $plan missing]
+    if {[llength [dict get $plan missing]]} {
+        error "$cell has arcs that are neither built nor pending:\n  [join [dict get $plan missing] "\n  "]"
+    }
+    set misses {}
     set measured [dict create pins {} arcs {}]
     set summary [dict create cell $cell corner $corner_name worst_charge 0.0]
 
     foreach item [dict get $plan driver_arcs] {
         lassign $item pin index arc
         set grid [arc_grid $arc]
-        set results [driver::characterise $context [dict merge $grid [dict create related_pin [dict get $arc related_pin]]]]
-        set tables [driver_tables $grid $results]
+        set ccs_grid [grid::ccs $cell [dict get $grid slews] [dict get $grid loads]]
+        set run_grid [dict create related_pin [dict get $arc related_pin] \
+            slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
+            loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
+        set results [driver::characterise $context $run_grid]
+        set tables [driver_tables $grid $ccs_grid $results]
         lappend misses {*}[dict get $tables misses]
         dict set measured arcs $pin/$index [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
         dict set summary worst_charge [expr {max([dict get $summary worst_charge], [dict get $tables worst_charge])}]
@@ -239,4 +245,46 @@ proc build::merge {corner_name cells build} {
     set path [file join $build lib $corner_name allcorner_ccs_$corner_name.lib]
     return [liberty::merge $path allcorner_ccs_$corner_name $conventions $corner $fragments \
         "lib/liberty.tcl (bin/allcorner merge $corner_name)"]
+}
+
+# Run cost of the cells and corners built, one line each and a total
+proc build::bench {records} {
+    if {![llength $records]} {
+        error "no run statistics under build/stats; build the sample first"
+    }
+    set keys {runs cached voided rerun timestep_too_small cpu simulated_ns wall}
+    set total [dict create]
+    foreach key $keys {
+        dict set total $key 0
+    }
+    set lines [list [format "%-24s %-13s %5s %6s %6s %5s %8s %8s %9s %8s %8s" \
+        cell corner runs cached voided rerun tstep_err "CPU s" "sim ns" "CPU s/run" "CPU s/ns"]]
+    foreach record $records {
+        foreach key $keys {
+            if {![dict exists $record $key] || ![string is double -strict [dict get $record $key]]} {
+                error "run statistics of [dict get $record cell] at [dict get $record corner] have no $key"
+            }
+            dict set total $key [expr {[dict get $total $key] + [dict get $record $key]}]
+        }
+        lappend lines [bench_line [dict get $record cell] [dict get $record corner] $record]
+    }
+    lappend lines [bench_line total "" $total]
+    return [join $lines \n]
+}
+
+proc build::bench_line {cell corner record} {
+    set runs [dict get $record runs]
+    set cpu [dict get $record cpu]
+    set simulated [dict get $record simulated_ns]
+    set per_run -
+    set per_ns -
+    if {$runs > 0} {
+        set per_run [format %.2f [expr {$cpu / $runs}]]
+    }
+    if {$simulated > 0} {
+        set per_ns [format %.2f [expr {$cpu / $simulated}]]
+    }
+    return [format "%-24s %-13s %5d %6d %6d %5d %8d %8.1f %9.1f %8s %8s" $cell $corner $runs \
+        [dict get $record cached] [dict get $record voided] [dict get $record rerun] \
+        [dict get $record timestep_too_small] $cpu $simulated $per_run $per_ns]
 }

@@ -7,6 +7,10 @@ package provide allcorner::deck 1.0
 
 namespace eval deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Print step of every .tran (ps). Stimulus and stop times off this grid
+    # can end a run with 'timestep too small' at its stop time, so every
+    # time a deck holds must lie on it.
+    variable step 0.01
 }
 
 # DFFHQNx1_ASAP7_75t_SL -> decks/DFFHQNx1.sp
@@ -96,7 +100,8 @@ proc deck::context {cell corner conventions skeleton build jobs} {
         netlist ../../netlist/$cell.sp \
         vdd [dict get $corner vdd] \
         temp [dict get $corner temp] \
-        cell $cell]]
+        cell $cell \
+        tstep [format %gp $deck::step]]]
     # The cache key holds everything a number depends on: the netlist, the
     # card, the OSDI model and the code that runs and measures
     set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]] \
@@ -120,8 +125,20 @@ proc deck::ramp {conventions slew edge} {
     return [expr {$slew / (($high - $low) / 100.0)}]
 }
 
+# Nearest time on the print-step grid
+proc deck::grid {value} {
+    variable step
+    return [expr {round($value / $step) * $step}]
+}
+
+# A deck time in ps; one off the grid is an error, not a rounding
 proc deck::ps {value} {
-    return [format %.3fp $value]
+    variable step
+    set count [expr {$value / $step}]
+    if {abs($count - round($count)) > 1e-6} {
+        error "time $value ps is off the $step ps print-step grid"
+    }
+    return [format %.2fp $value]
 }
 
 proc deck::ff {value} {
@@ -130,7 +147,7 @@ proc deck::ff {value} {
 
 # alterparam values for the stimulus section; unused edges go after tstop
 proc deck::stimulus {times tstop cload tmax} {
-    set values [dict create tstop [ps $tstop] cload [ff $cload] tmax [ps $tmax]]
+    set values [dict create tstop [ps $tstop] cload [ff $cload] tmax [format %gp $tmax]]
     set spare [expr {$tstop + 100.0}]
     foreach {prefix count} {c 6 d 4} {
         set last -1.0
@@ -189,6 +206,7 @@ proc deck::run_points {context points post remake {retries 2}} {
             }
             lappend again [{*}$remake $point [dict create factor $factor tmax $tmax]]
         }
+        dict incr spice::stats rerun [llength $again]
         set points $again
     }
     return $results

@@ -18,20 +18,6 @@ namespace eval driver {
     variable tmax 0.5
 }
 
-# Load points of the CCS vectors: both ends and the odd interior points of
-# the NLDM load index (0 1 3 5 6 of seven)
-proc driver::ccs_load_indices {count} {
-    if {$count < 2} {
-        error "load index of $count points is too short"
-    }
-    set indices [list 0]
-    for {set i 1} {$i < $count - 1} {incr i 2} {
-        lappend indices $i
-    }
-    lappend indices [expr {$count - 1}]
-    return $indices
-}
-
 # Stimulus of one driver point of a flop that captures on the rising clock
 # edge (all in ps). A fast cycle stores 0; then D rises and a measured clock
 # edge stores 1 (QN falls); a fast falling clock edge and D falling lead to a
@@ -40,7 +26,7 @@ proc driver::ccs_load_indices {count} {
 proc driver::flop_stimulus {conventions fast_slew slew load factor} {
     set fast [deck::ramp $conventions $fast_slew rise]
     set ramp [deck::ramp $conventions $slew rise]
-    set settle [expr {$factor * (60.0 + 30.0 * $load)}]
+    set settle [deck::grid [expr {$factor * (60.0 + 30.0 * $load)}]]
     set margin 200.0
 
     # The stored 0 must have settled on the load before the first window
@@ -251,6 +237,10 @@ proc driver::reduce {times currents load vdd sign crossing} {
             set i1 [lindex $currents $right]
             for {set k [expr {$left + 1}]} {$k < $right} {incr k} {
                 set t [lindex $times $k]
+                # Written times have 0.01 ps steps, so closer knots would merge
+                if {$t - $t0 < 0.01 || $t1 - $t < 0.01} {
+                    continue
+                }
                 set line [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
                 set score [expr {abs([lindex $currents $k] - $line) * ($t1 - $t0)}]
                 if {$score > $best_score} {
@@ -265,7 +255,10 @@ proc driver::reduce {times currents load vdd sign crossing} {
         set chosen [lsort -integer [concat $chosen $best]]
     }
     set values [fit $times $currents $chosen [lsearch -exact $chosen $middle]]
-    set reduced_times [lmap k $chosen {lindex $times $k}]
+
+    # The check holds for the numbers as the library writes them
+    set reduced_times [lmap k $chosen {format %.2f [lindex $times $k]}]
+    set values [lmap value $values {format %.6f $value}]
     check_vector $times $currents $reduced_times $values $load $vdd $sign $crossing
     return [list $reduced_times $values]
 }
@@ -381,6 +374,11 @@ proc driver::check_vector {times currents reduced_times reduced_currents load vd
     variable crossing_tolerance_ps
     if {[llength $reduced_times] > $max_points} {
         error "vector has [llength $reduced_times] points, more than $max_points"
+    }
+    foreach earlier [lrange $reduced_times 0 end-1] later [lrange $reduced_times 1 end] {
+        if {$later <= $earlier} {
+            error "vector times $earlier and $later are not increasing"
+        }
     }
     set simulated [integral $times $currents]
     set kept [integral $reduced_times $reduced_currents]

@@ -31,7 +31,7 @@ proc receiver::flop_stimulus {conventions fast_slew pin state slew factor} {
     set fast [deck::ramp $conventions $fast_slew rise]
     set rise_ramp [deck::ramp $conventions $slew rise]
     set fall_ramp [deck::ramp $conventions $slew fall]
-    set settle [expr {$factor * 100.0}]
+    set settle [deck::grid [expr {$factor * 100.0}]]
     set rise_start 300.0
     set rise_end [expr {$rise_start + $rise_ramp + $settle}]
     set fall_start $rise_end

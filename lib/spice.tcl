@@ -44,7 +44,7 @@ namespace eval spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable version {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0]
+    variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0 voided 0 timestep_too_small 0 rerun 0]
 }
 
 # Template text with @name@ fields; every field must be given and used
@@ -287,6 +287,12 @@ proc spice::run_batch {build circuit points post post_source files jobs} {
                     cache_put $build [dict get $point key] $entry
                 }
                 file delete $wave
+            }
+            if {[dict exists $entry void]} {
+                dict incr stats voided
+                if {[string match -nocase "*timestep too small*" [dict get $entry void]]} {
+                    dict incr stats timestep_too_small
+                }
             }
             dict set results $id $entry
         }

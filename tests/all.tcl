@@ -40,7 +40,8 @@ foreach file $files {
         dict incr totals $key $value
     }
     set these [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output]
-    set names [lmap {line test} $these {set test}]
+    # tcltest names a failed test on its first and its last line
+    set names [lsort -unique [lmap {line test} $these {set test}]]
     foreach test $names {
         if {[dict exists $misses $test]} {
             lappend listed $test
@@ -65,7 +66,7 @@ dict for {test reason} $misses {
         lappend failed "$test is listed in tests/misses but did not fail"
     }
 }
-puts "all tests: [dict get $totals Total] run, [dict get $totals Passed] passed, [dict get $totals Failed] failed"
+puts "tests: [dict get $totals Passed] passed, [dict get $totals Failed] failed"
 foreach test $listed {
     puts "listed miss: $test ([dict get $misses $test])"
 }

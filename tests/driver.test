@@ -43,14 +43,6 @@ proc smooth_pulse {peak_time tau scale} {
     return [list $times $currents]
 }
 
-test driver-1.1 {CCS loads keep both ends and the odd interior points} -body {
-    list [driver::ccs_load_indices 7] [driver::ccs_load_indices 2]
-} -result {{0 1 3 5 6} {0 1}}
-
-test driver-1.2 {a load index of one point fails} -body {
-    driver::ccs_load_indices 1
-} -returnCodes error -result {load index of 1 points is too short}
-
 test driver-2.1 {exact vector passes the charge and crossing checks} -body {
     lassign [flat_pulse] times currents
     lassign [pulse_vector 10.0 60.0] reduced_times reduced_currents
@@ -122,7 +114,7 @@ test driver-3.3 {a pulse whose stated crossing the waveform cannot meet fails} -
     set load [expr {$charge / 0.7}]
     set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
     driver::reduce $times $currents $load 0.7 1.0 [expr {$crossing + 0.5}]
-} -returnCodes error -match glob -result {vector reduction misses: charge 0.000 %, 50 % crossing *}
+} -returnCodes error -match glob -result {vector reduction misses: charge 0.0?? %, 50 % crossing 0.5?? ps}
 
 test driver-3.4 {the larger of two peaks is kept, in either order} -body {
     set results {}
@@ -137,7 +129,8 @@ test driver-3.4 {the larger of two peaks is kept, in either order} -body {
         set charge [driver::integral $times $currents]
         set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
         lassign [driver::reduce $times $currents [expr {$charge / 0.7}] 0.7 1.0 $crossing] reduced_times reduced_currents
-        lappend results [expr {($first > $second ? 50.0 : 120.0) in $reduced_times}]
+        set peak [expr {$first > $second ? 50.0 : 120.0}]
+        lappend results [llength [lsearch -all -real -exact $reduced_times $peak]]
     }
     set results
 } -result {1 1}
@@ -146,6 +139,25 @@ test driver-3.5 {mismatched or too short input fails} -body {
     list [catch {driver::reduce {0 1 2} {0 1} 1.0 0.7 1.0 1.0} message] $message \
         [catch {driver::reduce {0 1} {0 1} 1.0 0.7 1.0 1.0}]
 } -result {1 {vector reduction needs matching times and currents} 1}
+
+test driver-3.7 {vector times that repeat or go back fail} -body {
+    lassign [flat_pulse] times currents
+    set results {}
+    foreach reduced_times {{0 9.9 10 10 60.1 100} {0 9.9 10 9.99 60.1 100}} {
+        lappend results [catch {driver::check_vector $times $currents $reduced_times {0 0 1 1 0 0} \
+            [expr {50.0 / 0.7}] 0.7 1.0 34.95} message] $message
+    }
+    set results
+} -result {1 {vector times 10 and 10 are not increasing} 1 {vector times 10 and 9.99 are not increasing}}
+
+test driver-3.8 {a reduced vector holds the written formats} -body {
+    lassign [smooth_pulse 8.0 15.0 0.05] times currents
+    set charge [driver::integral $times $currents]
+    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
+    lassign [driver::reduce $times $currents [expr {$charge / 0.7}] 0.7 1.0 $crossing] reduced_times reduced_currents
+    list [llength [lsearch -all -not -regexp $reduced_times {^-?[0-9]+\.[0-9]{2}$}]] \
+        [llength [lsearch -all -not -regexp $reduced_currents {^-?[0-9]+\.[0-9]{6}$}]]
+} -result {0 0}
 
 test driver-3.6 {charge crossing solves inside a linear segment} -body {
     # 0 to 2 mA over 0 to 10 ps: the charge is t^2 / 10, so 2.5 fC at 5 ps

@@ -1,0 +1,78 @@
+# allcorner_ccs: characterise, merge, check
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+export TMPDIR ?= /tmp
+
+# CI sample
+CORNER ?= tt
+CELLS ?= DFFHQNx1_ASAP7_75t_R
+SAMPLE_CORNERS = tt ss_droop_hot
+CORNERS ?= $(SAMPLE_CORNERS)
+
+LIB = build/lib/$(CORNER)/allcorner_ccs_$(CORNER).lib
+SAMPLE_LIBS = $(foreach corner,$(SAMPLE_CORNERS),build/lib/$(corner)/allcorner_ccs_$(corner).lib)
+
+.PHONY: lib frag sample check sta synth signoff test ci bench release clean clean-cache
+
+lib: frag
+	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS)
+
+frag:
+	@for cell in $(CELLS); do \
+	    $(TCLSH) bin/allcorner char $$cell $(CORNER) -j $(JOBS) || exit 1; \
+	done
+
+sample:
+	@for corner in $(SAMPLE_CORNERS); do \
+	    $(MAKE) --no-print-directory lib CORNER=$$corner || exit 1; \
+	done
+
+check:
+	$(TCLSH) tests/all.tcl
+
+sta:
+	$(TCLSH) sta/check.tcl $(SAMPLE_LIBS)
+
+synth:
+	$(TCLSH) synth/check.tcl build/lib/tt/allcorner_ccs_tt.lib
+
+signoff:
+	signoff run signoff/allcorner.toml
+
+clean-cache:
+	rm -rf build/cache build/run build/frag build/lib build/stats build/signoff
+
+# The whole CI sequence: every step runs, and the first failure fails it
+STEPS = check sample sta synth signoff
+
+test:
+	@start=$$(date +%s); failed=""; passed=0; \
+	$(MAKE) --no-print-directory clean-cache; \
+	for step in $(STEPS); do \
+	    echo "== $$step"; \
+	    if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); else failed="$$failed $$step"; fi; \
+	done; \
+	echo "== run cost"; $(TCLSH) bin/allcorner bench || failed="$$failed bench"; \
+	echo "== signoff/pending: the figures not met yet"; \
+	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	echo "== elapsed $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	[ -z "$$failed" ] || echo "failed steps:$$failed"; \
+	echo "steps: $$passed passed, $$(echo $$failed | wc -w) failed"; \
+	[ -z "$$failed" ]
+
+ci: test
+
+bench: clean-cache sample
+	$(TCLSH) bin/allcorner bench
+
+release:
+	@for corner in $(CORNERS); do \
+	    $(MAKE) --no-print-directory lib CORNER=$$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+Design review
+=============
+
+This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
+
+Rows 1 to 25 restate the plan's own review in our words. Rows from 26 on were found while building the first cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - A ``bisection_keeps_fail`` patch that only returned the failing end of the last 0.2 ps bracket would move a DFFHQNx1 setup by 0.2 ps at most, which a 1.5 ps check can never catch; the reference sweep also shared the search code.
+     - The patch goes into the bracket update, so the search runs back to the far passing end. The unseen-point reference is an offset sweep written on its own.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold`` and ``allcorner_ccs:todo:fault:bisection_keeps_fail``.
+   * - 2
+     - serious
+     - Pushout judged on "the edge the data transition causes" finds no edge for a DFFHQNx1 hold (a passing run keeps the old 0), none after the closing edge of DHLx1 and none for a disabled ICGx2, so voiding such runs turned every pushout search into "not found".
+     - The judged edge follows from the value that must be stored, the prior state is set so that edge exists, and a missing judged edge is a failing run, never a void one.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+   * - 3
+     - serious
+     - Blending the 160 and 320 ps slew rows of DFFHQNx1 at equal time, with their output edges 13 ps apart, widens a 17.9 ps output slew to about 26 ps at 226 ps input slew.
+     - Rows are aligned on their own output crossing, the shift is interpolated in slew and the shapes are blended on the aligned axis.
+     - Not built yet: ``allcorner_ccs:todo:playback``.
+   * - 4
+     - serious
+     - If the build wrote pending rows for its own misses, a planted ``receiver_swap`` would drop the cell, list it and pass, and a real regression would hide the same way.
+     - ``signoff/pending`` is written by hand. The build leaves out only what a committed row names and fails on any other miss.
+     - ``tests/build.test`` build-3.2 (a void driver point with no row fails the build and names the point and the row), build-3.4 and build-3.5 (only the row of that cell and corner leaves it out), build-3.6 (an arc neither built nor pending stops the build), build-4.1 (the merge).
+   * - 5
+     - serious
+     - A 16-point CCS vector takes about 0.48 KB, so DHLx1 with CCS on two arcs came to about 57 KB against the 50 KB fragment limit.
+     - CCS on clock-to-output arcs only, at most 12 points a vector, a size budget per cell, and the writer fails a fragment over 50 KB.
+     - ``tests/liberty.test``: the limit itself, and a synthetic full-size fragment of each of the six cells at the widest number formats.
+   * - 6
+     - serious
+     - A 4 by 4 constraint grid (5, 20, 80, 320 ps) interpolates the kit's DFFHQNx1 setup fall at D 80 ps and CLK 160 ps 4.9 ps away from the kit's own value.
+     - Constraint grids start from the kit cell's 7 by 7 index and gain a row or column where an unseen point misses.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+   * - 7
+     - serious
+     - Run times were understated (a standalone 600 ps run 0.6 s with KLU, 1.0 s without, a 2.4 ns window 4.3 s), so CI would have run past 60 minutes on 2 cores.
+     - Budget 1 s of CPU a simulated nanosecond, short windows with fast state-setting edges, constraints at tt only in CI, CI timed under ``taskset -c 0,1``.
+     - ``make test`` prints the elapsed time and ``allcorner bench`` the CPU time per run and per simulated nanosecond; the figures are in the first-cell report.
+   * - 8
+     - minor
+     - DFFHQNx3, DFFLQNx2 and ICGx2 use loads of 1.44 to 92.16 fF, so one 0.72 to 46.08 fF grid stops at half their range.
+     - Index values are read from each kit cell's own tables, and each distinct grid gets its own template.
+     - ``tests/kit.test`` kit-4.8 (DFFLQNx2 reads 1.44 to 92.16 fF).
+   * - 9
+     - minor
+     - A skeleton without ``when`` would write ICGx2's two conditioned CLK to GCLK arcs twice and measure SDFHx1's constraints in one state.
+     - The skeleton carries ``when`` and ``sdf_cond``, and each conditional arc is characterised in its own state.
+     - ``tests/kit.test`` kit-4.9 (ICGx2 keeps its arcs apart by ``when``).
+   * - 10
+     - minor
+     - The plan held the kit median to 25 %, while signoff may hold extracted netlists to 10 %.
+     - The bar is signoff's wherever it is tighter; 25 % is the specification's.
+     - signoff's reference check in every CI run.
+   * - 11
+     - minor
+     - Writing the kit's ``PreDriver20.5`` driver waveform would remove one source of difference from the kit.
+     - Not done: that waveform is a table of the shipped library, and no table is copied. Our decks drive a straight ramp and the difference is measured instead.
+     - signoff's reference check; the kit median is in the first-cell report.
+   * - 12
+     - serious
+     - When the rise and fall searches share one transient, a failed rise capture leaves DFFHQNx1 holding 0, so the fall capture at a good offset has no QN edge and counts as a fail; the fall search ends near 12 ps instead of 8.
+     - Each capture gets its own state-setting cycle with ample margin, and the output must hold the prior state at the end of that cycle or the run is void. Separate transients are the simpler choice.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+   * - 13
+     - serious
+     - A DHLx1 setup reference with D at the opening edge gives D to Q 41.1 ps against 25.0 to 25.3 ps inside the phase, so the pushout limit is 60 % too loose.
+     - Lengthen the high phase and put the reference D edge inside it; every reference must agree within 1 % with a run 100 ps further out.
+     - Not built yet: ``allcorner_ccs:todo:cell:DHLx1_ASAP7_75t_R``, whose row carries the rule.
+   * - 14
+     - serious
+     - ICGx2 enabled hold judged only on the CLK to GCLK rise accepts a clipped pulse (ENA falling 33.5 ps before CLK gave a full rise and then a fall to 0.26 V while CLK was high).
+     - Enabled runs also need GCLK to stay above 90 % of the rail from its rise until CLK starts to fall.
+     - Not built yet: ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``, whose row carries the rule.
+   * - 15
+     - serious
+     - ICGx2 has three CLK to GCLK arcs in the kit, which on the standard grid comes to about 74 KB.
+     - Index lines are left to the templates, fixed-point formats bound every number, and ICGx2 writes CCS on its arc without ``when`` only.
+     - ``tests/liberty.test``, the six-cell size test.
+   * - 16
+     - serious
+     - No output load was stated for constraint runs, while the pushout allowance is 5.3 ps at 0.72 fF and 22 ps at 46.08 fF on DFFHQNx1.
+     - Every constraint run, reference and sweep uses the smallest load of the cell's kit index, and the fragment header records it.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+   * - 17
+     - serious
+     - SDFHx1 with 36 constraint tables comes to about 58 KB.
+     - Index lines left to the templates, constraints to 0.1 ps, and 5 slews by 4 loads of CCS.
+     - ``tests/liberty.test``, the six-cell size test.
+   * - 18
+     - serious
+     - Reading the prior state just before the judged clock edge voids every DHLx1 setup reference (an open latch follows D) and tells nothing on ICGx2.
+     - The prior state is read at the end of the state-setting cycle; on the ICG that cycle's own GCLK pulse shows the stored enable.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold`` and the DHLx1 and ICGx2 rows.
+   * - 19
+     - serious
+     - A hold reference with D a whole phase before the capturing edge stores the new data, so QN never makes the judged edge and every hold point would miss.
+     - The hold reference's data edge is a whole phase after the capturing edge, and its flatness run 100 ps later still.
+     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+   * - 20
+     - serious
+     - Runts that peak between 50 and 90 % of the rail fall between "clipped pulse" and "no pulse", and the first pulse condition never judged them.
+     - GCLK must reach 90 % of the rail and stay above it until CLK starts to fall; never reaching 90 % is a failing run.
+     - Not built yet: ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``.
+   * - 21
+     - serious
+     - Linear interpolation of the driver current across loads at equal time gave slew errors of 7 to 21 %, because the output stage's current is far from linear in its voltage.
+     - Equal-voltage lookup after the first 20 % of the swing, equal-time lookup within the first 5 %, blended between.
+     - Not built yet: ``allcorner_ccs:todo:playback``.
+   * - 22
+     - serious
+     - Three CCS loads a factor of 8 apart gave up to 6.8 % slew error in playback.
+     - No CCS load gap wider than a factor of 4.
+     - The CCS grid of each cell in ``lib/grid.tcl`` and its tests; the playback gate when it is built.
+   * - 23
+     - serious
+     - Below the lightest stored load the equal-voltage lookup takes a later, stronger current; ICGx2 into 1.0 fF played back 22 % short on slew.
+     - The calculator stops with an out-of-range error there, and ICGx2 stores a 0.36 fF load.
+     - Not built yet: ``allcorner_ccs:todo:playback``; the 0.36 fF load is in the ICGx2 grid of ``lib/grid.tcl``.
+   * - 24
+     - serious
+     - At five significant digits a tail current can print as -1.2345e-05, so the size test at the widest numbers put ICGx2 at about 63 KB and SDFHx1 at about 54 KB.
+     - Fixed-point formats of bounded width for each kind of number, and a writer that fails a value outside its format's range.
+     - ``tests/liberty.test``: each format's bound and the six-cell size test at the widest numbers.
+   * - 25
+     - minor
+     - The playback probes measured slew at the far end only, while the driver-pin slew of a pi load is the tighter one.
+     - The playback reports and gates both slews.
+     - Not built yet: ``allcorner_ccs:todo:playback``.

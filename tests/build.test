@@ -1,0 +1,170 @@
+# Tests for lib/build.tcl: the pending list, the arc plan and the handling of misses
+
+package require tcltest 2
+namespace import ::tcltest::*
+set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::build
+
+set scratch [file join $repo build tests build]
+file delete -force $scratch
+file mkdir $scratch
+set cell DFFHQNx1_ASAP7_75t_R
+
+proc write_pending {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set todo_rows "allcorner_ccs:todo:setup_hold  setup and hold are not built yet
+allcorner_ccs:todo:min_pulse_width  next release
+"
+
+test build-1.1 {pending rows and comments are read} -body {
+    build::pending [write_pending rows "# comment\n\nallcorner:liberty:X/tt/present  misses by 7 %\nallcorner_ccs:todo:playback  not built\n"]
+} -result {allcorner:liberty:X/tt/present {misses by 7 %} allcorner_ccs:todo:playback {not built}}
+
+test build-1.2 {a missing list, a row without reason and a repeated key fail} -body {
+    list [catch {build::pending [file join $scratch none]} message] [string match {pending list * is missing} $message] \
+        [catch {build::pending [write_pending bare "allcorner_ccs:todo:playback\n"]} message] $message \
+        [catch {build::pending [write_pending twice "a:b  one\na:b  two\n"]} message] $message
+} -result {1 1 1 {pending list line 1 has a key and no reason: allcorner_ccs:todo:playback} 1 {pending list line 2 repeats a:b}}
+
+test build-2.1 {DFFHQNx1: one driver arc, and setup, hold and pulse width need rows} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] $cell]
+    set plan [build::plan $cell $skeleton {}]
+    list [lmap item [dict get $plan driver_arcs] {lrange $item 0 1}] [llength [dict get $plan missing]] \
+        [lsort -unique [regexp -all -inline {allcorner_ccs:todo:[a-z_]+} [dict get $plan missing]]]
+} -result {{{QN 0}} 4 {allcorner_ccs:todo:min_pulse_width allcorner_ccs:todo:setup_hold}}
+
+test build-2.2 {with the todo rows nothing is missing} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] $cell]
+    dict get [build::plan $cell $skeleton [build::pending [write_pending todo $todo_rows]]] missing
+} -result {}
+
+# Synthetic driver and pin results, so the build's handling of a void point
+# can be shown without 77 ngspice runs. The real runs are judged by signoff.
+namespace eval fake {
+    variable void_point {}
+}
+
+proc fake::vector {sign load} {
+    set vdd 0.7
+    set peak [expr {$sign * $load * $vdd / 20.0}]
+    return [list {0.00 10.00 20.00 30.00 40.00} [list 0.000000 [format %.6f $peak] [format %.6f $peak] 0.000000 0.000000]]
+}
+
+proc fake::driver {context arc} {
+    variable void_point
+    set results [dict create]
+    foreach slew [dict get $arc slews] {
+        foreach load [dict get $arc loads] {
+            set id [format s%gc%g $slew $load]
+            if {$id eq $void_point} {
+                dict set results $id [dict create void "Error: measure m_out_fall out of interval" slew $slew load $load]
+                continue
+            }
+            set result {}
+            foreach edge {rise fall} sign {1.0 -1.0} {
+                dict set result $edge [dict create delay [expr {40.0 + $slew / 4.0 + 3.0 * $load}] \
+                    transition [expr {10.0 + 8.0 * $load}] charge [expr {$sign * 0.7 * $load}] \
+                    charge_error 0.001 reference_time [expr {$slew / 1.6}] crossing 20.0 \
+                    vector [vector $sign $load]]
+            }
+            dict set results $id [dict create result $result slew $slew load $load]
+        }
+    }
+    return $results
+}
+
+proc fake::receiver {context pin} {
+    set results [dict create]
+    foreach slew {5 10 20 40 80 160 320} {
+        dict set results ${pin}_a_s$slew [dict create state a slew $slew result \
+            {rise {charge 0.35 capacitance 0.5 crossing 10.0} fall {charge -0.35 capacitance 0.5 crossing 10.0}}]
+    }
+    return $results
+}
+
+proc with_fakes {void_point pending_text body} {
+    rename ::driver::characterise ::fake::real_driver
+    rename ::receiver::characterise ::fake::real_receiver
+    interp alias {} ::driver::characterise {} ::fake::driver
+    interp alias {} ::receiver::characterise {} ::fake::receiver
+    set fake::void_point $void_point
+    set saved $build::pending_path
+    set build::pending_path [write_pending case $pending_text]
+    set status [catch {uplevel 1 $body} result options]
+    set build::pending_path $saved
+    interp alias {} ::driver::characterise {}
+    interp alias {} ::receiver::characterise {}
+    rename ::fake::real_driver ::driver::characterise
+    rename ::fake::real_receiver ::receiver::characterise
+    return -options $options $result
+}
+
+test build-3.1 {every point good: the fragment is written} -body {
+    with_fakes {} $todo_rows {
+        set summary [build::characterise $cell tt $scratch 1]
+    }
+    list [file exists [dict get $summary fragment]] [dict exists $summary left_out]
+} -result {1 0}
+
+test build-3.2 {an unlisted void driver point fails the build and names the point and the row} -body {
+    with_fakes s20c2.88 $todo_rows {
+        build::characterise $cell tt $scratch 1
+    }
+} -returnCodes error -match glob -result "$cell at tt has 1 misses and no pending row allcorner:liberty:$cell/tt/present:*driver point slew 20 ps load 2.88 fF: Error: measure m_out_fall out of interval"
+
+test build-3.3 {the failed build leaves no fragment behind} -body {
+    file exists [file join $scratch frag tt $cell.lib]
+} -result 0
+
+test build-3.4 {a listed cell with a void point is left out, not written} -body {
+    with_fakes s20c2.88 "$todo_rows\nallcorner:liberty:$cell/tt/present  a point misses\n" {
+        set summary [build::characterise $cell tt $scratch 1]
+    }
+    list [dict get $summary left_out] [file exists [file join $scratch frag tt $cell.lib]]
+} -result {{{driver point slew 20 ps load 2.88 fF: Error: measure m_out_fall out of interval}} 0}
+
+test build-3.5 {a row for another corner does not cover the miss} -body {
+    with_fakes s320c46.08 "$todo_rows\nallcorner:liberty:$cell/ss_hot/present  a point misses\n" {
+        build::characterise $cell tt $scratch 1
+    }
+} -returnCodes error -match glob -result "*no pending row allcorner:liberty:$cell/tt/present*"
+
+test build-3.6 {an arc that is neither built nor pending stops the build} -body {
+    with_fakes {} "allcorner_ccs:todo:min_pulse_width  next release\n" {
+        build::characterise $cell tt $scratch 1
+    }
+} -returnCodes error -match glob -result "*D setup_rising from CLK (no pending row allcorner_ccs:todo:setup_hold)*"
+
+test build-4.1 {merge fails for a cell with no fragment and no row, and passes over a listed one} -body {
+    with_fakes {} $todo_rows {
+        set first [catch {build::merge tt [list $cell] $scratch} message]
+    }
+    with_fakes {} "$todo_rows\nallcorner:liberty:$cell/tt/present  left out\n" {
+        set second [catch {build::merge tt [list $cell] $scratch} other]
+    }
+    list $first [string match "*$cell has no fragment at tt and no pending row*" $message] $second \
+        [string match "*no fragments to merge for allcorner_ccs_tt" $other]
+} -result {1 1 1 1}
+
+set stats_a {cell A corner tt runs 10 cached 2 voided 1 rerun 1 timestep_too_small 0 cpu 12.0 simulated_ns 10.0 wall 7.0}
+set stats_b {cell B corner tt runs 30 cached 0 voided 3 rerun 2 timestep_too_small 1 cpu 28.0 simulated_ns 30.0 wall 9.0}
+
+test build-5.1 {bench totals the records and gives CPU per run and per simulated ns} -body {
+    set lines [split [build::bench [list $stats_a $stats_b]] \n]
+    list [llength $lines] [lrange [lindex $lines end] 1 end]
+} -result {4 {40 2 4 3 1 40.0 40.0 1.00 1.00}}
+
+test build-5.2 {bench with no records, or a record without CPU time, fails} -body {
+    list [catch {build::bench {}} message] $message \
+        [catch {build::bench [list [dict remove $stats_b cpu]]} message] $message
+} -result {1 {no run statistics under build/stats; build the sample first} 1 {run statistics of B at tt have no cpu}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,52 @@
+# Tests for lib/deck.tcl: the print-step grid and stimulus rendering
+
+package require tcltest 2
+namespace import ::tcltest::*
+set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::build
+
+test deck-1.1 {times on the 0.01 ps grid render exactly} -body {
+    list [deck::ps 6.25] [deck::ps 340.0] [deck::ps [expr {40.0 + 6.25 + 81.6}]]
+} -result {6.25p 340.00p 127.85p}
+
+test deck-1.2 {a time 0.001 ps off the grid fails, on both sides} -body {
+    list [catch {deck::ps 24.371} message] $message [catch {deck::ps 24.379}]
+} -result {1 {time 24.371 ps is off the 0.01 ps print-step grid} 1}
+
+test deck-1.3 {grid rounds to the nearest step} -body {
+    lmap value {24.374 24.376 -0.006} {format %.2f [deck::grid $value]}
+} -result {24.37 24.38 -0.01}
+
+test deck-1.4 {every time of a rendered driver and pin deck lies on the grid} -body {
+    set liberty [kit::liberty_path R]
+    set conventions [kit::conventions $liberty]
+    set skeleton [kit::skeleton $liberty DFFHQNx1_ASAP7_75t_R]
+    set corner [corner::get tt [dict get $conventions nom_voltage]]
+    set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton \
+        [file join $repo build tests deck] 1]
+    set controls {}
+    foreach slew {5 160} load {0.72 23.04} {
+        lappend controls [dict get [driver::point $context [dict create slews {5 10 20 40 80 160 320}] \
+            $slew $load 2.0 0.25] control]
+    }
+    lappend controls [dict get [receiver::point $context D clk_low 320 4.0 0.5] control]
+    set off {}
+    foreach control $controls {
+        foreach {all value} [regexp -all -inline {(?:alterparam (?:c|d|rc|rd)[0-9]|alterparam tstop|td|from|to|at)=([-0-9.]+)p} $control] {
+            if {![regexp {^-?[0-9]+\.[0-9]{2}$} $value]} {
+                lappend off $value
+            }
+        }
+    }
+    list [llength $controls] $off [string match {*.tran 0.01p *} [dict get $context circuit]]
+} -cleanup {
+    file delete -force [file join $repo build tests deck]
+} -result {3 {} 1}
+
+test deck-2.1 {an edge after tstop or out of order fails} -body {
+    list [catch {deck::stimulus {c1 {100.0 6.25} c2 {50.0 6.25}} 200.0 0.72 0.5} message] $message \
+        [catch {deck::stimulus {c1 {195.0 6.25}} 200.0 0.72 0.5} message] $message
+} -result {1 {edge c2 at 50.0 ps (ramp 6.25 ps) is out of order or past tstop} 1 {edge c1 at 195.0 ps (ramp 6.25 ps) is out of order or past tstop}}
+
+cleanupTests

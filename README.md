@@ -1,0 +1,46 @@
+# allcorner_ccs
+
+allcorner_ccs re-characterises ASAP7 sequential cells at the corners the kit does not ship (0.70 V and 0.63 V, -40, 25 and 125 C, on the TT, SS and FF model cards). For each cell and corner it runs ngspice on the kit's extracted netlist and writes a Liberty fragment with CCS output current vectors and thin NLDM tables on the clock-to-output arcs and the pin capacitances of every input. A make target merges the fragments of one corner into a library that OpenSTA and Yosys read. Every number in it comes from our own ngspice runs; only the conventions and the functional skeleton of each cell are read from the kit's TT Liberty.
+
+## Two commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+| --- | --- |
+| `make lib` | builds the library of the default sample, DFFHQNx1_ASAP7_75t_R at `tt`, into `build/lib/tt/allcorner_ccs_tt.lib` (`make lib CORNER=ss_droop_hot` for another corner) |
+| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, runs the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
+
+`.ci/run` installs the Debian packages the flow uses and calls `make test`. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the total.
+
+## Tools
+
+| tool | used for | how it is found |
+| --- | --- | --- |
+| ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` | `ngspice` on PATH |
+| OpenSTA | reading each merged library and timing CLK to QN under `ccs_ceff` | `sta` on PATH |
+| Yosys | mapping a 4-bit counter onto the merged library and the kit's combinational cells | `yosys` on PATH |
+| Tcl 8.6 with tcllib | the flow itself, `sha256` for the cache and `tcltest` | Debian's `tcl8.6` and `tcllib`, installed by `.ci/run` |
+| signoff | the project's sign-off: it reads, simulates again and judges what we built | `signoff` on PATH |
+| ASAP7 kit | netlists, model cards, the OSDI model and the TT Liberty | `PDK_ROOT` and `FLOW_HOME`, which default to the machine's kit and flow folders in the Makefile |
+
+`signoff` is a tool this project needs and does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passes CI only because every open item stands in `signoff/pending` with its reason, and such a library is not signed off.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `corners.tcl` | the 18 corners by name, model card, supply and temperature |
+| `decks/` | one SPICE deck template per cell, shared by its three flavours |
+| `lib/` | the Tcl packages: kit reader, netlist preparation, deck rendering and ngspice runs, driver and pin measurements, Liberty writer and merge, build |
+| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner bench` |
+| `sta/`, `synth/` | the OpenSTA and Yosys checks |
+| `signoff/` | `allcorner.toml` (the CI sample as signoff judges it) and `pending` |
+| `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
+| `reports/` | short reports, each naming the run that made its figures |
+| `tests/` | tcltest files; `cases/` holds our own inputs |
+| `doc/` | the project's design review table |
+
+## Pending list
+
+`signoff/pending` is written by hand. It holds every part of the specification that is not built or not met yet (cells, corners, arcs, checks and planted faults), one row each with its reason, and CI prints it. The build only reads it: a cell is left out of a library only when a row names it, and any other miss fails the build.
