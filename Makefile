@@ -38,7 +38,7 @@ sta:
 	$(TCLSH) sta/check.tcl $(SAMPLE_LIBS)
 
 synth:
-	$(TCLSH) synth/check.tcl build/lib/tt/allcorner_ccs_tt.lib
+	$(TCLSH) synth/check.tcl $(SAMPLE_LIBS)
 
 signoff:
 	signoff run signoff/allcorner.toml

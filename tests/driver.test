@@ -221,5 +221,18 @@ test driver-4.4 {NLDM and vector of a real point have the right edge} -body {
         [expr {[dict get $rise charge] > 0}] [expr {[dict get $fall charge] < 0}]
 } -result {1 1 1 1}
 
+# Second reading of the output slew: the vector alone, integrated on its
+# load, must give the run's own 10 to 90 % transition
+test driver-4.5 {the vector's own slew on its load matches the NLDM transition within 2 %} -body {
+    lmap edge {rise fall} {
+        set data [dict get $point result $edge]
+        lassign [dict get $data vector] times currents
+        set charge [driver::integral $times $currents]
+        set slew [expr {[driver::charge_crossing $times $currents [expr {0.9 * $charge}]] \
+            - [driver::charge_crossing $times $currents [expr {0.1 * $charge}]]}]
+        expr {abs($slew / [dict get $data transition] - 1.0) < 0.02}
+    }
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

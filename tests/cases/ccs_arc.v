@@ -1,0 +1,8 @@
+// One flop driving the output port; sta/ccs_arc.tcl puts the load on qn
+module ccs_arc (clk, d, qn);
+  input clk;
+  input d;
+  output qn;
+
+  DFFHQNx1_ASAP7_75t_R flop (.CLK(clk), .D(d), .QN(qn));
+endmodule
