@@ -139,3 +139,63 @@ Rows 1 to 25 restate the plan's own review in our words. Rows from 26 on were fo
      - The playback probes measured slew at the far end only, while the driver-pin slew of a pi load is the tighter one.
      - The playback reports and gates both slews.
      - Not built yet: ``allcorner_ccs:todo:playback``.
+   * - 26
+     - minor
+     - The plan's example pending key ``allcorner:todo:DHLx1`` is refused by signoff, because a key that starts with the configuration's name must name one of its checks.
+     - The project's own rows use ``allcorner_ccs:todo:``; rows that leave a cell out of a library keep signoff's form ``allcorner:liberty:CELL/CORNER/present``.
+     - Every ``signoff run`` reads ``signoff/pending`` and stops with an error on a key it cannot place.
+   * - 27
+     - serious
+     - The CCS vector's charge and 50 % crossing were checked on the fitted values, while the writer printed five significant digits, so the numbers in the library were never the ones checked.
+     - The reduction rounds times to 0.01 ps and currents to 1 nA first and checks those, and the writer uses the same formats.
+     - ``tests/driver.test`` driver-3.8 (a reduced vector holds the written formats) and driver-2.2, driver-2.3 (the limits).
+   * - 28
+     - minor
+     - Two chosen knots less than 0.01 ps apart merge when times are written to 0.01 ps, which gives a vector whose times do not increase.
+     - The knot choice keeps 0.01 ps between knots, and both the vector check and the writer fail on times that do not increase.
+     - ``tests/driver.test`` driver-3.7; ``tests/liberty.test`` liberty-3.2.
+   * - 29
+     - minor
+     - Statetable inputs were written unquoted (``statetable (CLK ENA SE,IQ)``), which OpenSTA and our own reader both reject.
+     - The inputs stay one quoted name.
+     - ``tests/liberty.test`` liberty-4.7 and the six-cell library read by OpenSTA (liberty-6.8).
+   * - 30
+     - minor
+     - The build put 0 into an NLDM table for a voided driver point; it never reached a fragment, since a miss stops the write, but it was a default in the data.
+     - Tables are made only when every point of the grid ran; otherwise the arc returns its misses alone.
+     - ``tests/build.test`` build-3.2 and build-3.4.
+   * - 31
+     - serious
+     - The driver decks used the maximum step (0.5 ps) as the ``.tran`` print step, with stimulus times such as 3.125 ps off its grid, the condition under which runs ended with ``timestep too small`` at their stop time.
+     - The print step is 0.01 ps, every time a deck holds must lie on it, and a time off it is an error rather than a rounding.
+     - ``tests/deck.test`` deck-1.1 to deck-1.4. Runs on the grid can still stop this way at a clock edge late in a long window (seen on retried ss_droop_hot driver runs whose window had been doubled); such a run is rerun with half the maximum step, and ``allcorner bench`` counts them.
+   * - 32
+     - minor
+     - Driver windows are sized from the load with tt speeds, so at ss_droop_hot about half the driver points are voided as unsettled on their first run and rerun with a window twice as long.
+     - Still open. The reruns are counted by ``allcorner bench`` and cost CPU time only; no number is taken from a voided run. A window sized from a measured probe of the corner would remove most of them.
+     - ``allcorner bench`` in every CI run (columns ``voided`` and ``rerun``).
+   * - 33
+     - minor
+     - OpenSTA's ``ccs_ceff`` reads the output current vectors only when the net is a pi model with a resistance; on a lumped load it falls back to the NLDM table, so a check on a lumped load compares the table with itself.
+     - The OpenSTA check times the arc twice, on the lumped load and on the same total capacitance split behind a 1 ohm pi model, and counts OpenSTA's ``ccs_dcalc`` trace lines to show the vectors were used.
+     - ``tests/sta.test`` and ``sta/check.tcl`` in every CI run.
+   * - 34
+     - minor
+     - OpenSTA 3.1.0 with several libraries in one run takes the supply of every scene from the library the design was linked to, so the CCS delay of the other corners is wrong (tt rise 77.25 ps instead of 80.35 ps with ss_droop_hot read first).
+     - The OpenSTA check reads one library a run.
+     - ``sta/check.tcl``.
+   * - 35
+     - minor
+     - At 20 ps and 5.76 fF (the constraints of ``sta/ccs_arc.tcl`` with ``report_checks -fields slew`` on the committed ``liberty/allcorner_ccs_tt.lib`` of 2026-12-22), OpenSTA's ``ccs_ceff`` output slew is 2 % (rise, 63.47 against 62.20 ps) and 5 % (fall, 58.00 against 55.20 ps) longer than the simulated transition, while its delays agree with the table within 0.01 %.
+     - Still open. The vector itself gives the simulated transition when integrated on its load, so the difference lies in how the slew is derived from it; the playback calculator and its gate will judge the CCS slew against ngspice.
+     - ``tests/driver.test`` driver-4.5 (the vector's own slew within 2 % of the run's transition); ``allcorner_ccs:todo:playback``.
+   * - 36
+     - minor
+     - The kit's ICGx2 has a CLK to GCLK arc without ``timing_type``. The build plan counts such an arc as missing, and the driver tables always hold both edges, while the two conditioned ICGx2 arcs have falling tables only.
+     - Not built yet: the rule stands in the ICGx2 pending row. The writer already writes the untyped arc as the kit has it.
+     - ``tests/kit.test`` kit-4.10; ``tests/liberty.test`` liberty-4.6; ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``.
+   * - 37
+     - minor
+     - signoff holds the kit median of this kit's netlists to the 25 % bar of a plain netlist, while the kit's ``.sp`` files carry the layout parasitics.
+     - A goal in ``signoff/allcorner.toml`` holds the tt median to 10 %.
+     - signoff's goals check in every CI run.
