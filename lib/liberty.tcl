@@ -51,6 +51,10 @@ proc liberty::number {value kind} {
     scan $value %f parsed
     set text [format %.${decimals}f $parsed]
     scan $text %f printed
+    # Index values are the kit's grid, which a rounding would shift unseen
+    if {$kind eq "index" && abs($printed - $parsed) > 1e-9} {
+        error "liberty: index $value has more than $decimals decimals"
+    }
     if {$printed < $least || $printed > $greatest} {
         error "liberty: $kind $value[expr {$unit eq "" ? "" : " $unit"}] is outside $least .. $greatest"
     }

@@ -239,6 +239,10 @@ test liberty-1.6 {garbled numbers fail} -body {
     }
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
+test liberty-1.8 {an index value that its format would round fails} -body {
+    list [liberty::number 0.7225 index] [catch {liberty::number 0.72251 index} message] $message
+} -result {0.7225 1 {liberty: index 0.72251 has more than 4 decimals}}
+
 test liberty-1.7 {a kind without a format fails} -body {
     liberty::number 1 power
 } -returnCodes error -result {liberty: no number format for kind 'power'}
