@@ -185,7 +185,7 @@ proc deck::run_points {context points post remake {retries 2}} {
     set results [dict create]
     for {set attempt 0} {$attempt <= $retries && [llength $points]} {incr attempt} {
         set batch [spice::run_batch [dict get $context build] [dict get $context circuit] \
-            $points $post {} [dict get $context files] [dict get $context jobs]]
+            $points $post [dict get $context files] [dict get $context jobs]]
         set again {}
         foreach point $points {
             set id [dict get $point id]

@@ -191,13 +191,11 @@ proc spice::cache_put {build key value} {
 #             @wave@ field for its waveform file), sim_ns (simulated length)
 #   post      command prefix called as {*}$post point values wavefile; its
 #             result is what is cached and returned for the point
-#   post_source  text that identifies the post-processing, so a changed
-#             measurement never returns a stale cache entry
 #   files     digests of what else a result depends on (netlist, card,
 #             OSDI model, code)
 #
 # Returns a dict id -> {result R} or {void REASON}.
-proc spice::run_batch {build circuit points post post_source files jobs} {
+proc spice::run_batch {build circuit points post files jobs} {
     variable stats
     set results [dict create]
     set todo {}
@@ -205,7 +203,7 @@ proc spice::run_batch {build circuit points post post_source files jobs} {
     foreach point $points {
         set id [dict get $point id]
         set single [render [dict get $point control] [wave_field $point wave.dat]]
-        set key [key $circuit $single {*}$files $version $post_source]
+        set key [key $circuit $single {*}$files $version]
         set cached [cache_get $build $key]
         if {$cached ne ""} {
             dict set results $id $cached

@@ -132,6 +132,20 @@ proc sta_check::single {node kind name where file} {
     lindex $found 0
 }
 
+# The one group of a kind whose names hold name
+proc sta_check::named_group {node kind name where file} {
+    set found {}
+    foreach child [kit::children $node group $kind] {
+        if {$name in [lindex $child 2]} {
+            lappend found $child
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$file: expected one $kind $name$where, found [llength $found]"
+    }
+    lindex $found 0
+}
+
 proc sta_check::unit_factor {value units what file} {
     set key [string tolower [string map {{"} {} { } {}} $value]]
     if {![dict exists $units $key]} {
@@ -153,27 +167,8 @@ proc sta_check::nldm_delay {file edge slew load} {
     set cap_node [single $library complex capacitive_load_unit library $file]
     set cap_factor [unit_factor [join [lindex $cap_node 2] ""] $cap_units capacitive_load_unit $file]
 
-    set cell_node {}
-    foreach node [kit::children $library group cell] {
-        if {[lindex $node 2] eq [list $cell]} {
-            lappend cell_node $node
-        }
-    }
-    if {[llength $cell_node] != 1} {
-        error "$file: expected one cell $cell, found [llength $cell_node]"
-    }
-    set cell_node [lindex $cell_node 0]
-
-    set pin_node {}
-    foreach node [kit::children $cell_node group pin] {
-        if {$output_pin in [lindex $node 2]} {
-            lappend pin_node $node
-        }
-    }
-    if {[llength $pin_node] != 1} {
-        error "$file: expected one pin $output_pin in $cell, found [llength $pin_node]"
-    }
-    set pin_node [lindex $pin_node 0]
+    set cell_node [named_group $library cell $cell "" $file]
+    set pin_node [named_group $cell_node pin $output_pin " in $cell" $file]
 
     set arcs {}
     foreach timing [kit::children $pin_node group timing] {

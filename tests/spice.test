@@ -147,7 +147,7 @@ test spice-5.1 {batch on two workers: a good point and a voided one} -body {
         [dict create id fast sim_ns 0.2 control "alterparam rload=1k\nreset\nrun\nmeas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n"] \
         [dict create id never sim_ns 0.2 control "alterparam rload=1k\nreset\nrun\nmeas tran m_t when v(b)=2 rise=1\nlet t = m_t\nprint t\n"]]
     set results [spice::run_batch $scratch $circuit $points [list apply {{point values wave} {
-        expr {[dict get $values t] * 1e12}}}] post-v1 {} 2]
+        expr {[dict get $values t] * 1e12}}}] post-v1 2]
     set delay [dict get $results fast result]
     # tau = 10 ps: the 50 % point of a 10 ps ramp into RC lies near 5 + 6.9 ps
     list [expr {$delay > 9 && $delay < 14}] [dict exists $results never void]
@@ -158,7 +158,7 @@ test spice-5.2 {the good point comes from the cache the second time} -body {
     set circuit "* rc test\n.param rload=1k\nv1 a 0 pwl(0 0 10p 1)\nr1 a b {rload}\nc1 b 0 10f\n.options klu\n.tran 0.1p 200p uic\n"
     set points [list [dict create id fast sim_ns 0.2 control "alterparam rload=1k\nreset\nrun\nmeas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n"]]
     spice::run_batch $scratch $circuit $points [list apply {{point values wave} {
-        expr {[dict get $values t] * 1e12}}}] post-v1 {} 2
+        expr {[dict get $values t] * 1e12}}}] post-v1 2
     expr {[dict get $spice::stats cached] - $before}
 } -result 1
 
