@@ -16,7 +16,10 @@ CORNERS ?= $(SAMPLE_CORNERS)
 LIB = build/lib/$(CORNER)/allcorner_ccs_$(CORNER).lib
 SAMPLE_LIBS = $(foreach corner,$(SAMPLE_CORNERS),build/lib/$(corner)/allcorner_ccs_$(corner).lib)
 
-.PHONY: lib frag sample check sta synth signoff test ci bench release clean clean-cache
+# The run that the gate's reports name
+RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "make unseen at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; else echo "make unseen outside a git checkout"; fi)
+
+.PHONY: lib frag sample unseen receiver-check check sta synth signoff test ci bench release clean clean-cache
 
 lib: frag
 	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS)
@@ -31,6 +34,18 @@ sample:
 	    $(MAKE) --no-print-directory lib CORNER=$$corner || exit 1; \
 	done
 
+# The receiver gate: C1 and C2 of every input pin at the unseen slews of
+# tests/cases/unseen.tcl, against each sample corner's merged library
+unseen:
+	@for corner in $(SAMPLE_CORNERS); do \
+	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -run "$(RUN)" || exit 1; \
+	done
+
+# One pin's receiver tables rebuilt alone and judged by the gate (the own
+# check of the receiver_swap fault)
+receiver-check:
+	$(TCLSH) bin/allcorner receiver DFFHQNx1_ASAP7_75t_R tt CLK -j $(JOBS) -run "$(RUN)"
+
 check:
 	$(TCLSH) tests/all.tcl
 
@@ -44,10 +59,10 @@ signoff:
 	signoff run signoff/allcorner.toml
 
 clean-cache:
-	rm -rf build/cache build/run build/frag build/lib build/stats build/signoff
+	rm -rf build/cache build/run build/frag build/lib build/stats build/signoff build/unseen build/receiver
 
 # The whole CI sequence: every step runs, and the first failure fails it
-STEPS = check sample sta synth signoff
+STEPS = check sample unseen sta synth signoff
 
 test:
 	@start=$$(date +%s); failed=""; passed=0; \

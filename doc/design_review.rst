@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows from 26 on were found while building the first cell.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows from 38 on while building the receiver model.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,33 @@ Rows 1 to 25 restate the plan's own review in our words. Rows from 26 on were fo
      - signoff holds the kit median of this kit's netlists to the 25 % bar of a plain netlist, while the kit's ``.sp`` files carry the layout parasitics.
      - A goal in ``signoff/allcorner.toml`` holds the tt median to 10 %.
      - signoff's goals check in every CI run.
+   * - 38
+     - serious
+     - ngspice's ``meas ... integ`` drops part of the first step after a breakpoint and ends on the last sample before a ``to=`` time that falls between samples. With a 1 fF capacitor in place of the cell it read 0.6944 fC instead of 0.7 fC over a 5 ps rising ramp (0.8 % low), and 0.3472 fC instead of 0.35 fC up to the 50 % crossing; on the real cell, whose time step near the crossing can reach the 0.5 ps maximum, C1 could be off by far more.
+     - The pin's charge, its C1 and its C2 are integrated in Tcl from the written waveform of the source current, by trapezoids interpolated at the window ends and at the crossing that ngspice measures. The 1 fF capacitor now reads 1 fF within 0.5 % at every slew.
+     - ``tests/receiver.test`` receiver-2.1 (the 1 fF hand check on C1, C2 and the capacitance in ngspice), receiver-3.1 (a synthetic 1 fF pin, exact), receiver-3.6 (interpolation at the window ends).
+   * - 39
+     - minor
+     - A C1 and C2 check that reuses the product's measurement would pass a wrong split as long as the writer copied it faithfully, and one that reads the tables from the measured dict would never see what the writer did to them.
+     - The receiver gate reads the four tables back from the written Liberty, finds the 50 % crossing on the waveform's own voltage samples and integrates the charge with its own code. On one real run (D of DFFHQNx1 at tt, 20 ps, clock low) the two measurements agree within 0.5 %.
+     - ``tests/compare.test`` compare-5.1 and compare-7.1 (1 fF by the gate's code, synthetic and in ngspice), compare-7.2 (the real run), compare-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
+   * - 40
+     - minor
+     - The two stored states of CLK of DFFHQNx1 give total charges within 0.3 % of each other (0.3277 against 0.3278 fC at 5 ps, tt), so which one is "larger" changes from slew to slew. The product picks one state for each edge's whole table by the charge summed over the slews; the gate picks by the charge at each unseen slew, so at 113 and 226 ps it compares runs of ``stored_0`` with a table from ``stored_1``.
+     - None needed: the two states' C1 and C2 differ by less than 0.3 %, far inside the bound, and the gate's report names the state it compared at every point. The fragment header names the state of each pin and edge.
+     - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/compare.test`` compare-3.1; the gate's reports under ``reports/``.
+   * - 41
+     - minor
+     - D of DFFHQNx1 splits its charge differently in its two clock states: with the clock low (master open) C2 exceeds C1 at every slew (0.49 against 0.60 fF at 320 ps rise), with the clock high C1 exceeds C2 at 320 ps rise (0.53 against 0.47 fF). A pin-level receiver group holds one of them, the state of larger total charge (clock low).
+     - Still open. Liberty can hold receiver groups under a timing group's ``when``; a state-dependent receiver model is not in the plan. The total charge of the written state is the larger in every run, so the written C1 plus C2 does not understate the load.
+     - The probe of ``bin/allcorner char`` on DFFHQNx1_ASAP7_75t_R at tt during this work; named in the closing note of the receiver issue.
+   * - 42
+     - minor
+     - The geometric means of the kit's neighbouring slews (7.071 ps and so on) give full-swing ramps off the 0.01 ps print-step grid, so the unseen runs would be refused by the deck's grid check.
+     - The unseen slews are rounded so that the ramp lies on the grid (7.072, 14.144, 28.288, 56.568, 113.136 and 226.272 ps); the gate interpolates the table at the slew actually run. A slew on a grid value, or an interval with none, is an error.
+     - ``tests/compare.test`` compare-4.1 and compare-4.2.
+   * - 43
+     - minor
+     - A planted fault judged by rebuilding the whole cell would cost the full 105 runs of DFFHQNx1 at tt in the patched copy, because every cache key holds the digest of the code the patch changes.
+     - The fault's own check, ``make receiver-check``, measures the receiver tables of CLK alone, writes them through the same writer into a one-pin library under ``build/receiver/`` and runs the gate on it: 14 runs for the tables and 24 for the gate.
+     - signoff's faults check in every CI run (``receiver_swap``).

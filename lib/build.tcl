@@ -7,6 +7,7 @@ package require allcorner::driver
 package require allcorner::receiver
 package require allcorner::liberty
 package require allcorner::grid
+package require allcorner::compare
 package provide allcorner::build 1.0
 
 namespace eval build {
@@ -154,23 +155,30 @@ proc build::driver_tables {grid ccs_grid results} {
     return [dict create tables $tables ccs $ccs misses {} worst_charge $worst_charge]
 }
 
-# Characterise and write the fragment of CELL at CORNER; returns a summary
-proc build::characterise {cell corner_name build jobs} {
-    set pending [pending]
-    set flavour [kit::flavour $cell]
-    set liberty_path [kit::liberty_path $flavour]
+# The measurement context of CELL at CORNER, from the kit's TT Liberty of
+# its flavour
+proc build::context {cell corner_name build jobs} {
+    set liberty_path [kit::liberty_path [kit::flavour $cell]]
     kit::write_build $cell $build
     set conventions [kit::conventions $liberty_path]
     set skeleton [kit::skeleton $liberty_path $cell]
     set corner [corner::get $corner_name [dict get $conventions nom_voltage]]
-    set context [deck::context $cell $corner $conventions $skeleton $build $jobs]
+    return [deck::context $cell $corner $conventions $skeleton $build $jobs]
+}
+
+# Characterise and write the fragment of CELL at CORNER; returns a summary
+proc build::characterise {cell corner_name build jobs} {
+    set pending [pending]
+    set context [context $cell $corner_name $build $jobs]
+    set skeleton [dict get $context skeleton]
+    set corner [dict get $context corner]
     set plan [plan $cell $skeleton $pending]
     if {[llength [dict get $plan missing]]} {
         error "$cell has arcs that are neither built nor pending:\n  [join [dict get $plan missing] "\n  "]"
     }
     set misses {}
     set measured [dict create pins {} arcs {}]
-    set summary [dict create cell $cell corner $corner_name worst_charge 0.0]
+    set summary [dict create cell $cell corner $corner_name worst_charge 0.0 receiver_states {}]
 
     foreach item [dict get $plan driver_arcs] {
         lassign $item pin index arc
@@ -199,7 +207,10 @@ proc build::characterise {cell corner_name build jobs} {
             }
         }
         if {$ok} {
-            dict set measured pins $pin [receiver::pin_capacitance $results]
+            set receiver [receiver::tables $results [receiver::pin_slews $skeleton $pin]]
+            dict set measured pins $pin [dict merge [receiver::pin_capacitance $results] \
+                [dict create receiver_capacitance [dict get $receiver receiver_capacitance]]]
+            dict set summary receiver_states $pin [dict get $receiver states]
         }
     }
 
@@ -215,6 +226,9 @@ proc build::characterise {cell corner_name build jobs} {
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
         "setup and hold criterion: none (no constraint tables yet)"]
+    dict for {pin states} [dict get $summary receiver_states] {
+        lappend header "receiver state of $pin: rise [dict get $states rise], fall [dict get $states fall] (the larger total charge)"
+    }
     liberty::fragment $fragment $skeleton $measured $corner_name $header
     dict set summary fragment $fragment
     dict set summary size [file size $fragment]
@@ -245,6 +259,77 @@ proc build::merge {corner_name cells build} {
     set path [file join $build lib $corner_name allcorner_ccs_$corner_name.lib]
     return [liberty::merge $path allcorner_ccs_$corner_name $conventions $corner $fragments \
         "lib/liberty.tcl (bin/allcorner merge $corner_name)"]
+}
+
+# The receiver gate on the written library of a corner: C1 and C2 of every
+# input pin of each cell at the listed unseen slews. Writes one report a
+# cell under build/unseen/ and returns {items N misses M reports PATHS}.
+proc build::unseen {corner_name cells build jobs library_path run} {
+    set unseen [compare::unseen]
+    set total 0
+    set misses {}
+    set reports {}
+    foreach cell $cells {
+        set context [context $cell $corner_name $build $jobs]
+        set pins {}
+        dict for {pin data} [dict get $context skeleton pins] {
+            if {[dict get $data direction] eq "input"} {
+                lappend pins $pin
+            }
+        }
+        set items [compare::receiver_gate $context $library_path $pins $unseen]
+        incr total [llength $items]
+        foreach item $items {
+            if {![dict get $item pass]} {
+                lappend misses [compare::miss_text $cell $item]
+            }
+        }
+        set path [file join $build unseen receiver.$cell.$corner_name.md]
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items $run]
+        close $handle
+        lappend reports $path
+    }
+    return [dict create items $total misses $misses reports $reports]
+}
+
+# The receiver tables of one pin alone: measured, written through the
+# writer into a one-pin library under build/receiver/, and judged by the
+# receiver gate. Returns what build::unseen returns.
+proc build::receiver_pin {cell corner_name pin build jobs run} {
+    set context [context $cell $corner_name $build $jobs]
+    set skeleton [dict get $context skeleton]
+    if {![dict exists $skeleton pins $pin] || [dict get $skeleton pins $pin direction] ne "input"} {
+        error "$pin is not an input pin of $cell"
+    }
+    set results [receiver::characterise $context $pin]
+    set receiver [receiver::tables $results [receiver::pin_slews $skeleton $pin]]
+    set measured [dict create pins [dict create $pin [dict merge [receiver::pin_capacitance $results] \
+        [dict create receiver_capacitance [dict get $receiver receiver_capacitance]]]]]
+    # The cell with this pin only and none of its arcs
+    set data [dict get $skeleton pins $pin]
+    dict set data arcs {}
+    dict set skeleton pins [dict create $pin $data]
+    dict set skeleton state {}
+    set dir [file join $build receiver $corner_name]
+    set fragment [liberty::fragment [file join $dir frag $cell.lib] $skeleton $measured $corner_name \
+        [list "pin $pin alone, for the receiver gate"]]
+    set library [liberty::merge [file join $dir allcorner_ccs_${pin}_$corner_name.lib] \
+        allcorner_ccs_${pin}_$corner_name [dict get $context conventions] [dict get $context corner] \
+        [list $fragment] "lib/liberty.tcl (bin/allcorner receiver $cell $corner_name $pin)"]
+    set items [compare::receiver_gate $context $library [list $pin] [compare::unseen]]
+    set misses {}
+    foreach item $items {
+        if {![dict get $item pass]} {
+            lappend misses [compare::miss_text $cell $item]
+        }
+    }
+    set path [file join $dir receiver.$cell.$pin.md]
+    set handle [open $path w]
+    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library $items $run]
+    close $handle
+    return [dict create items [llength $items] misses $misses reports [list $path]]
 }
 
 # Run cost of the cells and corners built, one line each and a total

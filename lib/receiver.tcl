@@ -88,10 +88,23 @@ proc receiver::point {context pin state slew factor tmax} {
             start [deck::ps $start] end [deck::ps $end] late [deck::ps $late] \
             vmid [expr {$vdd * [dict get $conventions input_threshold_pct_$edge] / 100.0}]]]
     }
+    set wave_section [deck::section $context pin_wave]
+    append control $wave_section
     return [dict create id [format %s_%s_s%g $pin $state $slew] pin $pin state $state \
         slew $slew factor $factor tmax $tmax control $control vdd $vdd \
         sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
-        windows [dict get $stimulus windows]]
+        windows [dict get $stimulus windows] source [dict get $stimulus source] \
+        vmid_rise [expr {$vdd * [dict get $conventions input_threshold_pct_rise] / 100.0}] \
+        vmid_fall [expr {$vdd * [dict get $conventions input_threshold_pct_fall] / 100.0}] \
+        columns [wave_columns $wave_section]]
+}
+
+# The vectors a pin_wave section writes, in order: {i(vclk) v(CLK) ...}
+proc receiver::wave_columns {section} {
+    if {![regexp {wrdata\s+@wave@\s+([^\n]+)} $section -> names]} {
+        error "pin_wave section has no 'wrdata @wave@' line"
+    }
+    return [regexp -all -inline {\S+} $names]
 }
 
 # The input's slew index: the kit's index of the tables that name the pin
@@ -131,37 +144,102 @@ proc receiver::output_loads {skeleton} {
     error "no output load index in the skeleton"
 }
 
-# Charge into the pin over each window (fC), from the driving source's current
+# Charge of a piecewise-linear current between two times inside its samples,
+# the ends interpolated (ps and mA give fC)
+proc receiver::charge {times currents from to} {
+    set total 0.0
+    set previous_t {}
+    foreach t $times i $currents {
+        if {$previous_t ne "" && $t > $from && $previous_t < $to} {
+            set a [expr {max($previous_t, $from)}]
+            set b [expr {min($t, $to)}]
+            set slope [expr {($i - $previous_i) / ($t - $previous_t)}]
+            set ia [expr {$previous_i + $slope * ($a - $previous_t)}]
+            set ib [expr {$previous_i + $slope * ($b - $previous_t)}]
+            set total [expr {$total + 0.5 * ($ia + $ib) * ($b - $a)}]
+        }
+        set previous_t $t
+        set previous_i $i
+    }
+    if {$previous_t eq "" || [lindex $times 0] > $from + 1e-6 || $previous_t < $to - 1e-6} {
+        error "waveform does not cover $from to $to ps"
+    }
+    return $total
+}
+
+# Time (s), source current (A) and pin voltage (V) of a point's pin from the
+# file its pin_wave section wrote
+proc receiver::pin_wave {point wave} {
+    set pin [dict get $point pin]
+    set columns [dict get $point columns]
+    set current_at [lsearch -exact $columns i([dict get $point source])]
+    set voltage_at [lsearch -exact $columns v($pin)]
+    if {$current_at < 0 || $voltage_at < 0} {
+        error "waveform has no i([dict get $point source]) or v($pin) column"
+    }
+    set data [spice::read_wave $wave [llength $columns]]
+    return [list [lindex $data 0] [lindex $data [expr {$current_at + 1}]] \
+        [lindex $data [expr {$voltage_at + 1}]]]
+}
+
+# Charge into the pin over each window (fC), integrated from the driving
+# source's current in the waveform: the whole (capacitance), C1 up to the
+# input's 50 % crossing as ngspice measured it, and C2 after it
 proc receiver::post {point values wave} {
     variable settle_fraction
     variable current_fraction
     set vdd [dict get $point vdd]
+    set pin [dict get $point pin]
+    lassign [pin_wave $point $wave] times currents
+    set times [lmap t $times {expr {$t * 1e12}}]
+    # The source's current is negative while it charges the pin
+    set currents [lmap i $currents {expr {-$i * 1e3}}]
     set result [dict create]
     dict for {edge window} [dict get $point windows] {
-        foreach name {in q i1 i2 v1} {
+        lassign $window start end
+        foreach name {in i1 i2 v1} {
             if {![dict exists $values ${name}_$edge]} {
+                if {$name eq "in"} {
+                    error "pin $pin never crosses 50 % of the swing in the $edge window"
+                }
                 error "run printed no ${name}_$edge"
             }
             set $name [dict get $values ${name}_$edge]
         }
-        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        if {$edge eq "rise"} {
+            set rail $vdd
+            set first_swing [dict get $point vmid_rise]
+        } else {
+            set rail 0.0
+            set first_swing [expr {$vdd - [dict get $point vmid_fall]}]
+        }
+        set second_swing [expr {$vdd - $first_swing}]
         if {abs($v1 - $rail) > $settle_fraction * $vdd} {
             error "unsettled: pin ends the $edge window at $v1 V"
         }
-        # The source's current is negative while it charges the pin
-        set charge [expr {-$q * 1e15}]
+        set charge [charge $times $currents $start $end]
         set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
         if {$sign * $charge <= 0} {
             error "pin charge $charge fC of the $edge edge has the wrong sign"
         }
-        lassign $window start end
         set mean [expr {abs($charge) / ($end - $start)}]
         if {abs(($i1 - $i2) * 1e3) > $current_fraction * $mean} {
-            error "unsettled: pin current moves from [expr {$i2 * 1e3}] to [expr {$i1 * 1e3}] mA at the end of the $edge window"
+            error "unsettled: pin current moves from [format %.6g [expr {$i2 * 1e3}]] to [format %.6g [expr {$i1 * 1e3}]] mA at the end of the $edge window"
+        }
+        set crossing [expr {$in * 1e12}]
+        if {$crossing <= $start || $crossing >= $end} {
+            error "pin $pin crosses 50 % at $crossing ps, outside the $edge window $start to $end ps"
+        }
+        set first [charge $times $currents $start $crossing]
+        set second [expr {$charge - $first}]
+        if {$sign * $first <= 0 || $sign * $second <= 0} {
+            error "pin charge of the $edge edge splits into $first and $second fC at 50 %, not both of its sign"
         }
         dict set result $edge [dict create charge $charge \
             capacitance [expr {abs($charge) / $vdd}] \
-            crossing [expr {$in * 1e12 - $start}]]
+            c1 [expr {abs($first) / $first_swing}] \
+            c2 [expr {abs($second) / $second_swing}] \
+            crossing [expr {$crossing - $start}]]
     }
     return $result
 }
@@ -215,4 +293,53 @@ proc receiver::pin_capacitance {results} {
     dict set capacitance capacitance [expr {max([dict get $capacitance rise_capacitance], \
         [dict get $capacitance fall_capacitance])}]
     return $capacitance
+}
+
+# C1 and C2 tables of one pin on its slew index. Each edge's tables come
+# from one state: the one whose total charge, summed over the slews, is the
+# larger (the first listed on a tie).
+# Returns {receiver_capacitance {receiver_capacitance1_rise {index_1 S values C} ...}
+#          states {rise STATE fall STATE} charges {rise {STATE Q ...} fall {...}}}
+proc receiver::tables {results slews} {
+    set by [dict create]
+    set order {}
+    dict for {id entry} $results {
+        if {![dict exists $entry result]} {
+            error "pin run $id has no result: [dict get $entry void]"
+        }
+        set state [dict get $entry state]
+        if {$state ni $order} {
+            lappend order $state
+        }
+        dict set by $state [dict get $entry slew] [dict get $entry result]
+    }
+    if {![llength $order]} {
+        error "no pin runs for the receiver tables"
+    }
+    set group [dict create]
+    set chosen [dict create]
+    set charges [dict create rise {} fall {}]
+    foreach edge {rise fall} {
+        set best {}
+        foreach state $order {
+            set total 0.0
+            foreach slew $slews {
+                if {![dict exists $by $state $slew]} {
+                    error "state $state has no pin run at slew $slew ps"
+                }
+                set total [expr {$total + abs([dict get $by $state $slew $edge charge])}]
+            }
+            dict set charges $edge $state $total
+            if {$best eq "" || $total > $best_total} {
+                set best $state
+                set best_total $total
+            }
+        }
+        dict set chosen $edge $best
+        foreach part {1 2} {
+            dict set group receiver_capacitance${part}_$edge [dict create index_1 $slews \
+                values [lmap slew $slews {dict get $by $best $slew $edge c$part}]]
+        }
+    }
+    return [dict create receiver_capacitance $group states $chosen charges $charges]
 }

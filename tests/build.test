@@ -84,7 +84,7 @@ proc fake::receiver {context pin} {
     set results [dict create]
     foreach slew {5 10 20 40 80 160 320} {
         dict set results ${pin}_a_s$slew [dict create state a slew $slew result \
-            {rise {charge 0.35 capacitance 0.5 crossing 10.0} fall {charge -0.35 capacitance 0.5 crossing 10.0}}]
+            {rise {charge 0.35 capacitance 0.5 c1 0.45 c2 0.55 crossing 10.0} fall {charge -0.35 capacitance 0.5 c1 0.46 c2 0.54 crossing 10.0}}]
     }
     return $results
 }
@@ -152,6 +152,18 @@ test build-4.1 {merge fails for a cell with no fragment and no row, and passes o
     list $first [string match "*$cell has no fragment at tt and no pending row*" $message] $second \
         [string match "*no fragments to merge for allcorner_ccs_tt" $other]
 } -result {1 1 1 1}
+
+test build-4.2 {the receiver gate fails on a missing library and on one without receiver tables} -body {
+    list [catch {build::unseen tt [list $cell] $scratch 1 [file join $scratch none.lib] test} message] \
+        [string match {kit: Liberty file * does not exist} $message] \
+        [catch {build::unseen tt [list $cell] $scratch 1 [kit::liberty_path R] test} message] \
+        [string match {pin * of DFFHQNx1_ASAP7_75t_R in asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib has 0 receiver_capacitance groups instead of 1} $message]
+} -result {1 1 1 1}
+
+test build-4.3 {one pin rebuilt alone must be an input pin of the cell} -body {
+    list [catch {build::receiver_pin $cell tt QN $scratch 1 test} message] $message \
+        [catch {build::receiver_pin $cell tt SE $scratch 1 test} message] $message
+} -result {1 {QN is not an input pin of DFFHQNx1_ASAP7_75t_R} 1 {SE is not an input pin of DFFHQNx1_ASAP7_75t_R}}
 
 set stats_a {cell A corner tt runs 10 cached 2 voided 1 rerun 1 timestep_too_small 0 cpu 12.0 simulated_ns 10.0 wall 7.0}
 set stats_b {cell B corner tt runs 30 cached 0 voided 3 rerun 2 timestep_too_small 1 cpu 28.0 simulated_ns 30.0 wall 9.0}

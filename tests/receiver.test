@@ -1,4 +1,4 @@
-# Tests for lib/receiver.tcl: the pin capacitance hand check and the choice of state
+# Tests for lib/receiver.tcl: pin capacitance, C1 and C2, their hand checks and the choice of state
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -40,6 +40,95 @@ test receiver-1.4 {an input without states fails} -body {
     receiver::flop_states SE
 } -returnCodes error -result {no input states for pin SE}
 
+# C1 and C2 from a recorded run: a synthetic 1 fF pin (tests/cases/pin_wave.tcl)
+source [file join $repo tests cases pin_wave.tcl]
+set wave [file join $scratch pin.dat]
+
+test receiver-3.1 {a synthetic 1 fF pin gives C1 = C2 = 1 fF on both edges} -body {
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    set result [receiver::post [pin_wave::point 0.7] $values $wave]
+    lmap edge {rise fall} {
+        lmap key {c1 c2 capacitance} {format %.4f [dict get $result $edge $key]}
+    }
+} -result {{1.0000 1.0000 1.0000} {1.0000 1.0000 1.0000}}
+
+test receiver-3.2 {a pin that never crosses 50 % of the swing fails with a clear error} -body {
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    receiver::post [pin_wave::point 0.7] [dict remove $values in_rise] $wave
+} -returnCodes error -result {pin D never crosses 50 % of the swing in the rise window}
+
+test receiver-3.3 {a crossing outside its window fails} -body {
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    dict set values in_fall 7.2e-10
+    receiver::post [pin_wave::point 0.7] $values $wave
+} -returnCodes error -result {pin D crosses 50 % at 720.0 ps, outside the fall window 500.0 to 700.0 ps}
+
+test receiver-3.4 {a run with no settling fails: the pin off its rail, or its current still moving} -body {
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    list [catch {receiver::post [pin_wave::point 0.7] [dict replace $values v1_rise 0.69] $wave} message] $message \
+        [catch {receiver::post [pin_wave::point 0.7] [dict replace $values i2_fall 1e-7] $wave} message] \
+        $message
+} -result {1 {unsettled: pin ends the rise window at 0.69 V} 1 {unsettled: pin current moves from 0.0001 to 0 mA at the end of the fall window}}
+
+test receiver-3.4.1 {settling limits: the rail within 0.5 % of VDD and the current within 1 % of the mean, just inside passes and just past fails} -body {
+    # 0.5 % of 0.7 V is 3.5 mV; the mean current is 0.7 fC / 200 ps = 3.5 uA, 1 % of it 35 nA
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    set point [pin_wave::point 0.7]
+    lmap change {{v1_rise 0.6966} {v1_rise 0.6964} {v1_fall 0.0034} {v1_fall 0.0036}
+            {i2_rise 3.4e-8} {i2_rise 3.6e-8} {i2_fall -3.4e-8} {i2_fall -3.6e-8}} {
+        catch {receiver::post $point [dict replace $values {*}$change] $wave}
+    }
+} -result {0 1 0 1 0 1 0 1}
+
+test receiver-3.5 {a missing waveform file or column fails} -body {
+    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    list [catch {receiver::post [pin_wave::point 0.7] $values [file join $scratch none.dat]} message] $message \
+        [catch {receiver::post [dict replace [pin_wave::point 0.7] pin SE] $values $wave} message] $message
+} -result {1 {waveform file none.dat is missing} 1 {waveform has no i(vd) or v(SE) column}}
+
+test receiver-3.6 {the waveform charge is interpolated at the window ends} -body {
+    set times {0 1 2 3}
+    set currents {0 2 2 0}
+    list [receiver::charge $times $currents 0.5 2.5] [receiver::charge $times $currents 0 3] \
+        [catch {receiver::charge $times $currents 0 4} message] $message
+} -result {3.5 4.0 1 {waveform does not cover 0 to 4 ps}}
+
+# Receiver tables: two states of unequal charge, entered in both orders
+proc state_results {order charges} {
+    set results [dict create]
+    foreach state $order {
+        lassign [dict get $charges $state] rise fall
+        foreach slew {5 20} {
+            dict set results ${state}_s$slew [dict create state $state slew $slew result [dict create \
+                rise [dict create charge $rise c1 [expr {$rise + 0.01 * $slew}] c2 [expr {$rise + 0.5}]] \
+                fall [dict create charge [expr {-$fall}] c1 [expr {$fall + 0.02 * $slew}] c2 [expr {$fall + 0.4}]]]]
+        }
+    }
+    return $results
+}
+
+test receiver-4.1 {CLK: the state with the larger total charge is written, whichever runs first} -body {
+    set charges {stored_0 {0.33 0.30} stored_1 {0.34 0.29}}
+    lmap order {{stored_0 stored_1} {stored_1 stored_0}} {
+        set tables [receiver::tables [state_results $order $charges] {5 20}]
+        list [dict get $tables states] \
+            [dict get $tables receiver_capacitance receiver_capacitance1_rise values] \
+            [dict get $tables receiver_capacitance receiver_capacitance2_fall values]
+    }
+} -result [lrepeat 2 {{rise stored_1 fall stored_0} {0.39 0.54} {0.7 0.7}}]
+
+test receiver-4.2 {the tables carry the slews as their index, C1 and C2 of both edges} -body {
+    set tables [receiver::tables [state_results {a} {a {0.3 0.3}}] {5 20}]
+    dict map {name table} [dict get $tables receiver_capacitance] {dict get $table index_1}
+} -result {receiver_capacitance1_rise {5 20} receiver_capacitance2_rise {5 20} receiver_capacitance1_fall {5 20} receiver_capacitance2_fall {5 20}}
+
+test receiver-4.3 {a void run, or a state without a run at a slew, fails} -body {
+    set results [state_results {a b} {a {0.3 0.3} b {0.2 0.2}}]
+    list [catch {receiver::tables [dict replace $results b_s20 {void {timestep too small}}] {5 20}} message] $message \
+        [catch {receiver::tables [dict remove $results b_s20] {5 20}} message] $message \
+        [catch {receiver::tables {} {5 20}} message] $message
+} -result {1 {pin run b_s20 has no result: timestep too small} 1 {state b has no pin run at slew 20 ps} 1 {no pin runs for the receiver tables}}
+
 # Hand check: two 1 fF capacitors in place of the cell, driven by the same
 # sources and measured by the same code, give C = Q / VDD = 1 fF
 set liberty [kit::liberty_path R]
@@ -52,15 +141,17 @@ set context [dict create cell linear_cap corner $corner conventions $conventions
     circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
         temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
 
-test receiver-2.1 {hand check: 1 fF on D and on CLK reads 1 fF within 1 % at every slew and state} -body {
+test receiver-2.1 {hand check: 1 fF on D and on CLK reads 1 fF within 1 % as capacitance, C1 and C2, at every slew and state} -body {
     set off {}
     foreach pin {D CLK} {
         set results [receiver::characterise $context $pin]
         dict for {id entry} $results {
             foreach edge {rise fall} {
-                set value [dict get $entry result $edge capacitance]
-                if {abs($value - 1.0) > 0.01} {
-                    lappend off $id/$edge=$value
+                foreach key {capacitance c1 c2} {
+                    set value [dict get $entry result $edge $key]
+                    if {abs($value - 1.0) > 0.01} {
+                        lappend off $id/$edge/$key=$value
+                    }
                 }
             }
         }

@@ -1,0 +1,214 @@
+# Tests for lib/compare.tcl: the receiver gate's interpolation, bound,
+# state choice, unseen list, table reader and its own measurement
+
+package require tcltest 2
+namespace import ::tcltest::*
+set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::build
+
+set scratch [file join $repo build tests compare]
+file delete -force $scratch
+file mkdir $scratch
+source [file join $repo tests cases pin_wave.tcl]
+
+# A table whose entries all differ, on the kit's slew index
+set index {5 10 20 40 80 160 320}
+set values {0.41 0.43 0.44 0.46 0.47 0.49 0.52}
+
+test compare-1.1 {interpolation between grid points, in the first and the last interval, and on a point} -body {
+    lmap x {7.5 30 240 320 5} {format %.4f [compare::interpolate $index $values $x]}
+} -result {0.4200 0.4500 0.5050 0.5200 0.4100}
+
+test compare-1.2 {interpolation outside the index, or on a garbled table, fails} -body {
+    list [catch {compare::interpolate $index $values 400} message] $message \
+        [catch {compare::interpolate $index $values 4.9} message] $message \
+        [catch {compare::interpolate {5 20 10} {1 2 3} 15} message] $message \
+        [catch {compare::interpolate {5 10} {1 2 3} 7} message] $message
+} -result {1 {400 lies outside the table index 5 to 320} 1 {4.9 lies outside the table index 5 to 320} 1 {table index 5 20 10 does not increase} 1 {table of 2 index values and 3 values}}
+
+test compare-2.1 {bound of 10 %: a table value just past it fails and one just inside passes, above and below} -body {
+    lmap table {0.5501 0.5499 0.4499 0.4501} {dict get [compare::receiver_item $table 0.5] pass}
+} -result {0 1 0 1}
+
+test compare-2.2 {bound of 0.03 fF where it is the larger: just past fails, just inside passes, above and below} -body {
+    set results [lmap table {0.2301 0.2299 0.1699 0.1701} {dict get [compare::receiver_item $table 0.2] pass}]
+    lappend results [dict get [compare::receiver_item 0.2 0.2] bound]
+} -result {0 1 0 1 0.03}
+
+test compare-3.1 {the gate compares the state of larger total charge, whichever comes first} -body {
+    set a {rise {total 0.33} fall {total 0.30}}
+    set b {rise {total 0.34} fall {total 0.29}}
+    list [compare::larger_state [dict create s0 $a s1 $b] rise] [compare::larger_state [dict create s1 $b s0 $a] rise] \
+        [compare::larger_state [dict create s0 $a s1 $b] fall] [compare::larger_state [dict create s1 $b s0 $a] fall]
+} -result {s1 s1 s0 s0}
+
+test compare-4.1 {the committed unseen list holds the six interval means of both DFFHQNx1 pins, one in each interval} -body {
+    set unseen [compare::unseen]
+    foreach pin {D CLK} {
+        compare::check_unseen_slews $index [dict get $unseen receiver DFFHQNx1 $pin] $pin
+    }
+    dict get $unseen receiver DFFHQNx1 CLK
+} -result {7.072 14.144 28.288 56.568 113.136 226.272}
+
+test compare-4.2 {an unseen slew on a grid value, outside the index, or an interval without one, fails} -body {
+    list [catch {compare::check_unseen_slews {5 10 20} {7 10} T} message] $message \
+        [catch {compare::check_unseen_slews {5 10 20} {7 25} T} message] $message \
+        [catch {compare::check_unseen_slews {5 10 20} {7} T} message] $message
+} -result {1 {T: unseen slew 10 ps is not strictly between two index values of 5 10 20} 1 {T: unseen slew 25 ps is not strictly between two index values of 5 10 20} 1 {T: no unseen slew between 10 and 20 ps}}
+
+test compare-4.3 {a missing or garbled unseen list fails} -body {
+    set garbled [file join $scratch unseen.tcl]
+    set handle [open $garbled w]
+    puts $handle {set unseen {receiver {DFFHQNx1 {D {7.072 fast}}}}}
+    close $handle
+    set empty [file join $scratch empty.tcl]
+    set handle [open $empty w]
+    puts $handle {set unseen {}}
+    close $handle
+    list [catch {compare::unseen [file join $scratch none.tcl]} message] [string match {unseen-point list * is missing} $message] \
+        [catch {compare::unseen $garbled} message] $message \
+        [catch {compare::unseen $empty} message] $message
+} -result {1 1 1 {unseen-point list unseen.tcl: slew 'fast' of DFFHQNx1 D is not a positive number} 1 {unseen-point list empty.tcl has no receiver entry}}
+
+# The gate's own measurement on the synthetic 1 fF pin
+set wave [file join $scratch pin.dat]
+
+test compare-5.1 {the gate's own integration of a synthetic 1 fF pin gives C1 = C2 = 1 fF on both edges} -body {
+    pin_wave::write $wave 0.7 1.0 20.0
+    set result [compare::receiver_post [pin_wave::point 0.7] {} $wave]
+    lmap edge {rise fall} {lmap key {c1 c2 total} {format %.4f [dict get $result $edge $key]}}
+} -result {{1.0000 1.0000 0.7000} {1.0000 1.0000 0.7000}}
+
+test compare-5.2 {a pin that never crosses 50 %, one that has not settled, or a waveform short of the window, fails} -body {
+    # A 400 ps ramp from 300 ps is at 46 % at 490 ps
+    pin_wave::write $wave 0.7 1.0 400.0
+    set slow [catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows {rise {300.0 490.0}}] {} $wave} message]
+    lappend slow $message
+    # A 190 ps ramp is 22 mV short of the rail at 470 ps
+    pin_wave::write $wave 0.7 1.0 190.0
+    set unsettled [catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows {rise {300.0 470.0}}] {} $wave} message]
+    lappend unsettled $message
+    pin_wave::write $wave 0.7 1.0 20.0 650.0
+    set short [catch {compare::receiver_post [pin_wave::point 0.7] {} $wave} message]
+    list $slow $unsettled $short $message
+} -result {{1 {pin D never crosses 50 % in the rise window}} {1 {unsettled: pin D ends the rise window at 0.6784 V}} 1 {waveform does not cover the fall window}}
+
+test compare-5.2.1 {the end of a window within 0.5 % of VDD of its rail passes, just past fails} -body {
+    # A 100 ps cubic ramp from 300 ps is 3.1 mV short of 0.7 V at 396.1 ps
+    # and 3.9 mV short at 395.6 ps; the limit is 3.5 mV
+    pin_wave::write $wave 0.7 1.0 100.0
+    lmap end {396.1 395.6} {
+        catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows [list rise [list 300.0 $end]]] {} $wave}
+    }
+} -result {0 1}
+
+test compare-5.3 {window samples are interpolated at both ends} -body {
+    compare::window_samples {0 1 2 3} {0 2 2 0} {0 1 1 0} 0.5 2.5
+} -result {{0.5 1.0 0.5} {1 2 1} {2 2 1} {2.5 1.0 0.5}}
+
+test compare-5.4 {histogram bins by fixed edges, a value on an edge in the upper bin} -body {
+    compare::histogram {-12 -1 0 0.5 1 11} {-10 0 1 10}
+} -result {1 1 2 1 1}
+
+# Tables read back from a library the writer made
+set liberty [kit::liberty_path R]
+set conventions [kit::conventions $liberty]
+set skeleton [kit::skeleton $liberty DFFHQNx1_ASAP7_75t_R]
+set corner [corner::get tt [dict get $conventions nom_voltage]]
+
+proc one_pin_library {path skeleton conventions corner} {
+    set group [dict create]
+    set k 0
+    foreach name $liberty::receiver_tables {
+        dict set group $name [dict create index_1 $::index values [lmap v $::values {expr {$v + 0.1 * $k}}]]
+        incr k
+    }
+    set measured [dict create pins [dict create D [dict create capacitance 0.5 rise_capacitance 0.5 \
+        fall_capacitance 0.5 rise_capacitance_range {0.5 0.5} fall_capacitance_range {0.5 0.5} \
+        receiver_capacitance $group]]]
+    set data [dict get $skeleton pins D]
+    dict set data arcs {}
+    dict set skeleton pins [dict create D $data]
+    dict set skeleton state {}
+    set fragment [liberty::fragment [file join [file dirname $path] D.frag] $skeleton $measured tt {}]
+    return [liberty::merge $path one $conventions $corner [list $fragment] test]
+}
+
+test compare-6.1 {the four tables of a written pin read back with the template's index} -body {
+    set library [one_pin_library [file join $scratch one.lib] $skeleton $conventions $corner]
+    set tables [compare::written_receiver $library DFFHQNx1_ASAP7_75t_R D]
+    list [dict keys $tables] [dict get $tables receiver_capacitance1_fall index_1] \
+        [dict get $tables receiver_capacitance2_rise values]
+} -result {{receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {5 10 20 40 80 160 320} {0.61 0.63 0.64 0.66 0.67 0.69 0.72}}
+
+test compare-6.2 {a pin without the group, a missing table or a short row fails} -body {
+    set library [one_pin_library [file join $scratch one.lib] $skeleton $conventions $corner]
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    set results [list [catch {compare::written_receiver $library DFFHQNx1_ASAP7_75t_R CLK} message] $message]
+    set cut [file join $scratch cut.lib]
+    foreach {from to} {{receiver_capacitance2_fall (} {receiver_capacitance3_fall (}
+            {"0.61, 0.63, } {"0.63, }} {
+        set handle [open $cut w]
+        puts -nonewline $handle [string map [list $from $to] $text]
+        close $handle
+        lappend results [catch {compare::written_receiver $cut DFFHQNx1_ASAP7_75t_R D} message] $message
+    }
+    set results
+} -result {1 {no pin CLK of DFFHQNx1_ASAP7_75t_R in one.lib} 1 {pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 receiver_capacitance2_fall tables instead of 1} 1 {receiver_capacitance2_rise of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 6 values for 7 index values}}
+
+# Hand check of the gate's own measurement in ngspice: 1 fF capacitors in
+# place of the cell give C1 = C2 = 1 fF within 1 %
+set template [deck::parse [deck::read_file [file join $repo tests cases decks linear_cap.sp]]]
+set linear [dict create cell linear_cap corner $corner conventions $conventions skeleton $skeleton \
+    build $scratch jobs 2 template $template files {} \
+    circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
+
+test compare-7.1 {hand check: the gate reads 1 fF as C1 and C2 within 1 % at unseen slews of D and CLK} -body {
+    set points {}
+    foreach pin {D CLK} state {clk_low stored_0} {
+        foreach slew {7.072 226.272} {
+            lappend points [compare::receiver_point $linear $pin $state $slew 1.0 0.5]
+        }
+    }
+    set off {}
+    dict for {id entry} [deck::run_points $linear $points compare::receiver_post \
+            [list compare::receiver_remake $linear]] {
+        foreach edge {rise fall} {
+            foreach key {c1 c2} {
+                set value [dict get $entry result $edge $key]
+                if {abs($value - 1.0) > 0.01} {
+                    lappend off $id/$edge/$key=$value
+                }
+            }
+        }
+    }
+    list [llength $points] $off
+} -result {4 {}}
+
+# Second measurement of one real point: the gate's code and the product's on
+# the same DFFHQNx1 run agree on C1 and C2
+test compare-7.2 {DFFHQNx1 D at tt, 20 ps, clock low: the gate's C1 and C2 agree with the product's within 0.5 %} -body {
+    set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
+    set product [dict get [deck::run_points $context [list [receiver::point $context D clk_low 20 1.0 0.5]] \
+        receiver::post [list receiver::remake $context]] D_clk_low_s20 result]
+    set gate [dict get [deck::run_points $context [list [compare::receiver_point $context D clk_low 20 1.0 0.5]] \
+        compare::receiver_post [list compare::receiver_remake $context]] unseen_D_clk_low_s20 result]
+    set off {}
+    foreach edge {rise fall} {
+        foreach key {c1 c2} {
+            set a [dict get $product $edge $key]
+            set b [dict get $gate $edge $key]
+            if {abs($a - $b) > 0.005 * $b} {
+                lappend off $edge/$key=$a/$b
+            }
+        }
+    }
+    set off
+} -result {}
+
+file delete -force $scratch
+cleanupTests
