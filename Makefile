@@ -17,7 +17,7 @@ LIB = build/lib/$(CORNER)/allcorner_ccs_$(CORNER).lib
 SAMPLE_LIBS = $(foreach corner,$(SAMPLE_CORNERS),build/lib/$(corner)/allcorner_ccs_$(corner).lib)
 
 # The run that the gate's reports name
-RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "make unseen at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; else echo "make unseen outside a git checkout"; fi)
+RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; else echo "outside a git checkout"; fi)
 
 .PHONY: lib frag sample unseen receiver-check check sta synth signoff test ci bench release clean clean-cache
 
@@ -37,14 +37,14 @@ sample:
 # The receiver gate: C1 and C2 of every input pin at the unseen slews of
 # tests/cases/unseen.tcl, against each sample corner's merged library
 unseen:
-	@for corner in $(SAMPLE_CORNERS); do \
-	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -run "$(RUN)" || exit 1; \
-	done
+	@failed=""; for corner in $(SAMPLE_CORNERS); do \
+	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -run "make unseen $(RUN)" || failed="$$failed $$corner"; \
+	done; [ -z "$$failed" ] || { echo "receiver gate failed at:$$failed"; exit 1; }
 
 # One pin's receiver tables rebuilt alone and judged by the gate (the own
 # check of the receiver_swap fault)
 receiver-check:
-	$(TCLSH) bin/allcorner receiver DFFHQNx1_ASAP7_75t_R tt CLK -j $(JOBS) -run "$(RUN)"
+	$(TCLSH) bin/allcorner receiver DFFHQNx1_ASAP7_75t_R tt CLK -j $(JOBS) -run "make receiver-check $(RUN)"
 
 check:
 	$(TCLSH) tests/all.tcl

@@ -87,18 +87,13 @@ print in_@edge@ out_@edge@ s10_@edge@ s90_@edge@ q_@edge@ v0_@edge@ v1_@edge@
 wrdata @wave@ i(vq) v(QN)
 
 *@ pin
-* Crossing and settling of pin @pin@, driven by its source @source@; the
-* charge is integrated from the pin_wave waveform. The current at @late@ and
-* at the end tells whether it has settled to the pin's leakage.
+* 50 % crossing of pin @pin@ and its voltage at the window's end; the charge
+* is integrated from the pin_wave waveform
 meas tran m_in_@edge@ when v(@pin@)=@vmid@ @edge@=1 td=@start@
-meas tran m_i1_@edge@ find i(@source@) at=@end@
-meas tran m_i2_@edge@ find i(@source@) at=@late@
 meas tran m_v1_@edge@ find v(@pin@) at=@end@
 let in_@edge@ = m_in_@edge@
-let i1_@edge@ = m_i1_@edge@
-let i2_@edge@ = m_i2_@edge@
 let v1_@edge@ = m_v1_@edge@
-print in_@edge@ i1_@edge@ i2_@edge@ v1_@edge@
+print in_@edge@ v1_@edge@
 
 *@ pin_wave
 * Every input's source current and voltage, from which C1 (charge up to the

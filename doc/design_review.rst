@@ -201,31 +201,56 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - signoff's goals check in every CI run.
    * - 38
      - serious
-     - ngspice's ``meas ... integ`` drops part of the first step after a breakpoint and ends on the last sample before a ``to=`` time that falls between samples. With a 1 fF capacitor in place of the cell it read 0.6944 fC instead of 0.7 fC over a 5 ps rising ramp (0.8 % low), and 0.3472 fC instead of 0.35 fC up to the 50 % crossing; on the real cell, whose time step near the crossing can reach the 0.5 ps maximum, C1 could be off by far more.
+     - ngspice's ``meas ... integ`` drops part of the first step after a breakpoint and ends on the last sample before a ``to=`` time that falls between samples. With a 1 fF capacitor in place of the cell it read 0.6944 fC instead of 0.7 fC over a 5 ps rising ramp (0.8 % low), and 0.3472 fC instead of 0.35 fC up to the 50 % crossing. On the real cell, whose time step near the crossing can reach the 0.5 ps maximum, C1 could be off by far more.
      - The pin's charge, its C1 and its C2 are integrated in Tcl from the written waveform of the source current, by trapezoids interpolated at the window ends and at the crossing that ngspice measures. The 1 fF capacitor now reads 1 fF within 0.5 % at every slew.
-     - ``tests/receiver.test`` receiver-2.1 (the 1 fF hand check on C1, C2 and the capacitance in ngspice), receiver-3.1 (a synthetic 1 fF pin, exact), receiver-3.6 (interpolation at the window ends).
+     - ``tests/receiver.test`` receiver-2.1 (the 1 fF hand check on C1, C2 and the capacitance in ngspice), receiver-3.1 (a synthetic pin of 1 fF to 50 % and 2 fF after it), receiver-3.6 (interpolation at the window ends).
    * - 39
+     - serious
+     - D of DFFHQNx1 with the clock low keeps a pin current that falls off as 1/t for nanoseconds. At tt and 56.568 ps it was still 12.2 nA at the end of a 171 ps window and 0.8 nA after 1671 ps, so C2 counted to the window's end grew by 0.4 % for each doubling of the window (0.6391 to 0.6493 fF). The product's old test (the current's change over the last half of the settling time against 1 % of the mean current) passed or failed at random along that tail, so at ss_droop_hot the product reran D at a window twice as long while the gate did not, and every D C2 item of the gate read 0.8 to 1.7 % high.
+     - C2 is counted to the settling time, the last moment at which the current lies more than 1 % of the edge's peak current from its value at the window's end, and a run whose settling time falls in the last half of the settling allowance is rerun with a longer window. The gate applies the same rule in its own code. At tt and 56.568 ps, C2 rise moved from 0.6321 to 0.6328 fF between windows of 171 and 1671 ps.
+     - ``tests/receiver.test`` receiver-3.4 to 3.4.2 and 3.7 (the rule, a tail just inside and just past 1 % and the allowance), ``tests/compare.test`` compare-5.2.2 (the same in the gate).
+   * - 40
+     - minor
+     - The falling edge of D still depends on how long D was high before it, because the slow tail of row 39 is still running when the fall starts. At tt and 5 ps its C2 reads 0.6455 fF after a 106 ps window and 0.6557 fF after 1606 ps (1.6 %); the rising edge, which starts at a fixed 300 ps after power-up, moves by at most 0.24 % over the same windows (at 320 ps).
+     - Still open. The product and the gate use the same stimulus and the same rerun rule, so they compare the same history, and the spread is well inside the 10 % bound. A longer fixed hold before the fall would only move the point on a logarithmic tail.
+     - The settling probe of ``bin/allcorner`` decks during this work; named in the closing note of the receiver issue.
+   * - 41
      - minor
      - A C1 and C2 check that reuses the product's measurement would pass a wrong split as long as the writer copied it faithfully, and one that reads the tables from the measured dict would never see what the writer did to them.
      - The receiver gate reads the four tables back from the written Liberty, finds the 50 % crossing on the waveform's own voltage samples and integrates the charge with its own code. On one real run (D of DFFHQNx1 at tt, 20 ps, clock low) the two measurements agree within 0.5 %.
-     - ``tests/compare.test`` compare-5.1 and compare-7.1 (1 fF by the gate's code, synthetic and in ngspice), compare-7.2 (the real run), compare-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
-   * - 40
-     - minor
-     - The two stored states of CLK of DFFHQNx1 give total charges within 0.3 % of each other (0.3277 against 0.3278 fC at 5 ps, tt), so which one is "larger" changes from slew to slew. The product picks one state for each edge's whole table by the charge summed over the slews; the gate picks by the charge at each unseen slew, so at 113 and 226 ps it compares runs of ``stored_0`` with a table from ``stored_1``.
-     - None needed: the two states' C1 and C2 differ by less than 0.3 %, far inside the bound, and the gate's report names the state it compared at every point. The fragment header names the state of each pin and edge.
-     - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/compare.test`` compare-3.1; the gate's reports under ``reports/``.
-   * - 41
-     - minor
-     - D of DFFHQNx1 splits its charge differently in its two clock states: with the clock low (master open) C2 exceeds C1 at every slew (0.49 against 0.60 fF at 320 ps rise), with the clock high C1 exceeds C2 at 320 ps rise (0.53 against 0.47 fF). A pin-level receiver group holds one of them, the state of larger total charge (clock low).
-     - Still open. Liberty can hold receiver groups under a timing group's ``when``; a state-dependent receiver model is not in the plan. The total charge of the written state is the larger in every run, so the written C1 plus C2 does not understate the load.
-     - The probe of ``bin/allcorner char`` on DFFHQNx1_ASAP7_75t_R at tt during this work; named in the closing note of the receiver issue.
+     - ``tests/compare.test`` compare-5.1 and compare-7.1 (the gate's code on a synthetic pin and on 1 fF in ngspice), compare-7.2 (the real run), compare-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
    * - 42
-     - minor
-     - The geometric means of the kit's neighbouring slews (7.071 ps and so on) give full-swing ramps off the 0.01 ps print-step grid, so the unseen runs would be refused by the deck's grid check.
-     - The unseen slews are rounded so that the ramp lies on the grid (7.072, 14.144, 28.288, 56.568, 113.136 and 226.272 ps); the gate interpolates the table at the slew actually run. A slew on a grid value, or an interval with none, is an error.
-     - ``tests/compare.test`` compare-4.1 and compare-4.2.
+     - serious
+     - CLK's C1 spans only 0.321 to 0.360 fF over the whole slew index, well inside the 10 % bound, so the gate at unseen slews alone passed a library whose values were shifted one index along, whose rise and fall tables were exchanged, or whose tables were flat at their mean (0 misses each, at 0.38, 0.21 and 0.80 of the bound in the worst item). Only the C1 and C2 swap and a factor of 2 were caught.
+     - The gate also runs the table's own seven slews and holds the written value to its own measurement of the same run within 1 %, the two measurements differing only by their code and the 0.0001 fF format. At tt the largest such difference was 0.31 %, at ss_droop_hot 0.02 %.
+     - ``tests/compare.test`` compare-2.3 (1 % just inside and just past, both sides); ``make unseen`` in every CI run.
    * - 43
      - minor
-     - A planted fault judged by rebuilding the whole cell would cost the full 105 runs of DFFHQNx1 at tt in the patched copy, because every cache key holds the digest of the code the patch changes.
-     - The fault's own check, ``make receiver-check``, measures the receiver tables of CLK alone, writes them through the same writer into a one-pin library under ``build/receiver/`` and runs the gate on it: 14 runs for the tables and 24 for the gate.
+     - The two stored states of CLK of DFFHQNx1 differ by less than 0.1 % in total charge, so the product's measurement picks one and the gate's, on the same slews, can pick the other. At tt the product wrote ``stored_0`` for CLK rise and the gate compared ``stored_1``.
+     - None needed: the two states' C1 and C2 differ by at most 0.31 % at the grid slews, inside the gate's 1 %, and both the fragment header and the gate's report name the state.
+     - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/compare.test`` compare-3.1; the gate's reports under ``reports/``.
+   * - 44
+     - minor
+     - D of DFFHQNx1 splits its charge differently in its two clock states. With the clock low (master open) C2 exceeds C1 at every slew (0.49 against 0.60 fF at 320 ps rise), while with the clock high C1 exceeds C2 at 320 ps rise (0.53 against 0.47 fF). A pin-level receiver group holds one of them, the state of larger total charge (clock low).
+     - Still open. Liberty can hold receiver groups under a timing group's ``when``, but a state-dependent receiver model is not in the plan. The total charge of the written state is the larger in every run, so the written C1 plus C2 does not understate the load.
+     - The first receiver probe of DFFHQNx1_ASAP7_75t_R at tt during this work; named in the closing note of the receiver issue.
+   * - 45
+     - minor
+     - The geometric means of the kit's neighbouring slews (7.071 ps and so on) give full-swing ramps off the 0.01 ps print-step grid, so the unseen runs would be refused by the deck's grid check.
+     - The unseen slews are rounded so that the ramp lies on the grid (7.072, 14.144, 28.288, 56.568, 113.136 and 226.272 ps), and the gate interpolates the table at the slew actually run. A slew on a grid value, or an interval with none, is an error.
+     - ``tests/compare.test`` compare-4.1 and compare-4.2.
+   * - 46
+     - minor
+     - A planted fault judged by rebuilding the whole cell would cost every run of DFFHQNx1 at tt again in the patched copy (77 at tt), because every cache key holds the digest of the code the patch changes.
+     - The fault's own check, ``make receiver-check``, measures the receiver tables of CLK alone (14 runs), writes them through the same writer into a one-pin library under ``build/receiver/`` and runs the gate on it (26 runs).
      - signoff's faults check in every CI run (``receiver_swap``).
+   * - 47
+     - minor
+     - The result cache was keyed by the deck and the code, not by the command that measures the run, so a second measurement of the same deck text returned the first one's cached result.
+     - The key also holds the post command and, for a procedure, its arguments and body.
+     - ``tests/spice.test`` spice-5.2.1.
+   * - 48
+     - minor
+     - The first synthetic pin of the receiver tests had C1 equal to C2 and its crossing on a sample, so a C1 and C2 swap in either measurement, or a wrong split at the crossing, left every test passing.
+     - The synthetic pin now takes 1 fF up to 50 % and 2 fF after it, and its samples are shifted 0.037 ps off the crossing and the window ends.
+     - ``tests/receiver.test`` receiver-3.1, ``tests/compare.test`` compare-5.1.

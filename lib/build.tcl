@@ -287,7 +287,8 @@ proc build::unseen {corner_name cells build jobs library_path run} {
         set path [file join $build unseen receiver.$cell.$corner_name.md]
         file mkdir [file dirname $path]
         set handle [open $path w]
-        puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items $run]
+        puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items \
+            "bin/allcorner unseen" $run]
         close $handle
         lappend reports $path
     }
@@ -327,7 +328,8 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
     }
     set path [file join $dir receiver.$cell.$pin.md]
     set handle [open $path w]
-    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library $items $run]
+    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library $items \
+        "bin/allcorner receiver" $run]
     close $handle
     return [dict create items [llength $items] misses $misses reports [list $path]]
 }

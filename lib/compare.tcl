@@ -15,8 +15,14 @@ namespace eval compare {
     # 0.03 fF, whichever is larger
     variable receiver_share 0.10
     variable receiver_floor 0.03
-    # Pin voltage at the end of a window, as a share of the supply
+    # At the table's own slews the written value and the gate's measurement
+    # of the same run differ only by the two codes and the 0.0001 fF format,
+    # so a wrong index, edge or state shows as more than 1 %
+    variable grid_share 0.01
+    # Pin voltage at the end of a window, as a share of the supply, and the
+    # settling of its current, as a share of the edge's peak current
     variable settle_fraction 0.005
+    variable settle_share 0.01
     # Largest time step of a first run (ps)
     variable tmax 0.5
 }
@@ -160,7 +166,7 @@ proc compare::written_receiver {library_path cell pin} {
     return $tables
 }
 
-# One unseen run of a pin: the product's stimulus for the state (the state
+# One gate run of a pin: the product's stimulus for the state (the state
 # is part of what the table means), measured only through the waveform
 proc compare::receiver_point {context pin state slew factor tmax} {
     set conventions [dict get $context conventions]
@@ -173,11 +179,11 @@ proc compare::receiver_point {context pin state slew factor tmax} {
     set control [spice::render [deck::section $context stimulus] \
         [deck::stimulus [dict get $stimulus times] [dict get $stimulus tstop] $load $tmax]]
     append control $section
-    return [dict create id [format unseen_%s_%s_s%g $pin $state $slew] pin $pin state $state \
+    return [dict create id [format gate_%s_%s_s%g $pin $state $slew] pin $pin state $state \
         slew $slew factor $factor tmax $tmax control $control vdd $vdd \
         sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
-        windows [dict get $stimulus windows] source [dict get $stimulus source] \
-        columns [receiver::wave_columns $section] \
+        windows [dict get $stimulus windows] settle [dict get $stimulus settle] \
+        source [dict get $stimulus source] columns [receiver::wave_columns $section] \
         vmid_rise [expr {$vdd * [dict get $conventions input_threshold_pct_rise] / 100.0}] \
         vmid_fall [expr {$vdd * [dict get $conventions input_threshold_pct_fall] / 100.0}]]
 }
@@ -187,11 +193,14 @@ proc compare::receiver_remake {context point change} {
         [dict get $point slew] [dict get $change factor] [dict get $change tmax]]
 }
 
-# C1 and C2 of each edge of an unseen run, from the written waveform:
-# the pin's 50 % crossing is found on its own voltage samples, and the
-# source's charge is summed by trapezoids on either side of it
+# C1 and C2 of each edge of a gate run, from the written waveform. The pin's
+# 50 % crossing is found on its own voltage samples, the current is taken as
+# settled after the last sample that lies more than 1 % of the edge's peak
+# from its final value (the product's definition), and the source's charge
+# is summed by trapezoids on either side of the crossing.
 proc compare::receiver_post {point values wave} {
     variable settle_fraction
+    variable settle_share
     set vdd [dict get $point vdd]
     set pin [dict get $point pin]
     lassign [receiver::pin_wave $point $wave] times currents voltages
@@ -206,45 +215,52 @@ proc compare::receiver_post {point values wave} {
         if {$samples eq ""} {
             error "waveform does not cover the $edge window"
         }
-        # Trapezoids before and after the crossing of vmid, the crossing
-        # segment split where the voltage passes it
-        set before 0.0
-        set after 0.0
+
+        # Crossing, peak and final current; the final current is that of the
+        # last sample the run wrote, not of the next edge's start
         set crossing {}
-        lassign [lindex $samples 0] last_t last_i last_v
-        foreach sample [lrange $samples 1 end] {
+        set peak 0.0
+        set previous {}
+        set final {}
+        foreach sample $samples {
             lassign $sample t i v
-            set dt [expr {$t - $last_t}]
-            set passes [expr {$edge eq "rise" ? ($last_v < $vmid && $v >= $vmid) : ($last_v > $vmid && $v <= $vmid)}]
-            if {$crossing eq "" && $passes} {
-                set x [expr {($vmid - $last_v) / ($v - $last_v)}]
-                set crossing [expr {$last_t + $x * $dt}]
-                set im [expr {$last_i + $x * ($i - $last_i)}]
-                set before [expr {$before + 0.5 * ($last_i + $im) * $x * $dt}]
-                set after [expr {$after + 0.5 * ($im + $i) * (1.0 - $x) * $dt}]
-            } elseif {$crossing eq ""} {
-                set before [expr {$before + 0.5 * ($last_i + $i) * $dt}]
-            } else {
-                set after [expr {$after + 0.5 * ($last_i + $i) * $dt}]
+            set peak [expr {max($peak, abs($i))}]
+            if {![lindex $sample 3]} {
+                set final $i
             }
-            set last_t $t
-            set last_i $i
-            set last_v $v
+            if {$crossing eq "" && $previous ne ""} {
+                lassign $previous last_t last_i last_v
+                if {$edge eq "rise" ? ($last_v < $vmid && $v >= $vmid) : ($last_v > $vmid && $v <= $vmid)} {
+                    set crossing [expr {$last_t + ($vmid - $last_v) / ($v - $last_v) * ($t - $last_t)}]
+                }
+            }
+            set previous $sample
         }
+        lassign $previous last_t last_i last_v
         if {$crossing eq ""} {
             error "pin $pin never crosses 50 % in the $edge window"
         }
         if {abs($last_v - $rail) > $settle_fraction * $vdd} {
             error "unsettled: pin $pin ends the $edge window at [format %.4f $last_v] V"
         }
+
+        # Settling time
+        set settled $crossing
+        foreach sample $samples {
+            lassign $sample t i
+            if {$t > $crossing && abs($i - $final) > $settle_share * $peak} {
+                set settled $t
+            }
+        }
+        if {$settled > $t1 - 0.5e-12 * [dict get $point settle]} {
+            error "unsettled: pin $pin current of the $edge edge still moves at [format %.2f [expr {$settled * 1e12}]] ps"
+        }
+
         # The source's current is negative while it charges the pin
         set first_swing [expr {$edge eq "rise" ? $vmid : $vdd - $vmid}]
-        set c1 [expr {-$before * 1e15 / $first_swing}]
-        set c2 [expr {-$after * 1e15 / ($vdd - $first_swing)}]
-        if {$edge eq "fall"} {
-            set c1 [expr {-$c1}]
-            set c2 [expr {-$c2}]
-        }
+        set sign [expr {$edge eq "rise" ? -1.0 : 1.0}]
+        set c1 [expr {$sign * [trapezoid $samples $t0 $crossing] * 1e15 / $first_swing}]
+        set c2 [expr {$sign * [trapezoid $samples $crossing $settled] * 1e15 / ($vdd - $first_swing)}]
         if {$c1 <= 0 || $c2 <= 0} {
             error "pin $pin $edge charge splits into C1 $c1 and C2 $c2 fF, not both positive"
         }
@@ -253,8 +269,29 @@ proc compare::receiver_post {point values wave} {
     return $result
 }
 
-# Samples {t i v} from t0 to t1, the ends interpolated; empty when the
-# waveform does not cover the window
+# Integral of the current of samples {t i v} from a to b, both inside them
+proc compare::trapezoid {samples a b} {
+    set total 0.0
+    set previous {}
+    foreach sample $samples {
+        lassign $sample t i
+        if {$previous ne ""} {
+            lassign $previous pt pi
+            set lo [expr {max($pt, $a)}]
+            set hi [expr {min($t, $b)}]
+            if {$hi > $lo} {
+                set ilo [expr {$pi + ($i - $pi) * ($lo - $pt) / ($t - $pt)}]
+                set ihi [expr {$pi + ($i - $pi) * ($hi - $pt) / ($t - $pt)}]
+                set total [expr {$total + 0.5 * ($ilo + $ihi) * ($hi - $lo)}]
+            }
+        }
+        set previous $sample
+    }
+    return $total
+}
+
+# Samples {t i v interpolated} from t0 to t1, the ends interpolated where no
+# sample falls on them; empty when the waveform does not cover the window
 proc compare::window_samples {times currents voltages t0 t1} {
     if {![llength $times] || [lindex $times 0] > $t0 || [lindex $times end] < $t1} {
         return {}
@@ -267,23 +304,22 @@ proc compare::window_samples {times currents voltages t0 t1} {
             foreach edge [list $t0 $t1] {
                 if {$pt < $edge && $t > $edge} {
                     set x [expr {($edge - $pt) / ($t - $pt)}]
-                    lappend samples [list $edge [expr {$pi + $x * ($i - $pi)}] [expr {$pv + $x * ($v - $pv)}]]
+                    lappend samples [list $edge [expr {$pi + $x * ($i - $pi)}] [expr {$pv + $x * ($v - $pv)}] 1]
                 }
             }
         }
         if {$t >= $t0 && $t <= $t1} {
-            lappend samples [list $t $i $v]
+            lappend samples [list $t $i $v 0]
         }
         set previous [list $t $i $v]
     }
     return $samples
 }
 
-# The state the gate compares at one slew and edge: the larger total charge
-proc compare::larger_state {by_state edge} {
+# The state of the larger summed charge, the first on a tie: {STATE TOTAL ...}
+proc compare::larger_state {totals} {
     set best {}
-    dict for {state result} $by_state {
-        set total [dict get $result $edge total]
+    dict for {state total} $totals {
         if {$best eq "" || $total > $best_total} {
             set best $state
             set best_total $total
@@ -292,19 +328,28 @@ proc compare::larger_state {by_state edge} {
     return $best
 }
 
-# One gate item: the table's value against the simulated one
-proc compare::receiver_item {table simulated} {
+# One gate item: the table's value against the simulated one, within the
+# specification's bound at an unseen slew and within grid_share at a grid slew
+proc compare::receiver_item {kind table simulated} {
     variable receiver_share
     variable receiver_floor
-    set bound [expr {max($receiver_share * abs($simulated), $receiver_floor)}]
+    variable grid_share
+    switch -- $kind {
+        unseen {set bound [expr {max($receiver_share * abs($simulated), $receiver_floor)}]}
+        grid {set bound [expr {$grid_share * abs($simulated)}]}
+        default {error "no receiver bound for kind $kind"}
+    }
     set error [expr {$table - $simulated}]
-    return [dict create table $table simulated $simulated error $error bound $bound \
+    return [dict create kind $kind table $table simulated $simulated error $error bound $bound \
         pass [expr {abs($error) <= $bound}]]
 }
 
-# The receiver gate of the listed pins of one cell in one written library.
-# Returns a list of items {pin P edge E part C1|C2 slew S state ST table T
-# simulated X error D bound B pass 0|1}; a run that fails is an error.
+# The receiver gate of the listed pins of one cell in one written library,
+# at the listed unseen slews and at the table's own slews. Each edge is
+# compared in the state of the larger charge summed over the table's slews,
+# the product's rule. Returns a list of items {pin P edge E part C1|C2 slew S
+# state ST kind unseen|grid table T simulated X error D bound B pass 0|1};
+# a run that fails is an error.
 proc compare::receiver_gate {context library_path pins unseen} {
     variable tmax
     set cell [dict get $context cell]
@@ -315,17 +360,25 @@ proc compare::receiver_gate {context library_path pins unseen} {
     set listed [dict get $unseen receiver $base]
     set points {}
     set tables [dict create]
+    set slews [dict create]
     foreach pin $pins {
         if {![dict exists $listed $pin]} {
             error "the unseen-point list has no receiver slews for pin $pin of $base"
         }
         set written [written_receiver $library_path $cell $pin]
         dict set tables $pin $written
+        set grid {}
         dict for {name table} $written {
             check_unseen_slews [dict get $table index_1] [dict get $listed $pin] "$name of $cell $pin"
+            if {$grid ne "" && [dict get $table index_1] ne $grid} {
+                error "the receiver tables of $cell $pin have different indices"
+            }
+            set grid [dict get $table index_1]
         }
+        dict set slews $pin [lsort -real [concat $grid [dict get $listed $pin]]]
+        dict set slews $pin,grid $grid
         foreach state [receiver::flop_states $pin] {
-            foreach slew [dict get $listed $pin] {
+            foreach slew [dict get $slews $pin] {
                 lappend points [receiver_point $context $pin $state $slew 1.0 $tmax]
             }
         }
@@ -334,24 +387,35 @@ proc compare::receiver_gate {context library_path pins unseen} {
         [list compare::receiver_remake $context]]
     set items {}
     foreach pin $pins {
-        foreach slew [dict get $listed $pin] {
-            set by_state [dict create]
-            foreach state [receiver::flop_states $pin] {
-                set id [format unseen_%s_%s_s%g $pin $state $slew]
+        set by_state [dict create]
+        foreach state [receiver::flop_states $pin] {
+            foreach slew [dict get $slews $pin] {
+                set id [format gate_%s_%s_s%g $pin $state $slew]
                 set entry [dict get $results $id]
                 if {![dict exists $entry result]} {
-                    error "unseen run $id of $cell failed: [dict get $entry void]"
+                    error "gate run $id of $cell failed: [dict get $entry void]"
                 }
-                dict set by_state $state [dict get $entry result]
+                dict set by_state $state $slew [dict get $entry result]
             }
-            foreach edge {rise fall} {
-                set state [larger_state $by_state $edge]
+        }
+        foreach edge {rise fall} {
+            set totals [dict create]
+            dict for {state runs} $by_state {
+                set sum 0.0
+                foreach slew [dict get $slews $pin,grid] {
+                    set sum [expr {$sum + [dict get $runs $slew $edge total]}]
+                }
+                dict set totals $state $sum
+            }
+            set state [larger_state $totals]
+            foreach slew [dict get $slews $pin] {
+                set kind [expr {$slew in [dict get $slews $pin,grid] ? "grid" : "unseen"}]
                 foreach part {1 2} {
                     set table [dict get $tables $pin receiver_capacitance${part}_$edge]
                     set value [interpolate [dict get $table index_1] [dict get $table values] $slew]
                     lappend items [dict merge [dict create pin $pin edge $edge part C$part \
                         slew $slew state $state] \
-                        [receiver_item $value [dict get $by_state $state $edge c$part]]]
+                        [receiver_item $kind $value [dict get $by_state $state $slew $edge c$part]]]
                 }
             }
         }
@@ -380,45 +444,56 @@ proc compare::histogram {errors edges} {
     return $counts
 }
 
-# The gate's report: every item, the worst, a histogram of C1 and C2 errors
-proc compare::receiver_report {cell corner library_path items run} {
-    set lines [list "# C1 and C2 at unseen slews: $cell at $corner" "" \
-        "Made by bin/allcorner unseen (lib/compare.tcl) from [file tail $library_path]; run: $run." \
-        "Bound: 10 % of the simulated value or 0.03 fF, whichever is larger." "" \
-        "| pin | edge | part | slew (ps) | state | table (fF) | ngspice (fF) | error (fF) | error (%) | bound (fF) | result |" \
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    set relative {}
-    set misses 0
-    set worst {}
+# The gate's report: every item, and for each kind its misses, its worst
+# error and a histogram of the C1 and C2 errors
+proc compare::receiver_report {cell corner library_path items command run} {
+    set lines [list "# C1 and C2 against ngspice: $cell at $corner" "" \
+        "Made by $command (lib/compare.tcl) from [file tail $library_path]; run: $run." \
+        "Unseen slews: within 10 % of the simulated value or 0.03 fF, whichever is larger." \
+        "Grid slews: within 1 % of the gate's own measurement of the run the table was built from." "" \
+        "| pin | edge | part | slew (ps) | kind | state | table (fF) | ngspice (fF) | error (fF) | error (%) | bound (fF) | result |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    set relative [dict create unseen {} grid {}]
+    set misses [dict create unseen 0 grid 0]
+    set worst [dict create unseen {} grid {}]
     foreach item $items {
+        set kind [dict get $item kind]
         set percent [expr {100.0 * [dict get $item error] / [dict get $item simulated]}]
-        lappend relative $percent
+        dict lappend relative $kind $percent
         if {![dict get $item pass]} {
-            incr misses
+            dict incr misses $kind
         }
-        if {$worst eq "" || abs($percent) > abs($worst)} {
-            set worst $percent
+        if {[dict get $worst $kind] eq "" || abs($percent) > abs([dict get $worst $kind])} {
+            dict set worst $kind $percent
         }
-        lappend lines [format "| %s | %s | %s | %g | %s | %.4f | %.4f | %+.4f | %+.2f | %.4f | %s |" \
+        lappend lines [format "| %s | %s | %s | %g | %s | %s | %.4f | %.4f | %+.4f | %+.2f | %.4f | %s |" \
             [dict get $item pin] [dict get $item edge] [dict get $item part] [dict get $item slew] \
-            [dict get $item state] [dict get $item table] [dict get $item simulated] \
+            $kind [dict get $item state] [dict get $item table] [dict get $item simulated] \
             [dict get $item error] $percent [dict get $item bound] \
             [expr {[dict get $item pass] ? "pass" : "MISS"}]]
     }
     set edges {-10 -5 -2 -1 0 1 2 5 10}
-    set counts [histogram $relative $edges]
-    lappend lines "" "Error histogram (table minus ngspice, % of ngspice), C1 and C2 together:" ""
-    lappend lines "| error (%) | count |" "| --- | --- |"
-    for {set k 0} {$k < [llength $counts]} {incr k} {
-        if {$k == 0} {
-            set label "below [lindex $edges 0]"
-        } elseif {$k == [llength $edges]} {
-            set label "[lindex $edges end] and above"
-        } else {
-            set label "[lindex $edges [expr {$k - 1}]] to [lindex $edges $k]"
+    foreach kind {unseen grid} {
+        set values [dict get $relative $kind]
+        lappend lines "" "Errors at $kind slews (table minus ngspice, % of ngspice), C1 and C2 together:" ""
+        lappend lines "| error (%) | count |" "| --- | --- |"
+        set counts [histogram $values $edges]
+        for {set k 0} {$k < [llength $counts]} {incr k} {
+            if {$k == 0} {
+                set label "below [lindex $edges 0]"
+            } elseif {$k == [llength $edges]} {
+                set label "[lindex $edges end] and above"
+            } else {
+                set label "[lindex $edges [expr {$k - 1}]] to [lindex $edges $k]"
+            }
+            lappend lines "| $label | [lindex $counts $k] |"
         }
-        lappend lines "| $label | [lindex $counts $k] |"
+        if {[llength $values]} {
+            lappend lines "" [format "%s: %d items, %d misses, worst %+.2f %%." $kind [llength $values] \
+                [dict get $misses $kind] [dict get $worst $kind]]
+        } else {
+            lappend lines "" "$kind: no items."
+        }
     }
-    lappend lines "" [format "%d items, %d misses, worst %+.2f %%." [llength $items] $misses $worst]
     return [join $lines \n]\n
 }

@@ -534,11 +534,20 @@ proc liberty::read_fragment {path} {
     if {![regexp -line {^   templates (.*)$} $text -> templates] || [catch {llength $templates}]} {
         error "liberty: fragment [file tail $path] has no templates line"
     }
-    set body [string range $text [expr {[string first "*/\n" $text] + 3}] end]
+    set end [string first "*/\n" $text]
+    set body [string range $text [expr {$end + 3}] end]
     if {![regexp {^cell \(([^)]+)\)} $body -> cell]} {
         error "liberty: fragment [file tail $path] holds no cell group"
     }
-    return [dict create cell $cell templates [lindex $templates 0] text $body]
+    # The header's lines but the first and the templates go into the merged library
+    set notes {}
+    foreach line [lrange [split [string range $text 0 [expr {$end - 1}]] \n] 1 end] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "templates *" $line]} {
+            lappend notes $line
+        }
+    }
+    return [dict create cell $cell templates [lindex $templates 0] text $body notes $notes]
 }
 
 proc liberty::unit_pair {unit} {
@@ -568,7 +577,11 @@ proc liberty::merge {path library conventions corner fragments generator} {
             }
             dict set templates $name $template
         }
-        lappend cells [dict get $data text]
+        set cell_text [dict get $data text]
+        if {[llength [dict get $data notes]]} {
+            set cell_text "/* [join [dict get $data notes] "\n   "] */\n$cell_text"
+        }
+        lappend cells $cell_text
     }
     if {![llength $cells]} {
         error "liberty: no fragments to merge for $library"

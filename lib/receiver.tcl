@@ -1,4 +1,4 @@
-# Input pin capacitance from input-ramp runs
+# Input pin capacitance and the C1 and C2 receiver model from input-ramp runs
 
 package require allcorner::deck
 package provide allcorner::receiver 1.0
@@ -6,9 +6,12 @@ package provide allcorner::receiver 1.0
 namespace eval receiver {
     # Pin voltage at the ends of a window, as a share of the supply
     variable settle_fraction 0.005
-    # Change of the source current over the last half of the settling time,
-    # as a share of the mean current over the window
-    variable current_fraction 0.01
+    # The current has settled once it stays within this share of the edge's
+    # peak current of its value at the window's end. Some D inputs keep a
+    # tail that falls off as 1/t for nanoseconds, so charge is counted to
+    # that time and not to the window's end, which would make C2 depend on
+    # the window.
+    variable settle_share 0.01
     # Largest time step of a first run (ps)
     variable tmax 0.5
 }
@@ -82,10 +85,8 @@ proc receiver::point {context pin state slew factor tmax} {
         [deck::stimulus [dict get $stimulus times] [dict get $stimulus tstop] $load $tmax]]
     dict for {edge window} [dict get $stimulus windows] {
         lassign $window start end
-        set late [expr {$end - 0.5 * [dict get $stimulus settle]}]
         append control [spice::render [deck::section $context pin] [dict create \
-            pin $pin source [dict get $stimulus source] edge $edge \
-            start [deck::ps $start] end [deck::ps $end] late [deck::ps $late] \
+            pin $pin edge $edge start [deck::ps $start] end [deck::ps $end] \
             vmid [expr {$vdd * [dict get $conventions input_threshold_pct_$edge] / 100.0}]]]
     }
     set wave_section [deck::section $context pin_wave]
@@ -93,7 +94,8 @@ proc receiver::point {context pin state slew factor tmax} {
     return [dict create id [format %s_%s_s%g $pin $state $slew] pin $pin state $state \
         slew $slew factor $factor tmax $tmax control $control vdd $vdd \
         sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
-        windows [dict get $stimulus windows] source [dict get $stimulus source] \
+        windows [dict get $stimulus windows] settle [dict get $stimulus settle] \
+        source [dict get $stimulus source] \
         vmid_rise [expr {$vdd * [dict get $conventions input_threshold_pct_rise] / 100.0}] \
         vmid_fall [expr {$vdd * [dict get $conventions input_threshold_pct_fall] / 100.0}] \
         columns [wave_columns $wave_section]]
@@ -182,12 +184,37 @@ proc receiver::pin_wave {point wave} {
         [lindex $data [expr {$voltage_at + 1}]]]
 }
 
+# Last time in a window at which a current differs from its value at the
+# window's end by more than share times its peak; the crossing when it never
+# does after it
+proc receiver::settling_time {times currents start end crossing share} {
+    set peak 0.0
+    set final {}
+    foreach t $times i $currents {
+        if {$t >= $start && $t <= $end} {
+            set peak [expr {max($peak, abs($i))}]
+            set final $i
+        }
+    }
+    if {$final eq ""} {
+        error "waveform has no sample between $start and $end ps"
+    }
+    set settled $crossing
+    foreach t $times i $currents {
+        if {$t > $crossing && $t <= $end && abs($i - $final) > $share * $peak} {
+            set settled $t
+        }
+    }
+    return $settled
+}
+
 # Charge into the pin over each window (fC), integrated from the driving
-# source's current in the waveform: the whole (capacitance), C1 up to the
-# input's 50 % crossing as ngspice measured it, and C2 after it
+# source's current in the waveform: C1 up to the input's 50 % crossing as
+# ngspice measured it, C2 from there until the current has settled, and the
+# capacitance from both
 proc receiver::post {point values wave} {
     variable settle_fraction
-    variable current_fraction
+    variable settle_share
     set vdd [dict get $point vdd]
     set pin [dict get $point pin]
     lassign [pin_wave $point $wave] times currents
@@ -197,7 +224,7 @@ proc receiver::post {point values wave} {
     set result [dict create]
     dict for {edge window} [dict get $point windows] {
         lassign $window start end
-        foreach name {in i1 i2 v1} {
+        foreach name {in v1} {
             if {![dict exists $values ${name}_$edge]} {
                 if {$name eq "in"} {
                     error "pin $pin never crosses 50 % of the swing in the $edge window"
@@ -217,29 +244,26 @@ proc receiver::post {point values wave} {
         if {abs($v1 - $rail) > $settle_fraction * $vdd} {
             error "unsettled: pin ends the $edge window at $v1 V"
         }
-        set charge [charge $times $currents $start $end]
-        set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
-        if {$sign * $charge <= 0} {
-            error "pin charge $charge fC of the $edge edge has the wrong sign"
-        }
-        set mean [expr {abs($charge) / ($end - $start)}]
-        if {abs(($i1 - $i2) * 1e3) > $current_fraction * $mean} {
-            error "unsettled: pin current moves from [format %.6g [expr {$i2 * 1e3}]] to [format %.6g [expr {$i1 * 1e3}]] mA at the end of the $edge window"
-        }
         set crossing [expr {$in * 1e12}]
         if {$crossing <= $start || $crossing >= $end} {
             error "pin $pin crosses 50 % at $crossing ps, outside the $edge window $start to $end ps"
         }
+        set settled [settling_time $times $currents $start $end $crossing $settle_share]
+        if {$settled > $end - 0.5 * [dict get $point settle]} {
+            error "unsettled: pin $pin current of the $edge edge still moves at [format %.2f $settled] ps, within half the settling time of the window's end"
+        }
         set first [charge $times $currents $start $crossing]
-        set second [expr {$charge - $first}]
+        set second [charge $times $currents $crossing $settled]
+        set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
         if {$sign * $first <= 0 || $sign * $second <= 0} {
             error "pin charge of the $edge edge splits into $first and $second fC at 50 %, not both of its sign"
         }
+        set charge [expr {$first + $second}]
         dict set result $edge [dict create charge $charge \
             capacitance [expr {abs($charge) / $vdd}] \
             c1 [expr {abs($first) / $first_swing}] \
             c2 [expr {abs($second) / $second_swing}] \
-            crossing [expr {$crossing - $start}]]
+            crossing [expr {$crossing - $start}] settled [expr {$settled - $start}]]
     }
     return $result
 }

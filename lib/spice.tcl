@@ -200,10 +200,15 @@ proc spice::run_batch {build circuit points post files jobs} {
     set results [dict create]
     set todo {}
     set version [ngspice_version]
+    # Two measurements of the same deck are two results
+    set measure [list $post]
+    if {[info procs ::[lindex $post 0]] ne ""} {
+        lappend measure [info args ::[lindex $post 0]] [info body ::[lindex $post 0]]
+    }
     foreach point $points {
         set id [dict get $point id]
         set single [render [dict get $point control] [wave_field $point wave.dat]]
-        set key [key $circuit $single {*}$files $version]
+        set key [key $circuit $single {*}$files $version {*}$measure]
         set cached [cache_get $build $key]
         if {$cached ne ""} {
             dict set results $id $cached

@@ -1,4 +1,4 @@
-# Tests for lib/compare.tcl: the receiver gate's interpolation, bound,
+# Tests for lib/compare.tcl: the receiver gate's interpolation, bounds,
 # state choice, unseen list, table reader and its own measurement
 
 package require tcltest 2
@@ -27,20 +27,27 @@ test compare-1.2 {interpolation outside the index, or on a garbled table, fails}
         [catch {compare::interpolate {5 10} {1 2 3} 7} message] $message
 } -result {1 {400 lies outside the table index 5 to 320} 1 {4.9 lies outside the table index 5 to 320} 1 {table index 5 20 10 does not increase} 1 {table of 2 index values and 3 values}}
 
-test compare-2.1 {bound of 10 %: a table value just past it fails and one just inside passes, above and below} -body {
-    lmap table {0.5501 0.5499 0.4499 0.4501} {dict get [compare::receiver_item $table 0.5] pass}
+test compare-2.1 {bound of 10 % at an unseen slew: a table value just past it fails and one just inside passes, above and below} -body {
+    lmap table {0.5501 0.5499 0.4499 0.4501} {dict get [compare::receiver_item unseen $table 0.5] pass}
 } -result {0 1 0 1}
 
 test compare-2.2 {bound of 0.03 fF where it is the larger: just past fails, just inside passes, above and below} -body {
-    set results [lmap table {0.2301 0.2299 0.1699 0.1701} {dict get [compare::receiver_item $table 0.2] pass}]
-    lappend results [dict get [compare::receiver_item 0.2 0.2] bound]
+    set results [lmap table {0.2301 0.2299 0.1699 0.1701} {dict get [compare::receiver_item unseen $table 0.2] pass}]
+    lappend results [dict get [compare::receiver_item unseen 0.2 0.2] bound]
 } -result {0 1 0 1 0.03}
 
-test compare-3.1 {the gate compares the state of larger total charge, whichever comes first} -body {
-    set a {rise {total 0.33} fall {total 0.30}}
-    set b {rise {total 0.34} fall {total 0.29}}
-    list [compare::larger_state [dict create s0 $a s1 $b] rise] [compare::larger_state [dict create s1 $b s0 $a] rise] \
-        [compare::larger_state [dict create s0 $a s1 $b] fall] [compare::larger_state [dict create s1 $b s0 $a] fall]
+test compare-2.3 {bound of 1 % at a grid slew, with no floor: just past fails, just inside passes, above and below} -body {
+    set results [lmap table {0.50501 0.50499 0.49499 0.49501} {dict get [compare::receiver_item grid $table 0.5] pass}]
+    lappend results {*}[lmap table {0.2021 0.2019} {dict get [compare::receiver_item grid $table 0.2] pass}]
+} -result {0 1 0 1 0 1}
+
+test compare-2.4 {an item of another kind fails} -body {
+    compare::receiver_item near 0.5 0.5
+} -returnCodes error -result {no receiver bound for kind near}
+
+test compare-3.1 {the gate compares the state of larger summed charge, whichever comes first} -body {
+    list [compare::larger_state {s0 4.33 s1 4.34}] [compare::larger_state {s1 4.34 s0 4.33}] \
+        [compare::larger_state {s0 4.30 s1 4.29}] [compare::larger_state {s1 4.29 s0 4.30}]
 } -result {s1 s1 s0 s0}
 
 test compare-4.1 {the committed unseen list holds the six interval means of both DFFHQNx1 pins, one in each interval} -body {
@@ -74,38 +81,47 @@ test compare-4.3 {a missing or garbled unseen list fails} -body {
 # The gate's own measurement on the synthetic 1 fF pin
 set wave [file join $scratch pin.dat]
 
-test compare-5.1 {the gate's own integration of a synthetic 1 fF pin gives C1 = C2 = 1 fF on both edges} -body {
-    pin_wave::write $wave 0.7 1.0 20.0
+test compare-5.1 {the gate's own integration of a synthetic pin of 1 fF to 50 % and 2 fF after it gives C1 1 fF and C2 2 fF on both edges} -body {
+    pin_wave::write $wave 0.7 1.0 2.0 20.0
     set result [compare::receiver_post [pin_wave::point 0.7] {} $wave]
-    lmap edge {rise fall} {lmap key {c1 c2 total} {format %.4f [dict get $result $edge $key]}}
-} -result {{1.0000 1.0000 0.7000} {1.0000 1.0000 0.7000}}
+    lmap edge {rise fall} {lmap key {c1 c2 total} {format %.3f [dict get $result $edge $key]}}
+} -result {{1.000 2.000 1.050} {1.000 2.000 1.050}}
 
 test compare-5.2 {a pin that never crosses 50 %, one that has not settled, or a waveform short of the window, fails} -body {
-    # A 400 ps ramp from 300 ps is at 46 % at 490 ps
-    pin_wave::write $wave 0.7 1.0 400.0
+    # A 400 ps ramp from 300 ps is at 49.6 % at 490 ps
+    pin_wave::write $wave 0.7 1.0 1.0 400.0
     set slow [catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows {rise {300.0 490.0}}] {} $wave} message]
     lappend slow $message
-    # A 190 ps ramp is 22 mV short of the rail at 470 ps
-    pin_wave::write $wave 0.7 1.0 190.0
-    set unsettled [catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows {rise {300.0 470.0}}] {} $wave} message]
+    # A 190 ps ramp is still short of the rail at 470 ps
+    pin_wave::write $wave 0.7 1.0 1.0 190.0
+    set unsettled [catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows {rise {300.0 470.0}} settle 0.0] {} $wave} message]
     lappend unsettled $message
-    pin_wave::write $wave 0.7 1.0 20.0 650.0
+    pin_wave::write $wave 0.7 1.0 1.0 20.0 650.0
     set short [catch {compare::receiver_post [pin_wave::point 0.7] {} $wave} message]
     list $slow $unsettled $short $message
-} -result {{1 {pin D never crosses 50 % in the rise window}} {1 {unsettled: pin D ends the rise window at 0.6784 V}} 1 {waveform does not cover the fall window}}
+} -result {{1 {pin D never crosses 50 % in the rise window}} {1 {unsettled: pin D ends the rise window at 0.6600 V}} 1 {waveform does not cover the fall window}}
 
 test compare-5.2.1 {the end of a window within 0.5 % of VDD of its rail passes, just past fails} -body {
-    # A 100 ps cubic ramp from 300 ps is 3.1 mV short of 0.7 V at 396.1 ps
-    # and 3.9 mV short at 395.6 ps; the limit is 3.5 mV
-    pin_wave::write $wave 0.7 1.0 100.0
-    lmap end {396.1 395.6} {
-        catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows [list rise [list 300.0 $end]]] {} $wave}
+    # The second half of a 100 ps ramp from 300 ps is 3.3 mV short of 0.7 V
+    # at 397.14 ps and 3.7 mV short at 396.97 ps; the limit is 3.5 mV
+    pin_wave::write $wave 0.7 1.0 1.0 100.0
+    lmap end {397.14 396.97} {
+        catch {compare::receiver_post [dict replace [pin_wave::point 0.7] windows [list rise [list 300.0 $end]] settle 0.0] {} $wave}
     }
 } -result {0 1}
 
+test compare-5.2.2 {current settling, just inside and just past: within 1 % of its peak, by half the settling time before the end} -body {
+    set results {}
+    foreach {share end} {0.009 480.0 0.011 480.0 0.05 449.0 0.05 451.0} {
+        pin_wave::write $wave 0.7 1.0 2.0 20.0 701.0 $share $end
+        lappend results [catch {compare::receiver_post [pin_wave::point 0.7] {} $wave}]
+    }
+    set results
+} -result {0 1 0 1}
+
 test compare-5.3 {window samples are interpolated at both ends} -body {
     compare::window_samples {0 1 2 3} {0 2 2 0} {0 1 1 0} 0.5 2.5
-} -result {{0.5 1.0 0.5} {1 2 1} {2 2 1} {2.5 1.0 0.5}}
+} -result {{0.5 1.0 0.5 1} {1 2 1 0} {2 2 1 0} {2.5 1.0 0.5 1}}
 
 test compare-5.4 {histogram bins by fixed edges, a value on an edge in the upper bin} -body {
     compare::histogram {-12 -1 0 0.5 1 11} {-10 0 1 10}
@@ -196,7 +212,7 @@ test compare-7.2 {DFFHQNx1 D at tt, 20 ps, clock low: the gate's C1 and C2 agree
     set product [dict get [deck::run_points $context [list [receiver::point $context D clk_low 20 1.0 0.5]] \
         receiver::post [list receiver::remake $context]] D_clk_low_s20 result]
     set gate [dict get [deck::run_points $context [list [compare::receiver_point $context D clk_low 20 1.0 0.5]] \
-        compare::receiver_post [list compare::receiver_remake $context]] unseen_D_clk_low_s20 result]
+        compare::receiver_post [list compare::receiver_remake $context]] gate_D_clk_low_s20 result]
     set off {}
     foreach edge {rise fall} {
         foreach key {c1 c2} {

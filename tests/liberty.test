@@ -538,6 +538,15 @@ test liberty-7.4 {a cell that comes in two fragments fails the merge} -body {
     liberty::merge [file join $scratch twice.lib] x $conventions_r $corner_tt [list $path $copy] test
 } -returnCodes error -result {liberty: cell DFFHQNx1_ASAP7_75t_R comes twice, the second time in DFFHQNx1_ASAP7_75t_R.lib}
 
+test liberty-7.5 {the merged library keeps each fragment's header lines above its cell, without the templates line} -body {
+    set text [libtest::read_file [file join $scratch full DFFHQNx1_ASAP7_75t_R.lib]]
+    set noted [libtest::write_file [file join $scratch noted DFFHQNx1_ASAP7_75t_R.lib] \
+        [string map [list "written by lib/liberty.tcl\n" "written by lib/liberty.tcl\n   receiver state of CLK: rise stored_1\n"] $text]]
+    set merged [libtest::read_file [liberty::merge [file join $scratch noted.lib] x $conventions_r $corner_tt [list $noted] test]]
+    list [regexp {  /\* receiver state of CLK: rise stored_1\n +card 7nm_TT, VDD 0.7 V, 25 C \*/\n  cell \(DFFHQNx1_ASAP7_75t_R\)} $merged] \
+        [regexp -all {templates } $merged]
+} -result {1 0}
+
 # CCS grid of each cell
 
 test liberty-8.1 {CCS grid of each first-release cell on its kit index} -body {

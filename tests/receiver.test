@@ -44,44 +44,61 @@ test receiver-1.4 {an input without states fails} -body {
 source [file join $repo tests cases pin_wave.tcl]
 set wave [file join $scratch pin.dat]
 
-test receiver-3.1 {a synthetic 1 fF pin gives C1 = C2 = 1 fF on both edges} -body {
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+test receiver-3.1 {a synthetic pin of 1 fF to 50 % and 2 fF after it gives C1 1 fF and C2 2 fF on both edges} -body {
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0]
     set result [receiver::post [pin_wave::point 0.7] $values $wave]
     lmap edge {rise fall} {
-        lmap key {c1 c2 capacitance} {format %.4f [dict get $result $edge $key]}
+        lmap key {c1 c2 capacitance} {format %.3f [dict get $result $edge $key]}
     }
-} -result {{1.0000 1.0000 1.0000} {1.0000 1.0000 1.0000}}
+} -result {{1.000 2.000 1.500} {1.000 2.000 1.500}}
 
 test receiver-3.2 {a pin that never crosses 50 % of the swing fails with a clear error} -body {
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0]
     receiver::post [pin_wave::point 0.7] [dict remove $values in_rise] $wave
 } -returnCodes error -result {pin D never crosses 50 % of the swing in the rise window}
 
 test receiver-3.3 {a crossing outside its window fails} -body {
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0]
     dict set values in_fall 7.2e-10
     receiver::post [pin_wave::point 0.7] $values $wave
 } -returnCodes error -result {pin D crosses 50 % at 720.0 ps, outside the fall window 500.0 to 700.0 ps}
 
-test receiver-3.4 {a run with no settling fails: the pin off its rail, or its current still moving} -body {
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+test receiver-3.4 {a run with no settling fails: the pin off its rail, or its current still moving late in the window} -body {
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0 701.0 0.05 480.0]
     list [catch {receiver::post [pin_wave::point 0.7] [dict replace $values v1_rise 0.69] $wave} message] $message \
-        [catch {receiver::post [pin_wave::point 0.7] [dict replace $values i2_fall 1e-7] $wave} message] \
-        $message
-} -result {1 {unsettled: pin ends the rise window at 0.69 V} 1 {unsettled: pin current moves from 0.0001 to 0 mA at the end of the fall window}}
+        [catch {receiver::post [pin_wave::point 0.7] $values $wave} message] $message
+} -result {1 {unsettled: pin ends the rise window at 0.69 V} 1 {unsettled: pin D current of the rise edge still moves at 479.94 ps, within half the settling time of the window's end}}
 
-test receiver-3.4.1 {settling limits: the rail within 0.5 % of VDD and the current within 1 % of the mean, just inside passes and just past fails} -body {
-    # 0.5 % of 0.7 V is 3.5 mV; the mean current is 0.7 fC / 200 ps = 3.5 uA, 1 % of it 35 nA
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+test receiver-3.4.1 {settling limits, just inside and just past: the rail within 0.5 % of VDD, the current within 1 % of its peak, and that by half the settling time before the end} -body {
+    # 0.5 % of 0.7 V is 3.5 mV; a tail at 1.1 % or 0.9 % of the peak current
+    # until 480 ps; a tail at 5 % that ends at 449 or 451 ps, against the
+    # window's end of 500 ps less half of 100 ps
     set point [pin_wave::point 0.7]
-    lmap change {{v1_rise 0.6966} {v1_rise 0.6964} {v1_fall 0.0034} {v1_fall 0.0036}
-            {i2_rise 3.4e-8} {i2_rise 3.6e-8} {i2_fall -3.4e-8} {i2_fall -3.6e-8}} {
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0]
+    set results [lmap change {{v1_rise 0.6966} {v1_rise 0.6964} {v1_fall 0.0034} {v1_fall 0.0036}} {
         catch {receiver::post $point [dict replace $values {*}$change] $wave}
+    }]
+    foreach {share end} {0.009 480.0 0.011 480.0 0.05 449.0 0.05 451.0} {
+        set values [pin_wave::write $wave 0.7 1.0 2.0 20.0 701.0 $share $end]
+        lappend results [catch {receiver::post $point $values $wave}]
     }
+    set results
 } -result {0 1 0 1 0 1 0 1}
 
+test receiver-3.4.2 {charge after the settling time is not counted} -body {
+    # A tail at 0.9 % of the peak adds nothing; one at 5 % until 440 ps adds
+    # its charge from 320 to 440 ps to C2, 0.05 * 2 fF * 0.35 V * 1.5 / 10 ps
+    # * 120 ps / 0.35 V = 1.8 fF
+    set results {}
+    foreach {share end} {0.009 480.0 0.05 440.0} {
+        set values [pin_wave::write $wave 0.7 1.0 2.0 20.0 701.0 $share $end]
+        lappend results [format %.2f [dict get [receiver::post [pin_wave::point 0.7] $values $wave] rise c2]]
+    }
+    set results
+} -result {2.00 3.80}
+
 test receiver-3.5 {a missing waveform file or column fails} -body {
-    set values [pin_wave::write $wave 0.7 1.0 20.0]
+    set values [pin_wave::write $wave 0.7 1.0 2.0 20.0]
     list [catch {receiver::post [pin_wave::point 0.7] $values [file join $scratch none.dat]} message] $message \
         [catch {receiver::post [dict replace [pin_wave::point 0.7] pin SE] $values $wave} message] $message
 } -result {1 {waveform file none.dat is missing} 1 {waveform has no i(vd) or v(SE) column}}
@@ -92,6 +109,15 @@ test receiver-3.6 {the waveform charge is interpolated at the window ends} -body
     list [receiver::charge $times $currents 0.5 2.5] [receiver::charge $times $currents 0 3] \
         [catch {receiver::charge $times $currents 0 4} message] $message
 } -result {3.5 4.0 1 {waveform does not cover 0 to 4 ps}}
+
+test receiver-3.7 {the settling time is the last sample more than the share of the peak from the final current} -body {
+    set times {0 1 2 3 4 5 6}
+    list [receiver::settling_time $times {0 10 5 0.2 0.05 0.01 0} 0 6 1.5 0.01] \
+        [receiver::settling_time $times {0 -10 -5 -0.2 -0.05 -0.01 0} 0 6 1.5 0.01] \
+        [receiver::settling_time $times {0 10 5 0.2 0.05 0.01 0} 0 6 1.5 0.03] \
+        [receiver::settling_time $times {0 10 5 0.2 0.25 0.21 0.2} 0 6 1.5 0.01] \
+        [catch {receiver::settling_time $times {0 1 2 3 4 5 6} 7 8 7.5 0.01} message] $message
+} -result {3 3 2 2 1 {waveform has no sample between 7 and 8 ps}}
 
 # Receiver tables: two states of unequal charge, entered in both orders
 proc state_results {order charges} {

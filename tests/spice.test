@@ -162,6 +162,18 @@ test spice-5.2 {the good point comes from the cache the second time} -body {
     expr {[dict get $spice::stats cached] - $before}
 } -result 1
 
+test spice-5.2.1 {the same deck measured by another post command is not taken from the cache} -body {
+    set before [dict get $spice::stats cached]
+    set circuit "* rc test\n.param rload=1k\nv1 a 0 pwl(0 0 10p 1)\nr1 a b {rload}\nc1 b 0 10f\n.options klu\n.tran 0.1p 200p uic\n"
+    set points [list [dict create id fast sim_ns 0.2 control "alterparam rload=1k\nreset\nrun\nmeas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n"]]
+    proc ::double_time {point values wave} {expr {2e12 * [dict get $values t]}}
+    set results [spice::run_batch $scratch $circuit $points ::double_time post-v1 2]
+    proc ::double_time {point values wave} {expr {3e12 * [dict get $values t]}}
+    set again [spice::run_batch $scratch $circuit $points ::double_time post-v1 2]
+    list [expr {[dict get $spice::stats cached] - $before}] \
+        [expr {abs(1.5 * [dict get $results fast result] - [dict get $again fast result]) < 1e-9}]
+} -result {0 1}
+
 test spice-5.3 {ngspice missing from PATH fails} -body {
     set saved $::env(PATH)
     set spice::version {}
