@@ -206,7 +206,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - ``tests/receiver.test`` receiver-2.1 (the 1 fF hand check on C1, C2 and the capacitance in ngspice), receiver-3.1 (a synthetic pin of 1 fF to 50 % and 2 fF after it), receiver-3.6 (interpolation at the window ends).
    * - 39
      - serious
-     - D of DFFHQNx1 with the clock low keeps a pin current that falls off as 1/t for nanoseconds. At tt and 56.568 ps it was still 12.2 nA at the end of a 171 ps window and 0.8 nA after 1671 ps, so C2 counted to the window's end grew by 0.4 % for each doubling of the window (0.6391 to 0.6493 fF). The product's old test (the current's change over the last half of the settling time against 1 % of the mean current) passed or failed at random along that tail, so at ss_droop_hot the product reran D at a window twice as long while the gate did not, and every D C2 item of the gate read 0.8 to 1.7 % high.
+     - D of DFFHQNx1 with the clock low keeps a pin current that falls off as 1/t for nanoseconds. In probe runs of the pin deck with 1 to 64 times the standard settling window, at tt and 56.568 ps, it was still 12.2 nA at the end of a 171 ps window and 0.8 nA after 1671 ps, so C2 counted to the window's end grew by 0.4 % for each doubling of the window (0.6391 to 0.6493 fF). The product's old test (the current's change over the last half of the settling time against 1 % of the mean current) passed or failed at random along that tail, so at ss_droop_hot the product reran D at a window twice as long while the gate did not, and every D C2 item of the gate read 0.8 to 1.7 % high.
      - C2 is counted to the settling time, the last moment at which the current lies more than 1 % of the edge's peak current from its value at the window's end, and a run whose settling time falls in the last half of the settling allowance is rerun with a longer window. The gate applies the same rule in its own code. At tt and 56.568 ps, C2 rise moved from 0.6321 to 0.6328 fF between windows of 171 and 1671 ps.
      - ``tests/receiver.test`` receiver-3.4 to 3.4.2 and 3.7 (the rule, a tail just inside and just past 1 % and the allowance), ``tests/compare.test`` compare-5.2.2 (the same in the gate).
    * - 40
@@ -221,12 +221,12 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - ``tests/compare.test`` compare-5.1 and compare-7.1 (the gate's code on a synthetic pin and on 1 fF in ngspice), compare-7.2 (the real run), compare-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
    * - 42
      - serious
-     - CLK's C1 spans only 0.321 to 0.360 fF over the whole slew index, well inside the 10 % bound, so the gate at unseen slews alone passed a library whose values were shifted one index along, whose rise and fall tables were exchanged, or whose tables were flat at their mean (0 misses each, at 0.38, 0.21 and 0.80 of the bound in the worst item). Only the C1 and C2 swap and a factor of 2 were caught.
-     - The gate also runs the table's own seven slews and holds the written value to its own measurement of the same run within 1 %, the two measurements differing only by their code and the 0.0001 fF format. At tt the largest such difference was 0.31 %, at ss_droop_hot 0.02 %.
+     - CLK's C1 spans only 0.321 to 0.360 fF over the whole slew index, well inside the 10 % bound, so the gate at unseen slews alone passed a library whose values were shifted one index along, whose rise and fall tables were exchanged, or whose tables were flat at their mean (0 misses each, at 0.38, 0.21 and 0.80 of the bound in the worst item, in a probe that rewrote the tt library merged at 3fb1d6d and ran the gate on each version). Only the C1 and C2 swap and a factor of 2 were caught.
+     - The gate also runs the table's own seven slews and holds the written value to its own measurement of the same run within 1 %, the two measurements differing only by their code and the 0.0001 fF format. In the ``.ci/run`` of 689fa47 the largest such difference was 0.31 % at tt and 0.02 % at ss_droop_hot.
      - ``tests/compare.test`` compare-2.3 (1 % just inside and just past, both sides); ``make unseen`` in every CI run.
    * - 43
      - minor
-     - The two stored states of CLK of DFFHQNx1 differ by less than 0.1 % in total charge, so the product's measurement picks one and the gate's, on the same slews, can pick the other. At tt the product wrote ``stored_0`` for CLK rise and the gate compared ``stored_1``.
+     - The two stored states of CLK of DFFHQNx1 differ by less than 0.1 % in total charge, so the product's measurement picks one and the gate's, on the same slews, can pick the other. In the ``.ci/run`` of 689fa47 the product wrote ``stored_0`` for CLK at tt and the gate compared ``stored_1``.
      - None needed: the two states' C1 and C2 differ by at most 0.31 % at the grid slews, inside the gate's 1 %, and both the fragment header and the gate's report name the state.
      - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/compare.test`` compare-3.1; the gate's reports under ``reports/``.
    * - 44

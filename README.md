@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
 | `make lib` | builds the library of the default sample, DFFHQNx1_ASAP7_75t_R at `tt`, into `build/lib/tt/allcorner_ccs_tt.lib` (`make lib CORNER=ss_droop_hot` for another corner) |
 | `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, runs the receiver gate (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
 
-`.ci/run` installs the Debian packages the flow uses and calls `make test`. `make unseen` compares C1 and C2 of every input pin of the merged sample libraries with direct ngspice runs at the slews listed in `tests/cases/unseen.tcl`, none of which a table was built from, and fails on any point outside 10 % or 0.03 fF; its reports go to `build/unseen/`. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the total.
+`.ci/run` installs the Debian packages the flow uses and calls `make test`. `make unseen` compares C1 and C2 of every input pin of the merged sample libraries with direct ngspice runs, measured by its own code. At the slews listed in `tests/cases/unseen.tcl`, none of which a table was built from, it fails on any point outside 10 % or 0.03 fF. At the tables' own slews it fails on any written value more than 1 % from its measurement of the same run. Its reports go to `build/unseen/`. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the total.
 
 ## Tools
 

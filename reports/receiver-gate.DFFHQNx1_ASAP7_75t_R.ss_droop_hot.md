@@ -1,60 +1,117 @@
-# C1 and C2 at unseen slews: DFFHQNx1_ASAP7_75t_R at ss_droop_hot
+# C1 and C2 against ngspice: DFFHQNx1_ASAP7_75t_R at ss_droop_hot
 
-Made by bin/allcorner unseen (lib/compare.tcl) from allcorner_ccs_ss_droop_hot.lib; run: make unseen at commit 3fb1d6d.
-Bound: 10 % of the simulated value or 0.03 fF, whichever is larger.
+Made by bin/allcorner unseen (lib/compare.tcl) from allcorner_ccs_ss_droop_hot.lib; run: make unseen at commit 689fa47.
+Unseen slews: within 10 % of the simulated value or 0.03 fF, whichever is larger.
+Grid slews: within 1 % of the gate's own measurement of the run the table was built from.
 
-| pin | edge | part | slew (ps) | state | table (fF) | ngspice (fF) | error (fF) | error (%) | bound (fF) | result |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK | rise | C1 | 7.072 | stored_1 | 0.2996 | 0.2997 | -0.0001 | -0.04 | 0.0300 | pass |
-| CLK | rise | C2 | 7.072 | stored_1 | 0.5883 | 0.5883 | +0.0000 | +0.00 | 0.0588 | pass |
-| CLK | fall | C1 | 7.072 | stored_1 | 0.3011 | 0.3012 | -0.0002 | -0.05 | 0.0301 | pass |
-| CLK | fall | C2 | 7.072 | stored_1 | 0.5868 | 0.5867 | +0.0001 | +0.02 | 0.0587 | pass |
-| CLK | rise | C1 | 14.144 | stored_1 | 0.3050 | 0.3055 | -0.0005 | -0.16 | 0.0306 | pass |
-| CLK | rise | C2 | 14.144 | stored_1 | 0.5829 | 0.5825 | +0.0004 | +0.07 | 0.0583 | pass |
-| CLK | fall | C1 | 14.144 | stored_1 | 0.3073 | 0.3079 | -0.0006 | -0.18 | 0.0308 | pass |
-| CLK | fall | C2 | 14.144 | stored_1 | 0.5806 | 0.5801 | +0.0005 | +0.09 | 0.0580 | pass |
-| CLK | rise | C1 | 28.288 | stored_1 | 0.3108 | 0.3113 | -0.0004 | -0.14 | 0.0311 | pass |
-| CLK | rise | C2 | 28.288 | stored_1 | 0.5772 | 0.5768 | +0.0004 | +0.07 | 0.0577 | pass |
-| CLK | fall | C1 | 28.288 | stored_1 | 0.3140 | 0.3146 | -0.0006 | -0.18 | 0.0315 | pass |
-| CLK | fall | C2 | 28.288 | stored_1 | 0.5739 | 0.5734 | +0.0005 | +0.09 | 0.0573 | pass |
-| CLK | rise | C1 | 56.568 | stored_1 | 0.3171 | 0.3176 | -0.0005 | -0.17 | 0.0318 | pass |
-| CLK | rise | C2 | 56.568 | stored_1 | 0.5709 | 0.5704 | +0.0005 | +0.09 | 0.0570 | pass |
-| CLK | fall | C1 | 56.568 | stored_1 | 0.3209 | 0.3214 | -0.0006 | -0.17 | 0.0321 | pass |
-| CLK | fall | C2 | 56.568 | stored_1 | 0.5670 | 0.5665 | +0.0005 | +0.09 | 0.0567 | pass |
-| CLK | rise | C1 | 113.136 | stored_1 | 0.3237 | 0.3243 | -0.0006 | -0.18 | 0.0324 | pass |
-| CLK | rise | C2 | 113.136 | stored_1 | 0.5643 | 0.5638 | +0.0006 | +0.10 | 0.0564 | pass |
-| CLK | fall | C1 | 113.136 | stored_1 | 0.3279 | 0.3284 | -0.0005 | -0.16 | 0.0328 | pass |
-| CLK | fall | C2 | 113.136 | stored_1 | 0.5600 | 0.5595 | +0.0005 | +0.09 | 0.0559 | pass |
-| CLK | rise | C1 | 226.272 | stored_1 | 0.3305 | 0.3310 | -0.0006 | -0.17 | 0.0331 | pass |
-| CLK | rise | C2 | 226.272 | stored_1 | 0.5575 | 0.5570 | +0.0006 | +0.10 | 0.0557 | pass |
-| CLK | fall | C1 | 226.272 | stored_1 | 0.3356 | 0.3361 | -0.0005 | -0.16 | 0.0336 | pass |
-| CLK | fall | C2 | 226.272 | stored_1 | 0.5523 | 0.5518 | +0.0005 | +0.10 | 0.0552 | pass |
-| D | rise | C1 | 7.072 | clk_low | 0.3833 | 0.3843 | -0.0009 | -0.24 | 0.0384 | pass |
-| D | rise | C2 | 7.072 | clk_low | 0.6475 | 0.6426 | +0.0049 | +0.76 | 0.0643 | pass |
-| D | fall | C1 | 7.072 | clk_low | 0.3827 | 0.3833 | -0.0006 | -0.16 | 0.0383 | pass |
-| D | fall | C2 | 7.072 | clk_low | 0.6498 | 0.6396 | +0.0102 | +1.60 | 0.0640 | pass |
-| D | rise | C1 | 14.144 | clk_low | 0.3928 | 0.3937 | -0.0008 | -0.21 | 0.0394 | pass |
-| D | rise | C2 | 14.144 | clk_low | 0.6380 | 0.6333 | +0.0047 | +0.75 | 0.0633 | pass |
-| D | fall | C1 | 14.144 | clk_low | 0.3957 | 0.3962 | -0.0005 | -0.13 | 0.0396 | pass |
-| D | fall | C2 | 14.144 | clk_low | 0.6369 | 0.6270 | +0.0099 | +1.57 | 0.0627 | pass |
-| D | rise | C1 | 28.288 | clk_low | 0.4019 | 0.4025 | -0.0005 | -0.14 | 0.0402 | pass |
-| D | rise | C2 | 28.288 | clk_low | 0.6291 | 0.6248 | +0.0043 | +0.68 | 0.0625 | pass |
-| D | fall | C1 | 28.288 | clk_low | 0.4126 | 0.4128 | -0.0002 | -0.05 | 0.0413 | pass |
-| D | fall | C2 | 28.288 | clk_low | 0.6204 | 0.6112 | +0.0091 | +1.49 | 0.0611 | pass |
-| D | rise | C1 | 56.568 | clk_low | 0.4132 | 0.4136 | -0.0004 | -0.10 | 0.0414 | pass |
-| D | rise | C2 | 56.568 | clk_low | 0.6180 | 0.6142 | +0.0038 | +0.62 | 0.0614 | pass |
-| D | fall | C1 | 56.568 | clk_low | 0.4346 | 0.4361 | -0.0015 | -0.35 | 0.0436 | pass |
-| D | fall | C2 | 56.568 | clk_low | 0.5990 | 0.5892 | +0.0098 | +1.66 | 0.0589 | pass |
-| D | rise | C1 | 113.136 | clk_low | 0.4299 | 0.4309 | -0.0010 | -0.23 | 0.0431 | pass |
-| D | rise | C2 | 113.136 | clk_low | 0.6016 | 0.5974 | +0.0041 | +0.69 | 0.0597 | pass |
-| D | fall | C1 | 113.136 | clk_low | 0.4532 | 0.4523 | +0.0009 | +0.19 | 0.0452 | pass |
-| D | fall | C2 | 113.136 | clk_low | 0.5810 | 0.5743 | +0.0067 | +1.16 | 0.0574 | pass |
-| D | rise | C1 | 226.272 | clk_low | 0.4487 | 0.4519 | -0.0032 | -0.72 | 0.0452 | pass |
-| D | rise | C2 | 226.272 | clk_low | 0.5842 | 0.5770 | +0.0072 | +1.25 | 0.0577 | pass |
-| D | fall | C1 | 226.272 | clk_low | 0.4640 | 0.4609 | +0.0031 | +0.67 | 0.0461 | pass |
-| D | fall | C2 | 226.272 | clk_low | 0.5740 | 0.5677 | +0.0063 | +1.11 | 0.0568 | pass |
+| pin | edge | part | slew (ps) | kind | state | table (fF) | ngspice (fF) | error (fF) | error (%) | bound (fF) | result |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| CLK | rise | C1 | 5 | grid | stored_0 | 0.2967 | 0.2967 | +0.0000 | +0.01 | 0.0030 | pass |
+| CLK | rise | C2 | 5 | grid | stored_0 | 0.5763 | 0.5763 | +0.0000 | +0.01 | 0.0058 | pass |
+| CLK | rise | C1 | 7.072 | unseen | stored_0 | 0.2989 | 0.2989 | -0.0001 | -0.03 | 0.0300 | pass |
+| CLK | rise | C2 | 7.072 | unseen | stored_0 | 0.5777 | 0.5747 | +0.0030 | +0.52 | 0.0575 | pass |
+| CLK | rise | C1 | 10 | grid | stored_0 | 0.3019 | 0.3019 | -0.0000 | -0.02 | 0.0030 | pass |
+| CLK | rise | C2 | 10 | grid | stored_0 | 0.5797 | 0.5797 | +0.0000 | +0.00 | 0.0058 | pass |
+| CLK | rise | C1 | 14.144 | unseen | stored_0 | 0.3043 | 0.3048 | -0.0005 | -0.17 | 0.0305 | pass |
+| CLK | rise | C2 | 14.144 | unseen | stored_0 | 0.5787 | 0.5793 | -0.0007 | -0.11 | 0.0579 | pass |
+| CLK | rise | C1 | 20 | grid | stored_0 | 0.3077 | 0.3077 | -0.0000 | -0.02 | 0.0031 | pass |
+| CLK | rise | C2 | 20 | grid | stored_0 | 0.5772 | 0.5772 | -0.0000 | -0.01 | 0.0058 | pass |
+| CLK | rise | C1 | 28.288 | unseen | stored_0 | 0.3104 | 0.3109 | -0.0005 | -0.16 | 0.0311 | pass |
+| CLK | rise | C2 | 28.288 | unseen | stored_0 | 0.5752 | 0.5751 | +0.0001 | +0.02 | 0.0575 | pass |
+| CLK | rise | C1 | 40 | grid | stored_0 | 0.3142 | 0.3142 | -0.0000 | -0.00 | 0.0031 | pass |
+| CLK | rise | C2 | 40 | grid | stored_0 | 0.5723 | 0.5723 | +0.0000 | +0.01 | 0.0057 | pass |
+| CLK | rise | C1 | 56.568 | unseen | stored_0 | 0.3170 | 0.3176 | -0.0006 | -0.18 | 0.0318 | pass |
+| CLK | rise | C2 | 56.568 | unseen | stored_0 | 0.5698 | 0.5692 | +0.0005 | +0.10 | 0.0569 | pass |
+| CLK | rise | C1 | 80 | grid | stored_0 | 0.3210 | 0.3210 | -0.0000 | -0.01 | 0.0032 | pass |
+| CLK | rise | C2 | 80 | grid | stored_0 | 0.5662 | 0.5662 | -0.0000 | -0.01 | 0.0057 | pass |
+| CLK | rise | C1 | 113.136 | unseen | stored_0 | 0.3239 | 0.3245 | -0.0006 | -0.18 | 0.0324 | pass |
+| CLK | rise | C2 | 113.136 | unseen | stored_0 | 0.5636 | 0.5630 | +0.0006 | +0.10 | 0.0563 | pass |
+| CLK | rise | C1 | 160 | grid | stored_0 | 0.3279 | 0.3279 | +0.0000 | +0.00 | 0.0033 | pass |
+| CLK | rise | C2 | 160 | grid | stored_0 | 0.5599 | 0.5599 | +0.0000 | +0.00 | 0.0056 | pass |
+| CLK | rise | C1 | 226.272 | unseen | stored_0 | 0.3308 | 0.3314 | -0.0006 | -0.17 | 0.0331 | pass |
+| CLK | rise | C2 | 226.272 | unseen | stored_0 | 0.5570 | 0.5564 | +0.0006 | +0.10 | 0.0556 | pass |
+| CLK | rise | C1 | 320 | grid | stored_0 | 0.3349 | 0.3349 | +0.0000 | +0.00 | 0.0033 | pass |
+| CLK | rise | C2 | 320 | grid | stored_0 | 0.5529 | 0.5529 | -0.0000 | -0.01 | 0.0055 | pass |
+| CLK | fall | C1 | 5 | grid | stored_0 | 0.2982 | 0.2982 | +0.0000 | +0.01 | 0.0030 | pass |
+| CLK | fall | C2 | 5 | grid | stored_0 | 0.5806 | 0.5806 | -0.0000 | -0.01 | 0.0058 | pass |
+| CLK | fall | C1 | 7.072 | unseen | stored_0 | 0.3008 | 0.3009 | -0.0001 | -0.04 | 0.0301 | pass |
+| CLK | fall | C2 | 7.072 | unseen | stored_0 | 0.5797 | 0.5804 | -0.0007 | -0.13 | 0.0580 | pass |
+| CLK | fall | C1 | 10 | grid | stored_0 | 0.3044 | 0.3044 | +0.0000 | +0.01 | 0.0030 | pass |
+| CLK | fall | C2 | 10 | grid | stored_0 | 0.5784 | 0.5784 | -0.0000 | -0.00 | 0.0058 | pass |
+| CLK | fall | C1 | 14.144 | unseen | stored_0 | 0.3072 | 0.3078 | -0.0005 | -0.18 | 0.0308 | pass |
+| CLK | fall | C2 | 14.144 | unseen | stored_0 | 0.5765 | 0.5764 | +0.0001 | +0.02 | 0.0576 | pass |
+| CLK | fall | C1 | 20 | grid | stored_0 | 0.3112 | 0.3112 | +0.0000 | +0.02 | 0.0031 | pass |
+| CLK | fall | C2 | 20 | grid | stored_0 | 0.5739 | 0.5739 | +0.0000 | +0.01 | 0.0057 | pass |
+| CLK | fall | C1 | 28.288 | unseen | stored_0 | 0.3141 | 0.3146 | -0.0006 | -0.18 | 0.0315 | pass |
+| CLK | fall | C2 | 28.288 | unseen | stored_0 | 0.5715 | 0.5710 | +0.0005 | +0.09 | 0.0571 | pass |
+| CLK | fall | C1 | 40 | grid | stored_0 | 0.3181 | 0.3181 | +0.0000 | +0.00 | 0.0032 | pass |
+| CLK | fall | C2 | 40 | grid | stored_0 | 0.5681 | 0.5681 | +0.0000 | +0.01 | 0.0057 | pass |
+| CLK | fall | C1 | 56.568 | unseen | stored_0 | 0.3210 | 0.3215 | -0.0006 | -0.18 | 0.0322 | pass |
+| CLK | fall | C2 | 56.568 | unseen | stored_0 | 0.5656 | 0.5651 | +0.0004 | +0.08 | 0.0565 | pass |
+| CLK | fall | C1 | 80 | grid | stored_0 | 0.3250 | 0.3250 | -0.0000 | -0.01 | 0.0033 | pass |
+| CLK | fall | C2 | 80 | grid | stored_0 | 0.5620 | 0.5620 | +0.0000 | +0.00 | 0.0056 | pass |
+| CLK | fall | C1 | 113.136 | unseen | stored_0 | 0.3280 | 0.3286 | -0.0006 | -0.17 | 0.0329 | pass |
+| CLK | fall | C2 | 113.136 | unseen | stored_0 | 0.5591 | 0.5586 | +0.0005 | +0.09 | 0.0559 | pass |
+| CLK | fall | C1 | 160 | grid | stored_0 | 0.3323 | 0.3323 | -0.0000 | -0.01 | 0.0033 | pass |
+| CLK | fall | C2 | 160 | grid | stored_0 | 0.5551 | 0.5551 | +0.0000 | +0.00 | 0.0056 | pass |
+| CLK | fall | C1 | 226.272 | unseen | stored_0 | 0.3357 | 0.3363 | -0.0006 | -0.18 | 0.0336 | pass |
+| CLK | fall | C2 | 226.272 | unseen | stored_0 | 0.5518 | 0.5513 | +0.0005 | +0.09 | 0.0551 | pass |
+| CLK | fall | C1 | 320 | grid | stored_0 | 0.3404 | 0.3404 | -0.0000 | -0.01 | 0.0034 | pass |
+| CLK | fall | C2 | 320 | grid | stored_0 | 0.5472 | 0.5472 | +0.0000 | +0.00 | 0.0055 | pass |
+| D | rise | C1 | 5 | grid | clk_low | 0.3792 | 0.3792 | -0.0000 | -0.00 | 0.0038 | pass |
+| D | rise | C2 | 5 | grid | clk_low | 0.6220 | 0.6220 | -0.0000 | -0.00 | 0.0062 | pass |
+| D | rise | C1 | 7.072 | unseen | clk_low | 0.3833 | 0.3843 | -0.0009 | -0.24 | 0.0384 | pass |
+| D | rise | C2 | 7.072 | unseen | clk_low | 0.6219 | 0.6195 | +0.0024 | +0.38 | 0.0620 | pass |
+| D | rise | C1 | 10 | grid | clk_low | 0.3892 | 0.3892 | -0.0000 | -0.01 | 0.0039 | pass |
+| D | rise | C2 | 10 | grid | clk_low | 0.6218 | 0.6218 | -0.0000 | -0.01 | 0.0062 | pass |
+| D | rise | C1 | 14.144 | unseen | clk_low | 0.3928 | 0.3937 | -0.0008 | -0.21 | 0.0394 | pass |
+| D | rise | C2 | 14.144 | unseen | clk_low | 0.6205 | 0.6184 | +0.0021 | +0.34 | 0.0618 | pass |
+| D | rise | C1 | 20 | grid | clk_low | 0.3980 | 0.3980 | +0.0000 | +0.01 | 0.0040 | pass |
+| D | rise | C2 | 20 | grid | clk_low | 0.6186 | 0.6186 | -0.0000 | -0.00 | 0.0062 | pass |
+| D | rise | C1 | 28.288 | unseen | clk_low | 0.4019 | 0.4025 | -0.0005 | -0.14 | 0.0402 | pass |
+| D | rise | C2 | 28.288 | unseen | clk_low | 0.6160 | 0.6162 | -0.0002 | -0.03 | 0.0616 | pass |
+| D | rise | C1 | 40 | grid | clk_low | 0.4075 | 0.4075 | -0.0000 | -0.01 | 0.0041 | pass |
+| D | rise | C2 | 40 | grid | clk_low | 0.6124 | 0.6124 | -0.0000 | -0.00 | 0.0061 | pass |
+| D | rise | C1 | 56.568 | unseen | clk_low | 0.4132 | 0.4136 | -0.0004 | -0.10 | 0.0414 | pass |
+| D | rise | C2 | 56.568 | unseen | clk_low | 0.6074 | 0.6073 | +0.0002 | +0.03 | 0.0607 | pass |
+| D | rise | C1 | 80 | grid | clk_low | 0.4212 | 0.4212 | -0.0000 | -0.00 | 0.0042 | pass |
+| D | rise | C2 | 80 | grid | clk_low | 0.6004 | 0.6004 | -0.0000 | -0.01 | 0.0060 | pass |
+| D | rise | C1 | 113.136 | unseen | clk_low | 0.4299 | 0.4309 | -0.0010 | -0.23 | 0.0431 | pass |
+| D | rise | C2 | 113.136 | unseen | clk_low | 0.5924 | 0.5915 | +0.0009 | +0.16 | 0.0592 | pass |
+| D | rise | C1 | 160 | grid | clk_low | 0.4422 | 0.4422 | +0.0000 | +0.01 | 0.0044 | pass |
+| D | rise | C2 | 160 | grid | clk_low | 0.5812 | 0.5812 | +0.0000 | +0.01 | 0.0058 | pass |
+| D | rise | C1 | 226.272 | unseen | clk_low | 0.4487 | 0.4519 | -0.0032 | -0.72 | 0.0452 | pass |
+| D | rise | C2 | 226.272 | unseen | clk_low | 0.5755 | 0.5724 | +0.0031 | +0.54 | 0.0572 | pass |
+| D | rise | C1 | 320 | grid | clk_low | 0.4579 | 0.4579 | -0.0000 | -0.00 | 0.0046 | pass |
+| D | rise | C2 | 320 | grid | clk_low | 0.5674 | 0.5674 | -0.0000 | -0.00 | 0.0057 | pass |
+| D | fall | C1 | 5 | grid | clk_low | 0.3775 | 0.3775 | +0.0000 | +0.01 | 0.0038 | pass |
+| D | fall | C2 | 5 | grid | clk_low | 0.6132 | 0.6132 | +0.0000 | +0.00 | 0.0061 | pass |
+| D | fall | C1 | 7.072 | unseen | clk_low | 0.3825 | 0.3833 | -0.0007 | -0.19 | 0.0383 | pass |
+| D | fall | C2 | 7.072 | unseen | clk_low | 0.6162 | 0.6117 | +0.0045 | +0.73 | 0.0612 | pass |
+| D | fall | C1 | 10 | grid | clk_low | 0.3896 | 0.3896 | +0.0000 | +0.00 | 0.0039 | pass |
+| D | fall | C2 | 10 | grid | clk_low | 0.6204 | 0.6204 | -0.0000 | -0.01 | 0.0062 | pass |
+| D | fall | C1 | 14.144 | unseen | clk_low | 0.3955 | 0.3962 | -0.0007 | -0.19 | 0.0396 | pass |
+| D | fall | C2 | 14.144 | unseen | clk_low | 0.6162 | 0.6161 | +0.0001 | +0.02 | 0.0616 | pass |
+| D | fall | C1 | 20 | grid | clk_low | 0.4038 | 0.4038 | +0.0000 | +0.01 | 0.0040 | pass |
+| D | fall | C2 | 20 | grid | clk_low | 0.6102 | 0.6102 | +0.0000 | +0.00 | 0.0061 | pass |
+| D | fall | C1 | 28.288 | unseen | clk_low | 0.4121 | 0.4128 | -0.0007 | -0.17 | 0.0413 | pass |
+| D | fall | C2 | 28.288 | unseen | clk_low | 0.6029 | 0.6025 | +0.0004 | +0.07 | 0.0603 | pass |
+| D | fall | C1 | 40 | grid | clk_low | 0.4239 | 0.4239 | -0.0000 | -0.00 | 0.0042 | pass |
+| D | fall | C2 | 40 | grid | clk_low | 0.5927 | 0.5927 | +0.0000 | +0.00 | 0.0059 | pass |
+| D | fall | C1 | 56.568 | unseen | clk_low | 0.4331 | 0.4361 | -0.0030 | -0.69 | 0.0436 | pass |
+| D | fall | C2 | 56.568 | unseen | clk_low | 0.5844 | 0.5815 | +0.0029 | +0.49 | 0.0582 | pass |
+| D | fall | C1 | 80 | grid | clk_low | 0.4460 | 0.4460 | +0.0000 | +0.01 | 0.0045 | pass |
+| D | fall | C2 | 80 | grid | clk_low | 0.5726 | 0.5726 | +0.0000 | +0.00 | 0.0057 | pass |
+| D | fall | C1 | 113.136 | unseen | clk_low | 0.4506 | 0.4523 | -0.0018 | -0.39 | 0.0452 | pass |
+| D | fall | C2 | 113.136 | unseen | clk_low | 0.5693 | 0.5676 | +0.0017 | +0.30 | 0.0568 | pass |
+| D | fall | C1 | 160 | grid | clk_low | 0.4570 | 0.4570 | +0.0000 | +0.01 | 0.0046 | pass |
+| D | fall | C2 | 160 | grid | clk_low | 0.5647 | 0.5647 | -0.0000 | -0.00 | 0.0056 | pass |
+| D | fall | C1 | 226.272 | unseen | clk_low | 0.4601 | 0.4609 | -0.0008 | -0.17 | 0.0461 | pass |
+| D | fall | C2 | 226.272 | unseen | clk_low | 0.5630 | 0.5626 | +0.0005 | +0.09 | 0.0563 | pass |
+| D | fall | C1 | 320 | grid | clk_low | 0.4644 | 0.4644 | -0.0000 | -0.01 | 0.0046 | pass |
+| D | fall | C2 | 320 | grid | clk_low | 0.5607 | 0.5607 | -0.0000 | -0.01 | 0.0056 | pass |
 
-Error histogram (table minus ngspice, % of ngspice), C1 and C2 together:
+Errors at unseen slews (table minus ngspice, % of ngspice), C1 and C2 together:
 
 | error (%) | count |
 | --- | --- |
@@ -62,11 +119,28 @@ Error histogram (table minus ngspice, % of ngspice), C1 and C2 together:
 | -10 to -5 | 0 |
 | -5 to -2 | 0 |
 | -2 to -1 | 0 |
-| -1 to 0 | 22 |
-| 0 to 1 | 19 |
-| 1 to 2 | 7 |
+| -1 to 0 | 27 |
+| 0 to 1 | 21 |
+| 1 to 2 | 0 |
 | 2 to 5 | 0 |
 | 5 to 10 | 0 |
 | 10 and above | 0 |
 
-48 items, 0 misses, worst +1.66 %.
+unseen: 48 items, 0 misses, worst +0.73 %.
+
+Errors at grid slews (table minus ngspice, % of ngspice), C1 and C2 together:
+
+| error (%) | count |
+| --- | --- |
+| below -10 | 0 |
+| -10 to -5 | 0 |
+| -5 to -2 | 0 |
+| -2 to -1 | 0 |
+| -1 to 0 | 28 |
+| 0 to 1 | 28 |
+| 1 to 2 | 0 |
+| 2 to 5 | 0 |
+| 5 to 10 | 0 |
+| 10 and above | 0 |
+
+grid: 56 items, 0 misses, worst -0.02 %.
