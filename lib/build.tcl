@@ -166,6 +166,15 @@ proc build::context {cell corner_name build jobs} {
     return [deck::context $cell $corner $conventions $skeleton $build $jobs]
 }
 
+# Capacitances and receiver tables of an input pin from its runs, and the
+# state of each edge's tables
+proc build::input_pin {skeleton pin results} {
+    set receiver [receiver::tables $results [receiver::pin_slews $skeleton $pin]]
+    set caps [dict merge [receiver::pin_capacitance $results] \
+        [dict create receiver_capacitance [dict get $receiver receiver_capacitance]]]
+    return [list $caps [dict get $receiver states]]
+}
+
 # Characterise and write the fragment of CELL at CORNER; returns a summary
 proc build::characterise {cell corner_name build jobs} {
     set pending [pending]
@@ -207,10 +216,9 @@ proc build::characterise {cell corner_name build jobs} {
             }
         }
         if {$ok} {
-            set receiver [receiver::tables $results [receiver::pin_slews $skeleton $pin]]
-            dict set measured pins $pin [dict merge [receiver::pin_capacitance $results] \
-                [dict create receiver_capacitance [dict get $receiver receiver_capacitance]]]
-            dict set summary receiver_states $pin [dict get $receiver states]
+            lassign [input_pin $skeleton $pin $results] caps states
+            dict set measured pins $pin $caps
+            dict set summary receiver_states $pin $states
         }
     }
 
@@ -279,20 +287,26 @@ proc build::unseen {corner_name cells build jobs library_path run} {
         }
         set items [compare::receiver_gate $context $library_path $pins $unseen]
         incr total [llength $items]
-        foreach item $items {
-            if {![dict get $item pass]} {
-                lappend misses [compare::miss_text $cell $item]
-            }
-        }
         set path [file join $build unseen receiver.$cell.$corner_name.md]
-        file mkdir [file dirname $path]
-        set handle [open $path w]
-        puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items \
-            "bin/allcorner unseen" $run]
-        close $handle
+        lappend misses {*}[gate_report $path $cell $corner_name $library_path $items "bin/allcorner unseen" $run]
         lappend reports $path
     }
     return [dict create items $total misses $misses reports $reports]
+}
+
+# Writes the gate's report and returns its misses
+proc build::gate_report {path cell corner_name library_path items command run} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items $command $run]
+    close $handle
+    set misses {}
+    foreach item $items {
+        if {![dict get $item pass]} {
+            lappend misses [compare::miss_text $cell $item]
+        }
+    }
+    return $misses
 }
 
 # The receiver tables of one pin alone: measured, written through the
@@ -304,10 +318,8 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
     if {![dict exists $skeleton pins $pin] || [dict get $skeleton pins $pin direction] ne "input"} {
         error "$pin is not an input pin of $cell"
     }
-    set results [receiver::characterise $context $pin]
-    set receiver [receiver::tables $results [receiver::pin_slews $skeleton $pin]]
-    set measured [dict create pins [dict create $pin [dict merge [receiver::pin_capacitance $results] \
-        [dict create receiver_capacitance [dict get $receiver receiver_capacitance]]]]]
+    set measured [dict create pins [dict create $pin \
+        [lindex [input_pin $skeleton $pin [receiver::characterise $context $pin]] 0]]]
     # The cell with this pin only and none of its arcs
     set data [dict get $skeleton pins $pin]
     dict set data arcs {}
@@ -320,17 +332,8 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
         allcorner_ccs_${pin}_$corner_name [dict get $context conventions] [dict get $context corner] \
         [list $fragment] "lib/liberty.tcl (bin/allcorner receiver $cell $corner_name $pin)"]
     set items [compare::receiver_gate $context $library [list $pin] [compare::unseen]]
-    set misses {}
-    foreach item $items {
-        if {![dict get $item pass]} {
-            lappend misses [compare::miss_text $cell $item]
-        }
-    }
     set path [file join $dir receiver.$cell.$pin.md]
-    set handle [open $path w]
-    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library $items \
-        "bin/allcorner receiver" $run]
-    close $handle
+    set misses [gate_report $path $cell $corner_name $library $items "bin/allcorner receiver" $run]
     return [dict create items [llength $items] misses $misses reports [list $path]]
 }
 

@@ -361,6 +361,7 @@ proc compare::receiver_gate {context library_path pins unseen} {
     set points {}
     set tables [dict create]
     set slews [dict create]
+    set grids [dict create]
     foreach pin $pins {
         if {![dict exists $listed $pin]} {
             error "the unseen-point list has no receiver slews for pin $pin of $base"
@@ -376,7 +377,7 @@ proc compare::receiver_gate {context library_path pins unseen} {
             set grid [dict get $table index_1]
         }
         dict set slews $pin [lsort -real [concat $grid [dict get $listed $pin]]]
-        dict set slews $pin,grid $grid
+        dict set grids $pin $grid
         foreach state [receiver::flop_states $pin] {
             foreach slew [dict get $slews $pin] {
                 lappend points [receiver_point $context $pin $state $slew 1.0 $tmax]
@@ -402,14 +403,14 @@ proc compare::receiver_gate {context library_path pins unseen} {
             set totals [dict create]
             dict for {state runs} $by_state {
                 set sum 0.0
-                foreach slew [dict get $slews $pin,grid] {
+                foreach slew [dict get $grids $pin] {
                     set sum [expr {$sum + [dict get $runs $slew $edge total]}]
                 }
                 dict set totals $state $sum
             }
             set state [larger_state $totals]
             foreach slew [dict get $slews $pin] {
-                set kind [expr {$slew in [dict get $slews $pin,grid] ? "grid" : "unseen"}]
+                set kind [expr {$slew in [dict get $grids $pin] ? "grid" : "unseen"}]
                 foreach part {1 2} {
                     set table [dict get $tables $pin receiver_capacitance${part}_$edge]
                     set value [interpolate [dict get $table index_1] [dict get $table values] $slew]
