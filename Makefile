@@ -9,6 +9,7 @@ export TMPDIR ?= /tmp
 
 # CI sample
 CORNER ?= tt
+CRITERION ?= pushout
 CELLS ?= DFFHQNx1_ASAP7_75t_R
 SAMPLE_CORNERS = tt ss_droop_hot
 CORNERS ?= $(SAMPLE_CORNERS)
@@ -19,14 +20,14 @@ SAMPLE_LIBS = $(foreach corner,$(SAMPLE_CORNERS),build/lib/$(corner)/allcorner_c
 # The run that the gate's reports name
 RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; else echo "outside a git checkout"; fi)
 
-.PHONY: lib frag sample unseen receiver-check check sta synth signoff test ci bench release clean clean-cache
+.PHONY: lib frag sample unseen receiver-check setup-check hold-check check sta synth signoff test ci bench release clean clean-cache
 
 lib: frag
 	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS)
 
 frag:
 	@for cell in $(CELLS); do \
-	    $(TCLSH) bin/allcorner char $$cell $(CORNER) -j $(JOBS) || exit 1; \
+	    $(TCLSH) bin/allcorner char $$cell $(CORNER) -j $(JOBS) -criterion $(CRITERION) || exit 1; \
 	done
 
 sample:
@@ -34,17 +35,27 @@ sample:
 	    $(MAKE) --no-print-directory lib CORNER=$$corner || exit 1; \
 	done
 
-# The receiver gate: C1 and C2 of every input pin at the unseen slews of
-# tests/cases/unseen.tcl, against each sample corner's merged library
+# The unseen-point gates against each sample corner's merged library: C1
+# and C2 of every input pin at the unseen slews of tests/cases/unseen.tcl,
+# and setup and hold at its slew pairs where the corner has them
 unseen:
 	@failed=""; for corner in $(SAMPLE_CORNERS); do \
-	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -run "make unseen $(RUN)" || failed="$$failed $$corner"; \
-	done; [ -z "$$failed" ] || { echo "receiver gate failed at:$$failed"; exit 1; }
+	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -criterion $(CRITERION) -run "make unseen $(RUN)" || failed="$$failed $$corner"; \
+	done; [ -z "$$failed" ] || { echo "unseen-point gates failed at:$$failed"; exit 1; }
 
 # One pin's receiver tables rebuilt alone and judged by the gate (the own
 # check of the receiver_swap fault)
 receiver-check:
 	$(TCLSH) bin/allcorner receiver DFFHQNx1_ASAP7_75t_R tt CLK -j $(JOBS) -run "make receiver-check $(RUN)"
+
+# One constraint grid point rebuilt alone into the built tt library and the
+# gate's sweep at the unseen pair next to it (the own checks of the
+# bisection_keeps_fail and pushout_wrong_edge faults)
+setup-check:
+	$(TCLSH) bin/allcorner constraint DFFHQNx1_ASAP7_75t_R tt D setup_rising rise_constraint -j $(JOBS) -criterion $(CRITERION) -run "make setup-check $(RUN)"
+
+hold-check:
+	$(TCLSH) bin/allcorner constraint DFFHQNx1_ASAP7_75t_R tt D hold_rising fall_constraint -j $(JOBS) -criterion $(CRITERION) -run "make hold-check $(RUN)"
 
 check:
 	$(TCLSH) tests/all.tcl
@@ -59,7 +70,7 @@ signoff:
 	signoff run signoff/allcorner.toml
 
 clean-cache:
-	rm -rf build/cache build/run build/frag build/lib build/stats build/signoff build/unseen build/receiver
+	rm -rf build/cache build/run build/frag build/lib build/stats build/signoff build/unseen build/receiver build/constraint
 
 # The whole CI sequence: every step runs, and the first failure fails it
 STEPS = check sample unseen sta synth signoff

@@ -1,7 +1,7 @@
 * DFFHQNx1 characterisation deck, shared by the R, L and SL flavours
 *
 * CLK and D are PWL sources of alternating edges (rise first) whose start
-* times c1..c6, d1..d4 and ramps rc1..rc6, rd1..rd4 are parameters, so one
+* times c1..c8, d1..d6 and ramps rc1..rc8, rd1..rd6 are parameters, so one
 * circuit serves every kind of run. An edge that a run does not use is placed
 * after tstop. The sections below '*@' lines are the per-point control blocks.
 *
@@ -12,19 +12,20 @@
 .include "@netlist@"
 
 .param vdd=@vdd@ tstop=2n cload=0.72f tmax=0.5p
-.param c1=10n c2=11n c3=12n c4=13n c5=14n c6=15n
-.param rc1=6.25p rc2=6.25p rc3=6.25p rc4=6.25p rc5=6.25p rc6=6.25p
-.param d1=10n d2=11n d3=12n d4=13n
-.param rd1=6.25p rd2=6.25p rd3=6.25p rd4=6.25p
+.param c1=10n c2=11n c3=12n c4=13n c5=14n c6=15n c7=16n c8=17n
+.param rc1=6.25p rc2=6.25p rc3=6.25p rc4=6.25p rc5=6.25p rc6=6.25p rc7=6.25p rc8=6.25p
+.param d1=10n d2=11n d3=12n d4=13n d5=14n d6=15n
+.param rd1=6.25p rd2=6.25p rd3=6.25p rd4=6.25p rd5=6.25p rd6=6.25p
 .temp @temp@
 .options klu
 
 vvdd VDD 0 pwl(0 0 20p {vdd})
 vvss VSS 0 0
 vclk CLK 0 pwl(0 0 {c1} 0 {c1+rc1} {vdd} {c2} {vdd} {c2+rc2} 0
-+ {c3} 0 {c3+rc3} {vdd} {c4} {vdd} {c4+rc4} 0 {c5} 0 {c5+rc5} {vdd} {c6} {vdd} {c6+rc6} 0)
++ {c3} 0 {c3+rc3} {vdd} {c4} {vdd} {c4+rc4} 0 {c5} 0 {c5+rc5} {vdd} {c6} {vdd} {c6+rc6} 0
++ {c7} 0 {c7+rc7} {vdd} {c8} {vdd} {c8+rc8} 0)
 vd D 0 pwl(0 0 {d1} 0 {d1+rd1} {vdd} {d2} {vdd} {d2+rd2} 0
-+ {d3} 0 {d3+rd3} {vdd} {d4} {vdd} {d4+rd4} 0)
++ {d3} 0 {d3+rd3} {vdd} {d4} {vdd} {d4+rd4} 0 {d5} 0 {d5+rd5} {vdd} {d6} {vdd} {d6+rd6} 0)
 
 xdut VSS VDD CLK D QN @cell@
 
@@ -47,20 +48,28 @@ alterparam c3=@c3@
 alterparam c4=@c4@
 alterparam c5=@c5@
 alterparam c6=@c6@
+alterparam c7=@c7@
+alterparam c8=@c8@
 alterparam rc1=@rc1@
 alterparam rc2=@rc2@
 alterparam rc3=@rc3@
 alterparam rc4=@rc4@
 alterparam rc5=@rc5@
 alterparam rc6=@rc6@
+alterparam rc7=@rc7@
+alterparam rc8=@rc8@
 alterparam d1=@d1@
 alterparam d2=@d2@
 alterparam d3=@d3@
 alterparam d4=@d4@
+alterparam d5=@d5@
+alterparam d6=@d6@
 alterparam rd1=@rd1@
 alterparam rd2=@rd2@
 alterparam rd3=@rd3@
 alterparam rd4=@rd4@
+alterparam rd5=@rd5@
+alterparam rd6=@rd6@
 reset
 run
 
@@ -99,3 +108,8 @@ print in_@edge@ v1_@edge@
 * Every input's source current and voltage, from which C1 (charge up to the
 * 50 % crossing) and C2 (charge after it) are integrated
 wrdata @wave@ i(vclk) v(CLK) i(vd) v(D)
+
+*@ capture
+* Clock, data and output of a constraint run; every crossing and level of
+* its captures is read from this waveform
+wrdata @wave@ v(CLK) v(D) v(QN)

@@ -7,6 +7,7 @@ package require allcorner::driver
 package require allcorner::receiver
 package require allcorner::liberty
 package require allcorner::grid
+package require allcorner::constraint
 package require allcorner::compare
 package provide allcorner::build 1.0
 
@@ -49,12 +50,13 @@ proc build::pending {{path {}}} {
     return $rows
 }
 
-# The pending key that stands for an arc the flow does not build yet
-proc build::todo_key {cell pin arc} {
+# The pending key that stands for an arc the flow does not build yet.
+# Setup and hold are built at every corner but one whose row says not yet.
+proc build::todo_key {cell pin arc corner} {
     variable todo
     set type [dict get $arc timing_type]
     switch -glob -- $type {
-        setup_* - hold_* {return $todo:setup_hold}
+        setup_* - hold_* {return $todo:setup_hold:$corner}
         min_pulse_width {return $todo:min_pulse_width}
         recovery_* {return $todo:recovery}
         removal_* {return $todo:removal}
@@ -67,9 +69,18 @@ proc build::leave_out_key {cell corner} {
     return $project:liberty:$cell/$corner/present
 }
 
-# Clock-to-output arcs are built; every other arc must have a pending row
-proc build::plan {cell skeleton pending} {
+# A constraint arc that misses is left out of the fragment only under its
+# own row
+proc build::arc_key {cell corner pin type} {
+    variable todo
+    return [string map {:todo {}} $todo]:arc:$cell/$corner/$pin/$type
+}
+
+# Clock-to-output arcs are built, and setup and hold unless the corner's
+# row puts them off; every other arc must have a pending row
+proc build::plan {cell skeleton pending corner} {
     set driver_arcs {}
+    set constraint_arcs {}
     set missing {}
     dict for {pin data} [dict get $skeleton pins] {
         set index 0
@@ -81,15 +92,19 @@ proc build::plan {cell skeleton pending} {
             } elseif {![dict exists $arc timing_type]} {
                 lappend missing "$pin arc $index from [dict get $arc related_pin] has no timing_type"
             } else {
-                set key [todo_key $cell $pin $arc]
-                if {![dict exists $pending $key]} {
+                set key [todo_key $cell $pin $arc $corner]
+                if {[dict exists $pending $key]} {
+                    # put off by its row
+                } elseif {[string match *:setup_hold:* $key]} {
+                    lappend constraint_arcs [list $pin $index $arc]
+                } else {
                     lappend missing "$pin [dict get $arc timing_type] from [dict get $arc related_pin] (no pending row $key)"
                 }
             }
             incr index
         }
     }
-    return [dict create driver_arcs $driver_arcs missing $missing]
+    return [dict create driver_arcs $driver_arcs constraint_arcs $constraint_arcs missing $missing]
 }
 
 proc build::arc_grid {arc} {
@@ -176,18 +191,19 @@ proc build::input_pin {skeleton pin results} {
 }
 
 # Characterise and write the fragment of CELL at CORNER; returns a summary
-proc build::characterise {cell corner_name build jobs} {
+proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     set pending [pending]
     set context [context $cell $corner_name $build $jobs]
     set skeleton [dict get $context skeleton]
     set corner [dict get $context corner]
-    set plan [plan $cell $skeleton $pending]
+    set plan [plan $cell $skeleton $pending $corner_name]
     if {[llength [dict get $plan missing]]} {
         error "$cell has arcs that are neither built nor pending:\n  [join [dict get $plan missing] "\n  "]"
     }
     set misses {}
     set measured [dict create pins {} arcs {}]
-    set summary [dict create cell $cell corner $corner_name worst_charge 0.0 receiver_states {}]
+    set summary [dict create cell $cell corner $corner_name worst_charge 0.0 receiver_states {} \
+        constraints {} constraints_left_out {}]
 
     foreach item [dict get $plan driver_arcs] {
         lassign $item pin index arc
@@ -222,6 +238,30 @@ proc build::characterise {cell corner_name build jobs} {
         }
     }
 
+    set constraint_note "setup and hold: not built at $corner_name (pending row [todo_key $cell D {timing_type setup_rising} $corner_name])"
+    if {[llength [dict get $plan constraint_arcs]]} {
+        set constraints [constraint::characterise $context $criterion]
+        dict set summary constraints [dict get $constraints points]
+        set left {}
+        foreach item [dict get $plan constraint_arcs] {
+            lassign $item pin index arc
+            set type [dict get $arc timing_type]
+            set arc_misses [lsearch -all -inline -glob [dict get $constraints misses] "$type * of $pin to *"]
+            if {![llength $arc_misses]} {
+                dict set measured arcs $pin/$index [dict create tables [dict get $constraints tables $pin/$index]]
+                continue
+            }
+            set key [arc_key $cell $corner_name $pin $type]
+            if {[dict exists $pending $key]} {
+                lappend left "$pin $type (pending row $key): [join $arc_misses {; }]"
+            } else {
+                lappend misses {*}$arc_misses
+            }
+        }
+        dict set summary constraints_left_out $left
+        set constraint_note "setup and hold: $criterion criterion, output load [constraint::load $skeleton] fF (the smallest of the kit index)"
+    }
+
     set fragment [file join $build frag $corner_name $cell.lib]
     file delete $fragment
     set key [leave_out_key $cell $corner_name]
@@ -233,7 +273,10 @@ proc build::characterise {cell corner_name build jobs} {
         error "$cell at $corner_name has [llength $misses] misses and no pending row $key:\n  [join $misses "\n  "]"
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
-        "setup and hold criterion: none (no constraint tables yet)"]
+        $constraint_note]
+    foreach line [dict get $summary constraints_left_out] {
+        lappend header "left out: $line"
+    }
     dict for {pin states} [dict get $summary receiver_states] {
         lappend header "receiver state of $pin: rise [dict get $states rise], fall [dict get $states fall] (the larger total charge)"
     }
@@ -269,11 +312,13 @@ proc build::merge {corner_name cells build} {
         "lib/liberty.tcl (bin/allcorner merge $corner_name)"]
 }
 
-# The receiver gate on the written library of a corner: C1 and C2 of every
-# input pin of each cell at the listed unseen slews. Writes one report a
+# The unseen-point gates on the written library of a corner: C1 and C2 of
+# every input pin at the listed unseen slews, and setup and hold at the
+# listed slew pairs where the corner has them. Writes one report a gate and
 # cell under build/unseen/ and returns {items N misses M reports PATHS}.
-proc build::unseen {corner_name cells build jobs library_path run} {
+proc build::unseen {corner_name cells build jobs library_path run {criterion pushout}} {
     set unseen [compare::unseen]
+    set pending [pending]
     set total 0
     set misses {}
     set reports {}
@@ -288,22 +333,119 @@ proc build::unseen {corner_name cells build jobs library_path run} {
         set items [compare::receiver_gate $context $library_path $pins $unseen]
         incr total [llength $items]
         set path [file join $build unseen receiver.$cell.$corner_name.md]
-        lappend misses {*}[gate_report $path $cell $corner_name $library_path $items "bin/allcorner unseen" $run]
+        lappend misses {*}[gate_report $path \
+            [compare::receiver_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
+            $items compare::miss_text $cell]
+        lappend reports $path
+
+        set plan [plan $cell [dict get $context skeleton] $pending $corner_name]
+        if {![llength [dict get $plan constraint_arcs]]} {
+            continue
+        }
+        check_criterion $library_path $cell $criterion
+        set items [compare::constraint_items $context $criterion \
+            [compare::constraint_checks $library_path $cell $unseen]]
+        incr total [llength $items]
+        set path [file join $build unseen constraint.$cell.$corner_name.md]
+        lappend misses {*}[gate_report $path [compare::constraint_report $cell $corner_name $library_path \
+            $criterion $items "bin/allcorner unseen" $run] $items compare::constraint_miss_text $cell]
         lappend reports $path
     }
     return [dict create items $total misses $misses reports $reports]
 }
 
-# Writes the gate's report and returns its misses
-proc build::gate_report {path cell corner_name library_path items command run} {
+# The criterion a library's setup and hold were built with, from the note
+# the merge keeps above the cell
+proc build::check_criterion {library_path cell criterion} {
+    set handle [open $library_path]
+    set text [read $handle]
+    close $handle
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0} {
+        error "no cell $cell in [file tail $library_path]"
+    }
+    set before [string range $text 0 $at]
+    set notes [regexp -all -inline {setup and hold: (\S+) criterion} [string range $before [string last "/*" $before] end]]
+    if {![llength $notes]} {
+        error "[file tail $library_path] records no setup and hold criterion for $cell"
+    }
+    if {[lindex $notes end] ne $criterion} {
+        error "$cell in [file tail $library_path] was built with the [lindex $notes end] criterion, not $criterion"
+    }
+}
+
+# The own check of the constraint faults. The grid point of one table with
+# the largest weight at the table's first unseen pair is rebuilt alone, as
+# a first point, and put into the table of the corner's built library; the
+# gate then sweeps the pair. Returns what build::unseen returns.
+proc build::constraint_check {cell corner_name pin type name build jobs criterion run} {
+    set context [context $cell $corner_name $build $jobs]
+    set library [file join $build lib $corner_name allcorner_ccs_$corner_name.lib]
+    if {![file exists $library]} {
+        error "no built library [file tail $library] to rebuild a point of; build the sample first"
+    }
+    set tables [lmap table [constraint::plan [dict get $context skeleton]] {
+        if {[dict get $table pin] ne $pin || [dict get $table type] ne $type || [dict get $table name] ne $name} continue
+        set table
+    }]
+    if {[llength $tables] != 1} {
+        error "$cell has no $type $name table of pin $pin"
+    }
+    set table [lindex $tables 0]
+    regexp {^([A-Za-z0-9]+)_} $cell -> base
+    set unseen [compare::unseen]
+    if {![dict exists $unseen constraint $base $type $name]} {
+        error "the unseen-point list has no $type $name pairs for $base"
+    }
+    set pair [lindex [dict get $unseen constraint $base $type $name] 0]
+    set written [compare::written_constraint $library $cell $pin $type $name]
+    set row [nearest [dict get $written index_1] [lindex $pair 0]]
+    set column [nearest [dict get $written index_2] [lindex $pair 1]]
+    dict set table index_1 [list [lindex [dict get $written index_1] $row]]
+    dict set table index_2 [list [lindex [dict get $written index_2] $column]]
+
+    set rebuilt [constraint::characterise $context $criterion [list $table]]
+    set entry [dict get $rebuilt points [dict get $table key] 0 0]
+    set misses {}
+    set items {}
+    if {[dict get $entry status] ne "found"} {
+        lappend misses "$cell $type $name of $pin at [lindex [dict get $table index_1] 0] and [lindex [dict get $table index_2] 0] ps, rebuilt alone: search [dict get $entry status]"
+    } else {
+        set values [dict get $written values]
+        lset values $row $column [constraint::written [dict get $entry value]]
+        set value [compare::interpolate2 [dict get $written index_1] [dict get $written index_2] $values {*}$pair]
+        set items [compare::constraint_items $context $criterion [list [dict create \
+            pin $pin type $type table $name pair $pair value $value]]]
+    }
+    set path [file join $build constraint $corner_name check.$cell.$type.$name.md]
+    set command "bin/allcorner constraint (grid point [lindex [dict get $table index_1] 0] by [lindex [dict get $table index_2] 0] ps rebuilt: [dict get $entry status][expr {[dict exists $entry value] ? ", [dict get $entry value] ps" : ""}])"
+    lappend misses {*}[gate_report $path [compare::constraint_report $cell $corner_name $library $criterion \
+        $items $command $run] $items compare::constraint_miss_text $cell]
+    return [dict create items [llength $items] misses $misses reports [list $path]]
+}
+
+# Index position with the larger bilinear weight at x
+proc build::nearest {index x} {
+    for {set k 1} {$k < [llength $index]} {incr k} {
+        set low [lindex $index [expr {$k - 1}]]
+        set high [lindex $index $k]
+        if {$x >= $low && $x <= $high} {
+            return [expr {($high - $x) >= ($x - $low) ? $k - 1 : $k}]
+        }
+    }
+    error "$x lies outside the index $index"
+}
+
+# Writes a gate's report and returns its misses, each named by miss_text
+proc build::gate_report {path text items miss_text cell} {
     file mkdir [file dirname $path]
     set handle [open $path w]
-    puts -nonewline $handle [compare::receiver_report $cell $corner_name $library_path $items $command $run]
+    puts -nonewline $handle $text
     close $handle
     set misses {}
     foreach item $items {
         if {![dict get $item pass]} {
-            lappend misses [compare::miss_text $cell $item]
+            lappend misses [{*}$miss_text $cell $item]
         }
     }
     return $misses
@@ -333,8 +475,53 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
         [list $fragment] "lib/liberty.tcl (bin/allcorner receiver $cell $corner_name $pin)"]
     set items [compare::receiver_gate $context $library [list $pin] [compare::unseen]]
     set path [file join $dir receiver.$cell.$pin.md]
-    set misses [gate_report $path $cell $corner_name $library $items "bin/allcorner receiver" $run]
+    set misses [gate_report $path [compare::receiver_report $cell $corner_name $library $items \
+        "bin/allcorner receiver" $run] $items compare::miss_text $cell]
     return [dict create items [llength $items] misses $misses reports [list $path]]
+}
+
+# The constraint tables of a cell under both criteria and their difference
+# at every grid point, as a Markdown report
+proc build::criteria_report {cell corner_name build jobs run} {
+    set context [context $cell $corner_name $build $jobs]
+    set results [dict create]
+    foreach criterion $constraint::criteria {
+        dict set results $criterion [constraint::characterise $context $criterion]
+    }
+    set lines [list "# Pass-fail against pushout: $cell at $corner_name" "" \
+        "Made by bin/allcorner criteria (lib/build.tcl); run: $run." \
+        "Each cell of a table is the pushout value minus the pass-fail value (ps), rows by D slew, columns by CLK slew, both in ps." \
+        "A point that either search missed is marked with its status."]
+    set differences {}
+    foreach table [constraint::plan [dict get $context skeleton]] {
+        set key [dict get $table key]
+        lappend lines "" "## [dict get $table type] [dict get $table name]" ""
+        lappend lines "| D \\ CLK | [join [dict get $table index_2] { | }] |"
+        lappend lines "| --- |[string repeat { --- |} [llength [dict get $table index_2]]]"
+        for {set row 0} {$row < [llength [dict get $table index_1]]} {incr row} {
+            set cells {}
+            for {set column 0} {$column < [llength [dict get $table index_2]]} {incr column} {
+                set pushout [dict get $results pushout points $key $row $column]
+                set passfail [dict get $results passfail points $key $row $column]
+                if {[dict get $pushout status] ne "found" || [dict get $passfail status] ne "found"} {
+                    lappend cells "[dict get $pushout status]/[dict get $passfail status]"
+                    continue
+                }
+                set difference [expr {[dict get $pushout value] - [dict get $passfail value]}]
+                lappend differences $difference
+                lappend cells [format %+.2f $difference]
+            }
+            lappend lines "| [lindex [dict get $table index_1] $row] | [join $cells { | }] |"
+        }
+    }
+    lappend lines "" "## Differences of all tables" "" "| pushout minus pass-fail (ps) | points |" "| --- | --- |"
+    lappend lines {*}[compare::histogram_rows $differences {0 1 2 3 5 10}]
+    if {[llength $differences]} {
+        set sorted [lsort -real $differences]
+        lappend lines "" [format "%d points, least %+.2f ps, median %+.2f ps, greatest %+.2f ps." \
+            [llength $sorted] [lindex $sorted 0] [lindex $sorted [expr {[llength $sorted] / 2}]] [lindex $sorted end]]
+    }
+    return [join $lines \n]\n
 }
 
 # Run cost of the cells and corners built, one line each and a total
@@ -359,7 +546,57 @@ proc build::bench {records} {
         lappend lines [bench_line [dict get $record cell] [dict get $record corner] $record]
     }
     lappend lines [bench_line total "" $total]
+
+    # Constraint searches: runs per table and per point
+    set header 0
+    foreach record $records {
+        if {![dict exists $record constraint] || ![dict size [dict get $record constraint]]} {
+            continue
+        }
+        if {!$header} {
+            lappend lines "" [format "%-24s %-13s %-30s %6s %5s %8s %6s" cell corner table points runs runs/pt misses]
+            set header 1
+        }
+        dict for {table cost} [dict get $record constraint] {
+            foreach key {points runs misses} {
+                if {![dict exists $cost $key] || ![string is integer -strict [dict get $cost $key]]} {
+                    error "constraint statistics of $table at [dict get $record corner] have no $key"
+                }
+            }
+            set points [dict get $cost points]
+            set per_point -
+            if {$points > 0} {
+                set per_point [format %.2f [expr {double([dict get $cost runs]) / $points}]]
+            }
+            lappend lines [format "%-24s %-13s %-30s %6d %5d %8s %6d" [dict get $record cell] \
+                [dict get $record corner] $table $points [dict get $cost runs] $per_point [dict get $cost misses]]
+        }
+    }
     return [join $lines \n]
+}
+
+# Points, runs and misses of each constraint table from the summary's
+# points: KEY -> ROW -> COLUMN -> {status S runs R table LABEL ...}
+proc build::constraint_cost {points} {
+    set cost [dict create]
+    dict for {key rows} $points {
+        set count 0
+        set runs 0
+        set misses 0
+        set label $key
+        dict for {row columns} $rows {
+            dict for {column entry} $columns {
+                set label [dict get $entry table]
+                incr count
+                incr runs [dict get $entry runs]
+                if {[dict get $entry status] ne "found"} {
+                    incr misses
+                }
+            }
+        }
+        dict set cost $label [dict create points $count runs $runs misses $misses]
+    }
+    return $cost
 }
 
 proc build::bench_line {cell corner record} {

@@ -6,6 +6,7 @@
 package require allcorner::deck
 package require allcorner::receiver
 package require allcorner::kit
+package require allcorner::constraint
 package provide allcorner::compare 1.0
 
 namespace eval compare {
@@ -53,6 +54,10 @@ proc compare::unseen {{path {}}} {
             }
         }
     }
+    if {![dict exists $unseen constraint]} {
+        error "unseen-point list [file tail $path] has no constraint entry"
+    }
+    check_unseen_constraint [dict get $unseen constraint] "unseen-point list [file tail $path]"
     return $unseen
 }
 
@@ -102,6 +107,21 @@ proc compare::check_unseen_slews {index slews where} {
     }
 }
 
+# The pin group of a cell in a parsed library, or empty
+proc compare::written_pin {library cell pin} {
+    set found {}
+    foreach node [kit::children $library group cell] {
+        if {[lindex $node 2] eq [list $cell]} {
+            foreach pin_node [kit::children $node group pin] {
+                if {[lindex $pin_node 2] eq [list $pin]} {
+                    set found $pin_node
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # The four receiver tables of a pin, read back from a written library:
 # {receiver_capacitance1_rise {index_1 I values V} ...}
 proc compare::written_receiver {library_path cell pin} {
@@ -116,16 +136,7 @@ proc compare::written_receiver {library_path cell pin} {
         }
         dict set templates [lindex $node 2 0] $index
     }
-    set found {}
-    foreach node [kit::children $library group cell] {
-        if {[lindex $node 2] eq [list $cell]} {
-            foreach pin_node [kit::children $node group pin] {
-                if {[lindex $pin_node 2] eq [list $pin]} {
-                    set found $pin_node
-                }
-            }
-        }
-    }
+    set found [written_pin $library $cell $pin]
     if {$found eq ""} {
         error "no $where"
     }
@@ -176,8 +187,8 @@ proc compare::receiver_point {context pin state slew factor tmax} {
     set load [lindex [receiver::output_loads $skeleton] 0]
     set stimulus [receiver::flop_stimulus $conventions $fast $pin $state $slew $factor]
     set section [deck::section $context pin_wave]
-    set control [spice::render [deck::section $context stimulus] \
-        [deck::stimulus [dict get $stimulus times] [dict get $stimulus tstop] $load $tmax]]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
     append control $section
     return [dict create id [format gate_%s_%s_s%g $pin $state $slew] pin $pin state $state \
         slew $slew factor $factor tmax $tmax control $control vdd $vdd \
@@ -445,6 +456,23 @@ proc compare::histogram {errors edges} {
     return $counts
 }
 
+# Rows of a Markdown histogram table, one a bin
+proc compare::histogram_rows {values edges} {
+    set counts [histogram $values $edges]
+    set rows {}
+    for {set k 0} {$k < [llength $counts]} {incr k} {
+        if {$k == 0} {
+            set label "below [lindex $edges 0]"
+        } elseif {$k == [llength $edges]} {
+            set label "[lindex $edges end] and above"
+        } else {
+            set label "[lindex $edges [expr {$k - 1}]] to [lindex $edges $k]"
+        }
+        lappend rows "| $label | [lindex $counts $k] |"
+    }
+    return $rows
+}
+
 # The gate's report: every item, and for each kind its misses, its worst
 # error and a histogram of the C1 and C2 errors
 proc compare::receiver_report {cell corner library_path items command run} {
@@ -478,23 +506,690 @@ proc compare::receiver_report {cell corner library_path items command run} {
         set values [dict get $relative $kind]
         lappend lines "" "Errors at $kind slews (table minus ngspice, % of ngspice), C1 and C2 together:" ""
         lappend lines "| error (%) | count |" "| --- | --- |"
-        set counts [histogram $values $edges]
-        for {set k 0} {$k < [llength $counts]} {incr k} {
-            if {$k == 0} {
-                set label "below [lindex $edges 0]"
-            } elseif {$k == [llength $edges]} {
-                set label "[lindex $edges end] and above"
-            } else {
-                set label "[lindex $edges [expr {$k - 1}]] to [lindex $edges $k]"
-            }
-            lappend lines "| $label | [lindex $counts $k] |"
-        }
+        lappend lines {*}[histogram_rows $values $edges]
         if {[llength $values]} {
             lappend lines "" [format "%s: %d items, %d misses, worst %+.2f %%." $kind [llength $values] \
                 [dict get $misses $kind] [dict get $worst $kind]]
         } else {
             lappend lines "" "$kind: no items."
         }
+    }
+    return [join $lines \n]\n
+}
+
+# Setup and hold gate
+
+namespace eval compare {
+    variable constraint_criteria {pushout passfail}
+    # Sweep around the table's value and the bound on the first passing
+    # offset (ps)
+    variable sweep_half 2.0
+    variable sweep_step 0.2
+    variable constraint_bound 1.5
+    # Output levels as a share of the supply, and the pushout limit as a
+    # multiple of the reference delay
+    variable constraint_share 0.10
+    variable pushout_limit 1.10
+    # The data edge is an ideal ramp on the print-step grid, so its measured
+    # distance from the clock is the asked offset to within the waveform's
+    # printed digits
+    variable offset_tolerance 0.005
+    variable constraint_edges {-1.5 -1 -0.5 -0.2 0 0.2 0.5 1 1.5}
+}
+
+# Shape of the constraint entry of an unseen-point list: CELL -> TYPE ->
+# TABLE -> four {CONSTRAINED RELATED} slew pairs, all positive and distinct.
+# Where each pair lies in the index is checked against the written table.
+proc compare::check_unseen_constraint {entry where} {
+    if {[catch {dict size $entry} size] || !$size} {
+        error "$where: the constraint entry is empty or not a dict"
+    }
+    dict for {cell types} $entry {
+        if {[catch {dict size $types} size] || !$size} {
+            error "$where: the constraint entry of $cell is empty or not a dict"
+        }
+        dict for {type tables} $types {
+            if {[catch {dict size $tables} size] || !$size} {
+                error "$where: $type of $cell is empty or not a dict"
+            }
+            dict for {table pairs} $tables {
+                constraint::table_roles $type $table
+                set name "$type $table of $cell"
+                if {[llength $pairs] != 4} {
+                    error "$where: $name has [llength $pairs] slew pairs instead of 4"
+                }
+                foreach pair $pairs {
+                    if {[llength $pair] != 2} {
+                        error "$where: $name has a pair '$pair' that is not two slews"
+                    }
+                    foreach slew $pair {
+                        if {![string is double -strict $slew] || $slew <= 0} {
+                            error "$where: $name has a slew '$slew' that is not a positive number"
+                        }
+                    }
+                }
+                if {[llength [lsort -unique $pairs]] != [llength $pairs]} {
+                    error "$where: $name lists a slew pair twice"
+                }
+            }
+        }
+    }
+}
+
+# Each pair lies strictly inside an interval of both indices, and the last
+# interval of each index holds one
+proc compare::check_unseen_pairs {index_1 index_2 pairs where} {
+    set last_index_1 0
+    set last_index_2 0
+    foreach pair $pairs {
+        lassign $pair x y
+        foreach value [list $x $y] index [list $index_1 $index_2] axis {index_1 index_2} {
+            set inside 0
+            for {set k 1} {$k < [llength $index]} {incr k} {
+                if {$value > [lindex $index [expr {$k - 1}]] && $value < [lindex $index $k]} {
+                    set inside $k
+                }
+            }
+            if {!$inside} {
+                error "$where: unseen pair {$pair} has $value ps, not strictly between two values of $axis $index"
+            }
+            if {$inside == [llength $index] - 1} {
+                set last_$axis 1
+            }
+        }
+    }
+    foreach axis {index_1 index_2} {
+        if {![set last_$axis]} {
+            set index [set $axis]
+            error "$where: no unseen pair between [lindex $index end-1] and [lindex $index end] ps of $axis"
+        }
+    }
+}
+
+# Bilinear interpolation in a table of rows over index_1 and columns over
+# index_2, as a timing tool reads it; a point outside either index fails
+proc compare::interpolate2 {index_1 index_2 rows x y} {
+    if {[llength $rows] != [llength $index_1]} {
+        error "table of [llength $index_1] index_1 values and [llength $rows] rows"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            error "table row of [llength $row] values for [llength $index_2] index_2 values"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "table value '$value' is not a number"
+            }
+        }
+    }
+    foreach value [list $x $y] index [list $index_1 $index_2] axis {index_1 index_2} {
+        if {![string is double -strict $value] || $value < [lindex $index 0] || $value > [lindex $index end]} {
+            error "$value lies outside $axis [lindex $index 0] to [lindex $index end]"
+        }
+    }
+    set column [lmap row $rows {interpolate $index_2 $row $y}]
+    return [interpolate $index_1 $column $x]
+}
+
+# One constraint table of a pin read back from a written library:
+# {index_1 I index_2 I values ROWS}. The template must put the constrained
+# pin's slew first, since the unseen pairs are read that way.
+proc compare::written_constraint {library_path cell pin type table} {
+    set library [kit::parse $library_path]
+    set where "$type $table of pin $pin of $cell in [file tail $library_path]"
+    set templates [dict create]
+    foreach node [kit::children $library group lu_table_template] {
+        set template [dict create variables {} index_1 {} index_2 {}]
+        foreach name {variable_1 variable_2} {
+            foreach child [kit::children $node simple $name] {
+                dict lappend template variables [lindex $child 2]
+            }
+        }
+        foreach name {index_1 index_2} {
+            foreach child [kit::children $node complex $name] {
+                dict set template $name [kit::number_list [lindex $child 2 0] \
+                    "$name of template [lindex $node 2 0]" $library_path [lindex $child 3]]
+            }
+        }
+        dict set templates [lindex $node 2 0] $template
+    }
+
+    # Arc and table
+    set pin_node [written_pin $library $cell $pin]
+    if {$pin_node eq ""} {
+        error "no pin $pin of $cell in [file tail $library_path]"
+    }
+    set arcs [lmap node [kit::children $pin_node group timing] {
+        set types [kit::children $node simple timing_type]
+        if {[llength $types] != 1 || [lindex $types 0 2] ne $type} continue
+        set node
+    }]
+    if {[llength $arcs] != 1} {
+        error "pin $pin of $cell in [file tail $library_path] has [llength $arcs] $type arcs instead of 1"
+    }
+    set nodes [kit::children [lindex $arcs 0] group $table]
+    if {[llength $nodes] != 1} {
+        error "$where: [llength $nodes] tables instead of 1"
+    }
+    set node [lindex $nodes 0]
+    set name [lindex $node 2 0]
+    if {![dict exists $templates $name]} {
+        error "$where: no template $name"
+    }
+    set template [dict get $templates $name]
+    if {[dict get $template variables] ne {constrained_pin_transition related_pin_transition}} {
+        error "$where: template $name has variables [dict get $template variables], not constrained_pin_transition and related_pin_transition"
+    }
+
+    # Index lines the table leaves out are the template's
+    set result [dict create]
+    foreach key {index_1 index_2} {
+        set index [dict get $template $key]
+        foreach child [kit::children $node complex $key] {
+            set index [kit::number_list [lindex $child 2 0] "$key of $where" $library_path [lindex $child 3]]
+        }
+        if {[llength $index] < 2} {
+            error "$where: no $key in the table or its template"
+        }
+        dict set result $key $index
+    }
+    set values_nodes [kit::children $node complex values]
+    if {[llength $values_nodes] != 1} {
+        error "$where: [llength $values_nodes] values attributes instead of 1"
+    }
+    set line [lindex $values_nodes 0 3]
+    set rows [lmap row [lindex $values_nodes 0 2] {
+        kit::number_list $row "values of $where" $library_path $line
+    }]
+    if {[llength $rows] != [llength [dict get $result index_1]]} {
+        error "$where: [llength $rows] rows for [llength [dict get $result index_1]] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength [dict get $result index_2]]} {
+            error "$where: a row of [llength $row] values for [llength [dict get $result index_2]] index_2 values"
+        }
+    }
+    dict set result values $rows
+    return $result
+}
+
+# Pins of a written cell that have an arc of the given timing type
+proc compare::constrained_pins {library_path cell type} {
+    set pins {}
+    foreach node [kit::children [kit::parse $library_path] group cell] {
+        if {[lindex $node 2] ne [list $cell]} {
+            continue
+        }
+        foreach pin_node [kit::children $node group pin] {
+            foreach arc [kit::children $pin_node group timing] {
+                foreach child [kit::children $arc simple timing_type] {
+                    if {[lindex $child 2] eq $type} {
+                        lappend pins [lindex $pin_node 2 0]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $pins]
+}
+
+# The gate's checks of one cell: each listed pair with the written table's
+# value there, {pin P type T table N pair {C R} value V}
+proc compare::constraint_checks {library_path cell unseen} {
+    if {![regexp {^([A-Za-z0-9]+)_} $cell -> base]} {
+        error "cell name '$cell' has no base name"
+    }
+    if {![dict exists $unseen constraint $base]} {
+        error "the unseen-point list has no constraint pairs for $base"
+    }
+    set checks {}
+    dict for {type tables} [dict get $unseen constraint $base] {
+        set pins [constrained_pins $library_path $cell $type]
+        if {[llength $pins] != 1} {
+            error "$cell in [file tail $library_path] has $type arcs on [llength $pins] pins ([join $pins {, }]), not one"
+        }
+        set pin [lindex $pins 0]
+        dict for {table pairs} $tables {
+            set written [written_constraint $library_path $cell $pin $type $table]
+            set index_1 [dict get $written index_1]
+            set index_2 [dict get $written index_2]
+            check_unseen_pairs $index_1 $index_2 $pairs "$type $table of $cell $pin"
+            foreach pair $pairs {
+                lassign $pair x y
+                lappend checks [dict create pin $pin type $type table $table pair $pair \
+                    value [interpolate2 $index_1 $index_2 [dict get $written values] $x $y]]
+            }
+        }
+    }
+    return $checks
+}
+
+# Output pin of a flop and whether it shows the stored data inverted, from
+# the ff group's next_state and the output's function: {PIN INVERTED}
+proc compare::constraint_output {skeleton data_pin} {
+    set flops {}
+    foreach group [dict get $skeleton state] {
+        if {[dict get $group type] eq "ff"} {
+            lappend flops $group
+        }
+    }
+    if {[llength $flops] != 1} {
+        error "[dict get $skeleton cell] has [llength $flops] ff groups; the gate takes one"
+    }
+    set flop [lindex $flops 0]
+    set next [string map {( {} ) {} { } {}} [dict get $flop attrs next_state]]
+    if {![regexp "^(!?)$data_pin\$" $next -> data_not]} {
+        error "next_state '[dict get $flop attrs next_state]' of [dict get $skeleton cell] is not $data_pin or !$data_pin"
+    }
+    set outputs {}
+    dict for {pin data} [dict get $skeleton pins] {
+        if {[dict get $data direction] eq "output"} {
+            lappend outputs $pin
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "[dict get $skeleton cell] has [llength $outputs] output pins; the gate takes one"
+    }
+    set output [lindex $outputs 0]
+    set function [string map {( {} ) {} { } {}} [dict get $skeleton pins $output function]]
+    if {![regexp {^(!?)(\w+)$} $function -> output_not variable]} {
+        error "function '$function' of $output is not a state variable"
+    }
+    lassign [dict get $flop names] state complement
+    if {$variable eq $state} {
+        set inverted 0
+    } elseif {$variable eq $complement} {
+        set inverted 1
+    } else {
+        error "function '$function' of $output names neither $state nor $complement"
+    }
+    foreach negation [list $data_not $output_not] {
+        if {$negation eq "!"} {
+            set inverted [expr {!$inverted}]
+        }
+    }
+    return [list $output $inverted]
+}
+
+# What a capture must show on the output, in V: the prior level the
+# state-setting cycle leaves, the stored level after the capture and the
+# edge between them. Setup must store the new data, hold the old.
+proc compare::constraint_levels {kind edge inverted vdd} {
+    switch -- $edge {
+        rise {set new 1}
+        fall {set new 0}
+        default {error "no data edge $edge"}
+    }
+    switch -- $kind {
+        setup {set stored $new}
+        hold {set stored [expr {!$new}]}
+        default {error "no constraint kind $kind"}
+    }
+    set stored [expr {$stored ^ $inverted}]
+    return [dict create prior [expr {$stored ? 0.0 : $vdd}] stored [expr {$stored ? $vdd : 0.0}] \
+        edge [expr {$stored ? "rise" : "fall"}]]
+}
+
+# Value of a sampled waveform at t
+proc compare::wave_value {times values t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "time $t ps lies outside the waveform"
+    }
+    lassign [lrange $times $index $index+1] t0 t1
+    lassign [lrange $values $index $index+1] v0 v1
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# First crossing of level in the direction rise or fall between from and
+# to, or empty
+proc compare::wave_crossing {times values level direction from to} {
+    set index [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
+    for {} {$index < [llength $times] - 1} {incr index} {
+        lassign [lrange $times $index $index+1] t0 t1
+        if {$t0 > $to} {
+            break
+        }
+        lassign [lrange $values $index $index+1] v0 v1
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)} {
+            set t [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            if {$t >= $from && $t <= $to} {
+                return $t
+            }
+        }
+    }
+    return {}
+}
+
+# Raw readings of each capture of a constraint run (ps and V): the clock
+# and data crossings, the offset they give, the output at the read time and
+# at the window's end, and its first crossing each way after the clock
+proc compare::constraint_measure {point wave} {
+    variable offset_tolerance
+    set vdd [dict get $point vdd]
+    set middle [expr {$vdd / 2.0}]
+    lassign [spice::read_wave $wave 3] seconds clock data output
+    set times [lmap t $seconds {expr {$t * 1e12}}]
+    set measured {}
+    foreach capture [dict get $point captures] spec [dict get $point specs] {
+        set clock_start [dict get $capture clock_start]
+        set clock_at [wave_crossing $times $clock $middle rise \
+            $clock_start [expr {$clock_start + [dict get $capture clock_ramp]}]]
+        set direction [expr {[dict get $spec edge] eq "rise" ? "rise" : "fall"}]
+        set data_start [dict get $capture data_start]
+        set data_at [wave_crossing $times $data $middle $direction \
+            $data_start [expr {$data_start + [dict get $capture data_ramp]}]]
+        if {$clock_at eq "" || $data_at eq ""} {
+            error "stimulus: no clock rise or data $direction through 50 % within its ramp"
+        }
+        set offset [expr {[dict get $spec kind] eq "setup" ? $clock_at - $data_at : $data_at - $clock_at}]
+        if {abs($offset - [dict get $spec offset]) > $offset_tolerance} {
+            error [format "stimulus: data %s %.4f ps from the clock, not at the offset %.4f ps" \
+                $direction $offset [dict get $spec offset]]
+        }
+        set end [dict get $capture window_end]
+        lappend measured [dict create clock $clock_at data $data_at offset $offset \
+            read [wave_value $times $output [dict get $capture read]] \
+            final [wave_value $times $output $end] \
+            rise [wave_crossing $times $output $middle rise $clock_at $end] \
+            fall [wave_crossing $times $output $middle fall $clock_at $end]]
+    }
+    return $measured
+}
+
+proc compare::constraint_post {point values wave} {
+    return [constraint_measure $point $wave]
+}
+
+# Reference delay of a run's single capture and the window factor it
+# needed, which the check's sweep takes too. An output short of its stored
+# level asks run_points for a longer window.
+proc compare::constraint_reference_post {inverted point values wave} {
+    set spec [lindex [dict get $point specs] 0]
+    set expect [constraint_levels [dict get $spec kind] [dict get $spec edge] $inverted [dict get $point vdd]]
+    return [dict create delay [constraint_reference $expect [lindex [constraint_measure $point $wave] 0] \
+        [dict get $point vdd]] factor [dict get $point factor]]
+}
+
+proc compare::constraint_reference {expect measured vdd} {
+    variable constraint_share
+    set limit [expr {$constraint_share * $vdd}]
+    set edge [dict get $expect edge]
+    if {abs([dict get $measured read] - [dict get $expect prior]) > $limit} {
+        error [format "prior state: output at %.3f V where the state-setting cycle ends" [dict get $measured read]]
+    }
+    if {[dict get $measured $edge] eq "" || abs([dict get $measured final] - [dict get $expect stored]) > $limit} {
+        error "unsettled: the reference output makes no settled $edge edge in its window"
+    }
+    return [expr {[dict get $measured $edge] - [dict get $measured clock]}]
+}
+
+# pass, fail or void for one capture. An output away from its prior level
+# where the state-setting cycle ends makes the run void.
+proc compare::constraint_judge {criterion expect measured vdd reference} {
+    variable constraint_criteria
+    variable constraint_share
+    variable pushout_limit
+    if {$criterion ni $constraint_criteria} {
+        error "no constraint criterion '$criterion' (known: [join $constraint_criteria {, }])"
+    }
+    set limit [expr {$constraint_share * $vdd}]
+    if {abs([dict get $measured read] - [dict get $expect prior]) > $limit} {
+        return void
+    }
+    if {abs([dict get $measured final] - [dict get $expect stored]) > $limit} {
+        return fail
+    }
+    set at [dict get $measured [dict get $expect edge]]
+    if {$at eq ""} {
+        return fail
+    }
+    if {$criterion eq "pushout" && $at - [dict get $measured clock] > $pushout_limit * $reference} {
+        return fail
+    }
+    return pass
+}
+
+# Offsets of the sweep around a table value, each on the stimulus' grid of
+# base plus whole print steps
+proc compare::sweep_offsets {base value} {
+    variable sweep_half
+    variable sweep_step
+    set count [expr {round(2 * $sweep_half / $sweep_step)}]
+    set offsets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set wanted [expr {$value - $sweep_half + $k * $sweep_step}]
+        set steps [expr {round(($wanted - $base) / $deck::step)}]
+        lappend offsets [expr {round(($base + $steps * $deck::step) * 1e4) / 1e4}]
+    }
+    return $offsets
+}
+
+# Lowest offset of the unbroken run of passes that reaches the top of the
+# sweep; empty when the top fails or every offset passes
+proc compare::first_passing {offsets outcomes} {
+    if {[llength $offsets] != [llength $outcomes] || ![llength $offsets]} {
+        error "[llength $offsets] offsets and [llength $outcomes] outcomes"
+    }
+    foreach outcome $outcomes {
+        if {$outcome ni {pass fail}} {
+            error "outcome '$outcome' is neither pass nor fail"
+        }
+    }
+    set order [lsort -real -indices $offsets]
+    set first {}
+    foreach index [lreverse $order] {
+        if {[lindex $outcomes $index] ne "pass"} {
+            return $first
+        }
+        set first [lindex $offsets $index]
+    }
+    return {}
+}
+
+# A checked item: the table's value against the first passing offset
+proc compare::constraint_item {check first} {
+    variable constraint_bound
+    if {$first eq ""} {
+        return [dict merge $check [dict create first {} error {} bound $constraint_bound pass 0]]
+    }
+    set error [expr {[dict get $check value] - $first}]
+    return [dict merge $check [dict create first $first error $error bound $constraint_bound \
+        pass [expr {abs($error) <= $constraint_bound}]]]
+}
+
+# pass or fail of one gate run's entry from run_points; a run that failed
+# or is void is an error naming it
+proc compare::constraint_outcome {criterion expect entry vdd reference id} {
+    if {![dict exists $entry result]} {
+        error "gate run $id failed: [dict get $entry void]"
+    }
+    set outcome [constraint_judge $criterion $expect [lindex [dict get $entry result] 0] $vdd $reference]
+    if {$outcome eq "void"} {
+        error [format "gate run %s is void: output at %.3f V where the state-setting cycle ends, not at its prior %.3f V" \
+            $id [dict get [lindex [dict get $entry result] 0] read] [dict get $expect prior]]
+    }
+    return $outcome
+}
+
+proc compare::constraint_run_id {prefix check offset} {
+    lassign [dict get $check pair] constrained related
+    return [format %s_%s_%s_d%g_c%g_o%.3f $prefix [dict get $check type] [dict get $check table] \
+        $constrained $related $offset]
+}
+
+# The gate's runs of the checks: one batch of references (pushout only)
+# and one of every sweep, each run the product's stimulus for its offset.
+# Returns the checks as items with their related pin, reference delay,
+# offsets and outcomes.
+proc compare::constraint_items {context criterion checks} {
+    variable constraint_criteria
+    variable tmax
+    if {$criterion ni $constraint_criteria} {
+        error "no constraint criterion '$criterion' (known: [join $constraint_criteria {, }])"
+    }
+    if {![llength $checks]} {
+        error "no constraint checks for [dict get $context cell]"
+    }
+    set cell [dict get $context cell]
+    set conventions [dict get $context conventions]
+    set skeleton [dict get $context skeleton]
+    set vdd [dict get $context corner vdd]
+    set columns [regexp -all -inline {v\((\w+)\)} [deck::section $context capture]]
+
+    # Stimulus of each check
+    set plans {}
+    foreach check $checks {
+        set pin [dict get $check pin]
+        set type [dict get $check type]
+        set related {}
+        if {[dict exists $skeleton pins $pin arcs]} {
+            foreach arc [dict get $skeleton pins $pin arcs] {
+                if {[dict exists $arc timing_type] && [dict get $arc timing_type] eq $type} {
+                    set related [dict get $arc related_pin]
+                }
+            }
+        }
+        if {$related eq ""} {
+            error "$cell has no $type arc on pin $pin"
+        }
+        lassign [constraint_output $skeleton $pin] output inverted
+        if {[lmap {match name} $columns {set name}] ne [list $related $pin $output]} {
+            error "the capture section of $cell writes [lmap {match name} $columns {set name}], not $related, $pin and $output"
+        }
+        set roles [constraint::table_roles $type [dict get $check table]]
+        set kind [dict get $roles kind]
+        set edge [dict get $roles edge]
+        lassign [dict get $check pair] constrained related_slew
+        set base [constraint::offset_base [deck::ramp $conventions $related_slew rise] \
+            [deck::ramp $conventions $constrained $edge]]
+        set table [dict create kind $kind edge $edge index_1 [list $constrained] index_2 [list $related_slew]]
+        lappend plans [dict create related $related inverted $inverted table $table \
+            expect [constraint_levels $kind $edge $inverted $vdd] \
+            offsets [sweep_offsets $base [dict get $check value]] \
+            reference_offset [lindex [constraint::reference_offsets $conventions $related_slew $constrained $edge] 0]]
+    }
+
+    # References
+    set references [lrepeat [llength $checks] {}]
+    set factors [lrepeat [llength $checks] 1.0]
+    if {$criterion eq "pushout"} {
+        set batches [dict create]
+        foreach check $checks plan $plans {
+            set offset [dict get $plan reference_offset]
+            set id [constraint_run_id gate_ref $check $offset]
+            set point [constraint::point $context $id \
+                [list [constraint::spec [dict get $plan table] 0 0 $offset]] 1.0 $tmax]
+            dict lappend batches [dict get $plan inverted] $point
+        }
+        set results [dict create]
+        dict for {inverted points} $batches {
+            set results [dict merge $results [deck::run_points $context $points \
+                [list compare::constraint_reference_post $inverted] [list constraint::remake $context]]]
+        }
+        set references {}
+        set factors {}
+        foreach check $checks plan $plans {
+            set id [constraint_run_id gate_ref $check [dict get $plan reference_offset]]
+            set entry [dict get $results $id]
+            if {![dict exists $entry result]} {
+                error "gate reference run $id of $cell failed: [dict get $entry void]"
+            }
+            lappend references [dict get $entry result delay]
+            lappend factors [dict get $entry result factor]
+        }
+    }
+
+    # Sweeps
+    set points {}
+    foreach check $checks plan $plans factor $factors {
+        foreach offset [dict get $plan offsets] {
+            lappend points [constraint::point $context [constraint_run_id gate $check $offset] \
+                [list [constraint::spec [dict get $plan table] 0 0 $offset]] $factor $tmax]
+        }
+    }
+    set results [deck::run_points $context $points compare::constraint_post [list constraint::remake $context]]
+    set items {}
+    foreach check $checks plan $plans reference $references {
+        set outcomes [lmap offset [dict get $plan offsets] {
+            constraint_outcome $criterion [dict get $plan expect] \
+                [dict get $results [constraint_run_id gate $check $offset]] $vdd $reference \
+                [constraint_run_id gate $check $offset]
+        }]
+        set item [constraint_item $check [first_passing [dict get $plan offsets] $outcomes]]
+        lappend items [dict merge $item [dict create related [dict get $plan related] reference $reference \
+            offsets [dict get $plan offsets] outcomes $outcomes]]
+    }
+    return $items
+}
+
+proc compare::constraint_miss_text {cell item} {
+    variable sweep_half
+    lassign [dict get $item pair] constrained related
+    set where [format "%s %s %s %s at %g ps, %g ps: table %.2f ps" $cell [dict get $item pin] \
+        [dict get $item type] [dict get $item table] $constrained $related [dict get $item value]]
+    if {[dict get $item first] eq ""} {
+        return [format "%s, no transition from %.2f to %.2f ps (error beyond %g ps)" $where \
+            [lindex [dict get $item offsets] 0] [lindex [dict get $item offsets] end] $sweep_half]
+    }
+    return [format "%s, first passing offset %.2f ps, error %+.2f ps, bound %.1f ps" $where \
+        [dict get $item first] [dict get $item error] [dict get $item bound]]
+}
+
+# The gate's report: every item, a histogram of the errors and a summary
+proc compare::constraint_report {cell corner library_path criterion items command run} {
+    variable constraint_bound
+    variable constraint_edges
+    variable sweep_half
+    variable sweep_step
+    set lines [list "# Setup and hold against ngspice: $cell at $corner" "" \
+        "Made by $command (lib/compare.tcl) from [file tail $library_path]; run: $run." \
+        "Criterion: $criterion. Each item sweeps the offset in $sweep_step ps steps from $sweep_half ps below to $sweep_half ps above the table's value and passes when the first passing offset lies within $constraint_bound ps of that value. A sweep without a transition is a miss." \
+        "" \
+        "| pin | arc | table | constrained slew (ps) | related slew (ps) | table (ps) | first passing (ps) | error (ps) | reference (ps) | result |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    set errors {}
+    set misses 0
+    set blank 0
+    set worst {}
+    foreach item $items {
+        lassign [dict get $item pair] constrained related
+        if {![dict get $item pass]} {
+            incr misses
+        }
+        set reference [expr {[dict get $item reference] eq "" ? "-" : [format %.2f [dict get $item reference]]}]
+        if {[dict get $item first] eq ""} {
+            incr blank
+            set first "none"
+            set error "beyond [format %g $sweep_half]"
+        } else {
+            lappend errors [dict get $item error]
+            if {$worst eq "" || abs([dict get $item error]) > abs($worst)} {
+                set worst [dict get $item error]
+            }
+            set first [format %.2f [dict get $item first]]
+            set error [format %+.2f [dict get $item error]]
+        }
+        lappend lines [format "| %s | %s | %s | %g | %g | %.2f | %s | %s | %s | %s |" \
+            [dict get $item pin] [dict get $item type] [dict get $item table] $constrained $related \
+            [dict get $item value] $first $error $reference [expr {[dict get $item pass] ? "pass" : "MISS"}]]
+    }
+
+    # Histogram
+    lappend lines "" "Errors (table minus first passing offset, ps):" "" "| error (ps) | count |" "| --- | --- |"
+    lappend lines {*}[histogram_rows $errors $constraint_edges] "| no transition in the sweep | $blank |"
+
+    # Summary
+    if {![llength $items]} {
+        lappend lines "" "No items."
+    } elseif {$blank} {
+        lappend lines "" [format "%d items, %d misses, worst error beyond %g ps (%d without a transition in the sweep)." \
+            [llength $items] $misses $sweep_half $blank]
+    } else {
+        lappend lines "" [format "%d items, %d misses, worst error %+.2f ps." [llength $items] $misses $worst]
     }
     return [join $lines \n]\n
 }

@@ -145,11 +145,30 @@ proc deck::ff {value} {
     return [format %.6gf $value]
 }
 
+# Edges of each source that a stimulus section sets: {c COUNT d COUNT}
+proc deck::edge_counts {section} {
+    set counts {}
+    foreach prefix {c d} {
+        set count [llength [regexp -all -inline -line "^alterparam ${prefix}\\d+=" $section]]
+        if {!$count} {
+            error "stimulus section sets no $prefix edges"
+        }
+        dict set counts $prefix $count
+    }
+    return $counts
+}
+
 # alterparam values for the stimulus section; unused edges go after tstop
-proc deck::stimulus {times tstop cload tmax} {
+proc deck::stimulus {times tstop cload tmax {counts {c 6 d 4}}} {
     set values [dict create tstop [ps $tstop] cload [ff $cload] tmax [format %gp $tmax]]
     set spare [expr {$tstop + 100.0}]
-    foreach {prefix count} {c 6 d 4} {
+    foreach key [dict keys $times] {
+        if {![regexp {^([cd])([0-9]+)$} $key -> prefix number] || $number < 1
+                || $number > [dict get $counts $prefix]} {
+            error "edge $key is not one of the template's [dict get $counts c] clock and [dict get $counts d] data edges"
+        }
+    }
+    dict for {prefix count} $counts {
         set last -1.0
         set unused 0
         for {set i 1} {$i <= $count} {incr i} {
@@ -173,6 +192,12 @@ proc deck::stimulus {times tstop cload tmax} {
         }
     }
     return $values
+}
+
+# The context's stimulus section rendered for one run
+proc deck::stimulus_control {context times tstop cload tmax} {
+    set section [section $context stimulus]
+    return [spice::render $section [stimulus $times $tstop $cload $tmax [edge_counts $section]]]
 }
 
 # Run points, and run again those that failed in a way a longer window or a

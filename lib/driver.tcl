@@ -60,8 +60,8 @@ proc driver::point {context arc slew load factor tmax} {
     set vdd [dict get $context corner vdd]
     set fast [lindex [dict get $arc slews] 0]
     set stimulus [flop_stimulus $conventions $fast $slew $load $factor]
-    set control [spice::render [deck::section $context stimulus] \
-        [deck::stimulus [dict get $stimulus times] [dict get $stimulus tstop] $load $tmax]]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {
         set levels [thresholds $conventions $vdd $edge]
         append control [spice::render [deck::section $context driver] [dict create \

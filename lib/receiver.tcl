@@ -81,8 +81,8 @@ proc receiver::point {context pin state slew factor tmax} {
     set fast [lindex [pin_slews $skeleton $pin] 0]
     set load [lindex [output_loads $skeleton] 0]
     set stimulus [flop_stimulus $conventions $fast $pin $state $slew $factor]
-    set control [spice::render [deck::section $context stimulus] \
-        [deck::stimulus [dict get $stimulus times] [dict get $stimulus tstop] $load $tmax]]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {
         lassign $window start end
         append control [spice::render [deck::section $context pin] [dict create \

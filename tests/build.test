@@ -19,7 +19,7 @@ proc write_pending {name text} {
     return $path
 }
 
-set todo_rows "allcorner_ccs:todo:setup_hold  setup and hold are not built yet
+set todo_rows "allcorner_ccs:todo:setup_hold:tt  setup and hold are not built at tt here
 allcorner_ccs:todo:min_pulse_width  next release
 "
 
@@ -33,17 +33,21 @@ test build-1.2 {a missing list, a row without reason and a repeated key fail} -b
         [catch {build::pending [write_pending twice "a:b  one\na:b  two\n"]} message] $message
 } -result {1 1 1 {pending list line 1 has a key and no reason: allcorner_ccs:todo:playback} 1 {pending list line 2 repeats a:b}}
 
-test build-2.1 {DFFHQNx1: one driver arc, and setup, hold and pulse width need rows} -body {
+test build-2.1 {DFFHQNx1: one driver arc and two constraint arcs are built, pulse width needs rows} -body {
     set skeleton [kit::skeleton [kit::liberty_path R] $cell]
-    set plan [build::plan $cell $skeleton {}]
-    list [lmap item [dict get $plan driver_arcs] {lrange $item 0 1}] [llength [dict get $plan missing]] \
+    set plan [build::plan $cell $skeleton {} tt]
+    list [lmap item [dict get $plan driver_arcs] {lrange $item 0 1}] \
+        [lmap item [dict get $plan constraint_arcs] {lrange $item 0 1}] [llength [dict get $plan missing]] \
         [lsort -unique [regexp -all -inline {allcorner_ccs:todo:[a-z_]+} [dict get $plan missing]]]
-} -result {{{QN 0}} 4 {allcorner_ccs:todo:min_pulse_width allcorner_ccs:todo:setup_hold}}
+} -result {{{QN 0}} {{D 0} {D 1}} 2 allcorner_ccs:todo:min_pulse_width}
 
-test build-2.2 {with the todo rows nothing is missing} -body {
+test build-2.2 {with the todo rows nothing is missing, and the corner's setup_hold row puts off setup and hold there only} -body {
     set skeleton [kit::skeleton [kit::liberty_path R] $cell]
-    dict get [build::plan $cell $skeleton [build::pending [write_pending todo $todo_rows]]] missing
-} -result {}
+    set pending [build::pending [write_pending todo $todo_rows]]
+    list [dict get [build::plan $cell $skeleton $pending tt] missing] \
+        [llength [dict get [build::plan $cell $skeleton $pending tt] constraint_arcs]] \
+        [llength [dict get [build::plan $cell $skeleton $pending ss_hot] constraint_arcs]]
+} -result {{} 0 2}
 
 # Synthetic driver and pin results, so the build's handling of a void point
 # can be shown without 77 ngspice runs. The real runs are judged by signoff.
@@ -137,10 +141,84 @@ test build-3.5 {a row for another corner does not cover the miss} -body {
 } -returnCodes error -match glob -result "*no pending row allcorner:liberty:$cell/tt/present*"
 
 test build-3.6 {an arc that is neither built nor pending stops the build} -body {
-    with_fakes {} "allcorner_ccs:todo:min_pulse_width  next release\n" {
+    with_fakes {} "allcorner_ccs:todo:setup_hold:tt  not here\n" {
         build::characterise $cell tt $scratch 1
     }
-} -returnCodes error -match glob -result "*D setup_rising from CLK (no pending row allcorner_ccs:todo:setup_hold)*"
+} -returnCodes error -match glob -result "*CLK min_pulse_width from CLK (no pending row allcorner_ccs:todo:min_pulse_width)*"
+
+# Synthetic constraint results: every point found but those listed
+proc fake::constraint {context criterion {tables {}}} {
+    variable constraint_misses
+    set tables [constraint::plan [dict get $context skeleton]]
+    set written [dict create]
+    set points [dict create]
+    set misses {}
+    foreach table $tables {
+        set rows {}
+        foreach slew [dict get $table index_1] {
+            lappend rows [lmap related [dict get $table index_2] {expr {$slew / 10.0 - $related / 20.0}}]
+        }
+        dict set written [dict get $table pin]/[dict get $table index] [dict get $table name] \
+            [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] values $rows]
+        dict set points [dict get $table key] 0 0 [dict create status found runs 11 value 1.0 \
+            table [constraint::table_label $table]]
+    }
+    foreach miss $constraint_misses {
+        lappend misses $miss
+    }
+    return [dict create tables $written misses $misses points $points]
+}
+
+proc with_constraint_fake {misses body} {
+    rename ::constraint::characterise ::fake::real_constraint
+    interp alias {} ::constraint::characterise {} ::fake::constraint
+    set fake::constraint_misses $misses
+    set status [catch {uplevel 1 $body} result options]
+    interp alias {} ::constraint::characterise {}
+    rename ::fake::real_constraint ::constraint::characterise
+    return -options $options $result
+}
+
+set pulse_row "allcorner_ccs:todo:min_pulse_width  next release\n"
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set setup_miss "setup_rising fall_constraint of D to CLK at D 80 ps, CLK 5 ps: search not_found"
+
+test build-3.7 {constraint tables go into the fragment with the criterion and the load in its header} -body {
+    with_constraint_fake {} {
+        with_fakes {} $pulse_row {
+            set summary [build::characterise $cell tt $scratch 1]
+        }
+    }
+    set text [read_text [dict get $summary fragment]]
+    list [regexp -all {timing_type : (setup|hold)_rising;} $text] [regexp -all {_constraint \(} $text] \
+        [regexp -inline {setup and hold: [^\n]+} $text] [dict get $summary constraints_left_out]
+} -cleanup {
+    file delete [file join $scratch frag tt $cell.lib]
+} -result {2 4 {{setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)}} {}}
+
+test build-3.8 {a constraint miss without a row fails the build; with its arc's row only that arc is left out} -body {
+    with_constraint_fake [list $setup_miss] {
+        with_fakes {} $pulse_row {
+            set failed [catch {build::characterise $cell tt $scratch 1} message]
+        }
+        with_fakes {} "${pulse_row}allcorner_ccs:arc:$cell/tt/D/setup_rising  misses at one point\n" {
+            set summary [build::characterise $cell tt $scratch 1]
+        }
+    }
+    set text [read_text [dict get $summary fragment]]
+    list $failed [string match "*no pending row allcorner:liberty:$cell/tt/present*$setup_miss" $message] \
+        [regexp -all {timing_type : setup_rising;} $text] [regexp -all {timing_type : hold_rising;} $text] \
+        [string match "*left out: D setup_rising (pending row allcorner_ccs:arc:$cell/tt/D/setup_rising)*" $text]
+} -cleanup {
+    file delete [file join $scratch frag tt $cell.lib]
+} -result {1 1 0 1 1}
+
 
 test build-4.1 {merge fails for a cell with no fragment and no row, and passes over a listed one} -body {
     with_fakes {} $todo_rows {
@@ -177,6 +255,22 @@ test build-5.2 {bench with no records, or a record without CPU time, fails} -bod
     list [catch {build::bench {}} message] $message \
         [catch {build::bench [list [dict remove $stats_b cpu]]} message] $message
 } -result {1 {no run statistics under build/stats; build the sample first} 1 {run statistics of B at tt have no cpu}}
+
+test build-5.3 {bench gives runs per constraint point for each table, and a garbled table record fails} -body {
+    set record [dict merge $stats_a [dict create constraint \
+        [dict create {D setup_rising rise_constraint} {points 49 runs 541 misses 0} \
+            {D hold_rising fall_constraint} {points 49 runs 0 misses 49}]]]
+    set lines [split [build::bench [list $record]] \n]
+    list [lrange [lindex $lines end-1] 2 end] [lrange [lindex $lines end] 2 end] \
+        [catch {build::bench [list [dict set record constraint {{D x} {points 49 runs many misses 0}}]]} message] $message
+} -result {{D setup_rising rise_constraint 49 541 11.04 0} {D hold_rising fall_constraint 49 0 0.00 49} 1 {constraint statistics of D x at tt have no runs}}
+
+test build-5.4 {constraint cost counts points, runs and points that were not found, per table} -body {
+    build::constraint_cost [dict create D/1/rise_constraint [dict create \
+        0 [dict create 0 {status found runs 14 table {D setup_rising rise_constraint}} \
+               1 {status not_found runs 9 table {D setup_rising rise_constraint}}] \
+        1 [dict create 0 {status reference runs 2 table {D setup_rising rise_constraint}}]]]
+} -result {{D setup_rising rise_constraint} {points 3 runs 25 misses 2}}
 
 file delete -force $scratch
 cleanupTests

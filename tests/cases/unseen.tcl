@@ -12,3 +12,18 @@ set unseen [dict create]
 dict set unseen receiver DFFHQNx1 [dict create \
     D {7.072 14.144 28.288 56.568 113.136 226.272} \
     CLK {7.072 14.144 28.288 56.568 113.136 226.272}]
+
+# constraint: {D slew, CLK slew} pairs (ps) of each setup and hold table, by
+# cell, drawn from the same means. Each table has a pair in the last
+# interval of both axes, and the four tables together reach every interval
+# of both. The first pair of setup rise and of hold fall lies in the first
+# interval of both axes, where a fault check rebuilds the nearest grid point.
+dict set unseen constraint DFFHQNx1 [dict create \
+    setup_rising {
+        rise_constraint {{7.072 7.072} {28.288 226.272} {226.272 56.568} {113.136 14.144}}
+        fall_constraint {{14.144 28.288} {56.568 226.272} {226.272 7.072} {7.072 113.136}}
+    } \
+    hold_rising {
+        rise_constraint {{28.288 14.144} {226.272 113.136} {113.136 226.272} {56.568 7.072}}
+        fall_constraint {{7.072 7.072} {14.144 226.272} {226.272 28.288} {113.136 56.568}}
+    }]

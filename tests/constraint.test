@@ -1,0 +1,396 @@
+# Tests for lib/constraint.tcl: the bisection, the criterion, the stimulus
+# of a capture and two real points of DFFHQNx1_ASAP7_75t_R at tt
+
+package require tcltest 2
+namespace import ::tcltest::*
+set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::build
+
+set scratch [file join $repo build tests constraint]
+file delete -force $scratch
+file mkdir $scratch
+set cell DFFHQNx1_ASAP7_75t_R
+
+# Synthetic pass region: offsets at or above the threshold pass, in grid
+# steps; a second pass region may sit below a failing gap
+proc threshold_judge {threshold {gap {}} requests} {
+    set outcomes [dict create]
+    foreach request $requests {
+        set steps [lindex $request 1]
+        set pass [expr {$steps >= $threshold}]
+        if {[llength $gap] && $steps >= [lindex $gap 0] && $steps < [lindex $gap 1]} {
+            set pass [expr {!$pass}]
+        }
+        dict set outcomes $request [expr {$pass ? "pass" : "fail"}]
+    }
+    return $outcomes
+}
+
+# One search from centre and half-width (ps) against a threshold (ps)
+proc search_once {centre half threshold {gap {}}} {
+    set search [constraint::search_new [expr {round($centre / 0.01)}] [expr {round($half / 0.01)}] 0.01]
+    set steps [expr {round($threshold / 0.01)}]
+    set gap [lmap value $gap {expr {round($value / 0.01)}}]
+    set done [constraint::search_all [dict create a $search] [list threshold_judge $steps $gap]]
+    set search [dict get $done a]
+    set result [dict get $search result]
+    if {$result ne ""} {
+        set result [format %.2f [expr {$result * 0.01}]]
+    }
+    return [list [dict get $search status] $result [dict size [dict get $search known]]]
+}
+
+# Search
+
+test constraint-1.1 {a first-point search ends on the passing side within 0.2 ps, above and below zero} -body {
+    set errors {}
+    foreach threshold {12.34 -43.21 0.07 49.99} {
+        lassign [search_once 0.0 50.0 $threshold] status result
+        lappend errors $status [expr {$result >= $threshold && $result - $threshold <= 0.2}]
+    }
+    set errors
+} -result {found 1 found 1 found 1 found 1}
+
+test constraint-1.2 {a near search on its predicted bracket takes two ends, six halvings and the confirmation} -body {
+    search_once 10.0 4.0 11.03
+} -result {found 11.12 9}
+
+test constraint-1.3 {the answer outside the bracket: the search widens by doubling and finds it, either side} -body {
+    list [search_once 10.0 4.0 40.03] [search_once 10.0 4.0 -29.97]
+} -result {{found 40.12 13} {found -29.88 15}}
+
+test constraint-1.4 {six doublings reach 256 ps from the centre; a threshold just past them is not found} -body {
+    list [lindex [search_once 0.0 4.0 255.99] 0] [search_once 0.0 4.0 256.01]
+} -result {found {not_found {} 8}}
+
+test constraint-1.5 {a pass region of two intervals is reported when the second starts within 2 ps of the passing end} -body {
+    list [search_once 0.0 4.0 -0.5 {0.5 3.0}] [search_once 0.0 4.0 -0.5 {2.0 3.0}]
+} -result {{not_interval {} 9} {found -0.50 9}}
+
+test constraint-1.6 {a bracket whose passing end fails while the failing end passes is not one interval} -body {
+    search_once 0.0 4.0 100.0 {-10.0 0.0}
+} -result {not_interval {} 2}
+
+test constraint-1.7 {a void run ends the search void, at the bracket and in the bisection} -body {
+    set void_at {}
+    foreach at {400 100} {
+        set search [constraint::search_new 0 400 0.01]
+        set done [constraint::search_all [dict create a $search] [list apply {{at requests} {
+            set outcomes [dict create]
+            foreach request $requests {
+                set steps [lindex $request 1]
+                dict set outcomes $request [expr {$steps == $at ? "void" : ($steps >= 50 ? "pass" : "fail")}]
+            }
+            return $outcomes
+        }} $at]]
+        lappend void_at [dict get $done a status]
+    }
+    set void_at
+} -result {void void}
+
+test constraint-1.8 {24 halvings are allowed; one step fewer leaves the search not converged} -body {
+    set saved $constraint::max_steps
+    set results {}
+    foreach limit {9 8} {
+        set constraint::max_steps $limit
+        lappend results [lindex [search_once 0.0 50.0 12.34] 0]
+    }
+    set constraint::max_steps $saved
+    set results
+} -result {found not_converged}
+
+test constraint-1.9 {a judge without an outcome for a request fails} -body {
+    constraint::search_all [dict create a [constraint::search_new 0 400 0.01]] [list apply {{requests} {return {}}}]
+} -returnCodes error -result {constraint: no outcome for search a at step 400}
+
+# The planted faults, each applied to a copy of lib/constraint.tcl
+
+proc patched {name} {
+    set copy [file join $::scratch $name]
+    file delete -force $copy
+    file mkdir [file join $copy lib]
+    file copy [file join $::repo lib constraint.tcl] [file join $copy lib constraint.tcl]
+    exec patch -s -p1 -d $copy -i [file join $::repo tests faults $name.patch]
+    set child [interp create]
+    $child eval [list set auto_path $::auto_path]
+    $child eval {package require allcorner::deck; package require allcorner::receiver}
+    $child eval [list source [file join $copy lib constraint.tcl]]
+    return $child
+}
+
+test constraint-2.1 {with the update patched as in bisection_keeps_fail the same search ends at the far passing end} -body {
+    set child [patched bisection_keeps_fail]
+    $child eval [list proc threshold_judge [info args threshold_judge] [info body threshold_judge]]
+    set found {}
+    foreach {centre half threshold} {0.0 50.0 12.34 10.0 4.0 11.03} {
+        set done [$child eval [list constraint::search_all \
+            [dict create a [constraint::search_new [expr {round($centre / 0.01)}] [expr {round($half / 0.01)}] 0.01]] \
+            [list threshold_judge [expr {round($threshold / 0.01)}] {}]]]
+        lappend found [dict get $done a status] [format %.2f [expr {[dict get $done a result] * 0.01}]]
+    }
+    interp delete $child
+    set found
+} -result {found 50.00 found 14.00}
+
+test constraint-2.2 {with the criterion patched as in pushout_wrong_edge a passing run fails, under pushout only} -body {
+    set child [patched pushout_wrong_edge]
+    set run [dict create clock 100.0 data 90.0 read 0.7 final 0.0 rise {} fall 150.0]
+    set capture {prior 0.7 stored 0.0 edge fall}
+    set results [list [constraint::judge pushout $capture $run 0.7 50.0] \
+        [$child eval [list constraint::judge pushout $capture $run 0.7 50.0]] \
+        [$child eval [list constraint::judge passfail $capture $run 0.7 50.0]]]
+    interp delete $child
+    set results
+} -result {pass fail pass}
+
+# Bracket prediction and the written value
+
+test constraint-3.1 {the bracket centre is planar from three found neighbours, else the one found} -body {
+    set found [dict create 0 [dict create 0 10.0 1 13.0] 1 [dict create 0 7.0]]
+    list [constraint::predict $found 1 1] [constraint::predict $found 0 2] [constraint::predict $found 2 0] \
+        [constraint::predict {} 0 0] [constraint::predict $found 3 3]
+} -result {10.0 13.0 7.0 {} {}}
+
+test constraint-3.2 {a written value is the passing end rounded up to 0.1 ps} -body {
+    lmap offset {9.805 9.8 9.801 -4.31 -4.3 -0.04} {constraint::written $offset}
+} -result {9.9 9.8 9.9 -4.3 -4.3 -0.0}
+
+# Criterion on recorded values (ps and V)
+
+set vdd 0.7
+# Setup rise of DFFHQNx1: QN holds 0.7 V before and falls to store 1
+set setup_capture {prior 0.7 stored 0.0 edge fall}
+# Hold rise: QN holds 0 V before and rises to keep the old 0
+set hold_capture {prior 0.0 stored 0.7 edge rise}
+
+proc recorded {read final rise fall} {
+    return [dict create clock 100.0 data 90.0 read $read final $final rise $rise fall $fall]
+}
+
+test constraint-4.1 {setup and hold, a passing and a failing run, under both criteria} -body {
+    set results {}
+    foreach criterion {pushout passfail} {
+        lappend results $criterion \
+            [constraint::judge $criterion $setup_capture [recorded 0.7 0.0 {} 150.0] $vdd 50.0] \
+            [constraint::judge $criterion $setup_capture [recorded 0.7 0.7 {} {}] $vdd 50.0] \
+            [constraint::judge $criterion $hold_capture [recorded 0.0 0.7 150.0 {}] $vdd 50.0] \
+            [constraint::judge $criterion $hold_capture [recorded 0.0 0.0 {} {}] $vdd 50.0]
+    }
+    set results
+} -result {pushout pass fail pass fail passfail pass fail pass fail}
+
+test constraint-4.2 {pushout: 1.10 times the reference passes, just past fails; pass-fail takes either} -body {
+    list [constraint::judge pushout $setup_capture [recorded 0.7 0.0 {} 154.99] $vdd 50.0] \
+        [constraint::judge pushout $setup_capture [recorded 0.7 0.0 {} 155.01] $vdd 50.0] \
+        [constraint::judge passfail $setup_capture [recorded 0.7 0.0 {} 155.01] $vdd 50.0]
+} -result {pass fail pass}
+
+test constraint-4.3 {a settled output without its judged edge fails, never void} -body {
+    list [constraint::judge pushout $setup_capture [recorded 0.7 0.0 {} {}] $vdd 50.0] \
+        [constraint::judge passfail $hold_capture [recorded 0.0 0.7 {} 120.0] $vdd 50.0]
+} -result {fail fail}
+
+test constraint-4.4 {the final level within 10 % of the rail passes, just past fails} -body {
+    list [constraint::judge passfail $setup_capture [recorded 0.7 0.0699 {} 150.0] $vdd 50.0] \
+        [constraint::judge passfail $setup_capture [recorded 0.7 0.0701 {} 150.0] $vdd 50.0] \
+        [constraint::judge passfail $hold_capture [recorded 0.0 0.6301 150.0 {}] $vdd 50.0] \
+        [constraint::judge passfail $hold_capture [recorded 0.0 0.6299 150.0 {}] $vdd 50.0]
+} -result {pass fail pass fail}
+
+test constraint-4.5 {an output off its prior level where the state-setting cycle ends makes the run void} -body {
+    list [constraint::judge pushout $setup_capture [recorded 0.6301 0.0 {} 150.0] $vdd 50.0] \
+        [constraint::judge pushout $setup_capture [recorded 0.6299 0.0 {} 150.0] $vdd 50.0] \
+        [constraint::judge passfail $hold_capture [recorded 0.0701 0.7 150.0 {}] $vdd 50.0]
+} -result {pass void void}
+
+test constraint-4.6 {an unknown criterion fails} -body {
+    constraint::judge window $setup_capture [recorded 0.7 0.0 {} 150.0] $vdd 50.0
+} -returnCodes error -result {constraint: no criterion 'window' (known: pushout, passfail)}
+
+test constraint-4.7 {a reference without its settled judged edge asks for a longer window; off its prior level it fails} -body {
+    list [constraint::reference_delay $setup_capture [recorded 0.7 0.0 {} 152.5] $vdd] \
+        [catch {constraint::reference_delay $setup_capture [recorded 0.7 0.3 {} 152.5] $vdd} message] $message \
+        [catch {constraint::reference_delay $setup_capture [recorded 0.5 0.0 {} 152.5] $vdd} message] $message
+} -result {52.5 1 {unsettled: the reference output makes no settled fall edge in its window} 1 {prior state: output at 0.500 V where the state-setting cycle ends}}
+
+test constraint-4.8 {reference flatness: 0.9 % apart passes, 1.1 % fails, in both orders} -body {
+    list [constraint::flat 100.0 100.9] [constraint::flat 100.0 101.1] \
+        [constraint::flat 100.9 100.0] [constraint::flat 101.1 100.0]
+} -result {1 0 1 0}
+
+# Roles, load and stimulus
+
+set liberty [kit::liberty_path R]
+set conventions [kit::conventions $liberty]
+set skeleton [kit::skeleton $liberty $cell]
+
+test constraint-5.1 {roles of the four tables: setup stores the new data, hold the old, the prior is the opposite} -body {
+    lmap {kind edge} {setup rise setup fall hold rise hold fall} {
+        dict values [constraint::levels $kind $edge]
+    }
+} -result {{1 1 0} {0 0 1} {1 0 1} {0 1 0}}
+
+test constraint-5.2 {QN of DFFHQNx1 shows the stored D inverted; a garbled next_state or table fails} -body {
+    set garbled $skeleton
+    dict set garbled state [list [dict create type ff names {IQN IQNN} attrs {clocked_on CLK next_state {D&SE}}]]
+    list [constraint::output $skeleton] \
+        [catch {constraint::output $garbled} message] $message \
+        [catch {constraint::table_roles setup_falling rise_constraint} message] $message \
+        [catch {constraint::table_roles setup_rising rise_transition} message] $message
+} -result {{QN 1} 1 {constraint: next_state D&SE is not handled} 1 {constraint: setup_falling is not a setup or hold arc to a rising clock} 1 {constraint: rise_transition is not a rise or fall constraint table}}
+
+test constraint-5.3 {the constraint load is the smallest of the kit index: 0.72 fF on DFFHQNx1, 1.44 fF on DFFLQNx2} -body {
+    list [constraint::load $skeleton] [constraint::load [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]]
+} -result {0.72 1.44}
+
+test constraint-5.4 {the four tables of DFFHQNx1 on the kit's 7 by 7 index, D slew by CLK slew} -body {
+    lmap table [constraint::plan $skeleton] {
+        list [dict get $table key] [dict get $table kind] [dict get $table edge] \
+            [llength [dict get $table index_1]] [llength [dict get $table index_2]]
+    }
+} -result {{D/0/rise_constraint hold rise 7 7} {D/0/fall_constraint hold fall 7 7} {D/1/rise_constraint setup rise 7 7} {D/1/fall_constraint setup fall 7 7}}
+
+# 50 % time of a ramp that starts at start and lasts ramp
+proc middle {edge} {
+    return [expr {[lindex $edge 0] + [lindex $edge 1] / 2.0}]
+}
+
+test constraint-5.5 {the data edge sits exactly the offset from the clock edge, on the grid, for every table} -body {
+    set results {}
+    foreach {kind edge related constrained offset} {setup rise 20 10 9.56 setup fall 5 320 -38.205
+            hold rise 320 5 -4.3 hold fall 10 40 12.5} {
+        set base [constraint::offset_base [deck::ramp $conventions $related rise] [deck::ramp $conventions $constrained $edge]]
+        set offset [constraint::offset $base [constraint::steps $base $offset]]
+        set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 \
+            [list [dict create kind $kind edge $edge related $related constrained $constrained offset $offset]] 1.0]
+        set times [dict get $stimulus times]
+        set capture [lindex [dict get $stimulus captures] 0]
+        set clock [expr {[dict get $capture clock_start] + [dict get $capture clock_ramp] / 2.0}]
+        set data [expr {[dict get $capture data_start] + [dict get $capture data_ramp] / 2.0}]
+        set measured [expr {$kind eq "setup" ? $clock - $data : $data - $clock}]
+        set on_grid 1
+        dict for {name edge_times} $times {
+            if {[catch {deck::ps [lindex $edge_times 0]; deck::ps [lindex $edge_times 1]}]} {
+                set on_grid 0
+            }
+        }
+        lappend results [expr {abs($measured - $offset) < 1e-9}] $on_grid
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test constraint-5.6 {the output is read after the state-setting clock has settled and before any capture ramp} -body {
+    set results {}
+    foreach {kind edge offset} {setup rise 400.0 setup rise -200.0 hold rise -150.0 hold fall 300.0} {
+        set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 \
+            [list [dict create kind $kind edge $edge related 20 constrained 80 offset $offset]] 1.0]
+        set times [dict get $stimulus times]
+        set capture [lindex [dict get $stimulus captures] 0]
+        set read [dict get $capture read]
+        # State clock c1, its fall c2, the capture c3
+        set settled [expr {$read - [middle [dict get $times c1]] >= $constraint::settle}]
+        set first [dict get $capture clock_start]
+        dict for {name edge_times} $times {
+            if {[string match d* $name] && [lindex $edge_times 0] > [middle [dict get $times c1]] + 1.0} {
+                set first [expr {min($first, [lindex $edge_times 0])}]
+            }
+        }
+        lappend results $settled [expr {$read < $first}] [expr {[dict size $times] <= 6}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test constraint-5.7 {two captures in one run: each gets its own state-setting cycle, the second after a clock fall} -body {
+    set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 [list \
+        [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \
+        [dict create kind setup edge fall related 20 constrained 20 offset 200.0]] 1.0]
+    set times [dict get $stimulus times]
+    lassign [dict get $stimulus captures] first second
+    list [lsort [dict keys $times]] [dict get $first prior] [dict get $second prior] \
+        [expr {[dict get $second read] > [dict get $first window_end]}] \
+        [expr {[middle [dict get $times c5]] < [dict get $second read]}] \
+        [expr {[dict get $times c5] ne [dict get $times c3]}]
+} -result {{c1 c2 c3 c4 c5 c6 c7 d1 d2} 0.7 0.0 1 1 1}
+
+test constraint-5.8 {a capture with a missing field fails} -body {
+    constraint::stimulus $conventions $skeleton 0.7 5 [list [dict create kind setup edge rise related 20 offset 1.0]] 1.0
+} -returnCodes error -result {constraint: capture has no constrained}
+
+test constraint-5.9 {the rendered constraint deck carries the smallest kit load and writes the three waveforms} -body {
+    set corner [corner::get tt [dict get $conventions nom_voltage]]
+    set context [deck::context $cell $corner $conventions $skeleton [file join $scratch deck] 1]
+    set point [constraint::point $context run0 \
+        [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]] 1.0 0.5]
+    list [regexp -inline {alterparam cload=\S+} [dict get $point control]] \
+        [regexp -inline {wrdata @wave@ [^\n]+} [dict get $point control]]
+} -result {{{alterparam cload=0.72f}} {{wrdata @wave@ v(CLK) v(D) v(QN)}}}
+
+# Measurement of a written waveform
+
+proc write_wave {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        lassign $row t clock data output
+        puts $handle [format "%g %g %g %g %g %g" $t $clock $t $data $t $output]
+    }
+    close $handle
+    return $path
+}
+
+test constraint-6.1 {crossings and levels are read from the waveform, and a missing clock crossing voids} -body {
+    set capture {clock_start 100.0 clock_ramp 10.0 data_start 80.0 data_ramp 10.0 data_edge rise read 79.0 window_end 200.0}
+    set point [dict create vdd 0.7 captures [list $capture]]
+    set rows {}
+    foreach {t clock data output} {0 0 0 0.7 79 0 0 0.7 80 0 0 0.7 90 0 0.7 0.7 100 0 0.7 0.7 110 0.7 0.7 0.7
+            140 0.7 0.7 0.7 150 0.7 0.7 0.1 160 0.7 0.7 0.0 210 0.7 0.7 0.0} {
+        lappend rows [list [expr {$t * 1e-12}] $clock $data $output]
+    }
+    set result [lindex [constraint::post $point {} [write_wave [file join $scratch wave.dat] $rows]] 0]
+    set flat [lmap row $rows {lreplace $row 1 1 0}]
+    list [lmap key {clock data read final rise fall} {
+        set value [dict get $result $key]
+        if {$value eq ""} {
+            set value -
+        } else {
+            format %.2f $value
+        }
+    }] [catch {constraint::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message
+} -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
+
+# Real points of DFFHQNx1_ASAP7_75t_R at tt, 20 ps slews
+
+set context [build::context $cell tt [file join $scratch build] 4]
+
+test constraint-7.1 {row 12: a rise capture far on the failing side, then a fall capture with ample margin in the same transient; the fall capture passes} -body {
+    set specs [list [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \
+        [dict create kind setup edge fall related 20 constrained 20 offset 200.0]]
+    set reference_spec [dict create kind setup edge fall related 20 constrained 20 offset 200.0]
+    set points [list [constraint::point $context row12 $specs 1.0 0.5] \
+        [constraint::point $context row12_reference [list $reference_spec] 1.0 0.5]]
+    set results [deck::run_points $context $points constraint::post [list constraint::remake $context]]
+    set measured [dict get $results row12 result]
+    set reference [constraint::reference_delay [lindex [dict get [lindex $points 1] captures] 0] \
+        [lindex [dict get $results row12_reference result] 0] 0.7]
+    lassign [dict get [lindex $points 0] captures] rise_capture fall_capture
+    list [constraint::judge pushout $rise_capture [lindex $measured 0] 0.7 $reference] \
+        [constraint::judge pushout $fall_capture [lindex $measured 1] 0.7 $reference] \
+        [constraint::judge passfail $fall_capture [lindex $measured 1] 0.7 $reference]
+} -result {fail pass pass}
+
+test constraint-7.2 {row 19: the hold reference makes the judged QN edge and its flatness run agrees within 1 %} -body {
+    set results {}
+    foreach edge {rise fall} {
+        set table [dict create key D/0/${edge}_constraint pin D index 0 type hold_rising name ${edge}_constraint \
+            kind hold edge $edge related CLK index_1 {20} index_2 {20}]
+        set references [constraint::references $context [list $table]]
+        set entry [dict get $references D/0/${edge}_constraint 0 0]
+        lappend results [dict exists $entry delay] \
+            [expr {[dict exists $entry delay] && [constraint::flat [dict get $entry delay] [dict get $entry far]]}] \
+            [expr {[dict exists $entry delay] && [dict get $entry delay] > 20.0 && [dict get $entry delay] < 100.0}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,6 +1,6 @@
 # allcorner_ccs
 
-allcorner_ccs re-characterises ASAP7 sequential cells at the corners the kit does not ship (0.70 V and 0.63 V, -40, 25 and 125 C, on the TT, SS and FF model cards). For each cell and corner it runs ngspice on the kit's extracted netlist and writes a Liberty fragment with CCS output current vectors and thin NLDM tables on the clock-to-output arcs, and the pin capacitances and CCS receiver model (C1 and C2, `receiver_capacitance`) of every input. A make target merges the fragments of one corner into a library that OpenSTA and Yosys read. Every number in it comes from our own ngspice runs; only the conventions and the functional skeleton of each cell are read from the kit's TT Liberty.
+allcorner_ccs re-characterises ASAP7 sequential cells at the corners the kit does not ship (0.70 V and 0.63 V, -40, 25 and 125 C, on the TT, SS and FF model cards). For each cell and corner it runs ngspice on the kit's extracted netlist and writes a Liberty fragment with CCS output current vectors and thin NLDM tables on the clock-to-output arcs, setup and hold tables found by bisection, and the pin capacitances and CCS receiver model (C1 and C2, `receiver_capacitance`) of every input. A make target merges the fragments of one corner into a library that OpenSTA and Yosys read. Every number in it comes from our own ngspice runs; only the conventions and the functional skeleton of each cell are read from the kit's TT Liberty.
 
 ## Two commands
 
@@ -9,9 +9,13 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make lib` | builds the library of the default sample, DFFHQNx1_ASAP7_75t_R at `tt`, into `build/lib/tt/allcorner_ccs_tt.lib` (`make lib CORNER=ss_droop_hot` for another corner) |
-| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, runs the receiver gate (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
+| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, runs the unseen-point gates (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
 
-`.ci/run` installs the Debian packages the flow uses and calls `make test`. `make unseen` compares C1 and C2 of every input pin of the merged sample libraries with direct ngspice runs, measured by its own code. At the slews listed in `tests/cases/unseen.tcl`, none of which a table was built from, it fails on any point outside 10 % or 0.03 fF. At the tables' own slews it fails on any written value more than 1 % from its measurement of the same run. Its reports go to `build/unseen/`. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the total.
+`.ci/run` installs the Debian packages the flow uses and calls `make test`.
+
+`make unseen` judges the merged sample libraries against direct ngspice runs, measured by its own code, at the points listed in `tests/cases/unseen.tcl`, none of which a table was built from. For C1 and C2 of every input pin it fails on any unseen slew outside 10 % or 0.03 fF, and on any written value more than 1 % from its own measurement of the run the table came from. For setup and hold (tt only) it sweeps the data offset in 0.2 ps steps across 2 ps either side of the table's value at 4 slew pairs per table, and fails where the first passing offset lies more than 1.5 ps from the table or the window holds no transition. Its reports go to `build/unseen/`.
+
+Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the runs per constraint table and point.
 
 ## Tools
 
@@ -32,8 +36,8 @@ On a fresh machine, from the repository's root:
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` | the Tcl packages: kit reader, netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, Liberty writer and merge, the unseen-point gate (`compare.tcl`), build |
-| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the receiver gate), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner bench` |
+| `lib/` | the Tcl packages: kit reader, netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
+| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner bench` |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it) and `pending` |
 | `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
