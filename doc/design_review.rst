@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows from 38 on while building the receiver model.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, and rows from 49 on while building setup and hold.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - A ``bisection_keeps_fail`` patch that only returned the failing end of the last 0.2 ps bracket would move a DFFHQNx1 setup by 0.2 ps at most, which a 1.5 ps check can never catch; the reference sweep also shared the search code.
      - The patch goes into the bracket update, so the search runs back to the far passing end. The unseen-point reference is an offset sweep written on its own.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold`` and ``allcorner_ccs:todo:fault:bisection_keeps_fail``.
+     - ``tests/constraint.test`` constraint-2.1 (the patch applied to a copy of ``lib/constraint.tcl`` ends a first-point search for a 12.34 ps threshold at 50.00 ps); signoff's faults check runs ``bisection_keeps_fail`` with ``make setup-check`` in every CI run.
    * - 2
      - serious
      - Pushout judged on "the edge the data transition causes" finds no edge for a DFFHQNx1 hold (a passing run keeps the old 0), none after the closing edge of DHLx1 and none for a disabled ICGx2, so voiding such runs turned every pushout search into "not found".
      - The judged edge follows from the value that must be stored, the prior state is set so that edge exists, and a missing judged edge is a failing run, never a void one.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+     - ``tests/constraint.test`` constraint-4.1 to 4.5 (flip-flop setup and hold, a pass and a fail each under both criteria, a missing judged edge fails, an output off its prior level voids); ``tests/compare.test`` compare-11.3 to 11.5 (the same in the gate's own code). The latch and clock-gate rows wait with ``allcorner_ccs:todo:cell:DHLx1_ASAP7_75t_R`` and ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``.
    * - 3
      - serious
      - Blending the 160 and 320 ps slew rows of DFFHQNx1 at equal time, with their output edges 13 ps apart, widens a 17.9 ps output slew to about 26 ps at 226 ps input slew.
@@ -43,7 +43,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - A 4 by 4 constraint grid (5, 20, 80, 320 ps) interpolates the kit's DFFHQNx1 setup fall at D 80 ps and CLK 160 ps 4.9 ps away from the kit's own value.
      - Constraint grids start from the kit cell's 7 by 7 index and gain a row or column where an unseen point misses.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+     - The four tables of DFFHQNx1 are built on the kit's 7 by 7 index, and ``make unseen`` sweeps 4 pairs a table with one in the last interval of each axis (``tests/cases/unseen.tcl``, checked by compare-12.1). In the tt build at commit 273d94e the worst of the 16 items was 0.80 ps off (``reports/constraint-gate.DFFHQNx1_ASAP7_75t_R.tt.md``). No point has missed, so adding a row or column is not built yet.
    * - 7
      - serious
      - Run times were understated (a standalone 600 ps run 0.6 s with KLU, 1.0 s without, a 2.4 ns window 4.3 s), so CI would have run past 60 minutes on 2 cores.
@@ -72,8 +72,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 12
      - serious
      - When the rise and fall searches share one transient, a failed rise capture leaves DFFHQNx1 holding 0, so the fall capture at a good offset has no QN edge and counts as a fail; the fall search ends near 12 ps instead of 8.
-     - Each capture gets its own state-setting cycle with ample margin, and the output must hold the prior state at the end of that cycle or the run is void. Separate transients are the simpler choice.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+     - Each capture gets its own state-setting cycle with ample margin, and the output must hold the prior state at the end of that cycle or the run is void. Each search run is a transient of its own.
+     - ``tests/constraint.test`` constraint-7.1 (at D and CLK 20 ps, a rise capture at -60 ps followed in the same transient by a fall capture at 200 ps: the first fails and the second passes under both criteria), constraint-5.7 (two captures, each after its own cycle) and constraint-4.5.
    * - 13
      - serious
      - A DHLx1 setup reference with D at the opening edge gives D to Q 41.1 ps against 25.0 to 25.3 ps inside the phase, so the pushout limit is 60 % too loose.
@@ -88,27 +88,27 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - ICGx2 has three CLK to GCLK arcs in the kit, which on the standard grid comes to about 74 KB.
      - Index lines are left to the templates, fixed-point formats bound every number, and ICGx2 writes CCS on its arc without ``when`` only.
-     - ``tests/liberty.test``, the six-cell size test.
+     - ``tests/liberty.test`` liberty-6.5: the full-size ICGx2 fragment (7 slews by 5 loads with 0.36 fF, 16 constraint tables, every number at its widest) is 46097 bytes.
    * - 16
      - serious
      - No output load was stated for constraint runs, while the pushout allowance is 5.3 ps at 0.72 fF and 22 ps at 46.08 fF on DFFHQNx1.
      - Every constraint run, reference and sweep uses the smallest load of the cell's kit index, and the fragment header records it.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+     - ``tests/constraint.test`` constraint-5.3 (0.72 fF for DFFHQNx1 and 1.44 fF for DFFLQNx2 from their skeletons) and constraint-5.9 (the rendered DFFHQNx1 deck sets 0.72 fF; DFFLQNx2 has no deck yet); ``tests/build.test`` build-3.7 (the fragment header); the note above the cell in ``liberty/allcorner_ccs_tt.lib``.
    * - 17
      - serious
      - SDFHx1 with 36 constraint tables comes to about 58 KB.
      - Index lines left to the templates, constraints to 0.1 ps, and 5 slews by 4 loads of CCS.
-     - ``tests/liberty.test``, the six-cell size test.
+     - ``tests/liberty.test`` liberty-6.6: the full-size SDFHx1 fragment (36 constraint tables) is 45356 bytes.
    * - 18
      - serious
      - Reading the prior state just before the judged clock edge voids every DHLx1 setup reference (an open latch follows D) and tells nothing on ICGx2.
      - The prior state is read at the end of the state-setting cycle; on the ICG that cycle's own GCLK pulse shows the stored enable.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold`` and the DHLx1 and ICGx2 rows.
+     - ``tests/constraint.test`` constraint-4.5 (void just past 10 % of the rail) and constraint-5.6 (the read falls after the state clock has settled and before every capture ramp, for offsets of -200 to 400 ps); the latch and clock-gate parts wait with the DHLx1 and ICGx2 rows.
    * - 19
      - serious
      - A hold reference with D a whole phase before the capturing edge stores the new data, so QN never makes the judged edge and every hold point would miss.
      - The hold reference's data edge is a whole phase after the capturing edge, and its flatness run 100 ps later still.
-     - Not built yet: ``allcorner_ccs:todo:setup_hold``.
+     - ``tests/constraint.test`` constraint-7.2 (at D and CLK 20 ps both hold references make the judged QN edge and agree with their flatness runs within 1 %); all 98 hold points of the tt build at commit 273d94e found their reference and passed its flatness check.
    * - 20
      - serious
      - Runts that peak between 50 and 90 % of the rail fall between "clipped pulse" and "no pulse", and the first pulse condition never judged them.
@@ -254,3 +254,33 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The first synthetic pin of the receiver tests had C1 equal to C2 and its crossing on a sample, so a C1 and C2 swap in either measurement, or a wrong split at the crossing, left every test passing.
      - The synthetic pin now takes 1 fF up to 50 % and 2 fF after it, and its samples are shifted 0.037 ps off the crossing and the window ends.
      - ``tests/receiver.test`` receiver-3.1, ``tests/compare.test`` compare-5.1.
+   * - 49
+     - minor
+     - A ramp of 6.25 ps (the 5 ps slew) puts its 50 % point 0.005 ps off the 0.01 ps print-step grid, so with a 6.25 ps ramp on one pin and a 12.5 ps ramp on the other no offset on the grid places the data edge's start on it, and the deck's grid check refuses the run.
+     - Offsets count in whole print steps from a base of half the difference of the two ramps, taken modulo the step. The search bisects on those steps and the written value is the passing end rounded up to 0.1 ps, so it still passes.
+     - ``tests/constraint.test`` constraint-5.5 (each table's data edge sits exactly its offset from the clock, on the grid) and constraint-3.2 (rounding up).
+   * - 50
+     - minor
+     - The 2 ps confirmation only sees a second passing interval that begins within 2 ps above the found value. A synthetic region that passes from -0.5 to 2.0 ps, fails from 2.0 to 3.0 ps and passes above is reported as found at -0.50 ps.
+     - Still open. The gate's sweep also spans only 2 ps either side of the table, so neither check would see such a gap. No run of the tt build showed one.
+     - ``tests/constraint.test`` constraint-1.5 (a gap within 2 ps is reported, the one past it is not).
+   * - 51
+     - minor
+     - A search whose reference needs a longer window (an output that has not settled within it) would run its offsets in the short window, where a late but correct edge counts as a fail.
+     - The reference run records the window factor it needed, and the point's search runs and the gate's sweep take the same factor.
+     - No run of the tt build needed a longer window. ``constraint::reference_post`` and ``compare::constraint_reference_post`` return the factor with the delay (``tests/compare.test`` compare-11.8).
+   * - 52
+     - minor
+     - Constraint runs cost more than the 1 s of CPU per simulated nanosecond of the budget. The tt build at commit 273d94e ran 2185 constraint runs (11.04 to 11.31 a point, 14 at a first point) in 2262 runs of 1672 s CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond.
+     - None needed for the CI sample, which stays within its 45 minutes on 2 cores. The release budget takes the measured cost.
+     - ``make bench``; ``reports/constraint.md``.
+   * - 53
+     - minor
+     - signoff's arcs check simulates setup and hold at one grid point and says it compares them "only roughly, so a tighter bound is the project's to prove". Its reference check does not judge constraints against the kit and notes them 18 % from the kit's at the median.
+     - Our unseen-point gate is the tight check of the tables (1.5 ps), and the OpenSTA check reads the written tables back.
+     - ``make unseen`` in every CI run; signoff's notes in its log.
+   * - 54
+     - minor
+     - The fault checks rebuild only the grid point nearest the first unseen pair, whose bilinear weight at (7.072, 7.072) ps is 0.34. A fault that moves that point by less than about 4.4 ps would reach the gate below its 1.5 ps bound.
+     - None needed for the two planted faults. ``bisection_keeps_fail`` moves a first point by about 40 ps (to the far end of its 50 ps bracket), and ``pushout_wrong_edge`` fails every run, so the search reports not found before the gate runs.
+     - signoff's faults check in every CI run.

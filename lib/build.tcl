@@ -56,12 +56,17 @@ proc build::todo_key {cell pin arc corner} {
     variable todo
     set type [dict get $arc timing_type]
     switch -glob -- $type {
-        setup_* - hold_* {return $todo:setup_hold:$corner}
+        setup_* - hold_* {return [setup_hold_key $corner]}
         min_pulse_width {return $todo:min_pulse_width}
         recovery_* {return $todo:recovery}
         removal_* {return $todo:removal}
         default {return $todo:arc:$cell:$pin:$type}
     }
+}
+
+proc build::setup_hold_key {corner} {
+    variable todo
+    return $todo:setup_hold:$corner
 }
 
 proc build::leave_out_key {cell corner} {
@@ -238,7 +243,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         }
     }
 
-    set constraint_note "setup and hold: not built at $corner_name (pending row [todo_key $cell D {timing_type setup_rising} $corner_name])"
+    set constraint_note "setup and hold: not built at $corner_name (pending row [setup_hold_key $corner_name])"
     if {[llength [dict get $plan constraint_arcs]]} {
         set constraints [constraint::characterise $context $criterion]
         dict set summary constraints [dict get $constraints points]

@@ -1,6 +1,8 @@
 # Usage: CCS_ARC_LIBS="a.lib [b.lib ...]" sta -no_init -no_splash -exit sta/ccs_arc.tcl
 
 set clock_slew 20
+set data_slew 30
+set data_delay 100
 set output_load 5.76
 set pi_resistance 0.001
 
@@ -35,6 +37,8 @@ dict for {scene path} $scenes {
 set_cmd_units -time ps -capacitance fF -resistance kOhm
 create_clock -name clk -period 1000 [get_ports clk]
 set_clock_transition $clock_slew [get_clocks clk]
+set_input_transition $data_slew [get_ports d]
+set_input_delay $data_delay -clock clk [get_ports d]
 set_output_delay 0 -clock clk [get_ports qn]
 set_load $output_load [get_ports qn]
 set_delay_calculator ccs_ceff
@@ -82,7 +86,29 @@ proc report_arc {scene load_model} {
     }
 }
 
+# Library setup or hold time of the check at flop/D, empty when sta times none
+#
+# The path end's margin is the check arc's own table lookup, in seconds
+# whatever the command units, with no clock or data arrival folded in.
+proc check_time {scene check edge} {
+    set delay [dict get {setup max hold min} $check]
+    set ends [find_timing_paths -scenes $scene -path_delay $delay -${edge}_to [get_pins flop/D]]
+    if {![llength $ends]} {
+        return {}
+    }
+    if {[llength $ends] != 1} {
+        error "scene $scene: expected one $delay $edge path to flop/D, found [llength $ends]"
+    }
+    set end [lindex $ends 0]
+    if {![$end is_check] || [$end check_role] ne $check
+        || [get_full_name [$end pin]] ne "flop/D" || [$end end_transition] ne [dict get {rise ^ fall v} $edge]} {
+        error "scene $scene: the $delay $edge path to flop/D does not end in a $edge $check check at flop/D"
+    }
+    expr {[$end margin] * 1e12}
+}
+
 puts "clock_slew = $clock_slew"
+puts "data_slew = $data_slew"
 puts "output_load = $output_load"
 
 # Lumped load
@@ -90,6 +116,31 @@ dict for {scene path} $scenes {
     report_arc $scene lumped
     foreach edge {rise fall} {
         puts [format "%s.lumped_%s = %.4f" $scene $edge [arc_delay $scene $edge]]
+    }
+}
+
+# Setup and hold at flop/D
+#
+# We time them for a one-library run only. With more than one scene sta
+# 3.1.0 takes the check arcs from the library the design was linked against,
+# so a second library without tables shows the first one's figures (with a
+# warning), and a second library's tables go unseen when the first has none.
+# A library without tables gives no check at flop/D, so we print how many
+# checks sta found ahead of their figures.
+if {[dict size $scenes] == 1} {
+    set scene [lindex [dict keys $scenes] 0]
+    foreach check {setup hold} {
+        set times [dict create]
+        foreach edge {rise fall} {
+            set time [check_time $scene $check $edge]
+            if {$time ne ""} {
+                dict set times $edge $time
+            }
+        }
+        puts "$scene.${check}_checks = [dict size $times]"
+        dict for {edge time} $times {
+            puts [format "%s.%s_%s = %.4f" $scene $check $edge $time]
+        }
     }
 }
 

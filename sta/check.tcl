@@ -9,6 +9,7 @@ namespace eval sta_check {
     variable cell DFFHQNx1_ASAP7_75t_R
     variable related_pin CLK
     variable output_pin QN
+    variable data_pin D
 
     variable seconds 300
     variable ceiling 1000.0
@@ -23,6 +24,11 @@ namespace eval sta_check {
     # interpolates the waveforms and the gap reaches 2.65 % (2.88 fF, fall),
     # so a fixed point moved off a vector load needs its own measurement.
     variable ccs_tolerance 0.01
+
+    # Setup and hold figures are the margin of sta's own check, a lookup of
+    # the same table. Printing four decimals rounds by up to 0.00005 ps, and
+    # single-precision storage left tt within 0.000001 ps of our reading.
+    variable constraint_tolerance 0.0005
 
     variable time_units {1ps 1 1ns 1000}
     variable cap_units {1ff 1 1pf 1000}
@@ -154,16 +160,20 @@ proc sta_check::unit_factor {value units what file} {
     dict get $units $key
 }
 
+proc sta_check::time_factor {library file} {
+    variable time_units
+    unit_factor [kit::required $library time_unit library $file] $time_units time_unit $file
+}
+
 # Value of cell_rise or cell_fall at slew (ps) and load (fF), in ps
 proc sta_check::nldm_delay {file edge slew load} {
     variable cell
     variable related_pin
     variable output_pin
-    variable time_units
     variable cap_units
 
     set library [kit::parse $file]
-    set time_factor [unit_factor [kit::required $library time_unit library $file] $time_units time_unit $file]
+    set time_factor [time_factor $library $file]
     set cap_node [single $library complex capacitive_load_unit library $file]
     set cap_factor [unit_factor [join [lindex $cap_node 2] ""] $cap_units capacitive_load_unit $file]
 
@@ -183,6 +193,58 @@ proc sta_check::nldm_delay {file edge slew load} {
     set where "cell_$edge of $cell $related_pin to $output_pin"
     set table [single [lindex $arcs 0] group cell_$edge $where $file]
 
+    set point [dict create \
+                   input_net_transition [expr {$slew / double($time_factor)}] \
+                   total_output_net_capacitance [expr {$load / double($cap_factor)}]]
+    expr {[table_value $library $table $point $where $file] * $time_factor}
+}
+
+# Timing groups on D of one check (setup or hold) from the rising CLK
+proc sta_check::constraint_arcs {file check} {
+    variable cell
+    variable related_pin
+    variable data_pin
+
+    set library [kit::parse $file]
+    set cell_node [named_group $library cell $cell "" $file]
+    set pin_node [named_group $cell_node pin $data_pin " in $cell" $file]
+    set arcs {}
+    foreach timing [kit::children $pin_node group timing] {
+        set related [kit::children $timing simple related_pin]
+        set type [kit::children $timing simple timing_type]
+        if {[llength $related] == 1 && [lindex $related 0 2] eq $related_pin
+            && [llength $type] == 1 && [lindex $type 0 2] eq "${check}_rising"} {
+            lappend arcs $timing
+        }
+    }
+    return $arcs
+}
+
+# Value of rise_constraint or fall_constraint of a setup or hold arc at the
+# D and CLK slews (ps), in ps
+proc sta_check::constraint_time {file check edge data_slew clock_slew} {
+    variable cell
+    variable related_pin
+    variable data_pin
+
+    set arcs [constraint_arcs $file $check]
+    if {[llength $arcs] != 1} {
+        error "$file: expected one ${check}_rising arc from $related_pin to $data_pin in $cell, found [llength $arcs]"
+    }
+    set library [kit::parse $file]
+    set time_factor [time_factor $library $file]
+    set where "${edge}_constraint of $cell ${check}_rising $related_pin to $data_pin"
+    set table [single [lindex $arcs 0] group ${edge}_constraint $where $file]
+
+    set point [dict create \
+                   constrained_pin_transition [expr {$data_slew / double($time_factor)}] \
+                   related_pin_transition [expr {$clock_slew / double($time_factor)}]]
+    expr {[table_value $library $table $point $where $file] * $time_factor}
+}
+
+# Value of a two-variable table at point, a dict from each variable of its
+# template to a value in library units
+proc sta_check::table_value {library table point where file} {
     set template_name [lindex $table 2 0]
     set template {}
     foreach node [kit::children $library group lu_table_template] {
@@ -195,6 +257,9 @@ proc sta_check::nldm_delay {file edge slew load} {
     }
     set variables [list [kit::required $template variable_1 $template_name $file] \
                        [kit::required $template variable_2 $template_name $file]]
+    if {[lsort $variables] ne [lsort [dict keys $point]]} {
+        error "$file: template $template_name has variables $variables"
+    }
 
     # Indices of the table itself, else those of its template
     foreach key {index_1 index_2} {
@@ -213,21 +278,8 @@ proc sta_check::nldm_delay {file edge slew load} {
         kit::number_list $row "values of $where" $file [lindex $values 3]
     }]
 
-    set slew_value [expr {$slew / double($time_factor)}]
-    set load_value [expr {$load / double($cap_factor)}]
-    switch -- $variables {
-        {input_net_transition total_output_net_capacitance} {
-            set point [list $slew_value $load_value]
-        }
-        {total_output_net_capacitance input_net_transition} {
-            set point [list $load_value $slew_value]
-        }
-        default {
-            error "$file: template $template_name has variables $variables"
-        }
-    }
-    set value [interpolate [dict get $indices index_1] [dict get $indices index_2] $rows {*}$point $where]
-    expr {$value * $time_factor}
+    interpolate [dict get $indices index_1] [dict get $indices index_2] $rows \
+        [dict get $point [lindex $variables 0]] [dict get $point [lindex $variables 1]] $where
 }
 
 # Bilinear inside the table; a point outside it is an error, not an
@@ -277,7 +329,66 @@ proc sta_check::segment {axis value what} {
     return $k
 }
 
-# One library
+# A figure sta must have printed
+proc sta_check::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "sta printed no '$name = ...' line"
+    }
+    dict get $figures $name
+}
+
+# Setup and hold figures of one library against its tables
+#
+# A library without tables on D must leave sta with no check at flop/D. We
+# return a line that says so, so the log shows which corners went unchecked.
+proc sta_check::check_constraints {library scene figures} {
+    variable cell
+    variable constraint_tolerance
+
+    set data_slew [figure $figures data_slew]
+    set clock_slew [figure $figures clock_slew]
+    set carried {}
+    set missing {}
+    set parts {}
+    foreach check {setup hold} {
+        set count [figure $figures $scene.${check}_checks]
+        if {![llength [constraint_arcs $library $check]]} {
+            foreach edge {rise fall} {
+                if {[dict exists $figures $scene.${check}_$edge]} {
+                    error "$cell has no ${check}_rising tables on D, yet sta printed $scene.${check}_$edge"
+                }
+            }
+            if {$count != 0} {
+                error "$cell has no ${check}_rising tables on D, yet sta found $count $check checks at flop/D"
+            }
+            lappend missing $check
+            continue
+        }
+        lappend carried $check
+        if {$count != 2} {
+            error "sta found $count of the 2 $check checks at flop/D"
+        }
+        foreach edge {rise fall} {
+            set value [figure $figures $scene.${check}_$edge]
+            set table [constraint_time $library $check $edge $data_slew $clock_slew]
+            if {abs($value - $table) > $constraint_tolerance} {
+                error [format "D %s %s time %.4f ps differs from the table %.4f ps by more than %g ps" \
+                           $edge $check $value $table $constraint_tolerance]
+            }
+            lappend parts [format "%s %s table %.3f sta %.4f" $check $edge $table $value]
+        }
+    }
+    if {![llength $carried]} {
+        return "$scene carries no setup or hold tables on D of $cell, and sta times no check at flop/D"
+    }
+    set summary "$scene at D $data_slew ps, CLK $clock_slew ps: [join $parts {; }]"
+    if {[llength $missing]} {
+        append summary "; no [lindex $missing 0] tables on D"
+    }
+    return $summary
+}
+
+# One library, a summary line for the CLK to QN arc and one for setup and hold
 
 proc sta_check::check {library} {
     variable cell
@@ -291,7 +402,14 @@ proc sta_check::check {library} {
     set scene [file rootname [file tail $library]]
     lassign [parse_output [run_sta $library]] figures reports
 
-    set expected {clock_slew output_load ccs_route_rise ccs_route_fall ccs_failures}
+    set expected [list clock_slew data_slew output_load ccs_route_rise ccs_route_fall ccs_failures \
+                      $scene.setup_checks $scene.hold_checks]
+    set optional {}
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            lappend optional $scene.${check}_$edge
+        }
+    }
     foreach model {lumped ccs} {
         foreach edge {rise fall} {
             lappend expected $scene.${model}_$edge
@@ -310,7 +428,7 @@ proc sta_check::check {library} {
         }
     }
     foreach name [dict keys $figures] {
-        if {$name ni $expected} {
+        if {$name ni $expected && $name ni $optional} {
             error "sta printed a figure we do not expect: $name"
         }
     }
@@ -347,7 +465,7 @@ proc sta_check::check {library} {
         append summary [format " %s NLDM %.3f lumped %.3f CCS %.3f (%+.3f %%);" \
                             $edge $table $lumped $ccs [expr {100 * $gap}]]
     }
-    string trimright $summary ";"
+    list [string trimright $summary ";"] [check_constraints $library $scene $figures]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -361,7 +479,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts "FAIL $library: $result"
             set failed 1
         } else {
-            puts "ok $result"
+            foreach line $result {
+                puts "ok $line"
+            }
         }
     }
     exit $failed

@@ -405,13 +405,14 @@ set capture_point [dict create vdd 0.7 \
     specs {{kind setup edge rise constrained 20 related 20 offset 10.0}} \
     captures {{clock_start 1000.0 clock_ramp 25.0 data_start 990.0 data_ramp 25.0 read 900.0 window_end 1200.0}}]
 
-test compare-11.8 {the gate's own reading of a synthetic capture waveform, and its reference delay} -body {
+test compare-11.8 {the gate's own reading of a synthetic capture waveform, its reference delay and the window factor the sweep takes} -body {
     set wave [file join $scratch capture.dat]
     capture_wave $wave
     set measured [lindex [compare::constraint_measure $capture_point $wave] 0]
     list [lmap key {clock data offset read final fall} {format %.3f [dict get $measured $key]}] \
-        [dict get $measured rise] [format %.3f [dict get [compare::constraint_reference_post 1 [dict merge $capture_point {factor 1.0}] {} $wave] delay]]
-} -result {{1012.500 1002.500 10.000 0.700 0.000 1035.000} {} 22.500}
+        [dict get $measured rise] [format %.3f [dict get [compare::constraint_reference_post 1 [dict merge $capture_point {factor 2.0}] {} $wave] delay]] \
+        [dict get [compare::constraint_reference_post 1 [dict merge $capture_point {factor 2.0}] {} $wave] factor]
+} -result {{1012.500 1002.500 10.000 0.700 0.000 1035.000} {} 22.500 2.0}
 
 test compare-11.9 {a data edge away from the asked offset, or one going the other way, fails} -body {
     set wave [file join $scratch capture.dat]

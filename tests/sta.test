@@ -36,6 +36,27 @@ proc statest::altered {name pattern replacement} {
     write_file [file join $::scratch $name] $text
 }
 
+# A copy of a library without the setup or hold groups on D, or both
+proc statest::without_checks {source name {checks {setup hold}}} {
+    set lines [split [read_file $source] \n]
+    set kept {}
+    set skipping 0
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {$line eq "      timing () \{"
+            && [regexp {timing_type : (\w+)_rising;} [join [lrange $lines $k+1 $k+2]] -> check]
+            && $check in $checks} {
+            set skipping 1
+        }
+        if {!$skipping} {
+            lappend kept $line
+        } elseif {$line eq "      \}"} {
+            set skipping 0
+        }
+    }
+    write_file [file join $::scratch $name] [join $kept \n]
+}
+
 # Exit status and printed lines of one check
 proc statest::run {check args} {
     set status [catch {exec [info nameofexecutable] [file join $::repo $check check.tcl] {*}$args 2>@1} output]
@@ -49,6 +70,9 @@ set garbled [statest::altered garbled.lib {^(\s*"[-0-9.e]+, [-0-9.e]+)[^\n]*$} {
 # OpenSTA warns about an operating condition that does not exist
 set warned [statest::altered warned.lib {default_operating_conditions : \S+;} {default_operating_conditions : missing_conditions;}]
 
+set constraint_case [file join $repo tests cases sta_constraint.lib]
+set no_checks [statest::without_checks $constraint_case no_checks.lib]
+
 set good_output {clock_slew = 20
 output_load = 5.76
 report begin lib lumped rise
@@ -59,9 +83,10 @@ lib.lumped_rise = 80.3400
 ccs_failures = 0
 }
 
-test sta-1.1 {the committed library passes, with CCS close to NLDM on both edges} -body {
+test sta-1.1 {the committed library passes, with CCS close to NLDM on both edges and sta's setup and hold on the tables} -body {
     statest::run sta $committed
-} -match glob -result {0 {ok allcorner_ccs_tt at 20 ps, 5.76 fF: rise NLDM * lumped * CCS * (*%); fall NLDM * lumped * CCS * (*%)}}
+} -match glob -result {0 {ok allcorner_ccs_tt at 20 ps, 5.76 fF: rise NLDM * lumped * CCS * (*%); fall NLDM * lumped * CCS * (*%)
+ok allcorner_ccs_tt at D 30 ps, CLK 20 ps: setup rise table * sta *; setup fall table * sta *; hold rise table * sta *; hold fall table * sta *}}
 
 test sta-1.2 {a missing library fails} -body {
     statest::run sta [file join $scratch nowhere.lib]
@@ -112,6 +137,100 @@ test sta-3.1 {NLDM lookup on the grid and between its points} -body {
 test sta-3.2 {NLDM lookup outside the table fails} -body {
     sta_check::nldm_delay $committed rise 20 100
 } -returnCodes error -match glob -result {100.0 lies outside index_2 of cell_rise *}
+
+# Setup and hold
+#
+# Figures by hand at D 30 ps, CLK 20 ps of tests/cases/sta_constraint.lib,
+# two thirds of the way from D 10 to 40 ps and three sevenths from CLK 5 to
+# 40 ps.
+set case_figures {clock_slew 20 data_slew 30 case.setup_checks 2 case.setup_rise 13.4286
+    case.setup_fall 26.8571 case.hold_checks 2 case.hold_rise -2.5238 case.hold_fall 51.5714}
+
+test sta-4.1 {sta times setup rise and hold fall of a hand-written library off its grid} -body {
+    lassign [sta_check::parse_output [sta_check::run_sta $constraint_case]] figures
+    list [dict get $figures sta_constraint.setup_rise] [dict get $figures sta_constraint.hold_fall] \
+        [sta_check::check_constraints $constraint_case sta_constraint $figures]
+} -result {13.4286 51.5714 {sta_constraint at D 30 ps, CLK 20 ps: setup rise table 13.429 sta 13.4286; setup fall table 26.857 sta 26.8571; hold rise table -2.524 sta -2.5238; hold fall table 51.571 sta 51.5714}}
+
+test sta-4.2 {our reading of the hand-written tables off the grid} -body {
+    lmap {check edge} {setup rise setup fall hold rise hold fall} {
+        format %.4f [sta_check::constraint_time $constraint_case $check $edge 30 20]
+    }
+} -result {13.4286 26.8571 -2.5238 51.5714}
+
+test sta-4.3 {a template with CLK's slew first reads the same} -body {
+    set text [string map {
+        "variable_1 : constrained_pin_transition" "variable_1 : related_pin_transition"
+        "variable_2 : related_pin_transition" "variable_2 : constrained_pin_transition"
+        {index_1 ("10, 40, 160")} {index_1 ("5, 40, 320")}
+        {index_2 ("5, 40, 320")} {index_2 ("10, 40, 160")}
+        {"11, 12, 13", "14, 15, 16", "17, 18, 19"} {"11, 14, 17", "12, 15, 18", "13, 16, 19"}
+        {"22, 24, 26", "28, 30, 32", "34, 36, 38"} {"22, 28, 34", "24, 30, 36", "26, 32, 38"}
+        {"-1, -3, -5", "-2, -4, -6", "-7, -8, -9"} {"-1, -2, -7", "-3, -4, -8", "-5, -6, -9"}
+        {"41, 43, 47", "53, 61, 67", "71, 73, 79"} {"41, 53, 71", "43, 61, 73", "47, 67, 79"}
+    } [statest::read_file $constraint_case]]
+    set path [statest::write_file [file join $scratch clock_first.lib] $text]
+    lmap {check edge} {setup rise setup fall hold rise hold fall} {
+        format %.4f [sta_check::constraint_time $path $check $edge 30 20]
+    }
+} -result {13.4286 26.8571 -2.5238 51.5714}
+
+test sta-4.4 {a template with a variable we do not read fails} -body {
+    set path [statest::write_file [file join $scratch load_variable.lib] [string map \
+        {"variable_2 : related_pin_transition" "variable_2 : total_output_net_capacitance"} \
+        [statest::read_file $constraint_case]]]
+    sta_check::constraint_time $path setup rise 30 20
+} -returnCodes error -match glob -result {*load_variable.lib: template constraint_3x3_160_320 has variables constrained_pin_transition total_output_net_capacitance}
+
+test sta-4.5 {a setup time just inside the tolerance passes, above and below the table} -body {
+    lmap value {13.4290 13.4282} {
+        catch {sta_check::check_constraints $constraint_case case [dict replace $case_figures case.setup_rise $value]}
+    }
+} -result {0 0}
+
+test sta-4.6 {a setup time just past the tolerance fails, above and below the table} -body {
+    lmap value {13.4291 13.4280} {
+        catch {sta_check::check_constraints $constraint_case case [dict replace $case_figures case.setup_rise $value]} message
+        set message
+    }
+} -result {{D rise setup time 13.4291 ps differs from the table 13.4286 ps by more than 0.0005 ps} {D rise setup time 13.4280 ps differs from the table 13.4286 ps by more than 0.0005 ps}}
+
+test sta-4.7 {a hold time on the other edge's table fails} -body {
+    sta_check::check_constraints $constraint_case case [dict replace $case_figures case.hold_fall -2.5238]
+} -returnCodes error -result {D fall hold time -2.5238 ps differs from the table 51.5714 ps by more than 0.0005 ps}
+
+test sta-4.8 {a missing setup or hold figure fails} -body {
+    list [catch {sta_check::check_constraints $constraint_case case [dict remove $case_figures case.hold_fall]} message] $message \
+        [catch {sta_check::check_constraints $constraint_case case [dict remove $case_figures case.setup_checks]} message] $message
+} -result {1 {sta printed no 'case.hold_fall = ...' line} 1 {sta printed no 'case.setup_checks = ...' line}}
+
+test sta-4.9 {a library with tables for which sta times one check or none fails} -body {
+    list [catch {sta_check::check_constraints $constraint_case case [dict replace $case_figures case.hold_checks 1]} message] $message \
+        [catch {sta_check::check_constraints $constraint_case case {clock_slew 20 data_slew 30 case.setup_checks 0 case.hold_checks 0}} message] $message
+} -result {1 {sta found 1 of the 2 hold checks at flop/D} 1 {sta found 0 of the 2 setup checks at flop/D}}
+
+test sta-4.10 {a garbled setup figure fails} -body {
+    sta_check::parse_output "$good_output\nlib.setup_checks = 2\nlib.setup_rise = 13.42.86"
+} -returnCodes error -result {sta line 11: lib.setup_rise is '13.42.86', which is not a number}
+
+test sta-4.11 {a library without setup or hold tables says so} -body {
+    sta_check::check_constraints $no_checks case {clock_slew 20 data_slew 30 case.setup_checks 0 case.hold_checks 0}
+} -result {case carries no setup or hold tables on D of DFFHQNx1_ASAP7_75t_R, and sta times no check at flop/D}
+
+test sta-4.12 {a library without setup or hold tables for which sta gives a figure fails} -body {
+    list [catch {sta_check::check_constraints $no_checks case $case_figures} message] $message \
+        [catch {sta_check::check_constraints $no_checks case {clock_slew 20 data_slew 30 case.setup_checks 0 case.hold_checks 1}} message] $message
+} -result {1 {DFFHQNx1_ASAP7_75t_R has no setup_rising tables on D, yet sta printed case.setup_rise} 1 {DFFHQNx1_ASAP7_75t_R has no hold_rising tables on D, yet sta found 1 hold checks at flop/D}}
+
+test sta-4.13 {a library with setup tables only names the missing hold tables} -body {
+    set path [statest::without_checks $constraint_case setup_only.lib hold]
+    sta_check::check_constraints $path case [dict replace [dict remove $case_figures case.hold_rise case.hold_fall] case.hold_checks 0]
+} -result {case at D 30 ps, CLK 20 ps: setup rise table 13.429 sta 13.4286; setup fall table 26.857 sta 26.8571; no hold tables on D}
+
+test sta-4.14 {the committed library without setup and hold tables passes and says so} -body {
+    statest::run sta [statest::without_checks $committed no_tables.lib]
+} -match glob -result {0 {ok no_tables at 20 ps, 5.76 fF: rise NLDM * lumped * CCS * (*%); fall NLDM * lumped * CCS * (*%)
+ok no_tables carries no setup or hold tables on D of DFFHQNx1_ASAP7_75t_R, and sta times no check at flop/D}}
 
 test synth-1.1 {the committed library maps the counter with four flops} -body {
     statest::run synth $committed

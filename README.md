@@ -22,7 +22,7 @@ Setup and hold are built with the pushout criterion unless `CRITERION=passfail` 
 | tool | used for | how it is found |
 | --- | --- | --- |
 | ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` | `ngspice` on PATH |
-| OpenSTA | reading each merged library and timing CLK to QN under `ccs_ceff` | `sta` on PATH |
+| OpenSTA | reading each merged library, timing CLK to QN under `ccs_ceff`, and reading back the setup and hold at D | `sta` on PATH |
 | Yosys | mapping a 4-bit counter onto the merged library and the kit's combinational cells | `yosys` on PATH |
 | Tcl 8.6 with tcllib | the flow itself, `sha256` for the cache and `tcltest` | Debian's `tcl8.6` and `tcllib`, installed by `.ci/run` |
 | signoff | the project's sign-off: it reads, simulates again and judges what we built | `signoff` on PATH |
@@ -37,7 +37,7 @@ Setup and hold are built with the pushout criterion unless `CRITERION=passfail` 
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
 | `lib/` | the Tcl packages: kit reader, netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
-| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner bench` |
+| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner bench` |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it) and `pending` |
 | `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
