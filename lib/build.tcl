@@ -320,13 +320,15 @@ proc build::merge {corner_name cells build} {
 # The unseen-point gates on the written library of a corner: C1 and C2 of
 # every input pin at the listed unseen slews, and setup and hold at the
 # listed slew pairs where the corner has them. Writes one report a gate and
-# cell under build/unseen/ and returns {items N misses M reports PATHS}.
+# cell under build/unseen/ and returns {items N misses M reports PATHS
+# notes N}, the notes naming each gate not run and its pending row.
 proc build::unseen {corner_name cells build jobs library_path run {criterion pushout}} {
     set unseen [compare::unseen]
     set pending [pending]
     set total 0
     set misses {}
     set reports {}
+    set notes {}
     foreach cell $cells {
         set context [context $cell $corner_name $build $jobs]
         set pins {}
@@ -343,20 +345,37 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             $items compare::miss_text $cell]
         lappend reports $path
 
+        # Setup and hold where the corner has them, less any arc its row
+        # leaves out
         set plan [plan $cell [dict get $context skeleton] $pending $corner_name]
         if {![llength [dict get $plan constraint_arcs]]} {
+            lappend notes "setup and hold gate not run for $cell at $corner_name: pending row [setup_hold_key $corner_name]"
+            continue
+        }
+        regexp {^([A-Za-z0-9]+)_} $cell -> base
+        set listed $unseen
+        foreach item [dict get $plan constraint_arcs] {
+            lassign $item pin index arc
+            set type [dict get $arc timing_type]
+            set key [arc_key $cell $corner_name $pin $type]
+            if {[dict exists $pending $key] && [dict exists $listed constraint $base $type]} {
+                dict unset listed constraint $base $type
+                lappend notes "setup and hold gate not run on $type of $pin of $cell at $corner_name: pending row $key"
+            }
+        }
+        if {![dict exists $listed constraint $base] || ![dict size [dict get $listed constraint $base]]} {
             continue
         }
         check_criterion $library_path $cell $criterion
         set items [compare::constraint_items $context $criterion \
-            [compare::constraint_checks $library_path $cell $unseen]]
+            [compare::constraint_checks $library_path $cell $listed]]
         incr total [llength $items]
         set path [file join $build unseen constraint.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path [compare::constraint_report $cell $corner_name $library_path \
             $criterion $items "bin/allcorner unseen" $run] $items compare::constraint_miss_text $cell]
         lappend reports $path
     }
-    return [dict create items $total misses $misses reports $reports]
+    return [dict create items $total misses $misses reports $reports notes $notes]
 }
 
 # The criterion a library's setup and hold were built with, from the note

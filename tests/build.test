@@ -238,6 +238,56 @@ test build-4.2 {the receiver gate fails on a missing library and on one without 
         [string match {pin * of DFFHQNx1_ASAP7_75t_R in asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib has 0 receiver_capacitance groups instead of 1} $message]
 } -result {1 1 1 1}
 
+# The gates' runs replaced by items that pass, to show which checks run
+proc fake::receiver_gate {context library pins unseen} {
+    return {}
+}
+
+proc fake::constraint_items {context criterion checks} {
+    lmap check $checks {
+        dict merge $check {first 1.0 error 0.0 bound 1.5 pass 1 reference 50.0 related CLK}
+    }
+}
+
+proc with_gate_fakes {pending_text body} {
+    foreach name {receiver_gate constraint_items} {
+        rename ::compare::$name ::fake::real_$name
+        interp alias {} ::compare::$name {} ::fake::$name
+    }
+    set saved $build::pending_path
+    set build::pending_path [write_pending gate $pending_text]
+    set status [catch {uplevel 1 $body} result options]
+    set build::pending_path $saved
+    foreach name {receiver_gate constraint_items} {
+        interp alias {} ::compare::$name {}
+        rename ::fake::real_$name ::compare::$name
+    }
+    return -options $options $result
+}
+
+test build-4.4 {the setup and hold gate runs every listed pair, and a corner's or an arc's row puts it off with a note} -body {
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    set results {}
+    foreach rows [list $pulse_row "${pulse_row}allcorner_ccs:todo:setup_hold:tt  not here\n" \
+            "${pulse_row}allcorner_ccs:arc:$cell/tt/D/setup_rising  misses\n"] {
+        with_gate_fakes $rows {
+            set gate [build::unseen tt [list $cell] $scratch 1 $library test]
+        }
+        lappend results [dict get $gate items] [llength [dict get $gate reports]] [dict get $gate notes]
+    }
+    set results
+} -result [list 16 2 {} 0 1 [list "setup and hold gate not run for $cell at tt: pending row allcorner_ccs:todo:setup_hold:tt"] \
+    8 2 [list "setup and hold gate not run on setup_rising of D of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising"]]
+
+test build-4.5 {the gate's criterion must be the one the library records; a library without the note fails} -body {
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    set bare [write_pending bare.lib [string map {"setup and hold: pushout criterion" "setup and hold:"} [read_text $library]]]
+    list [build::check_criterion $library $cell pushout] \
+        [catch {build::check_criterion $library $cell passfail} message] $message \
+        [catch {build::check_criterion $bare $cell pushout} message] $message
+} -result [list {} 1 "$cell in allcorner_ccs_tt.lib was built with the pushout criterion, not passfail" \
+    1 "bare.lib records no setup and hold criterion for $cell"]
+
 test build-4.3 {one pin rebuilt alone must be an input pin of the cell} -body {
     list [catch {build::receiver_pin $cell tt QN $scratch 1 test} message] $message \
         [catch {build::receiver_pin $cell tt SE $scratch 1 test} message] $message
