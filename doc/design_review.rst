@@ -271,7 +271,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - No run of the tt build needed a longer window. ``constraint::reference_post`` and ``compare::constraint_reference_post`` return the factor with the delay (``tests/compare.test`` compare-11.8).
    * - 52
      - minor
-     - Constraint runs cost more than the 1 s of CPU per simulated nanosecond of the budget. The tt build at commit 273d94e ran 2185 constraint runs (11.04 to 11.31 a point, 14 at a first point) in 2262 runs of 1672 s CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond.
+     - Constraint runs cost more than the 1 s of CPU per simulated nanosecond of the budget. The tt build at commit 273d94e ran 2185 constraint runs (11.04 to 11.31 a point, 14 at a first point) in 2262 runs of 1672 s CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond. In the ``.ci/run`` of 2c51c29 on 2 cores they took 1594 s of CPU (1.01 s per simulated nanosecond) and 900 s of wall time, and the whole run 1382 s.
      - None needed for the CI sample, which stays within its 45 minutes on 2 cores. The release budget takes the measured cost.
      - ``make bench``; ``reports/constraint.md``.
    * - 53

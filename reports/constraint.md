@@ -1,6 +1,6 @@
 # Setup and hold: DFFHQNx1_ASAP7_75t_R at tt
 
-The figures below come from the build at commit 273d94e on 2026-12-22: `make clean-cache`, `make sample JOBS=8`, then `make unseen JOBS=8` and `bin/allcorner criteria DFFHQNx1_ASAP7_75t_R tt ... -j 8`, in the project's own checkout on 8 cores. The only uncommitted changes at that time were under `sta/`, `tests/` and `doc/`, none of which the build or the gate loads. The fresh-clone `.ci/run` that closes the issue gives the two-core time.
+The figures below come from the build at commit 273d94e on 2026-12-22: `make clean-cache`, `make sample JOBS=8`, then `make unseen JOBS=8` and `bin/allcorner criteria DFFHQNx1_ASAP7_75t_R tt ... -j 8`, in the project's own checkout on 8 cores. The only uncommitted changes at that time were under `sta/`, `tests/` and `doc/`, none of which the build or the gate loads. The two-core figures come from `taskset -c 0,1 .ci/run` with an empty HOME and cache in a fresh clone of commit 2c51c29, which passed in 1382 s and ended in SIGNOFF PASS. It rebuilt the committed tt library and the gate report below byte for byte.
 
 We write `setup_rising` and `hold_rising` of D to CLK, each with `rise_constraint` (D rising) and `fall_constraint`, on the kit cell's 7 by 7 index (D slew by CLK slew, 5 to 320 ps). Each point is the least data-to-clock offset that passes the pushout criterion, found by bisection to 0.2 ps and written rounded up to 0.1 ps. The output carries 0.72 fF, the smallest load of the kit's index, in every search, reference and gate run.
 
@@ -28,7 +28,7 @@ The first point of a table starts from a bracket of 50 ps either side of zero, a
 | setup rise | 49 | 543 | 11.08 |
 | setup fall | 49 | 554 | 11.31 |
 
-Each count holds the two reference runs. A first point takes 14 runs and a point whose prediction held takes 11 (two bracket ends, six halvings, the 2 ps confirmation and the two references). The whole tt build ran 2262 runs in 1672 s of CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond (`allcorner bench`). No run stopped with `timestep too small`, none was void and none was rerun. The pass-fail criterion needs no reference and took 9 runs a point (1762 runs for the four tables).
+Each count holds the two reference runs. A first point takes 14 runs and a point whose prediction held takes 11 (two bracket ends, six halvings, the 2 ps confirmation and the two references). The whole tt build ran 2262 runs in 1672 s of CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond (`allcorner bench`). On 2 cores in the `.ci/run` of 2c51c29 the same runs took 1594 s of CPU and 900 s of wall time, and the tt gates (52 receiver and 352 setup and hold runs) took 152 s. No run stopped with `timestep too small`, none was void and none was rerun. The pass-fail criterion needs no reference and took 9 runs a point (1762 runs for the four tables).
 
 ## Gate
 
@@ -62,4 +62,4 @@ signoff's faults check applies each patch to a copy of the project and its build
 | `bisection_keeps_fail` | `make setup-check` | the setup rise search at 5 by 5 ps ended at 50.0 ps, the far end of its bracket (10.2 ps in the library), which moved the table at the pair from 10.06 to 23.71 ps, and the sweep from 21.71 to 25.71 ps found no transition |
 | `pushout_wrong_edge` | `make hold-check` | every run of the hold fall search timed the QN edge opposite the stored one and failed, so the search reported the point not found |
 
-Both commands printed "setup and hold gate missed" and exited non-zero, which is what signoff's faults check asks of them.
+Both commands printed "setup and hold gate missed" and exited non-zero, which is what signoff's faults check asks of them. signoff's faults check in the `.ci/run` of 2c51c29 printed the same two misses, passed both checks on a clean copy, and took 50 s for all three faults.
