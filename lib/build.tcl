@@ -251,11 +251,11 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         foreach item [dict get $plan constraint_arcs] {
             lassign $item pin index arc
             set type [dict get $arc timing_type]
-            set arc_misses [lsearch -all -inline -glob [dict get $constraints misses] "$type * of $pin to *"]
-            if {![llength $arc_misses]} {
+            if {![dict exists $constraints misses $pin/$index]} {
                 dict set measured arcs $pin/$index [dict create tables [dict get $constraints tables $pin/$index]]
                 continue
             }
+            set arc_misses [dict get $constraints misses $pin/$index]
             set key [arc_key $cell $corner_name $pin $type]
             if {[dict exists $pending $key]} {
                 lappend left "$pin $type (pending row $key): [join $arc_misses {; }]"

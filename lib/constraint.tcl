@@ -697,7 +697,7 @@ proc constraint::search_runs {context criterion meta requests} {
 # waves, so each search can start from the bracket its found neighbours
 # predict while the points of one wave run side by side. Returns
 #   tables  PIN/INDEX -> {NAME {index_1 I index_2 I values ROWS}} (complete tables only)
-#   misses  one line per point that failed a check
+#   misses  PIN/INDEX -> one line per point of that arc that failed a check
 #   points  KEY -> ROW -> COLUMN -> {status S value V runs R reference D table LABEL}
 proc constraint::characterise {context criterion {tables {}}} {
     variable first_half
@@ -718,7 +718,7 @@ proc constraint::characterise {context criterion {tables {}}} {
     }
     set found [dict create]
     set points [dict create]
-    set misses {}
+    set misses [dict create]
     set waves [expr {[llength [dict get [lindex $tables 0] index_1]] + [llength [dict get [lindex $tables 0] index_2]] - 1}]
     for {set wave 0} {$wave < $waves} {incr wave} {
         set searches [dict create]
@@ -736,7 +736,8 @@ proc constraint::characterise {context criterion {tables {}}} {
                 if {$criterion eq "pushout"} {
                     set entry [dict get $references $key $row $column]
                     if {[dict exists $entry miss]} {
-                        lappend misses "[point_name $table $spec]: [dict get $entry miss]"
+                        dict lappend misses [dict get $table pin]/[dict get $table index] \
+                            "[point_name $table $spec]: [dict get $entry miss]"
                         dict set points $key $row $column [dict create status reference runs 2 \
                             table [table_label $table]]
                         continue
@@ -774,7 +775,7 @@ proc constraint::characterise {context criterion {tables {}}} {
                 dict set found $key $row $column $value
                 dict set entry value $value
             } else {
-                lappend misses "[point_name [dict get $info table] [dict get $info spec]]: search $status"
+                dict lappend misses $pin/$index "[point_name [dict get $info table] [dict get $info spec]]: search $status"
             }
             dict set points $key $row $column $entry
         }

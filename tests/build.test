@@ -163,8 +163,8 @@ proc fake::constraint {context criterion {tables {}}} {
         dict set points [dict get $table key] 0 0 [dict create status found runs 11 value 1.0 \
             table [constraint::table_label $table]]
     }
-    foreach miss $constraint_misses {
-        lappend misses $miss
+    foreach {arc miss} $constraint_misses {
+        dict lappend misses $arc $miss
     }
     return [dict create tables $written misses $misses points $points]
 }
@@ -203,7 +203,7 @@ test build-3.7 {constraint tables go into the fragment with the criterion and th
 } -result {2 4 {{setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)}} {}}
 
 test build-3.8 {a constraint miss without a row fails the build; with its arc's row only that arc is left out} -body {
-    with_constraint_fake [list $setup_miss] {
+    with_constraint_fake [list D/1 $setup_miss] {
         with_fakes {} $pulse_row {
             set failed [catch {build::characterise $cell tt $scratch 1} message]
         }
