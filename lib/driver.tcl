@@ -1,6 +1,7 @@
 # Clock-to-output driver arcs: NLDM delay and slew and CCS current vectors
 
 package require allcorner::deck
+package require allcorner::numeric
 package provide allcorner::driver 1.0
 
 namespace eval driver {
@@ -263,28 +264,6 @@ proc driver::reduce {times currents load vdd sign crossing} {
     return [list $reduced_times $values]
 }
 
-# Solve a symmetric tridiagonal system (Thomas algorithm)
-proc driver::tridiagonal {diagonal upper rhs} {
-    set n [llength $diagonal]
-    set c [lrepeat $n 0.0]
-    set d [lrepeat $n 0.0]
-    for {set j 0} {$j < $n} {incr j} {
-        set lower [expr {$j > 0 ? [lindex $upper [expr {$j - 1}]] : 0.0}]
-        set pivot [expr {[lindex $diagonal $j] - ($j > 0 ? $lower * [lindex $c [expr {$j - 1}]] : 0.0)}]
-        if {$pivot <= 0} {
-            error "vector fit has a singular knot set"
-        }
-        lset c $j [expr {[lindex $upper $j] / $pivot}]
-        lset d $j [expr {([lindex $rhs $j] - ($j > 0 ? $lower * [lindex $d [expr {$j - 1}]] : 0.0)) / $pivot}]
-    }
-    set x [lrepeat $n 0.0]
-    lset x end [lindex $d end]
-    for {set j [expr {$n - 2}]} {$j >= 0} {incr j -1} {
-        lset x $j [expr {[lindex $d $j] - [lindex $c $j] * [lindex $x [expr {$j + 1}]]}]
-    }
-    return $x
-}
-
 proc driver::dot {a b} {
     set sum 0.0
     foreach x $a y $b {
@@ -348,9 +327,9 @@ proc driver::fit {times currents chosen split} {
 
     # Unconstrained fit, then the two charge constraints by Lagrange
     # multipliers: y = y0 + z1 mu1 + z2 mu2 with z = M^-1 a
-    set y0 [tridiagonal $diagonal $upper $rhs]
-    set z1 [tridiagonal $diagonal $upper $whole]
-    set z2 [tridiagonal $diagonal $upper $part]
+    set y0 [numeric::tridiagonal $diagonal $upper $rhs]
+    set z1 [numeric::tridiagonal $diagonal $upper $whole]
+    set z2 [numeric::tridiagonal $diagonal $upper $part]
     set g11 [dot $whole $z1]
     set g12 [dot $whole $z2]
     set g22 [dot $part $z2]
