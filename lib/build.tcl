@@ -437,7 +437,7 @@ proc build::constraint_check {cell corner_name pin type name build jobs criterio
     } else {
         set values [dict get $written values]
         lset values $row $column [constraint::written [dict get $entry value]]
-        set value [compare::interpolate2 [dict get $written index_1] [dict get $written index_2] $values {*}$pair]
+        set value [compare::pair_value [dict replace $written values $values] $pair]
         set items [compare::constraint_items $context $criterion [list [dict create \
             pin $pin type $type table $name pair $pair value $value]]]
     }

@@ -6,6 +6,7 @@
 package require allcorner::deck
 package require allcorner::receiver
 package require allcorner::kit
+package require allcorner::table
 package require allcorner::constraint
 package provide allcorner::compare 1.0
 
@@ -61,29 +62,6 @@ proc compare::unseen {{path {}}} {
     return $unseen
 }
 
-# Linear interpolation in a one-dimensional table, as a timing tool reads
-# it between index points; a value outside the index is an error
-proc compare::interpolate {index values x} {
-    if {[llength $index] != [llength $values] || [llength $index] < 2} {
-        error "table of [llength $index] index values and [llength $values] values"
-    }
-    for {set k 1} {$k < [llength $index]} {incr k} {
-        if {[lindex $index $k] <= [lindex $index [expr {$k - 1}]]} {
-            error "table index $index does not increase"
-        }
-    }
-    for {set k 1} {$k < [llength $index]} {incr k} {
-        set x0 [lindex $index [expr {$k - 1}]]
-        set x1 [lindex $index $k]
-        if {$x >= $x0 && $x <= $x1} {
-            set y0 [lindex $values [expr {$k - 1}]]
-            set y1 [lindex $values $k]
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-        }
-    }
-    error "$x lies outside the table index [lindex $index 0] to [lindex $index end]"
-}
-
 # Every unseen slew lies strictly inside an interval of the index, and every
 # interval holds one
 proc compare::check_unseen_slews {index slews where} {
@@ -107,72 +85,23 @@ proc compare::check_unseen_slews {index slews where} {
     }
 }
 
-# The pin group of a cell in a parsed library, or empty
-proc compare::written_pin {library cell pin} {
-    set found {}
-    foreach node [kit::children $library group cell] {
-        if {[lindex $node 2] eq [list $cell]} {
-            foreach pin_node [kit::children $node group pin] {
-                if {[lindex $pin_node 2] eq [list $pin]} {
-                    set found $pin_node
-                }
-            }
-        }
-    }
-    return $found
-}
-
 # The four receiver tables of a pin, read back from a written library:
-# {receiver_capacitance1_rise {index_1 I values V} ...}
+# {receiver_capacitance1_rise TABLE ...} with TABLE from table::read
 proc compare::written_receiver {library_path cell pin} {
     set library [kit::parse $library_path]
-    set where "pin $pin of $cell in [file tail $library_path]"
-    set templates [dict create]
-    foreach node [kit::children $library group lu_table_template] {
-        set index {}
-        foreach child [kit::children $node complex index_1] {
-            set index [kit::number_list [lindex $child 2 0] "index_1 of template [lindex $node 2]" \
-                $library_path [lindex $child 3]]
-        }
-        dict set templates [lindex $node 2 0] $index
-    }
-    set found [written_pin $library $cell $pin]
-    if {$found eq ""} {
-        error "no $where"
-    }
-    set groups [kit::children $found group receiver_capacitance]
-    if {[llength $groups] != 1} {
-        error "$where has [llength $groups] receiver_capacitance groups instead of 1"
-    }
+    set file [file tail $library_path]
+    set where "pin $pin of $cell"
+    set group [table::group [table::pin [table::cell $library $cell $file] $pin $file] \
+        receiver_capacitance $where $file]
     set tables [dict create]
     foreach name {receiver_capacitance1_rise receiver_capacitance1_fall
             receiver_capacitance2_rise receiver_capacitance2_fall} {
-        set nodes [kit::children [lindex $groups 0] group $name]
-        if {[llength $nodes] != 1} {
-            error "$where has [llength $nodes] $name tables instead of 1"
+        set node [table::group $group $name "receiver_capacitance of $where" $file]
+        set table [table::read $library $node "$name of $where" $file]
+        if {[dict get $table variables] ne "input_net_transition"} {
+            error "$name of $where in $file: template [dict get $table template] has variables [dict get $table variables], not input_net_transition"
         }
-        set node [lindex $nodes 0]
-        set template [lindex $node 2 0]
-        set index {}
-        foreach child [kit::children $node complex index_1] {
-            set index [kit::number_list [lindex $child 2 0] "index_1 of $name" $library_path [lindex $child 3]]
-        }
-        if {![llength $index]} {
-            if {![dict exists $templates $template] || ![llength [dict get $templates $template]]} {
-                error "$name of $where has no index_1 and its template $template gives none"
-            }
-            set index [dict get $templates $template]
-        }
-        set values_nodes [kit::children $node complex values]
-        if {[llength $values_nodes] != 1 || [llength [lindex $values_nodes 0 2]] != 1} {
-            error "$name of $where has no single row of values"
-        }
-        set values [kit::number_list [lindex $values_nodes 0 2 0] "values of $name" $library_path \
-            [lindex $values_nodes 0 3]]
-        if {[llength $values] != [llength $index]} {
-            error "$name of $where has [llength $values] values for [llength $index] index values"
-        }
-        dict set tables $name [dict create index_1 $index values $values]
+        dict set tables $name $table
     }
     return $tables
 }
@@ -424,7 +353,7 @@ proc compare::receiver_gate {context library_path pins unseen} {
                 set kind [expr {$slew in [dict get $grids $pin] ? "grid" : "unseen"}]
                 foreach part {1 2} {
                     set table [dict get $tables $pin receiver_capacitance${part}_$edge]
-                    set value [interpolate [dict get $table index_1] [dict get $table values] $slew]
+                    set value [table::lookup $table [dict create input_net_transition $slew]]
                     lappend items [dict merge [dict create pin $pin edge $edge part C$part \
                         slew $slew state $state] \
                         [receiver_item $kind $value [dict get $by_state $state $slew $edge c$part]]]
@@ -606,128 +535,40 @@ proc compare::check_unseen_pairs {index_1 index_2 pairs where} {
     }
 }
 
-# Bilinear interpolation in a table of rows over index_1 and columns over
-# index_2, as a timing tool reads it; a point outside either index fails
-proc compare::interpolate2 {index_1 index_2 rows x y} {
-    if {[llength $rows] != [llength $index_1]} {
-        error "table of [llength $index_1] index_1 values and [llength $rows] rows"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $index_2]} {
-            error "table row of [llength $row] values for [llength $index_2] index_2 values"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "table value '$value' is not a number"
-            }
-        }
-    }
-    foreach value [list $x $y] index [list $index_1 $index_2] axis {index_1 index_2} {
-        if {![string is double -strict $value] || $value < [lindex $index 0] || $value > [lindex $index end]} {
-            error "$value lies outside $axis [lindex $index 0] to [lindex $index end]"
-        }
-    }
-    set column [lmap row $rows {interpolate $index_2 $row $y}]
-    return [interpolate $index_1 $column $x]
-}
-
-# One constraint table of a pin read back from a written library:
-# {index_1 I index_2 I values ROWS}. The template must put the constrained
-# pin's slew first, since the unseen pairs are read that way.
+# One constraint table of a pin read back from a written library, as
+# table::read gives it. The template must put the constrained pin's slew
+# first, since the unseen pairs are read that way.
 proc compare::written_constraint {library_path cell pin type table} {
     set library [kit::parse $library_path]
-    set where "$type $table of pin $pin of $cell in [file tail $library_path]"
-    set templates [dict create]
-    foreach node [kit::children $library group lu_table_template] {
-        set template [dict create variables {} index_1 {} index_2 {}]
-        foreach name {variable_1 variable_2} {
-            foreach child [kit::children $node simple $name] {
-                dict lappend template variables [lindex $child 2]
-            }
-        }
-        foreach name {index_1 index_2} {
-            foreach child [kit::children $node complex $name] {
-                dict set template $name [kit::number_list [lindex $child 2 0] \
-                    "$name of template [lindex $node 2 0]" $library_path [lindex $child 3]]
-            }
-        }
-        dict set templates [lindex $node 2 0] $template
-    }
-
-    # Arc and table
-    set pin_node [written_pin $library $cell $pin]
-    if {$pin_node eq ""} {
-        error "no pin $pin of $cell in [file tail $library_path]"
-    }
-    set arcs [lmap node [kit::children $pin_node group timing] {
-        set types [kit::children $node simple timing_type]
-        if {[llength $types] != 1 || [lindex $types 0 2] ne $type} continue
-        set node
-    }]
+    set file [file tail $library_path]
+    set where "$type $table of pin $pin of $cell"
+    set pin_node [table::pin [table::cell $library $cell $file] $pin $file]
+    set arcs [table::arcs $pin_node $file -type $type]
     if {[llength $arcs] != 1} {
-        error "pin $pin of $cell in [file tail $library_path] has [llength $arcs] $type arcs instead of 1"
+        error "pin $pin of $cell in $file has [llength $arcs] $type arcs instead of 1"
     }
-    set nodes [kit::children [lindex $arcs 0] group $table]
-    if {[llength $nodes] != 1} {
-        error "$where: [llength $nodes] tables instead of 1"
+    set node [table::group [lindex $arcs 0] $table $where $file]
+    set result [table::read $library $node $where $file]
+    if {[dict get $result variables] ne {constrained_pin_transition related_pin_transition}} {
+        error "$where in $file: template [dict get $result template] has variables [dict get $result variables], not constrained_pin_transition and related_pin_transition"
     }
-    set node [lindex $nodes 0]
-    set name [lindex $node 2 0]
-    if {![dict exists $templates $name]} {
-        error "$where: no template $name"
-    }
-    set template [dict get $templates $name]
-    if {[dict get $template variables] ne {constrained_pin_transition related_pin_transition}} {
-        error "$where: template $name has variables [dict get $template variables], not constrained_pin_transition and related_pin_transition"
-    }
-
-    # Index lines the table leaves out are the template's
-    set result [dict create]
-    foreach key {index_1 index_2} {
-        set index [dict get $template $key]
-        foreach child [kit::children $node complex $key] {
-            set index [kit::number_list [lindex $child 2 0] "$key of $where" $library_path [lindex $child 3]]
-        }
-        if {[llength $index] < 2} {
-            error "$where: no $key in the table or its template"
-        }
-        dict set result $key $index
-    }
-    set values_nodes [kit::children $node complex values]
-    if {[llength $values_nodes] != 1} {
-        error "$where: [llength $values_nodes] values attributes instead of 1"
-    }
-    set line [lindex $values_nodes 0 3]
-    set rows [lmap row [lindex $values_nodes 0 2] {
-        kit::number_list $row "values of $where" $library_path $line
-    }]
-    if {[llength $rows] != [llength [dict get $result index_1]]} {
-        error "$where: [llength $rows] rows for [llength [dict get $result index_1]] index_1 values"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength [dict get $result index_2]]} {
-            error "$where: a row of [llength $row] values for [llength [dict get $result index_2]] index_2 values"
-        }
-    }
-    dict set result values $rows
     return $result
+}
+
+# A constraint table's value at an unseen {CONSTRAINED RELATED} slew pair
+proc compare::pair_value {table pair} {
+    lassign $pair constrained related
+    table::lookup $table [dict create constrained_pin_transition $constrained related_pin_transition $related]
 }
 
 # Pins of a written cell that have an arc of the given timing type
 proc compare::constrained_pins {library_path cell type} {
     set pins {}
-    foreach node [kit::children [kit::parse $library_path] group cell] {
-        if {[lindex $node 2] ne [list $cell]} {
-            continue
-        }
-        foreach pin_node [kit::children $node group pin] {
-            foreach arc [kit::children $pin_node group timing] {
-                foreach child [kit::children $arc simple timing_type] {
-                    if {[lindex $child 2] eq $type} {
-                        lappend pins [lindex $pin_node 2 0]
-                    }
-                }
-            }
+    set file [file tail $library_path]
+    set cell_node [table::cell [kit::parse $library_path] $cell $file]
+    foreach pin_node [kit::children $cell_node group pin] {
+        if {[llength [table::arcs $pin_node $file -type $type]]} {
+            lappend pins [lindex $pin_node 2 0]
         }
     }
     return [lsort -unique $pins]
@@ -755,9 +596,8 @@ proc compare::constraint_checks {library_path cell unseen} {
             set index_2 [dict get $written index_2]
             check_unseen_pairs $index_1 $index_2 $pairs "$type $table of $cell $pin"
             foreach pair $pairs {
-                lassign $pair x y
                 lappend checks [dict create pin $pin type $type table $table pair $pair \
-                    value [interpolate2 $index_1 $index_2 [dict get $written values] $x $y]]
+                    value [pair_value $written $pair]]
             }
         }
     }

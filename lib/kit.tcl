@@ -1,7 +1,9 @@
 # Library conventions and cell skeletons from the ASAP7 kit's TT Liberty
 
 package require Tcl 8.6
+# Provided first, since allcorner::table requires kit in turn
 package provide allcorner::kit 1.0
+package require allcorner::table
 
 namespace eval kit {
     variable tree_cache [dict create]
@@ -522,30 +524,17 @@ proc kit::table_skeleton {table where file} {
     if {[llength $names] != 1} {
         error "kit: $where in $file names [llength $names] templates instead of 1"
     }
-    set result [dict create template [lindex $names 0]]
     foreach node [lindex $table 4] {
         lassign $node kind name args line
-        switch -- $kind/$name {
-            complex/index_1 -
-            complex/index_2 {
-                if {[dict exists $result $name]} {
-                    error "kit: $where in $file has $name twice (line $line)"
-                }
-                if {[llength $args] != 1} {
-                    error "kit: $name of $where in $file has [llength $args] strings instead of 1"
-                }
-                dict set result $name [number_list [lindex $args 0] "$name of $where" $file $line]
-            }
-            complex/values {}
-            default {
-                error "kit: $where in $file holds $kind $name at line $line, which the skeleton does not know"
-            }
+        if {!($kind eq "complex" && $name in {index_1 index_2 values})} {
+            error "kit: $where in $file holds $kind $name at line $line, which the skeleton does not know"
         }
     }
-    if {![dict exists $result index_1]} {
+    set indices [table::indices $table $where $file]
+    if {![dict exists $indices index_1]} {
         error "kit: $where in $file has no index_1"
     }
-    return $result
+    return [dict merge [dict create template [lindex $names 0]] $indices]
 }
 
 proc kit::state_skeleton {state where file} {

@@ -35,6 +35,7 @@ namespace eval sta_check {
 }
 lappend auto_path [file join $sta_check::root lib]
 package require allcorner::kit
+package require allcorner::table
 
 # Running sta
 
@@ -130,28 +131,6 @@ proc sta_check::parse_output {text} {
 
 # NLDM table of the library
 
-proc sta_check::single {node kind name where file} {
-    set found [kit::children $node $kind $name]
-    if {[llength $found] != 1} {
-        error "$file: expected one $kind $name in $where, found [llength $found]"
-    }
-    lindex $found 0
-}
-
-# The one group of a kind whose names hold name
-proc sta_check::named_group {node kind name where file} {
-    set found {}
-    foreach child [kit::children $node group $kind] {
-        if {$name in [lindex $child 2]} {
-            lappend found $child
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$file: expected one $kind $name$where, found [llength $found]"
-    }
-    lindex $found 0
-}
-
 proc sta_check::unit_factor {value units what file} {
     set key [string tolower [string map {{"} {} { } {}} $value]]
     if {![dict exists $units $key]} {
@@ -174,29 +153,23 @@ proc sta_check::nldm_delay {file edge slew load} {
 
     set library [kit::parse $file]
     set time_factor [time_factor $library $file]
-    set cap_node [single $library complex capacitive_load_unit library $file]
-    set cap_factor [unit_factor [join [lindex $cap_node 2] ""] $cap_units capacitive_load_unit $file]
-
-    set cell_node [named_group $library cell $cell "" $file]
-    set pin_node [named_group $cell_node pin $output_pin " in $cell" $file]
-
-    set arcs {}
-    foreach timing [kit::children $pin_node group timing] {
-        set related [kit::children $timing simple related_pin]
-        if {[llength $related] == 1 && [lindex $related 0 2] eq $related_pin} {
-            lappend arcs $timing
-        }
+    set cap_nodes [kit::children $library complex capacitive_load_unit]
+    if {[llength $cap_nodes] != 1} {
+        error "$file: expected one complex capacitive_load_unit in library, found [llength $cap_nodes]"
     }
+    set cap_factor [unit_factor [join [lindex $cap_nodes 0 2] ""] $cap_units capacitive_load_unit $file]
+
+    set pin_node [table::pin [table::cell $library $cell $file] $output_pin $file]
+    set arcs [table::arcs $pin_node $file -related $related_pin]
     if {[llength $arcs] != 1} {
         error "$file: expected one timing arc from $related_pin to $output_pin in $cell, found [llength $arcs]"
     }
     set where "cell_$edge of $cell $related_pin to $output_pin"
-    set table [single [lindex $arcs 0] group cell_$edge $where $file]
-
+    set table [table::read $library [table::group [lindex $arcs 0] cell_$edge $where $file] $where $file]
     set point [dict create \
                    input_net_transition [expr {$slew / double($time_factor)}] \
                    total_output_net_capacitance [expr {$load / double($cap_factor)}]]
-    expr {[table_value $library $table $point $where $file] * $time_factor}
+    expr {[table::lookup $table $point] * $time_factor}
 }
 
 # Timing groups on D of one check (setup or hold) from the rising CLK
@@ -205,19 +178,8 @@ proc sta_check::constraint_arcs {file check} {
     variable related_pin
     variable data_pin
 
-    set library [kit::parse $file]
-    set cell_node [named_group $library cell $cell "" $file]
-    set pin_node [named_group $cell_node pin $data_pin " in $cell" $file]
-    set arcs {}
-    foreach timing [kit::children $pin_node group timing] {
-        set related [kit::children $timing simple related_pin]
-        set type [kit::children $timing simple timing_type]
-        if {[llength $related] == 1 && [lindex $related 0 2] eq $related_pin
-            && [llength $type] == 1 && [lindex $type 0 2] eq "${check}_rising"} {
-            lappend arcs $timing
-        }
-    }
-    return $arcs
+    set pin_node [table::pin [table::cell [kit::parse $file] $cell $file] $data_pin $file]
+    table::arcs $pin_node $file -related $related_pin -type ${check}_rising
 }
 
 # Value of rise_constraint or fall_constraint of a setup or hold arc at the
@@ -234,99 +196,11 @@ proc sta_check::constraint_time {file check edge data_slew clock_slew} {
     set library [kit::parse $file]
     set time_factor [time_factor $library $file]
     set where "${edge}_constraint of $cell ${check}_rising $related_pin to $data_pin"
-    set table [single [lindex $arcs 0] group ${edge}_constraint $where $file]
-
+    set table [table::read $library [table::group [lindex $arcs 0] ${edge}_constraint $where $file] $where $file]
     set point [dict create \
                    constrained_pin_transition [expr {$data_slew / double($time_factor)}] \
                    related_pin_transition [expr {$clock_slew / double($time_factor)}]]
-    expr {[table_value $library $table $point $where $file] * $time_factor}
-}
-
-# Value of a two-variable table at point, a dict from each variable of its
-# template to a value in library units
-proc sta_check::table_value {library table point where file} {
-    set template_name [lindex $table 2 0]
-    set template {}
-    foreach node [kit::children $library group lu_table_template] {
-        if {[lindex $node 2] eq [list $template_name]} {
-            set template $node
-        }
-    }
-    if {$template eq ""} {
-        error "$file: $where names template '$template_name', which the library does not define"
-    }
-    set variables [list [kit::required $template variable_1 $template_name $file] \
-                       [kit::required $template variable_2 $template_name $file]]
-    if {[lsort $variables] ne [lsort [dict keys $point]]} {
-        error "$file: template $template_name has variables $variables"
-    }
-
-    # Indices of the table itself, else those of its template
-    foreach key {index_1 index_2} {
-        set found [kit::children $table complex $key]
-        if {![llength $found]} {
-            set found [kit::children $template complex $key]
-        }
-        if {[llength $found] != 1} {
-            error "$file: $where has no single $key"
-        }
-        lassign [lindex $found 0] kind name arguments line
-        dict set indices $key [kit::number_list [join $arguments ,] "$key of $where" $file $line]
-    }
-    set values [single $table complex values $where $file]
-    set rows [lmap row [lindex $values 2] {
-        kit::number_list $row "values of $where" $file [lindex $values 3]
-    }]
-
-    interpolate [dict get $indices index_1] [dict get $indices index_2] $rows \
-        [dict get $point [lindex $variables 0]] [dict get $point [lindex $variables 1]] $where
-}
-
-# Bilinear inside the table; a point outside it is an error, not an
-# extrapolation
-proc sta_check::interpolate {first second rows x y where} {
-    if {[llength $rows] != [llength $first]} {
-        error "$where has [llength $rows] rows for [llength $first] index_1 values"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $second]} {
-            error "$where has a row of [llength $row] values for [llength $second] index_2 values"
-        }
-    }
-    set i [segment $first $x "index_1 of $where"]
-    set j [segment $second $y "index_2 of $where"]
-    set x0 [lindex $first $i]
-    set x1 [lindex $first $i+1]
-    set y0 [lindex $second $j]
-    set y1 [lindex $second $j+1]
-    set u [expr {($x - $x0) / double($x1 - $x0)}]
-    set v [expr {($y - $y0) / double($y1 - $y0)}]
-    set v00 [lindex $rows $i $j]
-    set v01 [lindex $rows $i $j+1]
-    set v10 [lindex $rows $i+1 $j]
-    set v11 [lindex $rows $i+1 $j+1]
-    expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01
-          + $u * (1 - $v) * $v10 + $u * $v * $v11}
-}
-
-proc sta_check::segment {axis value what} {
-    if {[llength $axis] < 2} {
-        error "$what has fewer than two values"
-    }
-    for {set k 0} {$k < [llength $axis] - 1} {incr k} {
-        if {[lindex $axis $k+1] <= [lindex $axis $k]} {
-            error "$what is not increasing"
-        }
-    }
-    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
-        error "$value lies outside $what ([lindex $axis 0] to [lindex $axis end])"
-    }
-    for {set k 0} {$k < [llength $axis] - 2} {incr k} {
-        if {$value <= [lindex $axis $k+1]} {
-            break
-        }
-    }
-    return $k
+    expr {[table::lookup $table $point] * $time_factor}
 }
 
 # A figure sta must have printed

@@ -15,16 +15,21 @@ source [file join $repo tests cases pin_wave.tcl]
 set index {5 10 20 40 80 160 320}
 set values {0.41 0.43 0.44 0.46 0.47 0.49 0.52}
 
+proc slew_value {index values x} {
+    table::lookup [dict create variables input_net_transition index_1 $index values [list $values]] \
+        [dict create input_net_transition $x]
+}
+
 test compare-1.1 {interpolation between grid points, in the first and the last interval, and on a point} -body {
-    lmap x {7.5 30 240 320 5} {format %.4f [compare::interpolate $index $values $x]}
+    lmap x {7.5 30 240 320 5} {format %.4f [slew_value $index $values $x]}
 } -result {0.4200 0.4500 0.5050 0.5200 0.4100}
 
 test compare-1.2 {interpolation outside the index, or on a garbled table, fails} -body {
-    list [catch {compare::interpolate $index $values 400} message] $message \
-        [catch {compare::interpolate $index $values 4.9} message] $message \
-        [catch {compare::interpolate {5 20 10} {1 2 3} 15} message] $message \
-        [catch {compare::interpolate {5 10} {1 2 3} 7} message] $message
-} -result {1 {400 lies outside the table index 5 to 320} 1 {4.9 lies outside the table index 5 to 320} 1 {table index 5 20 10 does not increase} 1 {table of 2 index values and 3 values}}
+    list [catch {slew_value $index $values 400} message] $message \
+        [catch {slew_value $index $values 4.9} message] $message \
+        [catch {slew_value {5 20 10} {1 2 3} 15} message] $message \
+        [catch {slew_value {5 10} {1 2 3} 7} message] $message
+} -result {1 {400 lies outside index_1 of table (5 to 320)} 1 {4.9 lies outside index_1 of table (5 to 320)} 1 {index_1 of table does not increase: 10 follows 20} 1 {table has a row of 3 values for 2 index_1 values}}
 
 test compare-2.1 {bound of 10 % at an unseen slew: a table value just past it fails and one just inside passes, above and below} -body {
     lmap table {0.5501 0.5499 0.4499 0.4501} {dict get [compare::receiver_item unseen $table 0.5] pass}
@@ -155,7 +160,7 @@ test compare-6.1 {the four tables of a written pin read back with the template's
     set tables [compare::written_receiver $library DFFHQNx1_ASAP7_75t_R D]
     list [dict keys $tables] [dict get $tables receiver_capacitance1_fall index_1] \
         [dict get $tables receiver_capacitance2_rise values]
-} -result {{receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {5 10 20 40 80 160 320} {0.61 0.63 0.64 0.66 0.67 0.69 0.72}}
+} -result {{receiver_capacitance1_rise receiver_capacitance1_fall receiver_capacitance2_rise receiver_capacitance2_fall} {5 10 20 40 80 160 320} {{0.61 0.63 0.64 0.66 0.67 0.69 0.72}}}
 
 test compare-6.2 {a pin without the group, a missing table or a short row fails} -body {
     set library [one_pin_library [file join $scratch one.lib] $skeleton $conventions $corner]
@@ -172,7 +177,7 @@ test compare-6.2 {a pin without the group, a missing table or a short row fails}
         lappend results [catch {compare::written_receiver $cut DFFHQNx1_ASAP7_75t_R D} message] $message
     }
     set results
-} -result {1 {no pin CLK of DFFHQNx1_ASAP7_75t_R in one.lib} 1 {pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 receiver_capacitance2_fall tables instead of 1} 1 {receiver_capacitance2_rise of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 6 values for 7 index values}}
+} -result {1 {no pin CLK in cell DFFHQNx1_ASAP7_75t_R in one.lib} 1 {receiver_capacitance of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 receiver_capacitance2_fall groups instead of 1} 1 {receiver_capacitance2_rise of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has a row of 6 values for 7 index_1 values}}
 
 # Hand check of the gate's own measurement in ngspice: 1 fF capacitors in
 # place of the cell give C1 = C2 = 1 fF within 1 %
@@ -239,22 +244,27 @@ for {set i 0} {$i < 7} {incr i} {
     lappend rows $row
 }
 
+proc pair_grid {index_1 index_2 rows} {
+    dict create variables {constrained_pin_transition related_pin_transition} \
+        index_1 $index_1 index_2 $index_2 values $rows
+}
+
 test compare-8.1 {2-D interpolation off the grid in both axes, in the last interval of each, on a grid point, and with x and y swapped} -body {
     lmap {x y} {7.5 30 240 200 20 160 320 5 30 7.5} {
-        format %.4f [compare::interpolate2 $index $index $rows $x $y]
+        format %.4f [compare::pair_value [pair_grid $index $index $rows] [list $x $y]]
     }
 } -result {76.2500 631.3750 260.0000 600.0000 256.2500}
 
 test compare-8.2 {2-D interpolation outside either index, or on a garbled table, fails} -body {
     set short [lreplace $rows 3 3 [lrange [lindex $rows 3] 0 5]]
     set word [lreplace $rows 2 2 [lreplace [lindex $rows 2] 4 4 fast]]
-    list [catch {compare::interpolate2 $index $index $rows 4.9 20} message] $message \
-        [catch {compare::interpolate2 $index $index $rows 20 321} message] $message \
-        [catch {compare::interpolate2 $index $index $short 20 20} message] $message \
-        [catch {compare::interpolate2 $index $index [lrange $rows 0 5] 20 20} message] $message \
-        [catch {compare::interpolate2 $index $index $word 20 20} message] $message \
-        [catch {compare::interpolate2 {5 20 10} {5 10} {{1 2} {3 4} {5 6}} 7 7} message] $message
-} -result {1 {4.9 lies outside index_1 5 to 320} 1 {321 lies outside index_2 5 to 320} 1 {table row of 6 values for 7 index_2 values} 1 {table of 7 index_1 values and 6 rows} 1 {table value 'fast' is not a number} 1 {table index 5 20 10 does not increase}}
+    list [catch {compare::pair_value [pair_grid $index $index $rows] {4.9 20}} message] $message \
+        [catch {compare::pair_value [pair_grid $index $index $rows] {20 321}} message] $message \
+        [catch {compare::pair_value [pair_grid $index $index $short] {20 20}} message] $message \
+        [catch {compare::pair_value [pair_grid $index $index [lrange $rows 0 5]] {20 20}} message] $message \
+        [catch {compare::pair_value [pair_grid $index $index $word] {20 20}} message] $message \
+        [catch {compare::pair_value [pair_grid {5 20 10} {5 10} {{1 2} {3 4} {5 6}}] {7 7}} message] $message
+} -result {1 {4.9 lies outside index_1 of table (5 to 320)} 1 {321 lies outside index_2 of table (5 to 320)} 1 {table has a row of 6 values for 7 index_2 values} 1 {table has 6 rows of values instead of 7} 1 {table holds the value 'fast', which is not a number} 1 {index_1 of table does not increase: 10 follows 20}}
 
 test compare-9.1 {gate bound of 1.5 ps, inclusive: a table value 1.6 ps off the first passing offset fails, 1.5 and 1.4 pass, above and below} -body {
     lmap value {11.6 11.5 11.4 8.4 8.5 8.6} {
@@ -487,7 +497,7 @@ test compare-13.2 {a missing pin, arc or table, a short row, swapped template va
         lappend results [catch {compare::written_constraint $cut DFFHQNx1_ASAP7_75t_R D setup_rising $table} message] $message
     }
     lappend results [catch {compare::constraint_checks $constraint_lib DFFHQNx1_ASAP7_75t_R {constraint {DFFHQNx2 {}}}} message] $message
-} -result {1 {no pin CLK of DFFHQNx1_ASAP7_75t_R in constraint_lib.lib} 1 {pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 setup_rising arcs instead of 1} 1 {setup_rising fall_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib: 0 tables instead of 1} 1 {setup_rising rise_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib: a row of 3 values for 4 index_2 values} 1 {setup_rising fall_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib: template constraint_3x4_80_320 has variables related_pin_transition constrained_pin_transition, not constrained_pin_transition and related_pin_transition} 1 {the unseen-point list has no constraint pairs for DFFHQNx1}}
+} -result {1 {no pin CLK in cell DFFHQNx1_ASAP7_75t_R in constraint_lib.lib} 1 {pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 setup_rising arcs instead of 1} 1 {setup_rising fall_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has 0 fall_constraint groups instead of 1} 1 {setup_rising rise_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib has a row of 3 values for 4 index_2 values} 1 {setup_rising fall_constraint of pin D of DFFHQNx1_ASAP7_75t_R in cut.lib: template constraint_3x4_80_320 has variables related_pin_transition constrained_pin_transition, not constrained_pin_transition and related_pin_transition} 1 {the unseen-point list has no constraint pairs for DFFHQNx1}}
 
 # Both constraint arcs of D through the writer, every table 100 i + 10 j
 # + i j - 300 at row i and column j

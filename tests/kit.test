@@ -2,9 +2,9 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. lib kit.tcl]
-
 set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $repo lib]
+package require allcorner::kit
 set cases [file join $repo tests cases kit]
 set scratch [file join $repo build tests kit]
 file delete -force $scratch

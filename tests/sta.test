@@ -180,7 +180,7 @@ test sta-4.4 {a template with a variable we do not read fails} -body {
         {"variable_2 : related_pin_transition" "variable_2 : total_output_net_capacitance"} \
         [statest::read_file $constraint_case]]]
     sta_check::constraint_time $path setup rise 30 20
-} -returnCodes error -match glob -result {*load_variable.lib: template constraint_3x3_160_320 has variables constrained_pin_transition total_output_net_capacitance}
+} -returnCodes error -match glob -result {*load_variable.lib (template constraint_3x3_160_320) has variables constrained_pin_transition, total_output_net_capacitance, but the point gives *}
 
 test sta-4.5 {a setup time just inside the tolerance passes, above and below the table} -body {
     lmap value {13.4290 13.4282} {

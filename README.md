@@ -36,7 +36,7 @@ Setup and hold are built with the pushout criterion unless `CRITERION=passfail` 
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` | the Tcl packages: kit reader, netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
+| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the gates and the OpenSTA check), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
 | `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner bench` |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it) and `pending` |
