@@ -150,6 +150,75 @@ test playback-2.6 {a vector whose charge runs against its edge fails} -body {
     playback::simulate $model 10 [playback::parse_load 2] rise
 } -returnCodes error -match glob -result {vector at 10 ps and 1 fF carries charge of the wrong sign*}
 
+# A driver whose current depends on its output voltage alone: 0.05 mA up
+# to 0.2 V, then falling linearly to 0 at the 0.7 V rail. Each load's
+# vector samples the exact waveform of that current into the load, after a
+# first step of 0.05 ps from zero (a current that jumps at the vector's
+# first point would cost the trapezoid half a step).
+proc saturating_vectors {loads} {
+    set vectors {}
+    foreach {slew reference} {10 5 20 10} {
+        foreach load $loads {
+            set knee [expr {4.0 * $load}]
+            set times {0.0}
+            set currents {0.0}
+            for {set k 0} {$k <= 400} {incr k} {
+                set t [expr {0.05 + $k * 0.25 * $load}]
+                lappend times $t
+                if {$t - 0.025 <= $knee} {
+                    lappend currents 0.05
+                } else {
+                    lappend currents [expr {0.05 * exp(-($t - 0.025 - $knee) * 0.1 / $load)}]
+                }
+            }
+            lappend vectors [list $slew $reference $load $times $currents]
+        }
+    }
+    return $vectors
+}
+
+test playback-2.7 {a driver whose current saturates in voltage plays back exactly between its loads} -body {
+    # Into C: 10 % at 1.4 C, 50 % at 4 C + ln(0.5 / 0.35) 10 C, 90 % at
+    # 4 C + ln(0.5 / 0.07) 10 C, counted from t = -5 + 0.025 ps; at 2 fF
+    # 10.158 and 44.522 ps
+    set model [model_of [saturating_vectors {1 4 16}]]
+    set result [playback::simulate $model 10 [playback::parse_load 2] rise]
+    set middle [expr {-4.975 + 2.0 * (4.0 + 10.0 * log(0.5 / 0.35))}]
+    set slew [expr {2.0 * (4.0 + 10.0 * log(0.5 / 0.07)) - 2.0 * 1.4}]
+    list [within [dict get $result delay] $middle 0.02] [within [dict get $result slew] $slew 0.02] \
+        [within $middle 10.158 0.001] [within $slew 44.522 0.001]
+} -result {ok ok ok ok}
+
+test playback-2.8 {at the delay table's loads that have no vector, lumped playback agrees with the table's own runs} -body {
+    # The tt sample's cell_rise and cell_fall at 2.88 and 11.52 fF are direct
+    # ngspice runs on a capacitor, and no vector was measured there. Within
+    # 2 % at the smallest, a middle and the largest slew, both edges.
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    set tree [kit::parse $library]
+    set arc [lindex [table::arcs [table::pin [table::cell $tree DFFHQNx1_ASAP7_75t_R $library] QN $library] $library -related CLK] 0]
+    set model [playback::model $library DFFHQNx1_ASAP7_75t_R]
+    set worst 0.0
+    foreach edge {rise fall} {
+        set table [table::read $tree [table::group $arc cell_$edge "arc" $library] cell_$edge $library]
+        foreach slew {5 40 320} {
+            foreach load {2.88 11.52} {
+                set result [playback::simulate $model $slew [playback::parse_load $load] $edge]
+                set expected [table::lookup $table [dict create input_net_transition $slew total_output_net_capacitance $load]]
+                set worst [expr {max($worst, abs([dict get $result delay] / $expected - 1.0))}]
+            }
+        }
+    }
+    expr {$worst < 0.02}
+} -result 1
+
+test playback-2.9 {a load of exactly the lightest stored load plays back on both edges} -body {
+    # The feedthrough lifts this load 3 % the wrong way first (falling, 5 ps)
+    set model [playback::model [file join $repo liberty allcorner_ccs_tt.lib] DFFHQNx1_ASAP7_75t_R]
+    lmap edge {rise fall} {
+        format %.1f [dict get [playback::simulate $model 5 [playback::parse_load 0.72] $edge] delay]
+    }
+} -result {48.9 48.2}
+
 # Slew rows
 
 # A pulse of 0.02 mA that rises over 10 ps, holds 20 ps and falls over 30
