@@ -37,7 +37,8 @@ sample:
 
 # The unseen-point gates against each sample corner's merged library: C1
 # and C2 of every input pin at the unseen slews of tests/cases/unseen.tcl,
-# and setup and hold at its slew pairs where the corner has them
+# the CCS playback of its nets, and setup and hold at its slew pairs where
+# the corner has them
 unseen:
 	@failed=""; for corner in $(SAMPLE_CORNERS); do \
 	    $(TCLSH) bin/allcorner unseen $$corner $(CELLS) -j $(JOBS) -criterion $(CRITERION) -run "make unseen $(RUN)" || failed="$$failed $$corner"; \

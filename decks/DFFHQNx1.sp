@@ -113,3 +113,31 @@ wrdata @wave@ i(vclk) v(CLK) i(vd) v(D)
 * Clock, data and output of a constraint run; every crossing and level of
 * its captures is read from this waveform
 wrdata @wave@ v(CLK) v(D) v(QN)
+
+*@ playback
+* The driver pin QN and the receiver pin @receiver@ at the end of the net in
+* the window of one QN edge: the clock's 50 % crossing, both pins' 10, 50
+* and 90 % crossings and both pins at the window's ends
+meas tran m_clk_@edge@ when v(CLK)=@vin@ rise=1 td=@start@
+meas tran m_d10_@edge@ when v(QN)=@vlo@ @edge@=1 td=@start@
+meas tran m_d50_@edge@ when v(QN)=@vmid@ @edge@=1 td=@start@
+meas tran m_d90_@edge@ when v(QN)=@vhi@ @edge@=1 td=@start@
+meas tran m_r10_@edge@ when v(@receiver@)=@vlo@ @edge@=1 td=@start@
+meas tran m_r50_@edge@ when v(@receiver@)=@vmid@ @edge@=1 td=@start@
+meas tran m_r90_@edge@ when v(@receiver@)=@vhi@ @edge@=1 td=@start@
+meas tran m_dv0_@edge@ find v(QN) at=@start@
+meas tran m_dv1_@edge@ find v(QN) at=@end@
+meas tran m_rv0_@edge@ find v(@receiver@) at=@start@
+meas tran m_rv1_@edge@ find v(@receiver@) at=@end@
+let clk_@edge@ = m_clk_@edge@
+let d10_@edge@ = m_d10_@edge@
+let d50_@edge@ = m_d50_@edge@
+let d90_@edge@ = m_d90_@edge@
+let r10_@edge@ = m_r10_@edge@
+let r50_@edge@ = m_r50_@edge@
+let r90_@edge@ = m_r90_@edge@
+let dv0_@edge@ = m_dv0_@edge@
+let dv1_@edge@ = m_dv1_@edge@
+let rv0_@edge@ = m_rv0_@edge@
+let rv1_@edge@ = m_rv1_@edge@
+print clk_@edge@ d10_@edge@ d50_@edge@ d90_@edge@ r10_@edge@ r50_@edge@ r90_@edge@ dv0_@edge@ dv1_@edge@ rv0_@edge@ rv1_@edge@

@@ -318,11 +318,12 @@ proc build::merge {corner_name cells build} {
 }
 
 # The unseen-point gates on the written library of a corner: C1 and C2 of
-# every input pin at the listed unseen slews, and setup and hold at the
-# listed slew pairs where the corner has them. Writes one report a gate and
-# cell under build/unseen/ and returns {items N misses M reports PATHS
-# notes N}, the notes naming each gate not run and its pending row.
-proc build::unseen {corner_name cells build jobs library_path run {criterion pushout}} {
+# every input pin at the listed unseen slews, the CCS playback of the
+# listed nets into pin D, and setup and hold at the listed slew pairs where
+# the corner has them. Writes one report a gate and cell under
+# build/unseen/ and returns {items N misses M reports PATHS notes N}, the
+# notes naming each gate not run and its pending row.
+proc build::unseen {corner_name cells build jobs library_path run {criterion pushout} {playback playback::run}} {
     set unseen [compare::unseen]
     set pending [pending]
     set total 0
@@ -343,6 +344,16 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
         lappend misses {*}[gate_report $path \
             [compare::receiver_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
             $items compare::miss_text $cell]
+        lappend reports $path
+
+        set items [compare::playback_gate $context $library_path \
+            [compare::playback_grid $library_path $cell D] \
+            [compare::playback_cases $unseen $cell] $playback D]
+        incr total [llength $items]
+        set path [file join $build unseen playback.$cell.$corner_name.md]
+        lappend misses {*}[gate_report $path \
+            [compare::playback_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
+            $items compare::playback_miss_text $cell]
         lappend reports $path
 
         # Setup and hold where the corner has them, less any arc its row

@@ -58,6 +58,10 @@ proc compare::unseen {{path {}}} {
         error "unseen-point list [file tail $path] has no constraint entry"
     }
     check_unseen_constraint [dict get $unseen constraint] "unseen-point list [file tail $path]"
+    if {![dict exists $unseen playback]} {
+        error "unseen-point list [file tail $path] has no playback entry"
+    }
+    check_unseen_playback_shape [dict get $unseen playback] "unseen-point list [file tail $path]"
     return $unseen
 }
 
@@ -1191,5 +1195,915 @@ proc compare::constraint_report {cell corner library_path criterion items comman
     } else {
         lappend lines "" [format "%d items, %d misses, worst error %+.2f ps." [llength $items] $misses $worst]
     }
+    return [join $lines \n]\n
+}
+
+# Playback gate
+
+package require allcorner::driver
+
+namespace eval compare {
+    # The specification's bound on delay, receiver slew and driver slew: 5 %
+    # of the ngspice value or 2 ps, whichever is larger
+    variable playback_share 0.05
+    variable playback_floor 2.0
+    variable playback_figures {delay slew driver_slew}
+    variable playback_fields {
+        lumped {c}
+        pi {cnear r cfar}
+        line {r c sections}
+    }
+    # The replay's largest step (ps). The receiver's switch from C1 to C2
+    # sets no breakpoint, so a crossing read just after it can be late by a
+    # small part of a step.
+    variable replay_tmax 0.05
+    # How long the replay runs past the playback's last current point (ps)
+    variable replay_tail 20.0
+}
+
+# Total capacitance of a net (fF). A net is {kind lumped c C}, {kind pi
+# cnear C1 r R cfar C2} or {kind line r R c C sections N}, in fF and kOhm.
+proc compare::net_total {net} {
+    variable playback_fields
+    if {[catch {dict size $net}] || ![dict exists $net kind]} {
+        error "net '$net' is not a dict with a kind"
+    }
+    set kind [dict get $net kind]
+    if {![dict exists $playback_fields $kind]} {
+        error "net kind '$kind' is not lumped, pi or line"
+    }
+    set fields [dict get $playback_fields $kind]
+    foreach key [dict keys $net] {
+        if {$key ne "kind" && $key ni $fields} {
+            error "$kind net has an unknown field '$key'"
+        }
+    }
+    foreach field $fields {
+        if {![dict exists $net $field]} {
+            error "$kind net has no $field"
+        }
+        set value [dict get $net $field]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$field '$value' of the $kind net is not a positive number"
+        }
+    }
+    switch -- $kind {
+        lumped {return [expr {double([dict get $net c])}]}
+        pi {return [expr {double([dict get $net cnear]) + [dict get $net cfar]}]}
+        line {
+            if {![string is integer -strict [dict get $net sections]]} {
+                error "sections '[dict get $net sections]' of the line net is not a whole number"
+            }
+            return [expr {double([dict get $net c])}]
+        }
+    }
+}
+
+# The net as the load argument of the playback command line
+proc compare::net_label {net} {
+    switch -- [dict get $net kind] {
+        lumped {return [dict get $net c]}
+        pi {return pi:[join [list [dict get $net cnear] [dict get $net r] [dict get $net cfar]] ,]}
+        line {return line:[join [list [dict get $net r] [dict get $net c] [dict get $net sections]] ,]}
+    }
+}
+
+# SPICE lines of a net from node 'from'; every element and node it adds
+# starts with prefix. Returns {lines LINES last NODE nodes NODES}, the
+# receiver's node last and the added nodes in order.
+proc compare::net_lines {net from prefix} {
+    net_total $net
+    set lines {}
+    set nodes {}
+    switch -- [dict get $net kind] {
+        lumped {
+            lappend lines [format "c%s0 %s 0 %.9gf" $prefix $from [dict get $net c]]
+            set last $from
+        }
+        pi {
+            set last ${prefix}1
+            lappend lines [format "c%s0 %s 0 %.9gf" $prefix $from [dict get $net cnear]] \
+                [format "r%s1 %s %s %.9gk" $prefix $from $last [dict get $net r]] \
+                [format "c%s1 %s 0 %.9gf" $prefix $last [dict get $net cfar]]
+            lappend nodes $last
+        }
+        line {
+            set count [dict get $net sections]
+            set r [expr {double([dict get $net r]) / $count}]
+            set c [expr {double([dict get $net c]) / $count}]
+            set last $from
+            for {set k 1} {$k <= $count} {incr k} {
+                lappend lines [format "r%s%d %s %s%d %.9gk" $prefix $k $last $prefix $k $r] \
+                    [format "c%s%d %s%d 0 %.9gf" $prefix $k $prefix $k $c]
+                set last $prefix$k
+                lappend nodes $last
+            }
+        }
+    }
+    return [dict create lines $lines last $last nodes $nodes]
+}
+
+# Ports of a subcircuit, from its one .subckt line in a netlist's text
+proc compare::subckt_ports {text cell} {
+    set found {}
+    foreach line [netlist::logical_lines $text] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports] && $name eq $cell} {
+            lappend found [regexp -all -inline {\S+} $ports]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "netlist has [llength $found] .subckt lines of $cell instead of 1"
+    }
+    return [lindex $found 0]
+}
+
+# The reference circuit of one net: the context's deck circuit with its
+# load capacitor replaced by the net from QL, whose last node is pin
+# receiver_pin of a second instance of the cell with its clock held at 0.
+# Returns {circuit TEXT receiver NODE}.
+proc compare::playback_circuit {context net receiver_pin} {
+    set cell [dict get $context cell]
+    set skeleton [dict get $context skeleton]
+    set load "cl QL 0 {cload}"
+    set lines [split [dict get $context circuit] \n]
+    set at [lsearch -all -exact [lmap line $lines {string trim $line}] $load]
+    if {[llength $at] != 1} {
+        error "the deck circuit of $cell has [llength $at] lines '$load' instead of 1"
+    }
+    set network [net_lines $net QL net]
+
+    # Receiver ports by name: supplies to the deck's supply nodes, the clock
+    # to a source at 0, the pin to the net and each output to its own node
+    set netlist_path [file join [dict get $context build] netlist $cell.sp]
+    set ports [subckt_ports [deck::read_file $netlist_path] $cell]
+    set nodes {}
+    foreach port $ports {
+        if {[dict exists $skeleton pg_pins $port]} {
+            lappend nodes $port
+        } elseif {$port eq $receiver_pin} {
+            lappend nodes [dict get $network last]
+        } elseif {![dict exists $skeleton pins $port]} {
+            error "port $port of $cell is neither a pin nor a supply of its skeleton"
+        } elseif {[dict get $skeleton pins $port direction] eq "output"} {
+            lappend nodes rx_$port
+        } elseif {[dict exists $skeleton pins $port clock] && [dict get $skeleton pins $port clock]} {
+            lappend nodes rx_$port
+            set clock $port
+        } else {
+            error "receiver $cell has input $port besides its clock and $receiver_pin"
+        }
+    }
+    if {$receiver_pin ni $ports} {
+        error "receiver $cell has no port $receiver_pin"
+    }
+    if {![info exists clock]} {
+        error "receiver $cell has no clock port"
+    }
+    set added [concat [dict get $network lines] [list "xrx $nodes $cell" "vrx_$clock rx_$clock 0 0"]]
+    set lines [lreplace $lines [lindex $at 0] [lindex $at 0] {*}$added]
+    return [dict create circuit [join $lines \n] receiver [dict get $network last]]
+}
+
+# One reference run: the product's driver stimulus (a falling then a rising
+# QN window) at the case's clock slew, its settling sized for the net and
+# the receiver together
+proc compare::playback_point {context id net receiver_pin receiver_load slew factor tmax} {
+    set conventions [dict get $context conventions]
+    set vdd [dict get $context corner vdd]
+    set fast [lindex [receiver::pin_slews [dict get $context skeleton] CLK] 0]
+    set load [expr {[net_total $net] + $receiver_load}]
+    set stimulus [driver::flop_stimulus $conventions $fast $slew $load $factor]
+    set receiver [dict get [net_lines $net QL net] last]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
+    dict for {edge window} [dict get $stimulus windows] {
+        set levels [driver::thresholds $conventions $vdd $edge]
+        append control [spice::render [deck::section $context playback] [dict create \
+            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
+            receiver $receiver vin [dict get $levels vin] vmid [dict get $levels vout] \
+            vlo [dict get $levels vlo] vhi [dict get $levels vhi]]]
+    }
+    return [dict create id $id net $net receiver_pin $receiver_pin receiver_load $receiver_load \
+        slew $slew factor $factor tmax $tmax control $control vdd $vdd \
+        sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] windows [dict get $stimulus windows]]
+}
+
+proc compare::playback_remake {context point change} {
+    return [playback_point $context [dict get $point id] [dict get $point net] \
+        [dict get $point receiver_pin] [dict get $point receiver_load] [dict get $point slew] \
+        [dict get $change factor] [dict get $change tmax]]
+}
+
+# Delay, receiver slew and driver slew of both edges of a reference run
+# (ps). Both pins must sit on their rails at the ends of each window.
+proc compare::playback_post {point values wave} {
+    variable settle_fraction
+    set vdd [dict get $point vdd]
+    set result [dict create]
+    foreach edge {fall rise} {
+        foreach name {clk d10 d50 d90 r10 r50 r90 dv0 dv1 rv0 rv1} {
+            if {![dict exists $values ${name}_$edge]} {
+                error "run printed no ${name}_$edge"
+            }
+            set $name [dict get $values ${name}_$edge]
+        }
+        if {$edge eq "rise"} {
+            lassign [list 0.0 $vdd 1.0] before after sign
+        } else {
+            lassign [list $vdd 0.0 -1.0] before after sign
+        }
+        foreach {pin start end} [list driver $dv0 $dv1 receiver $rv0 $rv1] {
+            if {abs($start - $before) > $settle_fraction * $vdd || abs($end - $after) > $settle_fraction * $vdd} {
+                error [format "unsettled: the %s pin of the %s window goes from %.4f to %.4f V" \
+                    $pin $edge $start $end]
+            }
+        }
+        set figures [dict create delay [expr {($r50 - $clk) * 1e12}] \
+            slew [expr {$sign * ($r90 - $r10) * 1e12}] \
+            driver_slew [expr {$sign * ($d90 - $d10) * 1e12}] \
+            driver_delay [expr {($d50 - $clk) * 1e12}]]
+        dict for {name value} $figures {
+            if {$value <= 0} {
+                error [format "%s %s of %.4f ps is not positive" $edge $name $value]
+            }
+        }
+        dict set result $edge $figures
+    }
+    return $result
+}
+
+# The reference runs of the cases: one batch a case, since each case is
+# its own circuit. Returns ID -> {result {fall F rise R}} or {void REASON}.
+proc compare::playback_reference {context cases receiver_pin receiver_load} {
+    variable tmax
+    set results [dict create]
+    foreach case $cases {
+        set id [case_id $case]
+        set net [dict get $case net]
+        set circuit [dict get [playback_circuit $context $net $receiver_pin] circuit]
+        set own [dict replace $context circuit $circuit]
+        set point [playback_point $own $id $net $receiver_pin $receiver_load [dict get $case slew] 1.0 $tmax]
+        set results [dict merge $results [deck::run_points $own [list $point] compare::playback_post \
+            [list compare::playback_remake $own]]]
+    }
+    return $results
+}
+
+# The replay of one edge: ngspice drives the net from a PWL source that
+# holds the playback's driver current at every point, into the receiver
+# as C1 up to its vmid crossing and C2 after it. Time runs from the first
+# current point, and the figures are given against t = 0 of the playback.
+#
+# The step from C1 to C2 is a capacitor of |C2 - C1| to a node that a
+# voltage source holds at the pin's voltage in the phase where the step
+# must not act and at vmid in the other. We do not use ddt() in a B source
+# for it: in our runs of 0.1 mA into 10 fF with a 5 fF step at 50 %, ddt()
+# lost charge at the switch and put 90 % 0.33 ps early at a 0.5 ps
+# largest step and 0.05 ps early at 0.05 ps, while the capacitor's charge
+# depends on the pin voltage alone and the same run came out exact.
+proc compare::replay_deck {net edge current receiver levels} {
+    variable replay_tmax
+    variable replay_tail
+    lassign $current times currents
+    if {[llength $times] < 2 || [llength $times] != [llength $currents]} {
+        error "playback current has [llength $times] times and [llength $currents] currents"
+    }
+    foreach value [concat $times $currents] {
+        if {![string is double -strict $value]} {
+            error "playback current holds '$value', which is not a number"
+        }
+    }
+    set shift [expr {-double([lindex $times 0])}]
+    set pairs {}
+    set last {}
+    foreach t $times i $currents {
+        if {$last ne "" && $t <= $last} {
+            error "playback current times $last and $t do not increase"
+        }
+        set last $t
+        lappend pairs "[deck::ps [expr {$t + $shift}]] [format %.9g [expr {$i * 1e-3}]]"
+    }
+    set rail [expr {$edge eq "rise" ? 0.0 : [dict get $levels vdd]}]
+    set network [net_lines $net pb net]
+    set lines [list "* playback current replay" ".options klu" "ipb 0 pb pwl("]
+    for {set k 0} {$k < [llength $pairs]} {incr k 8} {
+        lappend lines "+ [join [lrange $pairs $k $k+7]]"
+    }
+    lappend lines "+ )" {*}[dict get $network lines]
+    set ic [list "v(pb)=$rail"]
+    foreach node [dict get $network nodes] {
+        lappend ic "v($node)=$rail"
+    }
+
+    # Receiver
+    set pin pb
+    if {$receiver ne ""} {
+        set pin [dict get $network last]
+        foreach key {c1 c2 vmid} {
+            if {![dict exists $receiver $key] || ![string is double -strict [dict get $receiver $key]]} {
+                error "receiver '$receiver' has no number $key"
+            }
+        }
+        set c1 [dict get $receiver c1]
+        set c2 [dict get $receiver c2]
+        set vmid [dict get $receiver vmid]
+        lappend lines "crx $pin 0 [format %.9gf [expr {min($c1, $c2)}]]"
+        if {$c1 != $c2} {
+            # Held at the pin before the crossing when C2 is the larger, and
+            # after it when C1 is
+            set hold [expr {($c2 > $c1) == ($edge eq "rise") ? "min" : "max"}]
+            set held [expr {$hold eq "min" ? min($rail, $vmid) : max($rail, $vmid)}]
+            lappend lines "erx rxh 0 vol={$hold\(v($pin), $vmid)}" \
+                "cstep $pin rxh [format %.9gf [expr {abs($c2 - $c1)}]]"
+            lappend ic "v(rxh)=$held"
+        }
+    }
+    set tstop [deck::grid [expr {[lindex $times end] + $shift + $replay_tail}]]
+    lappend lines ".ic [join $ic]" ".tran [format %gp $deck::step] [deck::ps $tstop] 0 [format %gp $replay_tmax] uic"
+
+    set control "run\n"
+    set names {}
+    foreach {name node} [list d pb r $pin] {
+        foreach {level key} {10 vlo 50 vmid 90 vhi} {
+            append control "meas tran m_$name$level when v($node)=[dict get $levels $key] $edge=1\n"
+            append control "let $name$level = m_$name$level\n"
+            lappend names $name$level
+        }
+    }
+    append control "print [join $names]\n"
+    return [dict create circuit [join $lines \n]\n control $control shift $shift \
+        sim_ns [expr {$tstop / 1000.0}]]
+}
+
+proc compare::replay_post {point values wave} {
+    set sign [expr {[dict get $point edge] eq "rise" ? 1.0 : -1.0}]
+    foreach name {d10 d50 d90 r10 r50 r90} {
+        if {![dict exists $values $name]} {
+            error "replay printed no $name"
+        }
+        set $name [expr {[dict get $values $name] * 1e12 - [dict get $point shift]}]
+    }
+    return [dict create delay $r50 slew [expr {$sign * ($r90 - $r10)}] \
+        driver_slew [expr {$sign * ($d90 - $d10)}] driver_delay $d50]
+}
+
+# Runs the replay of one edge; returns {result {delay D slew S driver_slew
+# T driver_delay D0}} or {void REASON}. Without a receiver, delay and slew
+# are those of the driver pin, as in the playback.
+proc compare::replay {context id net edge current receiver} {
+    set conventions [dict get $context conventions]
+    set vdd [dict get $context corner vdd]
+    set levels [driver::thresholds $conventions $vdd $edge]
+    set levels [dict create vdd $vdd vmid [dict get $levels vout] vlo [dict get $levels vlo] \
+        vhi [dict get $levels vhi]]
+    set deck [replay_deck $net $edge $current $receiver $levels]
+    set point [dict create id $id edge $edge shift [dict get $deck shift] \
+        control [dict get $deck control] sim_ns [dict get $deck sim_ns]]
+    set batch [spice::run_batch [dict get $context build] [dict get $deck circuit] [list $point] \
+        compare::replay_post [list [deck::code_digest]] 1]
+    return [dict get $batch $id]
+}
+
+# Shape of the playback entry of an unseen-point list: CELL -> a list of
+# cases {slew S net NET}, one of them with 'expect out_of_range'. Where
+# each case lies on the cell's grid is checked against its CCS grid.
+proc compare::check_unseen_playback_shape {entry where} {
+    if {[catch {dict size $entry} size] || !$size} {
+        error "$where: the playback entry is empty or not a dict"
+    }
+    dict for {cell cases} $entry {
+        if {![llength $cases]} {
+            error "$where: the playback entry of $cell has no cases"
+        }
+        foreach case $cases {
+            check_playback_case $case "$where: playback case '$case' of $cell"
+        }
+    }
+}
+
+proc compare::check_playback_case {case where} {
+    if {[catch {dict size $case}] || ![dict exists $case slew] || ![dict exists $case net]} {
+        error "$where has no slew or no net"
+    }
+    foreach key [dict keys $case] {
+        if {$key ni {slew net expect}} {
+            error "$where has an unknown field '$key'"
+        }
+    }
+    set slew [dict get $case slew]
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "$where: slew '$slew' is not a positive number"
+    }
+    if {[dict exists $case expect] && [dict get $case expect] ne "out_of_range"} {
+        error "$where: expect '[dict get $case expect]' is not out_of_range"
+    }
+    if {[catch {net_total [dict get $case net]} message]} {
+        error "$where: $message"
+    }
+}
+
+proc compare::out_of_range {case} {
+    return [expr {[dict exists $case expect] && [dict get $case expect] eq "out_of_range"}]
+}
+
+# Interval of a sorted index that holds x strictly inside it, counted from
+# 1, or 0
+proc compare::interval {index x} {
+    for {set k 1} {$k < [llength $index]} {incr k} {
+        if {$x > [lindex $index [expr {$k - 1}]] && $x < [lindex $index $k]} {
+            return $k
+        }
+    }
+    return 0
+}
+
+# The cases against the cell's CCS grid (slews and loads in ps and fF) and
+# the receiver pin's capacitance (fF). Every slew and every lumped load lies
+# strictly between two grid values, a lumped case lies in the last interval
+# of each axis, the lightest lumped load with the receiver stays above the
+# lightest stored load, every pi and line total lies strictly between two
+# stored loads, and one net must stop the playback as out of range.
+proc compare::check_unseen_playback {cases slews loads receiver where} {
+    foreach index [list $slews $loads] {
+        if {[llength $index] < 2} {
+            error "$where: a grid axis of [llength $index] values"
+        }
+        foreach value $index {
+            if {![string is double -strict $value]} {
+                error "$where: grid value '$value' is not a number"
+            }
+        }
+        foreach earlier [lrange $index 0 end-1] later [lrange $index 1 end] {
+            if {$later <= $earlier} {
+                error "$where: grid $index does not increase"
+            }
+        }
+    }
+    if {![string is double -strict $receiver] || $receiver < 0} {
+        error "$where: receiver capacitance '$receiver' is not a number of 0 or more"
+    }
+
+    # Shapes, slews and the lightest lumped load
+    set lightest {}
+    set range 0
+    foreach case $cases {
+        check_playback_case $case "$where: case '$case'"
+        if {![interval $slews [dict get $case slew]]} {
+            error "$where: [net_label [dict get $case net]] at [dict get $case slew] ps has a slew not strictly between two grid slews of $slews"
+        }
+        if {[out_of_range $case]} {
+            incr range
+        } elseif {[dict get $case net kind] eq "lumped" && ($lightest eq "" || [dict get $case net c] < $lightest)} {
+            set lightest [dict get $case net c]
+        }
+    }
+    if {!$range} {
+        error "$where: no out-of-range net"
+    }
+    if {$lightest eq ""} {
+        error "$where: no lumped case"
+    }
+    if {$lightest + $receiver <= [lindex $loads 0]} {
+        error [format "%s: the lightest lumped load %g fF with the receiver's %g fF is not above the lightest stored load %g fF" \
+            $where $lightest $receiver [lindex $loads 0]]
+    }
+
+    # Loads between stored loads, and the last interval of each axis
+    set last_slew 0
+    set last_load 0
+    foreach case $cases {
+        if {[out_of_range $case]} {
+            continue
+        }
+        set net [dict get $case net]
+        set total [net_total $net]
+        set within [interval $loads $total]
+        if {!$within} {
+            error "$where: [net_label $net] at [dict get $case slew] ps has [format %g $total] fF, not strictly between two stored loads of $loads"
+        }
+        if {[dict get $net kind] eq "lumped"} {
+            if {[interval $slews [dict get $case slew]] == [llength $slews] - 1} {
+                set last_slew 1
+            }
+            if {$within == [llength $loads] - 1} {
+                set last_load 1
+            }
+        }
+    }
+    if {!$last_slew} {
+        error "$where: no lumped case between the grid slews [lindex $slews end-1] and [lindex $slews end] ps"
+    }
+    if {!$last_load} {
+        error "$where: no lumped case between the stored loads [lindex $loads end-1] and [lindex $loads end] fF"
+    }
+}
+
+# The playback cases of a cell from the unseen-point list
+proc compare::playback_cases {unseen cell} {
+    if {![regexp {^([A-Za-z0-9]+)_} $cell -> base]} {
+        error "cell name '$cell' has no base name"
+    }
+    if {![dict exists $unseen playback $base]} {
+        error "the unseen-point list has no playback cases for $base"
+    }
+    return [dict get $unseen playback $base]
+}
+
+# A run id of a case. ngspice's echo prints a comma as a space, so the id
+# takes none.
+proc compare::case_id {case} {
+    return [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [net_label [dict get $case net]]]]
+}
+
+# The CCS grid of a cell in a written library and the least C1 of its
+# receiver pin: {slews S loads L receiver C}
+proc compare::playback_grid {library_path cell receiver_pin} {
+    set library [kit::parse $library_path]
+    set where "$cell in [file tail $library_path]"
+    set templates [dict create]
+    foreach node [kit::children $library group output_current_template] {
+        dict set templates [lindex $node 2 0] [lmap child [kit::children $node simple variable_*] {lindex $child 2}]
+    }
+    set cells [lmap node [kit::children $library group cell] {
+        if {[lindex $node 2] ne [list $cell]} continue
+        set node
+    }]
+    if {[llength $cells] != 1} {
+        error "[file tail $library_path] has [llength $cells] cells $cell instead of 1"
+    }
+    set grid [dict create]
+    foreach pin [kit::children [lindex $cells 0] group pin] {
+        foreach arc [kit::children $pin group timing] {
+            foreach table [kit::children $arc group output_current_*] {
+                set edge [lindex $table 1]
+                foreach vector [kit::children $table group vector] {
+                    set template [lindex $vector 2 0]
+                    if {![dict exists $templates $template]
+                            || [dict get $templates $template] ne {input_net_transition total_output_net_capacitance time}} {
+                        error "$where: vector template '$template' is not input_net_transition, total_output_net_capacitance and time"
+                    }
+                    set point {}
+                    foreach name {index_1 index_2} {
+                        set nodes [kit::children $vector complex $name]
+                        if {[llength $nodes] != 1} {
+                            error "$where: a vector of $edge has [llength $nodes] ${name}s"
+                        }
+                        set values [kit::number_list [lindex $nodes 0 2 0] "$name of a vector" $library_path \
+                            [lindex $nodes 0 3]]
+                        if {[llength $values] != 1} {
+                            error "$where: a vector of $edge has $name '$values', not one value"
+                        }
+                        lappend point [lindex $values 0]
+                    }
+                    dict lappend grid $edge $point
+                }
+            }
+        }
+    }
+    if {![dict size $grid]} {
+        error "$where has no output current vectors"
+    }
+    set slews {}
+    set loads {}
+    dict for {edge points} $grid {
+        lappend slews {*}[lmap point $points {lindex $point 0}]
+        lappend loads {*}[lmap point $points {lindex $point 1}]
+    }
+    set slews [lsort -real -unique $slews]
+    set loads [lsort -real -unique $loads]
+    dict for {edge points} $grid {
+        if {[llength [lsort -unique $points]] != [llength $points]} {
+            error "$where: $edge has two vectors of one slew and load"
+        }
+        if {[llength $points] != [llength $slews] * [llength $loads]} {
+            error "$where: $edge has [llength $points] vectors, not one for each of [llength $slews] slews and [llength $loads] loads"
+        }
+    }
+
+    # Least C1 of the receiver pin
+    set pins [lmap node [kit::children [lindex $cells 0] group pin] {
+        if {[lindex $node 2] ne [list $receiver_pin]} continue
+        set node
+    }]
+    if {[llength $pins] != 1} {
+        error "$where has [llength $pins] pins $receiver_pin instead of 1"
+    }
+    set values {}
+    foreach group [kit::children [lindex $pins 0] group receiver_capacitance] {
+        foreach table [kit::children $group group receiver_capacitance1_*] {
+            foreach node [kit::children $table complex values] {
+                lappend values {*}[kit::number_list [lindex $node 2 0] "values of [lindex $table 1]" \
+                    $library_path [lindex $node 3]]
+            }
+        }
+    }
+    if {![llength $values]} {
+        error "$where: pin $receiver_pin has no receiver_capacitance1 values"
+    }
+    return [dict create slews $slews loads $loads receiver [lindex [lsort -real $values] 0]]
+}
+
+# One playback of a case and edge: {result R} or {error MESSAGE errorcode
+# CODE}. A result without its figures, current or receiver counts as an
+# error.
+proc compare::playback_call {playback library_path cell slew net edge receiver} {
+    set status [catch {{*}$playback $library_path $cell $slew $net $edge $receiver} result options]
+    if {$status == 1} {
+        return [dict create error $result errorcode [dict get $options -errorcode]]
+    }
+    if {$status != 0 && $status != 2} {
+        return [dict create error "playback ended with return code $status" errorcode NONE]
+    }
+    if {[catch {playback_result $result $receiver} message]} {
+        return [dict create error "garbled playback result: $message" errorcode NONE]
+    }
+    return [dict create result $result]
+}
+
+proc compare::playback_result {result receiver} {
+    if {[catch {dict size $result}]} {
+        error "not a dict"
+    }
+    foreach key {delay slew driver_slew cpu} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "no number $key"
+        }
+    }
+    if {![dict exists $result current] || [llength [dict get $result current]] != 2} {
+        error "no current {TIMES CURRENTS}"
+    }
+    if {$receiver ne ""} {
+        if {![dict exists $result receiver] || [catch {dict size [dict get $result receiver]}]} {
+            error "no receiver"
+        }
+        foreach key {c1 c2 vmid} {
+            if {![dict exists $result receiver $key] || ![string is double -strict [dict get $result receiver $key]]} {
+                error "no number receiver $key"
+            }
+        }
+    }
+}
+
+# One figure of an item against its bound
+proc compare::playback_figure {ngspice playback} {
+    variable playback_share
+    variable playback_floor
+    set error [expr {$playback - $ngspice}]
+    set bound [expr {max($playback_share * abs($ngspice), $playback_floor)}]
+    return [dict create ngspice $ngspice playback $playback error $error bound $bound \
+        pass [expr {abs($error) <= $bound}]]
+}
+
+# A gate item of one case and edge. reference and replay are run entries
+# ({result FIGURES} or {void REASON}, the replay empty when there was no
+# playback to replay), playback what playback_call returns. The item
+# passes when all three runs gave figures and every figure is within its
+# bound.
+proc compare::playback_item {case edge reference playback replay} {
+    variable playback_figures
+    set item [dict create case [net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+        edge $edge kind figures ngspice {} playback {} second {} figures {} integrator {} model {} \
+        cpu {} reasons {}]
+    if {[dict exists $reference result]} {
+        dict set item ngspice [dict get $reference result]
+    } else {
+        dict lappend item reasons "ngspice run void: [dict get $reference void]"
+    }
+    if {[dict exists $playback result]} {
+        dict set item playback [dict get $playback result]
+        dict set item cpu [dict get $playback result cpu]
+    } else {
+        dict lappend item reasons "playback failed: [dict get $playback error]"
+    }
+    if {[dict exists $replay result]} {
+        dict set item second [dict get $replay result]
+    } elseif {[dict exists $replay void]} {
+        dict lappend item reasons "replay void: [dict get $replay void]"
+    }
+    foreach name $playback_figures {
+        if {[dict get $item ngspice] ne "" && [dict get $item playback] ne ""} {
+            set figure [playback_figure [dict get $item ngspice $name] [dict get $item playback $name]]
+            dict set item figures $name $figure
+            if {![dict get $figure pass]} {
+                dict lappend item reasons [format "%s %+.2f ps, bound %.2f ps" [string map {_ " "} $name] \
+                    [dict get $figure error] [dict get $figure bound]]
+            }
+        }
+        if {[dict get $item second] ne ""} {
+            set second [dict get $item second $name]
+            if {[dict get $item playback] ne ""} {
+                dict set item integrator $name [expr {[dict get $item playback $name] - $second}]
+            }
+            if {[dict get $item ngspice] ne ""} {
+                dict set item model $name [expr {$second - [dict get $item ngspice $name]}]
+            }
+        }
+    }
+    if {[dict get $item playback] ne "" && $replay eq ""} {
+        dict lappend item reasons "the playback's current was not replayed"
+    }
+    dict set item pass [expr {![llength [dict get $item reasons]]}]
+    return $item
+}
+
+# The item of the out-of-range net at one edge: it passes only when the
+# playback stops with its out-of-range error
+proc compare::playback_range_item {case edge playback} {
+    set item [dict create case [net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+        edge $edge kind out_of_range cpu {} reasons {}]
+    if {[dict exists $playback result]} {
+        dict set item outcome "figures"
+        dict lappend item reasons "the playback gave figures for a net beyond its lightest curve"
+    } elseif {[lrange [dict get $playback errorcode] 0 1] eq {PLAYBACK RANGE}} {
+        dict set item outcome [dict get $playback error]
+    } else {
+        dict set item outcome "error: [dict get $playback error]"
+        dict lappend item reasons "the playback stopped with another error: [dict get $playback error]"
+    }
+    dict set item pass [expr {![llength [dict get $item reasons]]}]
+    return $item
+}
+
+# The playback gate of one cell: every case of the unseen-point list on
+# both edges, the playback against the transistor-level reference with the
+# replay of the playback's own current beside it. Returns the items.
+proc compare::playback_gate {context library_path grid cases playback receiver_pin} {
+    set cell [dict get $context cell]
+    if {[namespace which -command [lindex $playback 0]] eq ""} {
+        error "playback command '[lindex $playback 0]' does not exist"
+    }
+    set receiver_load [dict get $grid receiver]
+    check_unseen_playback $cases [dict get $grid slews] [dict get $grid loads] $receiver_load \
+        "playback cases of $cell"
+    set receiver [dict create cell $cell pin $receiver_pin]
+
+    set played [dict create]
+    foreach case $cases {
+        foreach edge {rise fall} {
+            dict set played [case_id $case] $edge [playback_call $playback $library_path $cell \
+                [dict get $case slew] [dict get $case net] $edge $receiver]
+        }
+    }
+    set measured [lmap case $cases {
+        if {[out_of_range $case]} continue
+        set case
+    }]
+    set references [playback_reference $context $measured $receiver_pin $receiver_load]
+
+    set items {}
+    foreach case $cases {
+        set id [case_id $case]
+        foreach edge {rise fall} {
+            set playback_entry [dict get $played $id $edge]
+            if {[out_of_range $case]} {
+                lappend items [playback_range_item $case $edge $playback_entry]
+                continue
+            }
+            set entry [dict get $references $id]
+            set reference [expr {[dict exists $entry result]
+                ? [dict create result [dict get $entry result $edge]] : $entry}]
+            set replay {}
+            if {[dict exists $playback_entry result]} {
+                set result [dict get $playback_entry result]
+                if {[catch {replay $context ${id}_$edge [dict get $case net] $edge \
+                        [dict get $result current] [dict get $result receiver]} replay]} {
+                    set replay [dict create void $replay]
+                }
+            }
+            lappend items [playback_item $case $edge $reference $playback_entry $replay]
+        }
+    }
+    return $items
+}
+
+proc compare::playback_miss_text {cell item} {
+    return [format "%s playback %s at %g ps, %s: %s" $cell [dict get $item case] [dict get $item slew] \
+        [dict get $item edge] [join [dict get $item reasons] "; "]]
+}
+
+# The item whose figure comes nearest its bound, or exceeds it most:
+# {item ITEM figure F} or empty when no item has the figure
+proc compare::playback_worst {items name} {
+    set worst {}
+    foreach item $items {
+        if {[dict get $item kind] ne "figures" || ![dict exists $item figures $name]} {
+            continue
+        }
+        set figure [dict get $item figures $name]
+        set share [expr {abs([dict get $figure error]) / [dict get $figure bound]}]
+        if {$worst eq "" || $share > $largest} {
+            set largest $share
+            set worst [dict create item $item figure $figure]
+        }
+    }
+    return $worst
+}
+
+# A report cell: the number in the format, or a dash when there is none
+proc compare::report_number {value {format %.2f}} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format $format $value]
+}
+
+# The gate's report: every case and edge against ngspice, the replay and
+# the two errors it separates, the playback's CPU time and the worst figures
+proc compare::playback_report {cell corner library_path items command run} {
+    variable playback_figures
+    set lines [list "# CCS playback against ngspice: $cell at $corner" "" \
+        "Made by $command (lib/compare.tcl) from [file tail $library_path]; run: $run." \
+        "Each case drives its net from the transistor-level $cell into pin D of a second one whose clock is held low, once in ngspice and once in the playback of the library's CCS vectors. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
+        "" \
+        "| case | clock slew | edge | delay ngspice | delay playback | difference | bound | receiver slew ngspice | receiver slew playback | difference | bound | driver slew ngspice | driver slew playback | difference | bound | result |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    set misses 0
+    set ranges {}
+    set cpu [dict create]
+    foreach item $items {
+        if {![dict get $item pass]} {
+            incr misses
+        }
+        set result [expr {[dict get $item pass] ? "pass" : "MISS"}]
+        if {[dict get $item kind] eq "out_of_range"} {
+            lappend ranges "| [dict get $item case] | [dict get $item slew] | [dict get $item edge] | [dict get $item outcome] | $result |"
+            continue
+        }
+        set key [list [dict get $item case] [dict get $item slew]]
+        if {[dict get $item cpu] ne ""} {
+            dict set cpu $key [expr {([dict exists $cpu $key] ? [dict get $cpu $key] : 0.0) + [dict get $item cpu]}]
+        }
+        set cells [list [dict get $item case] [dict get $item slew] [dict get $item edge]]
+        foreach name $playback_figures {
+            if {[dict exists $item figures $name]} {
+                set figure [dict get $item figures $name]
+                lappend cells [report_number [dict get $figure ngspice]] [report_number [dict get $figure playback]] \
+                    [report_number [dict get $figure error] %+.2f] [report_number [dict get $figure bound]]
+                continue
+            }
+            foreach part {ngspice playback} {
+                lappend cells [report_number [expr {[dict exists $item $part $name] ? [dict get $item $part $name] : ""}]]
+            }
+            lappend cells - -
+        }
+        lappend cells $result
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    # Replay
+    lappend lines "" "The replay drives the same net in ngspice from the playback's own driver current, with the receiver as the C1 and C2 that the playback used. The playback minus the replay is the integrator's error, and the replay minus ngspice is the model's. Neither is gated." "" \
+        "| case | clock slew | edge | delay replay | receiver slew replay | driver slew replay | delay integrator | receiver slew integrator | driver slew integrator | delay model | receiver slew model | driver slew model |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach item $items {
+        if {[dict get $item kind] ne "figures"} {
+            continue
+        }
+        set cells [list [dict get $item case] [dict get $item slew] [dict get $item edge]]
+        foreach part {second integrator model} format {%.2f %+.2f %+.2f} {
+            foreach name $playback_figures {
+                lappend cells [report_number [expr {[dict exists $item $part $name] ? [dict get $item $part $name] : ""}] $format]
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    if {[llength $ranges]} {
+        lappend lines "" "A net that runs ahead of the lightest stored curve must stop the playback with its out-of-range error." "" \
+            "| case | clock slew | edge | playback | result |" "| --- | --- | --- | --- | --- |" {*}$ranges
+    }
+
+    lappend lines "" "| case | clock slew | playback CPU of both edges (s) |" "| --- | --- | --- |"
+    dict for {key seconds} $cpu {
+        lappend lines "| [lindex $key 0] | [lindex $key 1] | [format %.2f $seconds] |"
+    }
+
+    # Worst figures and misses
+    lappend lines "" "The worst figure of each kind is the one nearest its bound, or furthest past it." "" \
+        "| figure | error | ngspice | error (%) | bound | share of bound (%) | case | clock slew | edge |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach name $playback_figures label {delay {receiver slew} {driver slew}} {
+        set worst [playback_worst $items $name]
+        if {$worst eq ""} {
+            lappend lines "| $label | none | - | - | - | - | - | - | - |"
+            continue
+        }
+        set item [dict get $worst item]
+        set figure [dict get $worst figure]
+        lappend lines [format "| %s | %+.2f | %.2f | %+.2f | %.2f | %.0f | %s | %g | %s |" $label \
+            [dict get $figure error] [dict get $figure ngspice] \
+            [expr {100.0 * [dict get $figure error] / [dict get $figure ngspice]}] [dict get $figure bound] \
+            [expr {100.0 * abs([dict get $figure error]) / [dict get $figure bound]}] \
+            [dict get $item case] [dict get $item slew] [dict get $item edge]]
+    }
+    set reasons {}
+    foreach item $items {
+        if {![dict get $item pass]} {
+            lappend reasons "- [dict get $item case] at [dict get $item slew] ps, [dict get $item edge]: [join [dict get $item reasons] {; }]"
+        }
+    }
+    if {[llength $reasons]} {
+        lappend lines "" "Misses:" "" {*}$reasons
+    }
+    lappend lines "" [format "%d items, %d misses." [llength $items] $misses]
     return [join $lines \n]\n
 }

@@ -249,8 +249,16 @@ proc fake::constraint_items {context criterion checks} {
     }
 }
 
+# Each out-of-range case passes at one edge, the others are left out
+proc fake::playback_gate {context library grid cases playback receiver_pin} {
+    lmap case $cases {
+        if {![compare::out_of_range $case]} continue
+        compare::playback_range_item $case rise {error {out of range} errorcode {PLAYBACK RANGE}}
+    }
+}
+
 proc with_gate_fakes {pending_text body} {
-    foreach name {receiver_gate constraint_items} {
+    foreach name {receiver_gate constraint_items playback_gate} {
         rename ::compare::$name ::fake::real_$name
         interp alias {} ::compare::$name {} ::fake::$name
     }
@@ -258,7 +266,7 @@ proc with_gate_fakes {pending_text body} {
     set build::pending_path [write_pending gate $pending_text]
     set status [catch {uplevel 1 $body} result options]
     set build::pending_path $saved
-    foreach name {receiver_gate constraint_items} {
+    foreach name {receiver_gate constraint_items playback_gate} {
         interp alias {} ::compare::$name {}
         rename ::fake::real_$name ::compare::$name
     }
@@ -276,8 +284,21 @@ test build-4.4 {the setup and hold gate runs every listed pair, and a corner's o
         lappend results [dict get $gate items] [llength [dict get $gate reports]] [dict get $gate notes]
     }
     set results
-} -result [list 16 2 {} 0 1 [list "setup and hold gate not run for $cell at tt: pending row allcorner_ccs:todo:setup_hold:tt"] \
-    8 2 [list "setup and hold gate not run on setup_rising of D of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising"]]
+} -result [list 17 3 {} 1 2 [list "setup and hold gate not run for $cell at tt: pending row allcorner_ccs:todo:setup_hold:tt"] \
+    9 3 [list "setup and hold gate not run on setup_rising of D of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising"]]
+
+test build-4.6 {the playback gate runs after the receiver gate, on playback::run unless told otherwise, and a playback command that does not exist fails it before any run} -body {
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    rename ::compare::receiver_gate ::fake::real_receiver_gate
+    interp alias {} ::compare::receiver_gate {} ::fake::receiver_gate
+    set results {}
+    foreach command {{} fake::absent_playback} {
+        lappend results [catch {build::unseen tt [list $cell] $scratch 1 $library test pushout {*}$command} message] $message
+    }
+    interp alias {} ::compare::receiver_gate {}
+    rename ::fake::real_receiver_gate ::compare::receiver_gate
+    set results
+} -result {1 {playback command 'playback::run' does not exist} 1 {playback command 'fake::absent_playback' does not exist}}
 
 test build-4.5 {the gate's criterion must be the one the library records; a library without the note fails} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]

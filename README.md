@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 
 `.ci/run` installs the Debian packages the flow uses and calls `make test`.
 
-`make unseen` judges the merged sample libraries against direct ngspice runs, measured by its own code, at the points listed in `tests/cases/unseen.tcl`, none of which a table was built from. For C1 and C2 of every input pin it fails on any unseen slew outside 10 % or 0.03 fF, and on any written value more than 1 % from its own measurement of the run the table came from. For setup and hold (tt only) it sweeps the data offset in 0.2 ps steps across 2 ps either side of the table's value at 4 slew pairs per table, and fails where the first passing offset lies more than 1.5 ps from the table or the window holds no transition. Its reports go to `build/unseen/`.
+`make unseen` judges the merged sample libraries against direct ngspice runs, measured by its own code, at the points listed in `tests/cases/unseen.tcl`, none of which a table was built from. For C1 and C2 of every input pin it fails on any unseen slew outside 10 % or 0.03 fF, and on any written value more than 1 % from its own measurement of the run the table came from. For the CCS playback it drives each listed net (lumped, pi and RC lines of 10 sections) from the transistor-level cell into pin D of a second one, on both output edges, and fails on any delay, receiver slew or driver slew more than 5 % or 2 ps (whichever is larger) from ngspice, and unless the playback refuses the one net that runs ahead of its lightest stored curve. For setup and hold (tt only) it sweeps the data offset in 0.2 ps steps across 2 ps either side of the table's value at 4 slew pairs per table, and fails where the first passing offset lies more than 1.5 ps from the table or the window holds no transition. Its reports go to `build/unseen/`.
 
 Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the runs per constraint table and point.
 
