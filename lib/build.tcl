@@ -9,6 +9,7 @@ package require allcorner::liberty
 package require allcorner::grid
 package require allcorner::constraint
 package require allcorner::compare
+package require allcorner::playback
 package provide allcorner::build 1.0
 
 namespace eval build {
@@ -330,6 +331,7 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
     set misses {}
     set reports {}
     set notes {}
+    set cost {}
     foreach cell $cells {
         set context [context $cell $corner_name $build $jobs]
         set pins {}
@@ -350,6 +352,12 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             [compare::playback_grid $library_path $cell D] \
             [compare::playback_cases $unseen $cell] $playback D]
         incr total [llength $items]
+        foreach item $items {
+            if {[dict get $item cpu] ne ""} {
+                lappend cost [dict create cell $cell case [dict get $item case] slew [dict get $item slew] \
+                    edge [dict get $item edge] cpu [dict get $item cpu]]
+            }
+        }
         set path [file join $build unseen playback.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path \
             [compare::playback_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
@@ -386,7 +394,7 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             $criterion $items "bin/allcorner unseen" $run] $items compare::constraint_miss_text $cell]
         lappend reports $path
     }
-    return [dict create items $total misses $misses reports $reports notes $notes]
+    return [dict create items $total misses $misses reports $reports notes $notes playback $cost]
 }
 
 # The criterion a library's setup and hold were built with, from the note
@@ -606,6 +614,35 @@ proc build::bench {records} {
             lappend lines [format "%-24s %-13s %-30s %6d %5d %8s %6d" [dict get $record cell] \
                 [dict get $record corner] $table $points [dict get $cost runs] $per_point [dict get $cost misses]]
         }
+    }
+
+    # Playback: CPU time of each case and edge of the gate
+    set header 0
+    foreach record $records {
+        if {![dict exists $record playback] || ![llength [dict get $record playback]]} {
+            continue
+        }
+        if {!$header} {
+            lappend lines "" [format "%-24s %-13s %-20s %8s %5s %8s" cell corner "playback case" "slew ps" edge "CPU s"]
+            set header 1
+        }
+        set total 0.0
+        foreach entry [dict get $record playback] {
+            foreach key {cell case slew edge cpu} {
+                if {![dict exists $entry $key]} {
+                    error "playback statistics at [dict get $record corner] have no $key"
+                }
+            }
+            if {![string is double -strict [dict get $entry cpu]]} {
+                error "playback statistics at [dict get $record corner] have CPU time '[dict get $entry cpu]'"
+            }
+            set total [expr {$total + [dict get $entry cpu]}]
+            lappend lines [format "%-24s %-13s %-20s %8s %5s %8.2f" [dict get $entry cell] [dict get $record corner] \
+                [dict get $entry case] [dict get $entry slew] [dict get $entry edge] [dict get $entry cpu]]
+        }
+        set count [llength [dict get $record playback]]
+        lappend lines [format "%-24s %-13s %-20s %8s %5s %8.2f" playback [dict get $record corner] \
+            "mean of $count" "" "" [expr {$total / $count}]]
     }
     return [join $lines \n]
 }

@@ -1159,8 +1159,9 @@ proc compare::subckt_ports {text cell} {
 
 # The reference circuit of one net: the context's deck circuit with its
 # load capacitor replaced by the net from QL, whose last node is pin
-# receiver_pin of a second instance of the cell with its clock held at 0.
-# Returns {circuit TEXT receiver NODE}.
+# receiver_pin of a second instance of the cell with its clock held at 0
+# (no second instance when receiver_pin is empty). Returns {circuit TEXT
+# receiver NODE}.
 proc compare::playback_circuit {context net receiver_pin} {
     set cell [dict get $context cell]
     set skeleton [dict get $context skeleton]
@@ -1171,6 +1172,10 @@ proc compare::playback_circuit {context net receiver_pin} {
         error "the deck circuit of $cell has [llength $at] lines '$load' instead of 1"
     }
     set network [net_lines $net QL net]
+    if {$receiver_pin eq ""} {
+        set lines [lreplace $lines [lindex $at 0] [lindex $at 0] {*}[dict get $network lines]]
+        return [dict create circuit [join $lines \n] receiver [dict get $network last]]
+    }
 
     # Receiver ports by name: supplies to the deck's supply nodes, the clock
     # to a source at 0, the pin to the net and each output to its own node
@@ -1280,9 +1285,11 @@ proc compare::playback_reference {context cases receiver_pin receiver_load} {
     foreach case $cases {
         set id [case_id $case]
         set net [dict get $case net]
-        set circuit [dict get [playback_circuit $context $net $receiver_pin] circuit]
+        set pin [case_receiver $case $receiver_pin]
+        set circuit [dict get [playback_circuit $context $net $pin] circuit]
         set own [dict replace $context circuit $circuit]
-        set point [playback_point $own $id $net $receiver_pin $receiver_load [dict get $case slew] 1.0 $tmax]
+        set load [expr {$pin eq "" ? 0.0 : $receiver_load}]
+        set point [playback_point $own $id $net $pin $load [dict get $case slew] 1.0 $tmax]
         set results [dict merge $results [deck::run_points $own [list $point] compare::playback_post \
             [list compare::playback_remake $own]]]
     }
@@ -1426,9 +1433,12 @@ proc compare::check_playback_case {case where} {
         error "$where has no slew or no net"
     }
     foreach key [dict keys $case] {
-        if {$key ni {slew net expect}} {
+        if {$key ni {slew net expect receiver}} {
             error "$where has an unknown field '$key'"
         }
+    }
+    if {[dict exists $case receiver] && [dict get $case receiver] ne "none"} {
+        error "$where: receiver '[dict get $case receiver]' is not none"
     }
     set slew [dict get $case slew]
     if {![string is double -strict $slew] || $slew <= 0} {
@@ -1446,6 +1456,14 @@ proc compare::out_of_range {case} {
     return [expr {[dict exists $case expect] && [dict get $case expect] eq "out_of_range"}]
 }
 
+# The receiver pin a case drives, or empty for a case judged at the driver pin
+proc compare::case_receiver {case pin} {
+    if {[dict exists $case receiver]} {
+        return {}
+    }
+    return $pin
+}
+
 # Interval of a sorted index that holds x strictly inside it, counted from
 # 1, or 0
 proc compare::interval {index x} {
@@ -1458,11 +1476,12 @@ proc compare::interval {index x} {
 }
 
 # The cases against the cell's CCS grid (slews and loads in ps and fF) and
-# the receiver pin's capacitance (fF). Every slew and every lumped load lies
-# strictly between two grid values, a lumped case lies in the last interval
-# of each axis, the lightest lumped load with the receiver stays above the
-# lightest stored load, every pi and line total lies strictly between two
-# stored loads, and one net must stop the playback as out of range.
+# the least and greatest receiver capacitance of the receiver pin (fF).
+# Every slew lies strictly between two grid slews. Every net's total, with
+# the receiver at both its least and its greatest capacitance, lies strictly
+# inside one interval of stored loads, so no case sits on a stored load and
+# the lightest stays above the lightest one. A lumped case lies in the last
+# interval of each axis, and one net must stop the playback as out of range.
 proc compare::check_unseen_playback {cases slews loads receiver where} {
     foreach index [list $slews $loads] {
         if {[llength $index] < 2} {
@@ -1479,47 +1498,39 @@ proc compare::check_unseen_playback {cases slews loads receiver where} {
             }
         }
     }
-    if {![string is double -strict $receiver] || $receiver < 0} {
-        error "$where: receiver capacitance '$receiver' is not a number of 0 or more"
+    if {[llength $receiver] != 2} {
+        error "$where: receiver capacitance '$receiver' is not a least and a greatest value"
+    }
+    lassign $receiver least greatest
+    if {![string is double -strict $least] || ![string is double -strict $greatest]
+            || $least < 0 || $greatest < $least} {
+        error "$where: receiver capacitance '$receiver' is not a range of 0 fF or more"
     }
 
-    # Shapes, slews and the lightest lumped load
-    set lightest {}
     set range 0
-    foreach case $cases {
-        check_playback_case $case "$where: case '$case'"
-        if {![interval $slews [dict get $case slew]]} {
-            error "$where: [net_label [dict get $case net]] at [dict get $case slew] ps has a slew not strictly between two grid slews of $slews"
-        }
-        if {[out_of_range $case]} {
-            incr range
-        } elseif {[dict get $case net kind] eq "lumped" && ($lightest eq "" || [dict get $case net c] < $lightest)} {
-            set lightest [dict get $case net c]
-        }
-    }
-    if {!$range} {
-        error "$where: no out-of-range net"
-    }
-    if {$lightest eq ""} {
-        error "$where: no lumped case"
-    }
-    if {$lightest + $receiver <= [lindex $loads 0]} {
-        error [format "%s: the lightest lumped load %g fF with the receiver's %g fF is not above the lightest stored load %g fF" \
-            $where $lightest $receiver [lindex $loads 0]]
-    }
-
-    # Loads between stored loads, and the last interval of each axis
     set last_slew 0
     set last_load 0
     foreach case $cases {
+        check_playback_case $case "$where: case '$case'"
+        set net [dict get $case net]
+        set label "[net_label $net] at [dict get $case slew] ps"
+        if {![interval $slews [dict get $case slew]]} {
+            error "$where: $label has a slew not strictly between two grid slews of $slews"
+        }
         if {[out_of_range $case]} {
+            incr range
             continue
         }
-        set net [dict get $case net]
         set total [net_total $net]
-        set within [interval $loads $total]
-        if {!$within} {
-            error "$where: [net_label $net] at [dict get $case slew] ps has [format %g $total] fF, not strictly between two stored loads of $loads"
+        if {[case_receiver $case D] eq ""} {
+            set span [list $total $total]
+        } else {
+            set span [list [expr {$total + $least}] [expr {$total + $greatest}]]
+        }
+        set within [interval $loads [lindex $span 0]]
+        if {!$within || [interval $loads [lindex $span 1]] != $within} {
+            error [format "%s: %s has %g to %g fF with its receiver, not strictly inside one interval of the stored loads %s" \
+                $where $label {*}$span $loads]
         }
         if {[dict get $net kind] eq "lumped"} {
             if {[interval $slews [dict get $case slew]] == [llength $slews] - 1} {
@@ -1529,6 +1540,9 @@ proc compare::check_unseen_playback {cases slews loads receiver where} {
                 set last_load 1
             }
         }
+    }
+    if {!$range} {
+        error "$where: no out-of-range net"
     }
     if {!$last_slew} {
         error "$where: no lumped case between the grid slews [lindex $slews end-1] and [lindex $slews end] ps"
@@ -1552,95 +1566,35 @@ proc compare::playback_cases {unseen cell} {
 # A run id of a case. ngspice's echo prints a comma as a space, so the id
 # takes none.
 proc compare::case_id {case} {
-    return [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [net_label [dict get $case net]]]]
+    set id [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [net_label [dict get $case net]]]]
+    if {[dict exists $case receiver]} {
+        append id _driver
+    }
+    return $id
 }
 
-# The CCS grid of a cell in a written library and the least C1 of its
-# receiver pin: {slews S loads L receiver C}
+# The CCS grid of a cell in a written library, read as the playback reads
+# it, and the least and greatest C1 or C2 of its receiver pin:
+# {slews S loads L receiver {LEAST GREATEST}}
 proc compare::playback_grid {library_path cell receiver_pin} {
-    set library [kit::parse $library_path]
-    set where "$cell in [file tail $library_path]"
-    set templates [dict create]
-    foreach node [kit::children $library group output_current_template] {
-        dict set templates [lindex $node 2 0] [lmap child [kit::children $node simple variable_*] {lindex $child 2}]
-    }
-    set cells [lmap node [kit::children $library group cell] {
-        if {[lindex $node 2] ne [list $cell]} continue
-        set node
-    }]
-    if {[llength $cells] != 1} {
-        error "[file tail $library_path] has [llength $cells] cells $cell instead of 1"
-    }
-    set grid [dict create]
-    foreach pin [kit::children [lindex $cells 0] group pin] {
-        foreach arc [kit::children $pin group timing] {
-            foreach table [kit::children $arc group output_current_*] {
-                set edge [lindex $table 1]
-                foreach vector [kit::children $table group vector] {
-                    set template [lindex $vector 2 0]
-                    if {![dict exists $templates $template]
-                            || [dict get $templates $template] ne {input_net_transition total_output_net_capacitance time}} {
-                        error "$where: vector template '$template' is not input_net_transition, total_output_net_capacitance and time"
-                    }
-                    set point {}
-                    foreach name {index_1 index_2} {
-                        set nodes [kit::children $vector complex $name]
-                        if {[llength $nodes] != 1} {
-                            error "$where: a vector of $edge has [llength $nodes] ${name}s"
-                        }
-                        set values [kit::number_list [lindex $nodes 0 2 0] "$name of a vector" $library_path \
-                            [lindex $nodes 0 3]]
-                        if {[llength $values] != 1} {
-                            error "$where: a vector of $edge has $name '$values', not one value"
-                        }
-                        lappend point [lindex $values 0]
-                    }
-                    dict lappend grid $edge $point
-                }
-            }
-        }
-    }
-    if {![dict size $grid]} {
-        error "$where has no output current vectors"
-    }
+    set model [playback::model $library_path $cell [list $cell $receiver_pin]]
     set slews {}
     set loads {}
-    dict for {edge points} $grid {
-        lappend slews {*}[lmap point $points {lindex $point 0}]
-        lappend loads {*}[lmap point $points {lindex $point 1}]
-    }
-    set slews [lsort -real -unique $slews]
-    set loads [lsort -real -unique $loads]
-    dict for {edge points} $grid {
-        if {[llength [lsort -unique $points]] != [llength $points]} {
-            error "$where: $edge has two vectors of one slew and load"
+    dict for {edge vectors} [dict get $model vectors] {
+        foreach vector $vectors {
+            lappend slews [dict get $vector slew]
+            lappend loads [dict get $vector load]
         }
-        if {[llength $points] != [llength $slews] * [llength $loads]} {
-            error "$where: $edge has [llength $points] vectors, not one for each of [llength $slews] slews and [llength $loads] loads"
-        }
-    }
-
-    # Least C1 of the receiver pin
-    set pins [lmap node [kit::children [lindex $cells 0] group pin] {
-        if {[lindex $node 2] ne [list $receiver_pin]} continue
-        set node
-    }]
-    if {[llength $pins] != 1} {
-        error "$where has [llength $pins] pins $receiver_pin instead of 1"
     }
     set values {}
-    foreach group [kit::children [lindex $pins 0] group receiver_capacitance] {
-        foreach table [kit::children $group group receiver_capacitance1_*] {
-            foreach node [kit::children $table complex values] {
-                lappend values {*}[kit::number_list [lindex $node 2 0] "values of [lindex $table 1]" \
-                    $library_path [lindex $node 3]]
-            }
+    dict for {edge tables} [dict get $model receiver tables] {
+        dict for {stage table} $tables {
+            lappend values {*}[join [dict get $table values]]
         }
     }
-    if {![llength $values]} {
-        error "$where: pin $receiver_pin has no receiver_capacitance1 values"
-    }
-    return [dict create slews $slews loads $loads receiver [lindex [lsort -real $values] 0]]
+    set values [lsort -real $values]
+    return [dict create slews [lsort -real -unique $slews] loads [lsort -real -unique $loads] \
+        receiver [list [lindex $values 0] [lindex $values end]]]
 }
 
 # One playback of a case and edge: {result R} or {error MESSAGE errorcode
@@ -1772,13 +1726,14 @@ proc compare::playback_gate {context library_path grid cases playback receiver_p
     if {[namespace which -command [lindex $playback 0]] eq ""} {
         error "playback command '[lindex $playback 0]' does not exist"
     }
-    set receiver_load [dict get $grid receiver]
-    check_unseen_playback $cases [dict get $grid slews] [dict get $grid loads] $receiver_load \
+    check_unseen_playback $cases [dict get $grid slews] [dict get $grid loads] [dict get $grid receiver] \
         "playback cases of $cell"
-    set receiver [dict create cell $cell pin $receiver_pin]
+    set receiver_load [lindex [dict get $grid receiver] 0]
 
     set played [dict create]
     foreach case $cases {
+        set pin [case_receiver $case $receiver_pin]
+        set receiver [expr {$pin eq "" ? "" : [list $cell $pin]}]
         foreach edge {rise fall} {
             dict set played [case_id $case] $edge [playback_call $playback $library_path $cell \
                 [dict get $case slew] [dict get $case net] $edge $receiver]
@@ -1805,8 +1760,9 @@ proc compare::playback_gate {context library_path grid cases playback receiver_p
             set replay {}
             if {[dict exists $playback_entry result]} {
                 set result [dict get $playback_entry result]
+                set used [expr {[dict exists $result receiver] ? [dict get $result receiver] : ""}]
                 if {[catch {replay $context ${id}_$edge [dict get $case net] $edge \
-                        [dict get $result current] [dict get $result receiver]} replay]} {
+                        [dict get $result current] $used} replay]} {
                     set replay [dict create void $replay]
                 }
             }
@@ -1853,7 +1809,7 @@ proc compare::playback_report {cell corner library_path items command run} {
     variable playback_figures
     set lines [list "# CCS playback against ngspice: $cell at $corner" "" \
         "Made by $command (lib/compare.tcl) from [file tail $library_path]; run: $run." \
-        "Each case drives its net from the transistor-level $cell into pin D of a second one whose clock is held low, once in ngspice and once in the playback of the library's CCS vectors. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
+        "Each case drives its net from the transistor-level $cell into the data pin of a second one whose clock is held low, once in ngspice and once in the playback of the library's CCS vectors. A case marked 'no receiver' drives the net alone and is judged at the driver pin. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
         "" \
         "| case | clock slew | edge | delay ngspice | delay playback | difference | bound | receiver slew ngspice | receiver slew playback | difference | bound | driver slew ngspice | driver slew playback | difference | bound | result |" \
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

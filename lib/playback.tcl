@@ -59,22 +59,22 @@ proc playback::parse_load {text} {
 proc playback::network {net} {
     switch -- [dict get $net kind] {
         lumped {
-            return [list [list [dict get $net c]] {}]
+            return [list [list [expr {double([dict get $net c])}]] {}]
         }
         pi {
-            return [list [list [dict get $net cnear] [dict get $net cfar]] \
+            return [list [list [expr {double([dict get $net cnear])}] [expr {double([dict get $net cfar])}]] \
                 [list [expr {1.0 / [dict get $net r]}]]]
         }
         line {
             set sections [dict get $net sections]
-            if {$sections < 1} {
-                error "a line of $sections sections"
+            if {![string is integer -strict $sections] || $sections < 1} {
+                error "a line of '$sections' sections"
             }
             set caps [list 0.0]
             set conductances {}
             for {set k 0} {$k < $sections} {incr k} {
-                lappend caps [expr {[dict get $net c] / $sections}]
-                lappend conductances [expr {$sections / [dict get $net r]}]
+                lappend caps [expr {double([dict get $net c]) / $sections}]
+                lappend conductances [expr {double($sections) / [dict get $net r]}]
             }
             return [list $caps $conductances]
         }

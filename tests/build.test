@@ -292,13 +292,13 @@ test build-4.6 {the playback gate runs after the receiver gate, on playback::run
     rename ::compare::receiver_gate ::fake::real_receiver_gate
     interp alias {} ::compare::receiver_gate {} ::fake::receiver_gate
     set results {}
-    foreach command {{} fake::absent_playback} {
-        lappend results [catch {build::unseen tt [list $cell] $scratch 1 $library test pushout {*}$command} message] $message
-    }
+    info default build::unseen playback default
+    lappend results $default [namespace which -command $default]
+    lappend results [catch {build::unseen tt [list $cell] $scratch 1 $library test pushout fake::absent_playback} message] $message
     interp alias {} ::compare::receiver_gate {}
     rename ::fake::real_receiver_gate ::compare::receiver_gate
     set results
-} -result {1 {playback command 'playback::run' does not exist} 1 {playback command 'fake::absent_playback' does not exist}}
+} -result {playback::run ::playback::run 1 {playback command 'fake::absent_playback' does not exist}}
 
 test build-4.5 {the gate's criterion must be the one the library records; a library without the note fails} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]
@@ -335,6 +335,15 @@ test build-5.3 {bench gives runs per constraint point for each table, and a garb
     list [lrange [lindex $lines end-1] 2 end] [lrange [lindex $lines end] 2 end] \
         [catch {build::bench [list [dict set record constraint {{D x} {points 49 runs many misses 0}}]]} message] $message
 } -result {{D setup_rising rise_constraint 49 541 11.04 0} {D hold_rising fall_constraint 49 0 0.00 49} 1 {constraint statistics of D x at tt have no runs}}
+
+test build-5.3.1 {bench gives the playback's CPU time per case and their mean; a garbled playback record fails} -body {
+    set record [dict merge $stats_a [dict create playback [list \
+        {cell C case 0.57 slew 7.072 edge rise cpu 0.5} {cell C case line:1.0,10,10 slew 14.144 edge fall cpu 1.5}]]]
+    set lines [split [build::bench [list $record]] \n]
+    list [lrange [lindex $lines end-2] 2 end] [lrange [lindex $lines end-1] 2 end] [lrange [lindex $lines end] 0 end] \
+        [catch {build::bench [list [dict set record playback {{cell C case 0.57 slew 7.072 edge rise}}]]} message] $message \
+        [catch {build::bench [list [dict set record playback {{cell C case 0.57 slew 7.072 edge rise cpu slow}}]]} message] $message
+} -result {{0.57 7.072 rise 0.50} {line:1.0,10,10 14.144 fall 1.50} {playback tt mean of 2 1.00} 1 {playback statistics at tt have no cpu} 1 {playback statistics at tt have CPU time 'slow'}}
 
 test build-5.4 {constraint cost counts points, runs and points that were not found, per table} -body {
     build::constraint_cost [dict create D/1/rise_constraint [dict create \

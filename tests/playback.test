@@ -138,6 +138,14 @@ test playback-2.4 {a line's driver pin carries no capacitance and steps by I R a
     within [dict get $result delay] 63.5 0.005
 } -result ok
 
+test playback-2.4.1 {net values given as whole numbers divide as real numbers} -body {
+    # A line of 3 fF in 2 sections has 1.5 fF a section, not 1
+    set model [model_of [constant_vectors 0.01 {1 4 16}]]
+    set whole [playback::simulate $model 10 {kind line r 1 c 3 sections 2} rise]
+    set real [playback::simulate $model 10 {kind line r 1.0 c 3.0 sections 2} rise]
+    list [playback::network {kind line r 1 c 3 sections 2}] [expr {[dict get $whole delay] == [dict get $real delay]}]
+} -result {{{0.0 1.5 1.5} {2.0 2.0}} 1}
+
 test playback-2.5 {above the heaviest stored load the heaviest curve holds} -body {
     set model [model_of [constant_vectors 0.01 {1 4 16}]]
     set result [playback::simulate $model 10 [playback::parse_load 20] fall]

@@ -29,24 +29,28 @@ dict set unseen constraint DFFHQNx1 [dict create \
     }]
 
 # playback: {slew S net NET} cases (ps, fF, kOhm) of the CCS playback, by
-# cell, each driving pin D of a second flop of the same cell. The slews are
-# the same interval means. The lumped loads are the geometric means of
-# neighbouring CCS loads (0.72, 1.44, 5.76, 23.04 and 46.08 fF), that is
-# 1.018, 2.88, 11.52 and 32.58 fF, and one pair lies in the last interval
-# of each axis. The pi and line totals (4.5, 17, 10 and 20 fF) lie between
-# stored loads. The last net puts 0.1 fF at the driver pin and 10 fF behind
-# 5 kOhm, which is meant to let the driver pin run ahead of the lightest
-# stored curve, so the playback must refuse it.
+# cell, each driving the data pin of a second flop of the same cell. The
+# slews are the same interval means. A lumped load is set so that with the
+# receiver's C1 (0.41 to 0.49 fF at tt) it sits near the geometric mean of
+# two neighbouring CCS loads (0.72, 1.44, 5.76, 23.04 and 46.08 fF), that
+# is 1.018, 2.88, 11.52 and 32.58 fF, less 0.45 fF. One lumped pair lies in
+# the last interval of each axis. The one in the last load interval has no
+# receiver and is judged at the driver pin, because any load there gives
+# the data pin a slew past its 320 ps max_transition at ss_droop_hot (354
+# ps on the rise at 23.04 fF). The pi and line totals (4.5, 17, 10 and
+# 15 fF) lie between stored loads with their receiver. The last net puts
+# 0.1 fF at the driver pin and 10 fF behind 5 kOhm, so the driver pin runs
+# ahead of the lightest stored curve and the playback must refuse it.
 dict set unseen playback DFFHQNx1 {
-    {slew 7.072 net {kind lumped c 1.018}}
-    {slew 14.144 net {kind lumped c 11.52}}
-    {slew 28.288 net {kind lumped c 32.58}}
-    {slew 56.568 net {kind lumped c 2.88}}
-    {slew 113.136 net {kind lumped c 11.52}}
-    {slew 226.272 net {kind lumped c 1.018}}
+    {slew 7.072 net {kind lumped c 0.57}}
+    {slew 14.144 net {kind lumped c 11.07}}
+    {slew 28.288 net {kind lumped c 32.13} receiver none}
+    {slew 56.568 net {kind lumped c 2.43}}
+    {slew 113.136 net {kind lumped c 11.07}}
+    {slew 226.272 net {kind lumped c 0.57}}
     {slew 28.288 net {kind pi cnear 2.0 r 0.3 cfar 2.5}}
     {slew 113.136 net {kind pi cnear 5.0 r 1.0 cfar 12.0}}
     {slew 14.144 net {kind line r 1.0 c 10 sections 10}}
-    {slew 56.568 net {kind line r 2.0 c 20 sections 10}}
+    {slew 56.568 net {kind line r 2.0 c 15 sections 10}}
     {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
 }
