@@ -184,4 +184,12 @@ test spice-5.3 {ngspice missing from PATH fails} -body {
 } -result {1 {ngspice is not on PATH}}
 
 file delete -force $scratch
+test spice-9.1 {run folders belong to one process and one worker, with the OSDI model and one thread in .spiceinit} -body {
+    set folder [spice::run_folder [file join $repo build tests spice_folders] w1]
+    set handle [open [file join $folder .spiceinit]]
+    set text [read $handle]
+    close $handle
+    list [lrange [file split $folder] end-2 end] [regexp {^osdi \S+bsimcmg.osdi\nset num_threads=1\n$} $text]
+} -result [list [list run p[pid] w1] 1]
+
 cleanupTests

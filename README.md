@@ -13,9 +13,9 @@ On a fresh machine, from the repository's root:
 
 `.ci/run` installs the Debian packages the flow uses and calls `make test`.
 
-`make unseen` judges the merged sample libraries against direct ngspice runs, measured by its own code, at the points listed in `tests/cases/unseen.tcl`, none of which a table was built from. For C1 and C2 of every input pin it fails on any unseen slew outside 10 % or 0.03 fF, and on any written value more than 1 % from its own measurement of the run the table came from. For the CCS playback it drives each listed net (lumped, pi and RC lines of 10 sections) from the transistor-level cell into pin D of a second one, on both output edges, and fails on any delay, receiver slew or driver slew more than 5 % or 2 ps (whichever is larger) from ngspice, and unless the playback refuses the one net that runs ahead of its lightest stored curve. For setup and hold (tt only) it sweeps the data offset in 0.2 ps steps across 2 ps either side of the table's value at 4 slew pairs per table, and fails where the first passing offset lies more than 1.5 ps from the table or the window holds no transition. Its reports go to `build/unseen/`.
+`make unseen` judges the merged sample libraries against direct ngspice runs, measured by its own code, at the points listed in `tests/cases/unseen.tcl`, none of which a table was built from. For C1 and C2 of every input pin it fails on any unseen slew outside 10 % or 0.03 fF, and on any written value more than 1 % from its own measurement of the run the table came from. For the CCS playback it drives each listed net (lumped, pi and RC lines of 10 sections) from the transistor-level cell into pin D of a second one whose clock is held low, on both output edges, and fails on any delay, receiver slew or driver slew more than 5 % or 2 ps (whichever is larger) from ngspice, and unless the playback refuses the one net that runs ahead of its lightest stored curve. The one lumped case in the last load interval drives no receiver and is judged at the driver pin, because any load there gives D a slew past its 320 ps max_transition at ss_droop_hot. Beside each case, ngspice also drives the same net from a current source that holds the playback's own driver current, which separates the integrator's error from the model's. For setup and hold (tt only) it sweeps the data offset in 0.2 ps steps across 2 ps either side of the table's value at 4 slew pairs per table, and fails where the first passing offset lies more than 1.5 ps from the table or the window holds no transition. Its reports go to `build/unseen/`.
 
-Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the runs per constraint table and point.
+Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the runs per constraint table and point. The same table closes `make test`, where it also lists the playback's CPU time for each case and edge of the playback gate.
 
 ## Tools
 
@@ -36,10 +36,10 @@ Setup and hold are built with the pushout criterion unless `CRITERION=passfail` 
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the gates and the OpenSTA check), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
-| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner bench` |
+| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the playback, the gates and the OpenSTA check), the CCS playback delay calculator (`playback.tcl`) and its numerical kernels (`numeric.tcl`), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
+| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner playback LIBERTY CELL SLEW LOAD -edge rise\|fall [-receiver CELL/PIN]` (one CCS playback), `allcorner bench` |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks |
-| `signoff/` | `allcorner.toml` (the CI sample as signoff judges it) and `pending` |
+| `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), the locked limits files it includes, and `pending` |
 | `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
 | `reports/` | short reports, each naming the run that made its figures |
 | `tests/` | tcltest files; `cases/` holds our own inputs (with the unseen points), `faults/` the planted faults that signoff applies to a copy |
