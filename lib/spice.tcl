@@ -148,9 +148,10 @@ proc spice::classify {text} {
 
 # A worker's run folder with its own .spiceinit
 # Each process has its own folders: two commands on one build tree would
-# otherwise write into each other's decks and outputs
+# otherwise write into each other's decks and outputs. The depth stays two
+# below the build folder, which the decks' relative netlist path assumes.
 proc spice::run_folder {build worker} {
-    set dir [file join $build run p[pid] $worker]
+    set dir [file join $build run $worker.[pid]]
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]
     puts $handle "osdi [corner::osdi_path]"

@@ -189,7 +189,7 @@ test spice-9.1 {run folders belong to one process and one worker, with the OSDI 
     set handle [open [file join $folder .spiceinit]]
     set text [read $handle]
     close $handle
-    list [lrange [file split $folder] end-2 end] [regexp {^osdi \S+bsimcmg.osdi\nset num_threads=1\n$} $text]
-} -result [list [list run p[pid] w1] 1]
+    list [lrange [file split $folder] end-1 end] [regexp {^osdi \S+bsimcmg.osdi\nset num_threads=1\n$} $text]
+} -result [list [list run w1.[pid]] 1]
 
 cleanupTests
