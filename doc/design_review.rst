@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, and rows from 49 on while building setup and hold.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, and rows from 55 on while building the playback delay calculator. Row 55 restates row 27 of the plan's third round.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - Blending the 160 and 320 ps slew rows of DFFHQNx1 at equal time, with their output edges 13 ps apart, widens a 17.9 ps output slew to about 26 ps at 226 ps input slew.
      - Rows are aligned on their own output crossing, the shift is interpolated in slew and the shapes are blended on the aligned axis.
-     - Not built yet: ``allcorner_ccs:todo:playback``.
+     - ``tests/playback.test`` playback-3.1 (two rows 20 ps apart blend at the middle slew to the interpolated shift and the original slew) and playback-3.2; the playback gate's two lumped cases at 226.272 ps, which blend the 160 and 320 ps rows (in the ``.ci/run`` of d895f4e the delay came out 0.75 to 0.90 ps early and the receiver slew 0.10 to 0.41 ps long at both corners,, where blending at equal time had widened a 17.9 ps slew to about 26 ps).
    * - 4
      - serious
      - If the build wrote pending rows for its own misses, a planted ``receiver_swap`` would drop the cell, list it and pass, and a real regression would hide the same way.
@@ -117,18 +117,18 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 21
      - serious
      - Linear interpolation of the driver current across loads at equal time gave slew errors of 7 to 21 %, because the output stage's current is far from linear in its voltage.
-     - Equal-voltage lookup after the first 20 % of the swing, equal-time lookup within the first 5 %, blended between.
-     - Not built yet: ``allcorner_ccs:todo:playback``.
+     - Equal-voltage lookup after the first 20 % of the swing, equal-time lookup within the first 5 %, blended between. The equal-time lookup is taken at the net's whole capacitance (row 56).
+     - ``tests/playback.test`` playback-2.7 (a driver whose current saturates in voltage plays back between its loads within 0.02 ps of the closed form) and playback-2.8 (at the delay table's 2.88 and 11.52 fF, which have no vector, the lumped playback lies within 2 % of the table's own ngspice runs); the playback gate's lumped and pi cases (in the ``.ci/run`` of d895f4e no lumped or pi case missed; the worst was 1.32 ps on delay and 2.17 ps on slew at tt, 2.13 and 2.71 ps at ss_droop_hot, all under 37 % of the bound).
    * - 22
      - serious
      - Three CCS loads a factor of 8 apart gave up to 6.8 % slew error in playback.
      - No CCS load gap wider than a factor of 4.
-     - The CCS grid of each cell in ``lib/grid.tcl`` and its tests; the playback gate when it is built.
+     - The CCS grid of each cell in ``lib/grid.tcl`` and its tests; the playback gate on DFFHQNx1's factor-of-4 grid. The ICGx2 gate waits with its cell row.
    * - 23
      - serious
      - Below the lightest stored load the equal-voltage lookup takes a later, stronger current; ICGx2 into 1.0 fF played back 22 % short on slew.
      - The calculator stops with an out-of-range error there, and ICGx2 stores a 0.36 fF load.
-     - Not built yet: ``allcorner_ccs:todo:playback``; the 0.36 fF load is in the ICGx2 grid of ``lib/grid.tcl``.
+     - ``tests/playback.test`` playback-4.1 to 4.3 (a load below the lightest, the 0.1 ps limit just inside and just past, a near capacitor behind a large resistor) and playback-7.3 (the command line's exit status); the gate's out-of-range net, refused at both edges and corners (2.2 to 3.4 ps ahead of the 0.72 fF curve at 5 % of the swing in the ``.ci/run`` of d895f4e). The 0.36 fF load is in the ICGx2 grid of ``lib/grid.tcl``.
    * - 24
      - serious
      - At five significant digits a tail current can print as -1.2345e-05, so the size test at the widest numbers put ICGx2 at about 63 KB and SDFHx1 at about 54 KB.
@@ -138,7 +138,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - The playback probes measured slew at the far end only, while the driver-pin slew of a pi load is the tighter one.
      - The playback reports and gates both slews.
-     - Not built yet: ``allcorner_ccs:todo:playback``.
+     - ``tests/playback_gate.test`` gate-6.3 (each of the three figures just past its bound is a miss) and gate-7.1; the gate's pi and line cases (in the ``.ci/run`` of d895f4e the worst driver-pin slew error was 2.10 ps at tt and 2.94 ps at ss_droop_hot, both on the 1 kOhm line, 39 and 42 % of the bound).
    * - 26
      - minor
      - The plan's example pending key ``allcorner:todo:DHLx1`` is refused by signoff, because a key that starts with the configuration's name must name one of its checks.
@@ -188,7 +188,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - At 20 ps and 5.76 fF (the constraints of ``sta/ccs_arc.tcl`` with ``report_checks -fields slew`` on the committed ``liberty/allcorner_ccs_tt.lib`` of 2026-12-22), OpenSTA's ``ccs_ceff`` output slew is 2 % (rise, 63.47 against 62.20 ps) and 5 % (fall, 58.00 against 55.20 ps) longer than the simulated transition, while its delays agree with the table within 0.01 %.
      - Still open. The vector itself gives the simulated transition when integrated on its load, so the difference lies in how the slew is derived from it; the playback calculator and its gate will judge the CCS slew against ngspice.
-     - ``tests/driver.test`` driver-4.5 (the vector's own slew within 2 % of the run's transition); ``allcorner_ccs:todo:playback``.
+     - ``tests/driver.test`` driver-4.5 (the vector's own slew within 2 % of the run's transition). Our playback of the same vectors at tt, 20 ps and 5.76 fF gives 61.998 ps rising and 54.982 ps falling against the table's 62.204 and 55.196 ps (a probe run during the playback work, on the library of the sample build then), so the vectors carry the simulated slew and the gap lies in OpenSTA's reading of them. It is measured again with OpenSTA in the timed-paths work.
    * - 36
      - minor
      - The kit's ICGx2 has a CLK to GCLK arc without ``timing_type``. The build plan counts such an arc as missing, and the driver tables always hold both edges, while the two conditioned ICGx2 arcs have falling tables only.
@@ -284,3 +284,58 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The fault checks rebuild only the grid point nearest the first unseen pair, whose bilinear weight at (7.072, 7.072) ps is 0.34. A fault that moves that point by less than about 4.4 ps would reach the gate below its 1.5 ps bound.
      - None needed for the two planted faults. ``bisection_keeps_fail`` moves a first point by about 40 ps (to the far end of its 50 ps bracket), and ``pushout_wrong_edge`` fails every run, so the search reports not found before the gate runs.
      - signoff's faults check in every CI run.
+   * - 55
+     - serious
+     - DFFHQNx3's CCS loads run from 1.44 to 92.16 fF, so DFFHQNx1's playback points would land on stored loads, below the lightest load with the receiver, and in no last interval.
+     - The playback points of each cell are checked against that cell's own CCS grid, read from the written library: every slew strictly between grid slews, every net's total with the receiver's least and greatest capacitance strictly inside one interval of stored loads, a lumped case in the last interval of each axis, and an out-of-range net.
+     - ``tests/playback_gate.test`` gate-5.1 to 5.5 (each rule just inside and just past) and gate-5.7; the gate runs the check before any run. DFFHQNx3's own points wait with its cell row.
+   * - 56
+     - serious
+     - Near the rail the equal-time lookup placed the driver pin between the loads by its voltage, but there the loads' voltages cross: the clock's feedthrough lifts the 0.72 fF curve 3 % the wrong way at a 5 ps falling clock. A pin loaded with exactly 0.72 fF walked along the load axis, ran 0.32 ps ahead of its own curve and stopped as out of range. A separate reader's probe found 9 of 42 lumped loads on the table's own grid failing at tt, some with a per-step iteration whose loop gain was 1.3 (1.44 fF, 5 ps rising).
+     - The equal-time lookup interpolates across the loads at the net's whole capacitance, with the receiver's C1. The driver pin's voltage is solved by plain iteration where it settles and by bracketing and bisection where the lookup is steep.
+     - ``tests/playback.test`` playback-2.9 (exactly 0.72 fF at 5 ps on both edges) and playback-2.8.
+   * - 57
+     - serious
+     - With the range check made only where the equal-voltage lookup stands alone (above 20 % of the swing), the net of 0.1 fF behind 5 kOhm and 10 fF ran 2.9 ps ahead of the 0.72 fF curve at 5 % but was held back before 20 % and played back to a delay with no error.
+     - The check is made wherever the equal-voltage lookup is used, from 5 % of the swing on.
+     - ``tests/playback.test`` playback-4.3; the gate's out-of-range net (refused at 5.0 to 5.1 % of the swing on both edges at both corners in the ``.ci/run`` of d895f4e).
+   * - 58
+     - serious
+     - At ss_droop_hot a lumped load in the last interval (32.58 fF with the receiver) gave the receiver's D pin a 502 ps rising slew and a 20 fF line 342 ps, past D's 320 ps receiver index and its ``max_transition``. No load between 23.04 and 46.08 fF can drive D within 320 ps there (354 ps at 23.04 fF).
+     - The lumped case of the last load interval drives no receiver and is judged at the driver pin; the long line is 15 fF. A receiver pin slew outside its table is an error of the playback, never an extrapolation.
+     - ``tests/playback.test`` playback-5.1; ``tests/playback_gate.test`` gate-5.1 and gate-5.3.
+   * - 59
+     - minor
+     - The plan's lightest lumped point, 1.018 fF, sits at 1.455 fF with the receiver's C1, on the 1.44 fF stored load, so the interval from 0.72 to 1.44 fF was never played back between its ends. The points 2.88 and 11.52 fF are loads of the delay tables.
+     - Each lumped load is the geometric mean of two neighbouring CCS loads less 0.45 fF, the receiver's C1 at tt (0.57, 2.43, 11.07 and 32.13 fF), so the net with its receiver lies inside the interval.
+     - ``tests/playback_gate.test`` gate-5.2 and gate-5.4 (a total that reaches a stored load with its receiver fails).
+   * - 60
+     - minor
+     - The issue's second hand check, a current step into one RC section, cannot be made on ``line:R,C,1``: its driver pin carries no capacitance, so both nodes ramp in straight lines.
+     - The exponential hand check runs on a pi net; the one-section line checks the driver pin with no capacitance (an instant step of I R).
+     - ``tests/playback.test`` playback-2.2 and playback-2.4; ``tests/playback_gate.test`` gate-4.3 (the same closed form in ngspice).
+   * - 61
+     - serious
+     - Net values given as whole numbers divided as integers, so the gate's ``line r 2.0 c 15 sections 10`` played back as 1 fF sections instead of 1.5 fF and came out 22 ps early against ngspice.
+     - The net's values are converted to real numbers before they divide.
+     - ``tests/playback.test`` playback-2.4.1.
+   * - 62
+     - minor
+     - Two commands on one build tree used the same run folders, so each voided the other's runs ("no output for point").
+     - Each process has its own run folders.
+     - ``tests/spice.test`` spice-9.1.
+   * - 63
+     - minor
+     - A current that jumps at a vector's first point costs the trapezoid half a step of charge, 0.025 ps of delay at a 0.05 ps step.
+     - None needed for the written vectors, whose first current lies within 2 uA of zero. The hand-check vectors ramp from zero over their first 1 ps.
+     - ``tests/playback.test`` playback-2.1 and playback-2.7.
+   * - 64
+     - minor
+     - In the replay, a behavioural current ``(C2 - C1) ddt(v)`` that acts after the receiver's crossing loses charge at the switch in ngspice 45: 0.1 mA into 10 fF with a 5 fF step at 50 % put 90 % 0.33 ps early at a 0.5 ps largest step.
+     - The step is a capacitor of the difference to a node that a source holds at the pin's voltage on one side of the crossing and at the crossing level on the other.
+     - ``tests/playback_gate.test`` gate-4.2 (C1 and C2 in both orders on both edges against the hand figures).
+   * - 65
+     - minor
+     - The reference holds the receiver flop's clock low, which is the state the library's D receiver tables were measured in at both sample corners. A rebuild that chose the clock-high state for D would compare two different states.
+     - Still open. The fragment header and the merged library record the state, and the gate does not read it.
+     - The receiver state lines of ``allcorner char`` and the merged library's comment.

@@ -1,0 +1,28 @@
+# CCS playback of DFFHQNx1_ASAP7_75t_R
+
+`lib/playback.tcl` times a net from the merged library alone. It takes the CLK to QN output current vectors of the clock slew's two neighbouring rows, shifts each row so its own 50 % crossing on the middle load lines up, blends them, and then steps the net at 0.05 ps. At each step it solves Kirchhoff's current law on the net's tridiagonal system with the driver current looked up at the driver pin's voltage. Below 5 % of the swing the current is taken across the loads at equal time, at the net's whole capacitance. Above 20 % each load's curve gives the time it reaches that voltage and its current there, and a monotone cubic in time picks the current. Between the two the lookups are blended. The receiver pin takes its C1 until it crosses 50 % and its C2 after, both read at the slew it sees (the run is repeated until two passes agree within 0.05 ps). A driver pin more than 0.1 ps ahead of the lightest stored curve stops the run with an out-of-range error.
+
+## Gate against ngspice
+
+Every figure below comes from the `.ci/run` of commit d895f4e on 2 cores (`taskset -c 0,1`, empty HOME and cache), which was green in 1668 s. The full tables of every case and edge are in `playback-gate.DFFHQNx1_ASAP7_75t_R.tt.md` and `playback-gate.DFFHQNx1_ASAP7_75t_R.ss_droop_hot.md`.
+
+The reference is ngspice with the transistor-level driver cell driving the same net into D of a second transistor-level cell whose clock is held low. The cases are 6 lumped loads, 2 pi nets and 2 lines of 10 sections on both QN edges, plus one net (0.1 fF, 5 kOhm, 10 fF) that must be refused. The bound on each figure is 5 % of the ngspice value or 2 ps, whichever is larger.
+
+| corner | items | misses | worst delay error | worst receiver slew error | worst driver slew error |
+| --- | --- | --- | --- | --- | --- |
+| tt | 22 | 0 | +1.32 ps of 102.93 ps (26 % of its bound), 11.07 fF at 14.144 ps, rise | +2.80 ps of 135.25 ps (41 %), line 2 kOhm 15 fF at 56.568 ps, fall | +2.10 ps of 107.85 ps (39 %), line 1 kOhm 10 fF at 14.144 ps, rise |
+| ss_droop_hot | 22 | 0 | +2.10 ps of 155.79 ps (27 %), 11.07 fF at 14.144 ps, fall | +3.06 ps of 140.75 ps (43 %), line 1 kOhm 10 fF at 14.144 ps, fall | +2.94 ps of 140.21 ps (42 %), line 1 kOhm 10 fF at 14.144 ps, fall |
+
+The out-of-range net was refused on both edges at both corners, 2.2 to 3.4 ps ahead of the 0.72 fF curve at 5 % of the swing.
+
+## Integrator and model errors
+
+Beside each case ngspice drives the same net from a PWL current source that holds the playback's own driver current at every step, with the receiver as the C1 and C2 the playback used. The playback minus this replay is the integrator's error, and the replay minus the transistor-level run is the model's. In the run above the integrator's error was at most 0.01 ps at tt and 0.02 ps at ss_droop_hot on every figure, so the differences in the table above are the model's. The model's errors are largest on the RC lines, where the playback's slews run about 2 % long (2.17 % at most).
+
+## Hand checks
+
+The tests of `tests/playback.test` hold the playback to closed forms on libraries whose vectors are written for them: a constant current into a capacitor (a straight ramp, rising and falling), a current step into a pi net (the exponential of its closed form), the step of I R at a line's driver pin, C1 and C2 of a receiver, and a driver whose current saturates in voltage, each within 0.005 to 0.02 ps. On the committed tt library, lumped loads of 2.88 and 11.52 fF, which the delay tables hold from direct ngspice runs on a capacitor but which have no vector, play back within 2 % of those tables. `tests/playback_gate.test` checks the replay itself against the same closed forms in ngspice.
+
+## Cost
+
+The playback's CPU time per case and edge is printed by `allcorner bench` at the end of `make test`. In the run above its mean was 0.75 s at tt and 1.02 s at ss_droop_hot, at most 2.18 s (the 15 fF line at 56.568 ps, rising, at ss_droop_hot).
