@@ -8,6 +8,8 @@ package require allcorner::receiver
 package require allcorner::kit
 package require allcorner::table
 package require allcorner::constraint
+package require allcorner::driver
+package require allcorner::playback
 package provide allcorner::compare 1.0
 
 namespace eval compare {
@@ -1039,8 +1041,6 @@ proc compare::constraint_report {cell corner library_path criterion items comman
 }
 
 # Playback gate
-
-package require allcorner::driver
 
 namespace eval compare {
     # The specification's bound on delay, receiver slew and driver slew: 5 %
