@@ -94,22 +94,7 @@ proc compare::check_unseen_slews {index slews where} {
 # The four receiver tables of a pin, read back from a written library:
 # {receiver_capacitance1_rise TABLE ...} with TABLE from table::read
 proc compare::written_receiver {library_path cell pin} {
-    set library [kit::parse $library_path]
-    set file [file tail $library_path]
-    set where "pin $pin of $cell"
-    set group [table::group [table::pin [table::cell $library $cell $file] $pin $file] \
-        receiver_capacitance $where $file]
-    set tables [dict create]
-    foreach name {receiver_capacitance1_rise receiver_capacitance1_fall
-            receiver_capacitance2_rise receiver_capacitance2_fall} {
-        set node [table::group $group $name "receiver_capacitance of $where" $file]
-        set table [table::read $library $node "$name of $where" $file]
-        if {[dict get $table variables] ne "input_net_transition"} {
-            error "$name of $where in $file: template [dict get $table template] has variables [dict get $table variables], not input_net_transition"
-        }
-        dict set tables $name $table
-    }
-    return $tables
+    table::receiver [kit::parse $library_path] $cell $pin [file tail $library_path]
 }
 
 # One gate run of a pin: the product's stimulus for the state (the state

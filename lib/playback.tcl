@@ -714,19 +714,12 @@ proc playback::model {path cell {receiver {}}} {
     # The receiver pin's C1 and C2, rising and falling
     if {[llength $receiver]} {
         lassign $receiver receiver_cell receiver_pin
-        set pin_node [table::pin [table::cell $library $receiver_cell $path] $receiver_pin $path]
-        set where "receiver_capacitance of pin $receiver_pin of $receiver_cell"
-        set group [table::group $pin_node receiver_capacitance $where $path]
+        set tables [table::receiver $library $receiver_cell $receiver_pin $path]
         dict set model receiver cell $receiver_cell
         dict set model receiver pin $receiver_pin
         foreach edge {rise fall} {
             foreach stage {1 2} {
-                set name receiver_capacitance${stage}_$edge
-                set table [table::read $library [table::group $group $name $where $path] "$name of $receiver_pin of $receiver_cell" $path]
-                if {[dict get $table variables] ne "input_net_transition"} {
-                    error "$name of $receiver_pin of $receiver_cell in $path is indexed by [dict get $table variables], not input_net_transition alone"
-                }
-                dict set model receiver tables $edge c$stage $table
+                dict set model receiver tables $edge c$stage [dict get $tables receiver_capacitance${stage}_$edge]
             }
         }
     }

@@ -437,3 +437,22 @@ proc table::vector {templates node where file} {
     dict create slew [dict get $result slew] load [dict get $result load] reference_time $reference \
         times $times currents $currents
 }
+
+# Receiver model
+
+# The four receiver_capacitance tables of a pin, each on input_net_transition
+# alone: {receiver_capacitance1_rise TABLE ...}
+proc table::receiver {library cell pin file} {
+    set where "pin $pin of $cell"
+    set group [group [pin [table::cell $library $cell $file] $pin $file] receiver_capacitance $where $file]
+    set tables [dict create]
+    foreach name {receiver_capacitance1_rise receiver_capacitance1_fall
+            receiver_capacitance2_rise receiver_capacitance2_fall} {
+        set table [read $library [group $group $name "receiver_capacitance of $where" $file] "$name of $where" $file]
+        if {[dict get $table variables] ne "input_net_transition"} {
+            error "$name of $where in $file: template [dict get $table template] has variables [dict get $table variables], not input_net_transition"
+        }
+        dict set tables $name $table
+    }
+    return $tables
+}
