@@ -218,7 +218,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         set run_grid [dict create related_pin [dict get $arc related_pin] \
             slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
             loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
-        set results [driver::characterise $context $run_grid]
+        set results [spice::in_phase driver {driver::characterise $context $run_grid}]
         set tables [driver_tables $grid $ccs_grid $results]
         lappend misses {*}[dict get $tables misses]
         dict set measured arcs $pin/$index [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
@@ -229,7 +229,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         if {[dict get $data direction] ne "input"} {
             continue
         }
-        set results [receiver::characterise $context $pin]
+        set results [spice::in_phase receiver {receiver::characterise $context $pin}]
         set ok 1
         dict for {id entry} $results {
             if {![dict exists $entry result]} {
@@ -613,6 +613,53 @@ proc build::bench {records} {
             }
             lappend lines [format "%-24s %-13s %-30s %6d %5d %8s %6d" [dict get $record cell] \
                 [dict get $record corner] $table $points [dict get $cost runs] $per_point [dict get $cost misses]]
+        }
+    }
+
+    # Stages: runs and CPU time of the driver, receiver and constraint
+    # runs, and the constraint cost per point over every table
+    set header 0
+    foreach record $records {
+        if {![dict exists $record phases] || ![dict size [dict get $record phases]]} {
+            continue
+        }
+        if {!$header} {
+            lappend lines "" [format "%-24s %-13s %-10s %6s %8s %8s %9s" cell corner stage runs "CPU s" "sim ns" "CPU s/run"]
+            set header 1
+        }
+        dict for {phase cost} [dict get $record phases] {
+            foreach key {runs cpu simulated_ns} {
+                if {![dict exists $cost $key] || ![string is double -strict [dict get $cost $key]]} {
+                    error "stage $phase at [dict get $record corner] has no $key"
+                }
+            }
+            set per_run -
+            if {[dict get $cost runs] > 0} {
+                set per_run [format %.2f [expr {[dict get $cost cpu] / [dict get $cost runs]}]]
+            }
+            lappend lines [format "%-24s %-13s %-10s %6d %8.1f %8.1f %9s" [dict get $record cell] \
+                [dict get $record corner] $phase [dict get $cost runs] [dict get $cost cpu] \
+                [dict get $cost simulated_ns] $per_run]
+        }
+        if {![dict exists $record constraint] || ![dict size [dict get $record constraint]]} {
+            continue
+        }
+        set points 0
+        dict for {table cost} [dict get $record constraint] {
+            incr points [dict get $cost points]
+        }
+        set runs 0
+        set cpu 0.0
+        foreach phase {reference search} {
+            if {[dict exists $record phases $phase]} {
+                incr runs [expr {int([dict get $record phases $phase runs])}]
+                set cpu [expr {$cpu + [dict get $record phases $phase cpu]}]
+            }
+        }
+        if {$points > 0} {
+            lappend lines [format "%-24s %-13s constraint points %d, %.2f runs and %.2f CPU s per point" \
+                [dict get $record cell] [dict get $record corner] $points \
+                [expr {double($runs) / $points}] [expr {$cpu / $points}]]
         }
     }
 

@@ -714,7 +714,7 @@ proc constraint::characterise {context criterion {tables {}}} {
         error "constraint: [dict get $context cell] has no setup or hold arc to a rising clock"
     }
     if {$criterion eq "pushout"} {
-        set references [references $context $tables]
+        set references [spice::in_phase reference {references $context $tables}]
     }
     set found [dict create]
     set points [dict create]
@@ -761,7 +761,7 @@ proc constraint::characterise {context criterion {tables {}}} {
         if {![dict size $searches]} {
             continue
         }
-        set searches [search_all $searches [list constraint::search_runs $context $criterion $meta]]
+        set searches [spice::in_phase search {search_all $searches [list constraint::search_runs $context $criterion $meta]}]
         dict for {id search} $searches {
             lassign [split $id /] pin index name row column
             set key $pin/$index/$name

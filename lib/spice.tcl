@@ -44,7 +44,30 @@ namespace eval spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable version {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0 voided 0 timestep_too_small 0 rerun 0]
+    variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0 voided 0 timestep_too_small 0 rerun 0 phases {}]
+    # The stage whose runs the statistics count under phases
+    variable phase other
+}
+
+# Runs a script with its ngspice runs counted under the phase name
+proc spice::in_phase {name script} {
+    variable phase
+    set outer $phase
+    set phase $name
+    try {
+        uplevel 1 $script
+    } finally {
+        set phase $outer
+    }
+}
+
+proc spice::count_phase {key amount} {
+    variable stats
+    variable phase
+    if {![dict exists $stats phases $phase]} {
+        dict set stats phases $phase [dict create runs 0 cpu 0.0 simulated_ns 0.0]
+    }
+    dict set stats phases $phase $key [expr {[dict get $stats phases $phase $key] + $amount}]
 }
 
 # Template text with @name@ fields; every field must be given and used
@@ -278,6 +301,8 @@ proc spice::run_batch {build circuit points post files jobs} {
             set id [dict get $point id]
             dict incr stats runs
             dict set stats simulated_ns [expr {[dict get $stats simulated_ns] + [dict get $point sim_ns]}]
+            count_phase runs 1
+            count_phase simulated_ns [dict get $point sim_ns]
             if {[dict get $info status] ne ""} {
                 set entry [dict create void "ngspice [dict get $info status]"]
             } elseif {![dict exists $parsed $id]} {
@@ -303,6 +328,7 @@ proc spice::run_batch {build circuit points post files jobs} {
             dict set results $id $entry
         }
         dict set stats cpu [expr {[dict get $stats cpu] + [dict get $info cpu]}]
+        count_phase cpu [dict get $info cpu]
     }
     return $results
 }

@@ -183,6 +183,20 @@ test spice-5.3 {ngspice missing from PATH fails} -body {
     list $status $message
 } -result {1 {ngspice is not on PATH}}
 
+test spice-5.4 {runs count under the phase that asked for them, and the phase is restored after an error} -body {
+    set saved $spice::stats
+    dict set spice::stats phases {}
+    set circuit "* rc test\n.param rload=1k\nv1 a 0 pwl(0 0 10p 1)\nr1 a b {rload}\nc1 b 0 10f\n.options klu\n.tran 0.1p 200p uic\n"
+    set points [list [dict create id phased sim_ns 0.2 control "alterparam rload=2k\nreset\nrun\nmeas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n"]]
+    proc ::plain_time {point values wave} {dict get $values t}
+    spice::in_phase search {spice::run_batch [file join $scratch phased] $circuit $points ::plain_time {} 1}
+    set failed [catch {spice::in_phase reference {error broken}} message]
+    set phases [dict get $spice::stats phases]
+    set spice::stats $saved
+    list [dict keys $phases] [dict get $phases search runs] [dict get $phases search simulated_ns] \
+        [string is double -strict [dict get $phases search cpu]] $failed $message $spice::phase
+} -result {search 1 0.2 1 1 broken other}
+
 file delete -force $scratch
 test spice-9.1 {run folders belong to one process and one worker, with the OSDI model and one thread in .spiceinit} -body {
     set folder [spice::run_folder [file join $repo build tests spice_folders] w1]
