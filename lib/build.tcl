@@ -245,9 +245,12 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     }
 
     set constraint_note "setup and hold: not built at $corner_name (pending row [setup_hold_key $corner_name])"
+    set step_notes {}
     if {[llength [dict get $plan constraint_arcs]]} {
         set constraints [constraint::characterise $context $criterion]
         dict set summary constraints [dict get $constraints points]
+        dict set summary constraint_runs [dict get $constraints runs]
+        dict set summary constraint_checks [dict get $constraints checks]
         set left {}
         foreach item [dict get $plan constraint_arcs] {
             lassign $item pin index arc
@@ -266,6 +269,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         }
         dict set summary constraints_left_out $left
         set constraint_note "setup and hold: $criterion criterion, output load [constraint::load $skeleton] fF (the smallest of the kit index)"
+        lappend step_notes {*}[step_notes [dict get $constraints checks]]
     }
 
     set fragment [file join $build frag $corner_name $cell.lib]
@@ -279,7 +283,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         error "$cell at $corner_name has [llength $misses] misses and no pending row $key:\n  [join $misses "\n  "]"
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
-        $constraint_note]
+        $constraint_note {*}$step_notes]
     foreach line [dict get $summary constraints_left_out] {
         lappend header "left out: $line"
     }
@@ -694,9 +698,28 @@ proc build::bench {records} {
     return [join $lines \n]
 }
 
+# The fragment header's account of each written constraint table's step
+proc build::step_notes {checks} {
+    set notes {}
+    dict for {key check} $checks {
+        set text [format "%s: searched at a %g ps maximum step" $key [dict get $check tmax]]
+        if {![llength [dict get $check disagree]]} {
+            append text [format ", and a second simulation at %g ps put the boundary within %g ps of the final bracket at its %d extreme points" \
+                $constraint::check_tmax $constraint::check_margin [dict get $check points]]
+        } else {
+            append text [format " after a second simulation at it disagreed at %d runs of its %d extreme points" \
+                [llength [dict get $check disagree]] [dict get $check points]]
+        }
+        lappend notes $text
+    }
+    return $notes
+}
+
 # Points, runs and misses of each constraint table from the summary's
-# points: KEY -> ROW -> COLUMN -> {status S runs R table LABEL ...}
-proc build::constraint_cost {points} {
+# points: KEY -> ROW -> COLUMN -> {status S runs R table LABEL ...}; the
+# search runs are the table's, and the shared reference and step check runs
+# stand on lines of their own
+proc build::constraint_cost {points {overhead {}}} {
     set cost [dict create]
     dict for {key rows} $points {
         set count 0
@@ -714,6 +737,11 @@ proc build::constraint_cost {points} {
             }
         }
         dict set cost $label [dict create points $count runs $runs misses $misses]
+    }
+    foreach {name label} {reference "shared references" step_check "0.5 ps step check"} {
+        if {[dict exists $overhead $name]} {
+            dict set cost $label [dict create points 0 runs [dict get $overhead $name] misses 0]
+        }
     }
     return $cost
 }

@@ -146,11 +146,41 @@ test constraint-2.2 {with the criterion patched as in pushout_wrong_edge a passi
 
 # Bracket prediction and the written value
 
-test constraint-3.1 {the bracket centre is planar from three found neighbours, else the one found} -body {
-    set found [dict create 0 [dict create 0 10.0 1 13.0] 1 [dict create 0 7.0]]
-    list [constraint::predict $found 1 1] [constraint::predict $found 0 2] [constraint::predict $found 2 0] \
-        [constraint::predict {} 0 0] [constraint::predict $found 3 3]
-} -result {10.0 13.0 7.0 {} {}}
+test constraint-3.1 {the bracket is planar from three found neighbours, extrapolated from two in line, else the one found} -body {
+    set slews {5 10 20 40}
+    set found [dict create 0 [dict create 0 10.0 1 13.0 2 15.0] 1 [dict create 0 7.0 1 11.0] 2 [dict create 0 2.0]]
+    list [constraint::predict $found 1 2 $slews $slews] [constraint::predict $found 0 3 $slews $slews] \
+        [constraint::predict $found 3 0 $slews $slews] [constraint::predict $found 2 1 $slews $slews] \
+        [constraint::predict {} 0 0 $slews $slews] [constraint::predict $found 3 3 $slews $slews]
+} -result {{centre 13.0 half 0.4} {centre 18.0 half 0.8} {centre -5.5 half 0.8} {centre 6.0 half 0.4} {} {}}
+
+test constraint-3.1.1 {unequal neighbours in both orders: the in-line extrapolation follows the order, planar takes below and left alike} -body {
+    set slews {5 10 20}
+    set rising [dict create 0 [dict create 0 10.0 1 13.0]]
+    set falling [dict create 0 [dict create 0 13.0 1 10.0]]
+    set swapped [dict create 0 [dict create 0 1.0 1 4.0] 1 [dict create 0 2.0]]
+    set mirrored [dict create 0 [dict create 0 1.0 1 2.0] 1 [dict create 0 4.0]]
+    list [dict get [constraint::predict $rising 0 2 $slews $slews] centre] \
+        [dict get [constraint::predict $falling 0 2 $slews $slews] centre] \
+        [dict get [constraint::predict $swapped 1 1 $slews $slews] centre] \
+        [dict get [constraint::predict $mirrored 1 1 $slews $slews] centre]
+} -result {17.5 5.5 5.0 5.0}
+
+test constraint-3.1.2 {the in-line rule is the mean of the linear and logarithmic extrapolations; bad slews fail} -body {
+    set uneven [constraint::extrapolate {1.0 2.0} {1 2 5}]
+    set expected [expr {(5.0 + 2.0 + log(2.5) / log(2.0)) / 2.0}]
+    list [constraint::extrapolate {4.0 7.0} {5 10 20}] [expr {abs($uneven - $expected) < 1e-12}] \
+        [catch {constraint::extrapolate {1.0 2.0} {10 5 20}} message] $message \
+        [catch {constraint::extrapolate {1.0 2.0} {0 5 10}} message] $message \
+        [catch {constraint::extrapolate {1.0} {5 10 20}} message] $message
+} -result {11.5 1 1 {constraint: slews 10 5 20 are not positive and increasing} 1 {constraint: slews 0 5 10 are not positive and increasing} 1 {constraint: extrapolation takes two values at three slews, not '1.0' at '5 10 20'}}
+
+test constraint-3.1.3 {a narrow bracket that misses doubles at least as far as the one-neighbour bracket reaches (256 ps); just past its own reach is not found} -body {
+    list [search_once 10.0 0.4 10.13] [search_once 10.0 0.4 11.03] [search_once 10.0 0.4 8.03] \
+        [lindex [search_once 0.0 0.4 409.59] 0] [lindex [search_once 0.0 0.4 409.61] 0] \
+        [lindex [search_once 0.0 0.8 -409.59] 0] [lindex [search_once 0.0 0.8 -409.61] 0] \
+        [catch {constraint::search_new 0 0 0.01} message] $message
+} -result {{found 10.20 5} {found 11.20 7} {found 8.20 9} found not_found found not_found 1 {constraint: a bracket needs a half-width of at least one step}}
 
 test constraint-3.2 {a written value is the passing end rounded up to 0.1 ps} -body {
     lmap offset {9.805 9.8 9.801 -4.31 -4.3 -0.04} {constraint::written $offset}
@@ -358,6 +388,187 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
     }] [catch {constraint::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message
 } -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
 
+# Shared references, row flatness and the second simulation, on stubbed
+# runs: every run's outcome is a function of its point, so no ngspice runs
+
+set stub_context [deck::context $cell [corner::get tt [dict get $conventions nom_voltage]] \
+    $conventions $skeleton [file join $scratch stub] 1]
+
+proc stub_table {kind edge {pin D} {when {}}} {
+    set type ${kind}_rising
+    set name ${edge}_constraint
+    dict create key $pin/[expr {$kind eq "setup" ? 0 : 1}]/$name pin $pin index [expr {$kind eq "setup" ? 0 : 1}] \
+        type $type name $name related CLK when $when kind $kind edge $edge index_1 {10 20} index_2 {5 10 20}
+}
+
+# Stub runs: references give delay 50 ps unless ::stub_delay names the run;
+# a capture passes above the boundary of its step (a setup capture at 0.5 ps
+# further by ::stub_setup_shift), with the reference's delay, and fails
+# below it by keeping the prior level
+set stub_delay {}
+set stub_boundary {1 3.0 0.5 3.0}
+set stub_setup_shift 0.0
+set stub_asked {}
+proc stub_run_points {context points post remake {retries 2}} {
+    set results [dict create]
+    foreach point $points {
+        set id [dict get $point id]
+        lappend ::stub_asked $id
+        if {[lindex $post 0] eq "constraint::reference_post"} {
+            set delay 50.0
+            foreach {pattern value} $::stub_delay {
+                if {[string match $pattern $id]} {
+                    set delay $value
+                }
+            }
+            if {$delay eq "void"} {
+                dict set results $id [dict create void "unsettled: stub"]
+            } else {
+                dict set results $id [dict create result [dict create delay $delay factor 1.0]]
+            }
+            continue
+        }
+        set capture [lindex [dict get $point captures] 0]
+        set offset [dict get [lindex [dict get $point specs] 0] offset]
+        set boundary [dict get $::stub_boundary [format %g [dict get $point tmax]]]
+        if {[dict get [lindex [dict get $point specs] 0] kind] eq "setup" && [dict get $point tmax] == 0.5} {
+            set boundary [expr {$boundary + $::stub_setup_shift}]
+        }
+        set passes [expr {$offset >= $boundary}]
+        set edge [dict get $capture edge]
+        set measured [dict create clock 100.0 data 90.0 read [dict get $capture prior] \
+            final [dict get $capture [expr {$passes ? "stored" : "prior"}]] rise {} fall {}]
+        if {$passes} {
+            dict set measured $edge 150.0
+        }
+        dict set results $id [dict create result [list $measured]]
+    }
+    return $results
+}
+
+proc with_stub {script} {
+    rename ::deck::run_points ::deck::real_run_points
+    rename ::stub_run_points ::deck::run_points
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::deck::run_points ::stub_run_points
+        rename ::deck::real_run_points ::deck::run_points
+    }
+}
+
+proc reference_summary {references} {
+    set lines {}
+    dict for {key rows} $references {
+        if {$key eq "runs"} {
+            lappend lines "runs $rows"
+            continue
+        }
+        dict for {row columns} $rows {
+            dict for {column entry} $columns {
+                if {[dict exists $entry miss]} {
+                    lappend lines "$key $row $column miss"
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+test constraint-8.1 {setup rise and hold fall share each slew pair's reference; setup fall, another pin or when state does not} -body {
+    set setup_rise [stub_table setup rise]
+    set hold_fall [stub_table hold fall]
+    set spec [constraint::reference_spec $setup_rise 1 2 10.0]
+    set ids [list [constraint::reference_id near $setup_rise $spec fall 1.0] \
+        [constraint::reference_id near $hold_fall [constraint::reference_spec $hold_fall 1 2 10.0] fall 1.0] \
+        [constraint::reference_id near [stub_table setup fall] [constraint::reference_spec [stub_table setup fall] 1 2 10.0] rise 1.0] \
+        [constraint::reference_id near [stub_table setup rise SI] $spec fall 1.0] \
+        [constraint::reference_id near [stub_table setup rise D SE] $spec fall 1.0]]
+    set ::stub_asked {}
+    set references [with_stub {constraint::references $stub_context [list $setup_rise $hold_fall] 1.0}]
+    list [expr {[lindex $ids 0] eq [lindex $ids 1]}] [llength [lsort -unique $ids]] \
+        [constraint::timed_edge $skeleton $setup_rise] [constraint::timed_edge $skeleton [stub_table hold rise]] \
+        [reference_summary $references] [llength $::stub_asked] \
+        [dict get $references D/1/fall_constraint 1 2 delay]
+} -result {1 4 fall rise {{runs 11}} 11 50.0}
+
+test constraint-8.2 {a void shared reference fails the point in both tables; a void flatness run fails its row} -body {
+    set ::stub_delay {ref_near_*_d10_c10_* void ref_far_*_d20_c20_* void}
+    set references [with_stub {constraint::references $stub_context [list [stub_table setup rise] [stub_table hold fall]] 1.0}]
+    set ::stub_delay {}
+    reference_summary $references
+} -result {{runs 11} {D/0/rise_constraint 0 1 miss} {D/0/rise_constraint 1 0 miss} {D/0/rise_constraint 1 1 miss} {D/0/rise_constraint 1 2 miss} {D/1/fall_constraint 0 1 miss} {D/1/fall_constraint 1 0 miss} {D/1/fall_constraint 1 1 miss} {D/1/fall_constraint 1 2 miss}}
+
+test constraint-8.3 {a row whose end is 1 % out of flat gets a far run at every point, and only the point out of flat misses; just inside keeps the row's run} -body {
+    set results {}
+    foreach far {50.49 50.51} {
+        set ::stub_delay [list ref_far_*_d20_c20_* $far]
+        lappend results [reference_summary [with_stub {constraint::references $stub_context [list [stub_table setup rise]] 1.0}]]
+    }
+    set ::stub_delay {}
+    set results
+} -result {{{runs 10}} {{runs 11} {D/0/rise_constraint 1 2 miss}}}
+
+test constraint-8.4 {a hold table whose own reference is 1 % away from the shared one misses every point; just inside takes the shared one} -body {
+    set results {}
+    foreach own {50.49 50.51 49.51 49.49} {
+        set ::stub_delay [list hold_* $own]
+        set references [with_stub {constraint::references $stub_context [list [stub_table setup rise] [stub_table hold fall]] 1.0}]
+        lappend results [llength [reference_summary $references]]
+    }
+    set ::stub_delay {}
+    set results
+} -result {1 7 1 7}
+
+# A table found at boundary B: its points' final brackets as a search
+# leaves them, the passing end the first grid offset at or above B
+proc stub_points {table boundary} {
+    set points [dict create]
+    for {set row 0} {$row < [llength [dict get $table index_1]]} {incr row} {
+        for {set column 0} {$column < [llength [dict get $table index_2]]} {incr column} {
+            set spec [constraint::spec $table $row $column 0.0]
+            set base [constraint::offset_base [deck::ramp $::conventions [dict get $spec related] rise] \
+                [deck::ramp $::conventions [dict get $spec constrained] [dict get $spec edge]]]
+            set pass [constraint::offset $base [expr {int(ceil(($boundary - $base) / 0.01 - 1e-9))}]]
+            dict set points [dict get $table key] $row $column [dict create status found value $pass \
+                bracket [list [expr {$pass - 0.2}] $pass] reference 50.0 factor 1.0 runs 5 table x]
+        }
+    }
+    return $points
+}
+
+test constraint-9.1 {the second simulation accepts a boundary 0.06 ps away either side and refuses one 0.11 ps away either side} -body {
+    set table [stub_table setup rise]
+    set results {}
+    foreach shift {0.06 -0.06 0.11 -0.11} {
+        set ::stub_boundary [list 1 3.0 0.5 [expr {3.0 + $shift}]]
+        set checked [with_stub {constraint::step_check $stub_context pushout [list $table] [stub_points $table 3.0] 1.0}]
+        lappend results [llength [dict get $checked D/0/rise_constraint disagree]]
+    }
+    set ::stub_boundary {1 3.0 0.5 3.0}
+    set results
+} -result {0 0 4 4}
+
+test constraint-9.2 {a table the second simulation refuses is searched again at 0.5 ps and written from it; the other keeps 1 ps} -body {
+    set ::stub_setup_shift 0.5
+    set tables [list [stub_table setup rise] [stub_table hold fall]]
+    set result [with_stub {constraint::characterise $stub_context pushout $tables}]
+    set ::stub_setup_shift 0.0
+    set ::stub_boundary {1 3.0 0.5 3.0}
+    list [dict get $result checks D/0/rise_constraint tmax] [dict get $result checks D/1/fall_constraint tmax] \
+        [lsort -unique [join [dict get $result tables D/0 rise_constraint values]]] \
+        [lsort -unique [join [dict get $result tables D/1 fall_constraint values]]] [dict size [dict get $result misses]] \
+        [llength [dict get $result checks D/0/rise_constraint disagree]]
+} -result {0.5 1.0 3.6 {3.0 3.1 3.2} 0 4}
+
+test constraint-9.3 {a void run of the second simulation refuses the table} -body {
+    set table [stub_table setup rise]
+    set ::stub_delay {ref_near_*_d10_c5_*_t0.5 void}
+    set checked [with_stub {constraint::step_check $stub_context pushout [list $table] [stub_points $table 3.0] 1.0}]
+    set ::stub_delay {}
+    dict get $checked D/0/rise_constraint disagree
+} -match glob -result {{setup_rising rise_constraint of D to CLK at D 10 ps, CLK 5 ps: reference run void at 0.5 ps: unsettled: stub}*}
+
 # Real points of DFFHQNx1_ASAP7_75t_R at tt, 20 ps slews
 
 set context [build::context $cell tt [file join $scratch build] 4]
@@ -383,7 +594,7 @@ test constraint-7.2 {row 19: the hold reference makes the judged QN edge and its
     foreach edge {rise fall} {
         set table [dict create key D/0/${edge}_constraint pin D index 0 type hold_rising name ${edge}_constraint \
             kind hold edge $edge related CLK index_1 {20} index_2 {20}]
-        set references [constraint::references $context [list $table]]
+        set references [constraint::references $context [list $table] 1.0]
         set entry [dict get $references D/0/${edge}_constraint 0 0]
         lappend results [dict exists $entry delay] \
             [expr {[dict exists $entry delay] && [constraint::flat [dict get $entry delay] [dict get $entry far]]}] \
