@@ -707,8 +707,8 @@ proc build::step_notes {checks} {
             append text [format ", and a second simulation at %g ps put the boundary within %g ps of the final bracket at its %d extreme points" \
                 $constraint::check_tmax $constraint::check_margin [dict get $check points]]
         } else {
-            append text [format " after a second simulation at it disagreed at %d runs of its %d extreme points" \
-                [llength [dict get $check disagree]] [dict get $check points]]
+            append text [format " because the second simulation at that step disagreed with the %g ps search at its %d extreme points (disagreements: %d)" \
+                $constraint::tmax [dict get $check points] [llength [dict get $check disagree]]]
         }
         lappend notes $text
     }

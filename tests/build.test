@@ -162,11 +162,14 @@ proc fake::constraint {context criterion {tables {}}} {
             [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] values $rows]
         dict set points [dict get $table key] 0 0 [dict create status found runs 11 value 1.0 \
             table [constraint::table_label $table]]
+        dict set checks [dict get $table key] [dict create points 4 disagree {} tmax 1.0]
     }
+    dict set checks D/1/fall_constraint [dict create points 4 disagree {{one run}} tmax 0.5]
     foreach {arc miss} $constraint_misses {
         dict lappend misses $arc $miss
     }
-    return [dict create tables $written misses $misses points $points]
+    return [dict create tables $written misses $misses points $points checks $checks \
+        runs {reference 10 step_check 5}]
 }
 
 proc with_constraint_fake {misses body} {
@@ -189,7 +192,7 @@ proc read_text {path} {
 }
 set setup_miss "setup_rising fall_constraint of D to CLK at D 80 ps, CLK 5 ps: search not_found"
 
-test build-3.7 {constraint tables go into the fragment with the criterion and the load in its header} -body {
+test build-3.7 {constraint tables go into the fragment with the criterion, the load and each table's step in its header} -body {
     with_constraint_fake {} {
         with_fakes {} $pulse_row {
             set summary [build::characterise $cell tt $scratch 1]
@@ -197,10 +200,13 @@ test build-3.7 {constraint tables go into the fragment with the criterion and th
     }
     set text [read_text [dict get $summary fragment]]
     list [regexp -all {timing_type : (setup|hold)_rising;} $text] [regexp -all {_constraint \(} $text] \
-        [regexp -inline {setup and hold: [^\n]+} $text] [dict get $summary constraints_left_out]
+        [regexp -inline {setup and hold: [^\n]+} $text] [dict get $summary constraints_left_out] \
+        [regexp -all {searched at a 1 ps maximum step, and a second simulation at 0.5 ps} $text] \
+        [regexp -inline {D/1/fall_constraint: [^\n]+} $text] \
+        [build::constraint_cost [dict get $summary constraints] [dict get $summary constraint_runs]]
 } -cleanup {
     file delete [file join $scratch frag tt $cell.lib]
-} -result {2 4 {{setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)}} {}}
+} -result {2 4 {{setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)}} {} 3 {{D/1/fall_constraint: searched at a 0.5 ps maximum step because the second simulation at that step disagreed with the 1 ps search at its 4 extreme points (disagreements: 1)}} {{D hold_rising rise_constraint} {points 1 runs 11 misses 0} {D hold_rising fall_constraint} {points 1 runs 11 misses 0} {D setup_rising rise_constraint} {points 1 runs 11 misses 0} {D setup_rising fall_constraint} {points 1 runs 11 misses 0} {shared references} {points 0 runs 10 misses 0} {0.5 ps step check} {points 0 runs 5 misses 0}}}
 
 test build-3.8 {a constraint miss without a row fails the build; with its arc's row only that arc is left out} -body {
     with_constraint_fake [list D/1 $setup_miss] {

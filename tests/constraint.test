@@ -166,6 +166,11 @@ test constraint-3.1.1 {unequal neighbours in both orders: the in-line extrapolat
         [dict get [constraint::predict $mirrored 1 1 $slews $slews] centre]
 } -result {17.5 5.5 5.0 5.0}
 
+test constraint-3.1.4 {below and left found without their corner: the one below with the wide bracket} -body {
+    set slews {5 10 20}
+    constraint::predict [dict create 0 [dict create 1 4.0] 1 [dict create 0 2.0]] 1 1 $slews $slews
+} -result {centre 4.0 half 4.0}
+
 test constraint-3.1.2 {the in-line rule is the mean of the linear and logarithmic extrapolations; bad slews fail} -body {
     set uneven [constraint::extrapolate {1.0 2.0} {1 2 5}]
     set expected [expr {(5.0 + 2.0 + log(2.5) / log(2.0)) / 2.0}]
