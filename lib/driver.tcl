@@ -2,6 +2,7 @@
 
 package require allcorner::deck
 package require allcorner::numeric
+package require allcorner::corner
 package provide allcorner::driver 1.0
 
 namespace eval driver {
@@ -17,6 +18,16 @@ namespace eval driver {
     variable start_tolerance_ps 0.05
     # Largest time step of a first run (ps)
     variable tmax 0.5
+    # Corner the settling windows were set for, and the window factor of the
+    # probe runs that measure a corner against it
+    variable reference_corner tt
+    variable probe_factor 2.0
+    # Breakpoints closer than this (s) are taken as one. After a few ns
+    # walked at the largest step, rounding can leave the time a few ulps
+    # short of a clock corner. ngspice then steps across the sliver, cuts the
+    # next step to a tenth of it and stops with 'timestep too small'. It is
+    # set after reset, which restores the deck's own options.
+    variable minbreak 1e-18
 }
 
 # Stimulus of one driver point of a flop that captures on the rising clock
@@ -63,6 +74,9 @@ proc driver::point {context arc slew load factor tmax} {
     set stimulus [flop_stimulus $conventions $fast $slew $load $factor]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
+    if {[regsub -all -line {^reset$} $control "reset\noption minbreak=$driver::minbreak" control] != 1} {
+        error "stimulus section has no single 'reset' line to set minbreak after"
+    }
     dict for {edge window} [dict get $stimulus windows] {
         set levels [thresholds $conventions $vdd $edge]
         append control [spice::render [deck::section $context driver] [dict create \
@@ -378,10 +392,11 @@ proc driver::check_vector {times currents reduced_times reduced_currents load vd
 # The whole slew by load grid of one clock-to-output arc
 proc driver::characterise {context arc} {
     variable tmax
+    set factor [corner_factor $context $arc]
     set points {}
     foreach slew [dict get $arc slews] {
         foreach load [dict get $arc loads] {
-            lappend points [point $context $arc $slew $load 1.0 $tmax]
+            lappend points [point $context $arc $slew $load $factor $tmax]
         }
     }
     set results [deck::run_points $context $points driver::post \
@@ -391,6 +406,113 @@ proc driver::characterise {context arc} {
         dict set results [dict get $point id] load [dict get $point load]
     }
     return $results
+}
+
+# The measurement context of the reference corner, on the same cell and build
+proc driver::reference_context {context} {
+    variable reference_corner
+    if {[dict get $context corner name] eq $reference_corner} {
+        return $context
+    }
+    set conventions [dict get $context conventions]
+    return [deck::context [dict get $context cell] \
+        [corner::get $reference_corner [dict get $conventions nom_voltage]] \
+        $conventions [dict get $context skeleton] [dict get $context build] [dict get $context jobs]]
+}
+
+# Window factor of an arc at the context's corner. Two probes at the
+# smallest slew, on the lightest and the heaviest load, run with long
+# windows at the reference corner and at this one. Settling grows about
+# linearly with the load at both corners, so the ratio of the two is
+# greatest at one end of the load range.
+proc driver::corner_factor {context arc} {
+    variable probe_factor
+    variable tmax
+    set slew [lindex [lsort -real [dict get $arc slews]] 0]
+    set loads [lsort -real [dict get $arc loads]]
+    set settling {}
+    foreach probe_context [list [reference_context $context] $context] {
+        set probes [lmap load [lsort -unique -real [list [lindex $loads 0] [lindex $loads end]]] {
+            point $probe_context $arc $slew $load $probe_factor $tmax
+        }]
+        set results [deck::run_points $probe_context $probes driver::settling \
+            [list driver::remake $probe_context $arc]]
+        set times [dict create]
+        dict for {id entry} $results {
+            if {![dict exists $entry result]} {
+                error "probe $id at [dict get $probe_context corner name] has no result: [dict get $entry void]"
+            }
+            dict for {edge time} [dict get $entry result] {
+                dict set times $id/$edge $time
+            }
+        }
+        lappend settling $times
+    }
+    return [window_factor {*}$settling]
+}
+
+# Settling of each output edge of a probe run (ps): from the clock's 50 %
+# crossing to the last sample more than settle_fraction of VDD off the rail
+proc driver::settling {point values wave} {
+    variable settle_fraction
+    set vdd [dict get $point vdd]
+    set band [expr {$settle_fraction * $vdd}]
+    lassign [spice::read_wave $wave 2] times currents voltages
+    set result [dict create]
+    dict for {edge window} [dict get $point windows] {
+        foreach name {in v1} {
+            if {![dict exists $values ${name}_$edge]} {
+                error "run printed no ${name}_$edge"
+            }
+        }
+        lassign $window start end
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set v1 [dict get $values v1_$edge]
+        if {abs($v1 - $rail) > $band} {
+            error "unsettled: output $edge ends at $v1 V, not at the rail $rail V"
+        }
+        set crossing [expr {[dict get $values in_$edge] * 1e12}]
+        set last {}
+        foreach t $times v $voltages {
+            set t [expr {$t * 1e12}]
+            if {$t >= $start && $t <= $end && abs($v - $rail) > $band} {
+                set last $t
+            }
+        }
+        if {$last eq "" || $last <= $crossing} {
+            error "output $edge does not move after the clock's 50 % crossing at $crossing ps"
+        }
+        dict set result $edge [expr {$last - $crossing}]
+    }
+    return $result
+}
+
+# The factor of a corner's settling windows: the greatest ratio of a probe's
+# settling time at the corner to the same probe's at the reference corner,
+# and at least 1, so the reference corner keeps the windows it was set for
+proc driver::window_factor {reference measured} {
+    if {![dict size $reference]} {
+        error "no reference settling times"
+    }
+    foreach key [dict keys $measured] {
+        if {![dict exists $reference $key]} {
+            error "probe $key has no reference settling time"
+        }
+    }
+    set factor 1.0
+    dict for {key base} $reference {
+        if {![dict exists $measured $key]} {
+            error "probe $key has no settling time at the corner"
+        }
+        set value [dict get $measured $key]
+        foreach number [list $base $value] {
+            if {![string is double -strict $number] || $number <= 0} {
+                error "settling time '$number' of probe $key is not a positive number"
+            }
+        }
+        set factor [expr {max($factor, double($value) / $base)}]
+    }
+    return $factor
 }
 
 proc driver::remake {context arc point change} {

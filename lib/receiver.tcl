@@ -1,6 +1,7 @@
 # Input pin capacitance and the C1 and C2 receiver model from input-ramp runs
 
 package require allcorner::deck
+package require allcorner::driver
 package provide allcorner::receiver 1.0
 
 namespace eval receiver {
@@ -271,10 +272,11 @@ proc receiver::post {point values wave} {
 # Every state and slew of one input pin
 proc receiver::characterise {context pin} {
     variable tmax
+    set factor [corner_factor $context $pin]
     set points {}
     foreach state [flop_states $pin] {
         foreach slew [pin_slews [dict get $context skeleton] $pin] {
-            lappend points [point $context $pin $state $slew 1.0 $tmax]
+            lappend points [point $context $pin $state $slew $factor $tmax]
         }
     }
     set results [deck::run_points $context $points receiver::post \
@@ -284,6 +286,53 @@ proc receiver::characterise {context pin} {
         dict set results [dict get $point id] slew [dict get $point slew]
     }
     return $results
+}
+
+# Window factor of a pin at the context's corner, from one probe per state
+# at the smallest slew with long windows, run at the reference corner and at
+# this one. Each edge is timed by its slowest state.
+proc receiver::corner_factor {context pin} {
+    variable tmax
+    set slew [lindex [lsort -real [pin_slews [dict get $context skeleton] $pin]] 0]
+    set settling {}
+    foreach probe_context [list [driver::reference_context $context] $context] {
+        set probes [lmap state [flop_states $pin] {
+            point $probe_context $pin $state $slew $driver::probe_factor $tmax
+        }]
+        set results [deck::run_points $probe_context $probes receiver::post \
+            [list receiver::remake $probe_context]]
+        set times {}
+        foreach probe $probes {
+            set entry [dict get $results [dict get $probe id]]
+            if {![dict exists $entry result]} {
+                error "probe [dict get $probe id] at [dict get $probe_context corner name] has no result: [dict get $entry void]"
+            }
+            lappend times [dict get $entry result]
+        }
+        lappend settling [slowest $times]
+    }
+    return [driver::window_factor {*}$settling]
+}
+
+# Greatest settling time of each edge over the results of several runs (ps
+# from the input's 50 % crossing)
+proc receiver::slowest {results} {
+    if {![llength $results]} {
+        error "no probe results"
+    }
+    set slowest [dict create]
+    foreach result $results {
+        foreach edge {rise fall} {
+            if {![dict exists $result $edge settled] || ![dict exists $result $edge crossing]} {
+                error "probe result has no $edge settling"
+            }
+            set time [expr {[dict get $result $edge settled] - [dict get $result $edge crossing]}]
+            if {![dict exists $slowest $edge] || $time > [dict get $slowest $edge]} {
+                dict set slowest $edge $time
+            }
+        }
+    }
+    return $slowest
 }
 
 proc receiver::remake {context point change} {

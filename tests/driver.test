@@ -164,6 +164,79 @@ test driver-3.6 {charge crossing solves inside a linear segment} -body {
     format %.6f [driver::charge_crossing {0 10} {0 2} 2.5]
 } -result 5.000000
 
+# Output of a probe run at VDD 0.7 V: QN rises over 110 to 130 ps in the
+# rise window (100 to 300 ps) and falls over 410 to 430 ps in the fall window
+# (400 to 600 ps). After each ramp it stays 'offset' V short of its rail
+# until 'tail_end' ps after the ramp's start. Samples are 0.1 ps apart.
+proc probe_wave {path offset tail_end} {
+    set handle [open $path w]
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 0.1 + 0.037}]
+        set start [expr {$t < 400.0 ? 110.0 : 410.0}]
+        set x [expr {min(max(($t - $start) / 20.0, 0.0), 1.0)}]
+        set v [expr {0.7 * $x}]
+        if {$x >= 1.0 && $t < $start + $tail_end} {
+            set v [expr {$v - $offset}]
+        }
+        if {$t >= 400.0} {
+            set v [expr {0.7 - $v}]
+        }
+        set s [expr {$t * 1e-12}]
+        puts $handle [format "%.9e 0 %.9e %.9e" $s $s $v]
+    }
+    close $handle
+    return [dict create in_rise 112e-12 v1_rise 0.7 in_fall 412e-12 v1_fall 0.0]
+}
+
+set probe_point [dict create vdd 0.7 windows {rise {100.0 300.0} fall {400.0 600.0}}]
+set probe_path [file join $scratch probe.dat]
+
+test driver-5.1 {a probe's settling runs from the clock's crossing to the last sample off the rail by more than 0.5 % of VDD} -body {
+    # 3.4 mV stays inside the band of 3.5 mV, 3.6 mV leaves it until 150 ps
+    # after the ramp's start
+    set results {}
+    foreach offset {0.0034 0.0036} {
+        set values [probe_wave $probe_path $offset 150.0]
+        set times [driver::settling $probe_point $values $probe_path]
+        lappend results [format %.1f [dict get $times rise]] [format %.1f [dict get $times fall]]
+    }
+    set results
+} -result {17.8 17.8 147.9 147.9}
+
+test driver-5.2 {a probe that ends off its rail is unsettled, just past the limit on either edge} -body {
+    set values [probe_wave $probe_path 0.0 0.0]
+    lmap change {{v1_rise 0.6966} {v1_rise 0.6964} {v1_fall 0.0034} {v1_fall 0.0036}} {
+        catch {driver::settling $probe_point [dict replace $values {*}$change] $probe_path}
+    }
+} -result {0 1 0 1}
+
+test driver-5.3 {a probe without its crossing, or whose output does not move after it, fails} -body {
+    set values [probe_wave $probe_path 0.0 0.0]
+    list [catch {driver::settling $probe_point [dict remove $values in_fall] $probe_path} message] $message \
+        [catch {driver::settling $probe_point [dict replace $values in_rise 200e-12] $probe_path} message] $message
+} -result {1 {run printed no in_fall} 1 {output rise does not move after the clock's 50 % crossing at 200.0 ps}}
+
+test driver-6.1 {the window factor is the corner's settling over the reference's, never below 1} -body {
+    list [driver::window_factor {a 100.0} {a 99.0}] [driver::window_factor {a 100.0} {a 100.0}] \
+        [driver::window_factor {a 100.0} {a 101.0}]
+} -result {1.0 1.0 1.01}
+
+test driver-6.2 {the greatest ratio of unequal probes is taken, in either order} -body {
+    list [driver::window_factor {a 100.0 b 200.0} {a 150.0 b 240.0}] \
+        [driver::window_factor {a 200.0 b 100.0} {a 240.0 b 150.0}] \
+        [driver::window_factor {a 100.0 b 200.0} {a 120.0 b 300.0}]
+} -result {1.5 1.5 1.5}
+
+test driver-6.3 {a missing or garbled settling time fails} -body {
+    lmap pair {
+        {{} {}} {{a 100.0} {}} {{a 100.0} {a 120.0 b 90.0}} {{a 100.0} {a abc}}
+        {{a 0} {a 120.0}} {{a 100.0} {a -5.0}}
+    } {
+        catch {driver::window_factor {*}$pair} message
+        set message
+    }
+} -result {{no reference settling times} {probe a has no settling time at the corner} {probe b has no reference settling time} {settling time 'abc' of probe a is not a positive number} {settling time '0' of probe a is not a positive number} {settling time '-5.0' of probe a is not a positive number}}
+
 # One real point of DFFHQNx1_ASAP7_75t_R at tt: slew 20 ps, load 2.88 fF
 set liberty [kit::liberty_path R]
 set conventions [kit::conventions $liberty]
@@ -233,6 +306,29 @@ test driver-4.5 {the vector's own slew on its load matches the NLDM transition w
         expr {abs($slew / [dict get $data transition] - 1.0) < 0.02}
     }
 } -result {1 1}
+
+test driver-6.4 {at the reference corner the factor is exactly 1, so the windows stay those set for it} -body {
+    driver::corner_factor $context [dict create slews {20} loads {2.88}]
+} -result 1.0
+
+test driver-6.5 {a probe without a result fails the arc} -setup {
+    rename deck::run_points real_run_points
+    proc deck::run_points {context points post remake} {
+        return [dict create [dict get [lindex $points 0] id] {void {unsettled: output rise ends at 0.6 V}}]
+    }
+} -body {
+    driver::corner_factor $context [dict create slews {20} loads {2.88}]
+} -cleanup {
+    rename deck::run_points {}
+    rename real_run_points deck::run_points
+} -returnCodes error -result {probe s20c2.88 at tt has no result: unsettled: output rise ends at 0.6 V}
+
+test driver-6.6 {every driver deck sets minbreak right after its reset, and a stimulus section without one reset fails} -body {
+    set broken $context
+    dict set broken template sections stimulus [string map {reset\n {}} [deck::section $context stimulus]]
+    list [regexp {\nreset\noption minbreak=1e-18\nrun\n} [dict get [driver::point $context {slews {20}} 20 2.88 1.0 0.5] control]] \
+        [catch {driver::point $broken {slews {20}} 20 2.88 1.0 0.5} message] $message
+} -result {1 1 {stimulus section has no single 'reset' line to set minbreak after}}
 
 file delete -force $scratch
 cleanupTests

@@ -191,5 +191,40 @@ test receiver-2.2 {hand check: the charge of a rising edge is positive, of a fal
     list [expr {[dict get $entry result rise charge] > 0}] [expr {[dict get $entry result fall charge] < 0}]
 } -result {1 1}
 
+test receiver-5.1 {each edge is timed by its slowest probe, in either order} -body {
+    set early {rise {crossing 10.0 settled 40.0} fall {crossing 10.0 settled 60.0}}
+    set late {rise {crossing 12.0 settled 52.0} fall {crossing 12.0 settled 50.0}}
+    list [receiver::slowest [list $early $late]] [receiver::slowest [list $late $early]]
+} -result [lrepeat 2 {rise 40.0 fall 50.0}]
+
+test receiver-5.2 {no probe, or a probe without an edge's settling, fails} -body {
+    list [catch {receiver::slowest {}} message] $message \
+        [catch {receiver::slowest {{rise {crossing 10.0 settled 40.0}}}} message] $message
+} -result {1 {no probe results} 1 {probe result has no fall settling}}
+
+test receiver-5.3 {a pin window sized from the probes, just past the limit on either side} -body {
+    # The slowest edge settles 1 % sooner or later than at the reference
+    lmap measured {{rise 29.7 fall 20.0} {rise 30.3 fall 20.0}} {
+        set factor [driver::window_factor {rise 30.0 fall 20.0} $measured]
+        dict get [receiver::flop_stimulus $conventions 5 D clk_low 20 $factor] settle
+    }
+} -result {100.0 101.0}
+
+test receiver-5.4 {at the reference corner the factor of each pin is exactly 1} -body {
+    list [receiver::corner_factor $context D] [receiver::corner_factor $context CLK]
+} -result {1.0 1.0}
+
+test receiver-5.5 {a probe without a result fails the pin} -setup {
+    rename deck::run_points real_run_points
+    proc deck::run_points {context points post remake} {
+        return [dict create [dict get [lindex $points 0] id] {void {unsettled: pin ends the rise window at 0.6 V}}]
+    }
+} -body {
+    receiver::corner_factor $context D
+} -cleanup {
+    rename deck::run_points {}
+    rename real_run_points deck::run_points
+} -returnCodes error -result {probe D_clk_low_s5 at tt has no result: unsettled: pin ends the rise window at 0.6 V}
+
 file delete -force $scratch
 cleanupTests
