@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, and rows from 55 on while building the playback delay calculator. Row 55 restates row 27 of the plan's third round.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 83 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +339,88 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The reference holds the receiver flop's clock low, which is the state the library's D receiver tables were measured in at both sample corners. A rebuild that chose the clock-high state for D would compare two different states.
      - Still open. The fragment header and the merged library record the state, and the gate does not read it.
      - The receiver state lines of ``allcorner char`` and the merged library's comment.
+   * - 66
+     - serious
+     - ROW66CASE
+     - ROW66FIX
+     - ROW66TEST
+   * - 67
+     - serious
+     - The plan's check of the 1 ps step compared the runs 0.1 ps outside the final 0.2 ps bracket at 0.5 ps. A boundary that moved from the bracket's failing end to 0.09 ps above its passing end, 0.29 ps in all, would pass, and a whole table shifted that far would be written at a corner with nothing to compare against.
+     - At each extreme point the final bracket is first halved at 1 ps until it is 0.03 ps wide or less. The runs at 0.5 ps then stand 0.1 ps less that width outside it, so a boundary that passes lies within 0.1 ps of the one the search found.
+     - ``tests/constraint.test`` constraint-9.1 (boundaries 0.06 ps away either side pass, 0.11 ps away either side are refused) and constraint-9.3 (a void run refuses the table).
+   * - 68
+     - moderate
+     - Six doublings of a 0.4 ps bracket reach 25.6 ps, where today's 4 ps bracket reaches 256 ps. An in-line prediction 52 ps off at a slow corner would end not found.
+     - A narrow bracket may double until it reaches at least as far as the 4 ps bracket's six doublings (ten doublings at 0.4 ps and nine at 0.8 ps, 409.6 ps).
+     - ``tests/constraint.test`` constraint-3.1.3 (409.59 ps found, 409.61 ps not, from both bracket widths).
+   * - 69
+     - serious
+     - At ss_droop_hot the driver and receiver windows, constants set for tt, voided 52 of 129 runs as unsettled, and six of the doubled 46.08 fF reruns stopped with ``timestep too small`` at the start of the measured clock ramp, past 4 ns. The time walked at the 0.5 ps step arrived a few ulps short of that breakpoint, so the solver stepped across a sliver and its next step fell below the least step. Every deck time was on the print grid, and the same deck ran with the clock edge moved by 0.01 ps.
+     - Each arc has two probe runs (smallest slew, lightest and heaviest load) and each input pin one per state, with long windows, at tt and at the build's corner. The window factor is the greatest corner-to-tt ratio of their settling times and never below 1, so tt keeps its windows, and the doubling stays as the rescue. A probe without a result fails its arc or pin. Driver runs set ``option minbreak=1e-18`` after the stimulus section's ``reset`` (before it the reset drops it), so breakpoints that close are one.
+     - ``tests/driver.test`` driver-5.1 to 5.3 and 6.1 to 6.6, ``tests/receiver.test`` receiver-5.1 to 5.5; the ss_droop_hot bench of the CI run (voided, rerun and tstep_err columns).
+   * - 70
+     - moderate
+     - Sharing a reference by the stored value alone would pair the tables of two constrained pins, or of two ``when`` states, at one slew pair.
+     - A reference run's name carries the constrained pin, the ``when`` state, the stored value, the timed output edge, the slew pair, the offset and the step, and runs are shared exactly where names agree.
+     - ``tests/constraint.test`` constraint-8.1 (setup rise and hold fall of D share each pair, 11 runs for two 2 by 3 tables; setup fall, pin SI and a ``when`` state get names of their own).
+   * - 71
+     - moderate
+     - A void shared reference affects both tables that use it.
+     - The point is a miss in both tables, and a void flatness run makes its row's points misses.
+     - ``tests/constraint.test`` constraint-8.2.
+   * - 72
+     - moderate
+     - One flatness run at a row's first column stands for all seven clock slews, and the setup-type reference standing in for a hold table's own was measured to agree at tt only.
+     - Each row has a flatness run at its first and its last column. A row that is not flat at either end gets a far run at every point. Each hold table's own reference (old data stored, new data one phase after the edge) is run at its first point, and the table's points are misses unless it agrees with the shared one within 1 %.
+     - ``tests/constraint.test`` constraint-8.3 and constraint-8.4 (1 % either side of each limit); the step-check and flatness lines of every build's fragment header.
+   * - 73
+     - moderate
+     - A cached pass or fail would carry the reference it was judged against.
+     - None needed. The cache holds the run's crossings and levels, and the judgement is made after the lookup against the point's reference.
+     - ``tests/constraint.test`` constraint-6.1 (``constraint::post`` returns crossings and levels only).
+   * - 74
+     - moderate
+     - ROW74CASE
+     - ROW74FIX
+     - ROW74TEST
+   * - 75
+     - moderate
+     - With 0.4 ps brackets a ``bisection_keeps_fail`` search ends at most 0.4 to 0.8 ps above the boundary, which the 1.5 ps gate cannot see.
+     - None needed for the fault's own check, which rebuilds one grid point alone as a first point (50 ps bracket), so the fault still ends 50 ps out. That check now also searches the point again at 0.5 ps, because the moved failing end disagrees with the second simulation.
+     - ``tests/constraint.test`` constraint-2.1; signoff's faults check runs ``make setup-check`` in every CI run.
+   * - 76
+     - moderate
+     - The release projection sits near the 100 hour target, and a table searched again at 0.5 ps costs about 1.5 more runs a point.
+     - The projection is measured and written with the runs it came from, and each build's fragment header and bench name every table searched again.
+     - ``reports/cost.md``.
+   * - 77
+     - minor
+     - An interior point whose neighbours below and left are found but whose corner is not had no rule.
+     - The in-line rule along an axis with two found points, else the one below with the 4 ps bracket.
+     - ``tests/constraint.test`` constraint-3.1.4.
+   * - 78
+     - minor
+     - The plan's wording of the doubling did not say that the half-width doubles each time.
+     - None needed in the code, which doubles it each time.
+     - ``tests/constraint.test`` constraint-1.3 and constraint-3.1.3.
+   * - 79
+     - minor
+     - ROW79CASE
+     - ROW79FIX
+     - ROW79TEST
+   * - 80
+     - minor
+     - A reference key that named the table would simulate a shared reference twice.
+     - The name carries only the fields of row 70, and the run list is made unique by name.
+     - ``tests/constraint.test`` constraint-8.1 (11 runs asked for two tables).
+   * - 81
+     - minor
+     - ROW81CASE
+     - ROW81FIX
+     - ROW81TEST
+   * - 82
+     - minor
+     - A window ratio measured at one load and applied at the heaviest would undersize the windows where the drive resistance slows more than the intrinsic delay.
+     - The driver probes run at the lightest and the heaviest load, and the greater ratio is taken.
+     - ``tests/driver.test`` driver-6.2 (unequal probes in both orders).
