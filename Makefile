@@ -14,20 +14,25 @@ CELLS ?= DFFHQNx1_ASAP7_75t_R
 SAMPLE_CORNERS = tt ss_droop_hot
 CORNERS ?= $(SAMPLE_CORNERS)
 
+# CACHED=1 rebuilds fragments from the result cache alone, and a run
+# missing from it fails the build
+CACHED ?=
+CHAR_FLAGS = $(if $(CACHED),-cached)
+
 LIB = build/lib/$(CORNER)/allcorner_ccs_$(CORNER).lib
 SAMPLE_LIBS = $(foreach corner,$(SAMPLE_CORNERS),build/lib/$(corner)/allcorner_ccs_$(corner).lib)
 
 # The run that the gate's reports name
 RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; else echo "outside a git checkout"; fi)
 
-.PHONY: lib frag sample unseen receiver-check setup-check hold-check check sta synth signoff test ci bench release clean clean-cache
+.PHONY: lib frag sample unseen receiver-check setup-check hold-check check sta synth signoff test ci bench release cached-release clean clean-cache
 
 lib: frag
 	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS)
 
 frag:
 	@for cell in $(CELLS); do \
-	    $(TCLSH) bin/allcorner char $$cell $(CORNER) -j $(JOBS) -criterion $(CRITERION) || exit 1; \
+	    $(TCLSH) bin/allcorner char $$cell $(CORNER) -j $(JOBS) -criterion $(CRITERION) $(CHAR_FLAGS) || exit 1; \
 	done
 
 sample:
@@ -100,6 +105,13 @@ release:
 	@for corner in $(CORNERS); do \
 	    $(MAKE) --no-print-directory lib CORNER=$$corner || exit 1; \
 	done
+
+# The sample corners released again from the cache of a build, with no
+# simulation allowed
+cached-release:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory release CORNERS="$(SAMPLE_CORNERS)" CACHED=1 || exit 1; \
+	echo "cached release of $(SAMPLE_CORNERS): $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

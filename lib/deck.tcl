@@ -68,19 +68,11 @@ proc deck::read_binary {path} {
     return $data
 }
 
-# Digest of every package under lib/, so a change of any measurement code
-# (and of the harmless-line list and .spiceinit it writes) is a new key
+# Digest of the code that renders and runs a deck. run_batch adds that of
+# the run's measurement package; a run whose post is outside every package
+# can pass this one among its files.
 proc deck::code_digest {} {
-    variable root
-    variable digest
-    if {![info exists digest]} {
-        set texts {}
-        foreach path [lsort [glob -directory [file join $root lib] *.tcl]] {
-            lappend texts [file tail $path] [read_file $path]
-        }
-        set digest [spice::key {*}$texts]
-    }
-    return $digest
+    return [spice::package_digest deck]
 }
 
 proc deck::read_file {path} {
@@ -102,10 +94,10 @@ proc deck::context {cell corner conventions skeleton build jobs} {
         temp [dict get $corner temp] \
         cell $cell \
         tstep [format %gp $deck::step]]]
-    # The cache key holds everything a number depends on: the netlist, the
-    # card, the OSDI model and the code that runs and measures
+    # Netlist, card and OSDI model digests for the cache key, to which
+    # run_batch adds the deck, the ngspice version and the measuring code
     set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]] \
-        [spice::key [read_binary [corner::osdi_path]]] [code_digest]]
+        [spice::key [read_binary [corner::osdi_path]]]]
     return [dict create cell $cell corner $corner conventions $conventions \
         skeleton $skeleton build $build jobs $jobs template $template \
         circuit $circuit files $files]

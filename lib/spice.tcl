@@ -44,6 +44,12 @@ namespace eval spice {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable version {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Digests of package files by path, and of package closures
+    variable file_digests [dict create]
+    variable closures [dict create]
+    # Set by 'allcorner char -cached': a run missing from the cache is an
+    # error, and nothing is simulated
+    variable cache_only 0
     variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0 voided 0 timestep_too_small 0 rerun 0 phases {}]
     # The stage whose runs the statistics count under phases
     variable phase other
@@ -104,6 +110,106 @@ proc spice::ngspice_version {} {
 
 proc spice::key {args} {
     return [sha2::sha256 -hex [join $args \x00]]
+}
+
+# The allcorner packages that NAME needs, itself included, in order of
+# discovery, from the 'package require allcorner::X' lines of their files in
+# the library folder. A missing file or a require line of any other form
+# fails, because a package left out of a digest would serve stale results.
+proc spice::closure {library name} {
+    set found {}
+    set queue [list $name]
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        if {$name in $found} {
+            continue
+        }
+        set path [file join $library $name.tcl]
+        if {![file isfile $path]} {
+            error "package allcorner::$name has no file $name.tcl in [file tail $library]/"
+        }
+        lappend found $name
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set provided 0
+        foreach line [split $text \n] {
+            if {[regexp {^\s*#} $line]} {
+                continue
+            }
+            if {[regexp {^package provide allcorner::([a-z_]+) 1\.0$} $line -> provide]} {
+                if {$provide ne $name} {
+                    error "$name.tcl provides allcorner::$provide"
+                }
+                set provided 1
+            } elseif {[regexp {^\s*package\s+require\M} $line] && [string match *allcorner* $line]} {
+                if {![regexp {^\s*package require allcorner::([a-z_]+)$} $line -> required]} {
+                    error "$name.tcl has a garbled require line: [string trim $line]"
+                }
+                lappend queue $required
+            }
+        }
+        if {!$provided} {
+            error "$name.tcl has no 'package provide allcorner::$name 1.0' line"
+        }
+    }
+    return $found
+}
+
+# Digest of the files of a package and of every package it requires
+proc spice::package_digest {name {library {}}} {
+    variable root
+    variable closures
+    variable file_digests
+    if {$library eq ""} {
+        set library [file join $root lib]
+    }
+    set library [file normalize $library]
+    if {![dict exists $closures $library $name]} {
+        set parts {}
+        foreach package [lsort [closure $library $name]] {
+            set path [file join $library $package.tcl]
+            if {![dict exists $file_digests $path]} {
+                set handle [open $path]
+                dict set file_digests $path [key [read $handle]]
+                close $handle
+            }
+            lappend parts $package [dict get $file_digests $path]
+        }
+        dict set closures $library $name [key {*}$parts]
+    }
+    return [dict get $closures $library $name]
+}
+
+# Digest of the code that measures a run: the package of the post command's
+# namespace (constraint::post is in constraint.tcl) with what it requires,
+# and this package, which writes the deck's control block and .spiceinit
+# and sorts the output. A post outside any namespace (a test's own proc or
+# lambda) has only this package's digest; its text is in the key anyway.
+proc spice::code_digest {post {library {}}} {
+    set name [string trimleft [namespace qualifiers [lindex $post 0]] :]
+    set parts [list spice [package_digest spice $library]]
+    if {$name ne ""} {
+        if {[string first :: $name] >= 0} {
+            error "post command [lindex $post 0] is in a nested namespace"
+        }
+        lappend parts $name [package_digest $name $library]
+    }
+    return [key {*}$parts]
+}
+
+# Cache key of one run: the rendered deck, the netlist, card and OSDI
+# digests in files, the ngspice version, the measuring code and the point's
+# own fields, which its post command reads
+proc spice::point_key {circuit point post files {library {}}} {
+    set single [render [dict get $point control] [wave_field $point wave.dat]]
+    set measure [list $post]
+    set command [lindex $post 0]
+    if {[info procs ::[string trimleft $command :]] ne ""} {
+        lappend measure [info args ::[string trimleft $command :]] [info body ::[string trimleft $command :]]
+    }
+    return [key $circuit $single {*}$files [ngspice_version] [code_digest $post $library] \
+        [dict remove $point key control] {*}$measure]
 }
 
 # Sort every printed line into results, known harmless lines and anything else.
@@ -195,7 +301,8 @@ proc spice::cache_get {build key} {
     set handle [open $path]
     set value [read $handle]
     close $handle
-    if {![dict exists $value result]} {
+    if {[catch {dict size $value} size] || $size != 1
+            || !([dict exists $value result] || [dict exists $value void])} {
         error "cache entry $path is garbled"
     }
     return $value
@@ -217,24 +324,19 @@ proc spice::cache_put {build key value} {
 #             @wave@ field for its waveform file), sim_ns (simulated length)
 #   post      command prefix called as {*}$post point values wavefile; its
 #             result is what is cached and returned for the point
-#   files     digests of what else a result depends on (netlist, card,
-#             OSDI model, code)
+#   files     digests of the netlist, card and OSDI model
 #
-# Returns a dict id -> {result R} or {void REASON}.
+# Returns a dict id -> {result R} or {void REASON}. A void of a run that
+# ngspice finished is cached like a result; one from an exit status, a
+# missing output or a line before the first point is not.
 proc spice::run_batch {build circuit points post files jobs} {
     variable stats
+    variable cache_only
     set results [dict create]
-    set todo {}
-    set version [ngspice_version]
-    # Two measurements of the same deck are two results
-    set measure [list $post]
-    if {[info procs ::[lindex $post 0]] ne ""} {
-        lappend measure [info args ::[lindex $post 0]] [info body ::[lindex $post 0]]
-    }
+    set missing {}
     foreach point $points {
         set id [dict get $point id]
-        set single [render [dict get $point control] [wave_field $point wave.dat]]
-        set key [key $circuit $single {*}$files $version {*}$measure]
+        set key [point_key $circuit $point $post $files]
         set cached [cache_get $build $key]
         if {$cached ne ""} {
             dict set results $id $cached
@@ -242,20 +344,24 @@ proc spice::run_batch {build circuit points post files jobs} {
             continue
         }
         dict set point key $key
-        lappend todo $point
+        lappend missing $point
     }
-    if {![llength $todo]} {
+    if {![llength $missing]} {
         return $results
+    }
+    if {$cache_only} {
+        error "[llength $missing] of [llength $points] runs of a batch are not in the cache\
+            (the first is [dict get [lindex $missing 0] id]), and -cached allows no simulation"
     }
 
     # Deal points out to the workers in turn
-    set workers [expr {min($jobs, [llength $todo])}]
+    set workers [expr {min($jobs, [llength $missing])}]
     set shares {}
     for {set w 0} {$w < $workers} {incr w} {
         lappend shares {}
     }
     set index 0
-    foreach point $todo {
+    foreach point $missing {
         set w [expr {$index % $workers}]
         lset shares $w [concat [lindex $shares $w] [list $point]]
         incr index
@@ -303,21 +409,25 @@ proc spice::run_batch {build circuit points post files jobs} {
             dict set stats simulated_ns [expr {[dict get $stats simulated_ns] + [dict get $point sim_ns]}]
             count_phase runs 1
             count_phase simulated_ns [dict get $point sim_ns]
+            set wave [file join $dir w[string range [dict get $point key] 0 15].dat]
+            set keep 1
             if {[dict get $info status] ne ""} {
                 set entry [dict create void "ngspice [dict get $info status]"]
+                set keep 0
             } elseif {![dict exists $parsed $id]} {
                 set entry [dict create void "no output for point $id"]
+                set keep 0
             } elseif {[dict get $parsed $id void] ne ""} {
                 set entry [dict create void [dict get $parsed $id void]]
+                set keep [expr {![dict exists $parsed {}]}]
+            } elseif {[catch {{*}$post $point [dict get $parsed $id values] $wave} value]} {
+                set entry [dict create void $value]
             } else {
-                set wave [file join $dir w[string range [dict get $point key] 0 15].dat]
-                if {[catch {{*}$post $point [dict get $parsed $id values] $wave} value]} {
-                    set entry [dict create void $value]
-                } else {
-                    set entry [dict create result $value]
-                    cache_put $build [dict get $point key] $entry
-                }
-                file delete $wave
+                set entry [dict create result $value]
+            }
+            file delete $wave
+            if {$keep} {
+                cache_put $build [dict get $point key] $entry
             }
             if {[dict exists $entry void]} {
                 dict incr stats voided

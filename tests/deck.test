@@ -49,4 +49,39 @@ test deck-2.1 {an edge after tstop or out of order fails} -body {
         [catch {deck::stimulus {c1 {195.0 6.25}} 200.0 0.72 0.5} message] $message
 } -result {1 {edge c2 at 50.0 ps (ramp 6.25 ps) is out of order or past tstop} 1 {edge c1 at 195.0 ps (ramp 6.25 ps) is out of order or past tstop}}
 
+# A run that voids as unsettled at its first window and passes at twice
+# the window: the RC's resistor scales with the factor, and the post asks
+# for a delay above 15 ps
+proc ::window_point {factor tmax} {
+    dict create id rc factor $factor tmax $tmax sim_ns 0.2 control "alterparam rload=[expr {$factor}]k
+reset\nrun\nmeas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n"
+}
+
+proc ::window_post {point values wave} {
+    set delay [expr {[dict get $values t] * 1e12}]
+    if {$delay < 15.0} {
+        error [format "unsettled: delay %.3f ps" $delay]
+    }
+    return $delay
+}
+
+test deck-3.1 {run_points from a full cache simulates nothing, its reruns included} -body {
+    set build [file join $repo build tests deck_cache]
+    file delete -force $build
+    set context [dict create build $build jobs 1 files {netlist card osdi} \
+        circuit "* window test\n.param rload=1k\nv1 a 0 pwl(0 0 10p 1)\nr1 a b {rload}\nc1 b 0 10f\n.options klu\n.tran 0.01p 200p uic\n"]
+    set remake [list apply {{point change} {window_point [dict get $change factor] [dict get $change tmax]}}]
+    set counts {}
+    set results {}
+    foreach pass {1 2} {
+        set before $spice::stats
+        lappend results [deck::run_points $context [list [window_point 1.0 0.5]] ::window_post $remake]
+        lappend counts [lmap key {runs cached rerun} {expr {[dict get $spice::stats $key] - [dict get $before $key]}}]
+    }
+    lassign $results first second
+    list $counts [expr {$first eq $second}] [expr {[dict get $first rc result] > 15.0}]
+} -cleanup {
+    file delete -force [file join $repo build tests deck_cache]
+} -result {{{2 0 1} {0 2 1}} 1 1}
+
 cleanupTests

@@ -6,6 +6,7 @@ set repo [file normalize [file join [file dirname [file normalize [info script]]
 lappend auto_path [file join $repo lib]
 package require allcorner::spice
 package require allcorner::corner
+package require allcorner::build
 
 set scratch [file join $repo build tests spice]
 file delete -force $scratch
@@ -119,6 +120,14 @@ test spice-3.3 {a garbled cache entry fails} -body {
     spice::cache_get $scratch $key
 } -returnCodes error -match glob -result {cache entry * is garbled}
 
+test spice-3.4 {a void entry is read back from the cache, and one with a second field fails} -body {
+    set key [string repeat cd 32]
+    spice::cache_put $scratch $key [dict create void "unsettled: output ends at 0.3 V"]
+    set first [spice::cache_get $scratch $key]
+    spice::cache_put $scratch $key [dict create void "unsettled" result 1.0]
+    list $first [catch {spice::cache_get $scratch $key} message] [string match "cache entry * is garbled" $message]
+} -result {{void {unsettled: output ends at 0.3 V}} 1 1}
+
 test spice-4.1 {waveform file: missing, short line and empty all fail} -body {
     set path [file join $scratch wave.dat]
     set results [list [catch {spice::read_wave $path 2} message] $message]
@@ -196,6 +205,236 @@ test spice-5.4 {runs count under the phase that asked for them, and the phase is
     list [dict keys $phases] [dict get $phases search runs] [dict get $phases search simulated_ns] \
         [string is double -strict [dict get $phases search cpu]] $failed $message $spice::phase
 } -result {search 1 0.2 1 1 broken other}
+
+
+# Code digests on copies of lib/: each copy has one file changed
+set posts {driver::post receiver::post constraint::post constraint::reference_post compare::receiver_post}
+
+proc lib_copy {name {file {}} {from {}} {to {}}} {
+    set dir [file join $::scratch libs $name]
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    file copy [file join $::repo lib] $dir
+    if {$file ne ""} {
+        set path [file join $dir $file]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {$from eq ""} {
+            append text "\nproc [file rootname $file]::edited {} {return 1}\n"
+        } elseif {[string first $from $text] < 0} {
+            error "$file has no '$from'"
+        } else {
+            set text [string map [list $from $to] $text]
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $dir
+}
+
+proc post_keys {library {point {}}} {
+    if {$point eq ""} {
+        set point [dict create id p1 sim_ns 0.2 control "run\n" vdd 0.7 vmid_rise 0.35]
+    }
+    lmap post $::posts {spice::point_key "* circuit\n" $point $post {netlist card osdi} $library}
+}
+
+# 1 for each post whose key differs from the unchanged copy's
+proc moved {keys} {
+    lmap key $keys base $::base_keys {expr {$key ne $base}}
+}
+
+set base_keys [post_keys [lib_copy base]]
+
+test spice-6.1 {a change to the writer, the build or the grid keeps every key; the playback, table reader, kit reader and gate move only the gate's} -body {
+    set rows {}
+    foreach file {liberty.tcl build.tcl grid.tcl playback.tcl table.tcl kit.tcl compare.tcl} {
+        lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
+    }
+    set rows
+} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 1} table.tcl {0 0 0 0 1} kit.tcl {0 0 0 0 1} compare.tcl {0 0 0 0 1}}
+
+test spice-6.2 {a change to a measurement package moves the keys of its posts and of every post that requires it} -body {
+    set rows {}
+    foreach file {driver.tcl numeric.tcl receiver.tcl constraint.tcl deck.tcl spice.tcl corner.tcl netlist.tcl} {
+        lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
+    }
+    set rows
+} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} constraint.tcl {0 0 1 1 1} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+
+test spice-6.3 {a point field that the post reads moves the key, and the same point gives the same key} -body {
+    set library [file join $scratch libs base]
+    set point [dict create id p1 sim_ns 0.2 control "run\n" vdd 0.7 vmid_rise 0.35]
+    set again [post_keys $library $point]
+    set lower [post_keys $library [dict replace $point vmid_rise 0.34]]
+    list [expr {$again eq $base_keys}] [moved $lower]
+} -result {1 {1 1 1 1 1}}
+
+test spice-6.4 {a missing package file fails the posts that need it, not the others} -body {
+    set library [lib_copy numeric_gone]
+    file delete [file join $library numeric.tcl]
+    list [catch {spice::code_digest driver::post $library} message] $message \
+        [catch {spice::code_digest receiver::post $library}]
+} -result {1 {package allcorner::numeric has no file numeric.tcl in numeric_gone/} 0}
+
+test spice-6.5 {a garbled require or provide line fails} -body {
+    set results {}
+    foreach {name to} {
+        single_colon {package require allcorner:numeric}
+        capital {package require allcorner::Numeric}
+        versioned {package require -exact allcorner::numeric 1.0}
+    } {
+        set library [lib_copy $name driver.tcl {package require allcorner::numeric} $to]
+        lappend results [catch {spice::code_digest driver::post $library} message] $message
+    }
+    set library [lib_copy misnamed numeric.tcl {package provide allcorner::numeric 1.0} {package provide allcorner::numerics 1.0}]
+    lappend results [catch {spice::code_digest driver::post $library} message] $message
+} -result {1 {driver.tcl has a garbled require line: package require allcorner:numeric} 1 {driver.tcl has a garbled require line: package require allcorner::Numeric} 1 {driver.tcl has a garbled require line: package require -exact allcorner::numeric 1.0} 1 {numeric.tcl provides allcorner::numerics}}
+
+test spice-6.6 {a post in a namespace without a package file fails} -body {
+    set library [file join $scratch libs base]
+    list [catch {spice::code_digest probe::post $library} message] $message \
+        [catch {spice::code_digest driver::inner::post $library} message] $message
+} -result {1 {package allcorner::probe has no file probe.tcl in base/} 1 {post command driver::inner::post is in a nested namespace}}
+
+# Procs reached from a proc: names qualified by one of the spaces, and
+# unqualified words that name a proc of its own namespace. Variables
+# qualified by a space count as reached too.
+proc reached {start spaces} {
+    set seen {}
+    set queue [list $start]
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        if {$name in $seen} {
+            continue
+        }
+        lappend seen $name
+        if {[info procs ::$name] eq ""} {
+            continue
+        }
+        set own [namespace qualifiers $name]
+        set text "[info args ::$name]\n[info body ::$name]"
+        foreach {all space word} [regexp -all -inline {\m([a-z_]+)::([A-Za-z_][A-Za-z0-9_]*)} $text] {
+            if {$space in $spaces} {
+                lappend queue ${space}::$word
+            }
+        }
+        foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text] {
+            if {[info procs ::${own}::$word] ne ""} {
+                lappend queue ${own}::$word
+            }
+        }
+    }
+    return $seen
+}
+
+test spice-6.7 {every post in lib/ reaches only code of the packages in its digest} -body {
+    package require allcorner::compare
+    set spaces [lmap space [namespace children ::] {string trimleft $space :}]
+    set found {}
+    foreach space $spaces {
+        foreach name [info procs ::${space}::*] {
+            if {[lrange [info args $name] end-2 end] eq {point values wave}} {
+                lappend found [string trimleft $name :]
+            }
+        }
+    }
+    # Every post named in a package file is one of them
+    set named {}
+    foreach path [glob -directory [file join $repo lib] *.tcl] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach name [regexp -all -inline {\m[a-z_]+::[a-z_]*post\M} $text] {
+            if {[info procs ::$name] ne "" && $name ni $found} {
+                lappend named $name
+            }
+        }
+    }
+    set outside {}
+    foreach post $found {
+        set packages [spice::closure [file join $repo lib] [namespace qualifiers $post]]
+        foreach name [reached $post $spaces] {
+            set space [namespace qualifiers $name]
+            if {$space ni $packages && $space ne "spice"} {
+                lappend outside "$post reaches $name"
+            }
+        }
+    }
+    set known {compare::constraint_post compare::constraint_reference_post compare::playback_post
+        compare::receiver_post compare::replay_post constraint::post constraint::reference_post
+        driver::post receiver::post}
+    list [lmap post $known {expr {$post in $found}}] $named $outside
+} -result {{1 1 1 1 1 1 1 1 1} {} {}}
+
+# Voided runs in the cache: an RC that a B source makes stiff when kill=1,
+# so the run stops with 'Timestep too small'
+set stiff "* cached voids\n.param rload=1k kill=0\nv1 a 0 pwl(0 0 10p 1)\nr1 a b {rload}\nc1 b 0 10f
+b1 0 c i = {kill} * (v(b) > 0.5 ? 1e9*(v(c)-0.5)*(v(c)-0.5) : 0)\nc2 c 0 1a
+.options klu reltol=1e-9 itl4=3\n.tran 0.01p 200p 0 1p uic\n"
+
+proc stiff_point {id kill rload {limit 100.0} {tail {}}} {
+    dict create id $id sim_ns 0.2 limit $limit control "alterparam kill=$kill\nalterparam rload=$rload\nreset\nrun
+meas tran m_t when v(b)=0.5 rise=1\nlet t = m_t\nprint t\n$tail"
+}
+
+proc ::limited_time {point values wave} {
+    set delay [expr {[dict get $values t] * 1e12}]
+    if {$delay > [dict get $point limit]} {
+        error [format "unsettled: delay %.3f ps past %.3f ps" $delay [dict get $point limit]]
+    }
+    return $delay
+}
+
+test spice-7.1 {a good run, a 'Timestep too small' stop and a measurement error are all cached, and the second batch simulates nothing} -body {
+    set points [list [stiff_point good 0 1k] [stiff_point stopped 1 1k] [stiff_point late 0 2k 15.0]]
+    set runs [dict get $spice::stats runs]
+    set cached [dict get $spice::stats cached]
+    set first [spice::run_batch $scratch $stiff $points ::limited_time {} 2]
+    set middle [list [expr {[dict get $spice::stats runs] - $runs}] [expr {[dict get $spice::stats cached] - $cached}]]
+    set second [spice::run_batch $scratch $stiff $points ::limited_time {} 2]
+    list $middle [expr {[dict get $spice::stats runs] - $runs}] [expr {[dict get $spice::stats cached] - $cached}] \
+        [expr {[lsort -stride 2 $first] eq [lsort -stride 2 $second]}] [dict exists $first good result] \
+        [string match "*Timestep too small*" [dict get $first stopped void]] \
+        [string match "unsettled: delay *" [dict get $first late void]]
+} -result {{3 0} 3 3 1 1 1 1}
+
+test spice-7.2 {a batch that ngspice ends with an exit status is not cached} -body {
+    set points [list [stiff_point quits 0 3k 100.0 "quit 3\n"]]
+    set runs [dict get $spice::stats runs]
+    set first [spice::run_batch $scratch $stiff $points ::limited_time {} 1]
+    set second [spice::run_batch $scratch $stiff $points ::limited_time {} 1]
+    list [dict get $first quits void] [dict get $second quits void] [expr {[dict get $spice::stats runs] - $runs}]
+} -result {{ngspice exit 3} {ngspice exit 3} 2}
+
+test spice-7.3 {an unknown line before the first point voids the batch and is not cached} -body {
+    set points [list [stiff_point early 0 4k]]
+    set runs [dict get $spice::stats runs]
+    set circuit "$stiff.control\necho early note\n.endc\n"
+    set first [spice::run_batch $scratch $circuit $points ::limited_time {} 1]
+    spice::run_batch $scratch $circuit $points ::limited_time {} 1
+    list [dict get $first early void] [expr {[dict get $spice::stats runs] - $runs}]
+} -result {{early note} 2}
+
+test spice-8.1 {with cache_only, a batch with runs missing from the cache fails naming how many, and simulates nothing} -body {
+    set points [list [stiff_point good 0 1k] [stiff_point fresh 0 5k] [stiff_point fresher 0 6k]]
+    set runs [dict get $spice::stats runs]
+    set spice::cache_only 1
+    set status [catch {spice::run_batch $scratch $stiff $points ::limited_time {} 2} message]
+    set spice::cache_only 0
+    list $status $message [expr {[dict get $spice::stats runs] - $runs}]
+} -result {1 {2 of 3 runs of a batch are not in the cache (the first is fresh), and -cached allows no simulation} 0}
+
+test spice-8.2 {with cache_only, a batch found whole in the cache returns its results and voids} -body {
+    set points [list [stiff_point good 0 1k] [stiff_point stopped 1 1k] [stiff_point late 0 2k 15.0]]
+    set runs [dict get $spice::stats runs]
+    set spice::cache_only 1
+    set results [spice::run_batch $scratch $stiff $points ::limited_time {} 2]
+    set spice::cache_only 0
+    list [lsort [dict keys $results]] [expr {[dict get $spice::stats runs] - $runs}]
+} -result {{good late stopped} 0}
 
 file delete -force $scratch
 test spice-9.1 {run folders belong to one process and one worker, with the OSDI model and one thread in .spiceinit} -body {
