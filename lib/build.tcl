@@ -581,7 +581,7 @@ proc build::bench {records} {
     foreach key $keys {
         dict set total $key 0
     }
-    set lines [list [format "%-24s %-13s %5s %6s %6s %5s %8s %8s %9s %8s %8s" \
+    set lines [list [format "%-30s %-13s %5s %6s %6s %5s %8s %8s %9s %8s %8s" \
         cell corner runs cached voided rerun tstep_err "CPU s" "sim ns" "CPU s/run" "CPU s/ns"]]
     foreach record $records {
         foreach key $keys {
@@ -601,7 +601,7 @@ proc build::bench {records} {
             continue
         }
         if {!$header} {
-            lappend lines "" [format "%-24s %-13s %-30s %6s %5s %8s %6s" cell corner table points runs runs/pt misses]
+            lappend lines "" [format "%-30s %-13s %-30s %6s %5s %8s %6s" cell corner table points runs runs/pt misses]
             set header 1
         }
         dict for {table cost} [dict get $record constraint] {
@@ -615,7 +615,7 @@ proc build::bench {records} {
             if {$points > 0} {
                 set per_point [format %.2f [expr {double([dict get $cost runs]) / $points}]]
             }
-            lappend lines [format "%-24s %-13s %-30s %6d %5d %8s %6d" [dict get $record cell] \
+            lappend lines [format "%-30s %-13s %-30s %6d %5d %8s %6d" [dict get $record cell] \
                 [dict get $record corner] $table $points [dict get $cost runs] $per_point [dict get $cost misses]]
         }
     }
@@ -628,7 +628,7 @@ proc build::bench {records} {
             continue
         }
         if {!$header} {
-            lappend lines "" [format "%-24s %-13s %-10s %6s %8s %8s %9s" cell corner stage runs "CPU s" "sim ns" "CPU s/run"]
+            lappend lines "" [format "%-30s %-13s %-10s %6s %8s %8s %9s" cell corner stage runs "CPU s" "sim ns" "CPU s/run"]
             set header 1
         }
         dict for {phase cost} [dict get $record phases] {
@@ -641,7 +641,7 @@ proc build::bench {records} {
             if {[dict get $cost runs] > 0} {
                 set per_run [format %.2f [expr {[dict get $cost cpu] / [dict get $cost runs]}]]
             }
-            lappend lines [format "%-24s %-13s %-10s %6d %8.1f %8.1f %9s" [dict get $record cell] \
+            lappend lines [format "%-30s %-13s %-10s %6d %8.1f %8.1f %9s" [dict get $record cell] \
                 [dict get $record corner] $phase [dict get $cost runs] [dict get $cost cpu] \
                 [dict get $cost simulated_ns] $per_run]
         }
@@ -661,7 +661,7 @@ proc build::bench {records} {
             }
         }
         if {$points > 0} {
-            lappend lines [format "%-24s %-13s constraint points %d, %.2f runs and %.2f CPU s per point" \
+            lappend lines [format "%-30s %-13s constraint points %d, %.2f runs and %.2f CPU s per point" \
                 [dict get $record cell] [dict get $record corner] $points \
                 [expr {double($runs) / $points}] [expr {$cpu / $points}]]
         }
@@ -674,7 +674,7 @@ proc build::bench {records} {
             continue
         }
         if {!$header} {
-            lappend lines "" [format "%-24s %-13s %-20s %8s %5s %8s" cell corner "playback case" "slew ps" edge "CPU s"]
+            lappend lines "" [format "%-30s %-13s %-20s %8s %5s %8s" cell corner "playback case" "slew ps" edge "CPU s"]
             set header 1
         }
         set total 0.0
@@ -688,11 +688,11 @@ proc build::bench {records} {
                 error "playback statistics at [dict get $record corner] have CPU time '[dict get $entry cpu]'"
             }
             set total [expr {$total + [dict get $entry cpu]}]
-            lappend lines [format "%-24s %-13s %-20s %8s %5s %8.2f" [dict get $entry cell] [dict get $record corner] \
+            lappend lines [format "%-30s %-13s %-20s %8s %5s %8.2f" [dict get $entry cell] [dict get $record corner] \
                 [dict get $entry case] [dict get $entry slew] [dict get $entry edge] [dict get $entry cpu]]
         }
         set count [llength [dict get $record playback]]
-        lappend lines [format "%-24s %-13s %-20s %8s %5s %8.2f" playback [dict get $record corner] \
+        lappend lines [format "%-30s %-13s %-20s %8s %5s %8.2f" playback [dict get $record corner] \
             "mean of $count" "" "" [expr {$total / $count}]]
     }
     return [join $lines \n]
@@ -758,7 +758,7 @@ proc build::bench_line {cell corner record} {
     if {$simulated > 0} {
         set per_ns [format %.2f [expr {$cpu / $simulated}]]
     }
-    return [format "%-24s %-13s %5d %6d %6d %5d %8d %8.1f %9.1f %8s %8s" $cell $corner $runs \
+    return [format "%-30s %-13s %5d %6d %6d %5d %8d %8.1f %9.1f %8s %8s" $cell $corner $runs \
         [dict get $record cached] [dict get $record voided] [dict get $record rerun] \
         [dict get $record timestep_too_small] $cpu $simulated $per_run $per_ns]
 }
