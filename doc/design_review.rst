@@ -341,9 +341,9 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The receiver state lines of ``allcorner char`` and the merged library's comment.
    * - 66
      - serious
-     - ROW66CASE
-     - ROW66FIX
-     - ROW66TEST
+     - Each cache key held a digest of every file under ``lib/``, so an edit to the Liberty writer, the playback, the build or a gate moved every key and the next release simulated every cell again, about 20,000 CPU-s for twelve cells at tt (nearly 3 hours on 2 cores). Voided runs were never cached, so even an unchanged rebuild simulated them again (52 of 129 runs at ss_droop_hot).
+     - The key covers the rendered deck, the netlist, card and OSDI model, the ngspice version, the point's own fields, and the code of the package holding the run's measurement with every package it requires (the spice package always). Voids of runs that ngspice finished are cached with their reason. ``allcorner char -cached``, ``make release CACHED=1`` and ``make cached-release`` merge cached cells and fail, naming the count, when a run is missing.
+     - ``tests/spice.test`` spice-6.1 (edits to the writer, build and grid keep every key), spice-6.2 (edits to a measuring package move exactly the keys that depend on it), spice-6.3 to 6.6, spice-3.4, spice-7.1 to 7.3, spice-8.1 and 8.2; ``tests/deck.test`` deck-3.1; ``make cached-release`` in every CI run, straight after the sample.
    * - 67
      - serious
      - The plan's check of the 1 ps step compared the runs 0.1 ps outside the final 0.2 ps bracket at 0.5 ps. A boundary that moved from the bracket's failing end to 0.09 ps above its passing end, 0.29 ps in all, would pass, and a whole table shifted that far would be written at a corner with nothing to compare against.
@@ -381,9 +381,9 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - ``tests/constraint.test`` constraint-6.1 (``constraint::post`` returns crossings and levels only).
    * - 74
      - moderate
-     - ROW74CASE
-     - ROW74FIX
-     - ROW74TEST
+     - The digest follows ``package require`` lines, so a measurement proc that calls a package it does not require (loaded by the build) would be left out, and a missed dependency serves stale results.
+     - A test walks the procs each measurement reaches and fails when one lies outside its digest; a garbled require or provide line is an error. Tcl and tcllib versions are not in the key, which stays open as a weakness.
+     - ``tests/spice.test`` spice-6.5 and spice-6.7.
    * - 75
      - moderate
      - With 0.4 ps brackets a ``bisection_keeps_fail`` search ends at most 0.4 to 0.8 ps above the boundary, which the 1.5 ps gate cannot see.
@@ -406,9 +406,9 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - ``tests/constraint.test`` constraint-1.3 and constraint-3.1.3.
    * - 79
      - minor
-     - ROW79CASE
-     - ROW79FIX
-     - ROW79TEST
+     - Corner values kept in package code would move every key at every corner when one corner is added or changed.
+     - None needed. The corner table is ``corners.tcl`` at the repository's root, outside the digest, and its values reach the key through the rendered deck only.
+     - ``tests/spice.test`` spice-6.2 (an edit to ``lib/corner.tcl`` itself moves the keys).
    * - 80
      - minor
      - A reference key that named the table would simulate a shared reference twice.
@@ -416,9 +416,9 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - ``tests/constraint.test`` constraint-8.1 (11 runs asked for two tables).
    * - 81
      - minor
-     - ROW81CASE
-     - ROW81FIX
-     - ROW81TEST
+     - Runs that stopped with ``timestep too small`` were not cached, so a release from a full cache would simulate them again.
+     - A void from a run that ngspice finished is cached with its reason; an exit status, a missing point or an unknown line before the first point is not.
+     - ``tests/spice.test`` spice-7.1 to 7.3.
    * - 82
      - minor
      - A window ratio measured at one load and applied at the heaviest would undersize the windows where the drive resistance slows more than the intrinsic delay.
