@@ -1,3 +1,3 @@
-foreach name {kit table netlist corner spice deck numeric driver receiver constraint compare liberty grid build playback} {
+foreach name {kit table netlist corner spice deck numeric driver receiver constraint compare liberty grid build playback cost movement} {
     package ifneeded allcorner::$name 1.0 [list source [file join $dir $name.tcl]]
 }
