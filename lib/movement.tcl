@@ -434,6 +434,6 @@ proc movement::verdict {comparison} {
     set failures [llength [dict get $comparison failures]]
     set bounded [expr {[dict get $counts pass] + [dict get $counts beyond]}]
     return "movement: [expr {$failures ? "FAIL" : "PASS"}], [llength [dict get $comparison rows]] tables,\
-$bounded within or beyond a bound ([dict get $counts beyond] beyond), [dict get $counts information] CCS groups for information,\
+$bounded with a bound and [dict get $counts beyond] beyond it, [dict get $counts information] CCS groups for information,\
 [expr {[dict get $counts before_only] + [dict get $counts after_only]}] in one library only, [dict get $counts indices] with other indices"
 }

@@ -55,7 +55,7 @@ proc movetest::status {name map pin arc table} {
 test movement-1.1 {the base against itself: every table passes, the CCS groups are information} -body {
     set comparison [movement::compare $base $base]
     list [llength [dict get $comparison rows]] [dict get $comparison failures] [movement::verdict $comparison]
-} -result {24 {} {movement: PASS, 24 tables, 22 within or beyond a bound (0 beyond), 2 CCS groups for information, 0 in one library only, 0 with other indices}}
+} -result {24 {} {movement: PASS, 24 tables, 22 with a bound and 0 beyond it, 2 CCS groups for information, 0 in one library only, 0 with other indices}}
 
 test movement-1.2 {a constraint may move by 0.3 ps either way, not by 0.31 ps} -body {
     lmap {name value} {up_300 10.5 up_310 10.51 down_300 9.9 down_310 9.89} {
@@ -84,7 +84,7 @@ test movement-1.5 {C1 and pin capacitance may move by 0.5 % of the committed val
 
 test movement-1.6 {a failure line names the table, the movement, the point and the bound} -body {
     set comparison [movement::compare $base [movetest::altered line_delay {{"100, 53.983} {"100.51, 53.983}}]]
-    list [dict get $comparison failures] [string match {movement: FAIL, 24 tables, * (1 beyond), *} [movement::verdict $comparison]]
+    list [dict get $comparison failures] [string match {movement: FAIL, 24 tables, 22 with a bound and 1 beyond it, *} [movement::verdict $comparison]]
 } -result {{{DFFHQNx1_ASAP7_75t_R / QN / CLK rising_edge / cell_rise: moved +0.51 ps at slew 5, load 0.72, beyond its bound of 0.5}} 1}
 
 # The largest movement
@@ -172,7 +172,7 @@ test movement-5.1 {the command writes the report, prints the verdict and exits 1
     list $pass_status [lindex [split $pass_output \n] end] [file exists $report] $fail_status \
         [regexp -line {^DFFHQNx1_ASAP7_75t_R / D / CLK setup_rising / rise_constraint: moved \+0.31 ps at constrained 5, related 5, beyond its bound of 0.3$} $fail_output] \
         [regexp -line {^movement: FAIL} $fail_output]
-} -result {0 {movement: PASS, 24 tables, 22 within or beyond a bound (0 beyond), 2 CCS groups for information, 0 in one library only, 0 with other indices} 1 1 1 1}
+} -result {0 {movement: PASS, 24 tables, 22 with a bound and 0 beyond it, 2 CCS groups for information, 0 in one library only, 0 with other indices} 1 1 1 1}
 
 test movement-5.2 {without a report path, or with a missing library, the command fails} -body {
     list [lindex [movetest::command $base $base] 0] \
