@@ -471,7 +471,7 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
         set sum [tcl::mathop::+ {*}[lmap class $class_names {dict get $projection kinds $kind $class}]]
         set measured_here [lsearch -all -inline -glob $measured_cells ${kind}_*]
         if {[llength $measured_here]} {
-            set basis "measured on [join $measured_here {, }]"
+            set basis "measured on [join $measured_here {, }], for every flavour"
         } else {
             set basis "projected with the costs per unit of [join [lmap cell $measured_cells {
                 string cat $cell " ([dict get $kinds [grid::base $cell]])"}] {, }]"
