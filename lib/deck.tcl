@@ -11,6 +11,10 @@ namespace eval deck {
     # can end a run with 'timestep too small' at its stop time, so every
     # time a deck holds must lie on it.
     variable step 0.01
+    # Slow-corner windows: probes run with long windows at the reference
+    # corner and at the build's, and their ratio scales every window
+    variable reference_corner tt
+    variable probe_factor 2.0
 }
 
 # DFFHQNx1_ASAP7_75t_SL -> decks/DFFHQNx1.sp
@@ -231,4 +235,44 @@ proc deck::run_points {context points post remake {retries 2}} {
         set points $again
     }
     return $results
+}
+
+# The measurement context of the reference corner, on the same cell and build
+proc deck::reference_context {context} {
+    variable reference_corner
+    if {[dict get $context corner name] eq $reference_corner} {
+        return $context
+    }
+    set conventions [dict get $context conventions]
+    return [deck::context [dict get $context cell] \
+        [corner::get $reference_corner [dict get $conventions nom_voltage]] \
+        $conventions [dict get $context skeleton] [dict get $context build] [dict get $context jobs]]
+}
+
+# The factor of a corner's settling windows: the greatest ratio of a probe's
+# settling time at the corner to the same probe's at the reference corner,
+# and at least 1, so the reference corner keeps the windows it was set for
+proc deck::window_factor {reference measured} {
+    if {![dict size $reference]} {
+        error "no reference settling times"
+    }
+    foreach key [dict keys $measured] {
+        if {![dict exists $reference $key]} {
+            error "probe $key has no reference settling time"
+        }
+    }
+    set factor 1.0
+    dict for {key base} $reference {
+        if {![dict exists $measured $key]} {
+            error "probe $key has no settling time at the corner"
+        }
+        set value [dict get $measured $key]
+        foreach number [list $base $value] {
+            if {![string is double -strict $number] || $number <= 0} {
+                error "settling time '$number' of probe $key is not a positive number"
+            }
+        }
+        set factor [expr {max($factor, double($value) / $base)}]
+    }
+    return $factor
 }

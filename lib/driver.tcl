@@ -20,8 +20,6 @@ namespace eval driver {
     variable tmax 0.5
     # Corner the settling windows were set for, and the window factor of the
     # probe runs that measure a corner against it
-    variable reference_corner tt
-    variable probe_factor 2.0
     # Breakpoints closer than this (s) are taken as one. After a few ns
     # walked at the largest step, rounding can leave the time a few ulps
     # short of a clock corner. ngspice then steps across the sliver, cuts the
@@ -408,32 +406,19 @@ proc driver::characterise {context arc} {
     return $results
 }
 
-# The measurement context of the reference corner, on the same cell and build
-proc driver::reference_context {context} {
-    variable reference_corner
-    if {[dict get $context corner name] eq $reference_corner} {
-        return $context
-    }
-    set conventions [dict get $context conventions]
-    return [deck::context [dict get $context cell] \
-        [corner::get $reference_corner [dict get $conventions nom_voltage]] \
-        $conventions [dict get $context skeleton] [dict get $context build] [dict get $context jobs]]
-}
-
 # Window factor of an arc at the context's corner. Two probes at the
 # smallest slew, on the lightest and the heaviest load, run with long
 # windows at the reference corner and at this one. Settling grows about
 # linearly with the load at both corners, so the ratio of the two is
 # greatest at one end of the load range.
 proc driver::corner_factor {context arc} {
-    variable probe_factor
     variable tmax
     set slew [lindex [lsort -real [dict get $arc slews]] 0]
     set loads [lsort -real [dict get $arc loads]]
     set settling {}
-    foreach probe_context [list [reference_context $context] $context] {
+    foreach probe_context [list [deck::reference_context $context] $context] {
         set probes [lmap load [lsort -unique -real [list [lindex $loads 0] [lindex $loads end]]] {
-            point $probe_context $arc $slew $load $probe_factor $tmax
+            point $probe_context $arc $slew $load $deck::probe_factor $tmax
         }]
         set results [deck::run_points $probe_context $probes driver::settling \
             [list driver::remake $probe_context $arc]]
@@ -448,7 +433,7 @@ proc driver::corner_factor {context arc} {
         }
         lappend settling $times
     }
-    return [window_factor {*}$settling]
+    return [deck::window_factor {*}$settling]
 }
 
 # Settling of each output edge of a probe run (ps): from the clock's 50 %
@@ -485,34 +470,6 @@ proc driver::settling {point values wave} {
         dict set result $edge [expr {$last - $crossing}]
     }
     return $result
-}
-
-# The factor of a corner's settling windows: the greatest ratio of a probe's
-# settling time at the corner to the same probe's at the reference corner,
-# and at least 1, so the reference corner keeps the windows it was set for
-proc driver::window_factor {reference measured} {
-    if {![dict size $reference]} {
-        error "no reference settling times"
-    }
-    foreach key [dict keys $measured] {
-        if {![dict exists $reference $key]} {
-            error "probe $key has no reference settling time"
-        }
-    }
-    set factor 1.0
-    dict for {key base} $reference {
-        if {![dict exists $measured $key]} {
-            error "probe $key has no settling time at the corner"
-        }
-        set value [dict get $measured $key]
-        foreach number [list $base $value] {
-            if {![string is double -strict $number] || $number <= 0} {
-                error "settling time '$number' of probe $key is not a positive number"
-            }
-        }
-        set factor [expr {max($factor, double($value) / $base)}]
-    }
-    return $factor
 }
 
 proc driver::remake {context arc point change} {

@@ -1,7 +1,6 @@
 # Input pin capacitance and the C1 and C2 receiver model from input-ramp runs
 
 package require allcorner::deck
-package require allcorner::driver
 package provide allcorner::receiver 1.0
 
 namespace eval receiver {
@@ -295,9 +294,9 @@ proc receiver::corner_factor {context pin} {
     variable tmax
     set slew [lindex [lsort -real [pin_slews [dict get $context skeleton] $pin]] 0]
     set settling {}
-    foreach probe_context [list [driver::reference_context $context] $context] {
+    foreach probe_context [list [deck::reference_context $context] $context] {
         set probes [lmap state [flop_states $pin] {
-            point $probe_context $pin $state $slew $driver::probe_factor $tmax
+            point $probe_context $pin $state $slew $deck::probe_factor $tmax
         }]
         set results [deck::run_points $probe_context $probes receiver::post \
             [list receiver::remake $probe_context]]
@@ -311,7 +310,7 @@ proc receiver::corner_factor {context pin} {
         }
         lappend settling [slowest $times]
     }
-    return [driver::window_factor {*}$settling]
+    return [deck::window_factor {*}$settling]
 }
 
 # Greatest settling time of each edge over the results of several runs (ps

@@ -217,14 +217,14 @@ test driver-5.3 {a probe without its crossing, or whose output does not move aft
 } -result {1 {run printed no in_fall} 1 {output rise does not move after the clock's 50 % crossing at 200.0 ps}}
 
 test driver-6.1 {the window factor is the corner's settling over the reference's, never below 1} -body {
-    list [driver::window_factor {a 100.0} {a 99.0}] [driver::window_factor {a 100.0} {a 100.0}] \
-        [driver::window_factor {a 100.0} {a 101.0}]
+    list [deck::window_factor {a 100.0} {a 99.0}] [deck::window_factor {a 100.0} {a 100.0}] \
+        [deck::window_factor {a 100.0} {a 101.0}]
 } -result {1.0 1.0 1.01}
 
 test driver-6.2 {the greatest ratio of unequal probes is taken, in either order} -body {
-    list [driver::window_factor {a 100.0 b 200.0} {a 150.0 b 240.0}] \
-        [driver::window_factor {a 200.0 b 100.0} {a 240.0 b 150.0}] \
-        [driver::window_factor {a 100.0 b 200.0} {a 120.0 b 300.0}]
+    list [deck::window_factor {a 100.0 b 200.0} {a 150.0 b 240.0}] \
+        [deck::window_factor {a 200.0 b 100.0} {a 240.0 b 150.0}] \
+        [deck::window_factor {a 100.0 b 200.0} {a 120.0 b 300.0}]
 } -result {1.5 1.5 1.5}
 
 test driver-6.3 {a missing or garbled settling time fails} -body {
@@ -232,7 +232,7 @@ test driver-6.3 {a missing or garbled settling time fails} -body {
         {{} {}} {{a 100.0} {}} {{a 100.0} {a 120.0 b 90.0}} {{a 100.0} {a abc}}
         {{a 0} {a 120.0}} {{a 100.0} {a -5.0}}
     } {
-        catch {driver::window_factor {*}$pair} message
+        catch {deck::window_factor {*}$pair} message
         set message
     }
 } -result {{no reference settling times} {probe a has no settling time at the corner} {probe b has no reference settling time} {settling time 'abc' of probe a is not a positive number} {settling time '0' of probe a is not a positive number} {settling time '-5.0' of probe a is not a positive number}}

@@ -205,7 +205,7 @@ test receiver-5.2 {no probe, or a probe without an edge's settling, fails} -body
 test receiver-5.3 {a pin window sized from the probes, just past the limit on either side} -body {
     # The slowest edge settles 1 % sooner or later than at the reference
     lmap measured {{rise 29.7 fall 20.0} {rise 30.3 fall 20.0}} {
-        set factor [driver::window_factor {rise 30.0 fall 20.0} $measured]
+        set factor [deck::window_factor {rise 30.0 fall 20.0} $measured]
         dict get [receiver::flop_stimulus $conventions 5 D clk_low 20 $factor] settle
     }
 } -result {100.0 101.0}
