@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make lib` | builds the library of the default sample, DFFHQNx1_ASAP7_75t_R at `tt`, into `build/lib/tt/allcorner_ccs_tt.lib` (`make lib CORNER=ss_droop_hot` for another corner) |
-| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, runs the unseen-point gates (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
+| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, rebuilds it again from the cache alone (`make cached-release`), runs the unseen-point gates (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time; it fails when any step fails |
 
 `.ci/run` installs the Debian packages the flow uses and calls `make test`.
 
@@ -17,7 +17,11 @@ On a fresh machine, from the repository's root:
 
 Every ngspice run is kept in a result cache under `build/cache`. Its key covers the rendered deck, the netlist, the model card, the OSDI model, the ngspice version, the point's own fields and the code of the package that measures the run together with every package it requires, so an edit to the Liberty writer, the playback, a gate or the build keeps the cache. A run that ngspice finished but whose measurement voided is cached with its reason, and a crash or an exit status is not. `make release CACHED=1` rebuilds the fragments from the cache alone and fails, naming how many runs are missing, where a run would have to be simulated. `make cached-release` does this for the sample corners after a build, and its statistics stand beside the build's in `build/stats`.
 
-Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. `make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, and the runs per constraint table and point. The same table closes `make test`, where it also lists the playback's CPU time for each case and edge of the playback gate.
+Setup and hold are built with the pushout criterion unless `CRITERION=passfail` is given, and the fragment header records which. References and searches run at a 1 ps maximum step. At the four corner points of every table the search's final bracket is then halved to 0.03 ps and run again at 0.5 ps, and a table whose boundary moves by 0.1 ps or more there is searched again at 0.5 ps. The fragment header names the step of every table. `reports/constraint.md` describes the search and the shared references.
+
+At a corner other than tt the driver and receiver windows are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes at tt, so a slow corner does not void its runs as unsettled.
+
+`make bench` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, each stage's runs and CPU time (driver, receiver, constraint references, searches and the 0.5 ps step check), the runs per constraint table and the runs and CPU seconds per constraint point. The same table closes `make test`, where it also lists the playback's CPU time for each case and edge of the playback gate. `allcorner cost RECORD...` turns build records of the three corner classes into `reports/cost.md`, the projected CPU time of the first release, and `allcorner movement BEFORE AFTER -report PATH` gives the largest movement of every table between two libraries and fails beyond the rebuild bounds (0.3 ps for constraints, 0.5 % or 0.2 ps for delays and slews, 0.5 % for capacitances).
 
 ## Tools
 
@@ -38,8 +42,8 @@ Setup and hold are built with the pushout criterion unless `CRITERION=passfail` 
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the playback, the gates and the OpenSTA check), the CCS playback delay calculator (`playback.tcl`) and its numerical kernels (`numeric.tcl`), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), build |
-| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner playback LIBERTY CELL SLEW LOAD -edge rise\|fall [-receiver CELL/PIN]` (one CCS playback), `allcorner bench` |
+| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the playback, the gates and the OpenSTA check), the CCS playback delay calculator (`playback.tcl`) and its numerical kernels (`numeric.tcl`), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates (`compare.tcl`), the cost projection (`cost.tcl`) and the table movement between two libraries (`movement.tcl`), build |
+| `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner playback LIBERTY CELL SLEW LOAD -edge rise\|fall [-receiver CELL/PIN]` (one CCS playback), `allcorner bench`, `allcorner cost RECORD...` (the release's projected CPU time), `allcorner movement BEFORE AFTER -report PATH` (table movement between two libraries) |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), the locked limits files it includes, and `pending` |
 | `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
