@@ -249,6 +249,17 @@ proc deck::reference_context {context} {
         $conventions [dict get $context skeleton] [dict get $context build] [dict get $context jobs]]
 }
 
+# The contexts whose probes a corner's window factor compares: the reference
+# corner's, then the build's own unless it is the reference corner, whose
+# probes then stand on both sides
+proc deck::probe_contexts {context} {
+    variable reference_corner
+    if {[dict get $context corner name] eq $reference_corner} {
+        return [list $context]
+    }
+    return [list [reference_context $context] $context]
+}
+
 # The factor of a corner's settling windows: the greatest ratio of a probe's
 # settling time at the corner to the same probe's at the reference corner,
 # and at least 1, so the reference corner keeps the windows it was set for

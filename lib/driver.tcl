@@ -416,7 +416,7 @@ proc driver::corner_factor {context arc} {
     set slew [lindex [lsort -real [dict get $arc slews]] 0]
     set loads [lsort -real [dict get $arc loads]]
     set settling {}
-    foreach probe_context [list [deck::reference_context $context] $context] {
+    foreach probe_context [deck::probe_contexts $context] {
         set probes [lmap load [lsort -unique -real [list [lindex $loads 0] [lindex $loads end]]] {
             point $probe_context $arc $slew $load $deck::probe_factor $tmax
         }]
@@ -433,7 +433,7 @@ proc driver::corner_factor {context arc} {
         }
         lappend settling $times
     }
-    return [deck::window_factor {*}$settling]
+    return [deck::window_factor [lindex $settling 0] [lindex $settling end]]
 }
 
 # Settling of each output edge of a probe run (ps): from the clock's 50 %

@@ -294,7 +294,7 @@ proc receiver::corner_factor {context pin} {
     variable tmax
     set slew [lindex [lsort -real [pin_slews [dict get $context skeleton] $pin]] 0]
     set settling {}
-    foreach probe_context [list [deck::reference_context $context] $context] {
+    foreach probe_context [deck::probe_contexts $context] {
         set probes [lmap state [flop_states $pin] {
             point $probe_context $pin $state $slew $deck::probe_factor $tmax
         }]
@@ -310,7 +310,7 @@ proc receiver::corner_factor {context pin} {
         }
         lappend settling [slowest $times]
     }
-    return [deck::window_factor {*}$settling]
+    return [deck::window_factor [lindex $settling 0] [lindex $settling end]]
 }
 
 # Greatest settling time of each edge over the results of several runs (ps

@@ -18,15 +18,16 @@ namespace eval costtest {
 
 # A record of the kit's DFFHQNx1 (49 driver points, 28 receiver runs, 196
 # constraint points) at a corner, with round CPU times per stage
-proc costtest::record {corner driver receiver reference search} {
+proc costtest::record {corner driver receiver reference search {check 0.0}} {
     variable cell
     dict create cell $cell corner $corner runs 2262 cached 0 voided 0 rerun 0 timestep_too_small 0 \
-        cpu [expr {$driver + $receiver + $reference + $search}] simulated_ns 1577.1 wall 1007.7 \
+        cpu [expr {$driver + $receiver + $reference + $search + $check}] simulated_ns 1577.1 wall 1007.7 \
         phases [dict create \
             driver [dict create runs 49 cpu $driver simulated_ns 60.2] \
             receiver [dict create runs 28 cpu $receiver simulated_ns 20.0] \
             reference [dict create runs 392 cpu $reference simulated_ns 300.0] \
-            search [dict create runs 1793 cpu $search simulated_ns 1200.0]] \
+            search [dict create runs 1793 cpu $search simulated_ns 1200.0] \
+            step_check [dict create runs 88 cpu $check simulated_ns 69.5]] \
         constraint [dict create {D setup_rising rise_constraint} {points 98 runs 1000 misses 0} \
             {D hold_rising rise_constraint} {points 98 runs 1185 misses 0}]
 }
@@ -64,8 +65,8 @@ test cost-1.3 {an input arc the count does not know, and a cell not in the libra
 
 # Build records
 
-test cost-2.1 {cost per unit: driver CPU over driver points, receiver CPU over runs, reference and search CPU over constraint points} -body {
-    set costs [cost::unit_costs [list [costtest::record tt 98 56 392 1568] [costtest::record ss_hot 196 112 784 3136] \
+test cost-2.1 {cost per unit: driver CPU over driver points, receiver CPU over runs, reference, search and step check CPU over constraint points} -body {
+    set costs [cost::unit_costs [list [costtest::record tt 98 56 392 1176 392] [costtest::record ss_hot 196 112 784 3136] \
         [costtest::record ff_cold 49 28 196 784]] [dict create $costtest::cell $costtest::count]]
     lmap class {tt ss ff} {
         list $class [dict get $costs $class corners] [dict get $costs $class driver] \
