@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 83 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, and row 83 from the CI run that followed.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +424,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - A window ratio measured at one load and applied at the heaviest would undersize the windows where the drive resistance slows more than the intrinsic delay.
      - The driver probes run at the lightest and the heaviest load, and the greater ratio is taken.
      - ``tests/driver.test`` driver-6.2 (unequal probes in both orders).
+   * - 83
+     - minor
+     - The unseen gates build their own driver and receiver decks at window factor 1. At ss_droop_hot, in the ``.ci/run`` of 9567d15, 20 of their 102 runs were voided as unsettled and rerun and one stopped with ``timestep too small``, and the receiver gate's grid items sat up to 0.34 % from the tables (the build's windows are now 1.435 to 1.685 times longer there).
+     - Still open. The gates could take the build's measured factor, which would couple their windows to the build's probes, so it is left for a decision with the gate's next change. The 1 % grid bound still holds.
+     - The gates' lines of ``allcorner bench`` in every CI run; ``reports/receiver.md``.

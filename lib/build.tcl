@@ -594,10 +594,12 @@ proc build::bench {records} {
     }
     lappend lines [bench_line total "" $total]
 
-    # Constraint searches: runs per table and per point
+    # Constraint searches: runs per table and per point. A rebuild that took
+    # every run from the cache searched nothing, and its first line says so.
     set header 0
     foreach record $records {
-        if {![dict exists $record constraint] || ![dict size [dict get $record constraint]]} {
+        if {![dict exists $record constraint] || ![dict size [dict get $record constraint]]
+                || [dict get $record runs] == 0} {
             continue
         }
         if {!$header} {

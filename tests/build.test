@@ -362,6 +362,13 @@ test build-5.3.2 {bench gives each stage's runs and CPU time and the constraint 
         [catch {build::bench [list [dict set record phases search {runs 3 cpu slow simulated_ns 1.0}]]} message] $message
 } -result {{driver 4 2.0 3.0 0.50} {search 30 20.0 18.0 0.67} {constraint points 5, 8.00 runs and 5.00 CPU s per point} 1 {stage search at tt has no cpu}}
 
+test build-5.3.3 {a record whose runs all came from the cache lists no constraint tables} -body {
+    set record [dict merge $stats_a [dict create runs 0 cached 40 constraint \
+        [dict create {D setup_rising rise_constraint} {points 49 runs 270 misses 0}]]]
+    set lines [split [build::bench [list $record]] \n]
+    list [llength $lines] [lsearch -glob $lines "*setup_rising*"]
+} -result {3 -1}
+
 test build-5.4 {constraint cost counts points, runs and points that were not found, per table} -body {
     build::constraint_cost [dict create D/1/rise_constraint [dict create \
         0 [dict create 0 {status found runs 14 table {D setup_rising rise_constraint}} \

@@ -1,6 +1,6 @@
 # Setup and hold: DFFHQNx1_ASAP7_75t_R at tt
 
-The figures below come from the build at commit 273d94e on 2026-12-22: `make clean-cache`, `make sample JOBS=8`, then `make unseen JOBS=8` and `bin/allcorner criteria DFFHQNx1_ASAP7_75t_R tt ... -j 8`, in the project's own checkout on 8 cores. The only uncommitted changes at that time were under `sta/`, `tests/` and `doc/`, none of which the build or the gate loads. The two-core figures come from `taskset -c 0,1 .ci/run` with an empty HOME and cache in a fresh clone of commit 2c51c29, which passed in 1382 s and ended in SIGNOFF PASS. It rebuilt the committed tt library and the gate report below byte for byte.
+The figures below come from `taskset -c 0,1 .ci/run` with an empty HOME and cache in a fresh clone of commit 9567d15, on 2 cores of an 8-core machine, unless a section names another run. The pass-fail comparison and the kit comparison come from the build at commit 273d94e on 2026-12-22 and were not run again, because neither criterion's judgement changed since.
 
 We write `setup_rising` and `hold_rising` of D to CLK, each with `rise_constraint` (D rising) and `fall_constraint`, on the kit cell's 7 by 7 index (D slew by CLK slew, 5 to 320 ps). Each point is the least data-to-clock offset that passes the pushout criterion, found by bisection to 0.2 ps and written rounded up to 0.1 ps. The output carries 0.72 fF, the smallest load of the kit's index, in every search, reference and gate run.
 
@@ -15,35 +15,72 @@ Each run is its own transient. It powers up with a 20 ps supply ramp, stores the
 | hold rise | high, then low a phase before CLK | D rises after CLK | rises |
 | hold fall | low, then high a phase before CLK | D falls after CLK | falls |
 
-A run passes when QN settles within 10 % of the stored level and its judged edge comes no later than 1.10 times the reference delay. The reference puts the data edge a whole clock phase before the capturing edge for setup and after it for hold. The phase is half of each ramp plus 150 ps. A second reference run 100 ps further out must agree within 1 %, and at all 196 points it did. At the gate's pairs the reference delay ran from 48.78 ps (7.072 ps clock) to 88.28 ps (226.272 ps clock).
+A run passes when QN settles within 10 % of the stored level and its judged edge comes no later than 1.10 times the reference delay.
 
-The first point of a table starts from a bracket of 50 ps either side of zero, and every later point from 4 ps either side of the value its found neighbours predict. Points are searched in diagonal waves, so one wave's searches run side by side.
+### References
+
+The reference of a point is the clock-to-QN delay of a capture whose D settles at the stored value a whole clock phase before the capturing edge. The phase is half of each ramp plus 150 ps. Setup rise and hold fall both store 1 and time the falling QN edge, so they share one reference run at each slew pair, and setup fall and hold rise share another. A run is shared exactly where its name agrees: the constrained pin, its `when` state, the stored value, the timed output edge, the slew pair, the offset and the step.
+
+Flatness is judged per row. A run with D 100 ps further out is made at the first and the last column of every row, and each must agree with its near run within 1 %. A row that misses at either end gets a far run at every point, and then each point is judged by its own pair. Each hold table also runs its own reference at its first point (old data stored, new data a phase after the edge) and must agree with the shared one within 1 %, or every point of the table is a miss.
+
+In the build of 9e35f1f, which still ran two references at every point, the setup-rise and hold-fall references agreed within 0.02 ps at all 49 pairs, as did setup fall and hold rise, and no far run moved its delay by more than 0.04 %. The reference delay ran from 48.15 ps (5 ps clock) to 97.94 ps (320 ps clock) and did not depend on the D slew.
+
+### Search
+
+Points are searched in diagonal waves, so one wave's searches run side by side, and each search starts from the bracket that the points found before it predict.
+
+| found neighbours | bracket centre | half-width |
+| --- | --- | --- |
+| none (the table's first point) | 0 | 50 ps |
+| one | its value | 4 ps |
+| two in line, on the first row or column | mean of the extrapolations linear in slew and linear in its logarithm (2.5 times the nearer value less 1.5 times the further on the kit's doubling slews) | 0.8 ps |
+| below, left and their corner | below plus left less corner | 0.4 ps |
+
+A bracket whose passing end fails, or whose failing end passes, doubles its half-width until it holds the boundary. It may double as far as the 4 ps bracket's six doublings reach, so a 0.4 ps bracket doubles up to ten times. The bisection, its 24 steps, its 0.2 ps resolution and the confirmation run 2 ps above the passing end are those of the first build. Measured offline on the committed tables with an ideal judge, the predictions cut the search from 9.0 to 5.6 runs a point.
+
+### Step
+
+References and searches run at a 1 ps maximum step. On 144 runs at tt a 1 ps step took 58 s of CPU against 101 s at 0.5 ps, and moved QN delays by 0.03 ps or less except on deeply pushed, failing runs. A 2 ps step moved delays near the pushout limit by up to 0.4 ps, and is not used.
+
+At each of a table's four corner points the search's final bracket is halved at 1 ps until it is 0.03 ps wide or less. Then, against a reference run at 0.5 ps, the run 0.1 ps less that width above the passing end must pass at 0.5 ps and the one as far below the failing end must fail. The boundary at 0.5 ps then lies within 0.1 ps of the one the search found. A table that misses this at any corner point is searched again at 0.5 ps, and that result is written. The fragment header names the step of every table.
 
 ## Cost
 
-| table | points | runs | runs a point |
-| --- | --- | --- | --- |
-| hold rise | 49 | 541 | 11.04 |
-| hold fall | 49 | 547 | 11.16 |
-| setup rise | 49 | 543 | 11.08 |
-| setup fall | 49 | 554 | 11.31 |
+The table compares the build of today's code before this change (commit 9e35f1f with the stage statistics added, ba31ee2) with this build (commit 2bac78d, whose later commits change no run). Both ran `make bench JOBS=2` at the same time on one machine, each in a fresh clone with an empty cache and pinned to 2 of its 8 cores, while the other cores ran two more builds. CPU seconds are therefore higher than on an idle machine: the new tt build alone, with the other cores lightly loaded, took 2.36 CPU seconds a constraint point.
 
-Each count holds the two reference runs. A first point takes 14 runs and a point whose prediction held takes 11 (two bracket ends, six halvings, the 2 ps confirmation and the two references). The whole tt build ran 2262 runs in 1672 s of CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond (`allcorner bench`). On 2 cores in the `.ci/run` of 2c51c29 the same runs took 1594 s of CPU and 900 s of wall time, and the tt gates (52 receiver and 352 setup and hold runs) took 152 s. No run stopped with `timestep too small`, none was void and none was rerun. The pass-fail criterion needs no reference and took 9 runs a point (1762 runs for the four tables).
+| figure | before | after |
+| --- | ---: | ---: |
+| tt runs | 2262 | 1410 |
+| tt CPU s | 2377.2 | 929.1 |
+| tt wall s (2 cores) | 1359.7 | 559.1 |
+| constraint runs a point (4 tables, 196 points) | 11.15 | 6.32 |
+| constraint CPU s a point | 11.34 | 3.53 |
+| ss_droop_hot driver and receiver runs | 129 | 83 |
+| of them voided and rerun | 52 | 0 |
+| ending in `timestep too small` | 6 | 0 |
+| ss_droop_hot CPU s | 404.7 | 240.3 |
+
+The constraint CPU per point fell to 0.31 of before: fewer runs give a factor of 0.57 and cheaper runs 0.55, most of it from the 1 ps step (0.57 on the 144 runs measured for it). In this build the searches took 270, 283, 278 and 280 runs for hold rise, hold fall, setup rise and setup fall (5.51 to 5.78 a point). The shared references took 128 runs: 98 near runs, 28 flatness runs at the ends of the rows, and the 2 hold tables' own references. The step check took 88 runs: three halvings and two runs at 0.5 ps at each of 16 corner points, and 8 references at 0.5 ps. No table was searched again at 0.5 ps. The ss_droop_hot build ran 6 probe runs at that corner and took its 6 tt probes from the tt build's cache.
 
 ## Gate
 
-`make unseen` swept the offset in 0.2 ps steps from 2 ps below to 2 ps above the table's interpolated value at the 16 pairs of `tests/cases/unseen.tcl`, with its own reference run and its own reading of the waveform, 352 runs in all. Every item passed. The worst error was 0.80 ps (setup fall at D 56.568 ps and CLK 226.272 ps, and hold fall at D 14.144 ps and CLK 226.272 ps), against the 1.5 ps bound.
+`make unseen` swept the offset in 0.2 ps steps from 2 ps below to 2 ps above the table's interpolated value at the 16 pairs of `tests/cases/unseen.tcl`, with its own reference run (a hold table's own, for hold), its own reading of the waveform and a 0.5 ps step, 352 runs in all. Every item passed. The worst error was +1.00 ps (setup fall at D 56.568 ps and CLK 226.272 ps, where the first build's gate gave +0.80 ps), against the 1.5 ps bound.
 
 | error, table minus first passing offset (ps) | items |
 | --- | --- |
 | -1 to -0.5 | 2 |
-| -0.5 to -0.2 | 2 |
+| -0.5 to -0.2 | 1 |
 | -0.2 to 0 | 4 |
-| 0 to 0.2 | 5 |
-| 0.2 to 0.5 | 1 |
-| 0.5 to 1 | 2 |
+| 0 to 0.2 | 4 |
+| 0.2 to 0.5 | 3 |
+| 0.5 to 1 | 1 |
+| 1 to 1.5 | 1 |
 
-Every item is in `constraint-gate.DFFHQNx1_ASAP7_75t_R.tt.md` beside this report, written by `bin/allcorner unseen` in that build and committed as written. OpenSTA reads the tables back in `make sta` (setup rise 11.35 ps at D 30 ps and CLK 20 ps, equal to our own bilinear reading).
+Every item is in `constraint-gate.DFFHQNx1_ASAP7_75t_R.tt.md` beside this report, written by `bin/allcorner unseen` in that run and committed as written. OpenSTA reads the tables back in `make sta`.
+
+## Against the first build
+
+`movement.tt.md` beside this report compares the library of that run with the one committed from the first build (commit 74402cb), table by table, with `allcorner movement`. No constraint moved by more than 0.2 ps (bound 0.3 ps), and every delay, slew, pin capacitance, C1 and C2 is equal. The CCS vectors moved by 0.01 % of their peak current at most, from the driver's `minbreak` option.
 
 ## Pass-fail against pushout
 
@@ -55,11 +92,11 @@ signoff's reference check notes our constraints 18 % from the kit's at the media
 
 ## Planted faults
 
-signoff's faults check applies each patch to a copy of the project and its build and runs its own check. The check rebuilds the grid point of one table nearest that table's first unseen pair (5 by 5 ps for the pair 7.072 by 7.072 ps) as a first point, puts it into the built tt table and sweeps the pair. We ran both checks by hand in patched copies of 273d94e holding the tt library of that build.
+signoff's faults check applies each patch to a copy of the project and its build and runs its own check. The check rebuilds the grid point of one table nearest that table's first unseen pair (5 by 5 ps for the pair 7.072 by 7.072 ps) as a first point, puts it into the built tt table and sweeps the pair. A first point starts from the 50 ps bracket, so the narrow brackets of the later points do not hide the bisection fault. The table below is from hand runs in patched copies of 273d94e holding the tt library of that build.
 
 | fault | own check | what it did |
 | --- | --- | --- |
 | `bisection_keeps_fail` | `make setup-check` | the setup rise search at 5 by 5 ps ended at 50.0 ps, the far end of its bracket (10.2 ps in the library), which moved the table at the pair from 10.06 to 23.71 ps, and the sweep from 21.71 to 25.71 ps found no transition |
 | `pushout_wrong_edge` | `make hold-check` | every run of the hold fall search timed the QN edge opposite the stored one and failed, so the search reported the point not found |
 
-Both commands printed "setup and hold gate missed" and exited non-zero, which is what signoff's faults check asks of them. signoff's faults check in the `.ci/run` of 2c51c29 printed the same two misses, passed both checks on a clean copy, and took 50 s for all three faults.
+Both commands printed "setup and hold gate missed" and exited non-zero, which is what signoff's faults check asks of them. In the `.ci/run` of 9567d15, with the searches and references of this build, signoff's faults check caught both again: the bisection fault moved the table at the pair to 23.72 ps, where the sweep from 21.72 to 25.72 ps found no transition, and the wrong-edge fault left the hold fall point not found. It took 40 s for all three faults.

@@ -26,3 +26,7 @@ The tests of `tests/playback.test` hold the playback to closed forms on librarie
 ## Cost
 
 The playback's CPU time per case and edge is printed by `allcorner bench` at the end of `make test`. In the run above its mean was 0.75 s at tt and 1.02 s at ss_droop_hot, at most 2.18 s (the 15 fF line at 56.568 ps, rising, at ss_droop_hot).
+
+## ss_droop_hot with windows sized at the corner
+
+The ss_droop_hot driver tables were built again with the window factor measured at the corner (1.685 on the driver arc). In the `.ci/run` of 9567d15 (2 cores, empty HOME and cache) the ss_droop_hot playback gate passed its 22 items. Its worst errors were +2.20 ps of 159.98 ps in delay (27 % of the bound, 11.07 fF at 14.144 ps, rise), +3.11 ps of 140.75 ps in receiver slew (44 %) and +2.99 ps of 140.21 ps in driver slew (43 %, both on the 1 kOhm 10 fF line at 14.144 ps, fall). `playback-gate.DFFHQNx1_ASAP7_75t_R.ss_droop_hot.md` is from that run. The tt report and the other figures above are from the run of d895f4e.

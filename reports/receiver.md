@@ -39,3 +39,7 @@ Every item, with the state compared, is in `receiver-gate.DFFHQNx1_ASAP7_75t_R.t
 ## Run cost
 
 The receiver model takes 28 points a corner (2 pins, 2 states, 7 slews), counted within the 77 runs at tt and the 129 at ss_droop_hot that `allcorner bench` printed. The gate added 52 runs at tt (43.9 s of CPU) and 63 at ss_droop_hot (47.1 s), where 11 CLK runs were rerun with a longer window because their falling edge had not settled.
+
+## ss_droop_hot with windows sized at the corner
+
+Since the corner windows, the ss_droop_hot runs take a window factor measured on probe runs against tt (1.452 for CLK and 1.435 for D), so none of them is voided as unsettled. The written C1, C2 and pin capacitances at ss_droop_hot moved by at most 0.33 %, and tt is unchanged. In the `.ci/run` of 9567d15 (2 cores, empty HOME and cache) the ss_droop_hot gate passed its 48 unseen items with the worst at +1.05 % (D, C2 fall at 7.072 ps) and its 56 grid items with the worst at +0.34 % (D, C1 fall at 160 ps). The gate still measures with its own windows at factor 1, which is why its grid items now sit a little further from the tables. `receiver-gate.DFFHQNx1_ASAP7_75t_R.ss_droop_hot.md` is from that run; the tt report and the figures above are from the run of 689fa47.
