@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, and row 83 from the CI run that followed.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built.
 
 .. list-table::
    :header-rows: 1
@@ -363,16 +363,16 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - moderate
      - Sharing a reference by the stored value alone would pair the tables of two constrained pins, or of two ``when`` states, at one slew pair.
      - A reference run's name carries the constrained pin, the ``when`` state, the stored value, the timed output edge, the slew pair, the offset and the step, and runs are shared exactly where names agree.
-     - ``tests/constraint.test`` constraint-8.1 (setup rise and hold fall of D share each pair, 11 runs for two 2 by 3 tables; setup fall, pin SI and a ``when`` state get names of their own).
+     - ``tests/constraint.test`` constraint-8.1 (setup rise and hold fall of D share each pair, 14 runs for two 2 by 3 tables; setup fall, pin SI and a ``when`` state get names of their own).
    * - 71
      - moderate
      - A void shared reference affects both tables that use it.
-     - The point is a miss in both tables, and a void flatness run makes its row's points misses.
+     - The point is a miss in both tables. A void flatness run at one end of a row makes that end and the points between misses, and the other end stands on its own pair.
      - ``tests/constraint.test`` constraint-8.2.
    * - 72
      - moderate
      - One flatness run at a row's first column stands for all seven clock slews, and the setup-type reference standing in for a hold table's own was measured to agree at tt only.
-     - Each row has a flatness run at its first and its last column. A row that is not flat at either end gets a far run at every point. Each hold table's own reference (old data stored, new data one phase after the edge) is run at its first point, and the table's points are misses unless it agrees with the shared one within 1 %.
+     - Each row has a flatness run at its first and its last column. A row that is not flat at either end gets a far run at every point. Each hold table's own reference (old data stored, new data one phase after the edge) is run at its four corner points, and the table's points are misses unless it agrees with the shared one within 1 % at each.
      - ``tests/constraint.test`` constraint-8.3 and constraint-8.4 (1 % either side of each limit); the step-check and flatness lines of every build's fragment header.
    * - 73
      - moderate
@@ -413,7 +413,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - A reference key that named the table would simulate a shared reference twice.
      - The name carries only the fields of row 70, and the run list is made unique by name.
-     - ``tests/constraint.test`` constraint-8.1 (11 runs asked for two tables).
+     - ``tests/constraint.test`` constraint-8.1 (14 runs asked for two tables).
    * - 81
      - minor
      - Runs that stopped with ``timestep too small`` were not cached, so a release from a full cache would simulate them again.
@@ -429,3 +429,53 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The unseen gates build their own driver and receiver decks at window factor 1. At ss_droop_hot, in the ``.ci/run`` of 9567d15, 20 of their 102 runs were voided as unsettled and rerun and one stopped with ``timestep too small``, and the receiver gate's grid items sat up to 0.34 % from the tables (the build's windows are now 1.435 to 1.685 times longer there).
      - Still open. The gates could take the build's measured factor, which would couple their windows to the build's probes, so it is left for a decision with the gate's next change. The 1 % grid bound still holds.
      - The gates' lines of ``allcorner bench`` in every CI run; ``reports/receiver.md``.
+   * - 84
+     - serious
+     - The bench's line of constraint runs and CPU a point counted the references and searches but not the 0.5 ps step check, so it showed 6.32 runs and 3.53 CPU s a point where the work was 6.77 and 3.88.
+     - The line sums the step check too.
+     - ``tests/build.test`` build-5.3.2 (a record with a step check stage: 9.00 runs and 5.50 CPU s a point).
+   * - 85
+     - moderate
+     - A hold table's own reference was compared with the shared one at its first point only, where the output settles soonest and the two differ least.
+     - It is run at the table's four corner points and must agree within 1 % at each. In one run of the references and of the hold tables' own references at tt and ss_droop_hot with this change, made by hand outside CI, they differed by 0.024 % at most (hold fall at D 320 ps and CLK 5 ps, ss_droop_hot).
+     - ``tests/constraint.test`` constraint-8.4 (a difference at a corner other than the first fails the table; one at an interior point is not looked at).
+   * - 86
+     - moderate
+     - A point between a row's ends kept the far delay of the row's first end as its own, which compares a run at one clock slew with one at another.
+     - A point judged by its row keeps no far delay; only a point judged by its own pair, the row's ends included, keeps one.
+     - ``tests/constraint.test`` constraint-8.1 and constraint-8.2.
+   * - 87
+     - moderate
+     - The hold cross-check uses the 1 % flatness limit, and near the pushout knee a 1 % change of the reference can move an offset by more than 0.3 ps.
+     - Still open. The measured differences (0.024 % at most at tt and ss_droop_hot) are far inside it, and a tighter limit waits for measurements at more corners.
+     - The hand run named in row 85.
+   * - 88
+     - minor
+     - What follows a miss, a failed confirmation, a void end run or a reached doubling limit was not written in the rules the reader saw.
+     - None needed in the code. Each ends the search with its status (not_interval, not_found, void), the point is a miss, its table is not written, and the build fails unless a pending row names the arc.
+     - ``tests/constraint.test`` constraint-1.5 to 1.7 and 3.1.3; ``tests/build.test`` build-3.8.
+   * - 89
+     - minor
+     - A reference run's name carries no cell, corner or load.
+     - None needed. Names are used within one build of one cell at one corner, and the cache key holds the rendered deck with the load and the corner.
+     - ``tests/spice.test`` spice-6.3.
+   * - 90
+     - minor
+     - Constraint runs at a slow corner do not take the measured window factor, and their ample distance stays at 150 ps plus half ramps.
+     - Still open. The references' own unsettled reruns set each point's window, and at ss_droop_hot no reference or search run was rerun. The ample distance is judged by the flatness runs.
+     - The ss_droop_hot cost build named in ``reports/cost.md``.
+   * - 91
+     - minor
+     - ngspice's own configuration (its spinit file, a rebuilt binary with the same version text) is outside the cache key.
+     - Still open. The key holds the ``ngspice -v`` text and the ``.spiceinit`` the spice package writes.
+     - None.
+   * - 92
+     - minor
+     - ``minbreak`` is set on driver runs only.
+     - Still open. Receiver and constraint runs have not stopped with ``timestep too small`` at tt or ss_droop_hot since.
+     - The tstep_err column of ``allcorner bench`` in every CI run.
+   * - 93
+     - minor
+     - Searching a refused table again at 0.5 ps costs about 1.6 runs a point more, which would take a tt build past 8 runs a point.
+     - None needed beyond counting it. The bench and the fragment header name every table searched again, and none was at tt, ss_droop_hot or ff.
+     - The fragment headers of the CI and cost builds.

@@ -656,7 +656,7 @@ proc build::bench {records} {
         }
         set runs 0
         set cpu 0.0
-        foreach phase {reference search} {
+        foreach phase {reference search step_check} {
             if {[dict exists $record phases $phase]} {
                 incr runs [expr {int([dict get $record phases $phase runs])}]
                 set cpu [expr {$cpu + [dict get $record phases $phase cpu]}]

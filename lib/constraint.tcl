@@ -691,10 +691,11 @@ proc constraint::timed_edge {skeleton table} {
 }
 
 # Reference of every point of the tables at maximum step tmax. The near run
-# is shared as above. Flatness is judged once per row, at its first column
-# (the smallest related slew), by a run 100 ps further out; a row that is not
-# flat there gets a far run at every point and each point is judged by its
-# own pair. With flatness 0 only the near runs are made. Returns
+# is shared as above. Flatness is judged per row, at its first and last
+# column, by runs 100 ps further out; a row that is not flat at either end
+# gets a far run at every point and each point is judged by its own pair. A
+# hold table's own reference is run at its corner points and must agree with
+# the shared one there. With flatness 0 only the near runs are made. Returns
 #   KEY -> ROW -> COLUMN -> {delay D far F factor X} or {miss TEXT}
 #   and runs -> the number of runs asked for
 proc constraint::references {context tables tmax {flatness 1}} {
@@ -717,9 +718,12 @@ proc constraint::references {context tables tmax {flatness 1}} {
             }
         }
         if {$flatness && [dict get $table kind] eq "hold"} {
-            lassign [hold_reference_run $context $table $tmax] id point
-            dict set points $id $point
-            dict set hold_ids $key $id
+            foreach corner [extreme_points $table] {
+                lassign $corner row column
+                lassign [hold_reference_run $context $table $row $column $tmax] id point
+                dict set points $id $point
+                dict lappend hold_ids $key [list $row $column $id]
+            }
         }
     }
     set results [run_references $context $points]
@@ -768,6 +772,8 @@ proc constraint::references {context tables tmax {flatness 1}} {
                 set near [dict get $results $id]
                 if {[dict exists $own_far $key $row $column]} {
                     set entry [reference_entry $near [dict get $results [dict get $own_far $key $row $column]] 1]
+                } elseif {$flatness && [dict exists $row_far $key $row $column]} {
+                    set entry [reference_entry $near [dict get $results [dict get $row_far $key $row $column]] 1]
                 } elseif {$flatness} {
                     set entry [reference_entry $near [row_far_result $results [dict get $row_far $key $row]] 0]
                 } else {
@@ -778,16 +784,23 @@ proc constraint::references {context tables tmax {flatness 1}} {
         }
     }
 
-    # A hold table takes the shared reference only where its own agrees
-    dict for {key id} $hold_ids {
-        set own [dict get $results $id]
-        set shared [dict get $references $key 0 0]
+    # A hold table takes the shared references only where its own agree at
+    # its corner points
+    dict for {key corners} $hold_ids {
         set text {}
-        if {[dict exists $own void]} {
-            set text "hold reference run void: [dict get $own void]"
-        } elseif {[dict exists $shared delay] && ![flat [dict get $shared delay] [dict get $own result delay]]} {
-            set text [format "shared reference %.3f ps, and the hold capture's own %.3f ps" \
-                [dict get $shared delay] [dict get $own result delay]]
+        foreach corner $corners {
+            lassign $corner row column id
+            set own [dict get $results $id]
+            set shared [dict get $references $key $row $column]
+            if {[dict exists $own void]} {
+                set text "hold reference run void at row $row, column $column: [dict get $own void]"
+                break
+            }
+            if {[dict exists $shared delay] && ![flat [dict get $shared delay] [dict get $own result delay]]} {
+                set text [format "shared reference %.3f ps, and the hold capture's own %.3f ps, at row %d, column %d" \
+                    [dict get $shared delay] [dict get $own result delay] $row $column]
+                break
+            }
         }
         if {$text ne ""} {
             dict for {row columns} [dict get $near_ids $key] {
@@ -823,11 +836,11 @@ proc constraint::reference_run {context table row column part tmax} {
     return [list $id [point $context $id [list $spec] 1.0 $tmax]]
 }
 
-# A hold table's own reference at its first point: the old data stored, the
-# new data one ample phase after the capturing edge
-proc constraint::hold_reference_run {context table tmax} {
+# A hold table's own reference at one of its points: the old data stored,
+# the new data one ample phase after the capturing edge
+proc constraint::hold_reference_run {context table row column tmax} {
     set conventions [dict get $context conventions]
-    set spec [spec $table 0 0 0.0]
+    set spec [spec $table $row $column 0.0]
     dict set spec offset [lindex [reference_offsets $conventions [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]] 0]
     set id hold_[run_id $table $spec][format _t%g $tmax]
@@ -840,8 +853,8 @@ proc constraint::run_references {context points} {
 }
 
 # A point's reference from its near run and the far run that judges its
-# flatness: its own (judged here), its row's (already shown flat at the
-# row's first column) or none
+# flatness: its own (judged here, and kept as far), its row's (a row shown
+# flat at both ends, where only a void counts) or none
 proc constraint::reference_entry {near far own} {
     if {[dict exists $near void]} {
         return [dict create miss "reference run void: [dict get $near void]"]
@@ -854,8 +867,11 @@ proc constraint::reference_entry {near far own} {
     if {[dict exists $far void]} {
         return [dict create miss "flatness run void: [dict get $far void]"]
     }
+    if {!$own} {
+        return $entry
+    }
     set far_delay [dict get $far result delay]
-    if {$own && ![flat $delay $far_delay]} {
+    if {![flat $delay $far_delay]} {
         return [dict create miss [format \
             "reference not flat: %.3f ps, and %.3f ps 100 ps further out" $delay $far_delay]]
     }

@@ -351,16 +351,16 @@ test build-5.3.1 {bench gives the playback's CPU time per case and their mean; a
         [catch {build::bench [list [dict set record playback {{cell C case 0.57 slew 7.072 edge rise cpu slow}}]]} message] $message
 } -result {{0.57 7.072 rise 0.50} {line:1.0,10,10 14.144 fall 1.50} {playback tt mean of 2 1.00} 1 {playback statistics at tt have no cpu} 1 {playback statistics at tt have CPU time 'slow'}}
 
-test build-5.3.2 {bench gives each stage's runs and CPU time and the constraint cost per point; a garbled stage fails} -body {
+test build-5.3.2 {bench gives each stage's runs and CPU time and the constraint cost per point with references, searches and the step check; a garbled stage fails} -body {
     set record [dict merge $stats_a [dict create \
-        phases {driver {runs 4 cpu 2.0 simulated_ns 3.0} reference {runs 10 cpu 5.0 simulated_ns 6.0} search {runs 30 cpu 20.0 simulated_ns 18.0}} \
+        phases {driver {runs 4 cpu 2.0 simulated_ns 3.0} reference {runs 10 cpu 5.0 simulated_ns 6.0} search {runs 30 cpu 20.0 simulated_ns 18.0} step_check {runs 5 cpu 2.5 simulated_ns 1.0}} \
         constraint {{D setup_rising rise_constraint} {points 4 runs 30 misses 0} {D hold_rising fall_constraint} {points 1 runs 10 misses 0}}]]
     set lines [split [build::bench [list $record]] \n]
     set at [lsearch -glob $lines "*stage*"]
     list [lrange [lindex $lines [expr {$at + 1}]] 2 end] [lrange [lindex $lines [expr {$at + 3}]] 2 end] \
-        [lrange [lindex $lines [expr {$at + 4}]] 2 end] \
+        [lrange [lindex $lines [expr {$at + 5}]] 2 end] \
         [catch {build::bench [list [dict set record phases search {runs 3 cpu slow simulated_ns 1.0}]]} message] $message
-} -result {{driver 4 2.0 3.0 0.50} {search 30 20.0 18.0 0.67} {constraint points 5, 8.00 runs and 5.00 CPU s per point} 1 {stage search at tt has no cpu}}
+} -result {{driver 4 2.0 3.0 0.50} {search 30 20.0 18.0 0.67} {constraint points 5, 9.00 runs and 5.50 CPU s per point} 1 {stage search at tt has no cpu}}
 
 test build-5.3.3 {a record whose runs all came from the cache lists no constraint tables} -body {
     set record [dict merge $stats_a [dict create runs 0 cached 40 constraint \

@@ -494,15 +494,16 @@ test constraint-8.1 {setup rise and hold fall share each slew pair's reference; 
     list [expr {[lindex $ids 0] eq [lindex $ids 1]}] [llength [lsort -unique $ids]] \
         [constraint::timed_edge $skeleton $setup_rise] [constraint::timed_edge $skeleton [stub_table hold rise]] \
         [reference_summary $references] [llength $::stub_asked] \
-        [dict get $references D/1/fall_constraint 1 2 delay]
-} -result {1 4 fall rise {{runs 11}} 11 50.0}
+        [dict get $references D/1/fall_constraint 1 2 delay] \
+        [dict get $references D/0/rise_constraint 0 1 far] [dict get $references D/0/rise_constraint 0 2 far]
+} -result {1 4 fall rise {{runs 14}} 14 50.0 {} 50.0}
 
-test constraint-8.2 {a void shared reference fails the point in both tables; a void flatness run fails its row} -body {
+test constraint-8.2 {a void shared reference fails the point in both tables; a void flatness run at a row's end fails that end and the points between, and the other end stands on its own pair} -body {
     set ::stub_delay {ref_near_*_d10_c10_* void ref_far_*_d20_c20_* void}
     set references [with_stub {constraint::references $stub_context [list [stub_table setup rise] [stub_table hold fall]] 1.0}]
     set ::stub_delay {}
     reference_summary $references
-} -result {{runs 11} {D/0/rise_constraint 0 1 miss} {D/0/rise_constraint 1 0 miss} {D/0/rise_constraint 1 1 miss} {D/0/rise_constraint 1 2 miss} {D/1/fall_constraint 0 1 miss} {D/1/fall_constraint 1 0 miss} {D/1/fall_constraint 1 1 miss} {D/1/fall_constraint 1 2 miss}}
+} -result {{runs 14} {D/0/rise_constraint 0 1 miss} {D/0/rise_constraint 1 1 miss} {D/0/rise_constraint 1 2 miss} {D/1/fall_constraint 0 1 miss} {D/1/fall_constraint 1 1 miss} {D/1/fall_constraint 1 2 miss}}
 
 test constraint-8.3 {a row whose end is 1 % out of flat gets a far run at every point, and only the point out of flat misses; just inside keeps the row's run} -body {
     set results {}
@@ -514,16 +515,16 @@ test constraint-8.3 {a row whose end is 1 % out of flat gets a far run at every 
     set results
 } -result {{{runs 10}} {{runs 11} {D/0/rise_constraint 1 2 miss}}}
 
-test constraint-8.4 {a hold table whose own reference is 1 % away from the shared one misses every point; just inside takes the shared one} -body {
+test constraint-8.4 {a hold table whose own reference is 1 % away from the shared one at any corner point misses every point; just inside takes the shared one} -body {
     set results {}
-    foreach own {50.49 50.51 49.51 49.49} {
-        set ::stub_delay [list hold_* $own]
+    foreach {corner own} {* 50.49 * 50.51 * 49.51 * 49.49 *_d20_c20_* 50.51 *_d10_c20_* 49.49 *_d20_c10_* 50.51} {
+        set ::stub_delay [list hold_$corner $own]
         set references [with_stub {constraint::references $stub_context [list [stub_table setup rise] [stub_table hold fall]] 1.0}]
         lappend results [llength [reference_summary $references]]
     }
     set ::stub_delay {}
     set results
-} -result {1 7 1 7}
+} -result {1 7 1 7 7 7 1}
 
 # A table found at boundary B: its points' final brackets as a search
 # leaves them, the passing end the first grid offset at or above B

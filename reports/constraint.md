@@ -21,7 +21,7 @@ A run passes when QN settles within 10 % of the stored level and its judged edge
 
 The reference of a point is the clock-to-QN delay of a capture whose D settles at the stored value a whole clock phase before the capturing edge. The phase is half of each ramp plus 150 ps. Setup rise and hold fall both store 1 and time the falling QN edge, so they share one reference run at each slew pair, and setup fall and hold rise share another. A run is shared exactly where its name agrees: the constrained pin, its `when` state, the stored value, the timed output edge, the slew pair, the offset and the step.
 
-Flatness is judged per row. A run with D 100 ps further out is made at the first and the last column of every row, and each must agree with its near run within 1 %. A row that misses at either end gets a far run at every point, and then each point is judged by its own pair. Each hold table also runs its own reference at its first point (old data stored, new data a phase after the edge) and must agree with the shared one within 1 %, or every point of the table is a miss.
+Flatness is judged per row. A run with D 100 ps further out is made at the first and the last column of every row, and each must agree with its near run within 1 %. A row that misses at either end gets a far run at every point, and then each point is judged by its own pair. Each hold table also runs its own reference at its four corner points (old data stored, new data a phase after the edge) and must agree with the shared one within 1 % at each, or every point of the table is a miss.
 
 In the build of 9e35f1f, which still ran two references at every point, the setup-rise and hold-fall references agreed within 0.02 ps at all 49 pairs, as did setup fall and hold rise, and no far run moved its delay by more than 0.04 %. The reference delay ran from 48.15 ps (5 ps clock) to 97.94 ps (320 ps clock) and did not depend on the D slew.
 
@@ -53,14 +53,14 @@ The table compares the build of today's code before this change (commit 9e35f1f 
 | tt runs | 2262 | 1410 |
 | tt CPU s | 2377.2 | 929.1 |
 | tt wall s (2 cores) | 1359.7 | 559.1 |
-| constraint runs a point (4 tables, 196 points) | 11.15 | 6.32 |
-| constraint CPU s a point | 11.34 | 3.53 |
+| constraint runs a point (4 tables, 196 points) | 11.15 | 6.77 |
+| constraint CPU s a point | 11.34 | 3.88 |
 | ss_droop_hot driver and receiver runs | 129 | 83 |
 | of them voided and rerun | 52 | 0 |
 | ending in `timestep too small` | 6 | 0 |
 | ss_droop_hot CPU s | 404.7 | 240.3 |
 
-The constraint CPU per point fell to 0.31 of before: fewer runs give a factor of 0.57 and cheaper runs 0.55, most of it from the 1 ps step (0.57 on the 144 runs measured for it). In this build the searches took 270, 283, 278 and 280 runs for hold rise, hold fall, setup rise and setup fall (5.51 to 5.78 a point). The shared references took 128 runs: 98 near runs, 28 flatness runs at the ends of the rows, and the 2 hold tables' own references. The step check took 88 runs: three halvings and two runs at 0.5 ps at each of 16 corner points, and 8 references at 0.5 ps. No table was searched again at 0.5 ps. The ss_droop_hot build ran 6 probe runs at that corner and took its 6 tt probes from the tt build's cache.
+The constraint runs and CPU a point count the references, the searches and the step check. The bench line of that run left the step check out (6.32 runs and 3.53 s), which was mended after it; the figures above are summed from its stage lines. The constraint CPU per point fell to 0.34 of before: fewer runs give a factor of 0.61 and cheaper runs 0.56, most of it from the 1 ps step (0.57 on the 144 runs measured for it). In this build the searches took 270, 283, 278 and 280 runs for hold rise, hold fall, setup rise and setup fall (5.51 to 5.78 a point). The shared references took 128 runs: 98 near runs, 28 flatness runs at the ends of the rows, and the 2 hold tables' own references at their first point. Since then each hold table runs its own reference at its four corner points, 6 runs more. The step check took 88 runs: three halvings and two runs at 0.5 ps at each of 16 corner points, and 8 references at 0.5 ps. No table was searched again at 0.5 ps. The ss_droop_hot build ran 6 probe runs at that corner and took its 6 tt probes from the tt build's cache.
 
 ## Gate
 
