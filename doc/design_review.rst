@@ -437,7 +437,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 85
      - moderate
      - A hold table's own reference was compared with the shared one at its first point only, where the output settles soonest and the two differ least.
-     - It is run at the table's four corner points and must agree within 1 % at each. In one run of the references and of the hold tables' own references at tt and ss_droop_hot with this change, made by hand outside CI, they differed by 0.024 % at most (hold fall at D 320 ps and CLK 5 ps, ss_droop_hot).
+     - It is run at the table's four corner points and must agree within 1 % at each. In one run outside CI of the references and of the hold tables' own references at tt and ss_droop_hot with this change, they differed by 0.024 % at most (hold fall at D 320 ps and CLK 5 ps, ss_droop_hot).
      - ``tests/constraint.test`` constraint-8.4 (a difference at a corner other than the first fails the table; one at an interior point is not looked at).
    * - 86
      - moderate
@@ -448,7 +448,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - moderate
      - The hold cross-check uses the 1 % flatness limit, and near the pushout knee a 1 % change of the reference can move an offset by more than 0.3 ps.
      - Still open. The measured differences (0.024 % at most at tt and ss_droop_hot) are far inside it, and a tighter limit waits for measurements at more corners.
-     - The hand run named in row 85.
+     - The run outside CI named in row 85.
    * - 88
      - minor
      - What follows a miss, a failed confirmation, a void end run or a reached doubling limit was not written in the rules the reader saw.

@@ -92,7 +92,7 @@ signoff's reference check notes our constraints 18 % from the kit's at the media
 
 ## Planted faults
 
-signoff's faults check applies each patch to a copy of the project and its build and runs its own check. The check rebuilds the grid point of one table nearest that table's first unseen pair (5 by 5 ps for the pair 7.072 by 7.072 ps) as a first point, puts it into the built tt table and sweeps the pair. A first point starts from the 50 ps bracket, so the narrow brackets of the later points do not hide the bisection fault. The table below is from hand runs in patched copies of 273d94e holding the tt library of that build.
+signoff's faults check applies each patch to a copy of the project and its build and runs its own check. The check rebuilds the grid point of one table nearest that table's first unseen pair (5 by 5 ps for the pair 7.072 by 7.072 ps) as a first point, puts it into the built tt table and sweeps the pair. A first point starts from the 50 ps bracket, so the narrow brackets of the later points do not hide the bisection fault. The table below is from runs of both checks in patched copies of 273d94e holding the tt library of that build.
 
 | fault | own check | what it did |
 | --- | --- | --- |
