@@ -148,22 +148,10 @@ proc cost::present {tables names} {
 # The index lines of a skeleton table, those it leaves out taken from its
 # template, one list per variable of the template
 proc cost::table_indices {templates info where file} {
-    set name [dict get $info template]
-    if {![dict exists $templates $name]} {
-        error "cost: $where in $file names template $name, which the library does not define"
+    if {[catch {table::template_indices $templates [dict get $info template] $info $where $file} indices]} {
+        error "cost: $indices"
     }
-    set template [dict get $templates $name]
-    set shape {}
-    for {set position 1} {$position <= [llength [dict get $template variables]]} {incr position} {
-        if {[dict exists $info index_$position]} {
-            lappend shape [dict get $info index_$position]
-        } elseif {[llength [dict get $template index_$position]]} {
-            lappend shape [dict get $template index_$position]
-        } else {
-            error "cost: $where in $file has no index_$position, nor has its template $name"
-        }
-    }
-    return $shape
+    return $indices
 }
 
 # Build records

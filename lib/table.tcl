@@ -182,8 +182,7 @@ proc table::read {library node where file} {
     if {![dict exists $templates $name]} {
         error "$where in $file names template $name, which the library does not define"
     }
-    set template [dict get $templates $name]
-    set variables [dict get $template variables]
+    set variables [dict get $templates $name variables]
     set size [llength $variables]
     if {$size > 2} {
         error "$where in $file is on template $name of $size variables, where 1 or 2 are read"
@@ -196,7 +195,25 @@ proc table::read {library node where file} {
             error "$where in $file has $key, but its template $name has $size variables"
         }
     }
-    for {set position 1} {$position <= $size} {incr position} {
+    set position 0
+    foreach index [template_indices $templates $name $own $where $file] {
+        dict set table index_[incr position] $index
+    }
+
+    dict set table values [values $node $where $file]
+    shape $table
+    return $table
+}
+
+# The index lines of a table on template name, one list per variable of the
+# template: the table's own (own holds index_N lines), else the template's
+proc table::template_indices {templates name own where file} {
+    if {![dict exists $templates $name]} {
+        error "$where in $file names template $name, which the library does not define"
+    }
+    set template [dict get $templates $name]
+    set indices {}
+    for {set position 1} {$position <= [llength [dict get $template variables]]} {incr position} {
         if {[dict exists $own index_$position]} {
             set index [dict get $own index_$position]
         } else {
@@ -205,12 +222,9 @@ proc table::read {library node where file} {
         if {![llength $index]} {
             error "$where in $file has no index_$position, nor has its template $name"
         }
-        dict set table index_$position $index
+        lappend indices $index
     }
-
-    dict set table values [values $node $where $file]
-    shape $table
-    return $table
+    return $indices
 }
 
 # The rows of the one values line of a group, each a list of numbers
