@@ -437,8 +437,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 85
      - moderate
      - A hold table's own reference was compared with the shared one at its first point only, where the output settles soonest and the two differ least.
-     - It is run at the table's four corner points and must agree within 1 % at each. In one run outside CI of the references and of the hold tables' own references at tt and ss_droop_hot with this change, they differed by 0.024 % at most (hold fall at D 320 ps and CLK 5 ps, ss_droop_hot).
-     - ``tests/constraint.test`` constraint-8.4 (a difference at a corner other than the first fails the table; one at an interior point is not looked at).
+     - It is run at the table's four corner points and must agree within 1 % at each. In one run outside CI of the references and of the hold tables' own references at tt and ss_droop_hot, with the code committed as 228c4d2, they differed by 0.024 % at most (hold fall at D 320 ps and CLK 5 ps, ss_droop_hot).
+     - ``tests/constraint.test`` constraint-8.4 (1 % either side of the limit, a difference at a corner other than the first, a void own reference; one at an interior point is not looked at).
    * - 86
      - moderate
      - A point between a row's ends kept the far delay of the row's first end as its own, which compares a run at one clock slew with one at another.

@@ -515,16 +515,16 @@ test constraint-8.3 {a row whose end is 1 % out of flat gets a far run at every 
     set results
 } -result {{{runs 10}} {{runs 11} {D/0/rise_constraint 1 2 miss}}}
 
-test constraint-8.4 {a hold table whose own reference is 1 % away from the shared one at any corner point misses every point; just inside takes the shared one} -body {
+test constraint-8.4 {a hold table whose own reference is 1 % away from the shared one at any corner point, or void, misses every point; just inside takes the shared one} -body {
     set results {}
-    foreach {corner own} {* 50.49 * 50.51 * 49.51 * 49.49 *_d20_c20_* 50.51 *_d10_c20_* 49.49 *_d20_c10_* 50.51} {
+    foreach {corner own} {* 50.49 * 50.51 * 49.51 * 49.49 *_d20_c20_* 50.51 *_d10_c20_* 49.49 *_d20_c10_* 50.51 *_d10_c5_* void} {
         set ::stub_delay [list hold_$corner $own]
         set references [with_stub {constraint::references $stub_context [list [stub_table setup rise] [stub_table hold fall]] 1.0}]
         lappend results [llength [reference_summary $references]]
     }
     set ::stub_delay {}
     set results
-} -result {1 7 1 7 7 7 1}
+} -result {1 7 1 7 7 7 1 7}
 
 # A table found at boundary B: its points' final brackets as a search
 # leaves them, the passing end the first grid offset at or above B
