@@ -71,6 +71,12 @@ alterparam rd4=@rd4@
 alterparam rd5=@rd5@
 alterparam rd6=@rd6@
 reset
+* Breakpoints closer than 1e-18 s are taken as one. After a few ns walked at
+* the largest step, rounding can leave the time a few ulps short of a clock
+* corner; ngspice then steps across the sliver, cuts the next step to a
+* tenth of it and stops with 'timestep too small'. reset restores the
+* deck's own options, so it is set after reset.
+option minbreak=1e-18
 run
 
 *@ driver

@@ -131,9 +131,12 @@ proc build::arc_grid {arc} {
 }
 
 # NLDM tables on the kit's grid and CCS vectors on the cell's CCS grid, from
-# one arc's driver runs. Misses are returned, not thrown, so the caller can
-# name them all, and a table is made only when every point of it ran.
-proc build::driver_tables {grid ccs_grid results} {
+# one arc's driver runs at supply vdd. Misses are returned, not thrown, so
+# the caller can name them all, and a table is made only when every point
+# of it ran. Each vector carries its run's transition, crossing, charge and
+# supply, which the writer checks it against, and worst_slew names the
+# written vector whose own slew lies furthest from its run's.
+proc build::driver_tables {grid ccs_grid results vdd} {
     set misses {}
     set worst_charge 0.0
     dict for {id entry} $results {
@@ -146,7 +149,7 @@ proc build::driver_tables {grid ccs_grid results} {
         }
     }
     if {[llength $misses]} {
-        return [dict create tables {} ccs {} misses $misses worst_charge $worst_charge]
+        return [dict create tables {} ccs {} misses $misses worst_charge $worst_charge worst_slew {}]
     }
 
     set slews [dict get $grid slews]
@@ -163,17 +166,39 @@ proc build::driver_tables {grid ccs_grid results} {
         dict set tables $table [dict create index_1 $slews index_2 $loads values $rows]
     }
     set ccs [dict create rise {} fall {}]
+    set worst_slew {}
     foreach slew [dict get $ccs_grid slews] {
         foreach load [dict get $ccs_grid loads] {
             foreach edge {rise fall} {
                 set data [dict get $results [format s%gc%g $slew $load] result $edge]
                 lassign [dict get $data vector] times currents
                 dict lappend ccs $edge [dict create slew $slew load $load \
-                    reference_time [dict get $data reference_time] times $times currents $currents]
+                    reference_time [dict get $data reference_time] times $times currents $currents \
+                    transition [dict get $data transition] crossing [dict get $data crossing] \
+                    charge [dict get $data charge] vdd $vdd]
+                set worst_slew [worse_slew $worst_slew [dict create error [dict get $data slew_error] \
+                    slew $slew load $load edge $edge]]
             }
         }
     }
-    return [dict create tables $tables ccs $ccs misses {} worst_charge $worst_charge]
+    return [dict create tables $tables ccs $ccs misses {} worst_charge $worst_charge worst_slew $worst_slew]
+}
+
+# The one of two own-slew records {error E slew S load L edge E} whose
+# error is the larger in size, the first on a tie; an empty one loses
+proc build::worse_slew {first second} {
+    foreach record [list $first $second] {
+        if {$record ne "" && ![string is double -strict [dict get $record error]]} {
+            error "own slew error '[dict get $record error]' is not a number"
+        }
+    }
+    if {$first eq ""} {
+        return $second
+    }
+    if {$second eq "" || abs([dict get $first error]) >= abs([dict get $second error])} {
+        return $first
+    }
+    return $second
 }
 
 # The measurement context of CELL at CORNER, from the kit's TT Liberty of
@@ -208,8 +233,8 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     }
     set misses {}
     set measured [dict create pins {} arcs {}]
-    set summary [dict create cell $cell corner $corner_name worst_charge 0.0 receiver_states {} \
-        constraints {} constraints_left_out {}]
+    set summary [dict create cell $cell corner $corner_name worst_charge 0.0 worst_slew {} \
+        receiver_states {} constraints {} constraints_left_out {}]
 
     foreach item [dict get $plan driver_arcs] {
         lassign $item pin index arc
@@ -219,10 +244,11 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
             slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
             loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
         set results [spice::in_phase driver {driver::characterise $context $run_grid}]
-        set tables [driver_tables $grid $ccs_grid $results]
+        set tables [driver_tables $grid $ccs_grid $results [dict get $corner vdd]]
         lappend misses {*}[dict get $tables misses]
         dict set measured arcs $pin/$index [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
         dict set summary worst_charge [expr {max([dict get $summary worst_charge], [dict get $tables worst_charge])}]
+        dict set summary worst_slew [worse_slew [dict get $summary worst_slew] [dict get $tables worst_slew]]
     }
 
     dict for {pin data} [dict get $skeleton pins] {
@@ -268,7 +294,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
             }
         }
         dict set summary constraints_left_out $left
-        set constraint_note "setup and hold: $criterion criterion, output load [constraint::load $skeleton] fF (the smallest of the kit index)"
+        set constraint_note "setup and hold: $criterion criterion, output load [capture::load $skeleton] fF (the smallest of the kit index)"
         lappend step_notes {*}[step_notes [dict get $constraints checks]]
     }
 
@@ -283,7 +309,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         error "$cell at $corner_name has [llength $misses] misses and no pending row $key:\n  [join $misses "\n  "]"
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
-        $constraint_note {*}$step_notes]
+        [slew_note [dict get $summary worst_slew]] $constraint_note {*}$step_notes]
     foreach line [dict get $summary constraints_left_out] {
         lappend header "left out: $line"
     }
@@ -294,6 +320,15 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     dict set summary fragment $fragment
     dict set summary size [file size $fragment]
     return $summary
+}
+
+# The fragment header's and the build's line on the written vectors
+proc build::slew_note {worst} {
+    if {$worst eq ""} {
+        return "CCS vectors: none written"
+    }
+    return [format "CCS vectors: worst own slew %+.3f %% of its run's (%g ps, %g fF, %s)" \
+        [expr {100 * [dict get $worst error]}] [dict get $worst slew] [dict get $worst load] [dict get $worst edge]]
 }
 
 # Merge the fragments of the listed cells; a cell without a fragment must

@@ -974,13 +974,13 @@ proc compare::constraint_items {context criterion checks} {
         set kind [dict get $roles kind]
         set edge [dict get $roles edge]
         lassign [dict get $check pair] constrained related_slew
-        set base [constraint::offset_base [deck::ramp $conventions $related_slew rise] \
+        set base [capture::offset_base [deck::ramp $conventions $related_slew rise] \
             [deck::ramp $conventions $constrained $edge]]
         set table [dict create kind $kind edge $edge index_1 [list $constrained] index_2 [list $related_slew]]
         lappend plans [dict create related $related inverted $inverted table $table \
             expect [constraint_levels $kind $edge $inverted $vdd] \
             offsets [sweep_offsets $base [dict get $check value]] \
-            reference_offset [lindex [constraint::reference_offsets $conventions $related_slew $constrained $edge] 0]]
+            reference_offset [lindex [capture::reference_offsets $conventions $related_slew $constrained $edge] 0]]
     }
 
     # References
@@ -991,14 +991,14 @@ proc compare::constraint_items {context criterion checks} {
         foreach check $checks plan $plans {
             set offset [dict get $plan reference_offset]
             set id [constraint_run_id gate_ref $check $offset]
-            set point [constraint::point $context $id \
+            set point [capture::point $context $id \
                 [list [constraint::spec [dict get $plan table] 0 0 $offset]] 1.0 $tmax]
             dict lappend batches [dict get $plan inverted] $point
         }
         set results [dict create]
         dict for {inverted points} $batches {
             set results [dict merge $results [deck::run_points $context $points \
-                [list compare::constraint_reference_post $inverted] [list constraint::remake $context]]]
+                [list compare::constraint_reference_post $inverted] [list capture::remake $context]]]
         }
         set references {}
         set factors {}
@@ -1017,11 +1017,11 @@ proc compare::constraint_items {context criterion checks} {
     set points {}
     foreach check $checks plan $plans factor $factors {
         foreach offset [dict get $plan offsets] {
-            lappend points [constraint::point $context [constraint_run_id gate $check $offset] \
+            lappend points [capture::point $context [constraint_run_id gate $check $offset] \
                 [list [constraint::spec [dict get $plan table] 0 0 $offset]] $factor $tmax]
         }
     }
-    set results [deck::run_points $context $points compare::constraint_post [list constraint::remake $context]]
+    set results [deck::run_points $context $points compare::constraint_post [list capture::remake $context]]
     set items {}
     foreach check $checks plan $plans reference $references {
         set outcomes [lmap offset [dict get $plan offsets] {

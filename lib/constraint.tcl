@@ -1,11 +1,10 @@
 # Setup and hold by bisection on the data to clock offset, judged by the
-# pushout or the pass-fail criterion. Every capture is preceded by its own
-# state-setting clock cycle, and each search run is a transient of its own.
-# Offsets count so that a larger one gives the data more margin: setup is
-# clock 50 % minus data 50 %, hold is data 50 % minus clock 50 %.
+# pushout or the pass-fail criterion. The runs themselves are built and read
+# by lib/capture.tcl; what searches and judges stays here, outside the
+# result cache's key.
 
 package require allcorner::deck
-package require allcorner::receiver
+package require allcorner::capture
 package provide allcorner::constraint 1.0
 
 namespace eval constraint {
@@ -21,18 +20,7 @@ namespace eval constraint {
     variable confirm 2.0
     # Judgement
     variable pushout 1.10
-    variable level_share 0.10
     variable flatness 0.01
-    variable flat_shift 100.0
-    # Stimulus (ps). The capture's low clock phase is the ample-margin
-    # distance: both half ramps plus phase_margin.
-    variable phase_margin 150.0
-    variable settle 120.0
-    variable window 150.0
-    variable state_high 60.0
-    variable data_lead 50.0
-    variable edge_gap 20.0
-    variable start 40.0
     # Maximum step of references and searches, and of the second simulation
     # that must put each table's extreme points within check_margin of the
     # bracket the search ended on
@@ -71,314 +59,18 @@ proc constraint::table_roles {timing_type table} {
     return [dict create kind $kind edge $edge]
 }
 
-# Data levels of a capture (1 or 0): the new level the data edge goes to,
-# the value that must be stored, and the prior value the state-setting
-# cycle stores, which is its opposite
-proc constraint::levels {kind edge} {
-    set new [expr {$edge eq "rise"}]
-    switch -- $kind {
-        setup {set stored $new}
-        hold {set stored [expr {!$new}]}
-        default {error "constraint: no kind $kind"}
-    }
-    return [dict create new $new stored $stored prior [expr {!$stored}]]
-}
-
-# Whether the output pin shows the stored data inverted, from the ff group
-# and the output's function: {PIN INVERTED}
-proc constraint::output {skeleton} {
-    set flops [lmap group [dict get $skeleton state] {
-        if {[dict get $group type] ne "ff"} continue
-        set group
-    }]
-    if {[llength $flops] != 1} {
-        error "constraint: [dict get $skeleton cell] has [llength $flops] ff groups, not one"
-    }
-    set flop [lindex $flops 0]
-    if {![regexp {^(!?)D$} [dict get $flop attrs next_state] -> negated]} {
-        error "constraint: next_state [dict get $flop attrs next_state] is not handled"
-    }
-    lassign [dict get $flop names] true_name false_name
-    set outputs {}
-    dict for {pin data} [dict get $skeleton pins] {
-        if {[dict get $data direction] eq "output"} {
-            lappend outputs $pin [dict get $data function]
-        }
-    }
-    if {[llength $outputs] != 2} {
-        error "constraint: [dict get $skeleton cell] has [expr {[llength $outputs] / 2}] outputs, not one"
-    }
-    lassign $outputs pin function
-    switch -- $function \
-        $true_name {set inverted [expr {$negated eq "!"}]} \
-        $false_name {set inverted [expr {$negated ne "!"}]} \
-        default {error "constraint: output function $function is not handled"}
-    return [list $pin $inverted]
-}
-
-# The smallest load of the kit's delay index: every constraint run,
-# reference and sweep uses it
-proc constraint::load {skeleton} {
-    return [lindex [receiver::output_loads $skeleton] 0]
-}
-
-# Stimulus
-
-# Offsets that place the data edge on the print-step grid: BASE + k * step
-proc constraint::offset_base {clock_ramp data_ramp} {
-    set half [expr {($clock_ramp - $data_ramp) / 2.0}]
-    return [expr {$half - [deck::grid $half]}]
-}
-
-proc constraint::offset {base steps} {
-    return [expr {$base + $steps * $deck::step}]
-}
-
-proc constraint::steps {base offset} {
-    return [expr {round(($offset - $base) / $deck::step)}]
-}
-
-# The capture's low clock phase: a setup reference puts the data edge this
-# far before the capturing edge, a hold reference this far after it
-proc constraint::phase {clock_ramp data_ramp} {
-    variable phase_margin
-    return [deck::grid [expr {$clock_ramp / 2.0 + $data_ramp / 2.0 + $phase_margin}]]
-}
-
-# Reference offset and its flatness run, on the offset grid
-proc constraint::reference_offsets {conventions related constrained edge} {
-    variable flat_shift
-    set clock_ramp [deck::ramp $conventions $related rise]
-    set data_ramp [deck::ramp $conventions $constrained $edge]
-    set base [offset_base $clock_ramp $data_ramp]
-    set near [offset $base [steps $base [phase $clock_ramp $data_ramp]]]
-    return [list $near [offset $base [steps $base [expr {$near + $flat_shift}]]]]
-}
-
-# One capture's edges, in ps from the start of the capturing clock ramp:
-#   spec  {kind setup|hold edge rise|fall related SLEW constrained SLEW offset PS}
-# Clock edges are {start ramp}, data edges {level start ramp}.
-proc constraint::capture_plan {conventions fast_slew spec factor} {
-    variable settle
-    variable window
-    variable state_high
-    variable data_lead
-    variable edge_gap
-    foreach key {kind edge related constrained offset} {
-        if {![dict exists $spec $key]} {
-            error "constraint: capture has no $key"
-        }
-        set $key [dict get $spec $key]
-    }
-    set levels [levels $kind $edge]
-    set fast [deck::ramp $conventions $fast_slew rise]
-    set clock_ramp [deck::ramp $conventions $related rise]
-    set data_ramp [deck::ramp $conventions $constrained $edge]
-    set middle [expr {$clock_ramp / 2.0}]
-    set phase [phase $clock_ramp $data_ramp]
-
-    # Data edges of the capture
-    set fall_start [deck::grid [expr {$middle - $phase - $fast / 2.0}]]
-    if {$kind eq "setup"} {
-        set data_start [expr {$middle - $offset - $data_ramp / 2.0}]
-        set data [list [list [dict get $levels new] $data_start $data_ramp]]
-    } else {
-        set data_start [expr {$middle + $offset - $data_ramp / 2.0}]
-        set old_start [expr {min($fall_start, [deck::grid [expr {$data_start - $fast - $edge_gap}]])}]
-        set data [list [list [dict get $levels stored] $old_start $fast] \
-            [list [dict get $levels new] $data_start $data_ramp]]
-    }
-    deck::ps $data_start
-
-    # The state-setting cycle ends before the capture's first ramp, where
-    # the output is read
-    set first [expr {min(0.0, [lindex $data 0 1])}]
-    set read [expr {$first - 1.0}]
-    set rise_middle [expr {min($middle - $phase - $state_high, $read - $factor * $settle)}]
-    set rise_start [deck::grid [expr {$rise_middle - $fast / 2.0}]]
-    set data_end [expr {max([lindex $data end 1] + [lindex $data end 2], [lindex $data 0 1] + [lindex $data 0 2])}]
-    set window_end [deck::grid [expr {max($clock_ramp + $factor * $window, $data_end + $edge_gap)}]]
-    return [dict create levels $levels fast $fast phase $phase \
-        state [list [list $rise_start $fast] [list $fall_start $fast]] \
-        clock [list 0.0 $clock_ramp] data $data \
-        data_start $data_start data_ramp $data_ramp read $read window_end $window_end \
-        lead [expr {$rise_start - $data_lead - $fast}]]
-}
-
-# Stimulus of one run of one or more captures, each after its own
-# state-setting cycle: {times TIMES tstop T captures {CAPTURE ...}} where
-# each capture gives its clock, data, read and window times and the
-# output's prior and stored levels in V
-proc constraint::stimulus {conventions skeleton vdd fast_slew specs factor} {
-    variable start
-    variable edge_gap
-    lassign [output $skeleton] pin inverted
-    set clock_edges {}
-    set data_edges {}
-    set clock_level 0
-    set data_level 0
-    set free $start
-    set captures {}
-    foreach spec $specs {
-        set plan [capture_plan $conventions $fast_slew $spec $factor]
-        set levels [dict get $plan levels]
-        set fast [dict get $plan fast]
-
-        # Edges relative to the capturing clock ramp
-        set clock {}
-        set data {}
-        lassign [dict get $plan state] rise fall
-        if {$clock_level} {
-            lappend clock [list [deck::grid [expr {[lindex $rise 0] - $fast - $constraint::state_high}]] $fast]
-        }
-        lappend clock $rise $fall [dict get $plan clock]
-        if {$data_level != [dict get $levels prior]} {
-            lappend data [list [dict get $levels prior] [dict get $plan lead] $fast]
-        }
-        lappend data {*}[dict get $plan data]
-        set earliest [lindex $clock 0 0]
-        if {[llength $data]} {
-            set earliest [expr {min($earliest, [lindex $data 0 1])}]
-        }
-        set shift [expr {ceil(($free - $earliest) / $deck::step - 1e-6) * $deck::step}]
-
-        foreach edge $clock {
-            lassign $edge at ramp
-            lappend clock_edges [list [expr {$at + $shift}] $ramp]
-        }
-        foreach edge $data {
-            lassign $edge level at ramp
-            if {$level == $data_level} {
-                error "constraint: data edge to $level follows a data level of $level"
-            }
-            set data_level $level
-            lappend data_edges [list [expr {$at + $shift}] $ramp]
-        }
-        set clock_level 1
-        set prior [expr {[dict get $levels prior] ^ $inverted}]
-        set stored [expr {[dict get $levels stored] ^ $inverted}]
-        lappend captures [dict create output $pin \
-            clock_start $shift clock_ramp [lindex [dict get $plan clock] 1] \
-            data_start [expr {[dict get $plan data_start] + $shift}] data_ramp [dict get $plan data_ramp] \
-            data_edge [expr {[dict get $levels new] ? "rise" : "fall"}] \
-            read [expr {[dict get $plan read] + $shift}] window_end [expr {[dict get $plan window_end] + $shift}] \
-            prior [expr {$prior * $vdd}] stored [expr {$stored * $vdd}] \
-            edge [expr {$stored ? "rise" : "fall"}]]
-        set free [expr {[dict get $plan window_end] + $shift + $edge_gap}]
-    }
-    set times [dict create]
-    set number 0
-    foreach edge $clock_edges {
-        dict set times c[incr number] $edge
-    }
-    set number 0
-    foreach edge $data_edges {
-        dict set times d[incr number] $edge
-    }
-    return [dict create times $times tstop [expr {[dict get [lindex $captures end] window_end] + 1.0}] \
-        captures $captures]
-}
-
-# One run: its captures in a transient of its own
-proc constraint::point {context id specs factor tmax} {
-    set conventions [dict get $context conventions]
-    set skeleton [dict get $context skeleton]
-    set vdd [dict get $context corner vdd]
-    set fast [lindex [receiver::pin_slews $skeleton CLK] 0]
-    set stimulus [stimulus $conventions $skeleton $vdd $fast $specs $factor]
-    set control [deck::stimulus_control $context [dict get $stimulus times] \
-        [dict get $stimulus tstop] [load $skeleton] $tmax]
-    append control [deck::section $context capture]
-    return [dict create id $id specs $specs factor $factor tmax $tmax control $control vdd $vdd \
-        sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] captures [dict get $stimulus captures]]
-}
-
-proc constraint::remake {context point change} {
-    return [point $context [dict get $point id] [dict get $point specs] \
-        [dict get $change factor] [dict get $change tmax]]
-}
-
-# Measurement
-
-# Value of a sampled waveform at time t (ps)
-proc constraint::value_at {times values t} {
-    set index [lsearch -sorted -real -bisect $times $t]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "time $t ps lies outside the waveform"
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
-    return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
-# First crossing of level in direction rise or fall within [from, to] (ps);
-# empty when there is none
-proc constraint::crossing {times values level direction from to} {
-    set index [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
-    set count [llength $times]
-    for {} {$index < $count - 1} {incr index} {
-        set t0 [lindex $times $index]
-        if {$t0 > $to} {
-            break
-        }
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        set through [expr {$direction eq "rise" ? $v0 < $level && $v1 >= $level : $v0 > $level && $v1 <= $level}]
-        if {$through} {
-            set t1 [lindex $times [expr {$index + 1}]]
-            set t [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
-            if {$t >= $from && $t <= $to} {
-                return $t
-            }
-        }
-    }
-    return {}
-}
-
-# Crossings and levels of every capture of a run, in ps and V. The clock and
-# data crossings are stimulus and must be found; the output's are recorded
-# whether or not they happened.
-proc constraint::post {point values wave} {
-    set vdd [dict get $point vdd]
-    set middle [expr {$vdd / 2.0}]
-    lassign [spice::read_wave $wave 3] seconds clock data output
-    set times [lmap t $seconds {expr {$t * 1e12}}]
-    set measured {}
-    foreach capture [dict get $point captures] {
-        set clock_start [dict get $capture clock_start]
-        set clock_end [expr {$clock_start + [dict get $capture clock_ramp]}]
-        set clock_at [crossing $times $clock $middle rise $clock_start $clock_end]
-        set data_start [dict get $capture data_start]
-        set data_at [crossing $times $data $middle [dict get $capture data_edge] \
-            $data_start [expr {$data_start + [dict get $capture data_ramp]}]]
-        if {$clock_at eq "" || $data_at eq ""} {
-            error "stimulus: clock or data never crosses 50 % within its ramp"
-        }
-        set end [dict get $capture window_end]
-        lappend measured [dict create clock $clock_at data $data_at \
-            read [value_at $times $output [dict get $capture read]] \
-            final [value_at $times $output $end] \
-            rise [crossing $times $output $middle rise $clock_at $end] \
-            fall [crossing $times $output $middle fall $clock_at $end]]
-    }
-    return $measured
-}
-
 # Judgement
 
 # pass, fail or void for one capture's recorded values. The output must
 # hold the prior level where the state-setting cycle ends, or the run tells
 # nothing. A missing judged edge is a fail.
 proc constraint::judge {criterion capture measured vdd reference} {
-    variable level_share
     variable pushout
     variable criteria
     if {$criterion ni $criteria} {
         error "constraint: no criterion '$criterion' (known: [join $criteria {, }])"
     }
-    set limit [expr {$level_share * $vdd}]
+    set limit [expr {$capture::level_share * $vdd}]
     if {abs([dict get $measured read] - [dict get $capture prior]) > $limit} {
         return void
     }
@@ -396,21 +88,6 @@ proc constraint::judge {criterion capture measured vdd reference} {
         }
     }
     return pass
-}
-
-# Clock-to-output delay of a reference run on its judged edge. An output
-# that has not made that edge by the window's end asks for a longer window.
-proc constraint::reference_delay {capture measured vdd} {
-    variable level_share
-    set edge [dict get $capture edge]
-    if {abs([dict get $measured read] - [dict get $capture prior]) > $level_share * $vdd} {
-        error "prior state: output at [format %.3f [dict get $measured read]] V where the state-setting cycle ends"
-    }
-    if {[dict get $measured $edge] eq ""
-            || abs([dict get $measured final] - [dict get $capture stored]) > $level_share * $vdd} {
-        error "unsettled: the reference output makes no settled $edge edge in its window"
-    }
-    return [expr {[dict get $measured $edge] - [dict get $measured clock]}]
 }
 
 # A reference is flat when the run further out gives its delay within 1 %
@@ -666,7 +343,7 @@ proc constraint::run_id {table spec} {
 # output edge, share it at each slew pair (setup rise and hold fall of a
 # flip-flop).
 proc constraint::reference_spec {table row column offset} {
-    set levels [levels [dict get $table kind] [dict get $table edge]]
+    set levels [capture::levels [dict get $table kind] [dict get $table edge]]
     return [dict create kind setup edge [expr {[dict get $levels stored] ? "rise" : "fall"}] \
         constrained [lindex [dict get $table index_1] $row] \
         related [lindex [dict get $table index_2] $column] offset $offset]
@@ -685,8 +362,8 @@ proc constraint::reference_id {part table spec timed tmax} {
 # The output edge a capture of the table times: the stored value as the
 # output shows it
 proc constraint::timed_edge {skeleton table} {
-    lassign [output $skeleton] pin inverted
-    set stored [dict get [levels [dict get $table kind] [dict get $table edge]] stored]
+    lassign [capture::output $skeleton] pin inverted
+    set stored [dict get [capture::levels [dict get $table kind] [dict get $table edge]] stored]
     return [expr {$stored ^ $inverted ? "rise" : "fall"}]
 }
 
@@ -829,11 +506,11 @@ proc constraint::row_far_result {results ends} {
 proc constraint::reference_run {context table row column part tmax} {
     set conventions [dict get $context conventions]
     set spec [reference_spec $table $row $column 0.0]
-    set offsets [reference_offsets $conventions [dict get $spec related] \
+    set offsets [capture::reference_offsets $conventions [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]]
     dict set spec offset [lindex $offsets [expr {$part eq "near" ? 0 : 1}]]
     set id [reference_id $part $table $spec [timed_edge [dict get $context skeleton] $table] $tmax]
-    return [list $id [point $context $id [list $spec] 1.0 $tmax]]
+    return [list $id [capture::point $context $id [list $spec] 1.0 $tmax]]
 }
 
 # A hold table's own reference at one of its points: the old data stored,
@@ -841,15 +518,15 @@ proc constraint::reference_run {context table row column part tmax} {
 proc constraint::hold_reference_run {context table row column tmax} {
     set conventions [dict get $context conventions]
     set spec [spec $table $row $column 0.0]
-    dict set spec offset [lindex [reference_offsets $conventions [dict get $spec related] \
+    dict set spec offset [lindex [capture::reference_offsets $conventions [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]] 0]
     set id hold_[run_id $table $spec][format _t%g $tmax]
-    return [list $id [point $context $id [list $spec] 1.0 $tmax]]
+    return [list $id [capture::point $context $id [list $spec] 1.0 $tmax]]
 }
 
 proc constraint::run_references {context points} {
-    return [deck::run_points $context [dict values $points] constraint::reference_post \
-        [list constraint::remake $context]]
+    return [deck::run_points $context [dict values $points] capture::reference_post \
+        [list capture::remake $context]]
 }
 
 # A point's reference from its near run and the far run that judges its
@@ -878,14 +555,6 @@ proc constraint::reference_entry {near far own} {
     return [dict set entry far $far_delay]
 }
 
-# The reference delay and the window factor it needed, which the point's
-# search runs take too
-proc constraint::reference_post {point values wave} {
-    set measured [post $point $values $wave]
-    return [dict create delay [reference_delay [lindex [dict get $point captures] 0] [lindex $measured 0] \
-        [dict get $point vdd]] factor [dict get $point factor]]
-}
-
 # Searches
 
 # The judge of search_all for real runs: each request is a run at its
@@ -898,12 +567,12 @@ proc constraint::search_runs {context criterion meta requests} {
         lassign $request id steps
         set info [dict get $meta $id]
         set spec [dict get $info spec]
-        dict set spec offset [offset [dict get $info base] $steps]
+        dict set spec offset [capture::offset [dict get $info base] $steps]
         set run [run_id [dict get $info table] $spec][format _t%g [dict get $info tmax]]
-        lappend points [point $context $run [list $spec] [dict get $info factor] [dict get $info tmax]]
+        lappend points [capture::point $context $run [list $spec] [dict get $info factor] [dict get $info tmax]]
         dict set asked $request $run
     }
-    set results [deck::run_points $context $points constraint::post [list constraint::remake $context]]
+    set results [deck::run_points $context $points capture::post [list capture::remake $context]]
     set vdd [dict get $context corner vdd]
     set outcomes [dict create]
     foreach point $points {
@@ -967,14 +636,14 @@ proc constraint::find {context criterion tables tmax} {
                     set reference [dict get $entry delay]
                     set factor [dict get $entry factor]
                 }
-                set base [offset_base [deck::ramp $conventions [dict get $spec related] rise] \
+                set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] rise] \
                     [deck::ramp $conventions [dict get $spec constrained] [dict get $spec edge]]]
                 set prediction [predict [expr {[dict exists $found $key] ? [dict get $found $key] : {}}] \
                     $row $column [dict get $table index_1] [dict get $table index_2]]
                 if {$prediction eq ""} {
-                    set search [search_new [steps $base 0.0] [expr {$first_half / $deck::step}] $deck::step]
+                    set search [search_new [capture::steps $base 0.0] [expr {$first_half / $deck::step}] $deck::step]
                 } else {
-                    set search [search_new [steps $base [dict get $prediction centre]] \
+                    set search [search_new [capture::steps $base [dict get $prediction centre]] \
                         [expr {[dict get $prediction half] / $deck::step}] $deck::step]
                 }
                 set id $key/$row/$column
@@ -996,10 +665,10 @@ proc constraint::find {context criterion tables tmax} {
                 reference [dict get $info reference] factor [dict get $info factor] \
                 table [table_label [dict get $info table]]]
             if {$status eq "found"} {
-                set value [offset [dict get $info base] [dict get $search result]]
+                set value [capture::offset [dict get $info base] [dict get $search result]]
                 dict set found $key $row $column $value
                 dict set entry value $value
-                dict set entry bracket [list [offset [dict get $info base] [dict get $search fail]] $value]
+                dict set entry bracket [list [capture::offset [dict get $info base] [dict get $search fail]] $value]
             } else {
                 dict lappend misses $key "[point_name [dict get $info table] [dict get $info spec]]: search $status"
             }
@@ -1055,10 +724,10 @@ proc constraint::step_check {context criterion tables points tmax} {
             set entry [dict get $points $key $row $column]
             lassign [dict get $entry bracket] fail pass
             set spec [spec $table $row $column 0.0]
-            set base [offset_base [deck::ramp $conventions [dict get $spec related] rise] \
+            set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] rise] \
                 [deck::ramp $conventions [dict get $spec constrained] [dict get $spec edge]]]
             dict set extremes $key/$row/$column [dict create key $key row $row column $column \
-                table $table spec $spec base $base fail [steps $base $fail] pass [steps $base $pass] \
+                table $table spec $spec base $base fail [capture::steps $base $fail] pass [capture::steps $base $pass] \
                 reference [dict get $entry reference] factor [dict get $entry factor] tmax $tmax]
         }
         dict set checked $key [dict create points [llength [extreme_points $table]] disagree {}]
@@ -1115,7 +784,7 @@ proc constraint::step_check {context criterion tables points tmax} {
         foreach side {pass fail} steps [list [expr {[dict get $extreme pass] + $apart}] \
                 [expr {[dict get $extreme fail] - $apart}]] {
             set spec [dict get $extreme spec]
-            dict set spec offset [offset [dict get $extreme base] $steps]
+            dict set spec offset [capture::offset [dict get $extreme base] $steps]
             set run [run_id $table $spec][format _t%g $check_tmax]
             lappend asked [dict create extreme $id side $side run $run spec $spec reference $reference_id]
         }
@@ -1130,11 +799,11 @@ proc constraint::step_check {context criterion tables points tmax} {
         if {$reference ne "" && [dict exists $references $reference result]} {
             set factor [dict get $references $reference result factor]
         }
-        lappend batch [point $context [dict get $item run] [list [dict get $item spec]] $factor $check_tmax]
+        lappend batch [capture::point $context [dict get $item run] [list [dict get $item spec]] $factor $check_tmax]
     }
     incr runs [expr {[llength $batch] + [dict size $reference_points]}]
-    set results [spice::in_phase step_check {deck::run_points $context $batch constraint::post \
-        [list constraint::remake $context]}]
+    set results [spice::in_phase step_check {deck::run_points $context $batch capture::post \
+        [list capture::remake $context]}]
     foreach point $batch {
         set by_id([dict get $point id]) $point
     }

@@ -2,30 +2,21 @@
 
 package require allcorner::deck
 package require allcorner::numeric
+package require allcorner::vector
 package require allcorner::corner
 package provide allcorner::driver 1.0
 
 namespace eval driver {
-    # Vector reduction limits
-    variable max_points 12
-    variable charge_tolerance 0.01
-    variable crossing_tolerance_ps 0.2
     # Simulated charge against load times swing
     variable cv_tolerance 0.02
     # Output at the ends of an edge window, as a share of the supply
     variable settle_fraction 0.005
-    # Half the charge against the 50 % crossing of the simulated waveform
+    # The dense charge against ngspice's crossings of the thresholds (ps)
     variable start_tolerance_ps 0.05
     # Largest time step of a first run (ps)
     variable tmax 0.5
-    # Corner the settling windows were set for, and the window factor of the
-    # probe runs that measure a corner against it
-    # Breakpoints closer than this (s) are taken as one. After a few ns
-    # walked at the largest step, rounding can leave the time a few ulps
-    # short of a clock corner. ngspice then steps across the sliver, cuts the
-    # next step to a tenth of it and stops with 'timestep too small'. It is
-    # set after reset, which restores the deck's own options.
-    variable minbreak 1e-18
+    # Printed step of a vector's times (ps)
+    variable time_step 0.01
 }
 
 # Stimulus of one driver point of a flop that captures on the rising clock
@@ -72,19 +63,18 @@ proc driver::point {context arc slew load factor tmax} {
     set stimulus [flop_stimulus $conventions $fast $slew $load $factor]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
-    if {[regsub -all -line {^reset$} $control "reset\noption minbreak=$driver::minbreak" control] != 1} {
-        error "stimulus section has no single 'reset' line to set minbreak after"
-    }
+    set levels [dict create]
     dict for {edge window} [dict get $stimulus windows] {
-        set levels [thresholds $conventions $vdd $edge]
+        dict set levels $edge [thresholds $conventions $vdd $edge]
         append control [spice::render [deck::section $context driver] [dict create \
-            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] vin [dict get $levels vin] \
-            vmid [dict get $levels vout] vlo [dict get $levels vlo] vhi [dict get $levels vhi]]]
+            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
+            vin [dict get $levels $edge vin] vmid [dict get $levels $edge vout] \
+            vlo [dict get $levels $edge vlo] vhi [dict get $levels $edge vhi]]]
     }
     append control [deck::section $context driver_wave]
     return [dict create id [format s%gc%g $slew $load] slew $slew load $load factor $factor tmax $tmax \
         control $control sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
-        windows [dict get $stimulus windows] vdd $vdd]
+        windows [dict get $stimulus windows] levels $levels vdd $vdd]
 }
 
 # Post-processing of a finished driver run: NLDM values and the reduced vector
@@ -146,17 +136,21 @@ proc driver::post {point values wave} {
                 lappend window_currents [expr {$i * 1e3}]
             }
         }
-        set dense [integral $window_times $window_currents]
+        set dense [vector::integral $window_times $window_currents]
         if {abs($dense - $charge) > 0.005 * abs($charge)} {
             error "waveform charge $dense fC disagrees with the measured $charge fC"
         }
-        # The output must start on the rail: a tail of the previous edge
-        # shifts the charge that reaches 50 % against the measured crossing
         set crossing [expr {$out * 1e12 - $start_ps}]
-        set charge_time [charge_crossing $window_times $window_currents [expr {0.5 * $sign * $cv}]]
-        if {$charge_time eq "" || abs($charge_time - $crossing) > $start_tolerance_ps} {
-            error "unsettled: output $edge reaches half its charge at $charge_time ps, against the 50 % crossing at $crossing ps"
+
+        # The slew thresholds and 50 % as ngspice crossed them, each with
+        # its share of the swing
+        set anchors {}
+        foreach {level time} [list vlo $s10 vout $out vhi $s90] {
+            lappend anchors [list [expr {$time * 1e12 - $start_ps}] \
+                [expr {$sign * ([dict get $point levels $edge $level] - $before) / $vdd}]]
         }
+        set anchors [lsort -real -index 0 $anchors]
+        check_anchors $window_times $window_currents $anchors $sign $cv $transition $edge
         # The vector starts where the output leaves its rail, not at the
         # clock's ramp, because OpenSTA takes a vector's first point as the
         # start of the output's edge. From a lead that first pushed the output
@@ -172,64 +166,37 @@ proc driver::post {point values wave} {
                 lappend kept_currents $i
             }
         }
-        set vector [reduce $kept_times $kept_currents $load $vdd $sign $crossing]
-        check_onward {*}$vector $sign
+        set run [dict create load $load vdd $vdd sign $sign charge $charge crossing $crossing \
+            transition $transition from [lindex $anchors 0 1] middle [lindex $anchors 1 1] \
+            to [lindex $anchors end 1] anchors $anchors]
+        set vector [reduce $kept_times $kept_currents $run]
         dict set result $edge [dict create delay $delay transition $transition \
             charge $charge charge_error $charge_error \
             reference_time [expr {$in * 1e12 - $start_ps}] crossing $crossing \
-            vector $vector]
+            vector [list [dict get $vector times] [dict get $vector currents]] \
+            slew_error [dict get $vector errors slew_error]]
     }
     return $result
 }
 
-# Trapezoidal charge of a piecewise-linear current (ps and mA give fC)
-proc driver::integral {times currents} {
-    set total 0.0
-    set previous_t {}
-    foreach t $times i $currents {
-        if {$previous_t ne ""} {
-            set total [expr {$total + 0.5 * ($i + $previous_i) * ($t - $previous_t)}]
+# The output must start on the rail: a tail of the previous edge shifts
+# the charge that reaches each threshold against ngspice's crossing of it.
+# The dense charge must reach each anchor's share of the swing within
+# start_tolerance_ps, or a thousandth of the transition where that is more,
+# of the anchor's time, so the vector is never bent to a crossing its own
+# waveform does not make.
+proc driver::check_anchors {times currents anchors sign cv transition edge} {
+    variable start_tolerance_ps
+    set tolerance [expr {max($start_tolerance_ps, 0.001 * $transition)}]
+    foreach anchor $anchors {
+        lassign $anchor time share
+        set reached [vector::charge_crossing $times $currents [expr {$sign * $share * $cv}]]
+        if {$reached eq "" || abs($reached - $time) > $tolerance} {
+            error [format "unsettled: output %s reaches %g %% of its charge at %s ps, against the crossing at %.3f ps" \
+                $edge [expr {100 * $share}] [expr {$reached eq "" ? "no time" : [format %.3f $reached]}] $time]
         }
-        set previous_t $t
-        set previous_i $i
     }
-    return $total
-}
-
-# Time at which the charge of a piecewise-linear current first reaches
-# target (same sign as the current); empty when it never does
-proc driver::charge_crossing {times currents target} {
-    set total 0.0
-    set previous_t {}
-    foreach t $times i $currents {
-        if {$previous_t ne ""} {
-            set step [expr {0.5 * ($i + $previous_i) * ($t - $previous_t)}]
-            set reached [expr {$target >= 0 ? $total + $step >= $target : $total + $step <= $target}]
-            if {$reached && $step != 0} {
-                # Solve the quadratic charge of the segment for the remainder
-                set need [expr {double($target) - $total}]
-                set h [expr {double($t) - $previous_t}]
-                set slope [expr {($i - double($previous_i)) / $h}]
-                if {abs($slope) < 1e-15} {
-                    return [expr {$previous_t + $need / $previous_i}]
-                }
-                set disc [expr {$previous_i * $previous_i + 2.0 * $slope * $need}]
-                if {$disc < 0} {
-                    set disc 0.0
-                }
-                set root [expr {sqrt($disc)}]
-                set x [expr {(-$previous_i + $root) / $slope}]
-                if {$x < 0 || $x > $h} {
-                    set x [expr {(-$previous_i - $root) / $slope}]
-                }
-                return [expr {$previous_t + min(max($x, 0.0), $h)}]
-            }
-            set total [expr {$total + $step}]
-        }
-        set previous_t $t
-        set previous_i $i
-    }
-    return {}
+    return
 }
 
 # Last time before the 50 % crossing at which the charge delivered since
@@ -278,50 +245,72 @@ proc driver::onset {times currents sign crossing} {
     return $onset
 }
 
-# A written vector must drive its edge from its first point on: its first
-# current flows the edge's way and its charge grows over every segment but
-# the last, whose end OpenSTA sets to the rail anyway
-proc driver::check_onward {times currents sign} {
-    if {[llength $times] < 2 || [llength $times] != [llength $currents]} {
-        error "vector needs matching times and currents"
-    }
-    if {$sign * [lindex $currents 0] <= 0} {
-        error "vector starts at [lindex $times 0] ps with current [lindex $currents 0] mA, which does not drive its edge"
-    }
-    foreach t0 [lrange $times 0 end-2] t1 [lrange $times 1 end-1] \
-            i0 [lrange $currents 0 end-2] i1 [lrange $currents 1 end-1] {
-        if {$sign * ($i0 + $i1) <= 0} {
-            error "vector charge goes back between $t0 and $t1 ps"
+# Reduce a dense current waveform to at most vector::max_points points
+# that keep the run's slew thresholds and 50 % crossing exactly. The knots
+# are the first and last samples, the crossing of each anchor in run (a
+# {time share} list: the output reaches share of its swing at time), the
+# peak, and then the samples where linear interpolation between the knots
+# chosen deviates most, weighted by the width of the segment. The values at
+# the knots are a least-squares fit that holds the first and last simulated
+# currents, puts share times C * VDD of charge at each anchor and the run's
+# charge at the end, and keeps every other point driving the edge. run also
+# holds what vector::check reads. Returns {times T currents I errors E},
+# the numbers as the library writes them.
+proc driver::reduce {times currents run} {
+    variable time_step
+    foreach key {load vdd sign charge anchors} {
+        if {![dict exists $run $key]} {
+            error "vector reduction has no $key"
         }
+        set $key [dict get $run $key]
     }
-    return {}
-}
-
-# Reduce a dense current waveform to at most max_points points. The times
-# are chosen where linear interpolation of the samples deviates most,
-# weighted by the width of the segment, starting from the waveform's ends, the
-# peak and the simulated 50 % crossing. The values at those times are a
-# least-squares fit that keeps the whole charge and the charge up to the
-# crossing. The reduced vector must keep the simulated charge within 1 % and
-# cross 50 % of the swing on the load within 0.2 ps of the simulated crossing.
-proc driver::reduce {times currents load vdd sign crossing} {
-    variable max_points
     set count [llength $times]
     if {$count < 3 || $count != [llength $currents]} {
         error "vector reduction needs matching times and currents"
     }
+
+    # Anchors on the written time grid, as samples of their own
+    set grid_anchors {}
+    foreach anchor $anchors {
+        lassign $anchor time share
+        set time [expr {round($time / $time_step) * $time_step}]
+        if {$time <= [lindex $times 0] || $time >= [lindex $times end]} {
+            error "vector anchor at $time ps lies outside the waveform"
+        }
+        lappend grid_anchors [list $time $share]
+        set k [lsearch -sorted -real -bisect $times $time]
+        if {[lindex $times $k] == $time} {
+            continue
+        }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times $k+1]
+        set i0 [lindex $currents $k]
+        set part [expr {($time - $t0) / ($t1 - $t0)}]
+        set times [linsert $times $k+1 $time]
+        set currents [linsert $currents $k+1 [expr {$i0 + ([lindex $currents $k+1] - $i0) * $part}]]
+    }
+    set count [llength $times]
+
+    # Knots: the ends and anchors, the peak unless it sits on one of them,
+    # then the worst fitted samples
+    set fixed [list 0 [expr {$count - 1}]]
+    foreach anchor $grid_anchors {
+        lappend fixed [lsearch -exact -real $times [lindex $anchor 0]]
+    }
     set peak 0
-    set middle 0
     for {set k 0} {$k < $count} {incr k} {
-        if {abs([lindex $currents $k]) > abs([lindex $currents $peak])} {
+        if {$sign * [lindex $currents $k] > $sign * [lindex $currents $peak]} {
             set peak $k
         }
-        if {abs([lindex $times $k] - $crossing) < abs([lindex $times $middle] - $crossing)} {
-            set middle $k
+    }
+    set near 0
+    foreach k $fixed {
+        if {abs([lindex $times $k] - [lindex $times $peak]) < $time_step} {
+            set near 1
         }
     }
-    set chosen [lsort -integer -unique [list 0 $peak $middle [expr {$count - 1}]]]
-    while {[llength $chosen] < $max_points} {
+    set chosen [lsort -integer -unique [expr {$near ? $fixed : [concat $fixed $peak]}]]
+    while {[llength $chosen] < $vector::max_points} {
         set best -1
         set best_score 0.0
         foreach left [lrange $chosen 0 end-1] right [lrange $chosen 1 end] {
@@ -332,7 +321,7 @@ proc driver::reduce {times currents load vdd sign crossing} {
             for {set k [expr {$left + 1}]} {$k < $right} {incr k} {
                 set t [lindex $times $k]
                 # Written times have 0.01 ps steps, so closer knots would merge
-                if {$t - $t0 < 0.01 || $t1 - $t < 0.01} {
+                if {$t - $t0 < $time_step || $t1 - $t < $time_step} {
                     continue
                 }
                 set line [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
@@ -348,13 +337,22 @@ proc driver::reduce {times currents load vdd sign crossing} {
         }
         set chosen [lsort -integer [concat $chosen $best]]
     }
-    set values [fit $times $currents $chosen [lsearch -exact $chosen $middle]]
 
-    # The check holds for the numbers as the library writes them
+    # Charge targets at knots: each anchor's share of C * VDD, and the run's
+    # charge at the end
+    set targets [dict create]
+    foreach anchor $grid_anchors {
+        lassign $anchor time share
+        dict set targets [lsearch -exact -integer $chosen [lsearch -exact -real $times $time]] \
+            [expr {$sign * $share * $load * $vdd}]
+    }
+    dict set targets [expr {[llength $chosen] - 1}] $charge
+    set values [fit $times $currents $chosen $targets $sign]
+
     set reduced_times [lmap k $chosen {format %.2f [lindex $times $k]}]
-    set values [lmap value $values {format %.6f $value}]
-    check_vector $times $currents $reduced_times $values $load $vdd $sign $crossing
-    return [list $reduced_times $values]
+    set reduced_currents [lmap value $values {format %.6f $value}]
+    set errors [vector::check $reduced_times $reduced_currents $run]
+    return [dict create times $reduced_times currents $reduced_currents errors $errors]
 }
 
 proc driver::dot {a b} {
@@ -365,42 +363,38 @@ proc driver::dot {a b} {
     return $sum
 }
 
-# Least-squares piecewise-linear fit with knots at the chosen dense indices,
-# constrained to keep the whole charge and the charge up to knot split. The
-# mass matrix of the hat functions is tridiagonal; the right-hand side
-# integrates the dense (piecewise-linear) current against each hat by
-# Simpson's rule, which is exact for the product of two linear pieces.
-proc driver::fit {times currents chosen split} {
+# Least-squares piecewise-linear fit of the dense current with knots at the
+# chosen dense indices. The first and last knots hold the dense current, and
+# the charge up to each knot of targets (knot position -> charge, fC) is
+# held by Lagrange multipliers. A knot whose value comes out short of
+# vector::least_current along the edge (or, next to last, short of making
+# the last segment drive the edge) is held at that bound and the fit is
+# solved again. The mass matrix of the hat functions is tridiagonal; the
+# right-hand side integrates the dense (piecewise-linear) current against
+# each hat by Simpson's rule, which is exact for the product of two linear
+# pieces.
+proc driver::fit {times currents chosen targets sign} {
     set n [llength $chosen]
     set knots [lmap k $chosen {lindex $times $k}]
     set diagonal [lrepeat $n 0.0]
     set upper [lrepeat $n 0.0]
     set rhs [lrepeat $n 0.0]
-    set whole [lrepeat $n 0.0]
-    set part [lrepeat $n 0.0]
-    set total 0.0
-    set before 0.0
     for {set j 0} {$j < $n - 1} {incr j} {
         set left [lindex $chosen $j]
-        set right [lindex $chosen [expr {$j + 1}]]
+        set right [lindex $chosen $j+1]
         set t0 [expr {double([lindex $knots $j])}]
-        set h [expr {[lindex $knots [expr {$j + 1}]] - $t0}]
+        set h [expr {[lindex $knots $j+1] - $t0}]
         foreach index [list $j [expr {$j + 1}]] {
             lset diagonal $index [expr {[lindex $diagonal $index] + $h / 3.0}]
-            lset whole $index [expr {[lindex $whole $index] + $h / 2.0}]
-            if {$j < $split} {
-                lset part $index [expr {[lindex $part $index] + $h / 2.0}]
-            }
         }
         lset upper $j [expr {$h / 6.0}]
         set down 0.0
         set up 0.0
-        set charge 0.0
         for {set k $left} {$k < $right} {incr k} {
             set a [lindex $times $k]
-            set b [lindex $times [expr {$k + 1}]]
+            set b [lindex $times $k+1]
             set ia [lindex $currents $k]
-            set ib [lindex $currents [expr {$k + 1}]]
+            set ib [lindex $currents $k+1]
             set im [expr {0.5 * ($ia + $ib)}]
             set w [expr {($b - $a) / 6.0}]
             set pa [expr {($a - $t0) / $h}]
@@ -408,64 +402,104 @@ proc driver::fit {times currents chosen split} {
             set pb [expr {($b - $t0) / $h}]
             set up [expr {$up + $w * ($ia * $pa + 4.0 * $im * $pm + $ib * $pb)}]
             set down [expr {$down + $w * ($ia * (1.0 - $pa) + 4.0 * $im * (1.0 - $pm) + $ib * (1.0 - $pb))}]
-            set charge [expr {$charge + ($b - $a) * $im}]
         }
         lset rhs $j [expr {[lindex $rhs $j] + $down}]
-        lset rhs [expr {$j + 1}] [expr {[lindex $rhs [expr {$j + 1}]] + $up}]
-        set total [expr {$total + $charge}]
-        if {$j < $split} {
-            set before [expr {$before + $charge}]
-        }
+        lset rhs $j+1 [expr {[lindex $rhs $j+1] + $up}]
     }
 
-    # Unconstrained fit, then the two charge constraints by Lagrange
-    # multipliers: y = y0 + z1 mu1 + z2 mu2 with z = M^-1 a
-    set y0 [numeric::tridiagonal $diagonal $upper $rhs]
-    set z1 [numeric::tridiagonal $diagonal $upper $whole]
-    set z2 [numeric::tridiagonal $diagonal $upper $part]
-    set g11 [dot $whole $z1]
-    set g12 [dot $whole $z2]
-    set g22 [dot $part $z2]
-    set r1 [expr {$total - [dot $whole $y0]}]
-    set r2 [expr {$before - [dot $part $y0]}]
-    set det [expr {$g11 * $g22 - $g12 * $g12}]
-    if {$split <= 0 || $split >= $n - 1 || abs($det) < 1e-12 * $g11 * $g22} {
-        set mu1 [expr {$r1 / $g11}]
-        set mu2 0.0
-    } else {
-        set mu1 [expr {($r1 * $g22 - $r2 * $g12) / $det}]
-        set mu2 [expr {($r2 * $g11 - $r1 * $g12) / $det}]
+    # Charge up to knot p is the sum of w_pj y_j
+    set rows [dict create]
+    dict for {position target} $targets {
+        set weights [lrepeat $n 0.0]
+        for {set j 0} {$j < $position} {incr j} {
+            set h [expr {[lindex $knots $j+1] - [lindex $knots $j]}]
+            lset weights $j [expr {[lindex $weights $j] + $h / 2.0}]
+            lset weights $j+1 [expr {[lindex $weights $j+1] + $h / 2.0}]
+        }
+        dict set rows $position $weights
     }
-    return [lmap a $y0 b $z1 c $z2 {expr {$a + $mu1 * $b + $mu2 * $c}}]
+
+    set held [dict create 0 [lindex $currents [lindex $chosen 0]] [expr {$n - 1}] [lindex $currents [lindex $chosen end]]]
+    set last [format %.6f [dict get $held [expr {$n - 1}]]]
+    for {set round 0} {$round < $n} {incr round} {
+        set values [fit_held $diagonal $upper $rhs $rows $targets $held]
+        set low {}
+        for {set j 1} {$j < $n - 1} {incr j} {
+            set bound $vector::least_current
+            if {$j == $n - 2} {
+                set bound [expr {max($bound, $vector::least_current - $sign * $last)}]
+            }
+            if {![dict exists $held $j] && $sign * [lindex $values $j] < $bound} {
+                dict set low $j [expr {$sign * $bound}]
+            }
+        }
+        if {![dict size $low]} {
+            return $values
+        }
+        set held [dict merge $held $low]
+    }
+    error "vector fit holds every knot at its bound and still misses it"
 }
 
-# The reduced vector's charge and 50 % crossing against the simulation
-proc driver::check_vector {times currents reduced_times reduced_currents load vdd sign crossing} {
-    variable max_points
-    variable charge_tolerance
-    variable crossing_tolerance_ps
-    if {[llength $reduced_times] > $max_points} {
-        error "vector has [llength $reduced_times] points, more than $max_points"
-    }
-    foreach earlier [lrange $reduced_times 0 end-1] later [lrange $reduced_times 1 end] {
-        if {$later <= $earlier} {
-            error "vector times $earlier and $later are not increasing"
+# The fit with the values of the held knots (position -> value) fixed
+proc driver::fit_held {diagonal upper rhs rows targets held} {
+    set n [llength $diagonal]
+    set free {}
+    for {set j 0} {$j < $n} {incr j} {
+        if {![dict exists $held $j]} {
+            lappend free $j
         }
     }
-    set simulated [integral $times $currents]
-    set kept [integral $reduced_times $reduced_currents]
-    set charge_error [expr {abs($kept - $simulated) / abs($simulated)}]
-    set half [expr {$sign * 0.5 * $load * $vdd}]
-    set reduced_crossing [charge_crossing $reduced_times $reduced_currents $half]
-    if {$reduced_crossing eq ""} {
-        error "reduced vector never reaches 50 % of the swing"
+    if {![llength $free]} {
+        error "vector fit has no free knot"
     }
-    set crossing_error [expr {abs($reduced_crossing - $crossing)}]
-    if {$charge_error > $charge_tolerance || $crossing_error > $crossing_tolerance_ps} {
-        error [format "vector reduction misses: charge %.3f %%, 50 %% crossing %.3f ps" \
-            [expr {100 * $charge_error}] $crossing_error]
+
+    # The system of the free knots, with the held ones moved to the right
+    set free_diagonal {}
+    set free_upper {}
+    set free_rhs {}
+    foreach j $free next [concat [lrange $free 1 end] {{}}] {
+        lappend free_diagonal [lindex $diagonal $j]
+        lappend free_upper [expr {$next ne "" && $next == $j + 1 ? [lindex $upper $j] : 0.0}]
+        set value [lindex $rhs $j]
+        foreach neighbour [list [expr {$j - 1}] [expr {$j + 1}]] coupling \
+                [list [lindex $upper [expr {$j - 1}]] [lindex $upper $j]] {
+            if {[dict exists $held $neighbour]} {
+                set value [expr {$value - $coupling * [dict get $held $neighbour]}]
+            }
+        }
+        lappend free_rhs $value
     }
-    return [list $charge_error $crossing_error]
+    set matrix {}
+    set goals {}
+    dict for {position weights} $rows {
+        set goal [dict get $targets $position]
+        dict for {j value} $held {
+            set goal [expr {$goal - [lindex $weights $j] * $value}]
+        }
+        lappend matrix [lmap j $free {lindex $weights $j}]
+        lappend goals $goal
+    }
+
+    # Unconstrained fit, then the charges by Lagrange multipliers:
+    # y = y0 + sum of z_k mu_k with z_k = M^-1 a_k
+    set fitted [numeric::tridiagonal $free_diagonal $free_upper $free_rhs]
+    set directions [lmap row $matrix {numeric::tridiagonal $free_diagonal $free_upper $row}]
+    set gram [lmap row $matrix {lmap direction $directions {dot $row $direction}}]
+    set misses [lmap row $matrix goal $goals {expr {$goal - [dot $row $fitted]}}]
+    set multipliers [numeric::solve $gram $misses]
+    foreach direction $directions multiplier $multipliers {
+        set fitted [lmap value $fitted step $direction {expr {$value + $multiplier * $step}}]
+    }
+
+    set values [lrepeat $n 0.0]
+    dict for {j value} $held {
+        lset values $j $value
+    }
+    foreach j $free value $fitted {
+        lset values $j $value
+    }
+    return $values
 }
 
 # The whole slew by load grid of one clock-to-output arc

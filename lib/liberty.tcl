@@ -1,6 +1,7 @@
 # Liberty fragments per cell and corner, and their merge into one library
 
 package require allcorner::kit
+package require allcorner::vector
 package provide allcorner::liberty 1.0
 
 namespace eval liberty {
@@ -187,6 +188,35 @@ proc liberty::vector {indent template vector} {
         [join $printed ", "] [numbers $currents current] \n]
 }
 
+# A vector as written, against the run it came from: its own charge, its
+# crossing of the output threshold and its own slew on its load, each as
+# vector::check takes them. The vector carries its run's transition (ps),
+# crossing (ps on the vector's time axis), charge (fC) and vdd (V).
+proc liberty::check_vector {where edge vector conventions} {
+    foreach key {transition crossing charge vdd} {
+        if {![dict exists $vector $key]} {
+            error "liberty: a CCS vector of $where has no $key of its run"
+        }
+    }
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set shares {}
+    foreach key [list output_threshold_pct_$edge slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge] {
+        set share [expr {[dict get $conventions $key] / 100.0}]
+        lappend shares [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+    }
+    lassign $shares middle lower upper
+    set times [lmap time [dict get $vector times] {number $time time}]
+    set currents [lmap current [dict get $vector currents] {number $current current}]
+    set run [dict create load [number [dict get $vector load] index] vdd [dict get $vector vdd] sign $sign \
+        charge [dict get $vector charge] crossing [dict get $vector crossing] \
+        transition [dict get $vector transition] middle $middle \
+        from [expr {min($lower, $upper)}] to [expr {max($lower, $upper)}]]
+    if {[catch {vector::check $times $currents $run} message]} {
+        error "liberty: $where at slew [dict get $vector slew] load [dict get $vector load]: $message"
+    }
+    return
+}
+
 # The vectors of one edge must cover a full slew by load grid once
 proc liberty::ccs_grid {where vectors} {
     if {![llength $vectors]} {
@@ -338,7 +368,9 @@ proc liberty::timing {cell skeleton arc key found conventions templates_var} {
         foreach edge $edges {
             append text "      output_current_$edge () \{\n"
             foreach vector [dict get $ccs $edge] {
-                append text [vector 8 $ccs_template $vector]
+                set line [vector 8 $ccs_template $vector]
+                check_vector "output_current_$edge of $where" $edge $vector $conventions
+                append text $line
             }
             append text "      \}\n"
         }

@@ -113,3 +113,57 @@ proc numeric::end_slope {widths slopes k n} {
     }
     return $d
 }
+
+# Solve a small dense system by Gaussian elimination with partial pivoting.
+# matrix is a list of rows.
+proc numeric::solve {matrix rhs} {
+    set n [llength $rhs]
+    if {$n == 0 || [llength $matrix] != $n} {
+        error "dense system of [llength $matrix] rows and [llength $rhs] right-hand sides"
+    }
+    set scale 0.0
+    foreach row $matrix {
+        if {[llength $row] != $n} {
+            error "dense system row of [llength $row] values for $n unknowns"
+        }
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $matrix $r $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) <= 1e-12 * $scale} {
+            error "dense system is singular at column $k"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $rhs $k]
+            lset rhs $k [lindex $rhs $pivot]
+            lset rhs $pivot $value
+        }
+        set diagonal [expr {double([lindex $matrix $k $k])}]
+        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
+            set factor [expr {[lindex $matrix $r $k] / $diagonal}]
+            for {set c $k} {$c < $n} {incr c} {
+                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $k $c]}]
+            }
+            lset rhs $r [expr {[lindex $rhs $r] - $factor * [lindex $rhs $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum [expr {double([lindex $rhs $k])}]
+        for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
+            set sum [expr {$sum - [lindex $matrix $k $c] * [lindex $x $c]}]
+        }
+        lset x $k [expr {$sum / [lindex $matrix $k $k]}]
+    }
+    return $x
+}

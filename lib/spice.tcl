@@ -43,6 +43,7 @@ namespace eval spice {
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable version {}
+    variable toolchain {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # Digests of package files by path, and of package closures
     variable file_digests [dict create]
@@ -106,6 +107,38 @@ proc spice::ngspice_version {} {
         set version [string trim $text]
     }
     return $version
+}
+
+# What else a run's result depends on besides the deck, the models and
+# the measuring code: the Tcl patch level, tcllib's sha256 and tcltest
+# versions, and the spinit file ngspice reads at start-up. ngspice names
+# the folders it sources from in $sourcepath, and reads spinit from the
+# first one that holds it.
+proc spice::toolchain {} {
+    variable toolchain
+    if {$toolchain eq ""} {
+        ngspice_version
+        set text [exec ngspice -b << "* sourcepath\n.control\necho sourcepath: \$sourcepath\nquit\n.endc\n.end\n" 2>@1]
+        if {![regexp -line {^sourcepath: (.*)$} $text -> folders]} {
+            error "ngspice printed no sourcepath: $text"
+        }
+        set spinit {}
+        foreach folder $folders {
+            if {$folder ne "." && [file isfile [file join $folder spinit]]} {
+                set spinit [file join $folder spinit]
+                break
+            }
+        }
+        if {$spinit eq ""} {
+            error "ngspice reads no spinit: none in its sourcepath $folders"
+        }
+        set handle [open $spinit rb]
+        set content [read $handle]
+        close $handle
+        set toolchain [list tcl [info patchlevel] sha256 [package present sha256] \
+            tcltest [package require tcltest] spinit [key $content]]
+    }
+    return $toolchain
 }
 
 proc spice::key {args} {
@@ -182,7 +215,7 @@ proc spice::package_digest {name {library {}}} {
 }
 
 # Digest of the code that measures a run: the package of the post command's
-# namespace (constraint::post is in constraint.tcl) with what it requires,
+# namespace (capture::post is in capture.tcl) with what it requires,
 # and this package, which writes the deck's control block and .spiceinit
 # and sorts the output. A post outside any namespace (a test's own proc or
 # lambda) has only this package's digest; its text is in the key anyway.
@@ -199,8 +232,8 @@ proc spice::code_digest {post {library {}}} {
 }
 
 # Cache key of one run: the rendered deck, the netlist, card and OSDI
-# digests in files, the ngspice version, the measuring code and the point's
-# own fields, which its post command reads
+# digests in files, the ngspice version, the toolchain, the measuring code
+# and the point's own fields, which its post command reads
 proc spice::point_key {circuit point post files {library {}}} {
     set single [render [dict get $point control] [wave_field $point wave.dat]]
     set measure [list $post]
@@ -208,7 +241,7 @@ proc spice::point_key {circuit point post files {library {}}} {
     if {[info procs ::[string trimleft $command :]] ne ""} {
         lappend measure [info args ::[string trimleft $command :]] [info body ::[string trimleft $command :]]
     }
-    return [key $circuit $single {*}$files [ngspice_version] [code_digest $post $library] \
+    return [key $circuit $single {*}$files [ngspice_version] {*}[toolchain] [code_digest $post $library] \
         [dict remove $point key control] {*}$measure]
 }
 

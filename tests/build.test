@@ -55,10 +55,13 @@ namespace eval fake {
     variable void_point {}
 }
 
-proc fake::vector {sign load} {
-    set vdd 0.7
-    set peak [expr {$sign * $load * $vdd / 20.0}]
-    return [list {0.00 10.00 20.00 30.00 40.00} [list 0.000000 [format %.6f $peak] [format %.6f $peak] 0.000000 0.000000]]
+# A straight ramp of T = transition / 0.8 ps that carries the load's
+# charge, so it crosses 50 % at T / 2
+proc fake::vector {sign load transition} {
+    set length [expr {$transition / 0.8}]
+    set current [expr {$sign * $load * 0.7 / $length}]
+    return [list [lmap share {0 0.25 0.5 0.75 1} {format %.2f [expr {$share * $length}]}] \
+        [lrepeat 5 [format %.6f $current]]]
 }
 
 proc fake::driver {context arc} {
@@ -73,10 +76,11 @@ proc fake::driver {context arc} {
             }
             set result {}
             foreach edge {rise fall} sign {1.0 -1.0} {
+                set transition [expr {10.0 + 8.0 * $load}]
                 dict set result $edge [dict create delay [expr {40.0 + $slew / 4.0 + 3.0 * $load}] \
-                    transition [expr {10.0 + 8.0 * $load}] charge [expr {$sign * 0.7 * $load}] \
-                    charge_error 0.001 reference_time [expr {$slew / 1.6}] crossing 20.0 \
-                    vector [vector $sign $load]]
+                    transition $transition charge [expr {$sign * 0.7 * $load}] \
+                    charge_error 0.001 reference_time [expr {$slew / 1.6}] crossing [expr {$transition / 1.6}] \
+                    vector [vector $sign $load $transition] slew_error [expr {$sign * $load * $slew * ($sign < 0 ? 1.5 : 1.0) / 1e6}]]
             }
             dict set results $id [dict create result $result slew $slew load $load]
         }
@@ -191,6 +195,29 @@ proc read_text {path} {
     return $text
 }
 set setup_miss "setup_rising fall_constraint of D to CLK at D 80 ps, CLK 5 ps: search not_found"
+
+test build-3.9 {the build and the fragment header name the written vector whose own slew lies furthest from its run's} -body {
+    # The fakes' own slew error grows with slew and load, and is half as
+    # large again and negative on the falling edge; the 2.88 and 11.52 fF
+    # points are not written
+    with_fakes {} $todo_rows {
+        set summary [build::characterise $cell tt $scratch 1]
+    }
+    set worst [dict get $summary worst_slew]
+    list [format %.6f [dict get $worst error]] [dict remove $worst error] \
+        [regexp -inline {CCS vectors: [^\n]+} [read_text [dict get $summary fragment]]]
+} -cleanup {
+    file delete [file join $scratch frag tt $cell.lib]
+} -result {-0.022118 {slew 320 load 46.08 edge fall} {{CCS vectors: worst own slew -2.212 % of its run's (320 ps, 46.08 fF, fall)}}}
+
+test build-3.10 {the worse own slew is the larger in size, in either order; an empty record loses and a garbled one fails} -body {
+    set small {error 0.002 slew 5 load 0.72 edge rise}
+    set large {error -0.004 slew 320 load 46.08 edge fall}
+    list [dict get [build::worse_slew $small $large] error] [dict get [build::worse_slew $large $small] error] \
+        [dict get [build::worse_slew {} $small] error] [dict get [build::worse_slew $small {}] error] \
+        [build::worse_slew {} {}] [catch {build::worse_slew $small {error x slew 5 load 1 edge rise}} message] $message \
+        [build::slew_note {}]
+} -result {-0.004 -0.004 0.002 0.002 {} 1 {own slew error 'x' is not a number} {CCS vectors: none written}}
 
 test build-3.7 {constraint tables go into the fragment with the criterion, the load and each table's step in its header} -body {
     with_constraint_fake {} {

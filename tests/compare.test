@@ -533,21 +533,21 @@ test compare-13.3 {the writer's constraint tables read back through their templa
 # One real point: DFFHQNx1 setup rise at D 20 ps and CLK 20 ps at tt, the
 # reference read by both codes from one run, then 20 ps either side
 proc both_references {inverted point values wave} {
-    list [dict get [constraint::reference_post $point $values $wave] delay] \
+    list [dict get [capture::reference_post $point $values $wave] delay] \
         [dict get [compare::constraint_reference_post $inverted $point $values $wave] delay]
 }
 
 test compare-14.1 {DFFHQNx1 setup rise at D 20 ps, CLK 20 ps, tt: the gate's reference delay agrees with the product's within 0.05 ps, 20 ps passes and -20 ps fails} -body {
     set context [build::context DFFHQNx1_ASAP7_75t_R tt $scratch 2]
     set table {kind setup edge rise index_1 20 index_2 20}
-    set offset [lindex [constraint::reference_offsets [dict get $context conventions] 20 20 rise] 0]
-    set point [constraint::point $context reference [list [constraint::spec $table 0 0 $offset]] 1.0 0.5]
+    set offset [lindex [capture::reference_offsets [dict get $context conventions] 20 20 rise] 0]
+    set point [capture::point $context reference [list [constraint::spec $table 0 0 $offset]] 1.0 0.5]
     lassign [dict get [deck::run_points $context [list $point] [list both_references 1] \
-        [list constraint::remake $context]] reference result] product gate
+        [list capture::remake $context]] reference result] product gate
     set points [lmap offset {20.0 -20.0} {
-        constraint::point $context sweep_$offset [list [constraint::spec $table 0 0 $offset]] 1.0 0.5
+        capture::point $context sweep_$offset [list [constraint::spec $table 0 0 $offset]] 1.0 0.5
     }]
-    set results [deck::run_points $context $points compare::constraint_post [list constraint::remake $context]]
+    set results [deck::run_points $context $points compare::constraint_post [list capture::remake $context]]
     set expect [compare::constraint_levels setup rise 1 [dict get $context corner vdd]]
     list [expr {abs($product - $gate) <= 0.05}] [expr {$gate > 0}] [lmap offset {20.0 -20.0} {
         compare::constraint_outcome pushout $expect [dict get $results sweep_$offset] \

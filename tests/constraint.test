@@ -1,4 +1,4 @@
-# Tests for lib/constraint.tcl: the bisection, the criterion, the stimulus
+# Tests for lib/constraint.tcl and lib/capture.tcl: the bisection, the criterion, the stimulus
 # of a capture and two real points of DFFHQNx1_ASAP7_75t_R at tt
 
 package require tcltest 2
@@ -244,9 +244,9 @@ test constraint-4.6 {an unknown criterion fails} -body {
 } -returnCodes error -result {constraint: no criterion 'window' (known: pushout, passfail)}
 
 test constraint-4.7 {a reference without its settled judged edge asks for a longer window; off its prior level it fails} -body {
-    list [constraint::reference_delay $setup_capture [recorded 0.7 0.0 {} 152.5] $vdd] \
-        [catch {constraint::reference_delay $setup_capture [recorded 0.7 0.3 {} 152.5] $vdd} message] $message \
-        [catch {constraint::reference_delay $setup_capture [recorded 0.5 0.0 {} 152.5] $vdd} message] $message
+    list [capture::reference_delay $setup_capture [recorded 0.7 0.0 {} 152.5] $vdd] \
+        [catch {capture::reference_delay $setup_capture [recorded 0.7 0.3 {} 152.5] $vdd} message] $message \
+        [catch {capture::reference_delay $setup_capture [recorded 0.5 0.0 {} 152.5] $vdd} message] $message
 } -result {52.5 1 {unsettled: the reference output makes no settled fall edge in its window} 1 {prior state: output at 0.500 V where the state-setting cycle ends}}
 
 test constraint-4.8 {reference flatness: 0.9 % apart passes, 1.1 % fails, in both orders} -body {
@@ -262,21 +262,21 @@ set skeleton [kit::skeleton $liberty $cell]
 
 test constraint-5.1 {roles of the four tables: setup stores the new data, hold the old, the prior is the opposite} -body {
     lmap {kind edge} {setup rise setup fall hold rise hold fall} {
-        dict values [constraint::levels $kind $edge]
+        dict values [capture::levels $kind $edge]
     }
 } -result {{1 1 0} {0 0 1} {1 0 1} {0 1 0}}
 
 test constraint-5.2 {QN of DFFHQNx1 shows the stored D inverted; a garbled next_state or table fails} -body {
     set garbled $skeleton
     dict set garbled state [list [dict create type ff names {IQN IQNN} attrs {clocked_on CLK next_state {D&SE}}]]
-    list [constraint::output $skeleton] \
-        [catch {constraint::output $garbled} message] $message \
+    list [capture::output $skeleton] \
+        [catch {capture::output $garbled} message] $message \
         [catch {constraint::table_roles setup_falling rise_constraint} message] $message \
         [catch {constraint::table_roles setup_rising rise_transition} message] $message
 } -result {{QN 1} 1 {constraint: next_state D&SE is not handled} 1 {constraint: setup_falling is not a setup or hold arc to a rising clock} 1 {constraint: rise_transition is not a rise or fall constraint table}}
 
 test constraint-5.3 {the constraint load is the smallest of the kit index: 0.72 fF on DFFHQNx1, 1.44 fF on DFFLQNx2} -body {
-    list [constraint::load $skeleton] [constraint::load [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]]
+    list [capture::load $skeleton] [capture::load [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]]
 } -result {0.72 1.44}
 
 test constraint-5.4 {the four tables of DFFHQNx1 on the kit's 7 by 7 index, D slew by CLK slew} -body {
@@ -295,9 +295,9 @@ test constraint-5.5 {the data edge sits exactly the offset from the clock edge, 
     set results {}
     foreach {kind edge related constrained offset} {setup rise 20 10 9.56 setup fall 5 320 -38.205
             hold rise 320 5 -4.3 hold fall 10 40 12.5} {
-        set base [constraint::offset_base [deck::ramp $conventions $related rise] [deck::ramp $conventions $constrained $edge]]
-        set offset [constraint::offset $base [constraint::steps $base $offset]]
-        set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 \
+        set base [capture::offset_base [deck::ramp $conventions $related rise] [deck::ramp $conventions $constrained $edge]]
+        set offset [capture::offset $base [capture::steps $base $offset]]
+        set stimulus [capture::stimulus $conventions $skeleton 0.7 5 \
             [list [dict create kind $kind edge $edge related $related constrained $constrained offset $offset]] 1.0]
         set times [dict get $stimulus times]
         set capture [lindex [dict get $stimulus captures] 0]
@@ -318,13 +318,13 @@ test constraint-5.5 {the data edge sits exactly the offset from the clock edge, 
 test constraint-5.6 {the output is read after the state-setting clock has settled and before any capture ramp} -body {
     set results {}
     foreach {kind edge offset} {setup rise 400.0 setup rise -200.0 hold rise -150.0 hold fall 300.0} {
-        set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 \
+        set stimulus [capture::stimulus $conventions $skeleton 0.7 5 \
             [list [dict create kind $kind edge $edge related 20 constrained 80 offset $offset]] 1.0]
         set times [dict get $stimulus times]
         set capture [lindex [dict get $stimulus captures] 0]
         set read [dict get $capture read]
         # State clock c1, its fall c2, the capture c3
-        set settled [expr {$read - [middle [dict get $times c1]] >= $constraint::settle}]
+        set settled [expr {$read - [middle [dict get $times c1]] >= $capture::settle}]
         set first [dict get $capture clock_start]
         dict for {name edge_times} $times {
             if {[string match d* $name] && [lindex $edge_times 0] > [middle [dict get $times c1]] + 1.0} {
@@ -337,7 +337,7 @@ test constraint-5.6 {the output is read after the state-setting clock has settle
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test constraint-5.7 {two captures in one run: each gets its own state-setting cycle, the second after a clock fall} -body {
-    set stimulus [constraint::stimulus $conventions $skeleton 0.7 5 [list \
+    set stimulus [capture::stimulus $conventions $skeleton 0.7 5 [list \
         [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \
         [dict create kind setup edge fall related 20 constrained 20 offset 200.0]] 1.0]
     set times [dict get $stimulus times]
@@ -349,13 +349,13 @@ test constraint-5.7 {two captures in one run: each gets its own state-setting cy
 } -result {{c1 c2 c3 c4 c5 c6 c7 d1 d2} 0.7 0.0 1 1 1}
 
 test constraint-5.8 {a capture with a missing field fails} -body {
-    constraint::stimulus $conventions $skeleton 0.7 5 [list [dict create kind setup edge rise related 20 offset 1.0]] 1.0
+    capture::stimulus $conventions $skeleton 0.7 5 [list [dict create kind setup edge rise related 20 offset 1.0]] 1.0
 } -returnCodes error -result {constraint: capture has no constrained}
 
 test constraint-5.9 {the rendered constraint deck carries the smallest kit load and writes the three waveforms} -body {
     set corner [corner::get tt [dict get $conventions nom_voltage]]
     set context [deck::context $cell $corner $conventions $skeleton [file join $scratch deck] 1]
-    set point [constraint::point $context run0 \
+    set point [capture::point $context run0 \
         [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]] 1.0 0.5]
     list [regexp -inline {alterparam cload=\S+} [dict get $point control]] \
         [regexp -inline {wrdata @wave@ [^\n]+} [dict get $point control]]
@@ -381,7 +381,7 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
             140 0.7 0.7 0.7 150 0.7 0.7 0.1 160 0.7 0.7 0.0 210 0.7 0.7 0.0} {
         lappend rows [list [expr {$t * 1e-12}] $clock $data $output]
     }
-    set result [lindex [constraint::post $point {} [write_wave [file join $scratch wave.dat] $rows]] 0]
+    set result [lindex [capture::post $point {} [write_wave [file join $scratch wave.dat] $rows]] 0]
     set flat [lmap row $rows {lreplace $row 1 1 0}]
     list [lmap key {clock data read final rise fall} {
         set value [dict get $result $key]
@@ -390,7 +390,7 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
         } else {
             format %.2f $value
         }
-    }] [catch {constraint::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message
+    }] [catch {capture::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message
 } -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
 
 # Shared references, row flatness and the second simulation, on stubbed
@@ -419,7 +419,7 @@ proc stub_run_points {context points post remake {retries 2}} {
     foreach point $points {
         set id [dict get $point id]
         lappend ::stub_asked $id
-        if {[lindex $post 0] eq "constraint::reference_post"} {
+        if {[lindex $post 0] eq "capture::reference_post"} {
             set delay 50.0
             foreach {pattern value} $::stub_delay {
                 if {[string match $pattern $id]} {
@@ -533,9 +533,9 @@ proc stub_points {table boundary} {
     for {set row 0} {$row < [llength [dict get $table index_1]]} {incr row} {
         for {set column 0} {$column < [llength [dict get $table index_2]]} {incr column} {
             set spec [constraint::spec $table $row $column 0.0]
-            set base [constraint::offset_base [deck::ramp $::conventions [dict get $spec related] rise] \
+            set base [capture::offset_base [deck::ramp $::conventions [dict get $spec related] rise] \
                 [deck::ramp $::conventions [dict get $spec constrained] [dict get $spec edge]]]
-            set pass [constraint::offset $base [expr {int(ceil(($boundary - $base) / 0.01 - 1e-9))}]]
+            set pass [capture::offset $base [expr {int(ceil(($boundary - $base) / 0.01 - 1e-9))}]]
             dict set points [dict get $table key] $row $column [dict create status found value $pass \
                 bracket [list [expr {$pass - 0.2}] $pass] reference 50.0 factor 1.0 runs 5 table x]
         }
@@ -583,11 +583,11 @@ test constraint-7.1 {row 12: a rise capture far on the failing side, then a fall
     set specs [list [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \
         [dict create kind setup edge fall related 20 constrained 20 offset 200.0]]
     set reference_spec [dict create kind setup edge fall related 20 constrained 20 offset 200.0]
-    set points [list [constraint::point $context row12 $specs 1.0 0.5] \
-        [constraint::point $context row12_reference [list $reference_spec] 1.0 0.5]]
-    set results [deck::run_points $context $points constraint::post [list constraint::remake $context]]
+    set points [list [capture::point $context row12 $specs 1.0 0.5] \
+        [capture::point $context row12_reference [list $reference_spec] 1.0 0.5]]
+    set results [deck::run_points $context $points capture::post [list capture::remake $context]]
     set measured [dict get $results row12 result]
-    set reference [constraint::reference_delay [lindex [dict get [lindex $points 1] captures] 0] \
+    set reference [capture::reference_delay [lindex [dict get [lindex $points 1] captures] 0] \
         [lindex [dict get $results row12_reference result] 0] 0.7]
     lassign [dict get [lindex $points 0] captures] rise_capture fall_capture
     list [constraint::judge pushout $rise_capture [lindex $measured 0] 0.7 $reference] \

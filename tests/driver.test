@@ -10,24 +10,6 @@ set scratch [file join $repo build tests driver]
 file delete -force $scratch
 file mkdir $scratch
 
-# A flat-topped current pulse of 1 mA from 10 to 60 ps, sampled every 0.1 ps;
-# its charge is 50 fC, so on C = 50/0.7 fF at 0.7 V it crosses 50 % at
-# 34.95 ps (0.05 fC come from the 0.1 ps edge before 10 ps)
-proc flat_pulse {} {
-    set times {}
-    set currents {}
-    for {set k 0} {$k <= 1000} {incr k} {
-        set t [expr {$k * 0.1}]
-        lappend times $t
-        lappend currents [expr {($t >= 10.0 && $t <= 60.0) ? 1.0 : 0.0}]
-    }
-    return [list $times $currents]
-}
-
-proc pulse_vector {start end} {
-    return [list [list 0 [expr {$start - 0.1}] $start $end [expr {$end + 0.1}] 100] {0 0 1 1 0 0}]
-}
-
 # A smooth output current pulse: a rise over about 10 ps and an exponential
 # tail, sampled every 0.5 ps as ngspice writes it at a 0.5 ps maximum step
 proc smooth_pulse {peak_time tau scale} {
@@ -43,78 +25,71 @@ proc smooth_pulse {peak_time tau scale} {
     return [list $times $currents]
 }
 
-test driver-2.1 {exact vector passes the charge and crossing checks} -body {
-    lassign [flat_pulse] times currents
-    lassign [pulse_vector 10.0 60.0] reduced_times reduced_currents
-    lassign [driver::check_vector $times $currents $reduced_times $reduced_currents [expr {50.0 / 0.7}] 0.7 1.0 34.95] charge crossing
-    list [expr {$charge < 0.001}] [expr {$crossing < 0.01}]
-} -result {1 1}
+# The run of a dense waveform on the load its charge takes through 0.7 V:
+# its 10, 50 and 90 % times are the anchors and its slew the transition
+proc dense_run {times currents sign} {
+    set charge [vector::integral $times $currents]
+    set anchors [lmap share {0.1 0.5 0.9} {
+        list [vector::charge_crossing $times $currents [expr {$share * $charge}]] $share
+    }]
+    dict create load [expr {abs($charge) / 0.7}] vdd 0.7 sign $sign charge $charge \
+        crossing [lindex $anchors 1 0] transition [expr {[lindex $anchors 2 0] - [lindex $anchors 0 0]}] \
+        middle 0.5 from 0.1 to 0.9 anchors $anchors
+}
 
-test driver-2.2 {charge 0.99 % off passes, 1.01 % off fails} -body {
-    lassign [flat_pulse] times currents
+# The pulse from its first sample above 1 uA, where the onset would start it
+proc from_rise {pulse} {
+    lassign $pulse times currents
+    set first [lsearch -exact [lmap i $currents {expr {$i > 0.001}}] 1]
+    list [lrange $times $first end] [lrange $currents $first end]
+}
+
+proc negate {values} {
+    lmap value $values {expr {-$value}}
+}
+
+test driver-3.1 {smooth pulse on either edge: 12 points, the thresholds as knots, and every check passed} -body {
+    lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
     set results {}
-    foreach extra {0.495 0.505} {
-        lassign [pulse_vector 10.0 [expr {60.0 + $extra}]] reduced_times reduced_currents
-        lappend results [catch {driver::check_vector $times $currents $reduced_times $reduced_currents \
-            [expr {50.0 / 0.7}] 0.7 1.0 34.95}]
+    foreach sign {1 -1} {
+        set signed [expr {$sign > 0 ? $currents : [negate $currents]}]
+        set run [dense_run $times $signed $sign]
+        set reduced [driver::reduce $times $signed $run]
+        set knots [lmap anchor [dict get $run anchors] {
+            expr {[lsearch -exact -real [dict get $reduced times] [format %.2f [lindex $anchor 0]]] >= 0}
+        }]
+        set errors [dict get $reduced errors]
+        lappend results [llength [dict get $reduced times]] $knots \
+            [expr {abs([dict get $errors slew_error]) < 0.001}] [expr {abs([dict get $errors charge_error]) < 0.001}]
     }
     set results
-} -result {0 1}
+} -result {12 {1 1 1} 1 1 12 {1 1 1} 1 1}
 
-test driver-2.3 {crossing 0.19 ps off passes, 0.21 ps off fails} -body {
-    lassign [flat_pulse] times currents
-    set results {}
-    foreach shift {0.19 0.21} {
-        lassign [pulse_vector [expr {10.0 + $shift}] [expr {60.0 + $shift}]] reduced_times reduced_currents
-        lappend results [catch {driver::check_vector $times $currents $reduced_times $reduced_currents \
-            [expr {50.0 / 0.7}] 0.7 1.0 34.95}]
+test driver-3.2 {the first and last points hold the simulated currents} -body {
+    lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
+    set reduced [driver::reduce $times $currents [dense_run $times $currents 1]]
+    list [lindex $times 0] [lindex [dict get $reduced currents] 0] [format %.6f [lindex $currents 0]] \
+        [lindex [dict get $reduced currents] end] [format %.6f [lindex $currents end]]
+} -result {20.5 0.007718 0.007718 0.000000 0.000000}
+
+test driver-3.3 {hand check: a constant current into a capacitor is a straight ramp of 0.8 C V / I between 10 and 90 %} -body {
+    # 0.05 mA into 10 fF through 0.7 V takes 140 ps, so 10 to 90 % is
+    # 112 ps; the current then stops
+    set times {}
+    set currents {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.5}]
+        lappend times $t
+        lappend currents [expr {$t <= 140.0 ? 0.05 : 0.0}]
     }
-    set results
-} -result {0 1}
-
-test driver-2.4 {a falling edge needs negative current} -body {
-    lassign [flat_pulse] times currents
-    lassign [pulse_vector 10.0 60.0] reduced_times reduced_currents
-    driver::check_vector $times $currents $reduced_times $reduced_currents [expr {50.0 / 0.7}] 0.7 -1.0 34.95
-} -returnCodes error -result {reduced vector never reaches 50 % of the swing}
-
-test driver-2.5 {more than 12 points fail} -body {
-    lassign [flat_pulse] times currents
-    set reduced_times [lrange $times 0 12]
-    driver::check_vector $times $currents $reduced_times [lrange $currents 0 12] 1.0 0.7 1.0 34.95
-} -returnCodes error -result {vector has 13 points, more than 12}
-
-test driver-3.1 {smooth pulse: 12 points within 1 % charge and 0.2 ps crossing} -body {
-    lassign [smooth_pulse 8.0 15.0 0.05] times currents
-    set charge [driver::integral $times $currents]
-    set load [expr {$charge / 0.7}]
-    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
-    lassign [driver::reduce $times $currents $load 0.7 1.0 $crossing] reduced_times reduced_currents
-    lassign [driver::check_vector $times $currents $reduced_times $reduced_currents $load 0.7 1.0 $crossing] charge_error crossing_error
-    list [llength $reduced_times] [expr {$charge_error < 0.01}] [expr {$crossing_error < 0.2}]
-} -result {12 1 1}
-
-test driver-3.2 {plain samples at the same 12 times miss the charge} -body {
-    lassign [smooth_pulse 2.0 3.0 0.05] times currents
-    set charge [driver::integral $times $currents]
-    set load [expr {$charge / 0.7}]
-    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
-    set picks {}
-    foreach t {0 20 21 22 23 24 26 28 31 35 40 400} {
-        lappend picks [lsearch -exact -real $times $t]
-    }
-    set reduced_times [lmap k $picks {lindex $times $k}]
-    set reduced_currents [lmap k $picks {lindex $currents $k}]
-    driver::check_vector $times $currents $reduced_times $reduced_currents $load 0.7 1.0 $crossing
-} -returnCodes error -match glob -result {vector reduction misses: charge *}
-
-test driver-3.3 {a pulse whose stated crossing the waveform cannot meet fails} -body {
-    lassign [smooth_pulse 8.0 15.0 0.05] times currents
-    set charge [driver::integral $times $currents]
-    set load [expr {$charge / 0.7}]
-    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
-    driver::reduce $times $currents $load 0.7 1.0 [expr {$crossing + 0.5}]
-} -returnCodes error -match glob -result {vector reduction misses: charge 0.0?? %, 50 % crossing 0.5?? ps}
+    set run [dict create load 10.0 vdd 0.7 sign 1 charge 7.0 crossing 70.0 transition 112.0 \
+        middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}}]
+    set reduced [driver::reduce [lrange $times 1 end] [lrange $currents 1 end] $run]
+    set charges [vector::point_charges [dict get $reduced times] [dict get $reduced currents] 1]
+    set low [vector::point_crossing [dict get $reduced times] $charges 0.7]
+    set high [vector::point_crossing [dict get $reduced times] $charges 6.3]
+    list [format %.3f [expr {$high - $low}]] [expr {abs(($high - $low) / 112.0 - 1.0) < 0.01}]
+} -result {112.000 1}
 
 test driver-3.4 {the larger of two peaks is kept, in either order} -body {
     set results {}
@@ -124,40 +99,71 @@ test driver-3.4 {the larger of two peaks is kept, in either order} -body {
         for {set k 0} {$k <= 400} {incr k} {
             set t [expr {$k * 0.5}]
             lappend times $t
-            lappend currents [expr {$first * exp(-((($t - 50.0) / 4.0) ** 2)) + $second * exp(-((($t - 120.0) / 4.0) ** 2))}]
+            lappend currents [expr {$first * exp(-((($t - 50.0) / 4.0) ** 2)) + $second * exp(-((($t - 120.0) / 4.0) ** 2)) + 1e-6}]
         }
-        set charge [driver::integral $times $currents]
-        set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
-        lassign [driver::reduce $times $currents [expr {$charge / 0.7}] 0.7 1.0 $crossing] reduced_times reduced_currents
+        set reduced [driver::reduce [lrange $times 1 end] [lrange $currents 1 end] \
+            [dense_run [lrange $times 1 end] [lrange $currents 1 end] 1]]
         set peak [expr {$first > $second ? 50.0 : 120.0}]
-        lappend results [llength [lsearch -all -real -exact $reduced_times $peak]]
+        lappend results [llength [lsearch -all -real -exact [dict get $reduced times] $peak]]
     }
     set results
 } -result {1 1}
 
-test driver-3.5 {mismatched or too short input fails} -body {
-    list [catch {driver::reduce {0 1 2} {0 1} 1.0 0.7 1.0 1.0} message] $message \
-        [catch {driver::reduce {0 1} {0 1} 1.0 0.7 1.0 1.0}]
-} -result {1 {vector reduction needs matching times and currents} 1}
+test driver-3.5 {mismatched, too short or anchorless input fails} -body {
+    lassign [smooth_pulse 8.0 15.0 0.05] times currents
+    set run [dense_run $times $currents 1]
+    list [catch {driver::reduce {0 1 2} {0 1} $run} message] $message \
+        [catch {driver::reduce {0 1} {0 1} $run}] \
+        [catch {driver::reduce $times $currents [dict remove $run anchors]} message] $message \
+        [catch {driver::reduce $times $currents [dict replace $run anchors {{500.0 0.5}}]} message] $message
+} -result {1 {vector reduction needs matching times and currents} 1 1 {vector reduction has no anchors} 1 {vector anchor at 500.0 ps lies outside the waveform}}
 
-test driver-3.7 {vector times that repeat or go back fail} -body {
-    lassign [flat_pulse] times currents
+test driver-3.6 {the old reduction's vector of a pulse is 4 % long on its own slew and the checks refuse it; the reduction now keeps it} -body {
+    source [file join $repo tests cases vectors old_reduction.tcl]
+    lassign [smooth_pulse {*}$old_pulse] times currents
+    set run [dense_run $times $currents 1]
+    set swing [expr {[dict get $run load] * 0.7}]
+    set charges [vector::point_charges $old_times $old_currents 1]
+    set old_slew [expr {[vector::point_crossing $old_times $charges [expr {0.9 * $swing}]] \
+        - [vector::point_crossing $old_times $charges [expr {0.1 * $swing}]]}]
+    set reduced [driver::reduce {*}[from_rise [list $times $currents]] $run]
+    list [format %+.1f [expr {100 * ($old_slew / [dict get $run transition] - 1.0)}]] \
+        [catch {vector::check $old_times $old_currents $run}] \
+        [expr {abs([dict get $reduced errors slew_error]) < 0.01}]
+} -result {+4.3 1 1}
+
+test driver-3.7 {an end current against the edge: the point before it is held so the last segment still drives the edge} -body {
+    # The pulse's tail ends 3 nA against the edge, and rounds to -0.000003
+    lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
+    set currents [lreplace $currents end end -0.000003]
     set results {}
-    foreach reduced_times {{0 9.9 10 10 60.1 100} {0 9.9 10 9.99 60.1 100}} {
-        lappend results [catch {driver::check_vector $times $currents $reduced_times {0 0 1 1 0 0} \
-            [expr {50.0 / 0.7}] 0.7 1.0 34.95} message] $message
+    foreach sign {1 -1} {
+        set signed [expr {$sign > 0 ? $currents : [negate $currents]}]
+        set reduced [driver::reduce $times $signed [dense_run $times $signed $sign]]
+        lappend results [lrange [dict get $reduced currents] end-1 end]
     }
     set results
-} -result {1 {vector times 10 and 10 are not increasing} 1 {vector times 10 and 9.99 are not increasing}}
+} -result {{0.000004 -0.000003} {-0.000004 0.000003}}
 
 test driver-3.8 {a reduced vector holds the written formats} -body {
-    lassign [smooth_pulse 8.0 15.0 0.05] times currents
-    set charge [driver::integral $times $currents]
-    set crossing [driver::charge_crossing $times $currents [expr {0.5 * $charge}]]
-    lassign [driver::reduce $times $currents [expr {$charge / 0.7}] 0.7 1.0 $crossing] reduced_times reduced_currents
-    list [llength [lsearch -all -not -regexp $reduced_times {^-?[0-9]+\.[0-9]{2}$}]] \
-        [llength [lsearch -all -not -regexp $reduced_currents {^-?[0-9]+\.[0-9]{6}$}]]
+    lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
+    set reduced [driver::reduce $times $currents [dense_run $times $currents 1]]
+    list [llength [lsearch -all -not -regexp [dict get $reduced times] {^-?[0-9]+\.[0-9]{2}$}]] \
+        [llength [lsearch -all -not -regexp [dict get $reduced currents] {^-?[0-9]+\.[0-9]{6}$}]]
 } -result {0 0}
+
+test driver-3.9 {an anchor whose dense crossing lies 0.049 ps away passes, 0.051 ps fails; on a 100 ps slew the bound is 0.1 ps} -body {
+    lassign [smooth_pulse 8.0 15.0 0.05] times currents
+    set run [dense_run $times $currents 1]
+    set cv [expr {[dict get $run load] * 0.7}]
+    set results {}
+    foreach {shift transition} {0.049 20.0 0.051 20.0 0.099 100.0 0.101 100.0} {
+        set anchors [dict get $run anchors]
+        lset anchors 0 0 [expr {[lindex $anchors 0 0] + $shift}]
+        lappend results [catch {driver::check_anchors $times $currents $anchors 1 $cv $transition rise} message]
+    }
+    list $results [string match "unsettled: output rise reaches 10 % of its charge at *" $message]
+} -result {{0 1 0 1} 1}
 
 # A piecewise-linear current through the knots {time current ...}, held
 # after the last one, sampled every 0.1 ps up to 150 ps
@@ -188,7 +194,7 @@ set feedthrough {0 0 10 0 20 -0.0125 30 0 40 0.1}
 
 test driver-7.1 {onset: the charge comes back through zero, on a rising and a falling edge} -body {
     lassign [knot_wave $feedthrough] times currents
-    set crossing [driver::charge_crossing $times $currents 5.0]
+    set crossing [vector::charge_crossing $times $currents 5.0]
     lassign [driver::onset $times $currents 1.0 $crossing] rise_time rise_current
     set negated [lmap i $currents {expr {-$i}}]
     lassign [driver::onset $times $negated -1.0 $crossing] fall_time fall_current
@@ -197,8 +203,8 @@ test driver-7.1 {onset: the charge comes back through zero, on a rising and a fa
 
 test driver-7.2 {onset: the waveform cut there keeps the whole charge and the 50 % time} -body {
     lassign [knot_wave $feedthrough] times currents
-    set whole [driver::integral $times $currents]
-    set half [driver::charge_crossing $times $currents [expr {0.5 * $whole}]]
+    set whole [vector::integral $times $currents]
+    set half [vector::charge_crossing $times $currents [expr {0.5 * $whole}]]
     lassign [driver::onset $times $currents 1.0 $half] onset current
     set kept_times [list $onset]
     set kept_currents [list $current]
@@ -208,8 +214,8 @@ test driver-7.2 {onset: the waveform cut there keeps the whole charge and the 50
             lappend kept_currents $i
         }
     }
-    list [expr {abs([driver::integral $kept_times $kept_currents] - $whole) < 1e-9}] \
-        [expr {abs([driver::charge_crossing $kept_times $kept_currents [expr {0.5 * $whole}]] - $half) < 1e-9}]
+    list [expr {abs([vector::integral $kept_times $kept_currents] - $whole) < 1e-9}] \
+        [expr {abs([vector::charge_crossing $kept_times $kept_currents [expr {0.5 * $whole}]] - $half) < 1e-9}]
 } -result {1 1}
 
 test driver-7.3 {onset: the last return through zero is taken, whichever dip is the deeper} -body {
@@ -220,7 +226,7 @@ test driver-7.3 {onset: the last return through zero is taken, whichever dip is 
     set results {}
     foreach {first bump second} {0.02 0.025 0.01 0.01 0.025 0.02} {
         lassign [knot_wave [list 0 0 5 -$first 10 0 15 $bump 20 0 25 -$second 30 0 31 0.1]] times currents
-        set crossing [driver::charge_crossing $times $currents 5.0]
+        set crossing [vector::charge_crossing $times $currents 5.0]
         lappend results [format %.3f [lindex [driver::onset $times $currents 1.0 $crossing] 0]]
     }
     set results
@@ -236,7 +242,7 @@ test driver-7.8 {onset: a window whose charge never goes below zero fails, also 
     set results {}
     foreach dip {0 0.0 -0.0001} {
         lassign [knot_wave [list 0 0 10 $dip 20 0 30 0.1 40 0.1]] times currents
-        set crossing [driver::charge_crossing $times $currents 0.5]
+        set crossing [vector::charge_crossing $times $currents 0.5]
         lappend results [catch {driver::onset $times $currents 1.0 $crossing} message]
     }
     lappend results [format %.3f [lindex $message 0]]
@@ -248,35 +254,6 @@ test driver-7.5 {onset: mismatched or too short input fails} -body {
     list [catch {driver::onset {0 1 2} {0 1} 1.0 1.0} message] $message \
         [catch {driver::onset {0} {0} 1.0 1.0}]
 } -result {1 {onset needs matching times and currents} 1}
-
-test driver-7.6 {a vector must start driving its edge: first current just either side of zero} -body {
-    set results {}
-    foreach sign {1.0 -1.0} {
-        foreach first {0.000001 0 -0.000001} {
-            lappend results [catch {driver::check_onward {50 60 70 80} \
-                [lmap i [list $first 0.05 0.01 -0.001] {expr {$sign * $i}}] $sign}]
-        }
-    }
-    list $results [catch {driver::check_onward {50 60} {0 1} 1.0} message] $message
-} -result {{0 1 1 0 1 1} 1 {vector starts at 50 ps with current 0 mA, which does not drive its edge}}
-
-test driver-7.7 {a vector whose charge goes back before its last segment fails, and its last segment may} -body {
-    set results {}
-    foreach sign {1.0 -1.0} {
-        # The middle segment's charge is just past zero either way
-        foreach tail {-0.009999 -0.010001} {
-            lappend results [catch {driver::check_onward {50 60 70 80} \
-                [lmap i [list 0.01 0.01 $tail -0.02] {expr {$sign * $i}}] $sign} message]
-        }
-    }
-    lappend results $message
-    lappend results [catch {driver::check_onward {50 60} {0.01 0.01 0.02} 1.0} message] $message
-} -result {0 1 0 1 {vector charge goes back between 60 and 70 ps} 1 {vector needs matching times and currents}}
-
-test driver-3.6 {charge crossing solves inside a linear segment} -body {
-    # 0 to 2 mA over 0 to 10 ps: the charge is t^2 / 10, so 2.5 fC at 5 ps
-    format %.6f [driver::charge_crossing {0 10} {0 2} 2.5]
-} -result 5.000000
 
 # Output of a probe run at VDD 0.7 V: QN rises over 110 to 130 ps in the
 # rise window (100 to 300 ps) and falls over 410 to 430 ps in the fall window
@@ -365,7 +342,7 @@ test driver-4.1 {hand check: the vector's charge is C times VDD, with the sign o
     set checks {}
     foreach edge {rise fall} sign {1 -1} {
         lassign [dict get $point result $edge vector] times currents
-        set charge [driver::integral $times $currents]
+        set charge [vector::integral $times $currents]
         lappend checks [expr {abs($sign * $charge / (2.88 * $vdd) - 1.0) < 0.02}]
     }
     set checks
@@ -408,9 +385,9 @@ test driver-4.6 {hand check: a real point's vector starts after the clock's ramp
         lassign [dict get $point result $edge vector] times currents
         list [expr {[lindex $times 0] > 25.0}] \
             [expr {[lindex $times 0] < [dict get $point result $edge crossing]}] \
-            [catch {driver::check_onward $times $currents $sign}]
+            [expr {$sign * [lindex $currents 0] > 0}]
     }
-} -result {{1 1 0} {1 1 0}}
+} -result {{1 1 1} {1 1 1}}
 
 test driver-4.4 {NLDM and vector of a real point have the right edge} -body {
     set rise [dict get $point result rise]
@@ -421,17 +398,20 @@ test driver-4.4 {NLDM and vector of a real point have the right edge} -body {
 } -result {1 1 1 1}
 
 # Second reading of the output slew: the vector alone, integrated on its
-# load, must give the run's own 10 to 90 % transition
-test driver-4.5 {the vector's own slew on its load matches the NLDM transition within 2 %} -body {
-    lmap edge {rise fall} {
+# load as OpenSTA integrates it, must give the run's own 10 to 90 %
+# transition
+test driver-4.5 {the vector's own slew on its load matches the NLDM transition within 1 %} -body {
+    lmap edge {rise fall} sign {1 -1} {
         set data [dict get $point result $edge]
         lassign [dict get $data vector] times currents
-        set charge [driver::integral $times $currents]
-        set slew [expr {[driver::charge_crossing $times $currents [expr {0.9 * $charge}]] \
-            - [driver::charge_crossing $times $currents [expr {0.1 * $charge}]]}]
-        expr {abs($slew / [dict get $data transition] - 1.0) < 0.02}
+        set swing [expr {2.88 * [dict get $corner vdd]}]
+        set charges [vector::point_charges $times $currents $sign]
+        set slew [expr {[vector::point_crossing $times $charges [expr {0.9 * $swing}]] \
+            - [vector::point_crossing $times $charges [expr {0.1 * $swing}]]}]
+        list [expr {abs($slew / [dict get $data transition] - 1.0) < 0.01}] \
+            [expr {abs([dict get $data slew_error]) < 0.01}]
     }
-} -result {1 1}
+} -result {{1 1} {1 1}}
 
 test driver-6.4 {at the reference corner the factor is exactly 1, so the windows stay those set for it} -body {
     driver::corner_factor $context [dict create slews {20} loads {2.88}]
@@ -449,12 +429,14 @@ test driver-6.5 {a probe without a result fails the arc} -setup {
     rename real_run_points deck::run_points
 } -returnCodes error -result {probe s20c2.88 at tt has no result: unsettled: output rise ends at 0.6 V}
 
-test driver-6.6 {every driver deck sets minbreak right after its reset, and a stimulus section without one reset fails} -body {
-    set broken $context
-    dict set broken template sections stimulus [string map {reset\n {}} [deck::section $context stimulus]]
-    list [regexp {\nreset\noption minbreak=1e-18\nrun\n} [dict get [driver::point $context {slews {20}} 20 2.88 1.0 0.5] control]] \
-        [catch {driver::point $broken {slews {20}} 20 2.88 1.0 0.5} message] $message
-} -result {1 1 {stimulus section has no single 'reset' line to set minbreak after}}
+test driver-6.6 {every run built on the deck template sets minbreak right after its reset} -body {
+    set specs [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]]
+    lmap control [list [dict get [driver::point $context {slews {20}} 20 2.88 1.0 0.5] control] \
+            [dict get [receiver::point $context D clk_low 20 1.0 0.5] control] \
+            [dict get [capture::point $context c $specs 1.0 0.5] control]] {
+        regexp {\nreset\noption minbreak=1e-18\nrun\n} $control
+    }
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests

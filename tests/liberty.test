@@ -47,20 +47,49 @@ proc libtest::widest {kind} {
     return $greatest
 }
 
-# Increasing times just under the top of the time format, none of them
-# ending in a zero that trimming would drop
-proc libtest::widest_times {count} {
-    lassign [dict get $liberty::formats time] decimals least greatest
-    set times {}
-    set value $greatest
-    while {[llength $times] < $count} {
-        set text [format %.${decimals}f $value]
-        if {[string index $text end] ne "0"} {
-            set times [linsert $times 0 $text]
-        }
-        set value [expr {$value - 10.0 ** -$decimals}]
+
+# A vector's run figures taken from the vector itself at 0.7 V: the
+# writer's checks then hold it to its own charge, crossing and slew
+proc libtest::with_run {vector edge} {
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set times [dict get $vector times]
+    set currents [dict get $vector currents]
+    set swing [expr {[dict get $vector load] * 0.7}]
+    set charges [vector::point_charges $times $currents $sign]
+    set at [lmap share {0.1 0.5 0.9} {vector::point_crossing $times $charges [expr {$share * $swing}]}]
+    dict merge $vector [dict create vdd 0.7 charge [vector::integral $times $currents] \
+        crossing [lindex $at 1] transition [expr {[lindex $at 2] - [lindex $at 0]}]]
+}
+
+# Twelve points that the writer's checks pass, every number printed at the
+# widest those checks allow: times just under the top of the time format,
+# 0.02 ps or more apart so that none ends in a zero that trimming would
+# drop, and currents with six decimals in 1 to 10 mA. A falling vector's
+# currents are all negative; a rising one alternates between a positive
+# and a smaller negative current, each segment still driving the edge.
+# The vector carries 99.9 % of the load's charge at 0.7 V.
+proc libtest::widest_vector {edge slew load reference} {
+    set goal [expr {0.999 * $load * 0.7}]
+    set step [expr {0.02 * ceil($goal / (11 * 4.4 * 0.02))}]
+    set level [expr {$goal / (11 * $step)}]
+    set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {format %.2f [expr {99980.01 + $k * $step}]}]
+    if {$edge eq "fall"} {
+        set currents [lrepeat 12 [format %.6f [expr {-$level}]]]
+    } else {
+        set high 9.999999
+        set low [format %.6f [expr {-($high - 2.0 * $level)}]]
+        set currents [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {expr {$k % 2 ? $low : $high}}]
     }
-    return $times
+    with_run [dict create slew $slew load $load reference_time $reference times $times currents $currents] $edge
+}
+
+# A plain 4-point vector of an edge that carries the load's charge at 0.7 V
+proc libtest::plain_vector {edge slew load} {
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set shape {0.0003053 0.02 0.0074544 0.0000140}
+    set scale [expr {0.999 * $load * 0.7 / [vector::integral {0 6.4 9 34} $shape]}]
+    set currents [lmap i $shape {format %.6f [expr {$sign * $scale * $i}]}]
+    with_run [dict create slew $slew load $load reference_time 3.125 times {0 6.4 9 34} currents $currents] $edge
 }
 
 proc libtest::ccs_arc {skeleton arc} {
@@ -78,9 +107,7 @@ proc libtest::full {cell} {
     set delay [widest delay]
     set constraint [widest constraint]
     set capacitance [widest capacitance]
-    set current [widest current]
     set reference [widest time]
-    set times [widest_times 12]
     set measured [dict create pins {} arcs {}]
 
     dict for {pin data} [dict get $skeleton pins] {
@@ -122,8 +149,7 @@ proc libtest::full {cell} {
                     set vectors {}
                     foreach slew [dict get $grid slews] {
                         foreach load [dict get $grid loads] {
-                            lappend vectors [dict create slew $slew load $load reference_time $reference \
-                                times $times currents [lrepeat 12 $current]]
+                            lappend vectors [widest_vector $edge $slew $load $reference]
                         }
                     }
                     dict set ccs $edge $vectors
@@ -145,17 +171,18 @@ proc libtest::small {} {
         dict set tables $name [dict create index_1 $::slews index_2 $::loads_narrow \
             values [lrepeat 7 {10 20 30 40 50 60 70}]]
     }
-    set vectors {}
-    foreach slew {5 320} {
-        foreach load {0.72 46.08} {
-            lappend vectors [dict create slew $slew load $load reference_time 3.125 \
-                times {0 6.4 9 34} currents {0.0003053 0.02 0.0074544 1.3952e-05}]
+    set ccs [dict create]
+    foreach edge {rise fall} {
+        foreach slew {5 320} {
+            foreach load {0.72 46.08} {
+                dict lappend ccs $edge [plain_vector $edge $slew $load]
+            }
         }
     }
     set caps [dict create capacitance 0.5 rise_capacitance 0.5 fall_capacitance 0.45 \
         rise_capacitance_range {0.4 0.5} fall_capacitance_range {0.4 0.45}]
     set measured [dict create pins [dict create CLK $caps D $caps] \
-        arcs [dict create QN/0 [dict create tables $tables ccs [dict create rise $vectors fall $vectors]]]]
+        arcs [dict create QN/0 [dict create tables $tables ccs $ccs]]]
     return [list $skeleton $measured]
 }
 
@@ -379,6 +406,44 @@ test liberty-3.8 {CCS on a conditioned ICGx2 arc fails} -body {
     liberty::cell $skeleton $measured
 } -returnCodes error -result {liberty: arc GCLK/0 of ICGx2_ASAP7_75t_R takes no CCS vectors: they belong on clock-to-output arcs without when}
 
+# One vector of the small cell replaced, and the writer's answer
+proc libtest::write_with {edge index change} {
+    lassign [libtest::small] skeleton measured
+    set vectors [dict get $measured arcs QN/0 ccs $edge]
+    lset vectors $index [{*}$change [lindex $vectors $index]]
+    dict set measured arcs QN/0 ccs $edge $vectors
+    catch {liberty::cell $skeleton $measured} message
+    return $message
+}
+
+proc libtest::last_against {vector} {
+    # The falling vector at 320 ps and 0.72 fF ends on -0.019344 mA and
+    # then, 1 nA past cancelling it, on 0.019345 mA
+    dict set vector currents [lreplace [dict get $vector currents] end end 0.019345]
+    return $vector
+}
+
+test liberty-3.9 {the writer checks every vector against its run: a good one is written, and a last segment against the edge fails, on a falling edge too} -body {
+    lassign [libtest::small] skeleton measured
+    list [expr {[dict exists [liberty::cell $skeleton $measured] text]}] \
+        [libtest::write_with fall 2 libtest::last_against]
+} -result {1 {liberty: output_current_fall of arc QN/0 of DFFHQNx1_ASAP7_75t_R at slew 320 load 0.72: vector charge goes back between 9 and 34 ps}}
+
+test liberty-3.10 {the writer fails a vector whose own slew is 1.01 % off its run's, and writes one 0.99 % off} -body {
+    set results [lmap scale {1.0099 1.0101} {
+        libtest::write_with rise 1 [list apply {{scale vector} {
+            dict replace $vector transition [expr {[dict get $vector transition] / $scale}]
+        }} $scale]
+    }]
+    list [string match "text *" [lindex $results 0]] [lindex $results 1]
+} -match glob -result {1 {liberty: output_current_rise of arc QN/0 of DFFHQNx1_ASAP7_75t_R at slew 5 load 46.08: vector's own slew * is +1.01 % off *}}
+
+test liberty-3.11 {a garbled vector, or one without its run's figures, fails the writer} -body {
+    list [libtest::write_with rise 0 [list apply {{vector} {dict replace $vector currents {0.01 x 0.01 0.01}}}]] \
+        [libtest::write_with rise 0 [list apply {{vector} {dict remove $vector transition}}]] \
+        [libtest::write_with fall 3 [list apply {{vector} {dict replace $vector charge abc}}]]
+} -result {{liberty: current 'x' is not a number} {liberty: a CCS vector of output_current_rise of arc QN/0 of DFFHQNx1_ASAP7_75t_R has no transition of its run} {liberty: output_current_fall of arc QN/0 of DFFHQNx1_ASAP7_75t_R at slew 320 load 46.08: vector check has no number charge of its run}}
+
 # Cells
 
 test liberty-4.1 {a measured arc the skeleton lacks fails} -body {
@@ -487,10 +552,21 @@ foreach base $first_release {
 
 test liberty-6.7 {widest values appear as written in a full-size fragment} -body {
     set text [libtest::read_file [file join $scratch full ICGx2_ASAP7_75t_R.lib]]
-    lmap value {"-999.999, " "-999.9, " "-9.999999, " "reference_time : 99999.99;" "99999.87, " "99.9999, "} {
+    set found [lmap value {"-999.999, " "-999.9, " "reference_time : 99999.99;" "99.9999, "} {
         expr {[string first $value $text] >= 0}
+    }]
+    # Vector times of eight characters; currents of eight with a plus and
+    # nine with a minus
+    set times {}
+    set currents {}
+    foreach {all index values} [regexp -all -inline {index_3 \("([^"]*)"\); values \("([^"]*)"\)} $text] {
+        lappend times {*}[split [string map {" " ""} $index] ,]
+        lappend currents {*}[split [string map {" " ""} $values] ,]
     }
-} -result {1 1 1 1 1 1}
+    list $found [lsort -unique [lmap time $times {string length $time}]] \
+        [lsort -unique [lmap current $currents {expr {[string length $current] - [string match -* $current]}}]] \
+        [expr {[llength [lsearch -all -glob $currents -*]] > [llength $currents] / 2}]
+} -result {{1 1 1 1} 8 8 1}
 
 test liberty-6.8 {merged library of the six full-size fragments reads in OpenSTA without a warning} -body {
     set merged [liberty::merge [file join $scratch full_merged.lib] allcorner_ccs_synthetic \

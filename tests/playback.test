@@ -319,6 +319,14 @@ test playback-6.1 {the tridiagonal solver against a hand solution, and a singula
         [catch {numeric::tridiagonal {1 1} {-1 0} {1 1}} message] $message
 } -result {{1.000000000000 1.000000000000 1.000000000000} 1 {tridiagonal system is singular at row 1}}
 
+test playback-6.4 {the dense solver against a hand solution that needs a row exchange, a singular system and a garbled one} -body {
+    # [0 1 1; 1 1 0; 1 0 2] x = [2 2 3] gives x = [1 1 1]
+    list [lmap x [numeric::solve {{0 1 1} {1 1 0} {1 0 2}} {2 2 3}] {format %.12f $x}] \
+        [catch {numeric::solve {{1 2} {2 4}} {1 2}} message] $message \
+        [catch {numeric::solve {{1 2} {3}} {1 2}} message] $message \
+        [catch {numeric::solve {} {}} message] $message
+} -result {{1.000000000000 1.000000000000 1.000000000000} 1 {dense system is singular at column 1} 1 {dense system row of 1 values for 2 unknowns} 1 {dense system of 0 rows and 0 right-hand sides}}
+
 test playback-6.2 {the monotone cubic meets its knots, stays within monotone data and fails outside} -body {
     set xs {0 1 2 4}
     set ys {0 0.1 1.0 1.1}

@@ -208,7 +208,7 @@ test spice-5.4 {runs count under the phase that asked for them, and the phase is
 
 
 # Code digests on copies of lib/: each copy has one file changed
-set posts {driver::post receiver::post constraint::post constraint::reference_post compare::receiver_post}
+set posts {driver::post receiver::post capture::post capture::reference_post compare::receiver_post}
 
 proc lib_copy {name {file {}} {from {}} {to {}}} {
     set dir [file join $::scratch libs $name]
@@ -248,21 +248,75 @@ proc moved {keys} {
 
 set base_keys [post_keys [lib_copy base]]
 
-test spice-6.1 {a change to the writer, the build or the grid keeps every key; the playback, table reader, kit reader and gate move only the gate's} -body {
+test spice-6.1 {a change to the writer, the build, the grid or the search keeps every key; the playback, table reader, kit reader and gate move only the gate's} -body {
     set rows {}
-    foreach file {liberty.tcl build.tcl grid.tcl playback.tcl table.tcl kit.tcl compare.tcl} {
+    foreach file {liberty.tcl build.tcl grid.tcl constraint.tcl playback.tcl table.tcl kit.tcl compare.tcl} {
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 1} table.tcl {0 0 0 0 1} kit.tcl {0 0 0 0 1} compare.tcl {0 0 0 0 1}}
+} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} constraint.tcl {0 0 0 0 1} playback.tcl {0 0 0 0 1} table.tcl {0 0 0 0 1} kit.tcl {0 0 0 0 1} compare.tcl {0 0 0 0 1}}
 
 test spice-6.2 {a change to a measurement package moves the keys of its posts and of every post that requires it} -body {
     set rows {}
-    foreach file {driver.tcl numeric.tcl receiver.tcl constraint.tcl deck.tcl spice.tcl corner.tcl netlist.tcl} {
+    foreach file {driver.tcl numeric.tcl vector.tcl receiver.tcl capture.tcl deck.tcl spice.tcl corner.tcl netlist.tcl} {
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} constraint.tcl {0 0 1 1 1} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} vector.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} capture.tcl {0 0 1 1 1} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+
+test spice-6.8 {editing the constraint judge or the search keeps every key of the build's runs; editing the deck renderer moves them all} -body {
+    set rows {}
+    # Every 'return fail' of constraint.tcl is the judge's
+    foreach {name file from to} {
+        judge constraint.tcl "return fail" "return -level 1 fail"
+        search constraint.tcl "incr steps\n" "incr steps 1\n"
+        renderer deck.tcl "set unused 1\n" "set unused 2\n"
+    } {
+        lappend rows $name [lrange [moved [post_keys [lib_copy $name $file $from $to]]] 0 3]
+    }
+    set rows
+} -result {judge {0 0 0 0} search {0 0 0 0} renderer {1 1 1 1}}
+
+test spice-6.9 {the Tcl patch level, the sha256 and tcltest versions and the spinit each move the key} -body {
+    set library [file join $scratch libs base]
+    set saved [spice::toolchain]
+    set point [dict create id p1 sim_ns 0.2 control "run\n" vdd 0.7 vmid_rise 0.35]
+    set base [spice::point_key "* circuit\n" $point driver::post {netlist card osdi} $library]
+    set rows {}
+    foreach field {tcl sha256 tcltest spinit} {
+        set spice::toolchain [dict replace $saved $field [dict get $saved $field]x]
+        lappend rows $field [expr {[spice::point_key "* circuit\n" $point driver::post {netlist card osdi} $library] ne $base}]
+    }
+    set spice::toolchain $saved
+    list $rows [expr {[spice::point_key "* circuit\n" $point driver::post {netlist card osdi} $library] eq $base}] \
+        [expr {[dict get $saved tcl] eq [info patchlevel]}] [expr {[dict get $saved sha256] eq [package present sha256]}] \
+        [expr {[dict get $saved tcltest] eq [package present tcltest]}]
+} -result {{tcl 1 sha256 1 tcltest 1 spinit 1} 1 1 1 1}
+
+test spice-6.10 {the spinit digest is that of the file ngspice reads, and an ngspice that reads none fails} -body {
+    set saved $spice::toolchain
+    set folder [file join $scratch spinit_lib]
+    file mkdir [file join $folder scripts]
+    set text "* a spinit of our own\nalias exit quit\n"
+    set handle [open [file join $folder scripts spinit] w]
+    puts -nonewline $handle $text
+    close $handle
+    set env_saved [expr {[info exists ::env(SPICE_LIB_DIR)] ? $::env(SPICE_LIB_DIR) : ""}]
+    set ::env(SPICE_LIB_DIR) $folder
+    set spice::toolchain {}
+    set own [dict get [spice::toolchain] spinit]
+    set ::env(SPICE_LIB_DIR) [file join $scratch no_spinit]
+    set spice::toolchain {}
+    set status [catch {spice::toolchain} message]
+    if {$env_saved eq ""} {
+        unset ::env(SPICE_LIB_DIR)
+    } else {
+        set ::env(SPICE_LIB_DIR) $env_saved
+    }
+    set spice::toolchain $saved
+    list [expr {$own eq [spice::key $text]}] [expr {$own ne [dict get $saved spinit]}] $status \
+        [string match "ngspice reads no spinit: none in its sourcepath *no_spinit/scripts*" $message]
+} -result {1 1 1 1}
 
 test spice-6.3 {a point field that the post reads moves the key, and the same point gives the same key} -body {
     set library [file join $scratch libs base]
@@ -364,7 +418,7 @@ test spice-6.7 {every post in lib/ reaches only code of the packages in its dige
         }
     }
     set known {compare::constraint_post compare::constraint_reference_post compare::playback_post
-        compare::receiver_post compare::replay_post constraint::post constraint::reference_post
+        compare::receiver_post compare::replay_post capture::post capture::reference_post
         driver::post receiver::post}
     list [lmap post $known {expr {$post in $found}}] $named $outside
 } -result {{1 1 1 1 1 1 1 1 1} {} {}}
