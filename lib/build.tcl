@@ -130,6 +130,30 @@ proc build::arc_grid {arc} {
     return [dict create slews [lindex $grid 0] loads [lindex $grid 1]]
 }
 
+# The slews and loads a driver arc is run at: the kit's grid and the
+# cell's CCS grid together
+proc build::run_grid {cell arc} {
+    set grid [arc_grid $arc]
+    set ccs_grid [grid::ccs $cell [dict get $grid slews] [dict get $grid loads]]
+    return [dict create related_pin [dict get $arc related_pin] \
+        slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
+        loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
+}
+
+# The context with the corner's window factor, which the constraint runs
+# and the gates' runs take: that of the cell's first clock-to-output arc,
+# from the same probes as its driver runs, so a built cell has them cached
+proc build::with_window_factor {context} {
+    set cell [dict get $context cell]
+    set arcs [dict get [plan $cell [dict get $context skeleton] {} [dict get $context corner name]] driver_arcs]
+    if {![llength $arcs]} {
+        error "$cell has no clock-to-output arc to measure the corner's windows on"
+    }
+    lassign [lindex $arcs 0] pin index arc
+    set factor [spice::in_phase driver {driver::corner_factor $context [run_grid $cell $arc]}]
+    return [dict replace $context window_factor $factor]
+}
+
 # NLDM tables on the kit's grid and CCS vectors on the cell's CCS grid, from
 # one arc's driver runs at supply vdd. Misses are returned, not thrown, so
 # the caller can name them all, and a table is made only when every point
@@ -240,10 +264,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         lassign $item pin index arc
         set grid [arc_grid $arc]
         set ccs_grid [grid::ccs $cell [dict get $grid slews] [dict get $grid loads]]
-        set run_grid [dict create related_pin [dict get $arc related_pin] \
-            slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
-            loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
-        set results [spice::in_phase driver {driver::characterise $context $run_grid}]
+        set results [spice::in_phase driver {driver::characterise $context [run_grid $cell $arc]}]
         set tables [driver_tables $grid $ccs_grid $results [dict get $corner vdd]]
         lappend misses {*}[dict get $tables misses]
         dict set measured arcs $pin/$index [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
@@ -273,7 +294,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     set constraint_note "setup and hold: not built at $corner_name (pending row [setup_hold_key $corner_name])"
     set step_notes {}
     if {[llength [dict get $plan constraint_arcs]]} {
-        set constraints [constraint::characterise $context $criterion]
+        set constraints [constraint::characterise [with_window_factor $context] $criterion]
         dict set summary constraints [dict get $constraints points]
         dict set summary constraint_runs [dict get $constraints runs]
         dict set summary constraint_checks [dict get $constraints checks]
@@ -309,6 +330,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         error "$cell at $corner_name has [llength $misses] misses and no pending row $key:\n  [join $misses "\n  "]"
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
+        "measuring code [measuring_digest]" \
         [slew_note [dict get $summary worst_slew]] $constraint_note {*}$step_notes]
     foreach line [dict get $summary constraints_left_out] {
         lappend header "left out: $line"
@@ -320,6 +342,15 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
     dict set summary fragment $fragment
     dict set summary size [file size $fragment]
     return $summary
+}
+
+# Digest of the code that measures the build's runs: the packages of the
+# driver, receiver and constraint runs' posts, with all they require. A
+# fragment records it, so one made by other measuring code can be named.
+proc build::measuring_digest {{library {}}} {
+    return [spice::key {*}[lmap post {driver::post receiver::post capture::post capture::reference_post} {
+        spice::code_digest $post $library
+    }]]
 }
 
 # The fragment header's and the build's line on the written vectors
@@ -471,7 +502,7 @@ proc build::check_criterion {library_path cell criterion} {
 # a first point, and put into the table of the corner's built library; the
 # gate then sweeps the pair. Returns what build::unseen returns.
 proc build::constraint_check {cell corner_name pin type name build jobs criterion run} {
-    set context [context $cell $corner_name $build $jobs]
+    set context [with_window_factor [context $cell $corner_name $build $jobs]]
     set library [file join $build lib $corner_name allcorner_ccs_$corner_name.lib]
     if {![file exists $library]} {
         error "no built library [file tail $library] to rebuild a point of; build the sample first"
@@ -603,7 +634,7 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
 # The constraint tables of a cell under both criteria and their difference
 # at every grid point, as a Markdown report
 proc build::criteria_report {cell corner_name build jobs run} {
-    set context [context $cell $corner_name $build $jobs]
+    set context [with_window_factor [context $cell $corner_name $build $jobs]]
     set results [dict create]
     foreach criterion $constraint::criteria {
         dict set results $criterion [constraint::characterise $context $criterion]

@@ -510,7 +510,7 @@ proc constraint::reference_run {context table row column part tmax} {
         [dict get $spec constrained] [dict get $spec edge]]
     dict set spec offset [lindex $offsets [expr {$part eq "near" ? 0 : 1}]]
     set id [reference_id $part $table $spec [timed_edge [dict get $context skeleton] $table] $tmax]
-    return [list $id [capture::point $context $id [list $spec] 1.0 $tmax]]
+    return [list $id [capture::point $context $id [list $spec] [window_factor $context] $tmax]]
 }
 
 # A hold table's own reference at one of its points: the old data stored,
@@ -521,7 +521,7 @@ proc constraint::hold_reference_run {context table row column tmax} {
     dict set spec offset [lindex [capture::reference_offsets $conventions [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]] 0]
     set id hold_[run_id $table $spec][format _t%g $tmax]
-    return [list $id [capture::point $context $id [list $spec] 1.0 $tmax]]
+    return [list $id [capture::point $context $id [list $spec] [window_factor $context] $tmax]]
 }
 
 proc constraint::run_references {context points} {
@@ -624,7 +624,7 @@ proc constraint::find {context criterion tables tmax} {
                 }
                 set spec [spec $table $row $column 0.0]
                 set reference {}
-                set factor 1.0
+                set factor [window_factor $context]
                 if {$criterion eq "pushout"} {
                     set entry [dict get $references $key $row $column]
                     if {[dict exists $entry miss]} {
@@ -794,7 +794,7 @@ proc constraint::step_check {context criterion tables points tmax} {
         set references [spice::in_phase step_check {run_references $context $reference_points}]
     }
     foreach item $asked {
-        set factor 1.0
+        set factor [window_factor $context]
         set reference [dict get $item reference]
         if {$reference ne "" && [dict exists $references $reference result]} {
             set factor [dict get $references $reference result factor]
@@ -919,6 +919,15 @@ proc constraint::characterise {context criterion {tables {}}} {
     }
     return [dict create tables $written misses $misses points [dict get $result points] \
         checks $checks runs [dict create reference $references step_check $check_runs]]
+}
+
+# The corner's window factor, which every first run of a constraint point
+# takes; the build measures it on the cell's clock-to-output arc
+proc constraint::window_factor {context} {
+    if {![dict exists $context window_factor]} {
+        error "constraint: the context of [dict get $context cell] at [dict get $context corner name] has no window factor"
+    }
+    return [dict get $context window_factor]
 }
 
 proc constraint::table_label {table} {

@@ -54,6 +54,12 @@ proc deck::parse {text} {
     if {![dict size $sections]} {
         error "deck template has no control sections"
     }
+    # Every run starts from the stimulus section, whose minbreak must
+    # follow its reset, which restores the deck's own options
+    if {[dict exists $sections stimulus]
+            && ![regexp {(^|\n)reset\noption minbreak=[0-9.eE+-]+\n} [dict get $sections stimulus]]} {
+        error "deck template's stimulus section sets no minbreak right after its reset"
+    }
     return [dict create circuit $circuit sections $sections]
 }
 

@@ -142,14 +142,8 @@ proc driver::post {point values wave} {
         }
         set crossing [expr {$out * 1e12 - $start_ps}]
 
-        # The slew thresholds and 50 % as ngspice crossed them, each with
-        # its share of the swing
-        set anchors {}
-        foreach {level time} [list vlo $s10 vout $out vhi $s90] {
-            lappend anchors [list [expr {$time * 1e12 - $start_ps}] \
-                [expr {$sign * ([dict get $point levels $edge $level] - $before) / $vdd}]]
-        }
-        set anchors [lsort -real -index 0 $anchors]
+        set anchors [anchors [dict get $point levels $edge] $edge $vdd \
+            [dict create vlo $s10 vout $out vhi $s90] $start_ps]
         check_anchors $window_times $window_currents $anchors $sign $cv $transition $edge
         # The vector starts where the output leaves its rail, not at the
         # clock's ramp, because OpenSTA takes a vector's first point as the
@@ -177,6 +171,21 @@ proc driver::post {point values wave} {
             slew_error [dict get $vector errors slew_error]]
     }
     return $result
+}
+
+# The slew thresholds and the output threshold as ngspice crossed them
+# (times in s by level name), each as {TIME SHARE}: ps from the window's
+# start and the share of the swing the output has made there, in time
+# order. A falling output makes 10 % of its swing at the upper threshold.
+proc driver::anchors {levels edge vdd times start} {
+    set before [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    set anchors {}
+    foreach level {vlo vout vhi} {
+        lappend anchors [list [expr {[dict get $times $level] * 1e12 - $start}] \
+            [expr {$sign * ([dict get $levels $level] - $before) / $vdd}]]
+    }
+    return [lsort -real -index 0 $anchors]
 }
 
 # The output must start on the rail: a tail of the previous edge shifts

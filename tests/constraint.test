@@ -396,8 +396,10 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
 # Shared references, row flatness and the second simulation, on stubbed
 # runs: every run's outcome is a function of its point, so no ngspice runs
 
+# The stubbed runs are at tt, whose window factor is 1 by definition
 set stub_context [deck::context $cell [corner::get tt [dict get $conventions nom_voltage]] \
     $conventions $skeleton [file join $scratch stub] 1]
+dict set stub_context window_factor 1.0
 
 proc stub_table {kind edge {pin D} {when {}}} {
     set type ${kind}_rising
@@ -577,7 +579,17 @@ test constraint-9.3 {a void run of the second simulation refuses the table} -bod
 
 # Real points of DFFHQNx1_ASAP7_75t_R at tt, 20 ps slews
 
-set context [build::context $cell tt [file join $scratch build] 4]
+set context [build::with_window_factor [build::context $cell tt [file join $scratch build] 4]]
+
+test constraint-7.0 {the first runs of a point take the corner's window factor, and a context without one fails} -body {
+    set table [lindex [constraint::plan [dict get $context skeleton]] 0]
+    set slow [dict replace $context window_factor 1.685]
+    lassign [constraint::reference_run $slow $table 0 0 near 1.0] id point
+    lassign [constraint::reference_run $context $table 0 0 near 1.0] id base
+    list [dict get $context window_factor] [dict get $point factor] \
+        [expr {[dict get $point sim_ns] > [dict get $base sim_ns]}] \
+        [catch {constraint::reference_run [dict remove $context window_factor] $table 0 0 near 1.0} message] $message
+} -result {1.0 1.685 1 1 {constraint: the context of DFFHQNx1_ASAP7_75t_R at tt has no window factor}}
 
 test constraint-7.1 {row 12: a rise capture far on the failing side, then a fall capture with ample margin in the same transient; the fall capture passes} -body {
     set specs [list [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \

@@ -44,6 +44,20 @@ test deck-1.4 {every time of a rendered driver and pin deck lies on the grid} -b
     file delete -force [file join $repo build tests deck]
 } -result {3 {} 1}
 
+test deck-1.5 {a template whose stimulus section sets no minbreak right after its reset fails} -body {
+    set text [deck::read_file [deck::template_path DFFHQNx1_ASAP7_75t_R]]
+    set results [list [dict exists [deck::parse $text] sections stimulus]]
+    # No minbreak, no reset, and minbreak after the run
+    foreach change [list "option minbreak=1e-18\n" "reset\n" "option minbreak=1e-18\nrun\n"] \
+            to [list {} {} "run\noption minbreak=1e-18\n"] {
+        if {[string first $change $text] < 0} {
+            error "template has no '$change'"
+        }
+        lappend results [catch {deck::parse [string map [list $change $to] $text]} message]
+    }
+    list $results $message
+} -result {{1 1 1 1} {deck template's stimulus section sets no minbreak right after its reset}}
+
 test deck-2.1 {an edge after tstop or out of order fails} -body {
     list [catch {deck::stimulus {c1 {100.0 6.25} c2 {50.0 6.25}} 200.0 0.72 0.5} message] $message \
         [catch {deck::stimulus {c1 {195.0 6.25}} 200.0 0.72 0.5} message] $message

@@ -152,6 +152,15 @@ test driver-3.8 {a reduced vector holds the written formats} -body {
         [llength [lsearch -all -not -regexp [dict get $reduced currents] {^-?[0-9]+\.[0-9]{6}$}]]
 } -result {0 0}
 
+test driver-3.10 {anchors in time order with their share of the swing: a falling output makes 10 % at the upper threshold} -body {
+    set levels [dict create vin 0.35 vout 0.35 vlo 0.07 vhi 0.63]
+    lmap edge {rise fall} times {{vlo 110e-12 vout 120e-12 vhi 135e-12} {vlo 135e-12 vout 120e-12 vhi 110e-12}} {
+        lmap anchor [driver::anchors $levels $edge 0.7 $times 100.0] {
+            list [format %.2f [lindex $anchor 0]] [format %.2f [lindex $anchor 1]]
+        }
+    }
+} -result {{{10.00 0.10} {20.00 0.50} {35.00 0.90}} {{10.00 0.10} {20.00 0.50} {35.00 0.90}}}
+
 test driver-3.9 {an anchor whose dense crossing lies 0.049 ps away passes, 0.051 ps fails; on a 100 ps slew the bound is 0.1 ps} -body {
     lassign [smooth_pulse 8.0 15.0 0.05] times currents
     set run [dense_run $times $currents 1]

@@ -277,6 +277,15 @@ test spice-6.8 {editing the constraint judge or the search keeps every key of th
     set rows
 } -result {judge {0 0 0 0} search {0 0 0 0} renderer {1 1 1 1}}
 
+test spice-6.11 {the measuring-code digest of a fragment header moves with the driver, receiver, capture or deck code, and not with the judge, the search or the writer} -body {
+    set base [build::measuring_digest [file join $scratch libs base]]
+    set rows {}
+    foreach file {driver.tcl receiver.tcl capture.tcl deck.tcl constraint.tcl liberty.tcl build.tcl} {
+        lappend rows $file [expr {[build::measuring_digest [lib_copy digest_[file rootname $file] $file]] ne $base}]
+    }
+    set rows
+} -result {driver.tcl 1 receiver.tcl 1 capture.tcl 1 deck.tcl 1 constraint.tcl 0 liberty.tcl 0 build.tcl 0}
+
 test spice-6.9 {the Tcl patch level, the sha256 and tcltest versions and the spinit each move the key} -body {
     set library [file join $scratch libs base]
     set saved [spice::toolchain]
@@ -308,15 +317,27 @@ test spice-6.10 {the spinit digest is that of the file ngspice reads, and an ngs
     set ::env(SPICE_LIB_DIR) [file join $scratch no_spinit]
     set spice::toolchain {}
     set status [catch {spice::toolchain} message]
+    # A spinit in the folder that asks is not the one ngspice reads
     if {$env_saved eq ""} {
         unset ::env(SPICE_LIB_DIR)
     } else {
         set ::env(SPICE_LIB_DIR) $env_saved
     }
+    set decoy [file join $scratch decoy]
+    file mkdir $decoy
+    set handle [open [file join $decoy spinit] w]
+    puts $handle "* not read"
+    close $handle
+    set here [pwd]
+    cd $decoy
+    set spice::toolchain {}
+    set from_decoy [dict get [spice::toolchain] spinit]
+    cd $here
     set spice::toolchain $saved
     list [expr {$own eq [spice::key $text]}] [expr {$own ne [dict get $saved spinit]}] $status \
-        [string match "ngspice reads no spinit: none in its sourcepath *no_spinit/scripts*" $message]
-} -result {1 1 1 1}
+        [string match "ngspice reads no spinit: none in its sourcepath *no_spinit/scripts*" $message] \
+        [expr {$from_decoy eq [dict get $saved spinit]}]
+} -result {1 1 1 1 1}
 
 test spice-6.3 {a point field that the post reads moves the key, and the same point gives the same key} -body {
     set library [file join $scratch libs base]
