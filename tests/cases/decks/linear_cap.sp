@@ -54,6 +54,7 @@ alterparam rd2=@rd2@
 alterparam rd3=@rd3@
 alterparam rd4=@rd4@
 reset
+option minbreak=1e-18
 run
 
 *@ driver
