@@ -23,7 +23,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - Pushout judged on "the edge the data transition causes" finds no edge for a DFFHQNx1 hold (a passing run keeps the old 0), none after the closing edge of DHLx1 and none for a disabled ICGx2, so voiding such runs turned every pushout search into "not found".
      - The judged edge follows from the value that must be stored, the prior state is set so that edge exists, and a missing judged edge is a failing run, never a void one.
-     - ``tests/constraint.test`` constraint-4.1 to 4.5 (flip-flop setup and hold, a pass and a fail each under both criteria, a missing judged edge fails, an output off its prior level voids); ``tests/compare.test`` compare-11.3 to 11.5 (the same in the gate's own code). The latch and clock-gate rows wait with ``allcorner_ccs:todo:cell:DHLx1_ASAP7_75t_R`` and ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``.
+     - ``tests/constraint.test`` constraint-4.1 to 4.5 (flip-flop setup and hold, a pass and a fail each under both criteria, a missing judged edge fails, an output off its prior level voids); ``tests/constraint_gate.test`` constraint_gate-4.3 to 4.5 (the same in the gate's own code). The latch and clock-gate rows wait with ``allcorner_ccs:todo:cell:DHLx1_ASAP7_75t_R`` and ``allcorner_ccs:todo:cell:ICGx2_ASAP7_75t_R``.
    * - 3
      - serious
      - Blending the 160 and 320 ps slew rows of DFFHQNx1 at equal time, with their output edges 13 ps apart, widens a 17.9 ps output slew to about 26 ps at 226 ps input slew.
@@ -43,7 +43,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - A 4 by 4 constraint grid (5, 20, 80, 320 ps) interpolates the kit's DFFHQNx1 setup fall at D 80 ps and CLK 160 ps 4.9 ps away from the kit's own value.
      - Constraint grids start from the kit cell's 7 by 7 index and gain a row or column where an unseen point misses.
-     - The four tables of DFFHQNx1 are built on the kit's 7 by 7 index, and ``make unseen`` sweeps 4 pairs a table with one in the last interval of each axis (``tests/cases/unseen.tcl``, checked by compare-12.1). In the tt build at commit 273d94e the worst of the 16 items was 0.80 ps off (``reports/constraint-gate.DFFHQNx1_ASAP7_75t_R.tt.md``). No point has missed, so adding a row or column is not built yet.
+     - The four tables of DFFHQNx1 are built on the kit's 7 by 7 index, and ``make unseen`` sweeps 4 pairs a table with one in the last interval of each axis (``tests/cases/unseen.tcl``, checked by constraint_gate-5.1). In the tt build at commit 273d94e the worst of the 16 items was 0.80 ps off (``reports/constraint-gate.DFFHQNx1_ASAP7_75t_R.tt.md``). No point has missed, so adding a row or column is not built yet.
    * - 7
      - serious
      - Run times were understated (a standalone 600 ps run 0.6 s with KLU, 1.0 s without, a 2.4 ns window 4.3 s), so CI would have run past 60 minutes on 2 cores.
@@ -208,7 +208,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - D of DFFHQNx1 with the clock low keeps a pin current that falls off as 1/t for nanoseconds. In probe runs of the pin deck with 1 to 64 times the standard settling window, at tt and 56.568 ps, it was still 12.2 nA at the end of a 171 ps window and 0.8 nA after 1671 ps, so C2 counted to the window's end grew by 0.4 % for each doubling of the window (0.6391 to 0.6493 fF). The product's old test (the current's change over the last half of the settling time against 1 % of the mean current) passed or failed at random along that tail, so at ss_droop_hot the product reran D at a window twice as long while the gate did not, and every D C2 item of the gate read 0.8 to 1.7 % high.
      - C2 is counted to the settling time, the last moment at which the current lies more than 1 % of the edge's peak current from its value at the window's end, and a run whose settling time falls in the last half of the settling allowance is rerun with a longer window. The gate applies the same rule in its own code. At tt and 56.568 ps, C2 rise moved from 0.6321 to 0.6328 fF between windows of 171 and 1671 ps.
-     - ``tests/receiver.test`` receiver-3.4 to 3.4.2 and 3.7 (the rule, a tail just inside and just past 1 % and the allowance), ``tests/compare.test`` compare-5.2.2 (the same in the gate).
+     - ``tests/receiver.test`` receiver-3.4 to 3.4.2 and 3.7 (the rule, a tail just inside and just past 1 % and the allowance), ``tests/receiver_gate.test`` receiver_gate-5.2.2 (the same in the gate).
    * - 40
      - minor
      - The falling edge of D still depends on how long D was high before it, because the slow tail of row 39 is still running when the fall starts. At tt and 5 ps its C2 reads 0.6455 fF after a 106 ps window and 0.6557 fF after 1606 ps (1.6 %); the rising edge, which starts at a fixed 300 ps after power-up, moves by at most 0.24 % over the same windows (at 320 ps).
@@ -218,17 +218,17 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - A C1 and C2 check that reuses the product's measurement would pass a wrong split as long as the writer copied it faithfully, and one that reads the tables from the measured dict would never see what the writer did to them.
      - The receiver gate reads the four tables back from the written Liberty, finds the 50 % crossing on the waveform's own voltage samples and integrates the charge with its own code. On one real run (D of DFFHQNx1 at tt, 20 ps, clock low) the two measurements agree within 0.5 %.
-     - ``tests/compare.test`` compare-5.1 and compare-7.1 (the gate's code on a synthetic pin and on 1 fF in ngspice), compare-7.2 (the real run), compare-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
+     - ``tests/receiver_gate.test`` receiver_gate-5.1 and receiver_gate-7.1 (the gate's code on a synthetic pin and on 1 fF in ngspice), receiver_gate-7.2 (the real run), receiver_gate-6.1 and 6.2 (the reader); the ``receiver_swap`` fault in signoff's faults check.
    * - 42
      - serious
      - CLK's C1 spans only 0.321 to 0.360 fF over the whole slew index, well inside the 10 % bound, so the gate at unseen slews alone passed a library whose values were shifted one index along, whose rise and fall tables were exchanged, or whose tables were flat at their mean (0 misses each, at 0.38, 0.21 and 0.80 of the bound in the worst item, in a probe that rewrote the tt library merged at 3fb1d6d and ran the gate on each version). Only the C1 and C2 swap and a factor of 2 were caught.
      - The gate also runs the table's own seven slews and holds the written value to its own measurement of the same run within 1 %, the two measurements differing only by their code and the 0.0001 fF format. In the ``.ci/run`` of 689fa47 the largest such difference was 0.31 % at tt and 0.02 % at ss_droop_hot.
-     - ``tests/compare.test`` compare-2.3 (1 % just inside and just past, both sides); ``make unseen`` in every CI run.
+     - ``tests/receiver_gate.test`` receiver_gate-2.3 (1 % just inside and just past, both sides); ``make unseen`` in every CI run.
    * - 43
      - minor
      - The two stored states of CLK of DFFHQNx1 differ by less than 0.1 % in total charge, so the product's measurement picks one and the gate's, on the same slews, can pick the other. In the ``.ci/run`` of 689fa47 the product wrote ``stored_0`` for CLK at tt and the gate compared ``stored_1``.
      - None needed: the two states' C1 and C2 differ by at most 0.31 % at the grid slews, inside the gate's 1 %, and both the fragment header and the gate's report name the state.
-     - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/compare.test`` compare-3.1; the gate's reports under ``reports/``.
+     - ``tests/receiver.test`` receiver-4.1 (the state of larger summed charge, in both orders); ``tests/receiver_gate.test`` receiver_gate-3.1; the gate's reports under ``reports/``.
    * - 44
      - minor
      - D of DFFHQNx1 splits its charge differently in its two clock states. With the clock low (master open) C2 exceeds C1 at every slew (0.49 against 0.60 fF at 320 ps rise), while with the clock high C1 exceeds C2 at 320 ps rise (0.53 against 0.47 fF). A pin-level receiver group holds one of them, the state of larger total charge (clock low).
@@ -238,7 +238,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - The geometric means of the kit's neighbouring slews (7.071 ps and so on) give full-swing ramps off the 0.01 ps print-step grid, so the unseen runs would be refused by the deck's grid check.
      - The unseen slews are rounded so that the ramp lies on the grid (7.072, 14.144, 28.288, 56.568, 113.136 and 226.272 ps), and the gate interpolates the table at the slew actually run. A slew on a grid value, or an interval with none, is an error.
-     - ``tests/compare.test`` compare-4.1 and compare-4.2.
+     - ``tests/receiver_gate.test`` receiver_gate-4.1 and receiver_gate-4.2.
    * - 46
      - minor
      - A planted fault judged by rebuilding the whole cell would cost every run of DFFHQNx1 at tt again in the patched copy (77 at tt), because every cache key holds the digest of the code the patch changes.
@@ -253,7 +253,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - The first synthetic pin of the receiver tests had C1 equal to C2 and its crossing on a sample, so a C1 and C2 swap in either measurement, or a wrong split at the crossing, left every test passing.
      - The synthetic pin now takes 1 fF up to 50 % and 2 fF after it, and its samples are shifted 0.037 ps off the crossing and the window ends.
-     - ``tests/receiver.test`` receiver-3.1, ``tests/compare.test`` compare-5.1.
+     - ``tests/receiver.test`` receiver-3.1, ``tests/receiver_gate.test`` receiver_gate-5.1.
    * - 49
      - minor
      - A ramp of 6.25 ps (the 5 ps slew) puts its 50 % point 0.005 ps off the 0.01 ps print-step grid, so with a 6.25 ps ramp on one pin and a 12.5 ps ramp on the other no offset on the grid places the data edge's start on it, and the deck's grid check refuses the run.
@@ -268,7 +268,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - A search whose reference needs a longer window (an output that has not settled within it) would run its offsets in the short window, where a late but correct edge counts as a fail.
      - The reference run records the window factor it needed, and the point's search runs and the gate's sweep take the same factor.
-     - No run of the tt build needed a longer window. ``constraint::reference_post`` and ``compare::constraint_reference_post`` return the factor with the delay (``tests/compare.test`` compare-11.8).
+     - No run of the tt build needed a longer window. ``constraint::reference_post`` and ``gate_runs::constraint_reference_post`` return the factor with the delay (``tests/constraint_gate.test`` constraint_gate-4.8).
    * - 52
      - minor
      - Constraint runs cost more than the 1 s of CPU per simulated nanosecond of the budget. The tt build at commit 273d94e ran 2185 constraint runs (11.04 to 11.31 a point, 14 at a first point) in 2262 runs of 1672 s CPU on 8 workers, 0.74 s a run and 1.06 s per simulated nanosecond. In the ``.ci/run`` of 2c51c29 on 2 cores they took 1594 s of CPU (1.01 s per simulated nanosecond) and 900 s of wall time, and the whole run 1382 s.

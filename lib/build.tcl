@@ -8,7 +8,11 @@ package require allcorner::receiver
 package require allcorner::liberty
 package require allcorner::grid
 package require allcorner::constraint
-package require allcorner::compare
+package require allcorner::gate
+package require allcorner::receiver_gate
+package require allcorner::constraint_gate
+package require allcorner::playback_gate
+package require allcorner::path_gate
 package require allcorner::playback
 package provide allcorner::build 1.0
 
@@ -329,7 +333,7 @@ proc build::merge {corner_name cells build} {
 # build/unseen/ and returns {items N misses M reports PATHS notes N}, the
 # notes naming each gate not run and its pending row.
 proc build::unseen {corner_name cells build jobs library_path run {criterion pushout} {playback playback::run}} {
-    set unseen [compare::unseen]
+    set unseen [gate::unseen]
     set pending [pending]
     set total 0
     set misses {}
@@ -344,17 +348,17 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
                 lappend pins $pin
             }
         }
-        set items [compare::receiver_gate $context $library_path $pins $unseen]
+        set items [receiver_gate::run $context $library_path $pins $unseen]
         incr total [llength $items]
         set path [file join $build unseen receiver.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path \
-            [compare::receiver_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
-            $items compare::miss_text $cell]
+            [receiver_gate::report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
+            $items receiver_gate::miss_text $cell]
         lappend reports $path
 
-        set items [compare::playback_gate $context $library_path \
-            [compare::playback_grid $library_path $cell D] \
-            [compare::playback_cases $unseen $cell] $playback D]
+        set items [playback_gate::run $context $library_path \
+            [playback_gate::grid $library_path $cell D] \
+            [playback_gate::cases $unseen $cell] $playback D]
         incr total [llength $items]
         foreach item $items {
             if {[dict get $item cpu] ne ""} {
@@ -364,8 +368,8 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
         }
         set path [file join $build unseen playback.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path \
-            [compare::playback_report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
-            $items compare::playback_miss_text $cell]
+            [playback_gate::report $cell $corner_name $library_path $items "bin/allcorner unseen" $run] \
+            $items playback_gate::miss_text $cell]
         lappend reports $path
 
         # Timed paths, with the four-way table's figures kept for the RC
@@ -400,12 +404,12 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             continue
         }
         check_criterion $library_path $cell $criterion
-        set items [compare::constraint_items $context $criterion \
-            [compare::constraint_checks $library_path $cell $listed]]
+        set items [constraint_gate::run $context $criterion \
+            [constraint_gate::checks $library_path $cell $listed]]
         incr total [llength $items]
         set path [file join $build unseen constraint.$cell.$corner_name.md]
-        lappend misses {*}[gate_report $path [compare::constraint_report $cell $corner_name $library_path \
-            $criterion $items "bin/allcorner unseen" $run] $items compare::constraint_miss_text $cell]
+        lappend misses {*}[gate_report $path [constraint_gate::report $cell $corner_name $library_path \
+            $criterion $items "bin/allcorner unseen" $run] $items constraint_gate::miss_text $cell]
         lappend reports $path
     }
     return [dict create items $total misses $misses reports $reports notes $notes playback $cost]
@@ -450,12 +454,12 @@ proc build::constraint_check {cell corner_name pin type name build jobs criterio
     }
     set table [lindex $tables 0]
     regexp {^([A-Za-z0-9]+)_} $cell -> base
-    set unseen [compare::unseen]
+    set unseen [gate::unseen]
     if {![dict exists $unseen constraint $base $type $name]} {
         error "the unseen-point list has no $type $name pairs for $base"
     }
     set pair [lindex [dict get $unseen constraint $base $type $name] 0]
-    set written [compare::written_constraint $library $cell $pin $type $name]
+    set written [constraint_gate::written $library $cell $pin $type $name]
     set row [nearest [dict get $written index_1] [lindex $pair 0]]
     set column [nearest [dict get $written index_2] [lindex $pair 1]]
     dict set table index_1 [list [lindex [dict get $written index_1] $row]]
@@ -470,14 +474,14 @@ proc build::constraint_check {cell corner_name pin type name build jobs criterio
     } else {
         set values [dict get $written values]
         lset values $row $column [constraint::written [dict get $entry value]]
-        set value [compare::pair_value [dict replace $written values $values] $pair]
-        set items [compare::constraint_items $context $criterion [list [dict create \
+        set value [constraint_gate::pair_value [dict replace $written values $values] $pair]
+        set items [constraint_gate::run $context $criterion [list [dict create \
             pin $pin type $type table $name pair $pair value $value]]]
     }
     set path [file join $build constraint $corner_name check.$cell.$type.$name.md]
     set command "bin/allcorner constraint (grid point [lindex [dict get $table index_1] 0] by [lindex [dict get $table index_2] 0] ps rebuilt: [dict get $entry status][expr {[dict exists $entry value] ? ", [dict get $entry value] ps" : ""}])"
-    lappend misses {*}[gate_report $path [compare::constraint_report $cell $corner_name $library $criterion \
-        $items $command $run] $items compare::constraint_miss_text $cell]
+    lappend misses {*}[gate_report $path [constraint_gate::report $cell $corner_name $library $criterion \
+        $items $command $run] $items constraint_gate::miss_text $cell]
     return [dict create items [llength $items] misses $misses reports [list $path]]
 }
 
@@ -527,12 +531,12 @@ proc build::path_check {cell corner_name build jobs run {playback playback::run}
 proc build::path_gate {context library playback folder prefix command run} {
     set cell [dict get $context cell]
     set corner_name [dict get $context corner name]
-    set gate [compare::path_gate $context $library [compare::path_cases $cell] \
+    set gate [path_gate::run $context $library [path_gate::cases $cell] \
         build::path_timing $playback [file join $folder ${prefix}s.$cell.$corner_name]]
     set items [dict get $gate items]
     set path [file join $folder $prefix.$cell.$corner_name.md]
-    set misses [gate_report $path [compare::path_report $cell $corner_name $library $items \
-        $command $run] $items compare::path_miss_text $cell]
+    set misses [gate_report $path [path_gate::report $cell $corner_name $library $items \
+        $command $run] $items path_gate::miss_text $cell]
     list $items $path $misses
 }
 
@@ -558,10 +562,10 @@ proc build::receiver_pin {cell corner_name pin build jobs run} {
     set library [liberty::merge [file join $dir allcorner_ccs_${pin}_$corner_name.lib] \
         allcorner_ccs_${pin}_$corner_name [dict get $context conventions] [dict get $context corner] \
         [list $fragment] "lib/liberty.tcl (bin/allcorner receiver $cell $corner_name $pin)"]
-    set items [compare::receiver_gate $context $library [list $pin] [compare::unseen]]
+    set items [receiver_gate::run $context $library [list $pin] [gate::unseen]]
     set path [file join $dir receiver.$cell.$pin.md]
-    set misses [gate_report $path [compare::receiver_report $cell $corner_name $library $items \
-        "bin/allcorner receiver" $run] $items compare::miss_text $cell]
+    set misses [gate_report $path [receiver_gate::report $cell $corner_name $library $items \
+        "bin/allcorner receiver" $run] $items receiver_gate::miss_text $cell]
     return [dict create items [llength $items] misses $misses reports [list $path]]
 }
 
@@ -600,7 +604,7 @@ proc build::criteria_report {cell corner_name build jobs run} {
         }
     }
     lappend lines "" "## Differences of all tables" "" "| pushout minus pass-fail (ps) | points |" "| --- | --- |"
-    lappend lines {*}[compare::histogram_rows $differences {0 1 2 3 5 10}]
+    lappend lines {*}[gate::histogram_rows $differences {0 1 2 3 5 10}]
     if {[llength $differences]} {
         set sorted [lsort -real $differences]
         lappend lines "" [format "%d points, least %+.2f ps, median %+.2f ps, greatest %+.2f ps." \
@@ -815,13 +819,13 @@ namespace eval build {
 proc build::path_timing {context library_path entry folder} {
     variable kit_calculator
     package require allcorner::timing
-    set path_calculators $compare::path_calculators
+    set path_calculators $path_gate::calculators
     set cell [dict get $context cell]
     set written [timing::write_design $cell $entry $library_path $folder]
     dict with written {}
 
     set runs [lmap calculator $path_calculators {list $calculator $library_path $calculator}]
-    if {[compare::kit_corner $context]} {
+    if {[path_gate::kit_corner $context]} {
         lappend runs [list kit [kit::liberty_path [kit::flavour $cell]] $kit_calculator]
     }
     set timed [dict create]

@@ -68,7 +68,7 @@ proc timing::roles {cell} {
 # one clock port per clock slew
 proc timing::design {cell entry} {
     variable module
-    package require allcorner::compare
+    package require allcorner::path_gate
 
     set roles [roles $cell]
     set clock_pin [dict get $roles clock]
@@ -94,7 +94,7 @@ proc timing::design {cell entry} {
             set clock clk_[expr {[dict size $clocks] + 1}]
             dict set clocks $clock $slew
         }
-        set id [compare::path_id $case]
+        set id [path_gate::case_id $case]
         if {[dict exists $cases $id]} {
             error "path case $id is listed twice"
         }

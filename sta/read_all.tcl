@@ -9,7 +9,7 @@ namespace eval read_all {
     variable calculator ccs_ceff
 }
 lappend auto_path [file join $read_all::root lib]
-package require allcorner::compare
+package require allcorner::path_gate
 package require allcorner::timing
 
 # The corner of a built library, from its name allcorner_ccs_CORNER.lib
@@ -28,7 +28,7 @@ proc read_all::check {library cell} {
     }
     set corner [corner $library]
     set folder [file join $build $corner]
-    set written [timing::write_design $cell [compare::path_cases $cell] $library $folder]
+    set written [timing::write_design $cell [path_gate::cases $cell] $library $folder]
     dict with written {}
     set sdf [file join $folder paths.sdf]
 

@@ -249,7 +249,7 @@ proc fake::receiver_gate {context library pins unseen} {
     return {}
 }
 
-proc fake::constraint_items {context criterion checks} {
+proc fake::constraint_gate {context criterion checks} {
     lmap check $checks {
         dict merge $check {first 1.0 error 0.0 bound 1.5 pass 1 reference 50.0 related CLK}
     }
@@ -258,8 +258,8 @@ proc fake::constraint_items {context criterion checks} {
 # Each out-of-range case passes at one edge, the others are left out
 proc fake::playback_gate {context library grid cases playback receiver_pin} {
     lmap case $cases {
-        if {![compare::out_of_range $case]} continue
-        compare::playback_range_item $case rise {error {out of range} errorcode {PLAYBACK RANGE}}
+        if {![playback_gate::out_of_range $case]} continue
+        playback_gate::range_item $case rise {error {out of range} errorcode {PLAYBACK RANGE}}
     }
 }
 
@@ -269,17 +269,17 @@ proc fake::path_gate {context library entry timing playback folder} {
 }
 
 proc with_gate_fakes {pending_text body} {
-    foreach name {receiver_gate constraint_items playback_gate path_gate} {
-        rename ::compare::$name ::fake::real_$name
-        interp alias {} ::compare::$name {} ::fake::$name
+    foreach name {receiver_gate constraint_gate playback_gate path_gate} {
+        rename ::${name}::run ::fake::real_$name
+        interp alias {} ::${name}::run {} ::fake::$name
     }
     set saved $build::pending_path
     set build::pending_path [write_pending gate $pending_text]
     set status [catch {uplevel 1 $body} result options]
     set build::pending_path $saved
-    foreach name {receiver_gate constraint_items playback_gate path_gate} {
-        interp alias {} ::compare::$name {}
-        rename ::fake::real_$name ::compare::$name
+    foreach name {receiver_gate constraint_gate playback_gate path_gate} {
+        interp alias {} ::${name}::run {}
+        rename ::fake::real_$name ::${name}::run
     }
     return -options $options $result
 }
@@ -300,14 +300,14 @@ test build-4.4 {the setup and hold gate runs every listed pair, and a corner's o
 
 test build-4.6 {the playback gate runs after the receiver gate, on playback::run unless told otherwise, and a playback command that does not exist fails it before any run} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]
-    rename ::compare::receiver_gate ::fake::real_receiver_gate
-    interp alias {} ::compare::receiver_gate {} ::fake::receiver_gate
+    rename ::receiver_gate::run ::fake::real_receiver_gate
+    interp alias {} ::receiver_gate::run {} ::fake::receiver_gate
     set results {}
     info default build::unseen playback default
     lappend results $default [namespace which -command $default]
     lappend results [catch {build::unseen tt [list $cell] $scratch 1 $library test pushout fake::absent_playback} message] $message
-    interp alias {} ::compare::receiver_gate {}
-    rename ::fake::real_receiver_gate ::compare::receiver_gate
+    interp alias {} ::receiver_gate::run {}
+    rename ::fake::real_receiver_gate ::receiver_gate::run
     set results
 } -result {playback::run ::playback::run 1 {playback command 'fake::absent_playback' does not exist}}
 

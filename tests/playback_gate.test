@@ -1,4 +1,4 @@
-# Tests for the playback gate in lib/compare.tcl
+# Tests for the playback gate in lib/playback_gate.tcl and its runs in lib/gate_runs.tcl
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -32,7 +32,7 @@ proc write_text {path text} {
 
 test gate-1.1 {total capacitance and label of each kind of net} -body {
     lmap net {{kind lumped c 1.018} {kind pi cnear 2.0 r 0.3 cfar 2.5} {kind line r 1.0 c 10 sections 10}} {
-        list [compare::net_total $net] [compare::net_label $net]
+        list [gate_runs::net_total $net] [gate_runs::net_label $net]
     }
 } -result {{1.018 1.018} {4.5 pi:2.0,0.3,2.5} {10.0 line:1.0,10,10}}
 
@@ -40,7 +40,7 @@ test gate-1.2 {a garbled net fails: a missing field, a non-number, a line of 0 s
     set results {}
     foreach net {{kind pi cnear 2.0 cfar 2.5} {kind lumped c thin} {kind line r 1.0 c 10 sections 0}
             {kind line r 1.0 c 10 sections 2.5} {kind star c 1} {kind lumped c 1 r 2} {c 1} {kind}} {
-        lappend results [catch {compare::net_total $net} message] $message
+        lappend results [catch {gate_runs::net_total $net} message] $message
     }
     set results
 } -result {1 {pi net has no r} 1 {c 'thin' of the lumped net is not a positive number} 1 {sections '0' of the line net is not a positive number} 1 {sections '2.5' of the line net is not a whole number} 1 {net kind 'star' is not lumped, pi or line} 1 {lumped net has an unknown field 'r'} 1 {net 'c 1' is not a dict with a kind} 1 {net 'kind' is not a dict with a kind}}
@@ -48,14 +48,14 @@ test gate-1.2 {a garbled net fails: a missing field, a non-number, a line of 0 s
 test gate-1.3 {SPICE lines of each net in kOhm and fF (1 kOhm is 1k, 1 fF is 1f), every name prefixed, the receiver at the last node} -body {
     set results {}
     foreach net {{kind lumped c 1} {kind pi cnear 1 r 1 cfar 2.5} {kind line r 1.0 c 3 sections 3}} {
-        set network [compare::net_lines $net QL pb]
+        set network [gate_runs::net_lines $net QL pb]
         lappend results [dict get $network lines] [dict get $network last] [dict get $network nodes]
     }
     set results
 } -result {{{cpb0 QL 0 1f}} QL {} {{cpb0 QL 0 1f} {rpb1 QL pb1 1k} {cpb1 pb1 0 2.5f}} pb1 pb1 {{rpb1 QL pb1 0.333333333k} {cpb1 pb1 0 1f} {rpb2 pb1 pb2 0.333333333k} {cpb2 pb2 0 1f} {rpb3 pb2 pb3 0.333333333k} {cpb3 pb3 0 1f}} pb3 {pb1 pb2 pb3}}
 
 test gate-1.4 {a line of 10 sections: each a tenth of R in series, then a tenth of C to ground, none at the driver pin} -body {
-    set lines [dict get [compare::net_lines {kind line r 2.0 c 20 sections 10} QL net] lines]
+    set lines [dict get [gate_runs::net_lines {kind line r 2.0 c 20 sections 10} QL net] lines]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end-1] [lindex $lines end] \
         [llength [lsearch -all -glob $lines {* QL 0 *}]]
 } -result {20 {rnet1 QL net1 0.2k} {cnet1 net1 0 2f} {rnet10 net9 net10 0.2k} {cnet10 net10 0 2f} 0}
@@ -65,16 +65,16 @@ test gate-1.4 {a line of 10 sections: each a tenth of R in series, then a tenth 
 set circuit_text "* deck\nxdut VSS VDD CLK D QN @cell@\nvq QN QL 0\ncl QL 0 {cload}\n.tran 0.01p {tstop} 0 {tmax} uic\n"
 
 test gate-2.1 {the receiver's ports come from the netlist's .subckt line, continued or not; none or two fail} -body {
-    list [compare::subckt_ports ".subckt PM_X%1 vss 1\n.subckt X VSS VDD\n+ CLK D QN\nNM0 a b c d nmos_rvt\n.ends\n" X] \
-        [catch {compare::subckt_ports ".subckt Y A B\n" X} message] $message \
-        [catch {compare::subckt_ports ".subckt X A\n.SUBCKT X A\n" X} message] $message
+    list [gate_runs::subckt_ports ".subckt PM_X%1 vss 1\n.subckt X VSS VDD\n+ CLK D QN\nNM0 a b c d nmos_rvt\n.ends\n" X] \
+        [catch {gate_runs::subckt_ports ".subckt Y A B\n" X} message] $message \
+        [catch {gate_runs::subckt_ports ".subckt X A\n.SUBCKT X A\n" X} message] $message
 } -result {{VSS VDD CLK D QN} 1 {netlist has 0 .subckt lines of X instead of 1} 1 {netlist has 2 .subckt lines of X instead of 1}}
 
 test gate-2.2 {the load capacitor becomes the net and the receiver, its ports in the netlist's order with the clock held at 0} -body {
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
-    set lumped [compare::playback_circuit $context {kind lumped c 2} D]
-    set pi [compare::playback_circuit $context {kind pi cnear 1 r 0.5 cfar 3} D]
+    set lumped [gate_runs::playback_circuit $context {kind lumped c 2} D]
+    set pi [gate_runs::playback_circuit $context {kind pi cnear 1 r 0.5 cfar 3} D]
     list [dict get $lumped receiver] [lrange [split [dict get $lumped circuit] \n] 2 5] \
         [dict get $pi receiver] [lrange [split [dict get $pi circuit] \n] 3 7]
 } -result {QL {{vq QN QL 0} {cnet0 QL 0 2f} {xrx QL VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}} net1 {{cnet0 QL 0 1f} {rnet1 QL net1 0.5k} {cnet1 net1 0 3f} {xrx net1 VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}}}
@@ -84,11 +84,11 @@ test gate-2.3 {a deck without its load line or with two, a receiver pin the cell
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     set results {}
     foreach text [list [string map {cl cx} $circuit_text] "$circuit_text cl QL 0 {cload}\n"] {
-        lappend results [catch {compare::playback_circuit [dict replace $context circuit $text] {kind lumped c 2} D} message] $message
+        lappend results [catch {gate_runs::playback_circuit [dict replace $context circuit $text] {kind lumped c 2} D} message] $message
     }
-    lappend results [catch {compare::playback_circuit $context {kind lumped c 2} SE} message] $message
+    lappend results [catch {gate_runs::playback_circuit $context {kind lumped c 2} SE} message] $message
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell VSS VDD CLK D SE QN\n.ends\n"
-    lappend results [catch {compare::playback_circuit $context {kind lumped c 2} D} message] $message
+    lappend results [catch {gate_runs::playback_circuit $context {kind lumped c 2} D} message] $message
 } -result {1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 0 lines 'cl QL 0 {cload}' instead of 1} 1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 2 lines 'cl QL 0 {cload}' instead of 1} 1 {receiver DFFHQNx1_ASAP7_75t_R has input D besides its clock and SE} 1 {port SE of DFFHQNx1_ASAP7_75t_R is neither a pin nor a supply of its skeleton}}
 
 # Printed values of a reference run in seconds and volts: the clock's
@@ -109,25 +109,25 @@ foreach edge {fall rise} clock {100e-12 500e-12} first {130e-12 530e-12} last {1
 set reference_point [dict create vdd 0.7]
 
 test gate-3.1 {reference figures of both edges: delay from the clock to the receiver pin, slews from 10 to 90 % on a rise and 90 to 10 % on a fall} -body {
-    set result [compare::playback_post $reference_point $printed {}]
+    set result [gate_runs::playback_post $reference_point $printed {}]
     lmap edge {fall rise} {lmap key {delay slew driver_slew driver_delay} {format %.2f [dict get $result $edge $key]}}
 } -result {{42.00 20.00 20.00 40.00} {47.00 30.00 30.00 45.00}}
 
 test gate-3.2 {either pin off its rail by more than 0.5 % of VDD at a window's start or end is unsettled, just inside passes; a missing value fails} -body {
     set results {}
     foreach {name value} {dv0_fall 0.6964 dv0_fall 0.6966 rv1_fall 0.0036 rv1_fall 0.0034 rv0_rise 0.0036 dv1_rise 0.6964} {
-        if {[catch {compare::playback_post $reference_point [dict replace $printed $name $value] {}} message]} {
+        if {[catch {gate_runs::playback_post $reference_point [dict replace $printed $name $value] {}} message]} {
             lappend results [string range $message 0 9]
         } else {
             lappend results passes
         }
     }
-    lappend results [catch {compare::playback_post $reference_point [dict remove $printed r90_rise] {}} message] $message
+    lappend results [catch {gate_runs::playback_post $reference_point [dict remove $printed r90_rise] {}} message] $message
 } -result {unsettled: passes unsettled: passes unsettled: unsettled: 1 {run printed no r90_rise}}
 
 test gate-3.3 {a receiver that crosses before the clock, or a slew of the wrong sign, fails} -body {
-    list [catch {compare::playback_post $reference_point [dict replace $printed r50_fall 90e-12] {}} message] $message \
-        [catch {compare::playback_post $reference_point [dict replace $printed d10_rise 570e-12] {}} message] $message
+    list [catch {gate_runs::playback_post $reference_point [dict replace $printed r50_fall 90e-12] {}} message] $message \
+        [catch {gate_runs::playback_post $reference_point [dict replace $printed d10_rise 570e-12] {}} message] $message
 } -result {1 {fall delay of -10.0000 ps is not positive} 1 {rise driver_slew of -10.0000 ps is not positive}}
 
 # Replay of a playback current in ngspice: hand checks
@@ -172,7 +172,7 @@ proc pi_voltage {node i cnear r cfar t} {
 test gate-4.1 {hand check: a constant 0.1 mA into 10 fF is a straight ramp, 50 % at C VDD / 2 I = 35 ps and slew 0.8 C VDD / I = 56 ps, on both edges} -body {
     set results {}
     foreach edge {rise fall} sign {1 -1} {
-        set entry [compare::replay $replay_context hand_$edge {kind lumped c 10} $edge [held_current [expr {0.1 * $sign}]] {}]
+        set entry [playback_gate::replay $replay_context hand_$edge {kind lumped c 10} $edge [held_current [expr {0.1 * $sign}]] {}]
         set result [dict get $entry result]
         # The current starts at -10 ps
         lappend results [expr {abs([dict get $result delay] + 10.0 - 35.0) < 0.01}] \
@@ -185,7 +185,7 @@ test gate-4.2 {hand check: the receiver adds C1 up to vmid and C2 after it, eith
     set results {}
     foreach edge {rise fall} sign {1 -1} {
         foreach {c1 c2} {1.0 3.0 3.0 1.0} {
-            set entry [compare::replay $replay_context hand_${edge}_$c1 {kind lumped c 10} $edge \
+            set entry [playback_gate::replay $replay_context hand_${edge}_$c1 {kind lumped c 10} $edge \
                 [held_current [expr {0.1 * $sign}]] [dict create c1 $c1 c2 $c2 vmid 0.35]]
             set result [dict get $entry result]
             # 10 % and 50 % on 10 fF + C1, 90 % 0.28 V after 50 % on 10 fF + C2
@@ -202,9 +202,9 @@ test gate-4.2 {hand check: the receiver adds C1 up to vmid and C2 after it, eith
 test gate-4.3 {hand check: a 0.05 mA step into pi 1 fF, 5 kOhm, 9 fF crosses 50 % at the closed form's time within 0.05 ps, at the driver pin alone and at a 1 fF receiver on the far node, on both edges} -body {
     set results {}
     foreach edge {rise fall} sign {1 -1} {
-        set near [compare::replay $replay_context pi_near_$edge {kind pi cnear 1 r 5 cfar 9} $edge \
+        set near [playback_gate::replay $replay_context pi_near_$edge {kind pi cnear 1 r 5 cfar 9} $edge \
             [held_current [expr {0.05 * $sign}]] {}]
-        set far [compare::replay $replay_context pi_far_$edge {kind pi cnear 1 r 5 cfar 9} $edge \
+        set far [playback_gate::replay $replay_context pi_far_$edge {kind pi cnear 1 r 5 cfar 9} $edge \
             [held_current [expr {0.05 * $sign}]] {c1 1 c2 1 vmid 0.35}]
         set expect_near [crossing {pi_voltage near 0.05 1 5 9} 0.35 0.0 400.0]
         set expect_far [crossing {pi_voltage far 0.05 1 5 10} 0.35 0.0 400.0]
@@ -217,15 +217,15 @@ test gate-4.3 {hand check: a 0.05 mA step into pi 1 fF, 5 kOhm, 9 fF crosses 50 
 
 test gate-4.4 {the replay's current must rise in time on the 0.01 ps grid once shifted, with a current for every time} -body {
     set levels {vdd 0.7 vmid 0.35 vlo 0.07 vhi 0.63}
-    list [catch {compare::replay_deck {kind lumped c 1} rise {{0 0.05 0.095} {0 1 1}} {} $levels} message] $message \
-        [catch {compare::replay_deck {kind lumped c 1} rise {{-1.0 -0.95 -0.95} {0 1 1}} {} $levels} message] $message \
-        [catch {compare::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1 1}} {} $levels} message] $message \
-        [catch {compare::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 high}} {} $levels} message] $message \
-        [catch {compare::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1}} {c1 1 vmid 0.35} $levels} message] $message
+    list [catch {gate_runs::replay_deck {kind lumped c 1} rise {{0 0.05 0.095} {0 1 1}} {} $levels} message] $message \
+        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95 -0.95} {0 1 1}} {} $levels} message] $message \
+        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1 1}} {} $levels} message] $message \
+        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 high}} {} $levels} message] $message \
+        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1}} {c1 1 vmid 0.35} $levels} message] $message
 } -result {1 {time 0.095 ps is off the 0.01 ps print-step grid} 1 {playback current times -0.95 and -0.95 do not increase} 1 {playback current has 2 times and 3 currents} 1 {playback current holds 'high', which is not a number} 1 {receiver 'c1 1 vmid 0.35' has no number c2}}
 
 test gate-4.5 {the replay deck: the current in A at shifted times, every node and the held node starting on the rail of the edge} -body {
-    set deck [compare::replay_deck {kind pi cnear 1 r 2 cfar 3} fall {{-1.25 -1.2 -1.15} {0 -0.5 -0.5}} \
+    set deck [gate_runs::replay_deck {kind pi cnear 1 r 2 cfar 3} fall {{-1.25 -1.2 -1.15} {0 -0.5 -0.5}} \
         {c1 0.4 c2 0.6 vmid 0.35} {vdd 0.7 vmid 0.35 vlo 0.07 vhi 0.63}]
     list [dict get $deck shift] [lrange [split [dict get $deck circuit] \n] 2 end-1]
 } -result {1.25 {{ipb 0 pb pwl(} {+ 0.00p 0 0.05p -0.0005 0.10p -0.0005} {+ )} {cnet0 pb 0 1f} {rnet1 pb net1 2k} {cnet1 net1 0 3f} {crx net1 0 0.4f} {erx rxh 0 vol={max(v(net1), 0.35)}} {cstep net1 rxh 0.2f} {.ic v(pb)=0.7 v(net1)=0.7 v(rxh)=0.7} {.tran 0.01p 20.10p 0 0.05p uic}}}
@@ -233,20 +233,20 @@ test gate-4.5 {the replay deck: the current in A at shifted times, every node an
 # The unseen cases against the CCS grid
 
 proc unseen_cases {} {
-    return [dict get [compare::unseen] playback DFFHQNx1]
+    return [dict get [gate::unseen] playback DFFHQNx1]
 }
 
 test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 2 pi, 2 ten-section lines and 1 out-of-range net, all fitting the DFFHQNx1 grid} -body {
     set cases [unseen_cases]
-    compare::check_unseen_playback $cases $slews $loads $receiver_range DFFHQNx1
+    playback_gate::check_unseen_playback $cases $slews $loads $receiver_range DFFHQNx1
     set kinds {}
     foreach case $cases {
-        dict incr kinds [expr {[compare::out_of_range $case] ? "range" : [dict get $case net kind]}]
+        dict incr kinds [expr {[playback_gate::out_of_range $case] ? "range" : [dict get $case net kind]}]
     }
     list $kinds [lsort -unique [lmap case $cases {
         if {[dict get $case net kind] ne "line"} continue
         dict get $case net sections
-    }]] [llength [lmap case $cases {if {[compare::case_receiver $case D] ne ""} continue; set case}]]
+    }]] [llength [lmap case $cases {if {[playback_gate::case_receiver $case D] ne ""} continue; set case}]]
 } -result {{lumped 6 pi 2 line 2 range 1} 10 1}
 
 test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches a stored load with its receiver, no lumped case in the last interval of either axis, or no out-of-range net, fails} -body {
@@ -255,18 +255,18 @@ test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches 
     foreach {index change} {
         0 {slew 10} 0 {slew 330} 10 {slew 4.9} 1 {net {kind lumped c 5.31}} 1 {net {kind lumped c 50}}
     } {
-        catch {compare::check_unseen_playback [lreplace $cases $index $index \
+        catch {playback_gate::check_unseen_playback [lreplace $cases $index $index \
             [dict merge [lindex $cases $index] $change]] $slews $loads $receiver_range T} message
         lappend results $message
     }
     # The one lumped case of each last interval moved to another
-    catch {compare::check_unseen_playback [lreplace $cases 5 5 {slew 113.136 net {kind lumped c 0.57}}] \
+    catch {playback_gate::check_unseen_playback [lreplace $cases 5 5 {slew 113.136 net {kind lumped c 0.57}}] \
         $slews $loads $receiver_range T} message
     lappend results $message
-    catch {compare::check_unseen_playback [lreplace $cases 2 2 {slew 28.288 net {kind lumped c 11.07}}] \
+    catch {playback_gate::check_unseen_playback [lreplace $cases 2 2 {slew 28.288 net {kind lumped c 11.07}}] \
         $slews $loads $receiver_range T} message
     lappend results $message
-    catch {compare::check_unseen_playback [lrange $cases 0 end-1] $slews $loads $receiver_range T} message
+    catch {playback_gate::check_unseen_playback [lrange $cases 0 end-1] $slews $loads $receiver_range T} message
     lappend results $message
 } -result {{T: 0.57 at 10 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 0.57 at 330 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: pi:0.1,5.0,10 at 4.9 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 5.31 at 14.144 ps has 5.7221 to 5.9607 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: 50 at 14.144 ps has 50.4121 to 50.6507 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: no lumped case between the grid slews 160 and 320 ps} {T: no lumped case between the stored loads 23.04 and 46.08 fF} {T: no out-of-range net}}
 
@@ -276,7 +276,7 @@ test gate-5.3 {a pi or line total that reaches a stored load with its receiver, 
     foreach {index net} {6 {kind pi cnear 2.0 r 0.3 cfar 3.2} 9 {kind line r 2.0 c 46 sections 10}
             9 {kind line r 2.0 c 60 sections 10} 2 {kind lumped c 46.08} 2 {kind lumped c 46.0}
             10 {kind pi cnear 0.1 r 5.0 cfar 1.34}} {
-        set status [catch {compare::check_unseen_playback [lreplace $cases $index $index \
+        set status [catch {playback_gate::check_unseen_playback [lreplace $cases $index $index \
             [dict replace [lindex $cases $index] net $net]] $slews $loads $receiver_range T} message]
         lappend results $status $message
     }
@@ -288,7 +288,7 @@ test gate-5.4 {the receiver's least capacitance must keep the lightest load abov
     set results {}
     # 0.3 fF with 0.4121 to 0.6507 fF spans 0.7121 to 0.9507 fF
     foreach {c} {0.3079 0.3080 0.7892 0.7894} {
-        lappend results [catch {compare::check_unseen_playback [concat [list [list slew 7.072 net [list kind lumped c $c]]] $rest] \
+        lappend results [catch {playback_gate::check_unseen_playback [concat [list [list slew 7.072 net [list kind lumped c $c]]] $rest] \
             $slews $loads $receiver_range T}]
     }
     set results
@@ -300,11 +300,11 @@ test gate-5.5 {a garbled case, grid or receiver range fails: a missing slew or n
     foreach case {{net {kind lumped c 0.57}} {slew fast net {kind lumped c 0.57}}
             {slew 7.072 net {kind line r 1.0 c 10 sections 0}} {slew 7.072 net {kind lumped c 0.57} expect slow}
             {slew 7.072 net {kind lumped c 0.57} receiver CLK}} {
-        lappend results [catch {compare::check_unseen_playback [lreplace $cases 0 0 $case] $slews $loads $receiver_range T} message] $message
+        lappend results [catch {playback_gate::check_unseen_playback [lreplace $cases 0 0 $case] $slews $loads $receiver_range T} message] $message
     }
-    lappend results [catch {compare::check_unseen_playback $cases $slews {0.72 5.76 1.44 23.04 46.08} $receiver_range T} message] $message
+    lappend results [catch {playback_gate::check_unseen_playback $cases $slews {0.72 5.76 1.44 23.04 46.08} $receiver_range T} message] $message
     foreach range {thin 0.4 {0.6 0.4} {-0.1 0.4}} {
-        lappend results [catch {compare::check_unseen_playback $cases $slews $loads $range T} message] $message
+        lappend results [catch {playback_gate::check_unseen_playback $cases $slews $loads $range T} message] $message
     }
     set results
 } -result {1 {T: case 'net {kind lumped c 0.57}' has no slew or no net} 1 {T: case 'slew fast net {kind lumped c 0.57}': slew 'fast' is not a positive number} 1 {T: case 'slew 7.072 net {kind line r 1.0 c 10 sections 0}': sections '0' of the line net is not a positive number} 1 {T: case 'slew 7.072 net {kind lumped c 0.57} expect slow': expect 'slow' is not out_of_range} 1 {T: case 'slew 7.072 net {kind lumped c 0.57} receiver CLK': receiver 'CLK' is not none} 1 {T: grid 0.72 5.76 1.44 23.04 46.08 does not increase} 1 {T: receiver capacitance 'thin' is not a least and a greatest value} 1 {T: receiver capacitance '0.4' is not a least and a greatest value} 1 {T: receiver capacitance '0.6 0.4' is not a range of 0 fF or more} 1 {T: receiver capacitance '-0.1 0.4' is not a range of 0 fF or more}}
@@ -315,15 +315,15 @@ test gate-5.6 {the unseen list without a playback entry, or with a garbled one, 
     foreach entry {{} {dict set unseen playback DFFHQNx1 {}} {dict set unseen playback DFFHQNx1 {{slew 7.072 net {kind pi cnear 1 cfar 2}}}}
             {dict set unseen playback {DFFHQNx1}}} {
         set path [write_text [file join $scratch unseen.tcl] "$head$entry\n"]
-        lappend results [catch {compare::unseen $path} message] $message
+        lappend results [catch {gate::unseen $path} message] $message
     }
-    lappend results [catch {compare::playback_cases [compare::unseen] DFFHQNx2_ASAP7_75t_R} message] $message
+    lappend results [catch {playback_gate::cases [gate::unseen] DFFHQNx2_ASAP7_75t_R} message] $message
 } -result {1 {unseen-point list unseen.tcl has no playback entry} 1 {unseen-point list unseen.tcl: the playback entry of DFFHQNx1 has no cases} 1 {unseen-point list unseen.tcl: playback case 'slew 7.072 net {kind pi cnear 1 cfar 2}' of DFFHQNx1: pi net has no r} 1 {unseen-point list unseen.tcl: the playback entry is empty or not a dict} 1 {the unseen-point list has no playback cases for DFFHQNx2}}
 
 test gate-5.7 {the CCS grid and the receiver range of D read from the committed tt library; a library without vectors or without the pin fails} -body {
-    list [compare::playback_grid $library $cell D] \
-        [catch {compare::playback_grid $liberty $cell D} message] [string match "cell $cell in * has no output current vectors" $message] \
-        [catch {compare::playback_grid $library $cell SE} message] [string match "no pin SE in cell $cell in *" $message]
+    list [playback_gate::grid $library $cell D] \
+        [catch {playback_gate::grid $liberty $cell D} message] [string match "cell $cell in * has no output current vectors" $message] \
+        [catch {playback_gate::grid $library $cell SE} message] [string match "no pin SE in cell $cell in *" $message]
 } -result {{slews {5 10 20 40 80 160 320} loads {0.72 1.44 5.76 23.04 46.08} receiver {0.4121 0.6507}} 1 1 1 1}
 
 test gate-5.8 {a vector missing from a slew row, or a vector of two slews, fails the grid} -body {
@@ -332,7 +332,7 @@ test gate-5.8 {a vector missing from a slew row, or a vector of two slews, fails
     foreach {from to pattern} {{index_1 ("5"); index_2 ("0.72");} {index_1 ("5"); index_2 ("1.44");} {*has two vectors at slew 5 and load 1.44*}
             {index_1 ("10"); index_2 ("0.72");} {index_1 ("10, 20"); index_2 ("0.72");} {*has 2 slew values instead of 1}} {
         set path [write_text [file join $scratch cut.lib] [string map [list $from $to] $text]]
-        lappend results [catch {compare::playback_grid $path $cell D} message] [string match $pattern $message]
+        lappend results [catch {playback_gate::grid $path $cell D} message] [string match $pattern $message]
     }
     set results
 } -result {1 1 1 1}
@@ -348,18 +348,18 @@ proc played {delay slew driver_slew} {
 }
 
 test gate-6.1 {bound of 5 % where it is the larger: just past fails and just inside passes, above and below} -body {
-    lmap value {105.01 104.99 94.99 95.01} {dict get [compare::playback_figure 100.0 $value] pass}
+    lmap value {105.01 104.99 94.99 95.01} {dict get [playback_gate::figure 100.0 $value] pass}
 } -result {0 1 0 1}
 
 test gate-6.2 {bound of 2 ps where it is the larger: just past fails and just inside passes, above and below} -body {
-    set results [lmap value {22.01 21.99 17.99 18.01} {dict get [compare::playback_figure 20.0 $value] pass}]
-    lappend results [dict get [compare::playback_figure 20.0 20.0] bound] [dict get [compare::playback_figure 60.0 60.0] bound]
+    set results [lmap value {22.01 21.99 17.99 18.01} {dict get [playback_gate::figure 20.0 $value] pass}]
+    lappend results [dict get [playback_gate::figure 20.0 20.0] bound] [dict get [playback_gate::figure 60.0 60.0] bound]
 } -result {0 1 0 1 2.0 3.0}
 
 test gate-6.3 {an item passes when delay, receiver slew and driver slew are all within bound, and each figure past it is a miss named in the item} -body {
     set results {}
     foreach figures {{104.9 21.9 41.9} {105.1 20.0 40.0} {100.0 17.9 40.0} {100.0 20.0 42.1}} {
-        set item [compare::playback_item $case rise [dict create result $ngspice] [played {*}$figures] \
+        set item [playback_gate::item $case rise [dict create result $ngspice] [played {*}$figures] \
             {result {delay 100.5 slew 20.5 driver_slew 40.5}}]
         lappend results [dict get $item pass] [dict get $item reasons]
     }
@@ -367,7 +367,7 @@ test gate-6.3 {an item passes when delay, receiver slew and driver slew are all 
 } -result {1 {} 0 {{delay +5.10 ps, bound 5.00 ps}} 0 {{slew -2.10 ps, bound 2.00 ps}} 0 {{driver slew +2.10 ps, bound 2.00 ps}}}
 
 test gate-6.4 {the integrator's error is the playback minus the replay and the model's the replay minus ngspice, neither gated} -body {
-    set item [compare::playback_item $case fall [dict create result $ngspice] [played 101.0 21.0 41.0] \
+    set item [playback_gate::item $case fall [dict create result $ngspice] [played 101.0 21.0 41.0] \
         {result {delay 90.0 slew 30.0 driver_slew 44.0}}]
     list [dict get $item pass] [dict get $item integrator] [dict get $item model] [dict get $item cpu]
 } -result {1 {delay 11.0 slew -9.0 driver_slew -3.0} {delay -10.0 slew 10.0 driver_slew 4.0} 0.8}
@@ -381,7 +381,7 @@ test gate-6.5 {a void reference run, a failed playback, a void replay or a playb
             [dict create result $ngspice] {error {out of range: driver ahead of 0.72 fF} errorcode {PLAYBACK RANGE}} {} \
             [dict create result $ngspice] $good {void {Timestep too small}} \
             [dict create result $ngspice] $good {}] {
-        set item [compare::playback_item $case rise $reference $playback $replay]
+        set item [playback_gate::item $case rise $reference $playback $replay]
         lappend results [dict get $item pass] [dict get $item reasons]
     }
     set results
@@ -399,9 +399,9 @@ test gate-6.6 {the out-of-range net passes only on the playback's range error: f
     foreach command {fake_playback {apply {{args} {dict get [played 50.0 10.0 10.0] result}}}
             {apply {{args} {error "no vectors for QN"}}}
             {apply {{args} {return -code error -errorcode {PLAYBACK SLEW} "out of range of slews"}}}} {
-        set entry [compare::playback_call $command $library $cell 28.288 [dict get $range_case net] rise \
+        set entry [playback_gate::call $command $library $cell 28.288 [dict get $range_case net] rise \
             {DFFHQNx1_ASAP7_75t_R D}]
-        set item [compare::playback_range_item $range_case rise $entry]
+        set item [playback_gate::range_item $range_case rise $entry]
         lappend results [dict get $item pass] [dict get $item outcome]
     }
     set results
@@ -413,7 +413,7 @@ test gate-6.7 {a playback result without its figures, current or receiver is an 
     set results {}
     foreach result [list [dict remove $full slew] [dict replace $full cpu {}] [dict remove $full current] \
             [dict replace $full receiver {c1 0.4 c2 0.5}] {delay}] {
-        lappend results [dict get [compare::playback_call [list apply {{result args} {return $result}} $result] \
+        lappend results [dict get [playback_gate::call [list apply {{result args} {return $result}} $result] \
             $library $cell 28.288 [dict get $case net] rise $receiver] error]
     }
     set results
@@ -424,9 +424,9 @@ test gate-6.7 {a playback result without its figures, current or receiver is an 
 # receiver slew error 95 % against 80 % and its driver slew error 75 %
 # against 50 %
 proc two_items {} {
-    set big [compare::playback_item $::case rise {result {delay 200.0 slew 100.0 driver_slew 20.0}} \
+    set big [playback_gate::item $::case rise {result {delay 200.0 slew 100.0 driver_slew 20.0}} \
         [played 209.5 104.0 21.0] {result {delay 201.0 slew 101.0 driver_slew 20.5}}]
-    set near [compare::playback_item {slew 56.568 net {kind line r 2.0 c 20 sections 10}} fall \
+    set near [playback_gate::item {slew 56.568 net {kind line r 2.0 c 20 sections 10}} fall \
         {result {delay 30.0 slew 20.0 driver_slew 20.0}} [played 31.6 21.9 21.5] \
         {result {delay 31.0 slew 21.0 driver_slew 21.0}}]
     return [list $big $near]
@@ -436,7 +436,7 @@ test gate-7.1 {the worst figure is the one nearest its bound or furthest past it
     set results {}
     foreach items [list [two_items] [lreverse [two_items]]] {
         foreach name {delay slew driver_slew} {
-            set worst [compare::playback_worst $items $name]
+            set worst [playback_gate::worst $items $name]
             lappend results [dict get $worst item case] [format %+.2f [dict get $worst figure error]]
         }
     }
@@ -445,17 +445,17 @@ test gate-7.1 {the worst figure is the one nearest its bound or furthest past it
 
 test gate-7.2 {the report: a row of every case and edge with its bounds, the replay's errors, the out-of-range net, the CPU per case, the worst figures and the misses} -body {
     set items [two_items]
-    lappend items [compare::playback_item $case fall {void {Timestep too small}} [played 100.0 20.0 40.0] {}] \
-        [compare::playback_range_item $range_case rise {error {out of range: ahead} errorcode {PLAYBACK RANGE}}]
-    set lines [split [compare::playback_report $cell tt $library $items test {make unseen at abc1234}] \n]
+    lappend items [playback_gate::item $case fall {void {Timestep too small}} [played 100.0 20.0 40.0] {}] \
+        [playback_gate::range_item $range_case rise {error {out of range: ahead} errorcode {PLAYBACK RANGE}}]
+    set lines [split [playback_gate::report $cell tt $library $items test {make unseen at abc1234}] \n]
     list [lindex $lines 2] [lsearch -all -inline -glob $lines {| pi:2.0,0.3,2.5 | 28.288 | *}] \
         [lsearch -all -inline -glob $lines {| line:2.0,20,10 | 56.568 | fall | *}] \
         [lsearch -all -inline -glob $lines {| pi:0.1,5.0,10 *}] \
         [lsearch -all -inline -glob $lines {| receiver slew | *}] [lsearch -all -inline -glob $lines {- *}] [lindex $lines end-1]
-} -result {{Made by test (lib/compare.tcl) from allcorner_ccs_tt.lib; run: make unseen at abc1234.} {{| pi:2.0,0.3,2.5 | 28.288 | rise | 200.00 | 209.50 | +9.50 | 10.00 | 100.00 | 104.00 | +4.00 | 5.00 | 20.00 | 21.00 | +1.00 | 2.00 | pass |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | 100.00 | - | - | - | 20.00 | - | - | - | 40.00 | - | - | MISS |} {| pi:2.0,0.3,2.5 | 28.288 | rise | 201.00 | 101.00 | 20.50 | +8.50 | +3.00 | +0.50 | +1.00 | +1.00 | +0.50 |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | - | - | - | - | - | - | - | - |} {| pi:2.0,0.3,2.5 | 28.288 | 1.60 |}} {{| line:2.0,20,10 | 56.568 | fall | 30.00 | 31.60 | +1.60 | 2.00 | 20.00 | 21.90 | +1.90 | 2.00 | 20.00 | 21.50 | +1.50 | 2.00 | pass |} {| line:2.0,20,10 | 56.568 | fall | 31.00 | 21.00 | 21.00 | +0.60 | +0.90 | +0.50 | +1.00 | +1.00 | +1.00 |}} {{| pi:0.1,5.0,10 | 28.288 | rise | out of range: ahead | pass |}} {{| receiver slew | +1.90 | 20.00 | +9.50 | 2.00 | 95 | line:2.0,20,10 | 56.568 | fall |}} {{- pi:2.0,0.3,2.5 at 28.288 ps, fall: ngspice run void: Timestep too small; the playback's current was not replayed}} {4 items, 1 misses.}}
+} -result {{Made by test (lib/playback_gate.tcl) from allcorner_ccs_tt.lib; run: make unseen at abc1234.} {{| pi:2.0,0.3,2.5 | 28.288 | rise | 200.00 | 209.50 | +9.50 | 10.00 | 100.00 | 104.00 | +4.00 | 5.00 | 20.00 | 21.00 | +1.00 | 2.00 | pass |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | 100.00 | - | - | - | 20.00 | - | - | - | 40.00 | - | - | MISS |} {| pi:2.0,0.3,2.5 | 28.288 | rise | 201.00 | 101.00 | 20.50 | +8.50 | +3.00 | +0.50 | +1.00 | +1.00 | +0.50 |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | - | - | - | - | - | - | - | - |} {| pi:2.0,0.3,2.5 | 28.288 | 1.60 |}} {{| line:2.0,20,10 | 56.568 | fall | 30.00 | 31.60 | +1.60 | 2.00 | 20.00 | 21.90 | +1.90 | 2.00 | 20.00 | 21.50 | +1.50 | 2.00 | pass |} {| line:2.0,20,10 | 56.568 | fall | 31.00 | 21.00 | 21.00 | +0.60 | +0.90 | +0.50 | +1.00 | +1.00 | +1.00 |}} {{| pi:0.1,5.0,10 | 28.288 | rise | out of range: ahead | pass |}} {{| receiver slew | +1.90 | 20.00 | +9.50 | 2.00 | 95 | line:2.0,20,10 | 56.568 | fall |}} {{- pi:2.0,0.3,2.5 at 28.288 ps, fall: ngspice run void: Timestep too small; the playback's current was not replayed}} {4 items, 1 misses.}}
 
 test gate-7.3 {the miss text names the cell, case, slew, edge and every reason} -body {
-    compare::playback_miss_text $cell [compare::playback_item $case rise [dict create result $ngspice] [played 106.0 20.0 40.0] \
+    playback_gate::miss_text $cell [playback_gate::item $case rise [dict create result $ngspice] [played 106.0 20.0 40.0] \
         {void {Timestep too small}}]
 } -result {DFFHQNx1_ASAP7_75t_R playback pi:2.0,0.3,2.5 at 28.288 ps, rise: replay void: Timestep too small; delay +6.00 ps, bound 5.00 ps}
 
@@ -465,12 +465,12 @@ namespace eval fake {
     variable references {}
 }
 
-proc fake::playback_reference {context cases receiver_pin receiver_load} {
+proc fake::reference {context cases receiver_pin receiver_load} {
     variable references
-    set references [lmap case $cases {compare::net_label [dict get $case net]}]
+    set references [lmap case $cases {gate_runs::net_label [dict get $case net]}]
     set results [dict create]
     foreach case $cases {
-        set id [compare::case_id $case]
+        set id [playback_gate::case_id $case]
         if {[dict get $case net] eq {kind lumped c 2.43}} {
             dict set results $id {void {unsettled: the receiver pin of the rise window goes from 0.0000 to 0.6000 V}}
             continue
@@ -485,14 +485,14 @@ proc fake::replay {context id net edge current receiver} {
 }
 
 proc with_run_fakes {body} {
-    foreach name {playback_reference replay} {
-        rename ::compare::$name ::fake::real_$name
-        interp alias {} ::compare::$name {} ::fake::$name
+    foreach name {reference replay} {
+        rename ::playback_gate::$name ::fake::real_$name
+        interp alias {} ::playback_gate::$name {} ::fake::$name
     }
     set status [catch {uplevel 1 $body} result options]
-    foreach name {playback_reference replay} {
-        interp alias {} ::compare::$name {}
-        rename ::fake::real_$name ::compare::$name
+    foreach name {reference replay} {
+        interp alias {} ::playback_gate::$name {}
+        rename ::fake::real_$name ::playback_gate::$name
     }
     return -options $options $result
 }
@@ -500,7 +500,7 @@ proc with_run_fakes {body} {
 test gate-8.1 {the gate: 22 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
     set context [dict create cell $cell]
     with_run_fakes {
-        set items [compare::playback_gate $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
+        set items [playback_gate::run $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
             [unseen_cases] fake_playback D]
     }
     list [llength $items] [llength $fake::references] [lsearch -exact $fake::references pi:0.1,5.0,10] \
@@ -513,8 +513,8 @@ test gate-8.2 {the gate refuses a playback command that does not exist and cases
     set fake::references {}
     set grid {slews {5 320} loads {0.72 11.52 46.08} receiver {0.4 0.6}}
     with_run_fakes {
-        set results [list [catch {compare::playback_gate $context $library $grid [unseen_cases] absent_playback D} message] $message]
-        lappend results [catch {compare::playback_gate $context $library $grid [unseen_cases] fake_playback D} message] $message
+        set results [list [catch {playback_gate::run $context $library $grid [unseen_cases] absent_playback D} message] $message]
+        lappend results [catch {playback_gate::run $context $library $grid [unseen_cases] fake_playback D} message] $message
     }
     lappend results $fake::references
 } -result {1 {playback command 'absent_playback' does not exist} 1 {playback cases of DFFHQNx1_ASAP7_75t_R: 11.07 at 14.144 ps has 11.47 to 11.67 fF with its receiver, not strictly inside one interval of the stored loads 0.72 11.52 46.08} {}}
@@ -526,7 +526,7 @@ test gate-8.2 {the gate refuses a playback command that does not exist and cases
 test gate-9.1 {DFFHQNx1 at tt, 14.144 ps, 11.52 fF into D of a second flop: one pin read twice, and the receiver adds between 0 and 1 fF on both edges} -body {
     set context [build::context $cell tt $scratch 2]
     set case {slew 14.144 net {kind lumped c 11.52}}
-    set reference [dict get [compare::playback_reference $context [list $case] D 0.4121] [compare::case_id $case] result]
+    set reference [dict get [playback_gate::reference $context [list $case] D 0.4121] [playback_gate::case_id $case] result]
     set points [lmap load {11.52 12.52} {driver::point $context {slews {5}} 14.144 $load 1.0 0.5}]
     set driver [deck::run_points $context $points driver::post [list driver::remake $context {slews {5}}]]
     set results {}

@@ -6,6 +6,7 @@ set repo [file normalize [file join [file dirname [file normalize [info script]]
 lappend auto_path [file join $repo lib]
 package require allcorner::spef
 package require allcorner::table
+package require allcorner::path_gate
 
 set scratch [file join $repo build tests spef]
 file delete -force $scratch
@@ -379,7 +380,7 @@ proc spef_test::compare_readback {figures pi line pins} {
     variable printed
     variable relative
     set gaps {}
-    foreach {net total} [list n_pi [compare::net_total $pi] n_line [compare::net_total $line]] {
+    foreach {net total} [list n_pi [gate_runs::net_total $pi] n_line [gate_runs::net_total $line]] {
         foreach value [dict get $figures $net wire] {
             if {abs($value - $total) > $printed + $relative * $total} {
                 lappend gaps [list $net wire $total $value]
@@ -412,7 +413,7 @@ proc spef_test::compare_readback {figures pi line pins} {
 }
 
 # The pi net and the line of the DFFHQNx1 path cases that come first
-set path_nets [lmap case [dict get [compare::path_cases $cell] cases] {dict get $case net}]
+set path_nets [lmap case [dict get [path_gate::cases $cell] cases] {dict get $case net}]
 set path_pi [lindex $path_nets [lsearch -index 1 $path_nets pi]]
 set path_line [lindex $path_nets [lsearch -index 1 $path_nets line]]
 

@@ -208,7 +208,7 @@ test spice-5.4 {runs count under the phase that asked for them, and the phase is
 
 
 # Code digests on copies of lib/: each copy has one file changed
-set posts {driver::post receiver::post constraint::post constraint::reference_post compare::receiver_post}
+set posts {driver::post receiver::post constraint::post constraint::reference_post gate_runs::receiver_post}
 
 proc lib_copy {name {file {}} {from {}} {to {}}} {
     set dir [file join $::scratch libs $name]
@@ -248,13 +248,14 @@ proc moved {keys} {
 
 set base_keys [post_keys [lib_copy base]]
 
-test spice-6.1 {a change to the writer, the build or the grid keeps every key; the playback, table reader, kit reader and gate move only the gate's} -body {
+test spice-6.1 {a change to the writer, the build, the grid, the playback, the readers, the gates or their shared file keeps every key; the gates' runs move only the gate's} -body {
     set rows {}
-    foreach file {liberty.tcl build.tcl grid.tcl playback.tcl table.tcl kit.tcl compare.tcl} {
+    foreach file {liberty.tcl build.tcl grid.tcl playback.tcl table.tcl kit.tcl gate.tcl receiver_gate.tcl
+            constraint_gate.tcl playback_gate.tcl path_gate.tcl rc_comparison.tcl gate_runs.tcl} {
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 1} table.tcl {0 0 0 0 1} kit.tcl {0 0 0 0 1} compare.tcl {0 0 0 0 1}}
+} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 0} table.tcl {0 0 0 0 0} kit.tcl {0 0 0 0 0} gate.tcl {0 0 0 0 0} receiver_gate.tcl {0 0 0 0 0} constraint_gate.tcl {0 0 0 0 0} playback_gate.tcl {0 0 0 0 0} path_gate.tcl {0 0 0 0 0} rc_comparison.tcl {0 0 0 0 0} gate_runs.tcl {0 0 0 0 1}}
 
 test spice-6.2 {a change to a measurement package moves the keys of its posts and of every post that requires it} -body {
     set rows {}
@@ -262,7 +263,7 @@ test spice-6.2 {a change to a measurement package moves the keys of its posts an
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} constraint.tcl {0 0 1 1 1} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} constraint.tcl {0 0 1 1 0} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
 
 test spice-6.3 {a point field that the post reads moves the key, and the same point gives the same key} -body {
     set library [file join $scratch libs base]
@@ -331,7 +332,9 @@ proc reached {start spaces} {
 }
 
 test spice-6.7 {every post in lib/ reaches only code of the packages in its digest} -body {
-    package require allcorner::compare
+    foreach name {gate_runs receiver_gate constraint_gate playback_gate path_gate rc_comparison} {
+        package require allcorner::$name
+    }
     set spaces [lmap space [namespace children ::] {string trimleft $space :}]
     set found {}
     foreach space $spaces {
@@ -363,8 +366,8 @@ test spice-6.7 {every post in lib/ reaches only code of the packages in its dige
             }
         }
     }
-    set known {compare::constraint_post compare::constraint_reference_post compare::playback_post
-        compare::receiver_post compare::replay_post constraint::post constraint::reference_post
+    set known {gate_runs::constraint_post gate_runs::constraint_reference_post gate_runs::playback_post
+        gate_runs::receiver_post gate_runs::replay_post constraint::post constraint::reference_post
         driver::post receiver::post}
     list [lmap post $known {expr {$post in $found}}] $named $outside
 } -result {{1 1 1 1 1 1 1 1 1} {} {}}

@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 set repo [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 lappend auto_path [file join $repo lib]
-package require allcorner::compare
+package require allcorner::path_gate
 package require allcorner::spef
 package require allcorner::timing
 
@@ -82,7 +82,7 @@ proc timingtest::with_program {program script} {
 
 # Cases 6 and 3 of the path case list, a pi net at 20 ps and a line at
 # 56.568 ps
-set entry [compare::path_cases $cell]
+set entry [path_gate::cases $cell]
 dict set entry cases [lmap k {5 2} {lindex [dict get $entry cases] $k}]
 set design [timing::design $cell $entry]
 set verilog [timingtest::write_file [file join $scratch paths.v] [dict get $design verilog]]
@@ -134,7 +134,7 @@ test timing-1.1 {pins of the flop come from its kit skeleton} -body {
 } -result {clock CLK data D output QN}
 
 test timing-1.2 {one clock port per slew in order of first use, and a flop pair per case} -body {
-    set cases [dict get [compare::path_cases $cell] cases]
+    set cases [dict get [path_gate::cases $cell] cases]
     set three [timing::design $cell [dict create capture_load 3.0 \
         cases [lmap k {5 10 7} {lindex $cases $k}]]]
     set lines [split [dict get $three verilog] \n]

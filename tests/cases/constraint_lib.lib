@@ -1,4 +1,4 @@
-/* Setup and hold tables of one cell for tests/compare.test. Every table
+/* Setup and hold tables of one cell for tests/constraint_gate.test. Every table
    takes index_2 from its template, and all but hold fall take index_1 too. */
 library (compare_case_constraint) {
   delay_model : table_lookup;

@@ -1,4 +1,5 @@
-# Unseen points of the gates in lib/compare.tcl. No table is built from them.
+# Unseen points of the gates in lib/receiver_gate.tcl, lib/constraint_gate.tcl
+# and lib/playback_gate.tcl. No table is built from them.
 #
 # receiver: input slews (ps) of each pin's C1 and C2 check, by cell. Each is
 # the geometric mean of two neighbouring values of the kit's 7-slew index

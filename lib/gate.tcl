@@ -1,0 +1,200 @@
+# Unseen-point gates: the written library's tables against direct ngspice
+# runs at points no table was built from. The gate reads the tables back
+# from the Liberty text and measures the runs with its own code, so neither
+# the writer nor the product's measurement stands between the two. This
+# file holds the unseen-point list and the report helpers that the gates
+# share.
+
+package require allcorner::constraint
+package require allcorner::gate_runs
+package provide allcorner::gate 1.0
+
+namespace eval gate {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable unseen_path [file join $root tests cases unseen.tcl]
+    # Largest time step of a first run (ps)
+    variable tmax 0.5
+}
+
+# The fixed unseen points: tests/cases/unseen.tcl sets the dict 'unseen'
+proc gate::unseen {{path {}}} {
+    variable unseen_path
+    if {$path eq ""} {
+        set path $unseen_path
+    }
+    if {![file readable $path]} {
+        error "unseen-point list $path is missing"
+    }
+    set unseen {}
+    source $path
+    if {![dict exists $unseen receiver]} {
+        error "unseen-point list [file tail $path] has no receiver entry"
+    }
+    dict for {cell pins} [dict get $unseen receiver] {
+        dict for {pin slews} $pins {
+            if {![llength $slews]} {
+                error "unseen-point list [file tail $path] has no slews for $cell $pin"
+            }
+            foreach slew $slews {
+                if {![string is double -strict $slew] || $slew <= 0} {
+                    error "unseen-point list [file tail $path]: slew '$slew' of $cell $pin is not a positive number"
+                }
+            }
+        }
+    }
+    if {![dict exists $unseen constraint]} {
+        error "unseen-point list [file tail $path] has no constraint entry"
+    }
+    check_unseen_constraint [dict get $unseen constraint] "unseen-point list [file tail $path]"
+    if {![dict exists $unseen playback]} {
+        error "unseen-point list [file tail $path] has no playback entry"
+    }
+    check_unseen_playback_shape [dict get $unseen playback] "unseen-point list [file tail $path]"
+    return $unseen
+}
+
+# Counts of relative errors (%) in fixed bins, for the report
+proc gate::histogram {errors edges} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $errors {
+        set bin 0
+        foreach edge $edges {
+            if {$value >= $edge} {
+                incr bin
+            }
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+# Rows of a Markdown histogram table, one a bin
+proc gate::histogram_rows {values edges} {
+    set counts [histogram $values $edges]
+    set rows {}
+    for {set k 0} {$k < [llength $counts]} {incr k} {
+        if {$k == 0} {
+            set label "below [lindex $edges 0]"
+        } elseif {$k == [llength $edges]} {
+            set label "[lindex $edges end] and above"
+        } else {
+            set label "[lindex $edges [expr {$k - 1}]] to [lindex $edges $k]"
+        }
+        lappend rows "| $label | [lindex $counts $k] |"
+    }
+    return $rows
+}
+
+# Shape of the constraint entry of an unseen-point list: CELL -> TYPE ->
+# TABLE -> four {CONSTRAINED RELATED} slew pairs, all positive and distinct.
+# Where each pair lies in the index is checked against the written table.
+proc gate::check_unseen_constraint {entry where} {
+    if {[catch {dict size $entry} size] || !$size} {
+        error "$where: the constraint entry is empty or not a dict"
+    }
+    dict for {cell types} $entry {
+        if {[catch {dict size $types} size] || !$size} {
+            error "$where: the constraint entry of $cell is empty or not a dict"
+        }
+        dict for {type tables} $types {
+            if {[catch {dict size $tables} size] || !$size} {
+                error "$where: $type of $cell is empty or not a dict"
+            }
+            dict for {table pairs} $tables {
+                constraint::table_roles $type $table
+                set name "$type $table of $cell"
+                if {[llength $pairs] != 4} {
+                    error "$where: $name has [llength $pairs] slew pairs instead of 4"
+                }
+                foreach pair $pairs {
+                    if {[llength $pair] != 2} {
+                        error "$where: $name has a pair '$pair' that is not two slews"
+                    }
+                    foreach slew $pair {
+                        if {![string is double -strict $slew] || $slew <= 0} {
+                            error "$where: $name has a slew '$slew' that is not a positive number"
+                        }
+                    }
+                }
+                if {[llength [lsort -unique $pairs]] != [llength $pairs]} {
+                    error "$where: $name lists a slew pair twice"
+                }
+            }
+        }
+    }
+}
+
+# Shape of the playback entry of an unseen-point list: CELL -> a list of
+# cases {slew S net NET}, one of them with 'expect out_of_range'. Where
+# each case lies on the cell's grid is checked against its CCS grid.
+proc gate::check_unseen_playback_shape {entry where} {
+    if {[catch {dict size $entry} size] || !$size} {
+        error "$where: the playback entry is empty or not a dict"
+    }
+    dict for {cell cases} $entry {
+        if {![llength $cases]} {
+            error "$where: the playback entry of $cell has no cases"
+        }
+        foreach case $cases {
+            check_playback_case $case "$where: playback case '$case' of $cell"
+        }
+    }
+}
+
+proc gate::check_playback_case {case where} {
+    if {[catch {dict size $case}] || ![dict exists $case slew] || ![dict exists $case net]} {
+        error "$where has no slew or no net"
+    }
+    foreach key [dict keys $case] {
+        if {$key ni {slew net expect receiver}} {
+            error "$where has an unknown field '$key'"
+        }
+    }
+    if {[dict exists $case receiver] && [dict get $case receiver] ne "none"} {
+        error "$where: receiver '[dict get $case receiver]' is not none"
+    }
+    set slew [dict get $case slew]
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "$where: slew '$slew' is not a positive number"
+    }
+    if {[dict exists $case expect] && [dict get $case expect] ne "out_of_range"} {
+        error "$where: expect '[dict get $case expect]' is not out_of_range"
+    }
+    if {[catch {gate_runs::net_total [dict get $case net]} message]} {
+        error "$where: $message"
+    }
+}
+
+# Interval of a sorted index that holds x strictly inside it, counted from
+# 1, or 0
+proc gate::interval {index x} {
+    for {set k 1} {$k < [llength $index]} {incr k} {
+        if {$x > [lindex $index [expr {$k - 1}]] && $x < [lindex $index $k]} {
+            return $k
+        }
+    }
+    return 0
+}
+
+# The misses of a report's items, one line each with its reasons, after a
+# heading; nothing when every item passed
+proc gate::miss_lines {items edge_label} {
+    set reasons {}
+    foreach item $items {
+        if {![dict get $item pass]} {
+            lappend reasons "- [dict get $item case] at [dict get $item slew] ps, $edge_label[dict get $item edge]: [join [dict get $item reasons] {; }]"
+        }
+    }
+    if {![llength $reasons]} {
+        return {}
+    }
+    return [list "" "Misses:" "" {*}$reasons]
+}
+
+# A report cell: the number in the format, or a dash when there is none
+proc gate::report_number {value {format %.2f}} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format $format $value]
+}

@@ -1,0 +1,475 @@
+# The playback gate, which checks the CCS playback of the listed nets against ngspice
+
+package require allcorner::deck
+package require allcorner::driver
+package require allcorner::playback
+package require allcorner::gate
+package require allcorner::gate_runs
+package provide allcorner::playback_gate 1.0
+
+namespace eval playback_gate {
+    # The specification's bound on delay, receiver slew and driver slew: 5 %
+    # of the ngspice value or 2 ps, whichever is larger
+    variable share 0.05
+    variable floor 2.0
+    variable figures {delay slew driver_slew}
+}
+
+# The reference runs of the cases: one batch a case, since each case is
+# its own circuit. Returns ID -> {result {fall F rise R}} or {void REASON}.
+proc playback_gate::reference {context cases receiver_pin receiver_load} {
+    set results [dict create]
+    foreach case $cases {
+        set id [case_id $case]
+        set net [dict get $case net]
+        set pin [case_receiver $case $receiver_pin]
+        set circuit [dict get [gate_runs::playback_circuit $context $net $pin] circuit]
+        set own [dict replace $context circuit $circuit]
+        set load [expr {$pin eq "" ? 0.0 : $receiver_load}]
+        set point [gate_runs::playback_point $own $id $net $pin $load [dict get $case slew] 1.0 $gate::tmax]
+        set results [dict merge $results [deck::run_points $own [list $point] gate_runs::playback_post \
+            [list gate_runs::playback_remake $own]]]
+    }
+    return $results
+}
+
+# Runs the replay of one edge; returns {result {delay D slew S driver_slew
+# T driver_delay D0}} or {void REASON}. Without a receiver, delay and slew
+# are those of the driver pin, as in the playback.
+proc playback_gate::replay {context id net edge current receiver} {
+    set conventions [dict get $context conventions]
+    set vdd [dict get $context corner vdd]
+    set levels [driver::thresholds $conventions $vdd $edge]
+    set levels [dict create vdd $vdd vmid [dict get $levels vout] vlo [dict get $levels vlo] \
+        vhi [dict get $levels vhi]]
+    set deck [gate_runs::replay_deck $net $edge $current $receiver $levels]
+    set point [dict create id $id edge $edge shift [dict get $deck shift] \
+        control [dict get $deck control] sim_ns [dict get $deck sim_ns]]
+    set batch [spice::run_batch [dict get $context build] [dict get $deck circuit] [list $point] \
+        gate_runs::replay_post [list [deck::code_digest]] 1]
+    return [dict get $batch $id]
+}
+
+proc playback_gate::out_of_range {case} {
+    return [expr {[dict exists $case expect] && [dict get $case expect] eq "out_of_range"}]
+}
+
+# The receiver pin a case drives, or empty for a case judged at the driver pin
+proc playback_gate::case_receiver {case pin} {
+    if {[dict exists $case receiver]} {
+        return {}
+    }
+    return $pin
+}
+
+# The cases against the cell's CCS grid (slews and loads in ps and fF) and
+# the least and greatest receiver capacitance of the receiver pin (fF).
+# Every slew lies strictly between two grid slews. Every net's total, with
+# the receiver at both its least and its greatest capacitance, lies strictly
+# inside one interval of stored loads, so no case sits on a stored load and
+# the lightest stays above the lightest one. A lumped case lies in the last
+# interval of each axis, and one net must stop the playback as out of range.
+proc playback_gate::check_unseen_playback {cases slews loads receiver where} {
+    foreach index [list $slews $loads] {
+        if {[llength $index] < 2} {
+            error "$where: a grid axis of [llength $index] values"
+        }
+        foreach value $index {
+            if {![string is double -strict $value]} {
+                error "$where: grid value '$value' is not a number"
+            }
+        }
+        foreach earlier [lrange $index 0 end-1] later [lrange $index 1 end] {
+            if {$later <= $earlier} {
+                error "$where: grid $index does not increase"
+            }
+        }
+    }
+    if {[llength $receiver] != 2} {
+        error "$where: receiver capacitance '$receiver' is not a least and a greatest value"
+    }
+    lassign $receiver least greatest
+    if {![string is double -strict $least] || ![string is double -strict $greatest]
+            || $least < 0 || $greatest < $least} {
+        error "$where: receiver capacitance '$receiver' is not a range of 0 fF or more"
+    }
+
+    set range 0
+    set last_slew 0
+    set last_load 0
+    foreach case $cases {
+        gate::check_playback_case $case "$where: case '$case'"
+        set net [dict get $case net]
+        set label "[gate_runs::net_label $net] at [dict get $case slew] ps"
+        if {![gate::interval $slews [dict get $case slew]]} {
+            error "$where: $label has a slew not strictly between two grid slews of $slews"
+        }
+        if {[out_of_range $case]} {
+            incr range
+            continue
+        }
+        set total [gate_runs::net_total $net]
+        if {[case_receiver $case D] eq ""} {
+            set span [list $total $total]
+        } else {
+            set span [list [expr {$total + $least}] [expr {$total + $greatest}]]
+        }
+        set within [gate::interval $loads [lindex $span 0]]
+        if {!$within || [gate::interval $loads [lindex $span 1]] != $within} {
+            error [format "%s: %s has %g to %g fF with its receiver, not strictly inside one interval of the stored loads %s" \
+                $where $label {*}$span $loads]
+        }
+        if {[dict get $net kind] eq "lumped"} {
+            if {[gate::interval $slews [dict get $case slew]] == [llength $slews] - 1} {
+                set last_slew 1
+            }
+            if {$within == [llength $loads] - 1} {
+                set last_load 1
+            }
+        }
+    }
+    if {!$range} {
+        error "$where: no out-of-range net"
+    }
+    if {!$last_slew} {
+        error "$where: no lumped case between the grid slews [lindex $slews end-1] and [lindex $slews end] ps"
+    }
+    if {!$last_load} {
+        error "$where: no lumped case between the stored loads [lindex $loads end-1] and [lindex $loads end] fF"
+    }
+}
+
+# The playback cases of a cell from the unseen-point list
+proc playback_gate::cases {unseen cell} {
+    if {![regexp {^([A-Za-z0-9]+)_} $cell -> base]} {
+        error "cell name '$cell' has no base name"
+    }
+    if {![dict exists $unseen playback $base]} {
+        error "the unseen-point list has no playback cases for $base"
+    }
+    return [dict get $unseen playback $base]
+}
+
+# A run id of a case. ngspice's echo prints a comma as a space, so the id
+# takes none.
+proc playback_gate::case_id {case} {
+    set id [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [gate_runs::net_label [dict get $case net]]]]
+    if {[dict exists $case receiver]} {
+        append id _driver
+    }
+    return $id
+}
+
+# The CCS grid of a cell in a written library, read as the playback reads
+# it, and the least and greatest C1 or C2 of its receiver pin:
+# {slews S loads L receiver {LEAST GREATEST}}
+proc playback_gate::grid {library_path cell receiver_pin} {
+    set model [playback::model $library_path $cell [list $cell $receiver_pin]]
+    set slews {}
+    set loads {}
+    dict for {edge vectors} [dict get $model vectors] {
+        foreach vector $vectors {
+            lappend slews [dict get $vector slew]
+            lappend loads [dict get $vector load]
+        }
+    }
+    set values {}
+    dict for {edge tables} [dict get $model receiver tables] {
+        dict for {stage table} $tables {
+            lappend values {*}[join [dict get $table values]]
+        }
+    }
+    set values [lsort -real $values]
+    return [dict create slews [lsort -real -unique $slews] loads [lsort -real -unique $loads] \
+        receiver [list [lindex $values 0] [lindex $values end]]]
+}
+
+# One playback of a case and edge: {result R} or {error MESSAGE errorcode
+# CODE}. A result without its figures, current or receiver counts as an
+# error.
+proc playback_gate::call {playback library_path cell slew net edge receiver} {
+    set status [catch {{*}$playback $library_path $cell $slew $net $edge $receiver} result options]
+    if {$status == 1} {
+        return [dict create error $result errorcode [dict get $options -errorcode]]
+    }
+    if {$status != 0 && $status != 2} {
+        return [dict create error "playback ended with return code $status" errorcode NONE]
+    }
+    if {[catch {check_result $result $receiver} message]} {
+        return [dict create error "garbled playback result: $message" errorcode NONE]
+    }
+    return [dict create result $result]
+}
+
+proc playback_gate::check_result {result receiver} {
+    if {[catch {dict size $result}]} {
+        error "not a dict"
+    }
+    foreach key {delay slew driver_slew cpu} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "no number $key"
+        }
+    }
+    if {![dict exists $result current] || [llength [dict get $result current]] != 2} {
+        error "no current {TIMES CURRENTS}"
+    }
+    if {$receiver ne ""} {
+        if {![dict exists $result receiver] || [catch {dict size [dict get $result receiver]}]} {
+            error "no receiver"
+        }
+        foreach key {c1 c2 vmid} {
+            if {![dict exists $result receiver $key] || ![string is double -strict [dict get $result receiver $key]]} {
+                error "no number receiver $key"
+            }
+        }
+    }
+}
+
+# One figure of an item against its bound
+proc playback_gate::figure {ngspice playback} {
+    variable share
+    variable floor
+    set error [expr {$playback - $ngspice}]
+    set bound [expr {max($share * abs($ngspice), $floor)}]
+    return [dict create ngspice $ngspice playback $playback error $error bound $bound \
+        pass [expr {abs($error) <= $bound}]]
+}
+
+# A gate item of one case and edge. reference and replay are run entries
+# ({result FIGURES} or {void REASON}, the replay empty when there was no
+# playback to replay), playback what call returns. The item passes when
+# all three runs gave figures and every figure is within its bound.
+proc playback_gate::item {case edge reference playback replay} {
+    variable figures
+    set item [dict create case [gate_runs::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+        edge $edge kind figures ngspice {} playback {} second {} figures {} integrator {} model {} \
+        cpu {} reasons {}]
+    if {[dict exists $reference result]} {
+        dict set item ngspice [dict get $reference result]
+    } else {
+        dict lappend item reasons "ngspice run void: [dict get $reference void]"
+    }
+    if {[dict exists $playback result]} {
+        dict set item playback [dict get $playback result]
+        dict set item cpu [dict get $playback result cpu]
+    } else {
+        dict lappend item reasons "playback failed: [dict get $playback error]"
+    }
+    if {[dict exists $replay result]} {
+        dict set item second [dict get $replay result]
+    } elseif {[dict exists $replay void]} {
+        dict lappend item reasons "replay void: [dict get $replay void]"
+    }
+    foreach name $figures {
+        if {[dict get $item ngspice] ne "" && [dict get $item playback] ne ""} {
+            set figure [figure [dict get $item ngspice $name] [dict get $item playback $name]]
+            dict set item figures $name $figure
+            if {![dict get $figure pass]} {
+                dict lappend item reasons [format "%s %+.2f ps, bound %.2f ps" [string map {_ " "} $name] \
+                    [dict get $figure error] [dict get $figure bound]]
+            }
+        }
+        if {[dict get $item second] ne ""} {
+            set second [dict get $item second $name]
+            if {[dict get $item playback] ne ""} {
+                dict set item integrator $name [expr {[dict get $item playback $name] - $second}]
+            }
+            if {[dict get $item ngspice] ne ""} {
+                dict set item model $name [expr {$second - [dict get $item ngspice $name]}]
+            }
+        }
+    }
+    if {[dict get $item playback] ne "" && $replay eq ""} {
+        dict lappend item reasons "the playback's current was not replayed"
+    }
+    dict set item pass [expr {![llength [dict get $item reasons]]}]
+    return $item
+}
+
+# The item of the out-of-range net at one edge: it passes only when the
+# playback stops with its out-of-range error
+proc playback_gate::range_item {case edge playback} {
+    set item [dict create case [gate_runs::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+        edge $edge kind out_of_range cpu {} reasons {}]
+    if {[dict exists $playback result]} {
+        dict set item outcome "figures"
+        dict lappend item reasons "the playback gave figures for a net beyond its lightest curve"
+    } elseif {[lrange [dict get $playback errorcode] 0 1] eq {PLAYBACK RANGE}} {
+        dict set item outcome [dict get $playback error]
+    } else {
+        dict set item outcome "error: [dict get $playback error]"
+        dict lappend item reasons "the playback stopped with another error: [dict get $playback error]"
+    }
+    dict set item pass [expr {![llength [dict get $item reasons]]}]
+    return $item
+}
+
+# The playback gate of one cell: every case of the unseen-point list on
+# both edges, the playback against the transistor-level reference with the
+# replay of the playback's own current beside it. Returns the items.
+proc playback_gate::run {context library_path grid cases playback receiver_pin} {
+    set cell [dict get $context cell]
+    if {[namespace which -command [lindex $playback 0]] eq ""} {
+        error "playback command '[lindex $playback 0]' does not exist"
+    }
+    check_unseen_playback $cases [dict get $grid slews] [dict get $grid loads] [dict get $grid receiver] \
+        "playback cases of $cell"
+    set receiver_load [lindex [dict get $grid receiver] 0]
+
+    set played [dict create]
+    foreach case $cases {
+        set pin [case_receiver $case $receiver_pin]
+        set receiver [expr {$pin eq "" ? "" : [list $cell $pin]}]
+        foreach edge {rise fall} {
+            dict set played [case_id $case] $edge [call $playback $library_path $cell \
+                [dict get $case slew] [dict get $case net] $edge $receiver]
+        }
+    }
+    set measured [lmap case $cases {
+        if {[out_of_range $case]} continue
+        set case
+    }]
+    set references [reference $context $measured $receiver_pin $receiver_load]
+
+    set items {}
+    foreach case $cases {
+        set id [case_id $case]
+        foreach edge {rise fall} {
+            set playback_entry [dict get $played $id $edge]
+            if {[out_of_range $case]} {
+                lappend items [range_item $case $edge $playback_entry]
+                continue
+            }
+            set entry [dict get $references $id]
+            set reference [expr {[dict exists $entry result]
+                ? [dict create result [dict get $entry result $edge]] : $entry}]
+            set replay {}
+            if {[dict exists $playback_entry result]} {
+                set result [dict get $playback_entry result]
+                set used [expr {[dict exists $result receiver] ? [dict get $result receiver] : ""}]
+                if {[catch {replay $context ${id}_$edge [dict get $case net] $edge \
+                        [dict get $result current] $used} replay]} {
+                    set replay [dict create void $replay]
+                }
+            }
+            lappend items [item $case $edge $reference $playback_entry $replay]
+        }
+    }
+    return $items
+}
+
+proc playback_gate::miss_text {cell item} {
+    return [format "%s playback %s at %g ps, %s: %s" $cell [dict get $item case] [dict get $item slew] \
+        [dict get $item edge] [join [dict get $item reasons] "; "]]
+}
+
+# The item whose figure comes nearest its bound, or exceeds it most:
+# {item ITEM figure F} or empty when no item has the figure
+proc playback_gate::worst {items name} {
+    set worst {}
+    foreach item $items {
+        if {[dict get $item kind] ne "figures" || ![dict exists $item figures $name]} {
+            continue
+        }
+        set figure [dict get $item figures $name]
+        set share [expr {abs([dict get $figure error]) / [dict get $figure bound]}]
+        if {$worst eq "" || $share > $largest} {
+            set largest $share
+            set worst [dict create item $item figure $figure]
+        }
+    }
+    return $worst
+}
+
+# The gate's report: every case and edge against ngspice, the replay and
+# the two errors it separates, the playback's CPU time and the worst figures
+proc playback_gate::report {cell corner library_path items command run} {
+    variable figures
+    set lines [list "# CCS playback against ngspice: $cell at $corner" "" \
+        "Made by $command (lib/playback_gate.tcl) from [file tail $library_path]; run: $run." \
+        "Each case drives its net from the transistor-level $cell into the data pin of a second one whose clock is held low, once in ngspice and once in the playback of the library's CCS vectors. A case marked 'no receiver' drives the net alone and is judged at the driver pin. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
+        "" \
+        "| case | clock slew | edge | delay ngspice | delay playback | difference | bound | receiver slew ngspice | receiver slew playback | difference | bound | driver slew ngspice | driver slew playback | difference | bound | result |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    set misses 0
+    set ranges {}
+    set cpu [dict create]
+    foreach item $items {
+        if {![dict get $item pass]} {
+            incr misses
+        }
+        set result [expr {[dict get $item pass] ? "pass" : "MISS"}]
+        if {[dict get $item kind] eq "out_of_range"} {
+            lappend ranges "| [dict get $item case] | [dict get $item slew] | [dict get $item edge] | [dict get $item outcome] | $result |"
+            continue
+        }
+        set key [list [dict get $item case] [dict get $item slew]]
+        if {[dict get $item cpu] ne ""} {
+            dict set cpu $key [expr {([dict exists $cpu $key] ? [dict get $cpu $key] : 0.0) + [dict get $item cpu]}]
+        }
+        set cells [list [dict get $item case] [dict get $item slew] [dict get $item edge]]
+        foreach name $figures {
+            if {[dict exists $item figures $name]} {
+                set figure [dict get $item figures $name]
+                lappend cells [gate::report_number [dict get $figure ngspice]] [gate::report_number [dict get $figure playback]] \
+                    [gate::report_number [dict get $figure error] %+.2f] [gate::report_number [dict get $figure bound]]
+                continue
+            }
+            foreach part {ngspice playback} {
+                lappend cells [gate::report_number [expr {[dict exists $item $part $name] ? [dict get $item $part $name] : ""}]]
+            }
+            lappend cells - -
+        }
+        lappend cells $result
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    # Replay
+    lappend lines "" "The replay drives the same net in ngspice from the playback's own driver current, with the receiver as the C1 and C2 that the playback used. The playback minus the replay is the integrator's error, and the replay minus ngspice is the model's. Neither is gated." "" \
+        "| case | clock slew | edge | delay replay | receiver slew replay | driver slew replay | delay integrator | receiver slew integrator | driver slew integrator | delay model | receiver slew model | driver slew model |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach item $items {
+        if {[dict get $item kind] ne "figures"} {
+            continue
+        }
+        set cells [list [dict get $item case] [dict get $item slew] [dict get $item edge]]
+        foreach part {second integrator model} format {%.2f %+.2f %+.2f} {
+            foreach name $figures {
+                lappend cells [gate::report_number [expr {[dict exists $item $part $name] ? [dict get $item $part $name] : ""}] $format]
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    if {[llength $ranges]} {
+        lappend lines "" "A net that runs ahead of the lightest stored curve must stop the playback with its out-of-range error." "" \
+            "| case | clock slew | edge | playback | result |" "| --- | --- | --- | --- | --- |" {*}$ranges
+    }
+
+    lappend lines "" "| case | clock slew | playback CPU of both edges (s) |" "| --- | --- | --- |"
+    dict for {key seconds} $cpu {
+        lappend lines "| [lindex $key 0] | [lindex $key 1] | [format %.2f $seconds] |"
+    }
+
+    # Worst figures and misses
+    lappend lines "" "The worst figure of each kind is the one nearest its bound, or furthest past it." "" \
+        "| figure | error | ngspice | error (%) | bound | share of bound (%) | case | clock slew | edge |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach name $figures label {delay {receiver slew} {driver slew}} {
+        set worst [worst $items $name]
+        if {$worst eq ""} {
+            lappend lines "| $label | none | - | - | - | - | - | - | - |"
+            continue
+        }
+        set item [dict get $worst item]
+        set figure [dict get $worst figure]
+        lappend lines [format "| %s | %+.2f | %.2f | %+.2f | %.2f | %.0f | %s | %g | %s |" $label \
+            [dict get $figure error] [dict get $figure ngspice] \
+            [expr {100.0 * [dict get $figure error] / [dict get $figure ngspice]}] [dict get $figure bound] \
+            [expr {100.0 * abs([dict get $figure error]) / [dict get $figure bound]}] \
+            [dict get $item case] [dict get $item slew] [dict get $item edge]]
+    }
+    lappend lines {*}[gate::miss_lines $items {}]
+    lappend lines "" [format "%d items, %d misses." [llength $items] $misses]
+    return [join $lines \n]\n
+}

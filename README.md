@@ -42,7 +42,7 @@ At a corner other than tt the driver and receiver windows are scaled by a factor
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the playback, the gates and the OpenSTA check), the CCS playback delay calculator (`playback.tcl`) and its numerical kernels (`numeric.tcl`), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates and the path gate (`compare.tcl`), the SPEF writer (`spef.tcl`), the timed paths through OpenSTA (`timing.tcl`), the cost projection (`cost.tcl`) and the table movement between two libraries (`movement.tcl`), build |
+| `lib/` | the Tcl packages: kit reader, the Liberty table reader and its one interpolation (`table.tcl`, shared by the playback, the gates and the OpenSTA check), the CCS playback delay calculator (`playback.tcl`) and its numerical kernels (`numeric.tcl`), netlist preparation, deck rendering and ngspice runs, driver and receiver measurements, the setup and hold search (`constraint.tcl`), Liberty writer and merge, the unseen-point gates and the path gate, one file each (`receiver_gate.tcl`, `constraint_gate.tcl`, `playback_gate.tcl`, `path_gate.tcl`), with their unseen-point list and report helpers (`gate.tcl`) and their ngspice runs, kept apart from the judging code so that an edit to a gate keeps its runs' cache (`gate_runs.tcl`), the RC comparison report (`rc_comparison.tcl`), the SPEF writer (`spef.tcl`), the timed paths through OpenSTA (`timing.tcl`), the cost projection (`cost.tcl`) and the table movement between two libraries (`movement.tcl`), build |
 | `bin/allcorner` | `allcorner char CELL CORNER`, `allcorner merge CORNER CELL...`, `allcorner unseen CORNER CELL...` (the unseen-point gates), `allcorner receiver CELL CORNER PIN` (one pin rebuilt alone and gated), `allcorner constraint CELL CORNER PIN TYPE TABLE` (one constraint point rebuilt alone and gated), `allcorner path CELL CORNER` (the path gate alone), `allcorner rc-comparison DATA... [-report PATH]` (the four-way tables of the path gates), `allcorner criteria CELL CORNER REPORT` (setup and hold under both criteria, and their difference), `allcorner playback LIBERTY CELL SLEW LOAD -edge rise\|fall [-receiver CELL/PIN]` (one CCS playback), `allcorner bench`, `allcorner cost RECORD...` (the release's projected CPU time), `allcorner movement BEFORE AFTER -report PATH` (table movement between two libraries) |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks; `make sta` runs `sta/check.tcl` on each sample library and `sta/read_all.tcl`, which writes the paths' Verilog and SPEF, times them, writes their SDF and reads it back in a fresh OpenSTA process, and fails on any Warning or Error line |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), the locked limits files it includes, and `pending` |
