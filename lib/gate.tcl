@@ -10,6 +10,12 @@ package require allcorner::gate_runs
 package provide allcorner::gate 1.0
 
 namespace eval gate {
+    # Fields of a net of each kind
+    variable net_fields {
+        lumped {c}
+        pi {cnear r cfar}
+        line {r c sections}
+    }
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable unseen_path [file join $root tests cases unseen.tcl]
     # Largest time step of a first run (ps)
@@ -160,7 +166,7 @@ proc gate::check_playback_case {case where} {
     if {[dict exists $case expect] && [dict get $case expect] ne "out_of_range"} {
         error "$where: expect '[dict get $case expect]' is not out_of_range"
     }
-    if {[catch {gate_runs::net_total [dict get $case net]} message]} {
+    if {[catch {gate::net_total [dict get $case net]} message]} {
         error "$where: $message"
     }
 }
@@ -197,4 +203,86 @@ proc gate::report_number {value {format %.2f}} {
         return -
     }
     return [format $format $value]
+}
+
+# Total capacitance of a net (fF). A net is {kind lumped c C}, {kind pi
+# cnear C1 r R cfar C2} or {kind line r R c C sections N}, in fF and kOhm.
+proc gate::net_total {net} {
+    variable net_fields
+    if {[catch {dict size $net}] || ![dict exists $net kind]} {
+        error "net '$net' is not a dict with a kind"
+    }
+    set kind [dict get $net kind]
+    if {![dict exists $net_fields $kind]} {
+        error "net kind '$kind' is not lumped, pi or line"
+    }
+    set fields [dict get $net_fields $kind]
+    foreach key [dict keys $net] {
+        if {$key ne "kind" && $key ni $fields} {
+            error "$kind net has an unknown field '$key'"
+        }
+    }
+    foreach field $fields {
+        if {![dict exists $net $field]} {
+            error "$kind net has no $field"
+        }
+        set value [dict get $net $field]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$field '$value' of the $kind net is not a positive number"
+        }
+    }
+    switch -- $kind {
+        lumped {return [expr {double([dict get $net c])}]}
+        pi {return [expr {double([dict get $net cnear]) + [dict get $net cfar]}]}
+        line {
+            if {![string is integer -strict [dict get $net sections]]} {
+                error "sections '[dict get $net sections]' of the line net is not a whole number"
+            }
+            return [expr {double([dict get $net c])}]
+        }
+    }
+}
+
+# The net as the load argument of the playback command line
+proc gate::net_label {net} {
+    switch -- [dict get $net kind] {
+        lumped {return [dict get $net c]}
+        pi {return pi:[join [list [dict get $net cnear] [dict get $net r] [dict get $net cfar]] ,]}
+        line {return line:[join [list [dict get $net r] [dict get $net c] [dict get $net sections]] ,]}
+    }
+}
+
+# SPICE lines of a net from node 'from'; every element and node it adds
+# starts with prefix. Returns {lines LINES last NODE nodes NODES}, the
+# receiver's node last and the added nodes in order.
+proc gate::net_lines {net from prefix} {
+    net_total $net
+    set lines {}
+    set nodes {}
+    switch -- [dict get $net kind] {
+        lumped {
+            lappend lines [format "c%s0 %s 0 %.9gf" $prefix $from [dict get $net c]]
+            set last $from
+        }
+        pi {
+            set last ${prefix}1
+            lappend lines [format "c%s0 %s 0 %.9gf" $prefix $from [dict get $net cnear]] \
+                [format "r%s1 %s %s %.9gk" $prefix $from $last [dict get $net r]] \
+                [format "c%s1 %s 0 %.9gf" $prefix $last [dict get $net cfar]]
+            lappend nodes $last
+        }
+        line {
+            set count [dict get $net sections]
+            set r [expr {double([dict get $net r]) / $count}]
+            set c [expr {double([dict get $net c]) / $count}]
+            set last $from
+            for {set k 1} {$k <= $count} {incr k} {
+                lappend lines [format "r%s%d %s %s%d %.9gk" $prefix $k $last $prefix $k $r] \
+                    [format "c%s%d %s%d 0 %.9gf" $prefix $k $prefix $k $c]
+                set last $prefix$k
+                lappend nodes $last
+            }
+        }
+    }
+    return [dict create lines $lines last $last nodes $nodes]
 }

@@ -68,7 +68,7 @@ proc path_gate::cases {cell {path {}}} {
         if {![string is double -strict $slew] || $slew <= 0} {
             error "$where: slew '$slew' of $base is not a positive number"
         }
-        if {[catch {gate_runs::net_total [dict get $case net]} message]} {
+        if {[catch {gate::net_total [dict get $case net]} message]} {
             error "$where: case '$case' of $base: $message"
         }
         if {[dict get $case net kind] eq "lumped"} {
@@ -99,7 +99,7 @@ proc path_gate::cases {cell {path {}}} {
 
 # A run id of a path case
 proc path_gate::case_id {case} {
-    format path_s%g_%s [dict get $case slew] [string map {: _ , _} [gate_runs::net_label [dict get $case net]]]
+    format path_s%g_%s [dict get $case slew] [string map {: _ , _} [gate::net_label [dict get $case net]]]
 }
 
 # The kit ships one library, at its TT card, nominal supply and nominal
@@ -127,13 +127,13 @@ proc path_gate::reference {context cases data_pin clock_pin receiver_load} {
     }
     set results [dict create]
     dict for {net shared} $by_net {
-        set circuit [dict get [gate_runs::playback_circuit $context $net $data_pin $clock_pin] circuit]
+        set circuit [dict get [playback_gate::circuit $context $net $data_pin $clock_pin] circuit]
         set own [dict replace $context circuit $circuit]
         set points [lmap case $shared {
-            gate_runs::playback_point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] 1.0 $gate::tmax
+            playback_gate::point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] 1.0 $gate::tmax
         }]
         set results [dict merge $results [deck::run_points $own $points gate_runs::playback_post \
-            [list gate_runs::playback_remake $own]]]
+            [list playback_gate::remake $own]]]
     }
     return $results
 }
@@ -165,7 +165,7 @@ proc path_gate::item {case edge reference timed playback kit {listed {}}} {
     variable period
     variable slack_tolerance
     set id [case_id $case]
-    set item [dict create id $id case [gate_runs::net_label [dict get $case net]] slew [dict get $case slew] \
+    set item [dict create id $id case [gate::net_label [dict get $case net]] slew [dict get $case slew] \
         net [dict get $case net] edge $edge ngspice {} sta {} playback {} refused {} figure {} wire {} reasons {}]
     if {[dict exists $reference result]} {
         dict set item ngspice [dict get $reference result]

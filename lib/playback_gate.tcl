@@ -8,6 +8,12 @@ package require allcorner::gate_runs
 package provide allcorner::playback_gate 1.0
 
 namespace eval playback_gate {
+    # The replay's largest step (ps). The receiver's switch from C1 to C2
+    # sets no breakpoint, so a crossing read just after it can be late by a
+    # small part of a step.
+    variable replay_tmax 0.05
+    # How long the replay runs past the playback's last current point (ps)
+    variable replay_tail 20.0
     # The specification's bound on delay, receiver slew and driver slew: 5 %
     # of the ngspice value or 2 ps, whichever is larger
     variable share 0.05
@@ -23,12 +29,12 @@ proc playback_gate::reference {context cases receiver_pin receiver_load} {
         set id [case_id $case]
         set net [dict get $case net]
         set pin [case_receiver $case $receiver_pin]
-        set circuit [dict get [gate_runs::playback_circuit $context $net $pin] circuit]
+        set circuit [dict get [playback_gate::circuit $context $net $pin] circuit]
         set own [dict replace $context circuit $circuit]
         set load [expr {$pin eq "" ? 0.0 : $receiver_load}]
-        set point [gate_runs::playback_point $own $id $net $pin $load [dict get $case slew] 1.0 $gate::tmax]
+        set point [playback_gate::point $own $id $net $pin $load [dict get $case slew] 1.0 $gate::tmax]
         set results [dict merge $results [deck::run_points $own [list $point] gate_runs::playback_post \
-            [list gate_runs::playback_remake $own]]]
+            [list playback_gate::remake $own]]]
     }
     return $results
 }
@@ -42,7 +48,7 @@ proc playback_gate::replay {context id net edge current receiver} {
     set levels [driver::thresholds $conventions $vdd $edge]
     set levels [dict create vdd $vdd vmid [dict get $levels vout] vlo [dict get $levels vlo] \
         vhi [dict get $levels vhi]]
-    set deck [gate_runs::replay_deck $net $edge $current $receiver $levels]
+    set deck [playback_gate::replay_deck $net $edge $current $receiver $levels]
     set point [dict create id $id edge $edge shift [dict get $deck shift] \
         control [dict get $deck control] sim_ns [dict get $deck sim_ns]]
     set batch [spice::run_batch [dict get $context build] [dict get $deck circuit] [list $point] \
@@ -100,7 +106,7 @@ proc playback_gate::check_unseen_playback {cases slews loads receiver where} {
     foreach case $cases {
         gate::check_playback_case $case "$where: case '$case'"
         set net [dict get $case net]
-        set label "[gate_runs::net_label $net] at [dict get $case slew] ps"
+        set label "[gate::net_label $net] at [dict get $case slew] ps"
         if {![gate::interval $slews [dict get $case slew]]} {
             error "$where: $label has a slew not strictly between two grid slews of $slews"
         }
@@ -108,7 +114,7 @@ proc playback_gate::check_unseen_playback {cases slews loads receiver where} {
             incr range
             continue
         }
-        set total [gate_runs::net_total $net]
+        set total [gate::net_total $net]
         if {[case_receiver $case D] eq ""} {
             set span [list $total $total]
         } else {
@@ -153,7 +159,7 @@ proc playback_gate::cases {unseen cell} {
 # A run id of a case. ngspice's echo prints a comma as a space, so the id
 # takes none.
 proc playback_gate::case_id {case} {
-    set id [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [gate_runs::net_label [dict get $case net]]]]
+    set id [format playback_s%g_%s [dict get $case slew] [string map {: _ , _} [gate::net_label [dict get $case net]]]]
     if {[dict exists $case receiver]} {
         append id _driver
     }
@@ -241,7 +247,7 @@ proc playback_gate::figure {ngspice playback} {
 # all three runs gave figures and every figure is within its bound.
 proc playback_gate::item {case edge reference playback replay} {
     variable figures
-    set item [dict create case [gate_runs::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+    set item [dict create case [gate::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
         edge $edge kind figures ngspice {} playback {} second {} figures {} integrator {} model {} \
         cpu {} reasons {}]
     if {[dict exists $reference result]} {
@@ -289,7 +295,7 @@ proc playback_gate::item {case edge reference playback replay} {
 # The item of the out-of-range net at one edge: it passes only when the
 # playback stops with its out-of-range error
 proc playback_gate::range_item {case edge playback} {
-    set item [dict create case [gate_runs::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
+    set item [dict create case [gate::net_label [dict get $case net]] slew [dict get $case slew] net [dict get $case net] \
         edge $edge kind out_of_range cpu {} reasons {}]
     if {[dict exists $playback result]} {
         dict set item outcome "figures"
@@ -472,4 +478,191 @@ proc playback_gate::report {cell corner library_path items command run} {
     lappend lines {*}[gate::miss_lines $items {}]
     lappend lines "" [format "%d items, %d misses." [llength $items] $misses]
     return [join $lines \n]\n
+}
+
+# Ports of a subcircuit, from its one .subckt line in a netlist's text
+proc playback_gate::subckt_ports {text cell} {
+    set found {}
+    foreach line [netlist::logical_lines $text] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports] && $name eq $cell} {
+            lappend found [regexp -all -inline {\S+} $ports]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "netlist has [llength $found] .subckt lines of $cell instead of 1"
+    }
+    return [lindex $found 0]
+}
+
+# The reference circuit of one net: the context's deck circuit with its
+# load capacitor replaced by the net from QL, whose last node is pin
+# receiver_pin of a second instance of the cell with its clock held at 0,
+# or tied to the deck's node clock_node (no second instance when
+# receiver_pin is empty). Returns {circuit TEXT receiver NODE}.
+proc playback_gate::circuit {context net receiver_pin {clock_node {}}} {
+    set cell [dict get $context cell]
+    set skeleton [dict get $context skeleton]
+    set load "cl QL 0 {cload}"
+    set lines [split [dict get $context circuit] \n]
+    set at [lsearch -all -exact [lmap line $lines {string trim $line}] $load]
+    if {[llength $at] != 1} {
+        error "the deck circuit of $cell has [llength $at] lines '$load' instead of 1"
+    }
+    set network [gate::net_lines $net QL net]
+    if {$receiver_pin eq ""} {
+        set lines [lreplace $lines [lindex $at 0] [lindex $at 0] {*}[dict get $network lines]]
+        return [dict create circuit [join $lines \n] receiver [dict get $network last]]
+    }
+
+    # Receiver ports by name: supplies to the deck's supply nodes, the clock
+    # to a source at 0, the pin to the net and each output to its own node
+    set netlist_path [file join [dict get $context build] netlist $cell.sp]
+    set ports [subckt_ports [deck::read_file $netlist_path] $cell]
+    set nodes {}
+    foreach port $ports {
+        if {[dict exists $skeleton pg_pins $port]} {
+            lappend nodes $port
+        } elseif {$port eq $receiver_pin} {
+            lappend nodes [dict get $network last]
+        } elseif {![dict exists $skeleton pins $port]} {
+            error "port $port of $cell is neither a pin nor a supply of its skeleton"
+        } elseif {[dict get $skeleton pins $port direction] eq "output"} {
+            lappend nodes rx_$port
+        } elseif {[dict exists $skeleton pins $port clock] && [dict get $skeleton pins $port clock]} {
+            lappend nodes rx_$port
+            set clock $port
+        } else {
+            error "receiver $cell has input $port besides its clock and $receiver_pin"
+        }
+    }
+    if {$receiver_pin ni $ports} {
+        error "receiver $cell has no port $receiver_pin"
+    }
+    if {![info exists clock]} {
+        error "receiver $cell has no clock port"
+    }
+    if {$clock_node eq ""} {
+        set added [concat [dict get $network lines] [list "xrx $nodes $cell" "vrx_$clock rx_$clock 0 0"]]
+    } else {
+        set at_clock [lsearch -exact $ports $clock]
+        set added [concat [dict get $network lines] [list "xrx [lreplace $nodes $at_clock $at_clock $clock_node] $cell"]]
+    }
+    set lines [lreplace $lines [lindex $at 0] [lindex $at 0] {*}$added]
+    return [dict create circuit [join $lines \n] receiver [dict get $network last]]
+}
+
+# One reference run: the product's driver stimulus (a falling then a rising
+# QN window) at the case's clock slew, its settling sized for the net and
+# the receiver together
+proc playback_gate::point {context id net receiver_pin receiver_load slew factor tmax} {
+    set conventions [dict get $context conventions]
+    set vdd [dict get $context corner vdd]
+    set fast [lindex [receiver::pin_slews [dict get $context skeleton] CLK] 0]
+    set load [expr {[gate::net_total $net] + $receiver_load}]
+    set stimulus [driver::flop_stimulus $conventions $fast $slew $load $factor]
+    set receiver [dict get [gate::net_lines $net QL net] last]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
+    dict for {edge window} [dict get $stimulus windows] {
+        set levels [driver::thresholds $conventions $vdd $edge]
+        append control [spice::render [deck::section $context playback] [dict create \
+            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
+            receiver $receiver vin [dict get $levels vin] vmid [dict get $levels vout] \
+            vlo [dict get $levels vlo] vhi [dict get $levels vhi]]]
+    }
+    return [dict create id $id net $net receiver_pin $receiver_pin receiver_load $receiver_load \
+        slew $slew factor $factor tmax $tmax control $control vdd $vdd \
+        sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] windows [dict get $stimulus windows]]
+}
+
+proc playback_gate::remake {context point change} {
+    return [point $context [dict get $point id] [dict get $point net] \
+        [dict get $point receiver_pin] [dict get $point receiver_load] [dict get $point slew] \
+        [dict get $change factor] [dict get $change tmax]]
+}
+
+# The replay of one edge: ngspice drives the net from a PWL source that
+# holds the playback's driver current at every point, into the receiver
+# as C1 up to its vmid crossing and C2 after it. Time runs from the first
+# current point, and the figures are given against t = 0 of the playback.
+#
+# The step from C1 to C2 is a capacitor of |C2 - C1| to a node that a
+# voltage source holds at the pin's voltage in the phase where the step
+# must not act and at vmid in the other. We do not use ddt() in a B source
+# for it: in our runs of 0.1 mA into 10 fF with a 5 fF step at 50 %, ddt()
+# lost charge at the switch and put 90 % 0.33 ps early at a 0.5 ps
+# largest step and 0.05 ps early at 0.05 ps, while the capacitor's charge
+# depends on the pin voltage alone and the same run came out exact.
+proc playback_gate::replay_deck {net edge current receiver levels} {
+    variable replay_tmax
+    variable replay_tail
+    lassign $current times currents
+    if {[llength $times] < 2 || [llength $times] != [llength $currents]} {
+        error "playback current has [llength $times] times and [llength $currents] currents"
+    }
+    foreach value [concat $times $currents] {
+        if {![string is double -strict $value]} {
+            error "playback current holds '$value', which is not a number"
+        }
+    }
+    set shift [expr {-double([lindex $times 0])}]
+    set pairs {}
+    set last {}
+    foreach t $times i $currents {
+        if {$last ne "" && $t <= $last} {
+            error "playback current times $last and $t do not increase"
+        }
+        set last $t
+        lappend pairs "[deck::ps [expr {$t + $shift}]] [format %.9g [expr {$i * 1e-3}]]"
+    }
+    set rail [expr {$edge eq "rise" ? 0.0 : [dict get $levels vdd]}]
+    set network [gate::net_lines $net pb net]
+    set lines [list "* playback current replay" ".options klu" "ipb 0 pb pwl("]
+    for {set k 0} {$k < [llength $pairs]} {incr k 8} {
+        lappend lines "+ [join [lrange $pairs $k $k+7]]"
+    }
+    lappend lines "+ )" {*}[dict get $network lines]
+    set ic [list "v(pb)=$rail"]
+    foreach node [dict get $network nodes] {
+        lappend ic "v($node)=$rail"
+    }
+
+    # Receiver
+    set pin pb
+    if {$receiver ne ""} {
+        set pin [dict get $network last]
+        foreach key {c1 c2 vmid} {
+            if {![dict exists $receiver $key] || ![string is double -strict [dict get $receiver $key]]} {
+                error "receiver '$receiver' has no number $key"
+            }
+        }
+        set c1 [dict get $receiver c1]
+        set c2 [dict get $receiver c2]
+        set vmid [dict get $receiver vmid]
+        lappend lines "crx $pin 0 [format %.9gf [expr {min($c1, $c2)}]]"
+        if {$c1 != $c2} {
+            # Held at the pin before the crossing when C2 is the larger, and
+            # after it when C1 is
+            set hold [expr {($c2 > $c1) == ($edge eq "rise") ? "min" : "max"}]
+            set held [expr {$hold eq "min" ? min($rail, $vmid) : max($rail, $vmid)}]
+            lappend lines "erx rxh 0 vol={$hold\(v($pin), $vmid)}" \
+                "cstep $pin rxh [format %.9gf [expr {abs($c2 - $c1)}]]"
+            lappend ic "v(rxh)=$held"
+        }
+    }
+    set tstop [deck::grid [expr {[lindex $times end] + $shift + $replay_tail}]]
+    lappend lines ".ic [join $ic]" ".tran [format %gp $deck::step] [deck::ps $tstop] 0 [format %gp $replay_tmax] uic"
+
+    set control "run\n"
+    set names {}
+    foreach {name node} [list d pb r $pin] {
+        foreach {level key} {10 vlo 50 vmid 90 vhi} {
+            append control "meas tran m_$name$level when v($node)=[dict get $levels $key] $edge=1\n"
+            append control "let $name$level = m_$name$level\n"
+            lappend names $name$level
+        }
+    }
+    append control "print [join $names]\n"
+    return [dict create circuit [join $lines \n]\n control $control shift $shift \
+        sim_ns [expr {$tstop / 1000.0}]]
 }

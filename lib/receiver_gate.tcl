@@ -111,12 +111,12 @@ proc receiver_gate::run {context library_path pins unseen} {
         dict set grids $pin $grid
         foreach state [receiver::flop_states $pin] {
             foreach slew [dict get $slews $pin] {
-                lappend points [gate_runs::receiver_point $context $pin $state $slew 1.0 $gate::tmax]
+                lappend points [receiver_gate::point $context $pin $state $slew 1.0 $gate::tmax]
             }
         }
     }
     set results [deck::run_points $context $points gate_runs::receiver_post \
-        [list gate_runs::receiver_remake $context]]
+        [list receiver_gate::remake $context]]
     set items {}
     foreach pin $pins {
         set by_state [dict create]
@@ -203,4 +203,31 @@ proc receiver_gate::report {cell corner library_path items command run} {
         }
     }
     return [join $lines \n]\n
+}
+
+# One gate run of a pin: the product's stimulus for the state (the state
+# is part of what the table means), measured only through the waveform
+proc receiver_gate::point {context pin state slew factor tmax} {
+    set conventions [dict get $context conventions]
+    set vdd [dict get $context corner vdd]
+    set skeleton [dict get $context skeleton]
+    set fast [lindex [receiver::pin_slews $skeleton $pin] 0]
+    set load [lindex [receiver::output_loads $skeleton] 0]
+    set stimulus [receiver::flop_stimulus $conventions $fast $pin $state $slew $factor]
+    set section [deck::section $context pin_wave]
+    set control [deck::stimulus_control $context [dict get $stimulus times] \
+        [dict get $stimulus tstop] $load $tmax]
+    append control $section
+    return [dict create id [format gate_%s_%s_s%g $pin $state $slew] pin $pin state $state \
+        slew $slew factor $factor tmax $tmax control $control vdd $vdd \
+        sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
+        windows [dict get $stimulus windows] settle [dict get $stimulus settle] \
+        source [dict get $stimulus source] columns [receiver::wave_columns $section] \
+        vmid_rise [expr {$vdd * [dict get $conventions input_threshold_pct_rise] / 100.0}] \
+        vmid_fall [expr {$vdd * [dict get $conventions input_threshold_pct_fall] / 100.0}]]
+}
+
+proc receiver_gate::remake {context point change} {
+    return [point $context [dict get $point pin] [dict get $point state] \
+        [dict get $point slew] [dict get $change factor] [dict get $change tmax]]
 }

@@ -113,7 +113,7 @@ proc spef::check_net {item} {
         error "spef: net $name drives its own receiver pin [join [dict get $item driver] :]"
     }
     set net [dict get $item net]
-    if {[catch {gate_runs::net_total $net} message]} {
+    if {[catch {gate::net_total $net} message]} {
         error "spef: net $name: $message"
     }
     # OpenSTA leaves the receiver pin of a net without resistance unconnected,
@@ -154,7 +154,7 @@ proc spef::net_text {item units} {
         }
     }
 
-    set total [expr {[gate_runs::net_total $net] / $cap_factor}]
+    set total [expr {[gate::net_total $net] / $cap_factor}]
     set lines [list "*D_NET $name [number $total]" *CONN "*I $driver O" "*I $receiver I" *CAP]
     set index 0
     foreach cap $caps {
@@ -228,7 +228,7 @@ proc spef::text {design units nets} {
 # pin_cap (fF) at the receiver: R (cfar + Cpin) for a pi net, and
 # R (C (N + 1) / 2N + Cpin) for a line of N sections
 proc spef::elmore {net pin_cap} {
-    gate_runs::net_total $net
+    gate::net_total $net
     if {![string is double -strict $pin_cap] || $pin_cap < 0} {
         error "spef: pin capacitance '$pin_cap' is not a number of at least 0"
     }

@@ -29,11 +29,11 @@ test path-1.1 {the committed cases: 5 nets with resistance, one line over 20 fF,
     set entry [path_gate::cases $cell]
     set cases [dict get $entry cases]
     set slews [lsort -real -unique [lmap case $cases {dict get $case slew}]]
-    set nets [lsort -unique [lmap case $cases {gate_runs::net_label [dict get $case net]}]]
+    set nets [lsort -unique [lmap case $cases {gate::net_label [dict get $case net]}]]
     set index {5 10 20 40 80 160 320}
     list [llength $cases] [dict get $entry capture_load] $slews [llength $nets] \
         [lmap slew $slews {expr {$slew in $index}}] \
-        [llength [lmap case $cases {if {[gate_runs::net_total [dict get $case net]] <= 20} continue; set case}]] \
+        [llength [lmap case $cases {if {[gate::net_total [dict get $case net]] <= 20} continue; set case}]] \
         [lsort -unique [lmap case $cases {dict get $case net kind}]]
 } -result {15 3.0 {20 56.568 160} 5 {1 0 1} 3 {line pi}}
 
@@ -80,7 +80,7 @@ set circuit_text "* deck\nxdut VSS VDD CLK D QN @cell@\nvq QN QL 0\ncl QL 0 {clo
 test path-2.1 {the path's capturing flop takes the launching clock node in its clock port, with no source of its own} -body {
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
-    set lines [split [dict get [gate_runs::playback_circuit $context {kind pi cnear 1 r 0.5 cfar 3} D CLK] circuit] \n]
+    set lines [split [dict get [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D CLK] circuit] \n]
     list [lrange $lines 3 6] [llength [lsearch -all -glob $lines vrx*]]
 } -result {{{cnet0 QL 0 1f} {rnet1 QL net1 0.5k} {cnet1 net1 0 3f} {xrx net1 VDD rx_QN VSS CLK DFFHQNx1_ASAP7_75t_R}} 0}
 

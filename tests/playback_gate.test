@@ -32,7 +32,7 @@ proc write_text {path text} {
 
 test gate-1.1 {total capacitance and label of each kind of net} -body {
     lmap net {{kind lumped c 1.018} {kind pi cnear 2.0 r 0.3 cfar 2.5} {kind line r 1.0 c 10 sections 10}} {
-        list [gate_runs::net_total $net] [gate_runs::net_label $net]
+        list [gate::net_total $net] [gate::net_label $net]
     }
 } -result {{1.018 1.018} {4.5 pi:2.0,0.3,2.5} {10.0 line:1.0,10,10}}
 
@@ -40,7 +40,7 @@ test gate-1.2 {a garbled net fails: a missing field, a non-number, a line of 0 s
     set results {}
     foreach net {{kind pi cnear 2.0 cfar 2.5} {kind lumped c thin} {kind line r 1.0 c 10 sections 0}
             {kind line r 1.0 c 10 sections 2.5} {kind star c 1} {kind lumped c 1 r 2} {c 1} {kind}} {
-        lappend results [catch {gate_runs::net_total $net} message] $message
+        lappend results [catch {gate::net_total $net} message] $message
     }
     set results
 } -result {1 {pi net has no r} 1 {c 'thin' of the lumped net is not a positive number} 1 {sections '0' of the line net is not a positive number} 1 {sections '2.5' of the line net is not a whole number} 1 {net kind 'star' is not lumped, pi or line} 1 {lumped net has an unknown field 'r'} 1 {net 'c 1' is not a dict with a kind} 1 {net 'kind' is not a dict with a kind}}
@@ -48,14 +48,14 @@ test gate-1.2 {a garbled net fails: a missing field, a non-number, a line of 0 s
 test gate-1.3 {SPICE lines of each net in kOhm and fF (1 kOhm is 1k, 1 fF is 1f), every name prefixed, the receiver at the last node} -body {
     set results {}
     foreach net {{kind lumped c 1} {kind pi cnear 1 r 1 cfar 2.5} {kind line r 1.0 c 3 sections 3}} {
-        set network [gate_runs::net_lines $net QL pb]
+        set network [gate::net_lines $net QL pb]
         lappend results [dict get $network lines] [dict get $network last] [dict get $network nodes]
     }
     set results
 } -result {{{cpb0 QL 0 1f}} QL {} {{cpb0 QL 0 1f} {rpb1 QL pb1 1k} {cpb1 pb1 0 2.5f}} pb1 pb1 {{rpb1 QL pb1 0.333333333k} {cpb1 pb1 0 1f} {rpb2 pb1 pb2 0.333333333k} {cpb2 pb2 0 1f} {rpb3 pb2 pb3 0.333333333k} {cpb3 pb3 0 1f}} pb3 {pb1 pb2 pb3}}
 
 test gate-1.4 {a line of 10 sections: each a tenth of R in series, then a tenth of C to ground, none at the driver pin} -body {
-    set lines [dict get [gate_runs::net_lines {kind line r 2.0 c 20 sections 10} QL net] lines]
+    set lines [dict get [gate::net_lines {kind line r 2.0 c 20 sections 10} QL net] lines]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end-1] [lindex $lines end] \
         [llength [lsearch -all -glob $lines {* QL 0 *}]]
 } -result {20 {rnet1 QL net1 0.2k} {cnet1 net1 0 2f} {rnet10 net9 net10 0.2k} {cnet10 net10 0 2f} 0}
@@ -65,16 +65,16 @@ test gate-1.4 {a line of 10 sections: each a tenth of R in series, then a tenth 
 set circuit_text "* deck\nxdut VSS VDD CLK D QN @cell@\nvq QN QL 0\ncl QL 0 {cload}\n.tran 0.01p {tstop} 0 {tmax} uic\n"
 
 test gate-2.1 {the receiver's ports come from the netlist's .subckt line, continued or not; none or two fail} -body {
-    list [gate_runs::subckt_ports ".subckt PM_X%1 vss 1\n.subckt X VSS VDD\n+ CLK D QN\nNM0 a b c d nmos_rvt\n.ends\n" X] \
-        [catch {gate_runs::subckt_ports ".subckt Y A B\n" X} message] $message \
-        [catch {gate_runs::subckt_ports ".subckt X A\n.SUBCKT X A\n" X} message] $message
+    list [playback_gate::subckt_ports ".subckt PM_X%1 vss 1\n.subckt X VSS VDD\n+ CLK D QN\nNM0 a b c d nmos_rvt\n.ends\n" X] \
+        [catch {playback_gate::subckt_ports ".subckt Y A B\n" X} message] $message \
+        [catch {playback_gate::subckt_ports ".subckt X A\n.SUBCKT X A\n" X} message] $message
 } -result {{VSS VDD CLK D QN} 1 {netlist has 0 .subckt lines of X instead of 1} 1 {netlist has 2 .subckt lines of X instead of 1}}
 
 test gate-2.2 {the load capacitor becomes the net and the receiver, its ports in the netlist's order with the clock held at 0} -body {
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
-    set lumped [gate_runs::playback_circuit $context {kind lumped c 2} D]
-    set pi [gate_runs::playback_circuit $context {kind pi cnear 1 r 0.5 cfar 3} D]
+    set lumped [playback_gate::circuit $context {kind lumped c 2} D]
+    set pi [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D]
     list [dict get $lumped receiver] [lrange [split [dict get $lumped circuit] \n] 2 5] \
         [dict get $pi receiver] [lrange [split [dict get $pi circuit] \n] 3 7]
 } -result {QL {{vq QN QL 0} {cnet0 QL 0 2f} {xrx QL VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}} net1 {{cnet0 QL 0 1f} {rnet1 QL net1 0.5k} {cnet1 net1 0 3f} {xrx net1 VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}}}
@@ -84,11 +84,11 @@ test gate-2.3 {a deck without its load line or with two, a receiver pin the cell
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     set results {}
     foreach text [list [string map {cl cx} $circuit_text] "$circuit_text cl QL 0 {cload}\n"] {
-        lappend results [catch {gate_runs::playback_circuit [dict replace $context circuit $text] {kind lumped c 2} D} message] $message
+        lappend results [catch {playback_gate::circuit [dict replace $context circuit $text] {kind lumped c 2} D} message] $message
     }
-    lappend results [catch {gate_runs::playback_circuit $context {kind lumped c 2} SE} message] $message
+    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} SE} message] $message
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell VSS VDD CLK D SE QN\n.ends\n"
-    lappend results [catch {gate_runs::playback_circuit $context {kind lumped c 2} D} message] $message
+    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} D} message] $message
 } -result {1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 0 lines 'cl QL 0 {cload}' instead of 1} 1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 2 lines 'cl QL 0 {cload}' instead of 1} 1 {receiver DFFHQNx1_ASAP7_75t_R has input D besides its clock and SE} 1 {port SE of DFFHQNx1_ASAP7_75t_R is neither a pin nor a supply of its skeleton}}
 
 # Printed values of a reference run in seconds and volts: the clock's
@@ -217,15 +217,15 @@ test gate-4.3 {hand check: a 0.05 mA step into pi 1 fF, 5 kOhm, 9 fF crosses 50 
 
 test gate-4.4 {the replay's current must rise in time on the 0.01 ps grid once shifted, with a current for every time} -body {
     set levels {vdd 0.7 vmid 0.35 vlo 0.07 vhi 0.63}
-    list [catch {gate_runs::replay_deck {kind lumped c 1} rise {{0 0.05 0.095} {0 1 1}} {} $levels} message] $message \
-        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95 -0.95} {0 1 1}} {} $levels} message] $message \
-        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1 1}} {} $levels} message] $message \
-        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 high}} {} $levels} message] $message \
-        [catch {gate_runs::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1}} {c1 1 vmid 0.35} $levels} message] $message
+    list [catch {playback_gate::replay_deck {kind lumped c 1} rise {{0 0.05 0.095} {0 1 1}} {} $levels} message] $message \
+        [catch {playback_gate::replay_deck {kind lumped c 1} rise {{-1.0 -0.95 -0.95} {0 1 1}} {} $levels} message] $message \
+        [catch {playback_gate::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1 1}} {} $levels} message] $message \
+        [catch {playback_gate::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 high}} {} $levels} message] $message \
+        [catch {playback_gate::replay_deck {kind lumped c 1} rise {{-1.0 -0.95} {0 1}} {c1 1 vmid 0.35} $levels} message] $message
 } -result {1 {time 0.095 ps is off the 0.01 ps print-step grid} 1 {playback current times -0.95 and -0.95 do not increase} 1 {playback current has 2 times and 3 currents} 1 {playback current holds 'high', which is not a number} 1 {receiver 'c1 1 vmid 0.35' has no number c2}}
 
 test gate-4.5 {the replay deck: the current in A at shifted times, every node and the held node starting on the rail of the edge} -body {
-    set deck [gate_runs::replay_deck {kind pi cnear 1 r 2 cfar 3} fall {{-1.25 -1.2 -1.15} {0 -0.5 -0.5}} \
+    set deck [playback_gate::replay_deck {kind pi cnear 1 r 2 cfar 3} fall {{-1.25 -1.2 -1.15} {0 -0.5 -0.5}} \
         {c1 0.4 c2 0.6 vmid 0.35} {vdd 0.7 vmid 0.35 vlo 0.07 vhi 0.63}]
     list [dict get $deck shift] [lrange [split [dict get $deck circuit] \n] 2 end-1]
 } -result {1.25 {{ipb 0 pb pwl(} {+ 0.00p 0 0.05p -0.0005 0.10p -0.0005} {+ )} {cnet0 pb 0 1f} {rnet1 pb net1 2k} {cnet1 net1 0 3f} {crx net1 0 0.4f} {erx rxh 0 vol={max(v(net1), 0.35)}} {cstep net1 rxh 0.2f} {.ic v(pb)=0.7 v(net1)=0.7 v(rxh)=0.7} {.tran 0.01p 20.10p 0 0.05p uic}}}
@@ -467,7 +467,7 @@ namespace eval fake {
 
 proc fake::reference {context cases receiver_pin receiver_load} {
     variable references
-    set references [lmap case $cases {gate_runs::net_label [dict get $case net]}]
+    set references [lmap case $cases {gate::net_label [dict get $case net]}]
     set results [dict create]
     foreach case $cases {
         set id [playback_gate::case_id $case]

@@ -192,12 +192,12 @@ test receiver_gate-7.1 {hand check: the gate reads 1 fF as C1 and C2 within 1 % 
     set points {}
     foreach pin {D CLK} state {clk_low stored_0} {
         foreach slew {7.072 226.272} {
-            lappend points [gate_runs::receiver_point $linear $pin $state $slew 1.0 0.5]
+            lappend points [receiver_gate::point $linear $pin $state $slew 1.0 0.5]
         }
     }
     set off {}
     dict for {id entry} [deck::run_points $linear $points gate_runs::receiver_post \
-            [list gate_runs::receiver_remake $linear]] {
+            [list receiver_gate::remake $linear]] {
         foreach edge {rise fall} {
             foreach key {c1 c2} {
                 set value [dict get $entry result $edge $key]
@@ -216,8 +216,8 @@ test receiver_gate-7.2 {DFFHQNx1 D at tt, 20 ps, clock low: the gate's C1 and C2
     set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
     set product [dict get [deck::run_points $context [list [receiver::point $context D clk_low 20 1.0 0.5]] \
         receiver::post [list receiver::remake $context]] D_clk_low_s20 result]
-    set gate [dict get [deck::run_points $context [list [gate_runs::receiver_point $context D clk_low 20 1.0 0.5]] \
-        gate_runs::receiver_post [list gate_runs::receiver_remake $context]] gate_D_clk_low_s20 result]
+    set gate [dict get [deck::run_points $context [list [receiver_gate::point $context D clk_low 20 1.0 0.5]] \
+        gate_runs::receiver_post [list receiver_gate::remake $context]] gate_D_clk_low_s20 result]
     set off {}
     foreach edge {rise fall} {
         foreach key {c1 c2} {

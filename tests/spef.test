@@ -380,7 +380,7 @@ proc spef_test::compare_readback {figures pi line pins} {
     variable printed
     variable relative
     set gaps {}
-    foreach {net total} [list n_pi [gate_runs::net_total $pi] n_line [gate_runs::net_total $line]] {
+    foreach {net total} [list n_pi [gate::net_total $pi] n_line [gate::net_total $line]] {
         foreach value [dict get $figures $net wire] {
             if {abs($value - $total) > $printed + $relative * $total} {
                 lappend gaps [list $net wire $total $value]

@@ -263,7 +263,7 @@ test spice-6.2 {a change to a measurement package moves the keys of its posts an
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {driver.tcl {1 0 0 0 1} numeric.tcl {1 0 0 0 1} vector.tcl {1 0 0 0 1} receiver.tcl {0 1 1 1 1} capture.tcl {0 0 1 1 0} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+} -result {driver.tcl {1 0 0 0 0} numeric.tcl {1 0 0 0 0} vector.tcl {1 0 0 0 0} receiver.tcl {0 1 1 1 1} capture.tcl {0 0 1 1 0} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
 
 test spice-6.8 {editing the constraint judge or the search keeps every key of the build's runs; editing the deck renderer moves them all} -body {
     set rows {}
