@@ -407,7 +407,7 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
     set notes {}
     set cost {}
     foreach cell $cells {
-        set context [context $cell $corner_name $build $jobs]
+        set context [with_window_factor [context $cell $corner_name $build $jobs]]
         set pins {}
         dict for {pin data} [dict get $context skeleton pins] {
             if {[dict get $data direction] eq "input"} {
@@ -585,7 +585,7 @@ proc build::path_check {cell corner_name build jobs run {playback playback::run}
     if {![file exists $library]} {
         error "no built library [file tail $library] to time the paths with; build the sample first"
     }
-    set context [context $cell $corner_name $build $jobs]
+    set context [with_window_factor [context $cell $corner_name $build $jobs]]
     lassign [path_gate $context $library $playback [file join $build paths] check \
         "bin/allcorner path" $run] items path misses
     return [dict create items [llength $items] misses $misses reports [list $path]]

@@ -22,6 +22,44 @@ namespace eval gate {
     variable tmax 0.5
 }
 
+# The corner's window factor, which the first run of every gate but the
+# receiver's takes; the build measures it on the cell's clock-to-output arc
+proc gate::window_factor {context} {
+    if {![dict exists $context window_factor]} {
+        error "gate: the context of [dict get $context cell] at [dict get $context corner name] has no window factor"
+    }
+    return [dict get $context window_factor]
+}
+
+# The receiver state of each input pin of a cell, as its fragment's header
+# recorded it in the note the merge keeps above the cell: PIN -> {rise S
+# fall S}. A cell without such a note, or with a garbled line, fails.
+proc gate::receiver_states {library_path cell} {
+    set handle [open $library_path]
+    set text [read $handle]
+    close $handle
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0} {
+        error "no cell $cell in [file tail $library_path]"
+    }
+    set before [string range $text 0 $at]
+    set note [string range $before [string last "/*" $before] end]
+    set states [dict create]
+    foreach line [split $note \n] {
+        if {![string match "*receiver state of*" $line]} {
+            continue
+        }
+        if {![regexp {receiver state of (\w+): rise (\w+), fall (\w+) \(} $line -> pin rise fall]} {
+            error "[file tail $library_path]: garbled receiver state of $cell: [string trim $line]"
+        }
+        dict set states $pin [dict create rise $rise fall $fall]
+    }
+    if {![dict size $states]} {
+        error "[file tail $library_path] records no receiver state of $cell"
+    }
+    return $states
+}
+
 # The fixed unseen points: tests/cases/unseen.tcl sets the dict 'unseen'
 proc gate::unseen {{path {}}} {
     variable unseen_path

@@ -127,10 +127,10 @@ proc path_gate::reference {context cases data_pin clock_pin receiver_load} {
     }
     set results [dict create]
     dict for {net shared} $by_net {
-        set circuit [dict get [playback_gate::circuit $context $net $data_pin $clock_pin] circuit]
+        set circuit [dict get [playback_gate::circuit $context $net $data_pin [dict create $clock_pin $clock_pin]] circuit]
         set own [dict replace $context circuit $circuit]
         set points [lmap case $shared {
-            playback_gate::point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] 1.0 $gate::tmax
+            playback_gate::point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] [gate::window_factor $context] $gate::tmax
         }]
         set results [dict merge $results [deck::run_points $own $points gate_runs::playback_post \
             [list playback_gate::remake $own]]]

@@ -2,6 +2,7 @@
 
 package require allcorner::deck
 package require allcorner::driver
+package require allcorner::receiver
 package require allcorner::playback
 package require allcorner::gate
 package require allcorner::gate_runs
@@ -22,21 +23,60 @@ namespace eval playback_gate {
 }
 
 # The reference runs of the cases: one batch a case, since each case is
-# its own circuit. Returns ID -> {result {fall F rise R}} or {void REASON}.
-proc playback_gate::reference {context cases receiver_pin receiver_load} {
+# its own circuit, with the receiver held as held gives it for the edge the
+# receiver pin makes ({rise HELD fall HELD}, see circuit). Where the two
+# edges hold it apart, each edge comes from a run of its own. Returns ID ->
+# {result {fall F rise R}} or {void REASON}.
+proc playback_gate::reference {context cases receiver_pin receiver_load held} {
     set results [dict create]
     foreach case $cases {
         set id [case_id $case]
         set net [dict get $case net]
         set pin [case_receiver $case $receiver_pin]
-        set circuit [dict get [playback_gate::circuit $context $net $pin] circuit]
-        set own [dict replace $context circuit $circuit]
         set load [expr {$pin eq "" ? 0.0 : $receiver_load}]
-        set point [playback_gate::point $own $id $net $pin $load [dict get $case slew] 1.0 $gate::tmax]
-        set results [dict merge $results [deck::run_points $own [list $point] gate_runs::playback_post \
-            [list playback_gate::remake $own]]]
+        set holds [expr {$pin eq "" || [dict get $held rise] eq [dict get $held fall]
+            ? [dict create {} [dict get $held rise]] : $held}]
+        set runs [dict create]
+        dict for {edge hold} $holds {
+            set run_id [expr {$edge eq "" ? $id : "${id}_held_$edge"}]
+            set own [dict replace $context circuit [dict get [circuit $context $net $pin $hold] circuit]]
+            set point [point $own $run_id $net $pin $load [dict get $case slew] [gate::window_factor $context] $gate::tmax]
+            dict set runs $edge [dict get [deck::run_points $own [list $point] gate_runs::playback_post \
+                [list playback_gate::remake $own]] $run_id]
+        }
+        if {[dict exists $runs {}]} {
+            dict set results $id [dict get $runs {}]
+            continue
+        }
+        set entry [dict create result {}]
+        foreach edge {fall rise} {
+            set run [dict get $runs $edge]
+            if {[dict exists $run void]} {
+                set entry [dict create void "$edge run: [dict get $run void]"]
+                break
+            }
+            dict set entry result $edge [dict get $run result $edge]
+        }
+        dict set results $id $entry
     }
     return $results
+}
+
+# How a receiving cell is held for each edge of its pin: in the receiver
+# state the library records for the pin, every other input at the level
+# that state's setting edges leave it
+proc playback_gate::receiver_held {context library_path pin} {
+    set cell [dict get $context cell]
+    set states [gate::receiver_states $library_path $cell]
+    if {![dict exists $states $pin]} {
+        error "[file tail $library_path] records no receiver state of pin $pin of $cell"
+    }
+    set held [dict create]
+    foreach edge {rise fall} {
+        set levels [receiver::held_levels [dict get $context conventions] $pin [dict get $states $pin $edge]]
+        dict set held $edge [dict map {port level} $levels {expr {$level ? "high" : "low"}}]
+    }
+    return $held
 }
 
 # Runs the replay of one edge; returns {result {delay D slew S driver_slew
@@ -335,7 +375,8 @@ proc playback_gate::run {context library_path grid cases playback receiver_pin} 
         if {[out_of_range $case]} continue
         set case
     }]
-    set references [reference $context $measured $receiver_pin $receiver_load]
+    set references [reference $context $measured $receiver_pin $receiver_load \
+        [receiver_held $context $library_path $receiver_pin]]
 
     set items {}
     foreach case $cases {
@@ -393,7 +434,7 @@ proc playback_gate::report {cell corner library_path items command run} {
     variable figures
     set lines [list "# CCS playback against ngspice: $cell at $corner" "" \
         "Made by $command (lib/playback_gate.tcl) from [file tail $library_path]; run: $run." \
-        "Each case drives its net from the transistor-level $cell into the data pin of a second one whose clock is held low, once in ngspice and once in the playback of the library's CCS vectors. A case marked 'no receiver' drives the net alone and is judged at the driver pin. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
+        "Each case drives its net from the transistor-level $cell into the data pin of a second one held in the receiver state that the library records for that pin and edge, once in ngspice and once in the playback of the library's CCS vectors. A case marked 'no receiver' drives the net alone and is judged at the driver pin. Delay is taken from the clock's 50 % to the receiver pin's 50 %, and slews from 10 to 90 %, all in ps. A figure passes within 5 % of the ngspice value or 2 ps, whichever is larger, and an item passes when its delay, receiver slew and driver slew all pass." \
         "" \
         "| case | clock slew | edge | delay ngspice | delay playback | difference | bound | receiver slew ngspice | receiver slew playback | difference | bound | driver slew ngspice | driver slew playback | difference | bound | result |" \
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -499,7 +540,7 @@ proc playback_gate::subckt_ports {text cell} {
 # receiver_pin of a second instance of the cell with its clock held at 0,
 # or tied to the deck's node clock_node (no second instance when
 # receiver_pin is empty). Returns {circuit TEXT receiver NODE}.
-proc playback_gate::circuit {context net receiver_pin {clock_node {}}} {
+proc playback_gate::circuit {context net receiver_pin {held {}}} {
     set cell [dict get $context cell]
     set skeleton [dict get $context skeleton]
     set load "cl QL 0 {cload}"
@@ -514,11 +555,16 @@ proc playback_gate::circuit {context net receiver_pin {clock_node {}}} {
         return [dict create circuit [join $lines \n] receiver [dict get $network last]]
     }
 
-    # Receiver ports by name: supplies to the deck's supply nodes, the clock
-    # to a source at 0, the pin to the net and each output to its own node
+    # Receiver ports by name: supplies to the deck's supply nodes, the pin
+    # to the net, each output to its own node, and every other input as
+    # held gives it: low, high or a node of the deck. A high input rises at
+    # 40 ps, once the supply is up, as the deck's own first clock edge does:
+    # tied high from the start of the supply ramp, the receiving flop's
+    # start-up crawled at femtosecond steps.
     set netlist_path [file join [dict get $context build] netlist $cell.sp]
     set ports [subckt_ports [deck::read_file $netlist_path] $cell]
     set nodes {}
+    set sources {}
     foreach port $ports {
         if {[dict exists $skeleton pg_pins $port]} {
             lappend nodes $port
@@ -528,25 +574,28 @@ proc playback_gate::circuit {context net receiver_pin {clock_node {}}} {
             error "port $port of $cell is neither a pin nor a supply of its skeleton"
         } elseif {[dict get $skeleton pins $port direction] eq "output"} {
             lappend nodes rx_$port
-        } elseif {[dict exists $skeleton pins $port clock] && [dict get $skeleton pins $port clock]} {
-            lappend nodes rx_$port
-            set clock $port
+        } elseif {![dict exists $held $port]} {
+            error "receiver $cell has input $port, which is neither the driven pin $receiver_pin nor held"
         } else {
-            error "receiver $cell has input $port besides its clock and $receiver_pin"
+            switch -- [dict get $held $port] {
+                low {
+                    lappend nodes rx_$port
+                    lappend sources "vrx_$port rx_$port 0 0"
+                }
+                high {
+                    lappend nodes rx_$port
+                    lappend sources "vrx_$port rx_$port 0 pwl(0 0 40p 0 46.25p {vdd})"
+                }
+                default {
+                    lappend nodes [dict get $held $port]
+                }
+            }
         }
     }
     if {$receiver_pin ni $ports} {
         error "receiver $cell has no port $receiver_pin"
     }
-    if {![info exists clock]} {
-        error "receiver $cell has no clock port"
-    }
-    if {$clock_node eq ""} {
-        set added [concat [dict get $network lines] [list "xrx $nodes $cell" "vrx_$clock rx_$clock 0 0"]]
-    } else {
-        set at_clock [lsearch -exact $ports $clock]
-        set added [concat [dict get $network lines] [list "xrx [lreplace $nodes $at_clock $at_clock $clock_node] $cell"]]
-    }
+    set added [concat [dict get $network lines] [list "xrx $nodes $cell"] $sources]
     set lines [lreplace $lines [lindex $at 0] [lindex $at 0] {*}$added]
     return [dict create circuit [join $lines \n] receiver [dict get $network last]]
 }
@@ -617,7 +666,7 @@ proc playback_gate::replay_deck {net edge current receiver levels} {
     }
     set rail [expr {$edge eq "rise" ? 0.0 : [dict get $levels vdd]}]
     set network [gate::net_lines $net pb net]
-    set lines [list "* playback current replay" ".options klu" "ipb 0 pb pwl("]
+    set lines [list "* playback current replay" ".options klu minbreak=1e-18" "ipb 0 pb pwl("]
     for {set k 0} {$k < [llength $pairs]} {incr k 8} {
         lappend lines "+ [join [lrange $pairs $k $k+7]]"
     }

@@ -74,6 +74,22 @@ proc receiver::flop_stimulus {conventions fast_slew pin state slew factor} {
         windows [dict create rise [list $rise_start $rise_end] fall [list $fall_start $fall_end]]]
 }
 
+# Levels (0 or 1) at which a state's setting edges leave the cell's other
+# inputs: each source's edges alternate from low, so an odd count of them
+# leaves it high. A receiving cell held at these levels is in the state.
+proc receiver::held_levels {conventions pin state} {
+    set stimulus [flop_stimulus $conventions 5 $pin $state 20 1.0]
+    set own [expr {$pin eq "CLK" ? "c" : "d"}]
+    set levels [dict create]
+    foreach {prefix other} {c CLK d D} {
+        if {$prefix ne $own} {
+            set count [llength [lsearch -all -glob [dict keys [dict get $stimulus times]] $prefix*]]
+            dict set levels $other [expr {$count % 2}]
+        }
+    }
+    return $levels
+}
+
 proc receiver::point {context pin state slew factor tmax} {
     set conventions [dict get $context conventions]
     set vdd [dict get $context corner vdd]

@@ -109,9 +109,11 @@ proc receiver_gate::run {context library_path pins unseen} {
         }
         dict set slews $pin [lsort -real [concat $grid [dict get $listed $pin]]]
         dict set grids $pin $grid
+        # The pin's window factor at the corner, from the probes of its build
+        set factor [spice::in_phase receiver {receiver::corner_factor $context $pin}]
         foreach state [receiver::flop_states $pin] {
             foreach slew [dict get $slews $pin] {
-                lappend points [receiver_gate::point $context $pin $state $slew 1.0 $gate::tmax]
+                lappend points [receiver_gate::point $context $pin $state $slew $factor $gate::tmax]
             }
         }
     }

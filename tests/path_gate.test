@@ -80,7 +80,7 @@ set circuit_text "* deck\nxdut VSS VDD CLK D QN @cell@\nvq QN QL 0\ncl QL 0 {clo
 test path-2.1 {the path's capturing flop takes the launching clock node in its clock port, with no source of its own} -body {
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
-    set lines [split [dict get [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D CLK] circuit] \n]
+    set lines [split [dict get [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D {CLK CLK}] circuit] \n]
     list [lrange $lines 3 6] [llength [lsearch -all -glob $lines vrx*]]
 } -result {{{cnet0 QL 0 1f} {rnet1 QL net1 0.5k} {cnet1 net1 0 3f} {xrx net1 VDD rx_QN VSS CLK DFFHQNx1_ASAP7_75t_R}} 0}
 
@@ -295,9 +295,9 @@ test path-7.2 {the path gate alone fails without a built library} -body {
 # When this test was written the arrival moved by 0.2 % and the falling
 # slew by 1.3 % (90.26 against 91.40 ps).
 test path-6.1 {DFFHQNx1 at tt, 20 ps, 1 kOhm 10 fF line: the arrival at D follows the driver pin on both edges, and the path's clocked receiver moves its arrival under 1 % and its slew at D under 2 % from the held one} -body {
-    set context [build::context $cell tt $scratch 2]
+    set context [build::with_window_factor [build::context $cell tt $scratch 2]]
     set path [dict get [path_gate::reference $context [list $case] D CLK 0.4121] [path_gate::case_id $case] result]
-    set held [dict get [playback_gate::reference $context [list $case] D 0.4121] [playback_gate::case_id $case] result]
+    set held [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK low} fall {CLK low}}] [playback_gate::case_id $case] result]
     set results {}
     foreach edge {rise fall} {
         set figures [dict get $path $edge]

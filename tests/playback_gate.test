@@ -73,8 +73,8 @@ test gate-2.1 {the receiver's ports come from the netlist's .subckt line, contin
 test gate-2.2 {the load capacitor becomes the net and the receiver, its ports in the netlist's order with the clock held at 0} -body {
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
-    set lumped [playback_gate::circuit $context {kind lumped c 2} D]
-    set pi [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D]
+    set lumped [playback_gate::circuit $context {kind lumped c 2} D {CLK low}]
+    set pi [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D {CLK low}]
     list [dict get $lumped receiver] [lrange [split [dict get $lumped circuit] \n] 2 5] \
         [dict get $pi receiver] [lrange [split [dict get $pi circuit] \n] 3 7]
 } -result {QL {{vq QN QL 0} {cnet0 QL 0 2f} {xrx QL VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}} net1 {{cnet0 QL 0 1f} {rnet1 QL net1 0.5k} {cnet1 net1 0 3f} {xrx net1 VDD rx_QN VSS rx_CLK DFFHQNx1_ASAP7_75t_R} {vrx_CLK rx_CLK 0 0}}}
@@ -84,12 +84,13 @@ test gate-2.3 {a deck without its load line or with two, a receiver pin the cell
     set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
     set results {}
     foreach text [list [string map {cl cx} $circuit_text] "$circuit_text cl QL 0 {cload}\n"] {
-        lappend results [catch {playback_gate::circuit [dict replace $context circuit $text] {kind lumped c 2} D} message] $message
+        lappend results [catch {playback_gate::circuit [dict replace $context circuit $text] {kind lumped c 2} D {CLK low}} message] $message
     }
-    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} SE} message] $message
+    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} SE {CLK low}} message] $message
+    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} D {}} message] $message
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell VSS VDD CLK D SE QN\n.ends\n"
-    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} D} message] $message
-} -result {1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 0 lines 'cl QL 0 {cload}' instead of 1} 1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 2 lines 'cl QL 0 {cload}' instead of 1} 1 {receiver DFFHQNx1_ASAP7_75t_R has input D besides its clock and SE} 1 {port SE of DFFHQNx1_ASAP7_75t_R is neither a pin nor a supply of its skeleton}}
+    lappend results [catch {playback_gate::circuit $context {kind lumped c 2} D {CLK low}} message] $message
+} -result {1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 0 lines 'cl QL 0 {cload}' instead of 1} 1 {the deck circuit of DFFHQNx1_ASAP7_75t_R has 2 lines 'cl QL 0 {cload}' instead of 1} 1 {receiver DFFHQNx1_ASAP7_75t_R has input D, which is neither the driven pin SE nor held} 1 {receiver DFFHQNx1_ASAP7_75t_R has input CLK, which is neither the driven pin D nor held} 1 {port SE of DFFHQNx1_ASAP7_75t_R is neither a pin nor a supply of its skeleton}}
 
 # Printed values of a reference run in seconds and volts: the clock's
 # crossing at 100 ps in each window, QN falls from 130 to 150 ps and rises
@@ -465,7 +466,7 @@ namespace eval fake {
     variable references {}
 }
 
-proc fake::reference {context cases receiver_pin receiver_load} {
+proc fake::reference {context cases receiver_pin receiver_load held} {
     variable references
     set references [lmap case $cases {gate::net_label [dict get $case net]}]
     set results [dict create]
@@ -498,7 +499,7 @@ proc with_run_fakes {body} {
 }
 
 test gate-8.1 {the gate: 22 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
-    set context [dict create cell $cell]
+    set context [dict create cell $cell conventions $conventions]
     with_run_fakes {
         set items [playback_gate::run $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
             [unseen_cases] fake_playback D]
@@ -523,10 +524,82 @@ test gate-8.2 {the gate refuses a playback command that does not exist and cases
 # into the receiver's D pin. The receiver pin is the driver pin here, and
 # the receiver adds under 1 fF: the delays lie between those of the
 # product's own driver runs at 11.52 and 12.52 fF.
+test gate-10.1 {the receiver states the library records for every input pin, and a library without them or with a garbled line fails} -body {
+    set text [deck::read_file $library]
+    set results [list [gate::receiver_states $library $cell]]
+    foreach {name from to} {
+        none {receiver state of} {recipient state of}
+        garbled {receiver state of D: rise clk_low,} {receiver state of D: rise clk_low;}
+    } {
+        set copy [write_text [file join $scratch states_$name.lib] [string map [list $from $to] $text]]
+        lappend results [catch {gate::receiver_states $copy $cell} message] $message
+    }
+    lappend results [catch {gate::receiver_states $library DFFHQNx2_ASAP7_75t_R} message] $message
+} -result {{CLK {rise stored_0 fall stored_0} D {rise clk_low fall clk_low}} 1 {states_none.lib records no receiver state of DFFHQNx1_ASAP7_75t_R} 1 {states_garbled.lib: garbled receiver state of DFFHQNx1_ASAP7_75t_R: receiver state of D: rise clk_low; fall clk_low (the larger total charge) */} 1 {no cell DFFHQNx2_ASAP7_75t_R in allcorner_ccs_tt.lib}}
+
+test gate-10.2 {the receiving cell is held in the recorded state of the pin it receives on, edge by edge, with its other inputs where that state's setting edges leave them} -body {
+    set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text conventions $conventions]
+    set copy [write_text [file join $scratch states_mixed.lib] [string map \
+        {{receiver state of D: rise clk_low} {receiver state of D: rise clk_high}
+         {receiver state of CLK: rise stored_0, fall stored_0} {receiver state of CLK: rise stored_1, fall stored_0}} \
+        [deck::read_file $library]]]
+    write_text [file join $scratch netlist $cell.sp] ".subckt $cell VSS VDD CLK D QN\n.ends\n"
+    set held [playback_gate::receiver_held $context $copy D]
+    list $held [playback_gate::receiver_held $context $copy CLK] \
+        [lsearch -inline -all -glob [split [dict get [playback_gate::circuit $context {kind lumped c 2} D [dict get $held rise]] circuit] \n] vrx*] \
+        [lsearch -inline -all -glob [split [dict get [playback_gate::circuit $context {kind lumped c 2} D [dict get $held fall]] circuit] \n] vrx*]
+} -result {{rise {CLK high} fall {CLK low}} {rise {D high} fall {D low}} {{vrx_CLK rx_CLK 0 pwl(0 0 40p 0 46.25p {vdd})}} {{vrx_CLK rx_CLK 0 0}}}
+
+# Every gate's first runs at a corner, caught before ngspice: the factor
+# of each point that run_points is given
+proc first_factors {context body} {
+    rename ::deck::run_points ::real_run_points
+    rename ::receiver::corner_factor ::real_corner_factor
+    proc ::deck::run_points {context points post remake {retries 2}} {
+        lappend ::factors {*}[lmap point $points {dict get $point factor}]
+        dict create {*}[concat {*}[lmap point $points {list [dict get $point id] {void stub}}]]
+    }
+    proc ::receiver::corner_factor {context pin} {
+        return 1.452
+    }
+    set ::factors {}
+    catch {uplevel 1 $body}
+    rename ::deck::run_points {}
+    rename ::receiver::corner_factor {}
+    rename ::real_run_points ::deck::run_points
+    rename ::real_corner_factor ::receiver::corner_factor
+    return [lsort -unique $::factors]
+}
+
+test gate-9.2 {the first runs of every gate take the corner's window factor, the receiver gate its pin's, and a context without one fails} -body {
+    set context [dict replace [build::context $cell tt $scratch 2] window_factor 1.685]
+    set case [lindex [unseen_cases] 1]
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    set checks [constraint_gate::checks $library $cell [gate::unseen]]
+    list [first_factors $context {playback_gate::reference $context [list $case] D 0.4121 {rise {CLK low} fall {CLK low}}}] \
+        [first_factors $context {path_gate::reference $context [list [dict create slew 20 net {kind line r 1.0 c 10 sections 10}]] D CLK 0.4121}] \
+        [first_factors $context {constraint_gate::run $context pushout [lrange $checks 0 0]}] \
+        [first_factors $context {constraint_gate::run $context passfail [lrange $checks 0 0]}] \
+        [first_factors $context {receiver_gate::run $context $library D [gate::unseen]}] \
+        [catch {gate::window_factor [dict remove $context window_factor]} message] $message
+} -result {1.685 1.685 1.685 1.685 1.452 1 {gate: the context of DFFHQNx1_ASAP7_75t_R at tt has no window factor}}
+
+test gate-9.3 {the receiver's state changes the net: at tt, 7.072 ps into 0.57 fF, D held with its clock high gives another slew at D than with it low, and a reference of mixed states takes each edge from its own state's run} -body {
+    set context [build::with_window_factor [build::context $cell tt $scratch 2]]
+    set case {slew 7.072 net {kind lumped c 0.57}}
+    set id [playback_gate::case_id $case]
+    set low [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK low} fall {CLK low}}] $id result]
+    set high [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK high} fall {CLK high}}] $id result]
+    set mixed [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK high} fall {CLK low}}] $id result]
+    list [expr {abs([dict get $high rise slew] / [dict get $low rise slew] - 1.0) > 0.02}] \
+        [expr {abs([dict get $high fall slew] / [dict get $low fall slew] - 1.0) > 0.02}] \
+        [expr {[dict get $mixed rise] eq [dict get $high rise]}] [expr {[dict get $mixed fall] eq [dict get $low fall]}]
+} -result {1 1 1 1}
+
 test gate-9.1 {DFFHQNx1 at tt, 14.144 ps, 11.52 fF into D of a second flop: one pin read twice, and the receiver adds between 0 and 1 fF on both edges} -body {
-    set context [build::context $cell tt $scratch 2]
+    set context [build::with_window_factor [build::context $cell tt $scratch 2]]
     set case {slew 14.144 net {kind lumped c 11.52}}
-    set reference [dict get [playback_gate::reference $context [list $case] D 0.4121] [playback_gate::case_id $case] result]
+    set reference [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK low} fall {CLK low}}] [playback_gate::case_id $case] result]
     set points [lmap load {11.52 12.52} {driver::point $context {slews {5}} 14.144 $load 1.0 0.5}]
     set driver [deck::run_points $context $points driver::post [list driver::remake $context {slews {5}}]]
     set results {}

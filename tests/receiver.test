@@ -227,4 +227,10 @@ test receiver-5.5 {a probe without a result fails the pin} -setup {
 } -returnCodes error -result {probe D_clk_low_s5 at tt has no result: unsettled: pin ends the rise window at 0.6 V}
 
 file delete -force $scratch
+test receiver-9.1 {the levels a state's setting edges leave the other input at, for both pins of a flop; an unknown state fails} -body {
+    list [receiver::held_levels $conventions D clk_low] [receiver::held_levels $conventions D clk_high] \
+        [receiver::held_levels $conventions CLK stored_0] [receiver::held_levels $conventions CLK stored_1] \
+        [catch {receiver::held_levels $conventions D stored_0} message] $message
+} -result {{CLK 0} {CLK 1} {D 0} {D 1} 1 {no stimulus for pin D in state stored_0}}
+
 cleanupTests
