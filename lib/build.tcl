@@ -414,7 +414,7 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
                 lappend pins $pin
             }
         }
-        set items [receiver_gate::run $context $library_path $pins $unseen]
+        set items [spice::in_phase receiver_gate {receiver_gate::run $context $library_path $pins $unseen}]
         incr total [llength $items]
         set path [file join $build unseen receiver.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path \
@@ -422,9 +422,9 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             $items receiver_gate::miss_text $cell]
         lappend reports $path
 
-        set items [playback_gate::run $context $library_path \
+        set items [spice::in_phase playback_gate {playback_gate::run $context $library_path \
             [playback_gate::grid $library_path $cell D] \
-            [playback_gate::cases $unseen $cell] $playback D]
+            [playback_gate::cases $unseen $cell] $playback D}]
         incr total [llength $items]
         foreach item $items {
             if {[dict get $item cpu] ne ""} {
@@ -440,8 +440,8 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
 
         # Timed paths, with the four-way table's figures kept for the RC
         # comparison
-        lassign [path_gate $context $library_path $playback [file join $build unseen] path \
-            "bin/allcorner unseen" $run] items path gate_misses
+        lassign [spice::in_phase path_gate {path_gate $context $library_path $playback [file join $build unseen] path \
+            "bin/allcorner unseen" $run}] items path gate_misses
         incr total [llength $items]
         kit::write_text [file join $build unseen path.$cell.$corner_name.tcl] \
             [list cell $cell corner $corner_name run $run items $items]\n
@@ -470,15 +470,15 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
             continue
         }
         check_criterion $library_path $cell $criterion
-        set items [constraint_gate::run $context $criterion \
-            [constraint_gate::checks $library_path $cell $listed]]
+        set items [spice::in_phase constraint_gate {constraint_gate::run $context $criterion \
+            [constraint_gate::checks $library_path $cell $listed]}]
         incr total [llength $items]
         set path [file join $build unseen constraint.$cell.$corner_name.md]
         lappend misses {*}[gate_report $path [constraint_gate::report $cell $corner_name $library_path \
             $criterion $items "bin/allcorner unseen" $run] $items constraint_gate::miss_text $cell]
         lappend reports $path
     }
-    return [dict create items $total misses $misses reports $reports notes $notes playback $cost]
+    return [dict create items $total misses $misses reports $reports notes $notes playback $cost cells $cells]
 }
 
 # The criterion a library's setup and hold were built with, from the note

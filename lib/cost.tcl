@@ -5,6 +5,9 @@ package require allcorner::table
 package require allcorner::corner
 package require allcorner::grid
 package require allcorner::receiver
+package require allcorner::gate
+package require allcorner::constraint_gate
+package require allcorner::playback_gate
 package provide allcorner::cost 1.0
 
 namespace eval cost {
@@ -20,6 +23,14 @@ namespace eval cost {
     variable flavours {R L SL}
     variable classes {7nm_TT tt 7nm_SS ss 7nm_FF ff}
     variable stages {driver receiver reference search step_check}
+    # The unseen-point gates a release runs, each counted in its own unit:
+    # a receiver or constraint gate run, or a playback case with its
+    # reference run and two replays
+    variable gate_stages {receiver_gate receiver_gate_runs constraint_gate constraint_gate_runs playback_gate playback_cases}
+    # The unseen pairs of a constraint table, as in CI
+    variable gate_pairs 4
+    # The kind whose unseen-point lists stand in for a kind that has none yet
+    variable listed_kind DFFHQNx1
     variable record_numbers {runs cached voided rerun timestep_too_small cpu simulated_ns wall}
     variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
     variable constraint_tables {rise_constraint fall_constraint}
@@ -132,7 +143,43 @@ proc cost::count {file cell} {
             runs [expr {$slews * $states}]]
         dict incr result receiver_runs [expr {$slews * $states}]
     }
-    return $result
+    return [dict merge $result [gate_work $cell $result]]
+}
+
+# The gates' work on a cell at one corner: the receiver gate runs every
+# input in every state at its grid slews and at an unseen slew in each
+# interval between them, the constraint gate sweeps each table at the CI
+# sample's unseen pairs with a reference at each, and the playback gate
+# plays each listed case that is not out of range on every clock-to-output
+# arc without when. A kind without a playback list is counted with that
+# of listed_kind.
+proc cost::gate_work {cell count} {
+    variable gate_pairs
+    variable listed_kind
+    set receiver_runs 0
+    foreach pin [dict get $count receiver] {
+        incr receiver_runs [expr {(2 * [dict get $pin slews] - 1) * [dict get $pin states]}]
+    }
+    set sweep [expr {round(2 * $constraint_gate::sweep_half / $constraint_gate::sweep_step) + 1}]
+    set constraint_runs [expr {[llength [dict get $count constraint]] * $gate_pairs * ($sweep + 1)}]
+
+    set unseen [gate::unseen]
+    set kind [grid::base $cell]
+    set listed [expr {[dict exists $unseen playback $kind] ? $kind : $listed_kind}]
+    set cases 0
+    foreach case [dict get $unseen playback $listed] {
+        if {![playback_gate::out_of_range $case]} {
+            incr cases
+        }
+    }
+    set arcs 0
+    foreach arc [dict get $count driver] {
+        if {[dict get $arc clocked] && [dict get $arc when] eq ""} {
+            incr arcs
+        }
+    }
+    return [dict create receiver_gate_runs $receiver_runs constraint_gate_runs $constraint_runs \
+        playback_cases [expr {$cases * $arcs}] playback_listed $listed]
 }
 
 proc cost::present {tables names} {
@@ -239,6 +286,50 @@ proc cost::check_record {record} {
         stages $measured points $points]
 }
 
+# A gate record's fields that the cost uses: the cells the gates ran on and
+# each gate's stage. Returns {cells {C ...} corner K class T stages {STAGE
+# {runs cpu}}}. The probes that size the gates' windows come from the
+# build's cache and stand in other stages, so a gate record may hold cached
+# runs.
+proc cost::check_gate_record {record} {
+    variable gate_stages
+    foreach key {gate_cells corner phases} {
+        if {![dict exists $record $key]} {
+            error "cost: a gate record has no $key"
+        }
+    }
+    set corner_name [dict get $record corner]
+    set cells [dict get $record gate_cells]
+    if {![llength $cells]} {
+        error "cost: the gate record at $corner_name names no cell"
+    }
+    foreach cell $cells {
+        kit::flavour $cell
+    }
+    set where "gate record at $corner_name"
+    set measured [dict create]
+    foreach {stage unit} $gate_stages {
+        if {![dict exists $record phases $stage]} {
+            error "cost: $where has no $stage stage"
+        }
+        foreach key {runs cpu} {
+            if {![dict exists $record phases $stage $key]} {
+                error "cost: $stage stage of $where has no $key"
+            }
+            set value [dict get $record phases $stage $key]
+            if {![kit::is_number $value] || $value < 0} {
+                error "cost: $stage stage of $where has $key '$value', which is not a number"
+            }
+        }
+        if {[dict get $record phases $stage runs] == 0} {
+            error "cost: $stage stage of $where simulated nothing, so it measures no cost"
+        }
+        dict set measured $stage [dict create runs [dict get $record phases $stage runs] \
+            cpu [dict get $record phases $stage cpu]]
+    }
+    return [dict create cells $cells corner $corner_name class [corner_class $corner_name] stages $measured]
+}
+
 # tt, ss or ff from the model card of a corner in corners.tcl
 proc cost::corner_class {corner_name} {
     variable classes
@@ -257,13 +348,35 @@ proc cost::corner_class {corner_name} {
 # Cost per unit
 
 # CPU seconds per driver point, receiver run and constraint point in each
-# class, pooled over the records of the class. A rerun's CPU time is charged
-# to the planned run it repeats. counts maps each measured cell to its count.
-# Returns CLASS -> {driver S receiver S constraint S corners {..} cells {..}}.
+# class, pooled over the build records of the class, and per gate unit,
+# pooled over its gate records. A rerun's CPU time is charged to the planned
+# run it repeats. counts maps each measured cell to its count. Returns
+# CLASS -> {driver S receiver S constraint S receiver_gate S
+# constraint_gate S playback_gate S corners {..} cells {..}}.
 proc cost::unit_costs {records counts} {
     variable classes
+    variable gate_stages
     set pooled [dict create]
+    set gates [dict create]
     foreach record $records {
+        if {[dict exists $record gate_cells]} {
+            set checked [check_gate_record $record]
+            set class [dict get $checked class]
+            foreach {stage unit} $gate_stages {
+                set units 0
+                foreach cell [dict get $checked cells] {
+                    if {![dict exists $counts $cell]} {
+                        error "cost: no count of the work of $cell, which a gate record measured"
+                    }
+                    incr units [dict get $counts $cell $unit]
+                }
+                foreach {key value} [list cpu [dict get $checked stages $stage cpu] units $units] {
+                    set old [expr {[dict exists $gates $class $stage $key] ? [dict get $gates $class $stage $key] : 0}]
+                    dict set gates $class $stage $key [expr {$old + $value}]
+                }
+            }
+            continue
+        }
         set checked [check_record $record]
         set cell [dict get $checked cell]
         set class [dict get $checked class]
@@ -312,6 +425,14 @@ proc cost::unit_costs {records counts} {
         }
         dict set costs $class $entry
     }
+    foreach class [dict values $classes] {
+        foreach {stage unit} $gate_stages {
+            if {![dict exists $gates $class $stage] || [dict get $gates $class $stage units] <= 0} {
+                error "cost: corner class $class has no gate record that measures the $stage"
+            }
+            dict set costs $class $stage [expr {[dict get $gates $class $stage cpu] / double([dict get $gates $class $stage units])}]
+        }
+    }
     return $costs
 }
 
@@ -319,8 +440,11 @@ proc cost::unit_costs {records counts} {
 
 # CPU hours of every cell at every corner. counts maps each cell to its
 # count, corners lists {NAME CLASS} pairs. Returns
-# {kinds {KIND {CLASS hours ...}} classes {CLASS hours} total hours}.
+# {kinds {KIND {CLASS hours ...}} classes {CLASS hours} total hours
+#  gates {KIND {CLASS hours ...}}}, the gates' share of each kind's hours
+# in gates.
 proc cost::project {costs counts corners} {
+    set gated [dict create]
     set kinds [dict create]
     set classes [dict create]
     set total 0.0
@@ -332,9 +456,14 @@ proc cost::project {costs counts corners} {
                 error "cost: corner class $class of $corner_name has no measured corner"
             }
             set unit [dict get $costs $class]
+            set gate_hours [expr {[gate_seconds $unit $count] / 3600.0}]
             set hours [expr {([dict get $count driver_points] * [dict get $unit driver]
                 + [dict get $count receiver_runs] * [dict get $unit receiver]
-                + [dict get $count constraint_points] * [dict get $unit constraint]) / 3600.0}]
+                + [dict get $count constraint_points] * [dict get $unit constraint]) / 3600.0 + $gate_hours}]
+            if {![dict exists $gated $kind $class]} {
+                dict set gated $kind $class 0.0
+            }
+            dict set gated $kind $class [expr {[dict get $gated $kind $class] + $gate_hours}]
             if {![dict exists $kinds $kind $class]} {
                 dict set kinds $kind $class 0.0
             }
@@ -346,7 +475,17 @@ proc cost::project {costs counts corners} {
             set total [expr {$total + $hours}]
         }
     }
-    return [dict create kinds $kinds classes $classes total $total]
+    return [dict create kinds $kinds classes $classes total $total gates $gated]
+}
+
+# CPU seconds of the gates' work of one cell at one corner of a class
+proc cost::gate_seconds {unit count} {
+    variable gate_stages
+    set seconds 0.0
+    foreach {stage work} $gate_stages {
+        set seconds [expr {$seconds + [dict get $count $work] * [dict get $unit $stage]}]
+    }
+    return $seconds
 }
 
 # The cells of the release and the counts of their work from the kit
@@ -380,17 +519,27 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
     set records [lmap path $paths {read_record $path}]
     set counts [release_counts]
     set measured_counts [dict create]
+    set build_records {}
+    set gate_records {}
     foreach record $records {
-        set cell [dict get [check_record $record] cell]
-        if {![dict exists $counts $cell]} {
-            dict set measured_counts $cell [count [kit::liberty_path [kit::flavour $cell]] $cell]
+        if {[dict exists $record gate_cells]} {
+            lappend gate_records $record
+            set cells [dict get [check_gate_record $record] cells]
+        } else {
+            lappend build_records $record
+            set cells [list [dict get [check_record $record] cell]]
+        }
+        foreach cell $cells {
+            if {![dict exists $counts $cell]} {
+                dict set measured_counts $cell [count [kit::liberty_path [kit::flavour $cell]] $cell]
+            }
         }
     }
     set costs [unit_costs $records [dict merge $counts $measured_counts]]
     set corners [release_corners]
     set projection [project $costs $counts $corners]
     set class_names [dict values $classes]
-    set measured_cells [lsort -unique [lmap record $records {dict get $record cell}]]
+    set measured_cells [lsort -unique [lmap record $build_records {dict get $record cell}]]
 
     set lines {}
     lappend lines "# Run cost of the first release" ""
@@ -398,7 +547,7 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
     lappend lines "" "This file is generated by \`allcorner cost\` (lib/cost.tcl), run: $run. It was made from these build records:" ""
     lappend lines "| cell | corner | runs | CPU s | driver runs | driver CPU s | receiver runs | receiver CPU s | constraint points | reference, search and step check CPU s |"
     lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
-    foreach record $records {
+    foreach record $build_records {
         set checked [check_record $record]
         set stages [dict get $checked stages]
         lappend lines [format "| %s | %s | %d | %.1f | %d | %.1f | %d | %.1f | %d | %.1f |" \
@@ -408,26 +557,48 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
             [expr {[dict get $stages reference cpu] + [dict get $stages search cpu] + [dict get $stages step_check cpu]}]]
     }
 
+    lappend lines "" "and these gate records, of \`allcorner unseen\` on the libraries of those builds:" ""
+    lappend lines "| cells | corner | receiver gate runs | receiver gate CPU s | constraint gate runs | constraint gate CPU s | playback gate runs | playback gate CPU s |"
+    lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"
+    foreach record $gate_records {
+        set checked [check_gate_record $record]
+        set cells [list [join [dict get $checked cells] ", "] [dict get $checked corner]]
+        foreach stage {receiver_gate constraint_gate playback_gate} {
+            lappend cells [dict get $checked stages $stage runs] [format %.1f [dict get $checked stages $stage cpu]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+
     lappend lines "" "## Cost per unit" ""
     lappend lines "A driver point is one slew and load of a delay arc, one ngspice run that gives both output edges. A receiver run is one slew of an input pin in one state. A constraint point is one grid point of one setup or hold table, and its cost is the CPU time of the references, the searches and the 0.5 ps step check over the points. The probe runs that size a corner's windows and any rerun are charged to the planned runs, so a driver point costs the driver CPU time over the points planned from the kit."
-    lappend lines "" "| class | measured corners | cells | CPU s per driver point | CPU s per receiver run | CPU s per constraint point |"
-    lappend lines "| --- | --- | --- | ---: | ---: | ---: |"
+    lappend lines "" "The gates are counted as a release runs them. A receiver gate run is one slew of an input pin in one state, at the table's slews and at one unseen slew between each two of them. A constraint gate run is one offset of the sweep of an unseen pair, or its reference, at the CI sample's four pairs a table. A playback case is one listed net and clock slew with its reference run and the two replays of its edges. Their cost is the CPU time of the gate's stage over the units counted from the kit, so reruns are charged to the planned runs here too. The path gate and the OpenSTA runs are not counted, because a release does not time paths."
+    lappend lines "" "| class | measured corners | cells | CPU s per driver point | CPU s per receiver run | CPU s per constraint point | CPU s per receiver gate run | CPU s per constraint gate run | CPU s per playback case |"
+    lappend lines "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"
     foreach class $class_names {
         set unit [dict get $costs $class]
-        lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3f |" $class [join [dict get $unit corners] ", "] \
-            [join [dict get $unit cells] ", "] [dict get $unit driver] [dict get $unit receiver] [dict get $unit constraint]]
+        lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $class [join [dict get $unit corners] ", "] \
+            [join [dict get $unit cells] ", "] [dict get $unit driver] [dict get $unit receiver] [dict get $unit constraint] \
+            [dict get $unit receiver_gate] [dict get $unit constraint_gate] [dict get $unit playback_gate]]
     }
 
     lappend lines "" "## Work per cell" ""
     lappend lines "Each cell's work at one corner, counted from the kit's TT Liberty of its flavour. The driver points of an arc are the union of the kit's slew and load index and the cell's CCS grid (lib/grid.tcl). Receiver runs are the pin's slews times its states; the receiver knows the states of D and CLK only, so a clock pin is counted with the two of CLK and every other input with the two of D. Constraint points count every setup and hold timing group of every pin, each \`when\` state on its own, each of its rise and fall tables, times the grid of the table."
-    lappend lines "" "| cell | delay arcs | driver points | input pins | receiver runs | setup and hold tables | constraint points | arcs for the next release |"
-    lappend lines "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+    lappend lines "" "| cell | delay arcs | driver points | input pins | receiver runs | setup and hold tables | constraint points | arcs for the next release | receiver gate runs | constraint gate runs | playback cases |"
+    lappend lines "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+    set borrowed {}
     dict for {cell count} $counts {
-        lappend lines [format "| %s | %d | %d | %d | %d | %d | %d | %d |" $cell \
+        lappend lines [format "| %s | %d | %d | %d | %d | %d | %d | %d | %d | %d | %d |" $cell \
             [llength [dict get $count driver]] [dict get $count driver_points] \
             [llength [dict get $count receiver]] [dict get $count receiver_runs] \
             [llength [dict get $count constraint]] [dict get $count constraint_points] \
-            [llength [dict get $count later]]]
+            [llength [dict get $count later]] [dict get $count receiver_gate_runs] \
+            [dict get $count constraint_gate_runs] [dict get $count playback_cases]]
+        if {[dict get $count playback_listed] ne [grid::base $cell]} {
+            lappend borrowed [grid::base $cell]
+        }
+    }
+    if {[llength $borrowed]} {
+        lappend lines "" "The unseen-point list has no playback cases yet for [join [lsort -unique $borrowed] {, }], whose cases are counted as those of $cost::listed_kind."
     }
     set data_arcs {}
     dict for {cell count} $counts {
@@ -440,12 +611,12 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
     if {[llength $data_arcs]} {
         lappend lines "" "Delay arcs from a pin that is not a clock are counted as driver arcs too, at the cost of a clock-to-output point: [join $data_arcs {, }]."
     }
-    lappend lines "" "Min_pulse_width, recovery and removal arcs belong to the next release and are not counted. Nor are the unseen-point gates, the playback and the criteria reports, which are checks on a build and not part of it."
+    lappend lines "" "Min_pulse_width, recovery and removal arcs belong to the next release and are not counted. Nor are the path gate and the criteria reports, which are not part of a release."
 
     lappend lines "" "## Projected CPU time" ""
     lappend lines "Hours of CPU time for every flavour of a kind at the [llength [lsearch -all -index 1 $corners tt]] tt, [llength [lsearch -all -index 1 $corners ss]] ss and [llength [lsearch -all -index 1 $corners ff]] ff corners. The units are those of one corner, summed over the flavours."
-    lappend lines "" "| kind | type | driver points | receiver runs | constraint points | [join [lmap class $class_names {string cat "$class h"}] { | }] | total h | costs from |"
-    lappend lines "| --- | --- | ---: | ---: | ---: |[string repeat { ---: |} [llength $class_names]] ---: | --- |"
+    lappend lines "" "| kind | type | driver points | receiver runs | constraint points | [join [lmap class $class_names {string cat "$class h"}] { | }] | total h | of which gates h | costs from |"
+    lappend lines "| --- | --- | ---: | ---: | ---: |[string repeat { ---: |} [llength $class_names]] ---: | ---: | --- |"
     dict for {kind description} $kinds {
         set units [dict create driver_points 0 receiver_runs 0 constraint_points 0]
         dict for {cell count} $counts {
@@ -464,13 +635,18 @@ proc cost::report {paths run {plan_hours 280} {target_hours 100}} {
             set basis "projected with the costs per unit of [join [lmap cell $measured_cells {
                 string cat $cell " ([dict get $kinds [grid::base $cell]])"}] {, }]"
         }
-        lappend lines [format "| %s | %s | %d | %d | %d | %s | %.1f | %s |" $kind $description \
+        set gate_sum [tcl::mathop::+ {*}[lmap class $class_names {dict get $projection gates $kind $class}]]
+        lappend lines [format "| %s | %s | %d | %d | %d | %s | %.1f | %.1f | %s |" $kind $description \
             [dict get $units driver_points] [dict get $units receiver_runs] [dict get $units constraint_points] \
-            [join $hours { | }] $sum $basis]
+            [join $hours { | }] $sum $gate_sum $basis]
     }
     set total [dict get $projection total]
-    lappend lines [format "| total | | | | | %s | %.1f | |" \
-        [join [lmap class $class_names {format %.1f [dict get $projection classes $class]}] { | }] $total]
+    set gate_total 0.0
+    dict for {kind by_class} [dict get $projection gates] {
+        set gate_total [expr {$gate_total + [tcl::mathop::+ {*}[dict values $by_class]]}]
+    }
+    lappend lines [format "| total | | | | | %s | %.1f | %.1f | |" \
+        [join [lmap class $class_names {format %.1f [dict get $projection classes $class]}] { | }] $total $gate_total]
 
     set plan_verdict [expr {$total <= $plan_hours ? "within" : "over"}]
     set target_verdict [expr {$total < $target_hours ? "meets" : "misses"}]
