@@ -39,14 +39,14 @@ dict set paths DFFHQNx1 cases {
 
 # Wire delays that miss 10 % or 2 ps of ngspice's and are listed, by
 # corner, case and data edge, with the error measured by make unseen at
-# 9fd62e8 (outside CI). On this line ccs_ceff puts the driver pin early
+# 0d2a1da (outside CI, with the vectors that keep their run's slew). On this line ccs_ceff puts the driver pin early
 # and the wire late by about as much, while the arrival at D stays within
 # 2 %. A listed wire delay that passes fails the gate, so the list must
 # shrink when the model does better.
 dict set paths DFFHQNx1 wire_misses {
-    tt path_s56.568_line_2.0_25_10 rise {+4.08 ps against 29.91 ps}
-    tt path_s20_line_2.0_25_10 rise {+4.08 ps against 29.91 ps}
-    tt path_s160_line_2.0_25_10 rise {+4.05 ps against 29.91 ps}
+    tt path_s56.568_line_2.0_25_10 rise {+4.22 ps against 29.91 ps}
+    tt path_s20_line_2.0_25_10 rise {+4.21 ps against 29.91 ps}
+    tt path_s160_line_2.0_25_10 rise {+4.22 ps against 29.91 ps}
     ss_droop_hot path_s56.568_line_2.0_25_10 rise {+3.28 ps against 29.78 ps}
     ss_droop_hot path_s20_line_2.0_25_10 rise {+3.28 ps against 29.78 ps}
     ss_droop_hot path_s160_line_2.0_25_10 rise {+3.28 ps against 29.78 ps}
