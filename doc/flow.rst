@@ -1,0 +1,198 @@
+Build flow
+==========
+
+A library is built one cell and one corner at a time. ``allcorner char CELL CORNER`` reads the library conventions and the cell's functional skeleton from the kit's TT Liberty of the cell's flavour, and plans the arcs. The clock-to-output arcs are run on the union of the kit's slew and load index and the cell's CCS grid, each input pin is run at each slew in each of its states, and the setup and hold tables are searched where the corner has them. The result is a fragment, ``build/frag/CORNER/CELL.lib``, with a header comment that records how it was made. ``allcorner merge CORNER CELL...`` merges the fragments of a corner into ``build/lib/CORNER/allcorner_ccs_CORNER.lib``.
+
+The packages
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - file
+     - contents
+   * - ``lib/kit.tcl``
+     - the kit reader, which takes the library conventions and the cell skeletons from the kit's TT Liberty
+   * - ``lib/netlist.tcl``
+     - the kit's extracted netlists, prepared for ngspice with OSDI
+   * - ``lib/corner.tcl``
+     - the parameters of a corner of ``corners.tcl`` for a deck
+   * - ``lib/deck.tcl``
+     - deck templates, the context every measurement shares, reruns and the window factor of a corner
+   * - ``lib/spice.tcl``
+     - deck rendering, ngspice runs, the sorting of their output and the result cache
+   * - ``lib/driver.tcl``
+     - the clock-to-output runs, their NLDM delay and slew, and the reduction of the CCS current vectors
+   * - ``lib/vector.tcl``
+     - the CCS vector checks shared by the reduction and the Liberty writer
+   * - ``lib/grid.tcl``
+     - the CCS grid of each cell, the slews and loads of its vectors
+   * - ``lib/receiver.tcl``
+     - the pin capacitances and the C1 and C2 receiver model from input-ramp runs
+   * - ``lib/capture.tcl``
+     - the capture plan of a setup or hold run, its stimulus, its run point and the reading of its waveform
+   * - ``lib/constraint.tcl``
+     - the setup and hold search and the judge of each capture
+   * - ``lib/liberty.tcl``
+     - the fragment writer and the merge
+   * - ``lib/build.tcl``
+     - the characterisation of a cell, the merge of a corner, the gate runs and the run-cost table
+   * - ``lib/table.tcl``
+     - the Liberty table reader and its one interpolation, shared by the playback, the gates and the OpenSTA check
+   * - ``lib/playback.tcl``
+     - the CCS playback delay calculator
+   * - ``lib/numeric.tcl``
+     - small numerical kernels shared by the vector fit and the playback
+   * - ``lib/spef.tcl``
+     - the SPEF writer
+   * - ``lib/timing.tcl``
+     - the timed paths through OpenSTA
+   * - ``lib/cost.tcl``
+     - the cost projection
+   * - ``lib/movement.tcl``
+     - the table movement between two libraries
+
+The gates' files are listed in *Unseen-point gates*, section *Where the code is*.
+
+Result cache
+------------
+
+Every ngspice run is kept in a result cache under ``build/cache``. Its key covers the rendered deck, the netlist, the model card, the OSDI model, the ngspice version, the point's own fields and the code of the package that measures the run together with every package it requires. An edit to the Liberty writer, the playback, a gate or the build therefore keeps the build's runs in the cache. The packages a package requires are read from its ``package require allcorner::NAME`` lines, and a require line of any other form is an error, because a package left out of the key would serve stale results.
+
+A run that ngspice finished but whose measurement voided is cached with its reason, and a crash or an exit status is not. A void run that had not settled, or whose measure found no crossing in its window, is run again with twice the window, and one that stopped with "timestep too small" is run again at half the maximum step. This is done at most twice, and each repeat is a run and a cache entry of its own.
+
+``make clean-cache`` removes the cache together with everything built from it.
+
+Cached releases
+---------------
+
+``make release CACHED=1`` rebuilds the fragments from the cache alone. It fails, naming how many runs are missing, where a run would have to be simulated. ``make cached-release`` does this for the sample corners after a build and prints the time it took. Its statistics stand beside the build's in ``build/stats``, and the run-cost table lists them as ``CELL (cached)``.
+
+Setup and hold
+--------------
+
+Setup and hold are built with the pushout criterion unless ``CRITERION=passfail`` is given, and the fragment header records which. References and searches run at a 1 ps maximum step. At the four corner points of every table the search's final bracket is then halved to 0.03 ps and run again at 0.5 ps, and a table whose boundary moves by 0.1 ps or more there is searched again at 0.5 ps. The fragment header names the step of every table.
+
+The report *Setup and hold: DFFHQNx1_ASAP7_75t_R at tt* describes the search and the shared references in its sections *How a point is found*, *References* and *Search*. ``allcorner criteria CELL CORNER REPORT`` builds the constraint tables under both criteria and writes the pushout value minus the pass-fail value at every grid point, with a histogram of the differences.
+
+Windows at slow corners
+-----------------------
+
+At a corner other than tt the driver and receiver windows are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes at tt, so a slow corner does not void its runs as unsettled. The probes run with twice the usual window at both corners. The factor is the greatest ratio of a probe's settling time at the corner to its settling time at tt, and at least 1.
+
+OpenSTA and Yosys checks
+------------------------
+
+``make sta`` runs ``sta/check.tcl`` and ``sta/read_all.tcl`` on the merged library of each sample corner. Both scripts run, and either one failing fails the step. An OpenSTA run fails on any Warning or Error line it prints, and on any line we do not expect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - script
+     - what OpenSTA does
+   * - ``sta/check.tcl``
+     - It reads each merged library and times CLK to QN of DFFHQNx1_ASAP7_75t_R under ``ccs_ceff``, once with a lumped load and once through the ``output_current`` vectors. The lumped delay must lie within 0.002 ps of the NLDM table and the CCS delay within 1 % of it. It then reads back the setup and hold at D, which must lie within 0.0005 ps of the tables where the library has them.
+   * - ``sta/read_all.tcl``
+     - It writes the timed paths' Verilog and SPEF, times them under ``ccs_ceff`` and writes their SDF, then reads the SDF back in a fresh OpenSTA process. Every arc must be annotated, and the arrivals must match those of the run that wrote the SDF to within the rounding of the printed digits. The capturing flop's CLK to QN delay must lie within 0.002 ps of our lookup of the written table.
+
+``make synth`` runs ``synth/check.tcl`` with Yosys on the merged library of each sample corner.
+
+Run cost
+--------
+
+``make bench`` rebuilds the sample with an empty cache and prints the run count, CPU seconds per run and per simulated nanosecond, each stage's runs and CPU time (driver, receiver, constraint references, searches and the 0.5 ps step check), the runs per constraint table and the runs and CPU seconds per constraint point. The same table closes ``make test``, where it also lists the playback's CPU time for each case and edge of the playback gate. A rebuild that took every run from the cache searched nothing, so it has no constraint lines.
+
+``allcorner cost RECORD...`` turns build records of the three corner classes into ``reports/cost.md``, the projected CPU time of the first release. The build records are the files ``allcorner char`` leaves in ``build/stats``. A corner class (tt, ss or ff, by model card) without a measured record stops the report. ``-report PATH`` writes it elsewhere.
+
+Table movement
+--------------
+
+``allcorner movement BEFORE AFTER -report PATH`` gives the largest movement of every table between two libraries and fails beyond the rebuild bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - table
+     - bound on the movement
+   * - setup and hold
+     - 0.3 ps
+   * - delays and slews
+     - 0.5 % of the committed value or 0.2 ps, whichever is larger
+   * - pin capacitances, C1 and C2
+     - 0.5 % of the committed value
+   * - CCS vectors
+     - No bound. The largest difference is reported as a share of the committed vector's peak current.
+
+A table found in one library only, or with other indices, fails as well.
+
+Commands
+--------
+
+Besides ``make lib`` and ``make test``, the Makefile has these targets. ``CORNER`` (default ``tt``), ``CELLS`` (default ``DFFHQNx1_ASAP7_75t_R``), ``CRITERION`` (default ``pushout``) and ``JOBS`` (default the number of cores) select what is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - target
+     - what it does
+   * - ``make frag``
+     - the fragments of ``CELLS`` at ``CORNER``, without the merge
+   * - ``make sample``
+     - the library of each sample corner, tt and ss_droop_hot
+   * - ``make release``
+     - the library of each corner of ``CORNERS`` (default the sample corners)
+   * - ``make cached-release``
+     - the sample corners again from the cache alone
+   * - ``make unseen``
+     - the unseen-point gates and the RC comparison
+   * - ``make receiver-check``, ``make setup-check``, ``make hold-check``, ``make path-check``
+     - one gate run alone on a rebuilt part or on the built tt library
+   * - ``make check``
+     - the tcltest suite
+   * - ``make sta``, ``make synth``
+     - the OpenSTA and Yosys checks
+   * - ``make signoff``
+     - ``signoff run signoff/allcorner.toml``
+   * - ``make bench``
+     - the sample from an empty cache and its run-cost table
+   * - ``make clean-cache``, ``make clean``
+     - remove the cache and the build's outputs, or all of ``build/``
+
+``bin/allcorner`` is the command line behind them. Most subcommands take ``-j JOBS`` for the number of ngspice processes (1 unless given) and ``-run LABEL``, which names the run in the reports. The make targets pass ``JOBS``, and to the gates a label that names the target and the commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - subcommand
+     - what it does
+   * - ``char CELL CORNER [-criterion pushout|passfail] [-cached]``
+     - characterises one cell at one corner and writes its fragment
+   * - ``merge CORNER CELL...``
+     - merges the fragments of a corner into its library
+   * - ``unseen CORNER CELL... [-criterion C]``
+     - the unseen-point gates
+   * - ``receiver CELL CORNER PIN``
+     - one pin rebuilt alone and gated
+   * - ``constraint CELL CORNER PIN TYPE TABLE [-criterion C]``
+     - one constraint point rebuilt alone and gated
+   * - ``path CELL CORNER``
+     - the path gate alone
+   * - ``rc-comparison DATA... [-report PATH]``
+     - the four-way tables of the path gates
+   * - ``criteria CELL CORNER REPORT``
+     - setup and hold under both criteria, and their difference
+   * - ``playback LIBERTY CELL SLEW LOAD -edge rise|fall [-receiver CELL/PIN]``
+     - one CCS playback, with ``LOAD`` as ``C``, ``pi:CNEAR,R,CFAR`` or ``line:R,C,N`` in fF and kOhm, printing the delay, the slew and the driver slew in ps
+   * - ``corners``
+     - the corner names
+   * - ``bench``
+     - the run-cost table of the records in ``build/stats``
+   * - ``cost RECORD... [-report PATH]``
+     - the release's projected CPU time
+   * - ``movement BEFORE AFTER -report PATH``
+     - the table movement between two libraries
