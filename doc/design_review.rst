@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests.
 
 .. list-table::
    :header-rows: 1
@@ -337,8 +337,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 65
      - minor
      - The reference holds the receiver flop's clock low, which is the state the library's D receiver tables were measured in at both sample corners. A rebuild that chose the clock-high state for D would compare two different states.
-     - Still open. The fragment header and the merged library record the state, and the gate does not read it.
-     - The receiver state lines of ``allcorner char`` and the merged library's comment.
+     - Mended. The playback gate reads the receiver state that the library header records for the pin it drives (every input pin has its line), edge by edge, and holds the receiving cell so: every other input sits where the setting edges of that state in the build's own stimulus leave it (``receiver::held_levels``). Where the two edges name different states, each edge comes from a run of its own. A library without the line, or with a garbled one, fails the gate.
+     - ``tests/receiver.test`` receiver-9.1; ``tests/playback_gate.test`` gate-10.1, gate-10.2 and gate-9.3 (at tt, 7.072 ps into 0.57 fF, D held with its clock high gives a slew at D more than 2 % from that with it low, on both edges).
    * - 66
      - serious
      - Each cache key held a digest of every file under ``lib/``, so an edit to the Liberty writer, the playback, the build or a gate moved every key and the next release simulated every cell again, about 20,000 CPU-s for twelve cells at tt (nearly 3 hours on 2 cores). Voided runs were never cached, so even an unchanged rebuild simulated them again (52 of 129 runs at ss_droop_hot).
@@ -382,8 +382,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 74
      - moderate
      - The digest follows ``package require`` lines, so a measurement proc that calls a package it does not require (loaded by the build) would be left out, and a missed dependency serves stale results.
-     - A test walks the procs each measurement reaches and fails when one lies outside its digest; a garbled require or provide line is an error. Tcl and tcllib versions are not in the key, which stays open as a weakness.
-     - ``tests/spice.test`` spice-6.5 and spice-6.7.
+     - The Tcl patch level and the versions of tcllib's ``sha256`` and ``tcltest`` are part of the key now. The test of the procs each measurement reaches stands.
+     - ``tests/spice.test`` spice-6.5, spice-6.7 and spice-6.9 (each version moves the key).
    * - 75
      - moderate
      - With 0.4 ps brackets a ``bisection_keeps_fail`` search ends at most 0.4 to 0.8 ps above the boundary, which the 1.5 ps gate cannot see.
@@ -427,8 +427,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 83
      - minor
      - The unseen gates build their own driver and receiver decks at window factor 1. At ss_droop_hot, in the ``.ci/run`` of 9567d15, 20 of their 102 runs were voided as unsettled and rerun and one stopped with ``timestep too small``, and the receiver gate's grid items sat up to 0.34 % from the tables (the build's windows are now 1.435 to 1.685 times longer there).
-     - Still open. The gates could take the build's measured factor, which would couple their windows to the build's probes, so it is left for a decision with the gate's next change. The 1 % grid bound still holds. The path gate's ngspice runs take factor 1 as well, and with them, in the ``.ci/run`` of 13d6cde, 33 of the gates' 130 runs at ss_droop_hot were voided and rerun and one stopped with ``timestep too small``.
-     - The gates' lines of ``allcorner bench`` in every CI run; ``reports/receiver.md``.
+     - Mended. Every gate but the receiver gate starts its runs with the window factor the build measured on the cell's clock-to-output arc, and the receiver gate with each pin's; the probes come from the build's cache. In the sample and gates run at 0d2a1da outside CI (``make sample unseen``, 4 jobs) the ss_droop_hot gates made 97 runs, none voided or rerun and none stopped with ``timestep too small``, where the same gates at c4ef2ec made 130 runs with 33 voided and rerun and one such stop.
+     - ``tests/playback_gate.test`` gate-9.2 (every gate's first runs carry the factor, a context without one fails); the gates' lines of ``allcorner bench`` in every CI run.
    * - 84
      - serious
      - The bench's line of constraint runs and CPU a point counted the references and searches but not the 0.5 ps step check, so it showed 6.32 runs and 3.53 CPU s a point where the work was 6.77 and 3.88.
@@ -462,18 +462,18 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 90
      - minor
      - Constraint runs at a slow corner do not take the measured window factor, and their ample distance stays at 150 ps plus half ramps.
-     - Still open. The references' own unsettled reruns set each point's window, and at ss_droop_hot no reference or search run was rerun. The ample distance is judged by the flatness runs.
-     - The ss_droop_hot cost build named in ``reports/cost.md``.
+     - Mended. The constraint references, searches and step checks start at the corner's window factor, measured on the cell's clock-to-output arc, and the references' own reruns still lengthen it. At tt the factor is exactly 1, so the committed tt tables did not move.
+     - ``tests/constraint.test`` constraint-7.0; ``reports/movement-vectors.tt.md``.
    * - 91
      - minor
      - ngspice's own configuration (its spinit file, a rebuilt binary with the same version text) is outside the cache key.
-     - Still open. The key holds the ``ngspice -v`` text and the ``.spiceinit`` the spice package writes.
-     - None.
+     - The content of the spinit ngspice reads, found as the first folder of its own ``$sourcepath`` that holds one, is in the key, and an ngspice that reads none fails. A rebuilt binary that prints the same version text stays outside the key, which is left open.
+     - ``tests/spice.test`` spice-6.10 (the digest is of the file ngspice reads, not of a spinit in the folder that asks).
    * - 92
      - minor
      - ``minbreak`` is set on driver runs only.
-     - Still open. Receiver and constraint runs have not stopped with ``timestep too small`` at tt or ss_droop_hot since.
-     - The tstep_err column of ``allcorner bench`` in every CI run.
+     - Mended. ``option minbreak=1e-18`` follows ``reset`` in the template's stimulus section, so every run built on a template has it, and a template without it fails to parse. The replay deck sets it in its options.
+     - ``tests/deck.test`` deck-1.5; ``tests/driver.test`` driver-6.6 (driver, receiver and constraint runs).
    * - 93
      - minor
      - Searching a refused table again at 0.5 ps costs about 1.6 runs a point more, which would take a tt build past 8 runs a point.
@@ -587,20 +587,80 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 115
      - moderate
      - The reduction to 12 points holds the charge and the 50 % crossing but not the 10 % and 90 % points, so a vector's own slew can differ from the run's: 11 % long at ss_droop_hot, 320 ps, 0.72 fF, falling (33.7 ps simulated).
-     - Still open. Knots at the 10 % and 90 % charge points and a slew check within 1 % held on 20 edges outside the repository and moved ``ccs_ceff``'s slew at D on the 1 kOhm line from +3.8 and +4.3 % to +2.3 and +3.3 %. The playback gate's driver slew bound held at every unseen point of both corners.
-     - The driver slew column of the playback gate.
+     - Mended. Knots sit at ngspice's crossings of the lower and upper slew thresholds and the output threshold, the fit puts exactly that share of C times VDD on the load there, and the writer fails a vector whose own slew, integrated into its own load as OpenSTA does it (trapezoids, linear between points), lies more than 1 % from its run's. The worst own-slew error of the written vectors is +0.051 % at tt and +0.026 % at ss_droop_hot in the build at 0d2a1da outside CI, within the 12 points, so the budget did not move.
+     - ``tests/vector.test`` vector-1.4 and vector-1.5; ``tests/driver.test`` driver-3.1, driver-3.3 (a constant current into a capacitor gives 112.000 ps, 0.8 C V / I), driver-3.6 (the old reduction's vector of a pulse is 4.3 % long and refused) and driver-4.5; ``tests/liberty.test`` liberty-3.10.
    * - 116
      - minor
      - The least-squares fit moves the vector's first current off the simulated onset current (+41 % at tt, 5 ps, 46.08 fF, rising).
-     - Still open. Holding the first knot at the simulated current kept the charge and 50 % checks on 20 edges outside the repository.
-     - None.
+     - Mended. The first knot holds the simulated onset current and the last the simulated end current; the fit does not move them.
+     - ``tests/driver.test`` driver-3.2.
    * - 117
      - minor
      - The writer's onward check leaves out the last segment. 56 of 70 tt vectors end on a current against their edge, and two (fall at 320 ps and 5.76 fF, rise at 320 ps and 1.44 fF) put the next-to-last voltage 0.02 to 0.03 % above the rail, which would give OpenSTA a negative final resistance there.
-     - Still open. Holding the last knot at the simulated end current and checking every segment passed on 28 edges outside the repository but one, whose last currents round to zero.
-     - None.
+     - Mended. Every segment, the last one too, must carry charge along the edge, and the output must stay short of the rail at the next-to-last point. The fit holds any knot that would come out short of 1 nA along the edge at that bound, and the next-to-last where needed so the last segment drives the edge while the end current runs against it.
+     - ``tests/vector.test`` vector-1.9 and vector-1.10; ``tests/driver.test`` driver-3.7; ``tests/liberty.test`` liberty-3.9 and liberty-3.11.
    * - 118
      - minor
      - A vector now opens at 17 to 31 % of its peak current, which a reader that expects a vector to start near zero current might mishandle. OpenSTA 3.1 takes the step.
      - None needed for OpenSTA, the only reader we target.
      - The path gate's OpenSTA runs.
+   * - 119
+     - serious
+     - The cache key covered ``lib/constraint.tcl``, where the search and the judge live, so a new cell kind's criterion (the clock gate's pulse rule, the scan flop's states) would re-key every flip-flop's constraint runs and gate runs, about 9 CPU hours at tt, and the release cost counted no unseen-point gate run.
+     - The key covers what renders a run's deck and reads its output, never what searches or judges: ``lib/capture.tcl`` builds and reads the constraint runs, ``lib/constraint.tcl`` searches and judges, ``lib/gate_runs.tcl`` reads the gates' runs and the gate files build and judge them. ``allcorner cost`` counts the gates as a release runs them (the CI sample's four pairs a table) from gate records of ``allcorner unseen``.
+     - ``tests/spice.test`` spice-6.1, spice-6.2, spice-6.8 (editing the judge or the search keeps every key, editing the deck renderer moves them) and spice-6.11; ``tests/cost.test`` cost-2.1, cost-2.8, cost-3.1 and cost-3.3; ``reports/cost.md``.
+   * - 120
+     - moderate
+     - The split's proof that every gate's items and reports equal the parent's cannot hold as asked: the playback's CPU time is read from the process at 10 ms steps, each report names its run, and the split moves every gate run's key, so the runs are simulated again rather than read from the cache.
+     - The comparison leaves out the playback's CPU time, its table and the run line, and says that the gate runs were simulated again. It was run once, at f1f4f7b against c4ef2ec on the cached build outside CI; everything else was equal but the file name of each report's first line.
+     - The closing note of the issue; no test, because the split is a one-time change.
+   * - 121
+     - moderate
+     - ngspice's ``$sourcepath`` begins with ``.``, so taking its first folder that holds a spinit would key a spinit in whatever folder asks, which ngspice does not read.
+     - The ``.`` entries are passed over.
+     - ``tests/spice.test`` spice-6.10 (a decoy spinit in the asking folder leaves the digest that of the file ngspice reads).
+   * - 122
+     - moderate
+     - The path gate's capturing flop is clocked by the launching clock, so D receives its edge with that flop's clock high, while the library writes D's receiver tables in ``clk_low`` (the larger charge). On the 1 kOhm, 10 fF line at tt with a 20 ps clock, a probe outside the repository gave a slew at D 0.58 % (rise) and 1.27 % (fall) shorter with the clock shared than with it held low, so part of ``ccs_ceff``'s long slew at D on the path cases is this state and not the vectors.
+     - Still open. The before-and-after table of ``reports/rc-comparison.md`` keeps the state the same on both sides, so the vectors' share of the change stands. A reference with the capturing clock held low beside the real one would separate the two.
+     - None.
+   * - 123
+     - moderate
+     - The driver's window factor applied to the constraint runs lengthens their simulated time at ss_droop_hot by about 22 % (639.6 to 778.3 ps a search run, in a probe outside the repository), which the release cost did not know.
+     - The release cost is measured again from fresh builds with the factor, together with the gates' cost.
+     - ``reports/cost.md``.
+   * - 124
+     - minor
+     - Pinning the lower threshold to 10 % of the charge and the upper to 90 % reverses a falling edge, which reaches the upper threshold first.
+     - Each anchor takes its share of the swing from the level it crosses and the rail the edge leaves, in time order.
+     - ``tests/driver.test`` driver-3.10 and driver-3.1 (a falling pulse).
+   * - 125
+     - minor
+     - Whatever decides that a reference voids (its prior state and "unsettled" rules and the level share) is measuring code, since those voids are cached and set the windows the searches inherit; left with the judge it would either fall outside the key or be copied.
+     - ``capture::reference_delay`` and ``gate_runs::constraint_reference`` hold those rules, and both judges read their level share from there.
+     - ``tests/spice.test`` spice-6.7.
+   * - 126
+     - minor
+     - With the gates' run builders in the keyed package, it required the driver package and with it the vector checks, so a change to a vector tolerance would re-key every gate run, although neither their decks nor their reading depend on it.
+     - ``lib/gate_runs.tcl`` keeps only the readers of the gates' output; the builders are in the gate files, and what they render is in the key anyway.
+     - ``tests/spice.test`` spice-6.2 (driver, numeric and vector edits keep the gate run's key).
+   * - 127
+     - minor
+     - Moving ``minbreak`` into the template left a later template free to drop it silently, and the replay deck, which is no template, without it.
+     - A template whose stimulus section sets no ``minbreak`` right after its ``reset`` fails to parse, and the replay deck sets it in its options.
+     - ``tests/deck.test`` deck-1.5.
+   * - 128
+     - minor
+     - A receiving cell's hookup per state written by hand is a second flop table that a new cell kind would not follow.
+     - The held levels come from the build's own state-setting stimulus, so a state it does not know fails.
+     - ``tests/receiver.test`` receiver-9.1.
+   * - 129
+     - minor
+     - Held in ``clk_high`` by tying its clock to the supply from the start of the 20 ps supply ramp, the receiving flop's start-up crawled at steps of about 15 fs, and one reference ran for minutes.
+     - A held-high input rises at 40 ps, once the supply is up, as the deck's own first clock edge does.
+     - ``tests/playback_gate.test`` gate-10.2 and gate-9.3.
+   * - 130
+     - minor
+     - The setup and hold gate under the pass-fail criterion, which runs no reference, started its sweeps at window factor 1 whatever the corner.
+     - It starts at the corner's window factor.
+     - ``tests/playback_gate.test`` gate-9.2.
