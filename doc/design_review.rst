@@ -664,3 +664,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The setup and hold gate under the pass-fail criterion, which runs no reference, started its sweeps at window factor 1 whatever the corner.
      - It starts at the corner's window factor.
      - ``tests/playback_gate.test`` gate-9.2.
+   * - 131
+     - moderate
+     - At ff the output settles on the rail, so a run's charge lies within 1e-5 fC of C times VDD (DFFHQNx1_ASAP7_75t_R, 5.76 fF, falling, at 5, 80 and 160 ps), and printing each current to 1 nA moved the vector's charge past C times VDD before its last point. The rail check failed the three points and the build stopped, in the cost build of 7479c00 at ff outside CI.
+     - The whole charge of the fit is held short of C times VDD by the window's span times the current format's step, which bounds what rounding can add; the charge check allows far more.
+     - ``tests/driver.test`` driver-3.11 (it fails with the reduction of 7479c00).

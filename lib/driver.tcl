@@ -348,7 +348,15 @@ proc driver::reduce {times currents run} {
     }
 
     # Charge targets at knots: each anchor's share of C * VDD, and the run's
-    # charge at the end
+    # charge at the end. Printing each current to the current format's step
+    # can move the charge by half a step over the window, so the whole
+    # charge is held that far short of C * VDD: an output that settles on
+    # the rail could otherwise print its next-to-last point past it.
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set ceiling [expr {$load * $vdd - $span * $vector::least_current}]
+    if {$sign * $charge > $ceiling} {
+        set charge [expr {$sign * $ceiling}]
+    }
     set targets [dict create]
     foreach anchor $grid_anchors {
         lassign $anchor time share

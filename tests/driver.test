@@ -91,6 +91,29 @@ test driver-3.3 {hand check: a constant current into a capacitor is a straight r
     list [format %.3f [expr {$high - $low}]] [expr {abs(($high - $low) / 112.0 - 1.0) < 0.01}]
 } -result {112.000 1}
 
+test driver-3.11 {an output that settles on the rail: the whole charge is held short of C * VDD by the rounding the printed currents can add, so the next-to-last point stays short of the rail, on either edge} -body {
+    # 0.05 mA into 10 fF through 0.7 V over 140 ps, then a tail of 0.1 nA
+    # either way to 400 ps, which prints as zero; the run's charge is C * VDD
+    set times {}
+    set currents {}
+    for {set k 1} {$k <= 800} {incr k} {
+        set t [expr {$k * 0.5}]
+        lappend times $t
+        lappend currents [expr {$t <= 140.0 ? 0.05 : ($k % 2 ? 1e-7 : -1e-7)}]
+    }
+    set results {}
+    foreach sign {1 -1} {
+        set signed [lmap i $currents {expr {$sign * $i}}]
+        set run [dict create load 10.0 vdd 0.7 sign $sign charge [expr {$sign * 7.0}] crossing 70.0 transition 112.0 \
+            middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}}]
+        set reduced [driver::reduce $times $signed $run]
+        set charges [vector::point_charges [dict get $reduced times] [dict get $reduced currents] $sign]
+        lappend results [expr {[lindex $charges end-1] < 7.0}] [expr {[lindex $charges end] <= 7.0}] \
+            [expr {7.0 - [lindex $charges end] <= 400.0 * 1e-6}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
 test driver-3.4 {the larger of two peaks is kept, in either order} -body {
     set results {}
     foreach {first second} {0.05 0.02 0.02 0.05} {
