@@ -17,6 +17,8 @@ namespace eval driver {
     variable tmax 0.5
     # Printed step of a vector's times (ps)
     variable time_step 0.01
+    # Window factors measured in this process, by build, cell, corner and probe
+    variable factors [dict create]
 }
 
 # Stimulus of one driver point of a flop that captures on the rising clock
@@ -545,8 +547,16 @@ proc driver::characterise {context arc} {
 # greatest at one end of the load range.
 proc driver::corner_factor {context arc} {
     variable tmax
+    variable factors
     set slew [lindex [lsort -real [dict get $arc slews]] 0]
     set loads [lsort -real [dict get $arc loads]]
+    # The build asks once for its driver runs and once for its constraint
+    # runs; the second answer is the first, so it counts no runs twice
+    set key [list [dict get $context build] [dict get $context cell] [dict get $context corner name] $slew \
+        [lindex $loads 0] [lindex $loads end]]
+    if {[dict exists $factors $key]} {
+        return [dict get $factors $key]
+    }
     set settling {}
     foreach probe_context [deck::probe_contexts $context] {
         set probes [lmap load [lsort -unique -real [list [lindex $loads 0] [lindex $loads end]]] {
@@ -565,7 +575,8 @@ proc driver::corner_factor {context arc} {
         }
         lappend settling $times
     }
-    return [deck::window_factor [lindex $settling 0] [lindex $settling end]]
+    dict set factors $key [deck::window_factor [lindex $settling 0] [lindex $settling end]]
+    return [dict get $factors $key]
 }
 
 # Settling of each output edge of a probe run (ps): from the clock's 50 %

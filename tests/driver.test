@@ -449,7 +449,16 @@ test driver-6.4 {at the reference corner the factor is exactly 1, so the windows
     driver::corner_factor $context [dict create slews {20} loads {2.88}]
 } -result 1.0
 
+test driver-6.7 {a second ask for the same factor runs and reads nothing} -body {
+    set runs [dict get $spice::stats runs]
+    set cached [dict get $spice::stats cached]
+    list [driver::corner_factor $context [dict create slews {20} loads {2.88}]] \
+        [expr {[dict get $spice::stats runs] - $runs}] [expr {[dict get $spice::stats cached] - $cached}]
+} -result {1.0 0 0}
+
 test driver-6.5 {a probe without a result fails the arc} -setup {
+    set saved_factors $driver::factors
+    set driver::factors {}
     rename deck::run_points real_run_points
     proc deck::run_points {context points post remake} {
         return [dict create [dict get [lindex $points 0] id] {void {unsettled: output rise ends at 0.6 V}}]
@@ -459,6 +468,7 @@ test driver-6.5 {a probe without a result fails the arc} -setup {
 } -cleanup {
     rename deck::run_points {}
     rename real_run_points deck::run_points
+    set driver::factors $saved_factors
 } -returnCodes error -result {probe s20c2.88 at tt has no result: unsettled: output rise ends at 0.6 V}
 
 test driver-6.6 {every run built on the deck template sets minbreak right after its reset} -body {
