@@ -108,7 +108,7 @@ Under the pushout criterion the gate first runs a reference of its own for each 
 
 The first passing offset is the lowest offset of the unbroken run of passes that reaches the top of the sweep, and the item's error is the table's value minus that offset. When the top of the sweep fails, or every offset passes, the window holds no transition and the item misses.
 
-The gate runs only where the corner has setup and hold tables. At ss_droop_hot they wait under the pending row ``allcorner_ccs:todo:setup_hold:ss_droop_hot``, so the gate is not run there and ``allcorner unseen`` prints a note that names the row. An arc that a pending row of its own leaves out of a library is skipped with a note in the same way.
+The gate runs only where the corner has setup and hold tables. At ss_droop_hot they wait under the pending row ``allcorner_ccs:todo:setup_hold:ss_droop_hot``, so the gate is not run there and ``allcorner unseen`` prints a note that names the row. An arc that a pending row of its own leaves out of a library is left out of the gate with a note in the same way.
 
 RC comparison
 -------------

@@ -484,15 +484,7 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
 # The criterion a library's setup and hold were built with, from the note
 # the merge keeps above the cell
 proc build::check_criterion {library_path cell criterion} {
-    set handle [open $library_path]
-    set text [read $handle]
-    close $handle
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} {
-        error "no cell $cell in [file tail $library_path]"
-    }
-    set before [string range $text 0 $at]
-    set notes [regexp -all -inline {setup and hold: (\S+) criterion} [string range $before [string last "/*" $before] end]]
+    set notes [regexp -all -inline {setup and hold: (\S+) criterion} [gate::cell_note $library_path $cell]]
     if {![llength $notes]} {
         error "[file tail $library_path] records no setup and hold criterion for $cell"
     }

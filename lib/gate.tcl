@@ -31,10 +31,8 @@ proc gate::window_factor {context} {
     return [dict get $context window_factor]
 }
 
-# The receiver state of each input pin of a cell, as its fragment's header
-# recorded it in the note the merge keeps above the cell: PIN -> {rise S
-# fall S}. A cell without such a note, or with a garbled line, fails.
-proc gate::receiver_states {library_path cell} {
+# The comment a merged library holds above a cell: its fragment's header
+proc gate::cell_note {library_path cell} {
     set handle [open $library_path]
     set text [read $handle]
     close $handle
@@ -43,9 +41,15 @@ proc gate::receiver_states {library_path cell} {
         error "no cell $cell in [file tail $library_path]"
     }
     set before [string range $text 0 $at]
-    set note [string range $before [string last "/*" $before] end]
+    return [string range $before [string last "/*" $before] end]
+}
+
+# The receiver state of each input pin of a cell, as its fragment's header
+# recorded it in the note the merge keeps above the cell: PIN -> {rise S
+# fall S}. A cell without such a note, or with a garbled line, fails.
+proc gate::receiver_states {library_path cell} {
     set states [dict create]
-    foreach line [split $note \n] {
+    foreach line [split [cell_note $library_path $cell] \n] {
         if {![string match "*receiver state of*" $line]} {
             continue
         }
