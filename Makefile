@@ -28,7 +28,7 @@ RUN ?= $(shell if git rev-parse --short HEAD >/dev/null 2>&1; then echo "at comm
 .PHONY: lib frag sample unseen receiver-check setup-check hold-check path-check check sta synth signoff test ci bench release cached-release clean clean-cache
 
 lib: frag
-	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS)
+	$(TCLSH) bin/allcorner merge $(CORNER) $(CELLS) -run "make lib $(RUN)"
 
 frag:
 	@for cell in $(CELLS); do \

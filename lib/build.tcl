@@ -368,7 +368,7 @@ proc build::slew_note {worst} {
 
 # Merge the fragments of the listed cells; a cell without a fragment must
 # have a pending row
-proc build::merge {corner_name cells build} {
+proc build::merge {corner_name cells build {run {not named}}} {
     set pending [pending]
     set fragments {}
     set conventions {}
@@ -389,7 +389,7 @@ proc build::merge {corner_name cells build} {
     set corner [corner::get $corner_name [dict get $conventions nom_voltage]]
     set path [file join $build lib $corner_name allcorner_ccs_$corner_name.lib]
     return [liberty::merge $path allcorner_ccs_$corner_name $conventions $corner $fragments \
-        "lib/liberty.tcl (bin/allcorner merge $corner_name)"]
+        "lib/liberty.tcl (bin/allcorner merge $corner_name, run: $run)"]
 }
 
 # The unseen-point gates on the written library of a corner: C1 and C2 of

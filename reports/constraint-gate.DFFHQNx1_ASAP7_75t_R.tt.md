@@ -1,6 +1,6 @@
 # Setup and hold against ngspice: DFFHQNx1_ASAP7_75t_R at tt
 
-Made by bin/allcorner unseen (lib/compare.tcl) from allcorner_ccs_tt.lib; run: make unseen at commit 13d6cde.
+Made by bin/allcorner unseen (lib/constraint_gate.tcl) from allcorner_ccs_tt.lib; run: make unseen at commit fd03deb.
 Criterion: pushout. Each item sweeps the offset in 0.2 ps steps from 2.0 ps below to 2.0 ps above the table's value and passes when the first passing offset lies within 1.5 ps of that value. A sweep without a transition is a miss.
 
 | pin | arc | table | constrained slew (ps) | related slew (ps) | table (ps) | first passing (ps) | error (ps) | reference (ps) | result |

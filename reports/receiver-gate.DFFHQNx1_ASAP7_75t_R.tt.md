@@ -1,6 +1,6 @@
 # C1 and C2 against ngspice: DFFHQNx1_ASAP7_75t_R at tt
 
-Made by bin/allcorner unseen (lib/compare.tcl) from allcorner_ccs_tt.lib; run: make unseen at commit 13d6cde.
+Made by bin/allcorner unseen (lib/receiver_gate.tcl) from allcorner_ccs_tt.lib; run: make unseen at commit fd03deb.
 Unseen slews: within 10 % of the simulated value or 0.03 fF, whichever is larger.
 Grid slews: within 1 % of the gate's own measurement of the run the table was built from.
 
