@@ -922,7 +922,8 @@ proc constraint::characterise {context criterion {tables {}}} {
 }
 
 # The corner's window factor, which every first run of a constraint point
-# takes; the build measures it on the cell's clock-to-output arc
+# and of every gate but the receiver gate takes; the build measures it on
+# the cell's clock-to-output arc
 proc constraint::window_factor {context} {
     if {![dict exists $context window_factor]} {
         error "constraint: the context of [dict get $context cell] at [dict get $context corner name] has no window factor"

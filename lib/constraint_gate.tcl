@@ -313,14 +313,14 @@ proc constraint_gate::run {context criterion checks} {
 
     # References
     set references [lrepeat [llength $checks] {}]
-    set factors [lrepeat [llength $checks] [gate::window_factor $context]]
+    set factors [lrepeat [llength $checks] [constraint::window_factor $context]]
     if {$criterion eq "pushout"} {
         set batches [dict create]
         foreach check $checks plan $plans {
             set offset [dict get $plan reference_offset]
             set id [run_id gate_ref $check $offset]
             set point [capture::point $context $id \
-                [list [constraint::spec [dict get $plan table] 0 0 $offset]] [gate::window_factor $context] $gate::tmax]
+                [list [constraint::spec [dict get $plan table] 0 0 $offset]] [constraint::window_factor $context] $gate::tmax]
             dict lappend batches [dict get $plan inverted] $point
         }
         set results [dict create]

@@ -22,15 +22,6 @@ namespace eval gate {
     variable tmax 0.5
 }
 
-# The corner's window factor, which the first run of every gate but the
-# receiver's takes; the build measures it on the cell's clock-to-output arc
-proc gate::window_factor {context} {
-    if {![dict exists $context window_factor]} {
-        error "gate: the context of [dict get $context cell] at [dict get $context corner name] has no window factor"
-    }
-    return [dict get $context window_factor]
-}
-
 # The comment a merged library holds above a cell: its fragment's header
 proc gate::cell_note {library_path cell} {
     set handle [open $library_path]

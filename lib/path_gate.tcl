@@ -1,6 +1,7 @@
 # The timed path gate, which checks OpenSTA's arrival on our library and SPEF against ngspice
 
 package require allcorner::deck
+package require allcorner::constraint
 package require allcorner::gate
 package require allcorner::gate_runs
 package require allcorner::playback_gate
@@ -130,7 +131,7 @@ proc path_gate::reference {context cases data_pin clock_pin receiver_load} {
         set circuit [dict get [playback_gate::circuit $context $net $data_pin [dict create $clock_pin $clock_pin]] circuit]
         set own [dict replace $context circuit $circuit]
         set points [lmap case $shared {
-            playback_gate::point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] [gate::window_factor $context] $gate::tmax
+            playback_gate::point $own [case_id $case] $net $data_pin $receiver_load [dict get $case slew] [constraint::window_factor $context] $gate::tmax
         }]
         set results [dict merge $results [deck::run_points $own $points gate_runs::playback_post \
             [list playback_gate::remake $own]]]

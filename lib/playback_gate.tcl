@@ -4,6 +4,7 @@ package require allcorner::deck
 package require allcorner::driver
 package require allcorner::receiver
 package require allcorner::playback
+package require allcorner::constraint
 package require allcorner::gate
 package require allcorner::gate_runs
 package provide allcorner::playback_gate 1.0
@@ -40,7 +41,7 @@ proc playback_gate::reference {context cases receiver_pin receiver_load held} {
         dict for {edge hold} $holds {
             set run_id [expr {$edge eq "" ? $id : "${id}_held_$edge"}]
             set own [dict replace $context circuit [dict get [circuit $context $net $pin $hold] circuit]]
-            set point [point $own $run_id $net $pin $load [dict get $case slew] [gate::window_factor $context] $gate::tmax]
+            set point [point $own $run_id $net $pin $load [dict get $case slew] [constraint::window_factor $context] $gate::tmax]
             dict set runs $edge [dict get [deck::run_points $own [list $point] gate_runs::playback_post \
                 [list playback_gate::remake $own]] $run_id]
         }

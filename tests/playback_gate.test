@@ -581,8 +581,8 @@ test gate-9.2 {the first runs of every gate take the corner's window factor, the
         [first_factors $context {constraint_gate::run $context pushout [lrange $checks 0 0]}] \
         [first_factors $context {constraint_gate::run $context passfail [lrange $checks 0 0]}] \
         [first_factors $context {receiver_gate::run $context $library D [gate::unseen]}] \
-        [catch {gate::window_factor [dict remove $context window_factor]} message] $message
-} -result {1.685 1.685 1.685 1.685 1.452 1 {gate: the context of DFFHQNx1_ASAP7_75t_R at tt has no window factor}}
+        [catch {constraint::window_factor [dict remove $context window_factor]} message] $message
+} -result {1.685 1.685 1.685 1.685 1.452 1 {constraint: the context of DFFHQNx1_ASAP7_75t_R at tt has no window factor}}
 
 test gate-9.3 {the receiver's state changes the net: at tt, 7.072 ps into 0.57 fF, D held with its clock high gives another slew at D than with it low, and a reference of mixed states takes each edge from its own state's run} -body {
     set context [build::with_window_factor [build::context $cell tt $scratch 2]]
