@@ -1,9 +1,11 @@
 * DFFHQNx1 characterisation deck, shared by the R, L and SL flavours
 *
-* CLK and D are PWL sources of alternating edges (rise first) whose start
-* times c1..c8, d1..d6 and ramps rc1..rc8, rd1..rd6 are parameters, so one
-* circuit serves every kind of run. An edge that a run does not use is placed
-* after tstop. The sections below '*@' lines are the per-point control blocks.
+* CLK and D are PWL sources of alternating edges whose start times c1..c8,
+* d1..d6 and ramps rc1..rc8, rd1..rd6 are parameters, so one circuit serves
+* every kind of run. D starts low. CLK starts at the level its capturing edge
+* leaves, which the build takes from the cell's clocked_on, so c1, c3, c5 and
+* c7 capture. An edge that a run does not use is placed after tstop. The
+* sections below '*@' lines are the per-point control blocks.
 *
 * The extracted flop's DC solve fails at 25 C and below, so every run starts
 * from zero with uic and a 20 ps supply ramp, and a clock cycle sets the state.
@@ -21,9 +23,10 @@
 
 vvdd VDD 0 pwl(0 0 20p {vdd})
 vvss VSS 0 0
-vclk CLK 0 pwl(0 0 {c1} 0 {c1+rc1} {vdd} {c2} {vdd} {c2+rc2} 0
-+ {c3} 0 {c3+rc3} {vdd} {c4} {vdd} {c4+rc4} 0 {c5} 0 {c5+rc5} {vdd} {c6} {vdd} {c6+rc6} 0
-+ {c7} 0 {c7+rc7} {vdd} {c8} {vdd} {c8+rc8} 0)
+vclk CLK 0 pwl(0 0 20p @clock_idle@ {c1} @clock_idle@ {c1+rc1} @clock_pulse@ {c2} @clock_pulse@ {c2+rc2} @clock_idle@
++ {c3} @clock_idle@ {c3+rc3} @clock_pulse@ {c4} @clock_pulse@ {c4+rc4} @clock_idle@
++ {c5} @clock_idle@ {c5+rc5} @clock_pulse@ {c6} @clock_pulse@ {c6+rc6} @clock_idle@
++ {c7} @clock_idle@ {c7+rc7} @clock_pulse@ {c8} @clock_pulse@ {c8+rc8} @clock_idle@)
 vd D 0 pwl(0 0 {d1} 0 {d1+rd1} {vdd} {d2} {vdd} {d2+rd2} 0
 + {d3} 0 {d3+rd3} {vdd} {d4} {vdd} {d4+rd4} 0 {d5} 0 {d5+rd5} {vdd} {d6} {vdd} {d6+rd6} 0)
 
@@ -82,7 +85,7 @@ run
 *@ driver
 * One clock edge per output edge; @edge@ is fall or rise of QN, the window
 * runs from the start of the clock ramp to the end of settling
-meas tran m_in_@edge@ when v(CLK)=@vin@ rise=1 td=@start@
+meas tran m_in_@edge@ when v(CLK)=@vin@ @clock_edge@=1 td=@start@
 meas tran m_out_@edge@ when v(QN)=@vmid@ @edge@=1 td=@start@
 meas tran m_s10_@edge@ when v(QN)=@vlo@ @edge@=1 td=@start@
 meas tran m_s90_@edge@ when v(QN)=@vhi@ @edge@=1 td=@start@
@@ -124,7 +127,7 @@ wrdata @wave@ v(CLK) v(D) v(QN)
 * The driver pin QN and the receiver pin @receiver@ at the end of the net in
 * the window of one QN edge: the clock's 50 % crossing, both pins' 10, 50
 * and 90 % crossings and both pins at the window's ends
-meas tran m_clk_@edge@ when v(CLK)=@vin@ rise=1 td=@start@
+meas tran m_clk_@edge@ when v(CLK)=@vin@ @clock_edge@=1 td=@start@
 meas tran m_d10_@edge@ when v(QN)=@vlo@ @edge@=1 td=@start@
 meas tran m_d50_@edge@ when v(QN)=@vmid@ @edge@=1 td=@start@
 meas tran m_d90_@edge@ when v(QN)=@vhi@ @edge@=1 td=@start@

@@ -21,7 +21,7 @@ The packages
    * - ``lib/deck.tcl``
      - deck templates, the context every measurement shares, reruns and the window factor of a corner
    * - ``lib/spice.tcl``
-     - deck rendering, ngspice runs, the sorting of their output and the result cache
+     - deck rendering, ngspice runs, the sorting of their output, the result cache and the progress lines
    * - ``lib/driver.tcl``
      - the clock-to-output runs, their NLDM delay and slew, and the reduction of the CCS current vectors
    * - ``lib/vector.tcl``
@@ -52,6 +52,8 @@ The packages
      - the cost projection
    * - ``lib/movement.tcl``
      - the table movement between two libraries
+   * - ``lib/release.tcl``
+     - the release report of a corner
 
 The gates' files are listed in *Unseen-point gates*, section *Where the code is*.
 
@@ -82,6 +84,23 @@ Each output edge of a driver run is cut from the output's onset (where its charg
      - within 1 % of the run's transition
 
 The output is taken as OpenSTA builds it from a vector: its voltage at each point by trapezoids of the current into the vector's own load, and linear in time between points. Each fragment's header names its worst own-slew error, and ``allcorner char`` prints it.
+
+Progress lines
+--------------
+
+The commands ``char``, ``unseen``, ``receiver``, ``constraint``, ``path`` and ``criteria`` print a line when a stage of the cell starts, one each time an ngspice worker of the stage finishes, and one when the stage ends. The stages are those the run cost counts (driver, receiver, reference, search, step_check and the gates). A line gives the cell and corner, the stage, the points done of those the stage has had so far, its ngspice runs, the points whose last run voided and the wall time since the stage started. This is part of ``allcorner char DFFHQNx1_ASAP7_75t_R tt -j 2``:
+
+.. code-block:: text
+
+   DFFHQNx1_ASAP7_75t_R tt: driver started
+   DFFHQNx1_ASAP7_75t_R tt: driver ended, 49 of 49 points, 51 runs, 0 voided, 50 s
+   ...
+   DFFHQNx1_ASAP7_75t_R tt: search started
+   DFFHQNx1_ASAP7_75t_R tt: search 12 of 24 points, 12 runs, 0 voided, 5 s
+   DFFHQNx1_ASAP7_75t_R tt: search 24 of 24 points, 24 runs, 0 voided, 6 s
+   DFFHQNx1_ASAP7_75t_R tt: search 30 of 36 points, 30 runs, 0 voided, 9 s
+
+A point taken from the cache counts as done. A point run more than once under the same name (a window probe, or a rerun with a longer window) is one point and several runs. A stage inside another, such as a reference inside the constraint gate, prints its own lines, and its points count in the outer stage as well. A stage that is given no points prints nothing, and a stage whose work fails ends with ``failed`` in place of ``ended``. A batch found whole in the cache prints no worker lines.
 
 Result cache
 ------------
@@ -121,11 +140,13 @@ OpenSTA and Yosys checks
    * - script
      - what OpenSTA does
    * - ``sta/check.tcl``
-     - It reads each merged library and times CLK to QN of DFFHQNx1_ASAP7_75t_R under ``ccs_ceff``, once with a lumped load and once through the ``output_current`` vectors. The lumped delay must lie within 0.002 ps of the NLDM table and the CCS delay within 1 % of it. It then reads back the setup and hold at D, which must lie within 0.0005 ps of the tables where the library has them.
+     - It reads each merged library and times CLK to QN of every cell named by ``-cells`` under ``ccs_ceff``, once with a lumped load and once through the ``output_current`` vectors. The lumped delay must lie within 0.002 ps of the NLDM table and the CCS delay within 1 % of it. It then reads back the setup and hold at D, which must lie within 0.0005 ps of the tables where the library has them. A cell the library does not hold fails.
    * - ``sta/read_all.tcl``
-     - It writes the timed paths' Verilog and SPEF, times them under ``ccs_ceff`` and writes their SDF, then reads the SDF back in a fresh OpenSTA process. Every arc must be annotated, and the arrivals must match those of the run that wrote the SDF to within the rounding of the printed digits. The capturing flop's CLK to QN delay must lie within 0.002 ps of our lookup of the written table.
+     - It writes the timed paths' Verilog and SPEF for the cell named by ``-cell``, times them under ``ccs_ceff`` and writes their SDF, then reads the SDF back in a fresh OpenSTA process. Every arc must be annotated, and the arrivals must match those of the run that wrote the SDF to within the rounding of the printed digits. The capturing flop's CLK to QN delay must lie within 0.002 ps of our lookup of the written table.
 
-``make synth`` runs ``synth/check.tcl`` with Yosys on the merged library of each sample corner.
+The clock's rising edge has a 20 ps slew and its falling edge 40 ps, so a flop clocked on the falling edge (``clocked_on : "!CLK"``) is read at 40 ps. Its arc and its ``setup_falling`` and ``hold_falling`` checks must be taken at the falling edge. A check OpenSTA times for a table the library does not carry fails, and a library without a cell's tables says so in its line. ``tests/cases/sta_falling_edge.lib`` holds a falling-edge copy of DFFHQNx1_ASAP7_75t_R for the tests, written by ``tests/cases/sta_falling_edge.tcl``. Its numbers are DFFHQNx1's, so it checks the scripts and not a model of the cell.
+
+``make synth`` runs ``synth/check.tcl`` with Yosys on the merged library of each sample corner. It maps ``tests/cases/counter4.v`` and expects four of the flop named by ``-flop``. Where the library holds the falling-edge flop named by ``-negedge``, it also maps ``tests/cases/counter4_negedge.v`` and expects four of that flop. Neither netlist may hold another cell of the merged library.
 
 Run cost
 --------
@@ -155,6 +176,11 @@ Table movement
      - No bound. The largest difference is reported as a share of the committed vector's peak current.
 
 A table found in one library only, or with other indices, fails as well.
+
+Release report
+--------------
+
+``allcorner release-report CORNER CELL... -run LABEL`` writes ``reports/release-CORNER.md`` after a release run. It reads what the run left behind and judges nothing itself. For each cell it gives the kit median of its delays and slews from signoff's ``models/reference.CORNER.csv``, the largest difference of signoff's arcs check from ngspice, the worst figure of the receiver, setup and hold and playback gates from the summaries their reports end with, the fragment's size and the build's runs and CPU time. The gate record holds no split by cell, so the gates' runs and CPU time are given once for the corner. Below the table stand signoff's kit median of the library, its verdict and the item count of each check. A missing file, check or item, or a summary line that does not read, stops the report with its name. ``-signoff FOLDER`` reads signoff's output from another folder than ``build/signoff/release`` (for the CI sample, ``build/signoff/allcorner``), and ``-report PATH`` writes the report elsewhere.
 
 Commands
 --------
@@ -224,3 +250,5 @@ Besides ``make lib`` and ``make test``, the Makefile has these targets. ``CORNER
      - the release's projected CPU time
    * - ``movement BEFORE AFTER -report PATH``
      - the table movement between two libraries
+   * - ``release-report CORNER CELL... -run LABEL [-report PATH] [-signoff FOLDER]``
+     - the release report of a corner

@@ -55,23 +55,16 @@ proc build::pending {{path {}}} {
     return $rows
 }
 
-# The pending key that stands for an arc the flow does not build yet.
-# Setup and hold are built at every corner but one whose row says not yet.
+# The pending key that stands for an arc the flow does not build yet
 proc build::todo_key {cell pin arc corner} {
     variable todo
     set type [dict get $arc timing_type]
     switch -glob -- $type {
-        setup_* - hold_* {return [setup_hold_key $corner]}
         min_pulse_width {return $todo:min_pulse_width}
         recovery_* {return $todo:recovery}
         removal_* {return $todo:removal}
         default {return $todo:arc:$cell:$pin:$type}
     }
-}
-
-proc build::setup_hold_key {corner} {
-    variable todo
-    return $todo:setup_hold:$corner
 }
 
 proc build::leave_out_key {cell corner} {
@@ -86,8 +79,9 @@ proc build::arc_key {cell corner pin type} {
     return [string map {:todo {}} $todo]:arc:$cell/$corner/$pin/$type
 }
 
-# Clock-to-output arcs are built, and setup and hold unless the corner's
-# row puts them off; every other arc must have a pending row
+# Clock-to-output arcs are built, and setup and hold; every other arc must
+# have a pending row. The pending list never shrinks a build: what the CI
+# sample leaves out is named by its own list (see leave_out).
 proc build::plan {cell skeleton pending corner} {
     set driver_arcs {}
     set constraint_arcs {}
@@ -95,19 +89,16 @@ proc build::plan {cell skeleton pending corner} {
     dict for {pin data} [dict get $skeleton pins] {
         set index 0
         foreach arc [dict get $data arcs] {
-            if {[dict exists $arc timing_type]
-                    && [dict get $arc timing_type] in {rising_edge falling_edge}
+            if {![dict exists $arc timing_type]} {
+                lappend missing "$pin arc $index from [dict get $arc related_pin] has no timing_type"
+            } elseif {[dict get $arc timing_type] in {rising_edge falling_edge}
                     && [dict get $data direction] eq "output"} {
                 lappend driver_arcs [list $pin $index $arc]
-            } elseif {![dict exists $arc timing_type]} {
-                lappend missing "$pin arc $index from [dict get $arc related_pin] has no timing_type"
+            } elseif {[regexp {^(setup|hold)_(rising|falling)$} [dict get $arc timing_type]]} {
+                lappend constraint_arcs [list $pin $index $arc]
             } else {
                 set key [todo_key $cell $pin $arc $corner]
-                if {[dict exists $pending $key]} {
-                    # put off by its row
-                } elseif {[string match *:setup_hold:* $key]} {
-                    lappend constraint_arcs [list $pin $index $arc]
-                } else {
+                if {![dict exists $pending $key]} {
                     lappend missing "$pin [dict get $arc timing_type] from [dict get $arc related_pin] (no pending row $key)"
                 }
             }
@@ -115,6 +106,44 @@ proc build::plan {cell skeleton pending corner} {
         }
     }
     return [dict create driver_arcs $driver_arcs constraint_arcs $constraint_arcs missing $missing]
+}
+
+# The constraint tables of a build less those the CI sample's list leaves
+# out. Each item is setup_hold (every table), PIN/TYPE or PIN/TYPE/TABLE
+# and must name a table of the cell. Returns {tables TABLES left {KEY ...}}
+# with KEY PIN/TYPE/TABLE of each table left out.
+proc build::leave_out {skeleton tables items} {
+    set names [lmap table $tables {
+        list [dict get $table pin] [dict get $table type] [dict get $table name]
+    }]
+    set dropped {}
+    foreach item $items {
+        set parts [split $item /]
+        if {$item eq "setup_hold"} {
+            set pattern {* * *}
+        } elseif {[llength $parts] in {2 3} && [lsearch -exact $parts ""] < 0} {
+            set pattern [lrange [concat $parts *] 0 2]
+        } else {
+            error "leave-out item '$item' is neither setup_hold, PIN/TYPE nor PIN/TYPE/TABLE"
+        }
+        set hits 0
+        foreach name $names {
+            if {[string match [join $pattern /] [join $name /]]} {
+                lappend dropped [join $name /]
+                incr hits
+            }
+        }
+        if {!$hits} {
+            error "leave-out item '$item' names no constraint table of [dict get $skeleton cell]"
+        }
+    }
+    set kept {}
+    foreach table $tables name $names {
+        if {[join $name /] ni $dropped} {
+            lappend kept $table
+        }
+    }
+    return [dict create tables $kept left [lsort -unique $dropped]]
 }
 
 proc build::arc_grid {arc} {
@@ -250,7 +279,7 @@ proc build::input_pin {skeleton pin results} {
 }
 
 # Characterise and write the fragment of CELL at CORNER; returns a summary
-proc build::characterise {cell corner_name build jobs {criterion pushout}} {
+proc build::characterise {cell corner_name build jobs {criterion pushout} {sample_leave_out {}} {run {not named}}} {
     set pending [pending]
     set context [context $cell $corner_name $build $jobs]
     set skeleton [dict get $context skeleton]
@@ -295,10 +324,11 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         }
     }
 
-    set constraint_note "setup and hold: not built at $corner_name (pending row [setup_hold_key $corner_name])"
+    set sample [leave_out $skeleton [constraint::plan $skeleton] $sample_leave_out]
+    set constraint_note "setup and hold: not built (all left out by the CI sample's list)"
     set step_notes {}
-    if {[llength [dict get $plan constraint_arcs]]} {
-        set constraints [constraint::characterise [with_window_factor $context] $criterion]
+    if {[llength [dict get $sample tables]]} {
+        set constraints [constraint::characterise [with_window_factor $context] $criterion [dict get $sample tables]]
         dict set summary constraints [dict get $constraints points]
         dict set summary constraint_runs [dict get $constraints runs]
         dict set summary constraint_checks [dict get $constraints checks]
@@ -306,8 +336,16 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         foreach item [dict get $plan constraint_arcs] {
             lassign $item pin index arc
             set type [dict get $arc timing_type]
+            set dropped [lmap name [dict keys [dict get $arc tables]] {
+                if {"$pin/$type/$name" ni [dict get $sample left]} continue
+                set name
+            }]
+            if {[llength $dropped] == [dict size [dict get $arc tables]]} {
+                continue
+            }
             if {![dict exists $constraints misses $pin/$index]} {
-                dict set measured arcs $pin/$index [dict create tables [dict get $constraints tables $pin/$index]]
+                dict set measured arcs $pin/$index [dict create tables [dict get $constraints tables $pin/$index] \
+                    left_out $dropped]
                 continue
             }
             set arc_misses [dict get $constraints misses $pin/$index]
@@ -322,6 +360,10 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         set constraint_note "setup and hold: $criterion criterion, output load [capture::load $skeleton] fF (the smallest of the kit index)"
         lappend step_notes {*}[step_notes [dict get $constraints checks]]
     }
+    if {[llength [dict get $sample left]]} {
+        lappend step_notes "left out by the CI sample's list: [join [dict get $sample left] {, }]"
+    }
+    dict set summary sample_left_out [dict get $sample left]
 
     set fragment [file join $build frag $corner_name $cell.lib]
     file delete $fragment
@@ -334,7 +376,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout}} {
         error "$cell at $corner_name has [llength $misses] misses and no pending row $key:\n  [join $misses "\n  "]"
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
-        "measuring code [measuring_digest]" \
+        "run: $run" "measuring code [measuring_digest]" \
         [slew_note [dict get $summary worst_slew]] $constraint_note {*}$step_notes]
     foreach line [dict get $summary constraints_left_out] {
         lappend header "left out: $line"
@@ -439,34 +481,57 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
         lappend reports $path
 
         # Timed paths, with the four-way table's figures kept for the RC
-        # comparison
-        lassign [spice::in_phase path_gate {path_gate $context $library_path $playback [file join $build unseen] path \
-            "bin/allcorner unseen" $run}] items path gate_misses
-        incr total [llength $items]
-        kit::write_text [file join $build unseen path.$cell.$corner_name.tcl] \
-            [list cell $cell corner $corner_name run $run items $items]\n
-        lappend misses {*}$gate_misses
-        lappend reports $path
-
-        # Setup and hold where the corner has them, less any arc its row
-        # leaves out
-        set plan [plan $cell [dict get $context skeleton] $pending $corner_name]
-        if {![llength [dict get $plan constraint_arcs]]} {
-            lappend notes "setup and hold gate not run for $cell at $corner_name: pending row [setup_hold_key $corner_name]"
-            continue
+        # comparison; the path cases are written for some cells only
+        if {[path_gate::has_cases $cell]} {
+            lassign [spice::in_phase path_gate {path_gate $context $library_path $playback [file join $build unseen] path \
+                "bin/allcorner unseen" $run}] items path gate_misses
+            incr total [llength $items]
+            kit::write_text [file join $build unseen path.$cell.$corner_name.tcl] \
+                [list cell $cell corner $corner_name run $run items $items]\n
+            lappend misses {*}$gate_misses
+            lappend reports $path
+        } else {
+            lappend notes "path gate not run for $cell at $corner_name: tests/cases/paths.tcl has no path cases for [path_gate::base $cell]"
         }
+
+        # Setup and hold on the tables the library carries. One that it does
+        # not carry must be named by the CI sample's list in the cell's note,
+        # or by a pending row of its arc.
         regexp {^([A-Za-z0-9]+)_} $cell -> base
+        if {![dict exists $unseen constraint $base]} {
+            error "the unseen-point list has no constraint pairs for $base"
+        }
+        set plan [plan $cell [dict get $context skeleton] $pending $corner_name]
+        set carried [constraint_tables $library_path $cell]
+        set sample_left [gate::sample_left_out $library_path $cell]
         set listed $unseen
-        foreach item [dict get $plan constraint_arcs] {
-            lassign $item pin index arc
-            set type [dict get $arc timing_type]
+        dict for {type tables} [dict get $unseen constraint $base] {
+            set pins [lsort -unique [lmap item [dict get $plan constraint_arcs] {
+                if {[dict get [lindex $item 2] timing_type] ne $type} continue
+                lindex $item 0
+            }]]
+            if {[llength $pins] != 1} {
+                error "$cell has $type arcs on [llength $pins] pins, and the unseen-point list names one"
+            }
+            set pin [lindex $pins 0]
             set key [arc_key $cell $corner_name $pin $type]
-            if {[dict exists $pending $key] && [dict exists $listed constraint $base $type]} {
+            foreach table [dict keys $tables] {
+                if {[dict exists $pending $key]} {
+                    lappend notes "setup and hold gate not run on $pin $type $table of $cell at $corner_name: pending row $key"
+                } elseif {"$pin/$type/$table" in $carried} {
+                    continue
+                } elseif {"$pin/$type/$table" in $sample_left} {
+                    lappend notes "setup and hold gate not run on $pin $type $table of $cell at $corner_name: left out by the CI sample's list"
+                } else {
+                    error "[file tail $library_path] has no $type $table of $cell $pin, and neither the cell's note nor a pending row leaves it out"
+                }
+                dict unset listed constraint $base $type $table
+            }
+            if {![dict size [dict get $listed constraint $base $type]]} {
                 dict unset listed constraint $base $type
-                lappend notes "setup and hold gate not run on $type of $pin of $cell at $corner_name: pending row $key"
             }
         }
-        if {![dict exists $listed constraint $base] || ![dict size [dict get $listed constraint $base]]} {
+        if {![dict size [dict get $listed constraint $base]]} {
             continue
         }
         check_criterion $library_path $cell $criterion
@@ -479,6 +544,24 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
         lappend reports $path
     }
     return [dict create items $total misses $misses reports $reports notes $notes playback $cost cells $cells]
+}
+
+# The setup and hold tables a library carries for a cell: PIN/TYPE/TABLE
+proc build::constraint_tables {library_path cell} {
+    set file [file tail $library_path]
+    set found {}
+    foreach pin_node [kit::children [table::cell [kit::parse $library_path] $cell $file] group pin] {
+        foreach timing [kit::children $pin_node group timing] {
+            set types [kit::children $timing simple timing_type]
+            if {[llength $types] != 1 || ![regexp {^(setup|hold)_} [lindex $types 0 2]]} {
+                continue
+            }
+            foreach table [kit::children $timing group *_constraint] {
+                lappend found [lindex $pin_node 2 0]/[lindex $types 0 2]/[lindex $table 1]
+            }
+        }
+    }
+    return $found
 }
 
 # The criterion a library's setup and hold were built with, from the note

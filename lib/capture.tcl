@@ -5,6 +5,7 @@
 
 package require allcorner::deck
 package require allcorner::receiver
+package require allcorner::kit
 package provide allcorner::capture 1.0
 
 namespace eval capture {
@@ -39,33 +40,8 @@ proc capture::levels {kind edge} {
 # Whether the output pin shows the stored data inverted, from the ff group
 # and the output's function: {PIN INVERTED}
 proc capture::output {skeleton} {
-    set flops [lmap group [dict get $skeleton state] {
-        if {[dict get $group type] ne "ff"} continue
-        set group
-    }]
-    if {[llength $flops] != 1} {
-        error "constraint: [dict get $skeleton cell] has [llength $flops] ff groups, not one"
-    }
-    set flop [lindex $flops 0]
-    if {![regexp {^(!?)D$} [dict get $flop attrs next_state] -> negated]} {
-        error "constraint: next_state [dict get $flop attrs next_state] is not handled"
-    }
-    lassign [dict get $flop names] true_name false_name
-    set outputs {}
-    dict for {pin data} [dict get $skeleton pins] {
-        if {[dict get $data direction] eq "output"} {
-            lappend outputs $pin [dict get $data function]
-        }
-    }
-    if {[llength $outputs] != 2} {
-        error "constraint: [dict get $skeleton cell] has [expr {[llength $outputs] / 2}] outputs, not one"
-    }
-    lassign $outputs pin function
-    switch -- $function \
-        $true_name {set inverted [expr {$negated eq "!"}]} \
-        $false_name {set inverted [expr {$negated ne "!"}]} \
-        default {error "constraint: output function $function is not handled"}
-    return [list $pin $inverted]
+    set roles [kit::flop_roles $skeleton]
+    return [list [dict get $roles output] [dict get $roles inverted]]
 }
 
 # The smallest load of the kit's delay index: every constraint run,
@@ -96,9 +72,9 @@ proc capture::phase {clock_ramp data_ramp} {
 }
 
 # Reference offset and its flatness run, on the offset grid
-proc capture::reference_offsets {conventions related constrained edge} {
+proc capture::reference_offsets {conventions clock_edge related constrained edge} {
     variable flat_shift
-    set clock_ramp [deck::ramp $conventions $related rise]
+    set clock_ramp [deck::ramp $conventions $related $clock_edge]
     set data_ramp [deck::ramp $conventions $constrained $edge]
     set base [offset_base $clock_ramp $data_ramp]
     set near [offset $base [steps $base [phase $clock_ramp $data_ramp]]]
@@ -107,8 +83,9 @@ proc capture::reference_offsets {conventions related constrained edge} {
 
 # One capture's edges, in ps from the start of the capturing clock ramp:
 #   spec  {kind setup|hold edge rise|fall related SLEW constrained SLEW offset PS}
-# Clock edges are {start ramp}, data edges {level start ramp}.
-proc capture::capture_plan {conventions fast_slew spec factor} {
+# Clock edges are {start ramp}, data edges {level start ramp}. clock_edge is
+# the direction of the capturing edge.
+proc capture::capture_plan {conventions clock_edge fast_slew spec factor} {
     variable settle
     variable window
     variable state_high
@@ -121,8 +98,8 @@ proc capture::capture_plan {conventions fast_slew spec factor} {
         set $key [dict get $spec $key]
     }
     set levels [levels $kind $edge]
-    set fast [deck::ramp $conventions $fast_slew rise]
-    set clock_ramp [deck::ramp $conventions $related rise]
+    set fast [deck::ramp $conventions $fast_slew $clock_edge]
+    set clock_ramp [deck::ramp $conventions $related $clock_edge]
     set data_ramp [deck::ramp $conventions $constrained $edge]
     set middle [expr {$clock_ramp / 2.0}]
     set phase [phase $clock_ramp $data_ramp]
@@ -163,7 +140,10 @@ proc capture::stimulus {conventions skeleton vdd fast_slew specs factor} {
     variable start
     variable edge_gap
     variable state_high
-    lassign [output $skeleton] pin inverted
+    set roles [kit::flop_roles $skeleton]
+    set pin [dict get $roles output]
+    set inverted [dict get $roles inverted]
+    set clock_edge [dict get $roles edge]
     set clock_edges {}
     set data_edges {}
     set clock_level 0
@@ -171,7 +151,7 @@ proc capture::stimulus {conventions skeleton vdd fast_slew specs factor} {
     set free $start
     set captures {}
     foreach spec $specs {
-        set plan [capture_plan $conventions $fast_slew $spec $factor]
+        set plan [capture_plan $conventions $clock_edge $fast_slew $spec $factor]
         set levels [dict get $plan levels]
         set fast [dict get $plan fast]
 
@@ -208,7 +188,7 @@ proc capture::stimulus {conventions skeleton vdd fast_slew specs factor} {
         set clock_level 1
         set prior [expr {[dict get $levels prior] ^ $inverted}]
         set stored [expr {[dict get $levels stored] ^ $inverted}]
-        lappend captures [dict create output $pin \
+        lappend captures [dict create output $pin clock_edge $clock_edge \
             clock_start $shift clock_ramp [lindex [dict get $plan clock] 1] \
             data_start [expr {[dict get $plan data_start] + $shift}] data_ramp [dict get $plan data_ramp] \
             data_edge [expr {[dict get $levels new] ? "rise" : "fall"}] \
@@ -235,7 +215,7 @@ proc capture::point {context id specs factor tmax} {
     set conventions [dict get $context conventions]
     set skeleton [dict get $context skeleton]
     set vdd [dict get $context corner vdd]
-    set fast [lindex [receiver::pin_slews $skeleton CLK] 0]
+    set fast [lindex [receiver::pin_slews $skeleton [dict get $context roles clock]] 0]
     set stimulus [stimulus $conventions $skeleton $vdd $fast $specs $factor]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] [load $skeleton] $tmax]
@@ -298,7 +278,7 @@ proc capture::post {point values wave} {
     foreach capture [dict get $point captures] {
         set clock_start [dict get $capture clock_start]
         set clock_end [expr {$clock_start + [dict get $capture clock_ramp]}]
-        set clock_at [crossing $times $clock $middle rise $clock_start $clock_end]
+        set clock_at [crossing $times $clock $middle [dict get $capture clock_edge] $clock_start $clock_end]
         set data_start [dict get $capture data_start]
         set data_at [crossing $times $data $middle [dict get $capture data_edge] \
             $data_start [expr {$data_start + [dict get $capture data_ramp]}]]

@@ -39,7 +39,7 @@ proc constraint::arcs {skeleton} {
         set index 0
         foreach arc [dict get $data arcs] {
             if {[dict exists $arc timing_type]
-                    && [regexp {^(setup|hold)_rising$} [dict get $arc timing_type]]} {
+                    && [regexp {^(setup|hold)_(rising|falling)$} [dict get $arc timing_type]]} {
                 lappend found [list $pin $index $arc]
             }
             incr index
@@ -50,8 +50,8 @@ proc constraint::arcs {skeleton} {
 
 # setup_rising rise_constraint -> {kind setup edge rise}
 proc constraint::table_roles {timing_type table} {
-    if {![regexp {^(setup|hold)_rising$} $timing_type -> kind]} {
-        error "constraint: $timing_type is not a setup or hold arc to a rising clock"
+    if {![regexp {^(setup|hold)_(rising|falling)$} $timing_type -> kind]} {
+        error "constraint: $timing_type is not a setup or hold arc"
     }
     if {![regexp {^(rise|fall)_constraint$} $table -> edge]} {
         error "constraint: $table is not a rise or fall constraint table"
@@ -305,9 +305,15 @@ proc constraint::written {offset} {
 # The tables to build: one dict per rise or fall table of each arc
 proc constraint::plan {skeleton} {
     set tables {}
+    set clock_edge [dict get [kit::flop_roles $skeleton] edge]
     foreach item [arcs $skeleton] {
         lassign $item pin index arc
         set type [dict get $arc timing_type]
+        # The capture follows clocked_on, so an arc to the other edge would
+        # be measured on the wrong one
+        if {[string match *_[expr {$clock_edge eq "rise" ? "rising" : "falling"}] $type] == 0} {
+            error "constraint: $type arc of $pin, but [dict get $skeleton cell] captures on the $clock_edge edge of its clock"
+        }
         foreach name {rise_constraint fall_constraint} {
             if {![dict exists $arc tables $name index_2]} {
                 error "constraint: $type arc of $pin has no two-dimensional $name table in the kit"
@@ -506,7 +512,7 @@ proc constraint::row_far_result {results ends} {
 proc constraint::reference_run {context table row column part tmax} {
     set conventions [dict get $context conventions]
     set spec [reference_spec $table $row $column 0.0]
-    set offsets [capture::reference_offsets $conventions [dict get $spec related] \
+    set offsets [capture::reference_offsets $conventions [dict get $context roles edge] [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]]
     dict set spec offset [lindex $offsets [expr {$part eq "near" ? 0 : 1}]]
     set id [reference_id $part $table $spec [timed_edge [dict get $context skeleton] $table] $tmax]
@@ -518,7 +524,7 @@ proc constraint::reference_run {context table row column part tmax} {
 proc constraint::hold_reference_run {context table row column tmax} {
     set conventions [dict get $context conventions]
     set spec [spec $table $row $column 0.0]
-    dict set spec offset [lindex [capture::reference_offsets $conventions [dict get $spec related] \
+    dict set spec offset [lindex [capture::reference_offsets $conventions [dict get $context roles edge] [dict get $spec related] \
         [dict get $spec constrained] [dict get $spec edge]] 0]
     set id hold_[run_id $table $spec][format _t%g $tmax]
     return [list $id [capture::point $context $id [list $spec] [window_factor $context] $tmax]]
@@ -636,7 +642,7 @@ proc constraint::find {context criterion tables tmax} {
                     set reference [dict get $entry delay]
                     set factor [dict get $entry factor]
                 }
-                set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] rise] \
+                set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] [dict get $context roles edge]] \
                     [deck::ramp $conventions [dict get $spec constrained] [dict get $spec edge]]]
                 set prediction [predict [expr {[dict exists $found $key] ? [dict get $found $key] : {}}] \
                     $row $column [dict get $table index_1] [dict get $table index_2]]
@@ -724,7 +730,7 @@ proc constraint::step_check {context criterion tables points tmax} {
             set entry [dict get $points $key $row $column]
             lassign [dict get $entry bracket] fail pass
             set spec [spec $table $row $column 0.0]
-            set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] rise] \
+            set base [capture::offset_base [deck::ramp $conventions [dict get $spec related] [dict get $context roles edge]] \
                 [deck::ramp $conventions [dict get $spec constrained] [dict get $spec edge]]]
             dict set extremes $key/$row/$column [dict create key $key row $row column $column \
                 table $table spec $spec base $base fail [capture::steps $base $fail] pass [capture::steps $base $pass] \
@@ -864,7 +870,7 @@ proc constraint::characterise {context criterion {tables {}}} {
         set tables [plan [dict get $context skeleton]]
     }
     if {![llength $tables]} {
-        error "constraint: [dict get $context cell] has no setup or hold arc to a rising clock"
+        error "constraint: [dict get $context cell] has no setup or hold arc"
     }
     set result [find $context $criterion $tables $tmax]
     set references [dict get $result references]

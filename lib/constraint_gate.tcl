@@ -302,13 +302,14 @@ proc constraint_gate::run {context criterion checks} {
         set kind [dict get $roles kind]
         set edge [dict get $roles edge]
         lassign [dict get $check pair] constrained related_slew
-        set base [capture::offset_base [deck::ramp $conventions $related_slew rise] \
+        set clock_edge [dict get $context roles edge]
+        set base [capture::offset_base [deck::ramp $conventions $related_slew $clock_edge] \
             [deck::ramp $conventions $constrained $edge]]
         set table [dict create kind $kind edge $edge index_1 [list $constrained] index_2 [list $related_slew]]
         lappend plans [dict create related $related inverted $inverted table $table \
             expect [gate_runs::constraint_levels $kind $edge $inverted $vdd] \
             offsets [sweep_offsets $base [dict get $check value]] \
-            reference_offset [lindex [capture::reference_offsets $conventions $related_slew $constrained $edge] 0]]
+            reference_offset [lindex [capture::reference_offsets $conventions $clock_edge $related_slew $constrained $edge] 0]]
     }
 
     # References

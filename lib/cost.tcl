@@ -137,7 +137,7 @@ proc cost::count {file cell} {
             continue
         }
         set clock [expr {[dict exists $data clock] && [dict get $data clock] eq "true"}]
-        set states [llength [receiver::flop_states [expr {$clock ? "CLK" : "D"}]]]
+        set states [llength [receiver::flop_states {clock CLK data D} [expr {$clock ? "CLK" : "D"}]]]
         set slews [llength [receiver::pin_slews $skeleton $pin]]
         dict lappend result receiver [dict create pin $pin clock $clock slews $slews states $states \
             runs [expr {$slews * $states}]]

@@ -3,6 +3,7 @@
 package require allcorner::spice
 package require allcorner::corner
 package require allcorner::netlist
+package require allcorner::kit
 package provide allcorner::deck 1.0
 
 namespace eval deck {
@@ -11,9 +12,11 @@ namespace eval deck {
     # can end a run with 'timestep too small' at its stop time, so every
     # time a deck holds must lie on it.
     variable step 0.01
-    # Slow-corner windows: probes run with long windows at the reference
-    # corner and at the build's, and their ratio scales every window
+    # Windows of slow corners and flavours: probes run with long windows on
+    # the R flavour at the reference corner and on the build's cell and
+    # corner, and their ratio scales every window
     variable reference_corner tt
+    variable reference_flavour R
     variable probe_factor 2.0
 }
 
@@ -97,20 +100,40 @@ proc deck::context {cell corner conventions skeleton build jobs} {
     set template [parse [read_file [template_path $cell]]]
     set netlist_path [netlist::write $cell [file join $build netlist]]
     set card_path [corner::card_path [dict get $corner card]]
+    set roles [kit::flop_roles $skeleton]
+    lassign [clock_levels [dict get $roles edge]] idle pulse
     set circuit [spice::render [dict get $template circuit] [dict create \
         card $card_path \
         netlist ../../netlist/$cell.sp \
         vdd [dict get $corner vdd] \
         temp [dict get $corner temp] \
         cell $cell \
+        clock_idle $idle \
+        clock_pulse $pulse \
         tstep [format %gp $deck::step]]]
     # Netlist, card and OSDI model digests for the cache key, to which
     # run_batch adds the deck, the ngspice version and the measuring code
     set files [list [spice::key [read_file $netlist_path]] [spice::key [read_file $card_path]] \
         [spice::key [read_binary [corner::osdi_path]]]]
     return [dict create cell $cell corner $corner conventions $conventions \
-        skeleton $skeleton build $build jobs $jobs template $template \
+        skeleton $skeleton roles $roles build $build jobs $jobs template $template \
         circuit $circuit files $files]
+}
+
+# The clock source's levels as deck expressions: {IDLE PULSE}. The clock
+# idles at the level its capturing edge leaves, so edge 1, 3, 5 ... of the
+# clock source captures on a rising and a falling-edge flop alike.
+proc deck::clock_levels {edge} {
+    switch -- $edge {
+        rise {return {0 {{vdd}}}}
+        fall {return {{{vdd}} 0}}
+        default {error "no clock edge '$edge'"}
+    }
+}
+
+# Level (0 or 1) of the clock source after COUNT of its edges
+proc deck::clock_level {roles count} {
+    return [expr {([dict get $roles edge] eq "fall") ^ ($count % 2)}]
 }
 
 # Full-swing ramp of a table slew: the slew is measured between the slew
@@ -243,24 +266,46 @@ proc deck::run_points {context points post remake {retries 2}} {
     return $results
 }
 
-# The measurement context of the reference corner, on the same cell and build
-proc deck::reference_context {context} {
-    variable reference_corner
-    if {[dict get $context corner name] eq $reference_corner} {
-        return $context
+# The cell and corner the windows were set on: the R flavour of the same
+# cell at the reference corner
+proc deck::reference_cell {cell} {
+    variable reference_flavour
+    if {![regexp {^(.+_ASAP7_75t_)(R|L|SL)$} $cell -> stem]} {
+        error "cell name '$cell' is not an ASAP7 7.5-track cell of flavour R, L or SL"
     }
-    set conventions [dict get $context conventions]
-    return [deck::context [dict get $context cell] \
-        [corner::get $reference_corner [dict get $conventions nom_voltage]] \
-        $conventions [dict get $context skeleton] [dict get $context build] [dict get $context jobs]]
+    return $stem$reference_flavour
 }
 
-# The contexts whose probes a corner's window factor compares: the reference
-# corner's, then the build's own unless it is the reference corner, whose
-# probes then stand on both sides
-proc deck::probe_contexts {context} {
+proc deck::is_reference {context} {
     variable reference_corner
-    if {[dict get $context corner name] eq $reference_corner} {
+    expr {[dict get $context corner name] eq $reference_corner
+        && [dict get $context cell] eq [reference_cell [dict get $context cell]]}
+}
+
+# The measurement context of the reference cell and corner, on the same
+# build. Another flavour brings its own kit file, skeleton and conventions.
+proc deck::reference_context {context} {
+    variable reference_corner
+    if {[is_reference $context]} {
+        return $context
+    }
+    set cell [reference_cell [dict get $context cell]]
+    set conventions [dict get $context conventions]
+    set skeleton [dict get $context skeleton]
+    if {$cell ne [dict get $context cell]} {
+        set liberty_path [kit::liberty_path [kit::flavour $cell]]
+        set conventions [kit::conventions $liberty_path]
+        set skeleton [kit::skeleton $liberty_path $cell]
+    }
+    return [deck::context $cell [corner::get $reference_corner [dict get $conventions nom_voltage]] \
+        $conventions $skeleton [dict get $context build] [dict get $context jobs]]
+}
+
+# The contexts whose probes a window factor compares: the reference's, then
+# the build's own unless it is the reference, whose probes then stand on
+# both sides
+proc deck::probe_contexts {context} {
+    if {[is_reference $context]} {
         return [list $context]
     }
     return [list [reference_context $context] $context]

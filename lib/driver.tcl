@@ -21,38 +21,43 @@ namespace eval driver {
     variable factors [dict create]
 }
 
-# Stimulus of one driver point of a flop that captures on the rising clock
-# edge (all in ps). A fast cycle stores 0; then D rises and a measured clock
-# edge stores 1 (QN falls); a fast falling clock edge and D falling lead to a
-# second measured edge that stores 0 again (QN rises). Each window runs from
-# the start of the measured clock ramp until the output has settled.
-proc driver::flop_stimulus {conventions fast_slew slew load factor} {
-    set fast [deck::ramp $conventions $fast_slew rise]
-    set ramp [deck::ramp $conventions $slew rise]
+# Stimulus of one driver point of a flop (all in ps). Clock edges 1, 3
+# and 5 capture (see deck::clock_levels). A fast cycle stores 0; then D
+# rises and a measured capturing edge stores 1; a fast clock edge and D
+# falling lead to a second measured capturing edge that stores 0 again.
+# Each window runs from the start of the measured clock ramp until the
+# output has settled, and is named by the edge the output makes in it.
+proc driver::flop_stimulus {conventions roles fast_slew slew load factor} {
+    set clock_edge [dict get $roles edge]
+    set fast [deck::ramp $conventions $fast_slew $clock_edge]
+    set ramp [deck::ramp $conventions $slew $clock_edge]
     set settle [deck::grid [expr {$factor * (60.0 + 30.0 * $load)}]]
     set margin 200.0
 
     # The stored 0 must have settled on the load before the first window
     dict set times c1 [list 40.0 $fast]
     dict set times c2 [list 100.0 $fast]
-    set fall_start [expr {max(340.0, 40.0 + $fast + $settle + 50.0)}]
-    dict set times d1 [list [expr {$fall_start - $margin}] $fast]
-    dict set times c3 [list $fall_start $ramp]
-    set fall_end [expr {$fall_start + $ramp + $settle}]
-    dict set times c4 [list $fall_end $fast]
-    dict set times d2 [list [expr {$fall_end + 40.0}] $fast]
-    set rise_start [expr {$fall_end + 40.0 + $margin}]
-    dict set times c5 [list $rise_start $ramp]
-    set rise_end [expr {$rise_start + $ramp + $settle}]
-    set tstop [expr {$rise_end + 1.0}]
+    set first_start [expr {max(340.0, 40.0 + $fast + $settle + 50.0)}]
+    dict set times d1 [list [expr {$first_start - $margin}] $fast]
+    dict set times c3 [list $first_start $ramp]
+    set first_end [expr {$first_start + $ramp + $settle}]
+    dict set times c4 [list $first_end $fast]
+    dict set times d2 [list [expr {$first_end + 40.0}] $fast]
+    set second_start [expr {$first_end + 40.0 + $margin}]
+    dict set times c5 [list $second_start $ramp]
+    set second_end [expr {$second_start + $ramp + $settle}]
+    set tstop [expr {$second_end + 1.0}]
 
+    # Storing 1 makes the output rise unless it shows the data inverted
+    lassign [expr {[dict get $roles inverted] ? {fall rise} : {rise fall}}] first second
     return [dict create times $times tstop $tstop \
-        windows [dict create fall [list $fall_start $fall_end] rise [list $rise_start $rise_end]]]
+        windows [dict create $first [list $first_start $first_end] $second [list $second_start $second_end]]]
 }
 
-proc driver::thresholds {conventions vdd edge} {
+# Threshold voltages of an output edge, and the clock's on its capturing edge
+proc driver::thresholds {conventions vdd edge clock_edge} {
     return [dict create \
-        vin [expr {$vdd * [dict get $conventions input_threshold_pct_rise] / 100.0}] \
+        vin [expr {$vdd * [dict get $conventions input_threshold_pct_$clock_edge] / 100.0}] \
         vout [expr {$vdd * [dict get $conventions output_threshold_pct_$edge] / 100.0}] \
         vlo [expr {$vdd * [dict get $conventions slew_lower_threshold_pct_$edge] / 100.0}] \
         vhi [expr {$vdd * [dict get $conventions slew_upper_threshold_pct_$edge] / 100.0}]]
@@ -62,14 +67,16 @@ proc driver::point {context arc slew load factor tmax} {
     set conventions [dict get $context conventions]
     set vdd [dict get $context corner vdd]
     set fast [lindex [dict get $arc slews] 0]
-    set stimulus [flop_stimulus $conventions $fast $slew $load $factor]
+    set roles [dict get $context roles]
+    set clock_edge [dict get $roles edge]
+    set stimulus [flop_stimulus $conventions $roles $fast $slew $load $factor]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
     set levels [dict create]
     dict for {edge window} [dict get $stimulus windows] {
-        dict set levels $edge [thresholds $conventions $vdd $edge]
+        dict set levels $edge [thresholds $conventions $vdd $edge $clock_edge]
         append control [spice::render [deck::section $context driver] [dict create \
-            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
+            edge $edge clock_edge $clock_edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
             vin [dict get $levels $edge vin] vmid [dict get $levels $edge vout] \
             vlo [dict get $levels $edge vlo] vhi [dict get $levels $edge vhi]]]
     }

@@ -35,6 +35,28 @@ proc gate::cell_note {library_path cell} {
     return [string range $before [string last "/*" $before] end]
 }
 
+# The tables the CI sample's list left out of a cell, from the note the
+# merge keeps above it: {PIN/TYPE/TABLE ...}
+proc gate::sample_left_out {library_path cell} {
+    set found {}
+    foreach line [split [cell_note $library_path $cell] \n] {
+        if {![string match "*left out by the CI sample's list*" $line]} {
+            continue
+        }
+        if {![regexp {left out by the CI sample's list: (\S.*\S)\s*$} $line -> items]} {
+            error "[file tail $library_path]: garbled leave-out line of $cell: [string trim $line]"
+        }
+        foreach item [split $items ,] {
+            set item [string trim $item]
+            if {![regexp {^\w+/\w+/\w+$} $item]} {
+                error "[file tail $library_path]: leave-out '$item' of $cell is not PIN/TYPE/TABLE"
+            }
+            lappend found $item
+        }
+    }
+    return $found
+}
+
 # The receiver state of each input pin of a cell, as its fragment's header
 # recorded it in the note the merge keeps above the cell: PIN -> {rise S
 # fall S}. A cell without such a note, or with a garbled line, fails.

@@ -208,14 +208,14 @@ proc gate_runs::constraint_measure {point wave} {
     set measured {}
     foreach capture [dict get $point captures] spec [dict get $point specs] {
         set clock_start [dict get $capture clock_start]
-        set clock_at [wave_crossing $times $clock $middle rise \
+        set clock_at [wave_crossing $times $clock $middle [dict get $capture clock_edge] \
             $clock_start [expr {$clock_start + [dict get $capture clock_ramp]}]]
         set direction [expr {[dict get $spec edge] eq "rise" ? "rise" : "fall"}]
         set data_start [dict get $capture data_start]
         set data_at [wave_crossing $times $data $middle $direction \
             $data_start [expr {$data_start + [dict get $capture data_ramp]}]]
         if {$clock_at eq "" || $data_at eq ""} {
-            error "stimulus: no clock rise or data $direction through 50 % within its ramp"
+            error "stimulus: no clock [dict get $capture clock_edge] or data $direction through 50 % within its ramp"
         }
         set offset [expr {[dict get $spec kind] eq "setup" ? $clock_at - $data_at : $data_at - $clock_at}]
         if {abs($offset - [dict get $spec offset]) > $offset_tolerance} {

@@ -557,6 +557,73 @@ proc kit::state_skeleton {state where file} {
     return [dict create type $type names $names attrs $attributes]
 }
 
+# Roles of a flip-flop
+
+# One input pin named by a state attribute, with or without a leading !:
+# {NEGATED PIN}
+proc kit::state_pin {skeleton attribute value} {
+    set cell [dict get $skeleton cell]
+    if {![regexp {^\s*(!?)\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)?\s*$} $value -> negated pin]} {
+        error "kit: $attribute '$value' of $cell is not one pin or its negation"
+    }
+    if {![dict exists $skeleton pins $pin] || [dict get $skeleton pins $pin direction] ne "input"} {
+        error "kit: $attribute '$value' of $cell names $pin, which is not an input pin"
+    }
+    return [list [expr {$negated eq "!"}] $pin]
+}
+
+# Clock, data and output of a cell with one ff group: the clock pin and
+# the edge it captures on, the data pin, the output pin and whether the
+# output shows the captured data inverted
+proc kit::flop_roles {skeleton} {
+    set cell [dict get $skeleton cell]
+    set flops [lmap group [dict get $skeleton state] {
+        if {[dict get $group type] ne "ff"} continue
+        set group
+    }]
+    if {[llength $flops] != 1} {
+        error "kit: $cell has [llength $flops] ff groups, not one"
+    }
+    set flop [lindex $flops 0]
+    foreach attribute {clocked_on next_state} {
+        if {![dict exists $flop attrs $attribute]} {
+            error "kit: the ff group of $cell has no $attribute"
+        }
+    }
+    lassign [state_pin $skeleton clocked_on [dict get $flop attrs clocked_on]] clock_negated clock
+    lassign [state_pin $skeleton next_state [dict get $flop attrs next_state]] data_negated data
+    if {$clock eq $data} {
+        error "kit: $cell clocks and captures the same pin $clock"
+    }
+
+    set outputs [lmap {pin fields} [dict get $skeleton pins] {
+        if {[dict get $fields direction] ne "output"} continue
+        set pin
+    }]
+    if {[llength $outputs] != 1} {
+        error "kit: $cell has [llength $outputs] output pins, not one"
+    }
+    set output [lindex $outputs 0]
+    if {![dict exists $skeleton pins $output function]} {
+        error "kit: output $output of $cell has no function"
+    }
+    set function [dict get $skeleton pins $output function]
+    if {![regexp {^\s*(!?)\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)?\s*$} $function -> output_negated variable]} {
+        error "kit: function '$function' of $output of $cell is not a state variable"
+    }
+    lassign [dict get $flop names] state complement
+    if {$variable eq $state} {
+        set inverted 0
+    } elseif {$variable eq $complement} {
+        set inverted 1
+    } else {
+        error "kit: function '$function' of $output of $cell names neither $state nor $complement"
+    }
+    set inverted [expr {$inverted ^ $data_negated ^ ($output_negated eq "!")}]
+    return [dict create clock $clock edge [expr {$clock_negated ? "fall" : "rise"}] \
+        data $data output $output inverted $inverted]
+}
+
 # Build outputs
 
 proc kit::write_build {cell build_dir} {

@@ -300,6 +300,21 @@ proc liberty::timing {cell skeleton arc key found conventions templates_var} {
     }
     set tables [dict get $found tables]
     set names [dict keys [dict get $arc tables]]
+    # Tables the CI sample's list leaves out
+    if {[dict exists $found left_out]} {
+        foreach name [dict get $found left_out] {
+            if {$name ni $names} {
+                error "liberty: $where leaves out $name, which the kit arc does not have"
+            }
+        }
+        set names [lmap name $names {
+            if {$name in [dict get $found left_out]} continue
+            set name
+        }]
+        if {![llength $names]} {
+            error "liberty: $where leaves out every table"
+        }
+    }
     if {[lsort [dict keys $tables]] ne [lsort $names]} {
         error "liberty: $where has tables [lsort [dict keys $tables]], the kit arc [lsort $names]"
     }

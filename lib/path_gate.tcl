@@ -25,24 +25,48 @@ namespace eval path_gate {
     variable wire_floor 2.0
 }
 
+proc path_gate::list_path {path} {
+    if {$path eq ""} {
+        return [file join $gate::root tests cases paths.tcl]
+    }
+    return $path
+}
+
+proc path_gate::base {cell} {
+    if {![regexp {^([A-Za-z0-9]+)_} $cell -> base]} {
+        error "cell name '$cell' has no base name"
+    }
+    return $base
+}
+
+# The dict that tests/cases/paths.tcl sets, by base name
+proc path_gate::listed {{path {}}} {
+    set path [list_path $path]
+    if {![file readable $path]} {
+        error "path case list $path is missing"
+    }
+    set paths {}
+    source $path
+    if {[catch {dict size $paths}]} {
+        error "path case list [file tail $path] sets no dict of cases"
+    }
+    return $paths
+}
+
+# Whether the path case list has cases for a cell
+proc path_gate::has_cases {cell {path {}}} {
+    dict exists [listed $path] [base $cell]
+}
+
 # Timed path cases of a cell from tests/cases/paths.tcl, which sets the
 # dict 'paths': {capture_load L cases {{slew S net NET} ...}}. Every net has
 # resistance, because a net of capacitors alone leaves the capturing pin
 # unconnected in the SPEF.
 proc path_gate::cases {cell {path {}}} {
-    if {$path eq ""} {
-        set path [file join $gate::root tests cases paths.tcl]
-    }
-    if {![file readable $path]} {
-        error "path case list $path is missing"
-    }
-    if {![regexp {^([A-Za-z0-9]+)_} $cell -> base]} {
-        error "cell name '$cell' has no base name"
-    }
-    set paths {}
-    source $path
-    set where "path case list [file tail $path]"
-    if {[catch {dict exists $paths $base} found] || !$found} {
+    set paths [listed $path]
+    set base [base $cell]
+    set where "path case list [file tail [list_path $path]]"
+    if {![dict exists $paths $base]} {
         error "$where has no cases for $base"
     }
     set entry [dict get $paths $base]

@@ -74,7 +74,8 @@ proc playback_gate::receiver_held {context library_path pin} {
     }
     set held [dict create]
     foreach edge {rise fall} {
-        set levels [receiver::held_levels [dict get $context conventions] $pin [dict get $states $pin $edge]]
+        set levels [receiver::held_levels [dict get $context conventions] [dict get $context roles] \
+            $pin [dict get $states $pin $edge]]
         dict set held $edge [dict map {port level} $levels {expr {$level ? "high" : "low"}}]
     }
     return $held
@@ -86,7 +87,7 @@ proc playback_gate::receiver_held {context library_path pin} {
 proc playback_gate::replay {context id net edge current receiver} {
     set conventions [dict get $context conventions]
     set vdd [dict get $context corner vdd]
-    set levels [driver::thresholds $conventions $vdd $edge]
+    set levels [driver::thresholds $conventions $vdd $edge [dict get $context roles edge]]
     set levels [dict create vdd $vdd vmid [dict get $levels vout] vlo [dict get $levels vlo] \
         vhi [dict get $levels vhi]]
     set deck [playback_gate::replay_deck $net $edge $current $receiver $levels]
@@ -607,16 +608,17 @@ proc playback_gate::circuit {context net receiver_pin {held {}}} {
 proc playback_gate::point {context id net receiver_pin receiver_load slew factor tmax} {
     set conventions [dict get $context conventions]
     set vdd [dict get $context corner vdd]
-    set fast [lindex [receiver::pin_slews [dict get $context skeleton] CLK] 0]
+    set roles [dict get $context roles]
+    set fast [lindex [receiver::pin_slews [dict get $context skeleton] [dict get $roles clock]] 0]
     set load [expr {[gate::net_total $net] + $receiver_load}]
-    set stimulus [driver::flop_stimulus $conventions $fast $slew $load $factor]
+    set stimulus [driver::flop_stimulus $conventions $roles $fast $slew $load $factor]
     set receiver [dict get [gate::net_lines $net QL net] last]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {
-        set levels [driver::thresholds $conventions $vdd $edge]
+        set levels [driver::thresholds $conventions $vdd $edge [dict get $roles edge]]
         append control [spice::render [deck::section $context playback] [dict create \
-            edge $edge start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
+            edge $edge clock_edge [dict get $roles edge] start [deck::ps [lindex $window 0]] end [deck::ps [lindex $window 1]] \
             receiver $receiver vin [dict get $levels vin] vmid [dict get $levels vout] \
             vlo [dict get $levels vlo] vhi [dict get $levels vhi]]]
     }

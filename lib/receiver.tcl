@@ -16,47 +16,44 @@ namespace eval receiver {
     variable tmax 0.5
 }
 
-# States of a rising-edge flop in which each input's edge reaches the first
-# internal stage. D is run with the clock low (master open) and high; CLK
-# with either value stored and D equal to it, so the clock edges store nothing
-# new.
-proc receiver::flop_states {pin} {
-    switch -- $pin {
-        D {return {clk_low clk_high}}
-        CLK {return {stored_0 stored_1}}
-        default {error "no input states for pin $pin"}
+# States of a flop in which each input's edge reaches the first internal
+# stage. The data pin is run with the clock low and high (either latch
+# open); the clock pin with either value stored and the data equal to it, so
+# its capturing edges store nothing new.
+proc receiver::flop_states {roles pin} {
+    if {$pin eq [dict get $roles data]} {
+        return {clk_low clk_high}
     }
+    if {$pin eq [dict get $roles clock]} {
+        return {stored_0 stored_1}
+    }
+    error "no input states for pin $pin"
 }
 
-# Stimulus of one pin run (ps): a state-setting clock edge, then a measured
-# rising and a measured falling ramp on the pin, each in its own window
-proc receiver::flop_stimulus {conventions fast_slew pin state slew factor} {
-    set fast [deck::ramp $conventions $fast_slew rise]
-    set rise_ramp [deck::ramp $conventions $slew rise]
-    set fall_ramp [deck::ramp $conventions $slew fall]
+# Stimulus of one pin run (ps): state-setting clock edges, then two measured
+# ramps on the pin, each in its own window named by its direction. Clock
+# edges 1 and 3 capture (see deck::clock_levels), so a state is named by
+# the level the clock is left at, not by its count of edges.
+proc receiver::flop_stimulus {conventions roles fast_slew pin state slew factor} {
+    set clock [dict get $roles clock]
+    set fast [deck::ramp $conventions $fast_slew [dict get $roles edge]]
     set settle [deck::grid [expr {$factor * 100.0}]]
-    set rise_start 300.0
-    set rise_end [expr {$rise_start + $rise_ramp + $settle}]
-    set fall_start $rise_end
-    set fall_end [expr {$fall_start + $fall_ramp + $settle}]
-    set tstop [expr {$fall_end + 1.0}]
 
-    switch -- $pin/$state {
-        D/clk_low {
+    switch -- [expr {$pin eq $clock ? "clock" : $pin eq [dict get $roles data] ? "data" : ""}]/$state {
+        data/clk_low - data/clk_high {
+            set level [expr {$state eq "clk_high"}]
             dict set times c1 [list 80.0 $fast]
-            dict set times c2 [list 140.0 $fast]
+            if {[deck::clock_level $roles 1] != $level} {
+                dict set times c2 [list 140.0 $fast]
+            }
             set source vd
         }
-        D/clk_high {
-            dict set times c1 [list 80.0 $fast]
-            set source vd
-        }
-        CLK/stored_0 {
+        clock/stored_0 {
             dict set times c1 [list 80.0 $fast]
             dict set times c2 [list 140.0 $fast]
             set source vclk
         }
-        CLK/stored_1 {
+        clock/stored_1 {
             dict set times d1 [list 20.0 $fast]
             dict set times c1 [list 80.0 $fast]
             dict set times c2 [list 140.0 $fast]
@@ -66,26 +63,40 @@ proc receiver::flop_stimulus {conventions fast_slew pin state slew factor} {
             error "no stimulus for pin $pin in state $state"
         }
     }
-    set prefix [expr {$pin eq "CLK" ? "c" : "d"}]
-    set next [expr {[llength [lsearch -all -glob [dict keys $times] $prefix*]] + 1}]
-    dict set times $prefix$next [list $rise_start $rise_ramp]
-    dict set times $prefix[expr {$next + 1}] [list $fall_start $fall_ramp]
+
+    # The pin's own edges so far set the direction of its first measured ramp
+    set prefix [expr {$pin eq $clock ? "c" : "d"}]
+    set count [llength [lsearch -all -glob [dict keys $times] $prefix*]]
+    set level [expr {$pin eq $clock ? [deck::clock_level $roles $count] : $count % 2}]
+    lassign [expr {$level ? {fall rise} : {rise fall}}] first second
+    set first_ramp [deck::ramp $conventions $slew $first]
+    set second_ramp [deck::ramp $conventions $slew $second]
+    set first_start 300.0
+    set first_end [expr {$first_start + $first_ramp + $settle}]
+    set second_start $first_end
+    set second_end [expr {$second_start + $second_ramp + $settle}]
+    set tstop [expr {$second_end + 1.0}]
+    dict set times $prefix[expr {$count + 1}] [list $first_start $first_ramp]
+    dict set times $prefix[expr {$count + 2}] [list $second_start $second_ramp]
     return [dict create times $times tstop $tstop source $source settle $settle \
-        windows [dict create rise [list $rise_start $rise_end] fall [list $fall_start $fall_end]]]
+        windows [dict create $first [list $first_start $first_end] $second [list $second_start $second_end]]]
 }
 
 # Levels (0 or 1) at which a state's setting edges leave the cell's other
-# inputs: each source's edges alternate from low, so an odd count of them
-# leaves it high. A receiving cell held at these levels is in the state.
-proc receiver::held_levels {conventions pin state} {
-    set stimulus [flop_stimulus $conventions 5 $pin $state 20 1.0]
-    set own [expr {$pin eq "CLK" ? "c" : "d"}]
+# inputs: each source's edges alternate from its idle level (low for the
+# data, see deck::clock_level for the clock). A receiving cell held at these
+# levels is in the state.
+proc receiver::held_levels {conventions roles pin state} {
+    set stimulus [flop_stimulus $conventions $roles 5 $pin $state 20 1.0]
+    set clock [dict get $roles clock]
+    set data [dict get $roles data]
     set levels [dict create]
-    foreach {prefix other} {c CLK d D} {
-        if {$prefix ne $own} {
-            set count [llength [lsearch -all -glob [dict keys [dict get $stimulus times]] $prefix*]]
-            dict set levels $other [expr {$count % 2}]
+    foreach {prefix other} [list c $clock d $data] {
+        if {$other eq $pin} {
+            continue
         }
+        set count [llength [lsearch -all -glob [dict keys [dict get $stimulus times]] $prefix*]]
+        dict set levels $other [expr {$other eq $clock ? [deck::clock_level $roles $count] : $count % 2}]
     }
     return $levels
 }
@@ -96,7 +107,7 @@ proc receiver::point {context pin state slew factor tmax} {
     set skeleton [dict get $context skeleton]
     set fast [lindex [pin_slews $skeleton $pin] 0]
     set load [lindex [output_loads $skeleton] 0]
-    set stimulus [flop_stimulus $conventions $fast $pin $state $slew $factor]
+    set stimulus [flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {
@@ -289,7 +300,7 @@ proc receiver::characterise {context pin} {
     variable tmax
     set factor [corner_factor $context $pin]
     set points {}
-    foreach state [flop_states $pin] {
+    foreach state [flop_states [dict get $context roles] $pin] {
         foreach slew [pin_slews [dict get $context skeleton] $pin] {
             lappend points [point $context $pin $state $slew $factor $tmax]
         }
@@ -311,7 +322,7 @@ proc receiver::corner_factor {context pin} {
     set slew [lindex [lsort -real [pin_slews [dict get $context skeleton] $pin]] 0]
     set settling {}
     foreach probe_context [deck::probe_contexts $context] {
-        set probes [lmap state [flop_states $pin] {
+        set probes [lmap state [flop_states [dict get $context roles] $pin] {
             point $probe_context $pin $state $slew $deck::probe_factor $tmax
         }]
         set results [deck::run_points $probe_context $probes receiver::post \

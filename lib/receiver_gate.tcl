@@ -111,7 +111,7 @@ proc receiver_gate::run {context library_path pins unseen} {
         dict set grids $pin $grid
         # The pin's window factor at the corner, from the probes of its build
         set factor [spice::in_phase receiver {receiver::corner_factor $context $pin}]
-        foreach state [receiver::flop_states $pin] {
+        foreach state [receiver::flop_states [dict get $context roles] $pin] {
             foreach slew [dict get $slews $pin] {
                 lappend points [receiver_gate::point $context $pin $state $slew $factor $gate::tmax]
             }
@@ -122,7 +122,7 @@ proc receiver_gate::run {context library_path pins unseen} {
     set items {}
     foreach pin $pins {
         set by_state [dict create]
-        foreach state [receiver::flop_states $pin] {
+        foreach state [receiver::flop_states [dict get $context roles] $pin] {
             foreach slew [dict get $slews $pin] {
                 set id [format gate_%s_%s_s%g $pin $state $slew]
                 set entry [dict get $results $id]
@@ -215,7 +215,7 @@ proc receiver_gate::point {context pin state slew factor tmax} {
     set skeleton [dict get $context skeleton]
     set fast [lindex [receiver::pin_slews $skeleton $pin] 0]
     set load [lindex [receiver::output_loads $skeleton] 0]
-    set stimulus [receiver::flop_stimulus $conventions $fast $pin $state $slew $factor]
+    set stimulus [receiver::flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor]
     set section [deck::section $context pin_wave]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]

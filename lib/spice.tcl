@@ -54,17 +54,122 @@ namespace eval spice {
     variable stats [dict create runs 0 cached 0 cpu 0.0 simulated_ns 0.0 voided 0 timestep_too_small 0 rerun 0 phases {}]
     # The stage whose runs the statistics count under phases
     variable phase other
+    # Cell and corner that begin each progress line. Without a label no
+    # progress lines are printed.
+    variable label {}
+    # Open stages, outermost first
+    variable stages {}
+    # Each stage's points by level and id: pending, good or void
+    variable outcomes
+    array set outcomes {}
 }
 
-# Runs a script with its ngspice runs counted under the phase name
+# Runs a script with its ngspice runs counted under the phase name, and
+# prints the stage's progress lines
 proc spice::in_phase {name script} {
     variable phase
+    variable stages
+    variable outcomes
     set outer $phase
     set phase $name
+    lappend stages [dict create name $name started [clock milliseconds] shown 0 \
+        points 0 done 0 runs 0 voided 0]
+    set outcome ended
     try {
         uplevel 1 $script
+    } on error {message options} {
+        set outcome failed
+        return -options $options $message
     } finally {
         set phase $outer
+        set stage [lindex $stages end]
+        array unset outcomes [expr {[llength $stages] - 1}],*
+        set stages [lrange $stages 0 end-1]
+        if {[dict get $stage shown]} {
+            progress [stage_line $stage $outcome]
+        }
+    }
+}
+
+proc spice::progress {text} {
+    variable label
+    # A closed stdout must not stop the runs, so a failed write is dropped
+    if {$label ne ""} {
+        catch {
+            puts "$label: $text"
+            flush stdout
+        }
+    }
+}
+
+proc spice::stage_line {stage {outcome {}}} {
+    set seconds [expr {([clock milliseconds] - [dict get $stage started]) / 1000}]
+    set head [dict get $stage name]
+    if {$outcome ne ""} {
+        append head " $outcome,"
+    }
+    return [format "%s %d of %d points, %d runs, %d voided, %d s" $head \
+        [dict get $stage done] [dict get $stage points] [dict get $stage runs] \
+        [dict get $stage voided] $seconds]
+}
+
+# A batch's points join every open stage. A stage prints its started line
+# at its first batch, so a stage that runs no points prints nothing. A
+# point already seen in the stage is a rerun, which adds no point and
+# holds the point back from done until its entry comes.
+proc spice::stage_points {points} {
+    variable stages
+    variable outcomes
+    if {![llength $points]} {
+        return
+    }
+    for {set level 0} {$level < [llength $stages]} {incr level} {
+        set stage [lindex $stages $level]
+        if {![dict get $stage shown]} {
+            dict set stage shown 1
+            progress "[dict get $stage name] started"
+        }
+        foreach point $points {
+            set id [dict get $point id]
+            if {![info exists outcomes($level,$id)]} {
+                dict incr stage points
+            } elseif {$outcomes($level,$id) ne "pending"} {
+                dict incr stage done -1
+                if {$outcomes($level,$id) eq "void"} {
+                    dict incr stage voided -1
+                }
+            }
+            set outcomes($level,$id) pending
+        }
+        lset stages $level $stage
+    }
+}
+
+# Progress of the innermost stage, after a worker has finished
+proc spice::stage_progress {} {
+    variable stages
+    if {[llength $stages]} {
+        progress [stage_line [lindex $stages end]]
+    }
+}
+
+# A point's entry, from the cache or from a run, in every open stage
+proc spice::stage_result {id entry ran} {
+    variable stages
+    variable outcomes
+    set now [expr {[dict exists $entry void] ? "void" : "good"}]
+    for {set level 0} {$level < [llength $stages]} {incr level} {
+        set stage [lindex $stages $level]
+        switch -- $outcomes($level,$id) {
+            pending {dict incr stage done}
+            void {dict incr stage voided -1}
+        }
+        if {$now eq "void"} {
+            dict incr stage voided
+        }
+        set outcomes($level,$id) $now
+        dict incr stage runs $ran
+        lset stages $level $stage
     }
 }
 
@@ -367,6 +472,7 @@ proc spice::run_batch {build circuit points post files jobs} {
     variable cache_only
     set results [dict create]
     set missing {}
+    stage_points $points
     foreach point $points {
         set id [dict get $point id]
         set key [point_key $circuit $point $post $files]
@@ -374,6 +480,7 @@ proc spice::run_batch {build circuit points post files jobs} {
         if {$cached ne ""} {
             dict set results $id $cached
             dict incr stats cached
+            stage_result $id $cached 0
             continue
         }
         dict set point key $key
@@ -424,54 +531,67 @@ proc spice::run_batch {build circuit points post files jobs} {
     }
     variable pending $workers
     variable collected $pipes
-    while {$pending > 0} {
+
+    # Read each worker as it finishes, for the progress line
+    set entries [dict create]
+    while {[dict size $entries] < $workers} {
         vwait spice::pending
+        dict for {pipe info} $collected {
+            set w [dict get $info worker]
+            if {![dict exists $info status] || [dict exists $entries $w]} {
+                continue
+            }
+            set dir [dict get $info dir]
+            set handle [open [file join $dir ngspice.out]]
+            set output [read $handle]
+            close $handle
+            set parsed [classify $output]
+            set share [dict create]
+            foreach point [lindex $shares $w] {
+                set id [dict get $point id]
+                dict incr stats runs
+                dict set stats simulated_ns [expr {[dict get $stats simulated_ns] + [dict get $point sim_ns]}]
+                count_phase runs 1
+                count_phase simulated_ns [dict get $point sim_ns]
+                set wave [file join $dir w[string range [dict get $point key] 0 15].dat]
+                set keep 1
+                if {[dict get $info status] ne ""} {
+                    set entry [dict create void "ngspice [dict get $info status]"]
+                    set keep 0
+                } elseif {![dict exists $parsed $id]} {
+                    set entry [dict create void "no output for point $id"]
+                    set keep 0
+                } elseif {[dict get $parsed $id void] ne ""} {
+                    set entry [dict create void [dict get $parsed $id void]]
+                    set keep [expr {![dict exists $parsed {}]}]
+                } elseif {[catch {{*}$post $point [dict get $parsed $id values] $wave} value]} {
+                    set entry [dict create void $value]
+                } else {
+                    set entry [dict create result $value]
+                }
+                file delete $wave
+                if {$keep} {
+                    cache_put $build [dict get $point key] $entry
+                }
+                if {[dict exists $entry void]} {
+                    dict incr stats voided
+                    if {[string match -nocase "*timestep too small*" [dict get $entry void]]} {
+                        dict incr stats timestep_too_small
+                    }
+                }
+                dict set share $id $entry
+                stage_result $id $entry 1
+            }
+            dict set stats cpu [expr {[dict get $stats cpu] + [dict get $info cpu]}]
+            count_phase cpu [dict get $info cpu]
+            dict set entries $w $share
+            stage_progress
+        }
     }
 
-    set void_points {}
-    dict for {pipe info} $collected {
-        set w [dict get $info worker]
-        set dir [dict get $info dir]
-        set handle [open [file join $dir ngspice.out]]
-        set output [read $handle]
-        close $handle
-        set parsed [classify $output]
-        foreach point [lindex $shares $w] {
-            set id [dict get $point id]
-            dict incr stats runs
-            dict set stats simulated_ns [expr {[dict get $stats simulated_ns] + [dict get $point sim_ns]}]
-            count_phase runs 1
-            count_phase simulated_ns [dict get $point sim_ns]
-            set wave [file join $dir w[string range [dict get $point key] 0 15].dat]
-            set keep 1
-            if {[dict get $info status] ne ""} {
-                set entry [dict create void "ngspice [dict get $info status]"]
-                set keep 0
-            } elseif {![dict exists $parsed $id]} {
-                set entry [dict create void "no output for point $id"]
-                set keep 0
-            } elseif {[dict get $parsed $id void] ne ""} {
-                set entry [dict create void [dict get $parsed $id void]]
-                set keep [expr {![dict exists $parsed {}]}]
-            } elseif {[catch {{*}$post $point [dict get $parsed $id values] $wave} value]} {
-                set entry [dict create void $value]
-            } else {
-                set entry [dict create result $value]
-            }
-            file delete $wave
-            if {$keep} {
-                cache_put $build [dict get $point key] $entry
-            }
-            if {[dict exists $entry void]} {
-                dict incr stats voided
-                if {[string match -nocase "*timestep too small*" [dict get $entry void]]} {
-                    dict incr stats timestep_too_small
-                }
-            }
-            dict set results $id $entry
-        }
-        dict set stats cpu [expr {[dict get $stats cpu] + [dict get $info cpu]}]
-        count_phase cpu [dict get $info cpu]
+    # Results in the workers' order, whichever finished first
+    for {set w 0} {$w < $workers} {incr w} {
+        set results [dict merge $results [dict get $entries $w]]
     }
     return $results
 }

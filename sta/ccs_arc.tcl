@@ -1,18 +1,29 @@
-# Usage: CCS_ARC_LIBS="a.lib [b.lib ...]" sta -no_init -no_splash -exit sta/ccs_arc.tcl
+# Usage: CCS_ARC_LIBS="a.lib [b.lib ...]" CCS_ARC_VERILOG=design.v CCS_ARC_CLOCK_EDGE=rising|falling sta -no_init -no_splash -exit sta/ccs_arc.tcl
 
-set clock_slew 20
+# The clock's edges have their own slews, so that a lookup at the edge that
+# does not clock the flop misses OpenSTA's figure.
+set clock_slews {rise 20 fall 40}
 set data_slew 30
 set data_delay 100
 set output_load 5.76
 set pi_resistance 0.001
 
-set here [file dirname [file normalize [info script]]]
-set netlist [file normalize [file join $here .. tests cases ccs_arc.v]]
+foreach name {CCS_ARC_LIBS CCS_ARC_VERILOG CCS_ARC_CLOCK_EDGE} {
+    if {![info exists env($name)] || ![llength $env($name)]} {
+        error "$name is not set"
+    }
+}
+set netlist [file normalize $env(CCS_ARC_VERILOG)]
+if {![file isfile $netlist]} {
+    error "design $netlist does not exist"
+}
+if {$env(CCS_ARC_CLOCK_EDGE) ni {rising falling}} {
+    error "CCS_ARC_CLOCK_EDGE '$env(CCS_ARC_CLOCK_EDGE)' is neither rising nor falling"
+}
+set clock_edge [dict get {rising rise falling fall} $env(CCS_ARC_CLOCK_EDGE)]
+set clock_mark [dict get {rise ^ fall v} $clock_edge]
 
 # Libraries, one scene each
-if {![info exists env(CCS_ARC_LIBS)] || ![llength $env(CCS_ARC_LIBS)]} {
-    error "CCS_ARC_LIBS names no library"
-}
 set scenes [dict create]
 foreach path $env(CCS_ARC_LIBS) {
     if {![file isfile $path]} {
@@ -36,7 +47,9 @@ dict for {scene path} $scenes {
 # Constraints
 set_cmd_units -time ps -capacitance fF -resistance kOhm
 create_clock -name clk -period 1000 [get_ports clk]
-set_clock_transition $clock_slew [get_clocks clk]
+dict for {edge slew} $clock_slews {
+    set_clock_transition -$edge $slew [get_clocks clk]
+}
 set_input_transition $data_slew [get_ports d]
 set_input_delay $data_delay -clock clk [get_ports d]
 set_output_delay 0 -clock clk [get_ports qn]
@@ -50,6 +63,7 @@ set_delay_calculator ccs_ceff
 # segfaults sta 3.1.0 when asked before timing is updated, and it is a
 # maximum over all scenes anyway.
 proc arc_delay {scene edge} {
+    global clock_edge
     set ends [find_timing_paths -scenes $scene -${edge}_to [get_ports qn]]
     if {[llength $ends] != 1} {
         error "scene $scene: expected one $edge path to qn, found [llength $ends]"
@@ -65,6 +79,9 @@ proc arc_delay {scene edge} {
         report_checks -scenes $scene -${edge}_to [get_ports qn] -format json
     } finally {
         set json [sta::redirect_string_end]
+    }
+    if {![regexp {"source_clock_edge": "(\w+)"} $json -> launch] || $launch ne $clock_edge} {
+        error "scene $scene: the $edge path to qn is not launched by the $clock_edge edge of clk"
     }
     if {![regexp {"pin": "flop/CLK",[^\}]*"arrival": ([-+0-9.eE]+),} $json -> seconds]} {
         error "scene $scene: the $edge path to qn has no clock arrival at flop/CLK"
@@ -91,6 +108,7 @@ proc report_arc {scene load_model} {
 # The path end's margin is the check arc's own table lookup, in seconds
 # whatever the command units, with no clock or data arrival folded in.
 proc check_time {scene check edge} {
+    global clock_mark
     set delay [dict get {setup max hold min} $check]
     set ends [find_timing_paths -scenes $scene -path_delay $delay -${edge}_to [get_pins flop/D]]
     if {![llength $ends]} {
@@ -104,10 +122,13 @@ proc check_time {scene check edge} {
         || [get_full_name [$end pin]] ne "flop/D" || [$end end_transition] ne [dict get {rise ^ fall v} $edge]} {
         error "scene $scene: the $delay $edge path to flop/D does not end in a $edge $check check at flop/D"
     }
+    if {[[$end target_clk_edge] transition] ne $clock_mark} {
+        error "scene $scene: the $edge $check check at flop/D is not taken at the clock edge that clocks the flop"
+    }
     expr {[$end margin] * 1e12}
 }
 
-puts "clock_slew = $clock_slew"
+puts "clock_slew = [dict get $clock_slews $clock_edge]"
 puts "data_slew = $data_slew"
 puts "output_load = $output_load"
 

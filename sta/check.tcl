@@ -1,12 +1,14 @@
-# Usage: tclsh sta/check.tcl LIBERTY [LIBERTY ...]
+# Usage: tclsh sta/check.tcl -cells "CELL [CELL ...]" LIBERTY [LIBERTY ...]
 
 package require Tcl 8.6
 
 namespace eval sta_check {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 
-    # Test design of sta/ccs_arc.tcl
-    variable cell DFFHQNx1_ASAP7_75t_R
+    variable build [file join $root build sta ccs_arc]
+
+    # Test design of sta/ccs_arc.tcl, whose flop takes the cell under test
+    variable design [file join $root tests cases ccs_arc.v]
     variable related_pin CLK
     variable output_pin QN
     variable data_pin D
@@ -40,10 +42,28 @@ package require allcorner::timing
 
 # Running sta
 
-proc sta_check::run_sta {library} {
+# The test design with the cell in its flop, written under the build folder
+proc sta_check::write_design {cell} {
+    variable design
+    variable build
+    set handle [open $design]
+    set text [read $handle]
+    close $handle
+    if {[regsub -all -line {^(\s*)\S+(\s+flop\s*\()} $text "\\1$cell\\2" text] != 1} {
+        error "$design does not hold exactly one instance named flop"
+    }
+    file mkdir $build
+    set path [file join $build $cell.v]
+    kit::write_text $path $text
+    return $path
+}
+
+proc sta_check::run_sta {library cell} {
     variable root
     variable seconds
-    timing::run_sta [dict create CCS_ARC_LIBS [list $library]] $seconds [file join $root sta ccs_arc.tcl]
+    set environment [dict create CCS_ARC_LIBS [list $library] CCS_ARC_VERILOG [write_design $cell] \
+                         CCS_ARC_CLOCK_EDGE [clock_edge $library $cell]]
+    timing::run_sta $environment $seconds [file join $root sta ccs_arc.tcl]
 }
 
 # Reading what sta printed
@@ -53,6 +73,44 @@ proc sta_check::run_sta {library} {
 # fails, as does a Warning or Error line anywhere, inside a report too.
 proc sta_check::parse_output {text} {
     timing::parse_output $text {\S+ \S+ \S+}
+}
+
+# The cell in the library
+
+proc sta_check::cell_node {file cell} {
+    set library [kit::parse $file]
+    foreach node [kit::children $library group cell] {
+        if {[lindex $node 2] eq [list $cell]} {
+            return [table::cell $library $cell $file]
+        }
+    }
+    error "$file holds no cell $cell"
+}
+
+# Clock edge that clocks the flop, rising or falling, from its ff group.
+# The CLK to QN arc must be launched by the same edge.
+proc sta_check::clock_edge {file cell} {
+    variable related_pin
+    variable output_pin
+    set node [cell_node $file $cell]
+    set flop [table::group $node ff "cell $cell" $file]
+    set clocked_on [string map {" " ""} [kit::required $flop clocked_on "the ff group of $cell" $file]]
+    if {$clocked_on eq $related_pin} {
+        set edge rising
+    } elseif {$clocked_on eq "!$related_pin"} {
+        set edge falling
+    } else {
+        error "$file: $cell is clocked on '$clocked_on', not on $related_pin or !$related_pin"
+    }
+    set arcs [table::arcs [table::pin $node $output_pin $file] $file -related $related_pin]
+    if {[llength $arcs] != 1} {
+        error "$file: expected one timing arc from $related_pin to $output_pin in $cell, found [llength $arcs]"
+    }
+    set type [kit::required [lindex $arcs 0] timing_type "the $related_pin to $output_pin arc of $cell" $file]
+    if {$type ne "${edge}_edge"} {
+        error "$file: the $related_pin to $output_pin arc of $cell is $type, but its ff group is clocked on $clocked_on"
+    }
+    return $edge
 }
 
 # NLDM table of the library
@@ -71,37 +129,53 @@ proc sta_check::time_factor {library file} {
 }
 
 # Value of cell_rise or cell_fall at slew (ps) and load (fF), in ps
-proc sta_check::nldm_delay {file edge slew load} {
-    variable cell
+proc sta_check::nldm_delay {file cell edge slew load} {
     variable related_pin
     variable output_pin
     timing::table_delay $file $cell $related_pin $output_pin $edge $slew $load
 }
 
-# Timing groups on D of one check (setup or hold) from the rising CLK
-proc sta_check::constraint_arcs {file check} {
-    variable cell
+# Timing groups on D of one check type (setup_rising, hold_falling, ...)
+proc sta_check::constraint_arcs {file cell type} {
     variable related_pin
     variable data_pin
 
-    set pin_node [table::pin [table::cell [kit::parse $file] $cell $file] $data_pin $file]
-    table::arcs $pin_node $file -related $related_pin -type ${check}_rising
+    set pin_node [table::pin [cell_node $file $cell] $data_pin $file]
+    table::arcs $pin_node $file -related $related_pin -type $type
+}
+
+# Edges of D whose table the one arc of a check type carries: {rise fall},
+# one of them or none
+proc sta_check::constraint_edges {file cell type} {
+    variable related_pin
+    variable data_pin
+
+    set arcs [constraint_arcs $file $cell $type]
+    if {![llength $arcs]} {
+        return {}
+    }
+    if {[llength $arcs] != 1} {
+        error "$file: expected one $type arc from $related_pin to $data_pin in $cell, found [llength $arcs]"
+    }
+    lmap edge {rise fall} {
+        if {![llength [kit::children [lindex $arcs 0] group ${edge}_constraint]]} continue
+        set edge
+    }
 }
 
 # Value of rise_constraint or fall_constraint of a setup or hold arc at the
 # D and CLK slews (ps), in ps
-proc sta_check::constraint_time {file check edge data_slew clock_slew} {
-    variable cell
+proc sta_check::constraint_time {file cell type edge data_slew clock_slew} {
     variable related_pin
     variable data_pin
 
-    set arcs [constraint_arcs $file $check]
+    set arcs [constraint_arcs $file $cell $type]
     if {[llength $arcs] != 1} {
-        error "$file: expected one ${check}_rising arc from $related_pin to $data_pin in $cell, found [llength $arcs]"
+        error "$file: expected one $type arc from $related_pin to $data_pin in $cell, found [llength $arcs]"
     }
     set library [kit::parse $file]
     set time_factor [time_factor $library $file]
-    set where "${edge}_constraint of $cell ${check}_rising $related_pin to $data_pin"
+    set where "${edge}_constraint of $cell $type $related_pin to $data_pin"
     set table [table::read $library [table::group [lindex $arcs 0] ${edge}_constraint $where $file] $where $file]
     set point [dict create \
                    constrained_pin_transition [expr {$data_slew / double($time_factor)}] \
@@ -119,59 +193,80 @@ proc sta_check::figure {figures name} {
 
 # Setup and hold figures of one library against its tables
 #
+# A check sta times must have its table on D, and a table on D its check.
 # A library without tables on D must leave sta with no check at flop/D. We
 # return a line that says so, so the log shows which corners went unchecked.
-proc sta_check::check_constraints {library scene figures} {
-    variable cell
+proc sta_check::check_constraints {library cell scene figures} {
     variable constraint_tolerance
 
+    set clock_edge [clock_edge $library $cell]
     set data_slew [figure $figures data_slew]
     set clock_slew [figure $figures clock_slew]
-    set carried {}
+    set types {}
     set missing {}
     set parts {}
     foreach check {setup hold} {
+        set type ${check}_$clock_edge
+        lappend types $type
         set count [figure $figures $scene.${check}_checks]
-        if {![llength [constraint_arcs $library $check]]} {
-            foreach edge {rise fall} {
-                if {[dict exists $figures $scene.${check}_$edge]} {
-                    error "$cell has no ${check}_rising tables on D, yet sta printed $scene.${check}_$edge"
-                }
+        set edges [constraint_edges $library $cell $type]
+        foreach edge {rise fall} {
+            if {$edge in $edges || ![dict exists $figures $scene.${check}_$edge]} {
+                continue
             }
+            if {![llength $edges]} {
+                error "$cell has no $type tables on D, yet sta printed $scene.${check}_$edge"
+            }
+            error "$cell has no $type ${edge}_constraint on D, yet sta printed $scene.${check}_$edge"
+        }
+        if {![llength $edges]} {
             if {$count != 0} {
-                error "$cell has no ${check}_rising tables on D, yet sta found $count $check checks at flop/D"
+                error "$cell has no $type tables on D, yet sta found $count $check checks at flop/D"
             }
-            lappend missing $check
+            lappend missing "$type tables"
             continue
         }
-        lappend carried $check
-        if {$count != 2} {
-            error "sta found $count of the 2 $check checks at flop/D"
+        if {$count != [llength $edges]} {
+            error "sta found $count $check checks at flop/D, for the [llength $edges] $type tables on D of $cell"
         }
         foreach edge {rise fall} {
+            if {$edge ni $edges} {
+                lappend missing "$type ${edge}_constraint"
+                continue
+            }
             set value [figure $figures $scene.${check}_$edge]
-            set table [constraint_time $library $check $edge $data_slew $clock_slew]
+            set table [constraint_time $library $cell $type $edge $data_slew $clock_slew]
             if {abs($value - $table) > $constraint_tolerance} {
                 error [format "D %s %s time %.4f ps differs from the table %.4f ps by more than %g ps" \
                            $edge $check $value $table $constraint_tolerance]
             }
-            lappend parts [format "%s %s table %.3f sta %.4f" $check $edge $table $value]
+            lappend parts [format "%s %s table %.3f sta %.4f" $type $edge $table $value]
         }
     }
-    if {![llength $carried]} {
-        return "$scene carries no setup or hold tables on D of $cell, and sta times no check at flop/D"
+    if {![llength $parts]} {
+        return "$scene carries no [join $types { or }] tables on D of $cell, and sta times no check at flop/D"
     }
-    set summary "$scene at D $data_slew ps, CLK $clock_slew ps: [join $parts {; }]"
-    if {[llength $missing]} {
-        append summary "; no [lindex $missing 0] tables on D"
+    set summary "$scene $cell at D $data_slew ps, $clock_edge CLK $clock_slew ps: [join $parts {; }]"
+    foreach item $missing {
+        append summary "; no $item on D"
     }
     return $summary
 }
 
-# One library, a summary line for the CLK to QN arc and one for setup and hold
+# The clock edge and slew at flop/CLK of one report_checks path
+proc sta_check::report_clock {report key cell} {
+    set pattern [format {^\s+([-0-9.]+)\s+[-0-9.]+\s+[-0-9.]+ ([\^v]) flop/CLK \(%s\)$} $cell]
+    set found [regexp -all -inline -line $pattern $report]
+    if {[llength $found] != 3} {
+        error "report_checks for $key has no single flop/CLK line with its slew"
+    }
+    list [dict get {^ rising v falling} [lindex $found 2]] [lindex $found 1]
+}
 
-proc sta_check::check {library} {
-    variable cell
+# One cell in one library, a summary line for the CLK to QN arc and one for
+# setup and hold
+
+proc sta_check::check {library cell} {
     variable ceiling
     variable lumped_tolerance
     variable ccs_tolerance
@@ -180,7 +275,8 @@ proc sta_check::check {library} {
         error "library $library does not exist"
     }
     set scene [file rootname [file tail $library]]
-    lassign [parse_output [run_sta $library]] figures reports
+    set clock_edge [clock_edge $library $cell]
+    lassign [parse_output [run_sta $library $cell]] figures reports
 
     set expected [list clock_slew data_slew output_load ccs_route_rise ccs_route_fall ccs_failures \
                       $scene.setup_checks $scene.hold_checks]
@@ -222,10 +318,16 @@ proc sta_check::check {library} {
     }
 
     set slew [dict get $figures clock_slew]
+    dict for {key report} $reports {
+        lassign [report_clock $report $key $cell] edge report_slew
+        if {$edge ne $clock_edge || $report_slew != $slew} {
+            error "report_checks for $key launches QN at a $edge CLK of $report_slew ps, not at the $clock_edge CLK of $slew ps"
+        }
+    }
     set load [dict get $figures output_load]
-    set summary "$scene at $slew ps, $load fF:"
+    set summary "$scene $cell at $clock_edge CLK $slew ps, $load fF:"
     foreach edge {rise fall} {
-        set table [nldm_delay $library $edge $slew $load]
+        set table [nldm_delay $library $cell $edge $slew $load]
         set lumped [dict get $figures $scene.lumped_$edge]
         set ccs [dict get $figures $scene.ccs_$edge]
         foreach {name value} [list lumped $lumped ccs $ccs] {
@@ -245,22 +347,25 @@ proc sta_check::check {library} {
         append summary [format " %s NLDM %.3f lumped %.3f CCS %.3f (%+.3f %%);" \
                             $edge $table $lumped $ccs [expr {100 * $gap}]]
     }
-    list [string trimright $summary ";"] [check_constraints $library $scene $figures]
+    list [string trimright $summary ";"] [check_constraints $library $cell $scene $figures]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![llength $argv]} {
-        puts stderr "usage: tclsh sta/check.tcl LIBERTY \[LIBERTY ...\]"
+    set libraries [lassign $argv option cells]
+    if {$option ne "-cells" || ![llength $cells] || ![llength $libraries] || [string match -* [lindex $libraries 0]]} {
+        puts stderr "usage: tclsh sta/check.tcl -cells \"CELL \[CELL ...\]\" LIBERTY \[LIBERTY ...\]"
         exit 1
     }
     set failed 0
-    foreach library $argv {
-        if {[catch {sta_check::check $library} result]} {
-            puts "FAIL $library: $result"
-            set failed 1
-        } else {
-            foreach line $result {
-                puts "ok $line"
+    foreach library $libraries {
+        foreach cell $cells {
+            if {[catch {sta_check::check $library $cell} result]} {
+                puts "FAIL $library $cell: $result"
+                set failed 1
+            } else {
+                foreach line $result {
+                    puts "ok $line"
+                }
             }
         }
     }

@@ -1,10 +1,10 @@
-# Usage: tclsh sta/read_all.tcl [-cell CELL] [-build FOLDER] LIBERTY [LIBERTY ...]
+# Usage: tclsh sta/read_all.tcl -cell CELL [-build FOLDER] LIBERTY [LIBERTY ...]
 
 package require Tcl 8.6
 
 namespace eval read_all {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-    variable cell DFFHQNx1_ASAP7_75t_R
+    variable cell {}
     variable build [file join $root build sta]
     variable calculator ccs_ceff
 }
@@ -54,7 +54,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set read_all::[string range $option 1 end] $value
     }
     if {![llength $arguments] || [string match -* [lindex $arguments 0]] || $read_all::cell eq ""} {
-        puts stderr "usage: tclsh sta/read_all.tcl \[-cell CELL\] \[-build FOLDER\] LIBERTY \[LIBERTY ...\]"
+        puts stderr "usage: tclsh sta/read_all.tcl -cell CELL \[-build FOLDER\] LIBERTY \[LIBERTY ...\]"
         exit 1
     }
     set failed 0

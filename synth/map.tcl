@@ -1,10 +1,17 @@
-# Usage: [SYNTH_LIBERTY=merged.lib] [SYNTH_NETLIST=out.v] TMPDIR=/tmp yosys -c synth/map.tcl (needs FLOW_HOME)
+# Usage: [SYNTH_LIBERTY=merged.lib] [SYNTH_DESIGN=top.v] [SYNTH_NETLIST=out.v] TMPDIR=/tmp yosys -c synth/map.tcl (needs FLOW_HOME)
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-set design [file join $root tests cases counter4.v]
-set top counter4
 
 # Inputs
+set design [file join $root tests cases counter4.v]
+if {[info exists env(SYNTH_DESIGN)] && $env(SYNTH_DESIGN) ne ""} {
+    set design [file normalize $env(SYNTH_DESIGN)]
+}
+if {![file isfile $design]} {
+    error "design $design does not exist"
+}
+# The design's module is named after its file
+set top [file rootname [file tail $design]]
 set liberty [file join $root liberty allcorner_ccs_tt.lib]
 if {[info exists env(SYNTH_LIBERTY)] && $env(SYNTH_LIBERTY) ne ""} {
     set liberty [file normalize $env(SYNTH_LIBERTY)]

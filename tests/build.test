@@ -19,8 +19,7 @@ proc write_pending {name text} {
     return $path
 }
 
-set todo_rows "allcorner_ccs:todo:setup_hold:tt  setup and hold are not built at tt here
-allcorner_ccs:todo:min_pulse_width  next release
+set todo_rows "allcorner_ccs:todo:min_pulse_width  next release
 "
 
 test build-1.1 {pending rows and comments are read} -body {
@@ -41,13 +40,42 @@ test build-2.1 {DFFHQNx1: one driver arc and two constraint arcs are built, puls
         [lsort -unique [regexp -all -inline {allcorner_ccs:todo:[a-z_]+} [dict get $plan missing]]]
 } -result {{{QN 0}} {{D 0} {D 1}} 2 allcorner_ccs:todo:min_pulse_width}
 
-test build-2.2 {with the todo rows nothing is missing, and the corner's setup_hold row puts off setup and hold there only} -body {
+test build-2.2 {with the todo rows nothing is missing, and no pending row puts off setup and hold} -body {
     set skeleton [kit::skeleton [kit::liberty_path R] $cell]
-    set pending [build::pending [write_pending todo $todo_rows]]
+    set pending [build::pending [write_pending todo "${todo_rows}allcorner_ccs:todo:setup_hold:tt  an old row\n"]]
     list [dict get [build::plan $cell $skeleton $pending tt] missing] \
         [llength [dict get [build::plan $cell $skeleton $pending tt] constraint_arcs]] \
         [llength [dict get [build::plan $cell $skeleton $pending ss_hot] constraint_arcs]]
-} -result {{} 0 2}
+} -result {{} 2 2}
+
+test build-2.3 {the sample's leave-out items drop whole arcs, one table or every table, and nothing else} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] $cell]
+    set tables [constraint::plan $skeleton]
+    lmap items {{} setup_hold D/hold_rising D/setup_rising/fall_constraint {D/setup_rising/fall_constraint D/setup_rising}} {
+        set sample [build::leave_out $skeleton $tables $items]
+        list [llength [dict get $sample tables]] [dict get $sample left]
+    }
+} -result {{4 {}} {0 {D/hold_rising/fall_constraint D/hold_rising/rise_constraint D/setup_rising/fall_constraint D/setup_rising/rise_constraint}} {2 {D/hold_rising/fall_constraint D/hold_rising/rise_constraint}} {3 D/setup_rising/fall_constraint} {2 {D/setup_rising/fall_constraint D/setup_rising/rise_constraint}}}
+
+test build-2.4 {a leave-out item that is garbled or names no table of the cell fails} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] $cell]
+    set tables [constraint::plan $skeleton]
+    lmap item {D/ D/setup_falling CLK/setup_rising/rise_constraint D/setup_rising/rise_transition setup} {
+        catch {build::leave_out $skeleton $tables [list $item]} message
+        set message
+    }
+} -result {{leave-out item 'D/' is neither setup_hold, PIN/TYPE nor PIN/TYPE/TABLE} {leave-out item 'D/setup_falling' names no constraint table of DFFHQNx1_ASAP7_75t_R} {leave-out item 'CLK/setup_rising/rise_constraint' names no constraint table of DFFHQNx1_ASAP7_75t_R} {leave-out item 'D/setup_rising/rise_transition' names no constraint table of DFFHQNx1_ASAP7_75t_R} {leave-out item 'setup' is neither setup_hold, PIN/TYPE nor PIN/TYPE/TABLE}}
+
+# The release builds every cell whole: no make recipe of a release passes
+# the sample's list to the build
+test build-2.5 {a sample leave-out reaches the sample's build and no release build} -body {
+    set sample [exec make -n -C $repo sample RUN=test]
+    set release [exec make -n -C $repo release CORNERS=tt CELLS=DFFLQNx2_ASAP7_75t_R RUN=test]
+    list [regexp -all -- {-leave-out "D/setup_falling/fall_constraint D/hold_falling/rise_constraint"} $sample] \
+        [regexp -all -- {-leave-out "setup_hold"} $sample] \
+        [regexp -all -- {-leave-out} $release] [regexp -all {for cell in DFFLQNx2_ASAP7_75t_R; do} $release] \
+        [regexp -all {allcorner char \$cell tt -j} $release]
+} -result {1 2 0 1 1}
 
 # Synthetic driver and pin results, so the build's handling of a void point
 # can be shown without 77 ngspice runs. The real runs are judged by signoff.
@@ -116,14 +144,14 @@ proc with_fakes {void_point pending_text body} {
 
 test build-3.1 {every point good: the fragment is written} -body {
     with_fakes {} $todo_rows {
-        set summary [build::characterise $cell tt $scratch 1]
+        set summary [build::characterise $cell tt $scratch 1 pushout setup_hold]
     }
     list [file exists [dict get $summary fragment]] [dict exists $summary left_out]
 } -result {1 0}
 
 test build-3.2 {an unlisted void driver point fails the build and names the point and the row} -body {
     with_fakes s20c2.88 $todo_rows {
-        build::characterise $cell tt $scratch 1
+        build::characterise $cell tt $scratch 1 pushout setup_hold
     }
 } -returnCodes error -match glob -result "$cell at tt has 1 misses and no pending row allcorner:liberty:$cell/tt/present:*driver point slew 20 ps load 2.88 fF: Error: measure m_out_fall out of interval"
 
@@ -133,19 +161,19 @@ test build-3.3 {the failed build leaves no fragment behind} -body {
 
 test build-3.4 {a listed cell with a void point is left out, not written} -body {
     with_fakes s20c2.88 "$todo_rows\nallcorner:liberty:$cell/tt/present  a point misses\n" {
-        set summary [build::characterise $cell tt $scratch 1]
+        set summary [build::characterise $cell tt $scratch 1 pushout setup_hold]
     }
     list [dict get $summary left_out] [file exists [file join $scratch frag tt $cell.lib]]
 } -result {{{driver point slew 20 ps load 2.88 fF: Error: measure m_out_fall out of interval}} 0}
 
 test build-3.5 {a row for another corner does not cover the miss} -body {
     with_fakes s320c46.08 "$todo_rows\nallcorner:liberty:$cell/ss_hot/present  a point misses\n" {
-        build::characterise $cell tt $scratch 1
+        build::characterise $cell tt $scratch 1 pushout setup_hold
     }
 } -returnCodes error -match glob -result "*no pending row allcorner:liberty:$cell/tt/present*"
 
 test build-3.6 {an arc that is neither built nor pending stops the build} -body {
-    with_fakes {} "allcorner_ccs:todo:setup_hold:tt  not here\n" {
+    with_fakes {} "allcorner_ccs:todo:recovery  not here\n" {
         build::characterise $cell tt $scratch 1
     }
 } -returnCodes error -match glob -result "*CLK min_pulse_width from CLK (no pending row allcorner_ccs:todo:min_pulse_width)*"
@@ -153,7 +181,9 @@ test build-3.6 {an arc that is neither built nor pending stops the build} -body 
 # Synthetic constraint results: every point found but those listed
 proc fake::constraint {context criterion {tables {}}} {
     variable constraint_misses
-    set tables [constraint::plan [dict get $context skeleton]]
+    if {![llength $tables]} {
+        set tables [constraint::plan [dict get $context skeleton]]
+    }
     set written [dict create]
     set points [dict create]
     set misses {}
@@ -168,7 +198,9 @@ proc fake::constraint {context criterion {tables {}}} {
             table [constraint::table_label $table]]
         dict set checks [dict get $table key] [dict create points 4 disagree {} tmax 1.0]
     }
-    dict set checks D/1/fall_constraint [dict create points 4 disagree {{one run}} tmax 0.5]
+    if {[dict exists $checks D/1/fall_constraint]} {
+        dict set checks D/1/fall_constraint [dict create points 4 disagree {{one run}} tmax 0.5]
+    }
     foreach {arc miss} $constraint_misses {
         dict lappend misses $arc $miss
     }
@@ -201,7 +233,7 @@ test build-3.9 {the build and the fragment header name the written vector whose 
     # large again and negative on the falling edge; the 2.88 and 11.52 fF
     # points are not written
     with_fakes {} $todo_rows {
-        set summary [build::characterise $cell tt $scratch 1]
+        set summary [build::characterise $cell tt $scratch 1 pushout setup_hold]
     }
     set worst [dict get $summary worst_slew]
     list [format %.6f [dict get $worst error]] [dict remove $worst error] \
@@ -266,7 +298,7 @@ test build-4.1 {merge fails for a cell with no fragment and no row, and passes o
 
 test build-4.3 {a merged library names the run that made it} -body {
     with_fakes {} $todo_rows {
-        build::characterise $cell tt $scratch 1
+        build::characterise $cell tt $scratch 1 pushout setup_hold
         set path [build::merge tt [list $cell] $scratch "make lib at commit abc1234"]
     }
     set handle [open $path]
@@ -324,19 +356,48 @@ proc with_gate_fakes {pending_text body} {
     return -options $options $result
 }
 
-test build-4.4 {the setup and hold gate runs every listed pair, and a corner's or an arc's row puts it off with a note} -body {
+test build-4.4 {the setup and hold gate runs every listed pair, and an arc's row puts it off with a note} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]
     set results {}
-    foreach rows [list $pulse_row "${pulse_row}allcorner_ccs:todo:setup_hold:tt  not here\n" \
-            "${pulse_row}allcorner_ccs:arc:$cell/tt/D/setup_rising  misses\n"] {
+    foreach rows [list $pulse_row "${pulse_row}allcorner_ccs:arc:$cell/tt/D/setup_rising  misses\n"] {
         with_gate_fakes $rows {
             set gate [build::unseen tt [list $cell] $scratch 1 $library test]
         }
         lappend results [dict get $gate items] [llength [dict get $gate reports]] [dict get $gate notes]
     }
     set results
-} -result [list 17 4 {} 1 3 [list "setup and hold gate not run for $cell at tt: pending row allcorner_ccs:todo:setup_hold:tt"] \
-    9 4 [list "setup and hold gate not run on setup_rising of D of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising"]]
+} -result [list 17 4 {} 9 4 [list "setup and hold gate not run on D setup_rising rise_constraint of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising" \
+    "setup and hold gate not run on D setup_rising fall_constraint of $cell at tt: pending row allcorner_ccs:arc:$cell/tt/D/setup_rising"]]
+
+test build-4.7 {tables the sample's list leaves out are written nowhere and named in the header; the gate skips them with a note and fails on a table missing without one} -body {
+    with_constraint_fake {} {
+        with_fakes {} $pulse_row {
+            set summary [build::characterise $cell tt $scratch 1 pushout {D/setup_rising/fall_constraint D/hold_rising}]
+            set library [build::merge tt [list $cell] $scratch]
+        }
+    }
+    set text [read_text [dict get $summary fragment]]
+    with_gate_fakes $pulse_row {
+        set gate [build::unseen tt [list $cell] $scratch 1 $library test]
+    }
+    # The same library with the note's line cut: the missing tables are then unexplained
+    set cut [file join $scratch cut.lib]
+    set handle [open $cut w]
+    puts -nonewline $handle [regsub -line {^.*left out by the CI sample's list.*$} [read_text $library] ""]
+    close $handle
+    with_gate_fakes $pulse_row {
+        set failed [catch {build::unseen tt [list $cell] $scratch 1 $cut test} message]
+    }
+    list [regexp -all {timing_type : setup_rising;} $text] [regexp -all {timing_type : hold_rising;} $text] \
+        [regexp -all {_constraint \(} $text] [regexp -inline {left out by the CI sample's list: [^\n]+} $text] \
+        [dict get $summary sample_left_out] [dict get $gate items] [llength [dict get $gate notes]] \
+        [lindex [dict get $gate notes] 0] $failed $message
+} -cleanup {
+    file delete [file join $scratch frag tt $cell.lib]
+} -result [list 1 0 1 {{left out by the CI sample's list: D/hold_rising/fall_constraint, D/hold_rising/rise_constraint, D/setup_rising/fall_constraint}} \
+    {D/hold_rising/fall_constraint D/hold_rising/rise_constraint D/setup_rising/fall_constraint} 5 3 \
+    "setup and hold gate not run on D setup_rising fall_constraint of $cell at tt: left out by the CI sample's list" \
+    1 "cut.lib has no setup_rising fall_constraint of $cell D, and neither the cell's note nor a pending row leaves it out"]
 
 test build-4.6 {the playback gate runs after the receiver gate, on playback::run unless told otherwise, and a playback command that does not exist fails it before any run} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]

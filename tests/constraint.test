@@ -271,9 +271,19 @@ test constraint-5.2 {QN of DFFHQNx1 shows the stored D inverted; a garbled next_
     dict set garbled state [list [dict create type ff names {IQN IQNN} attrs {clocked_on CLK next_state {D&SE}}]]
     list [capture::output $skeleton] \
         [catch {capture::output $garbled} message] $message \
-        [catch {constraint::table_roles setup_falling rise_constraint} message] $message \
+        [catch {constraint::table_roles recovery_rising rise_constraint} message] $message \
         [catch {constraint::table_roles setup_rising rise_transition} message] $message
-} -result {{QN 1} 1 {constraint: next_state D&SE is not handled} 1 {constraint: setup_falling is not a setup or hold arc to a rising clock} 1 {constraint: rise_transition is not a rise or fall constraint table}}
+} -result {{QN 1} 1 {kit: next_state 'D&SE' of DFFHQNx1_ASAP7_75t_R is not one pin or its negation} 1 {constraint: recovery_rising is not a setup or hold arc} 1 {constraint: rise_transition is not a rise or fall constraint table}}
+
+test constraint-5.4 {DFFLQNx2's tables are setup_falling and hold_falling; an arc to the edge its clocked_on does not capture on fails} -body {
+    set falling [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]
+    set swapped $skeleton
+    set flop [lindex [dict get $skeleton state] 0]
+    dict set flop attrs clocked_on !CLK
+    dict set swapped state [list $flop]
+    list [lsort -unique [lmap table [constraint::plan $falling] {dict get $table type}]] \
+        [catch {constraint::plan $swapped} message] $message
+} -result {{hold_falling setup_falling} 1 {constraint: hold_rising arc of D, but DFFHQNx1_ASAP7_75t_R captures on the fall edge of its clock}}
 
 test constraint-5.3 {the constraint load is the smallest of the kit index: 0.72 fF on DFFHQNx1, 1.44 fF on DFFLQNx2} -body {
     list [capture::load $skeleton] [capture::load [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]]
@@ -374,7 +384,7 @@ proc write_wave {path rows} {
 }
 
 test constraint-6.1 {crossings and levels are read from the waveform, and a missing clock crossing voids} -body {
-    set capture {clock_start 100.0 clock_ramp 10.0 data_start 80.0 data_ramp 10.0 data_edge rise read 79.0 window_end 200.0}
+    set capture {clock_start 100.0 clock_ramp 10.0 clock_edge rise data_start 80.0 data_ramp 10.0 data_edge rise read 79.0 window_end 200.0}
     set point [dict create vdd 0.7 captures [list $capture]]
     set rows {}
     foreach {t clock data output} {0 0 0 0.7 79 0 0 0.7 80 0 0 0.7 90 0 0.7 0.7 100 0 0.7 0.7 110 0.7 0.7 0.7
@@ -390,8 +400,22 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
         } else {
             format %.2f $value
         }
-    }] [catch {capture::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message
-} -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
+    }] [catch {capture::post $point {} [write_wave [file join $scratch flat.dat] $flat]} message] $message \
+        [catch {capture::post [dict replace $point captures [list [dict replace $capture clock_edge fall]]] {} \
+            [write_wave [file join $scratch wave.dat] $rows]} message] $message
+} -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
+
+test constraint-6.2 {a falling clock is read on its falling crossing} -body {
+    set capture {clock_start 100.0 clock_ramp 10.0 clock_edge fall data_start 80.0 data_ramp 10.0 data_edge rise read 79.0 window_end 200.0}
+    set point [dict create vdd 0.7 captures [list $capture]]
+    set rows {}
+    foreach {t clock data output} {0 0.7 0 0.7 79 0.7 0 0.7 80 0.7 0 0.7 90 0.7 0.7 0.7 100 0.7 0.7 0.7 110 0 0.7 0.7
+            140 0 0.7 0.7 150 0 0.7 0.1 160 0 0.7 0.0 210 0 0.7 0.0} {
+        lappend rows [list [expr {$t * 1e-12}] $clock $data $output]
+    }
+    set result [lindex [capture::post $point {} [write_wave [file join $scratch falling.dat] $rows]] 0]
+    list [format %.2f [dict get $result clock]] [format %.2f [dict get $result fall]]
+} -result {105.00 145.83}
 
 # Shared references, row flatness and the second simulation, on stubbed
 # runs: every run's outcome is a function of its point, so no ngspice runs

@@ -200,7 +200,7 @@ proc capture_wave {path} {
 
 set capture_point [dict create vdd 0.7 \
     specs {{kind setup edge rise constrained 20 related 20 offset 10.0}} \
-    captures {{clock_start 1000.0 clock_ramp 25.0 data_start 990.0 data_ramp 25.0 read 900.0 window_end 1200.0}}]
+    captures {{clock_start 1000.0 clock_ramp 25.0 clock_edge rise data_start 990.0 data_ramp 25.0 read 900.0 window_end 1200.0}}]
 
 test constraint_gate-4.8 {the gate's own reading of a synthetic capture waveform, its reference delay and the window factor the sweep takes} -body {
     set wave [file join $scratch capture.dat]
@@ -327,7 +327,7 @@ proc both_references {inverted point values wave} {
 test constraint_gate-7.1 {DFFHQNx1 setup rise at D 20 ps, CLK 20 ps, tt: the gate's reference delay agrees with the product's within 0.05 ps, 20 ps passes and -20 ps fails} -body {
     set context [build::context DFFHQNx1_ASAP7_75t_R tt $scratch 2]
     set table {kind setup edge rise index_1 20 index_2 20}
-    set offset [lindex [capture::reference_offsets [dict get $context conventions] 20 20 rise] 0]
+    set offset [lindex [capture::reference_offsets [dict get $context conventions] rise 20 20 rise] 0]
     set point [capture::point $context reference [list [constraint::spec $table 0 0 $offset]] 1.0 0.5]
     lassign [dict get [deck::run_points $context [list $point] [list both_references 1] \
         [list capture::remake $context]] reference result] product gate

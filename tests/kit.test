@@ -531,6 +531,53 @@ test kit-5.7 {write_build of a cell absent from the kit fails} -body {
     kit::write_build NOCELLx1_ASAP7_75t_R [file join $scratch build_nocell]
 } -returnCodes error -match glob -result {*NOCELLx1_ASAP7_75t_R*asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib}
 
+# Roles of a flop
+
+proc kittest::with_flop {skeleton attribute value} {
+    set flop [lindex [dict get $skeleton state] 0]
+    if {$value eq ""} {
+        dict unset flop attrs $attribute
+    } else {
+        dict set flop attrs $attribute $value
+    }
+    dict set skeleton state [list $flop]
+    return $skeleton
+}
+
+test kit-20.1 {roles from the kit: DFFLQNx2 captures on the falling clock edge, DFFHQNx1 and DFFHQNx3 on the rising; each QN shows the captured D inverted} -body {
+    set file [kit::liberty_path R]
+    lmap cell {DFFLQNx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
+        kit::flop_roles [kit::skeleton $file $cell]
+    }
+} -result {{clock CLK edge fall data D output QN inverted 1} {clock CLK edge rise data D output QN inverted 1} {clock CLK edge rise data D output QN inverted 1}}
+
+test kit-20.2 {the output's sense follows next_state and the function: each negation flips it} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] DFFLQNx2_ASAP7_75t_R]
+    set plain [kittest::with_flop $skeleton next_state D]
+    set complement $plain
+    dict set complement pins QN function IQNN
+    set negated $plain
+    dict set negated pins QN function !IQN
+    lmap case [list $plain $complement $negated] {dict get [kit::flop_roles $case] inverted}
+} -result {0 1 1}
+
+test kit-20.3 {a missing, garbled or two-pin clocked_on, or one naming an output, fails} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] DFFLQNx2_ASAP7_75t_R]
+    lmap value {{} {!CLK & D} {CLK D} QN !NOPIN} {
+        catch {kit::flop_roles [kittest::with_flop $skeleton clocked_on $value]} message
+        set message
+    }
+} -result {{kit: the ff group of DFFLQNx2_ASAP7_75t_R has no clocked_on} {kit: clocked_on '!CLK & D' of DFFLQNx2_ASAP7_75t_R is not one pin or its negation} {kit: clocked_on 'CLK D' of DFFLQNx2_ASAP7_75t_R is not one pin or its negation} {kit: clocked_on 'QN' of DFFLQNx2_ASAP7_75t_R names QN, which is not an input pin} {kit: clocked_on '!NOPIN' of DFFLQNx2_ASAP7_75t_R names NOPIN, which is not an input pin}}
+
+test kit-20.4 {a cell without one ff group, or whose output names no state variable, fails} -body {
+    set skeleton [kit::skeleton [kit::liberty_path R] DFFLQNx2_ASAP7_75t_R]
+    set none $skeleton
+    dict set none state {}
+    set stray $skeleton
+    dict set stray pins QN function D
+    list [catch {kit::flop_roles $none} message] $message [catch {kit::flop_roles $stray} message] $message
+} -result {1 {kit: DFFLQNx2_ASAP7_75t_R has 0 ff groups, not one} 1 {kit: function 'D' of QN of DFFLQNx2_ASAP7_75t_R names neither IQN nor IQNN}}
+
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}
 cleanupTests

@@ -56,7 +56,7 @@ test path-1.2 {a missing, garbled or doubled case list fails: no file, no cell, 
         lappend results [catch {path_gate::cases $cell $path} message] $message
     }
     set results
-} -result {1 1 1 {cell name 'nokit' has no base name} 1 {path case list cases.tcl has no cases for DFFHQNx1} 1 {path case list cases.tcl: case 'slew 20 net {kind lumped c 3}' of DFFHQNx1 is a lumped net, which has no resistance} 1 {path case list cases.tcl: case 'slew 20 net {kind line r 1 c 10 sections 0}' of DFFHQNx1: sections '0' of the line net is not a positive number} 1 {path case list cases.tcl: slew '-1' of DFFHQNx1 is not a positive number} 1 {path case list cases.tcl: capture_load 'none' of DFFHQNx1 is not a positive number} 1 {path case list cases.tcl: case 'slew 20 net {kind pi cnear 1 r 1 cfar 1} edge rise' of DFFHQNx1 is not {slew S net NET}} 1 {path case list cases.tcl: case 'slew 20 net {kind pi cnear 1 r 1 cfar 1}' of DFFHQNx1 is listed twice} 1 {path case list cases.tcl: the entry of DFFHQNx1 is not {capture_load L cases C ?wire_misses M?}} 1 {path case list cases.tcl has no cases for DFFHQNx1} 1 {path case list cases.tcl has no cases for DFFHQNx1}}
+} -result {1 1 1 {cell name 'nokit' has no base name} 1 {path case list cases.tcl has no cases for DFFHQNx1} 1 {path case list cases.tcl: case 'slew 20 net {kind lumped c 3}' of DFFHQNx1 is a lumped net, which has no resistance} 1 {path case list cases.tcl: case 'slew 20 net {kind line r 1 c 10 sections 0}' of DFFHQNx1: sections '0' of the line net is not a positive number} 1 {path case list cases.tcl: slew '-1' of DFFHQNx1 is not a positive number} 1 {path case list cases.tcl: capture_load 'none' of DFFHQNx1 is not a positive number} 1 {path case list cases.tcl: case 'slew 20 net {kind pi cnear 1 r 1 cfar 1} edge rise' of DFFHQNx1 is not {slew S net NET}} 1 {path case list cases.tcl: case 'slew 20 net {kind pi cnear 1 r 1 cfar 1}' of DFFHQNx1 is listed twice} 1 {path case list cases.tcl: the entry of DFFHQNx1 is not {capture_load L cases C ?wire_misses M?}} 1 {path case list cases.tcl has no cases for DFFHQNx1} 1 {path case list cases.tcl sets no dict of cases}}
 
 test path-1.3 {the clock and data pins of the flop come from its skeleton; a skeleton with two data inputs or no clock fails} -body {
     set wide $skeleton
@@ -78,7 +78,7 @@ test path-1.4 {the kit's library is compared at its own card, supply and tempera
 set circuit_text "* deck\nxdut VSS VDD CLK D QN @cell@\nvq QN QL 0\ncl QL 0 {cload}\n.tran 0.01p {tstop} 0 {tmax} uic\n"
 
 test path-2.1 {the path's capturing flop takes the launching clock node in its clock port, with no source of its own} -body {
-    set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
+    set context [dict create cell $cell skeleton $skeleton roles [kit::flop_roles $skeleton] build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
     set lines [split [dict get [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D {CLK CLK}] circuit] \n]
     list [lrange $lines 3 6] [llength [lsearch -all -glob $lines vrx*]]

@@ -71,7 +71,7 @@ test gate-2.1 {the receiver's ports come from the netlist's .subckt line, contin
 } -result {{VSS VDD CLK D QN} 1 {netlist has 0 .subckt lines of X instead of 1} 1 {netlist has 2 .subckt lines of X instead of 1}}
 
 test gate-2.2 {the load capacitor becomes the net and the receiver, its ports in the netlist's order with the clock held at 0} -body {
-    set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
+    set context [dict create cell $cell skeleton $skeleton roles [kit::flop_roles $skeleton] build $scratch circuit $circuit_text]
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell D VDD QN VSS CLK\n.ends\n"
     set lumped [playback_gate::circuit $context {kind lumped c 2} D {CLK low}]
     set pi [playback_gate::circuit $context {kind pi cnear 1 r 0.5 cfar 3} D {CLK low}]
@@ -81,7 +81,7 @@ test gate-2.2 {the load capacitor becomes the net and the receiver, its ports in
 
 test gate-2.3 {a deck without its load line or with two, a receiver pin the cell lacks, or another input on the receiver, fails} -body {
     write_text [file join $scratch netlist $cell.sp] ".subckt $cell VSS VDD CLK D QN\n.ends\n"
-    set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text]
+    set context [dict create cell $cell skeleton $skeleton roles [kit::flop_roles $skeleton] build $scratch circuit $circuit_text]
     set results {}
     foreach text [list [string map {cl cx} $circuit_text] "$circuit_text cl QL 0 {cload}\n"] {
         lappend results [catch {playback_gate::circuit [dict replace $context circuit $text] {kind lumped c 2} D {CLK low}} message] $message
@@ -133,7 +133,7 @@ test gate-3.3 {a receiver that crosses before the clock, or a slew of the wrong 
 
 # Replay of a playback current in ngspice: hand checks
 
-set replay_context [dict create build $scratch jobs 2 conventions $conventions corner {vdd 0.7}]
+set replay_context [dict create build $scratch jobs 2 conventions $conventions corner {vdd 0.7} roles {clock CLK edge rise data D output QN inverted 1}]
 
 # A current of amps mA held from the first point at -10 ps to 400 ps
 proc held_current {amps} {
@@ -499,7 +499,7 @@ proc with_run_fakes {body} {
 }
 
 test gate-8.1 {the gate: 22 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
-    set context [dict create cell $cell conventions $conventions]
+    set context [dict create cell $cell conventions $conventions roles {clock CLK edge rise data D output QN inverted 1}]
     with_run_fakes {
         set items [playback_gate::run $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
             [unseen_cases] fake_playback D]
@@ -538,7 +538,7 @@ test gate-10.1 {the receiver states the library records for every input pin, and
 } -result {{CLK {rise stored_0 fall stored_0} D {rise clk_low fall clk_low}} 1 {states_none.lib records no receiver state of DFFHQNx1_ASAP7_75t_R} 1 {states_garbled.lib: garbled receiver state of DFFHQNx1_ASAP7_75t_R: receiver state of D: rise clk_low; fall clk_low (the larger total charge) */} 1 {no cell DFFHQNx2_ASAP7_75t_R in allcorner_ccs_tt.lib}}
 
 test gate-10.2 {the receiving cell is held in the recorded state of the pin it receives on, edge by edge, with its other inputs where that state's setting edges leave them} -body {
-    set context [dict create cell $cell skeleton $skeleton build $scratch circuit $circuit_text conventions $conventions]
+    set context [dict create cell $cell skeleton $skeleton roles [kit::flop_roles $skeleton] build $scratch circuit $circuit_text conventions $conventions]
     set copy [write_text [file join $scratch states_mixed.lib] [string map \
         {{receiver state of D: rise clk_low} {receiver state of D: rise clk_high}
          {receiver state of CLK: rise stored_0, fall stored_0} {receiver state of CLK: rise stored_1, fall stored_0}} \

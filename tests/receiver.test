@@ -37,7 +37,7 @@ test receiver-1.3 {a void run or no runs fail} -body {
 } -result {1 {pin run run0 has no result: timestep too small} 1 {no rise capacitance runs}}
 
 test receiver-1.4 {an input without states fails} -body {
-    receiver::flop_states SE
+    receiver::flop_states {clock CLK data D} SE
 } -returnCodes error -result {no input states for pin SE}
 
 # C1 and C2 from a recorded run: a synthetic 1 fF pin (tests/cases/pin_wave.tcl)
@@ -162,8 +162,10 @@ set conventions [kit::conventions $liberty]
 set skeleton [kit::skeleton $liberty DFFHQNx1_ASAP7_75t_R]
 set corner [corner::get tt [dict get $conventions nom_voltage]]
 set template [deck::parse [deck::read_file [file join $repo tests cases decks linear_cap.sp]]]
-set context [dict create cell linear_cap corner $corner conventions $conventions skeleton $skeleton \
-    build $scratch jobs 2 template $template files {} \
+# The context keeps the flop's name, skeleton and roles, so the pins, grids
+# and the reference of the window factor are those of DFFHQNx1_ASAP7_75t_R
+set context [dict create cell DFFHQNx1_ASAP7_75t_R corner $corner conventions $conventions skeleton $skeleton \
+    roles [kit::flop_roles $skeleton] build $scratch jobs 2 template $template files {} \
     circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
         temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
 
@@ -206,7 +208,7 @@ test receiver-5.3 {a pin window sized from the probes, just past the limit on ei
     # The slowest edge settles 1 % sooner or later than at the reference
     lmap measured {{rise 29.7 fall 20.0} {rise 30.3 fall 20.0}} {
         set factor [deck::window_factor {rise 30.0 fall 20.0} $measured]
-        dict get [receiver::flop_stimulus $conventions 5 D clk_low 20 $factor] settle
+        dict get [receiver::flop_stimulus $conventions [dict get $context roles] 5 D clk_low 20 $factor] settle
     }
 } -result {100.0 101.0}
 
@@ -227,10 +229,26 @@ test receiver-5.5 {a probe without a result fails the pin} -setup {
 } -returnCodes error -result {probe D_clk_low_s5 at tt has no result: unsettled: pin ends the rise window at 0.6 V}
 
 file delete -force $scratch
-test receiver-9.1 {the levels a state's setting edges leave the other input at, for both pins of a flop; an unknown state fails} -body {
-    list [receiver::held_levels $conventions D clk_low] [receiver::held_levels $conventions D clk_high] \
-        [receiver::held_levels $conventions CLK stored_0] [receiver::held_levels $conventions CLK stored_1] \
-        [catch {receiver::held_levels $conventions D stored_0} message] $message
-} -result {{CLK 0} {CLK 1} {D 0} {D 1} 1 {no stimulus for pin D in state stored_0}}
+set rising [kit::flop_roles $skeleton]
+set falling [kit::flop_roles [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]]
+
+test receiver-9.1 {the levels a state's setting edges leave the other input at, for both pins of a rising and a falling-edge flop; an unknown state fails} -body {
+    lmap roles [list $rising $falling] {
+        list [receiver::held_levels $conventions $roles D clk_low] [receiver::held_levels $conventions $roles D clk_high] \
+            [receiver::held_levels $conventions $roles CLK stored_0] [receiver::held_levels $conventions $roles CLK stored_1] \
+            [catch {receiver::held_levels $conventions $roles D stored_0} message] $message
+    }
+} -result [lrepeat 2 {{CLK 0} {CLK 1} {D 0} {D 1} 1 {no stimulus for pin D in state stored_0}}]
+
+# The clock of a falling-edge flop idles high, so one edge leaves it low
+# and its first measured ramp after an even count of edges falls
+test receiver-9.2 {state-setting clock edges and the measured ramps' directions of a rising and a falling-edge flop} -body {
+    lmap roles [list $rising $falling] {
+        list [lmap state {clk_low clk_high} {
+            llength [lsearch -all -glob [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D $state 20 1.0] times]] c*]
+        }] [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 CLK stored_0 20 1.0] windows]] \
+            [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D clk_low 20 1.0] windows]]
+    }
+} -result {{{2 1} {rise fall} {rise fall}} {{1 2} {fall rise} {rise fall}}}
 
 cleanupTests

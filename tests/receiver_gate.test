@@ -184,7 +184,7 @@ test receiver_gate-6.2 {a pin without the group, a missing table or a short row 
 # place of the cell give C1 = C2 = 1 fF within 1 %
 set template [deck::parse [deck::read_file [file join $repo tests cases decks linear_cap.sp]]]
 set linear [dict create cell linear_cap corner $corner conventions $conventions skeleton $skeleton \
-    build $scratch jobs 2 template $template files {} \
+    roles [kit::flop_roles $skeleton] build $scratch jobs 2 template $template files {} \
     circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
         temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
 

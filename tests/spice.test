@@ -248,22 +248,24 @@ proc moved {keys} {
 
 set base_keys [post_keys [lib_copy base]]
 
-test spice-6.1 {a change to the writer, the build, the grid, the search and judge, the playback, the readers, the gates or their shared file keeps every key; the gates' runs move only the gate's} -body {
+test spice-6.1 {a change to the writer, the build, the grid, the search and judge, the playback, the gates or their shared file keeps every key; the gates' runs move only the gate's} -body {
     set rows {}
-    foreach file {liberty.tcl build.tcl grid.tcl constraint.tcl playback.tcl table.tcl kit.tcl gate.tcl receiver_gate.tcl
+    foreach file {liberty.tcl build.tcl grid.tcl constraint.tcl playback.tcl gate.tcl receiver_gate.tcl
             constraint_gate.tcl playback_gate.tcl path_gate.tcl rc_comparison.tcl gate_runs.tcl} {
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} constraint.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 0} table.tcl {0 0 0 0 0} kit.tcl {0 0 0 0 0} gate.tcl {0 0 0 0 0} receiver_gate.tcl {0 0 0 0 0} constraint_gate.tcl {0 0 0 0 0} playback_gate.tcl {0 0 0 0 0} path_gate.tcl {0 0 0 0 0} rc_comparison.tcl {0 0 0 0 0} gate_runs.tcl {0 0 0 0 1}}
+} -result {liberty.tcl {0 0 0 0 0} build.tcl {0 0 0 0 0} grid.tcl {0 0 0 0 0} constraint.tcl {0 0 0 0 0} playback.tcl {0 0 0 0 0} gate.tcl {0 0 0 0 0} receiver_gate.tcl {0 0 0 0 0} constraint_gate.tcl {0 0 0 0 0} playback_gate.tcl {0 0 0 0 0} path_gate.tcl {0 0 0 0 0} rc_comparison.tcl {0 0 0 0 0} gate_runs.tcl {0 0 0 0 1}}
 
+# The kit's reader is in every key, because each deck's clock levels come
+# from the cell's clocked_on
 test spice-6.2 {a change to a measurement package moves the keys of its posts and of every post that requires it} -body {
     set rows {}
-    foreach file {driver.tcl numeric.tcl vector.tcl receiver.tcl capture.tcl deck.tcl spice.tcl corner.tcl netlist.tcl} {
+    foreach file {driver.tcl numeric.tcl vector.tcl receiver.tcl capture.tcl deck.tcl spice.tcl corner.tcl netlist.tcl kit.tcl table.tcl} {
         lappend rows $file [moved [post_keys [lib_copy [file rootname $file] $file]]]
     }
     set rows
-} -result {driver.tcl {1 0 0 0 0} numeric.tcl {1 0 0 0 0} vector.tcl {1 0 0 0 0} receiver.tcl {0 1 1 1 1} capture.tcl {0 0 1 1 0} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1}}
+} -result {driver.tcl {1 0 0 0 0} numeric.tcl {1 0 0 0 0} vector.tcl {1 0 0 0 0} receiver.tcl {0 1 1 1 1} capture.tcl {0 0 1 1 0} deck.tcl {1 1 1 1 1} spice.tcl {1 1 1 1 1} corner.tcl {1 1 1 1 1} netlist.tcl {1 1 1 1 1} kit.tcl {1 1 1 1 1} table.tcl {1 1 1 1 1}}
 
 test spice-6.8 {editing the constraint judge or the search keeps every key of the build's runs; editing the deck renderer moves them all} -body {
     set rows {}
@@ -513,6 +515,86 @@ test spice-8.2 {with cache_only, a batch found whole in the cache returns its re
     set spice::cache_only 0
     list [lsort [dict keys $results]] [expr {[dict get $spice::stats runs] - $runs}]
 } -result {{good late stopped} 0}
+
+# Progress lines. A stand-in ngspice prints t for every point of its deck,
+# and the stand-in version gives the runs cache keys of their own.
+set stand_in [file join $scratch stand_in]
+file mkdir $stand_in
+set handle [open [file join $stand_in ngspice] w]
+puts $handle "#!/bin/sh\nawk '/^echo run = /{print \"run = \" \$4; print \"t = 1e-12\"}' \"\$2\""
+close $handle
+file attributes [file join $stand_in ngspice] -permissions 0755
+set progress_build [file join $scratch progress]
+set progress_post [list apply {{point values wave} {dict get $values t}}]
+
+proc progress_points {args} {
+    lmap id $args {dict create id $id sim_ns 0.1 control "print t\n"}
+}
+
+proc progress_lines {script} {
+    set saved [list $spice::version $spice::toolchain $::env(PATH) $spice::stats]
+    set spice::version "ngspice-45 stand-in"
+    set spice::toolchain {tcl stand-in}
+    set ::env(PATH) $::stand_in:$::env(PATH)
+    set spice::label "DFFHQNx1_ASAP7_75t_R tt"
+    try {
+        uplevel 1 $script
+    } finally {
+        set spice::label {}
+        lassign $saved spice::version spice::toolchain ::env(PATH) spice::stats
+    }
+}
+
+test spice-10.1 {a stage with a cached and two run points prints a line as each worker finishes, and none for a batch found whole in the cache} -body {
+    progress_lines {
+        set points [progress_points held first second]
+        spice::cache_put $progress_build [spice::point_key "* progress\n" [lindex $points 0] $progress_post {}] \
+            [dict create void "unsettled: held"]
+        spice::in_phase driver {
+            spice::run_batch $progress_build "* progress\n" $points $progress_post {} 2
+            set again [spice::run_batch $progress_build "* progress\n" $points $progress_post {} 2]
+        }
+    }
+    list [dict get $again held] [dict get $again second]
+} -match glob -result {{void {unsettled: held}} {result 1e-12}} -output {DFFHQNx1_ASAP7_75t_R tt: driver started
+DFFHQNx1_ASAP7_75t_R tt: driver 2 of 3 points, 1 runs, 1 voided, * s
+DFFHQNx1_ASAP7_75t_R tt: driver 3 of 3 points, 2 runs, 1 voided, * s
+DFFHQNx1_ASAP7_75t_R tt: driver ended, 3 of 3 points, 2 runs, 1 voided, * s
+}
+
+test spice-10.2 {a nested stage prints its own lines, its outer stage counts its points once, and a stage without points prints nothing} -body {
+    progress_lines {
+        spice::in_phase constraint_gate {
+            spice::in_phase receiver {}
+            spice::in_phase reference {
+                spice::run_batch $progress_build "* progress\n" [progress_points near] $progress_post {} 2
+            }
+            spice::run_batch $progress_build "* progress\n" [progress_points near far] $progress_post {} 2
+        }
+    }
+} -match glob -result {near {result 1e-12} far {result 1e-12}} -output {DFFHQNx1_ASAP7_75t_R tt: constraint_gate started
+DFFHQNx1_ASAP7_75t_R tt: reference started
+DFFHQNx1_ASAP7_75t_R tt: reference 1 of 1 points, 1 runs, 0 voided, * s
+DFFHQNx1_ASAP7_75t_R tt: reference ended, 1 of 1 points, 1 runs, 0 voided, * s
+DFFHQNx1_ASAP7_75t_R tt: constraint_gate 2 of 2 points, 2 runs, 0 voided, * s
+DFFHQNx1_ASAP7_75t_R tt: constraint_gate ended, 2 of 2 points, 2 runs, 0 voided, * s
+}
+
+test spice-10.3 {a stage whose script fails prints its ended line as failed, and its error and the outer phase come through} -body {
+    progress_lines {
+        set points [progress_points stored absent]
+        spice::cache_put $progress_build [spice::point_key "* progress\n" [lindex $points 0] $progress_post {}] \
+            [dict create result 1e-12]
+        set spice::cache_only 1
+        set status [catch {spice::in_phase search {
+            spice::run_batch $progress_build "* progress\n" $points $progress_post {} 2
+        }} message]
+        set spice::cache_only 0
+    }
+    list $status $message $spice::phase
+} -match glob -result {1 {1 of 2 runs of a batch are not in the cache (the first is absent), and -cached allows no simulation} other} -output {DFFHQNx1_ASAP7_75t_R tt: search started
+DFFHQNx1_ASAP7_75t_R tt: search failed, 1 of 2 points, 0 runs, 0 voided, * s
+}
 
 file delete -force $scratch
 test spice-9.1 {run folders belong to one process and one worker, with the OSDI model and one thread in .spiceinit} -body {

@@ -492,13 +492,19 @@ test timing-7.1 {the least slack is found in either order} -body {
 } -result {{b fall 4.0} {b fall 4.0} {a rise 3.0}}
 
 test timing-7.2 {read_all passes the committed library, says a library without setup tables times no slack, and fails a missing one} -body {
-    set status [catch {exec [info nameofexecutable] [file join $repo sta read_all.tcl] -build [file join $scratch read_all] \
-                           $committed [file join $scratch no_checks.lib] [file join $scratch nowhere.lib] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $repo sta read_all.tcl] -cell DFFHQNx1_ASAP7_75t_R \
+                           -build [file join $scratch read_all] $committed [file join $scratch no_checks.lib] [file join $scratch nowhere.lib] 2>@1} output]
     regsub {\n?child process exited abnormally$} $output {} output
     list $status $output
 } -match glob -result {1 {ok tt: 15 paths of DFFHQNx1_ASAP7_75t_R under ccs_ceff, least setup slack * ps (*, D *); SDF annotates all 105 delay arcs and 60 check arcs; 30 arrivals within 0.00021 ps *; capture_1 IOPATH at 56.568 ps, 3 fF: *
 ok no_checks: 15 paths of DFFHQNx1_ASAP7_75t_R under ccs_ceff, setup slack is not timed at no_checks, whose library has no setup tables on D; SDF annotates all 105 delay arcs and 0 check arcs; *
 FAIL *nowhere.lib: library *nowhere.lib does not exist}}
+
+test timing-7.3 {read_all without a cell fails} -body {
+    set status [catch {exec [info nameofexecutable] [file join $repo sta read_all.tcl] $committed 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $status $output
+} -result {1 {usage: tclsh sta/read_all.tcl -cell CELL [-build FOLDER] LIBERTY [LIBERTY ...]}}
 
 file delete -force $scratch
 cleanupTests

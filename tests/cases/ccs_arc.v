@@ -1,4 +1,5 @@
-// One flop driving the output port; sta/ccs_arc.tcl puts the load on qn
+// One flop driving the output port. sta/check.tcl writes a copy with the
+// cell under test in flop, and sta/ccs_arc.tcl puts the load on qn.
 module ccs_arc (clk, d, qn);
   input clk;
   input d;

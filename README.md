@@ -36,7 +36,7 @@ On a fresh machine, from the repository's root:
 | `lib/` output | `vector.tcl`, `liberty.tcl` and `build.tcl` |
 | `lib/` timing | `table.tcl`, `playback.tcl`, `numeric.tcl`, `spef.tcl` and `timing.tcl` |
 | `lib/` gates | `gate.tcl`, `gate_runs.tcl`, `receiver_gate.tcl`, `constraint_gate.tcl`, `playback_gate.tcl`, `path_gate.tcl` and `rc_comparison.tcl` |
-| `lib/` reports | `cost.tcl` and `movement.tcl` |
+| `lib/` reports | `cost.tcl`, `movement.tcl` and `release.tcl` |
 | `bin/allcorner` | the command line behind the make targets |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks of `make sta` and `make synth` |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), the locked limits files it includes, and `pending` |
