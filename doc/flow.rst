@@ -114,7 +114,7 @@ A run that ngspice finished but whose measurement voided is cached with its reas
 Cached releases
 ---------------
 
-``make release CACHED=1`` rebuilds the fragments from the cache alone. It fails, naming how many runs are missing, where a run would have to be simulated. ``make cached-release`` does this for the sample corners after a build and prints the time it took. Its statistics stand beside the build's in ``build/stats``, and the run-cost table lists them as ``CELL (cached)``.
+``make lib CACHED=1`` rebuilds the fragments from the cache alone. It fails, naming how many runs are missing, where a run would have to be simulated. ``make cached-release`` does this for the CI sample after a build and prints the time it took. Its statistics stand beside the build's in ``build/stats``, and the run-cost table lists them as ``CELL (cached)``.
 
 Setup and hold
 --------------
@@ -123,10 +123,10 @@ Setup and hold are built with the pushout criterion unless ``CRITERION=passfail`
 
 The report *Setup and hold: DFFHQNx1_ASAP7_75t_R at tt* describes the search and the shared references in its sections *How a point is found*, *References* and *Search*. ``allcorner criteria CELL CORNER REPORT`` builds the constraint tables under both criteria and writes the pushout value minus the pass-fail value at every grid point, with a histogram of the differences.
 
-Windows at slow corners
------------------------
+Windows at slow corners and flavours
+------------------------------------
 
-At a corner other than tt the windows are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes at tt, so a slow corner does not void its runs as unsettled. The probes run with twice the usual window at both corners. The factor is the greatest ratio of a probe's settling time at the corner to its settling time at tt, and at least 1, so tt keeps the windows it was set for. The driver runs take their arc's factor and the receiver runs their pin's. The constraint runs and every gate's runs but the receiver gate's take the factor of the cell's first clock-to-output arc, and the receiver gate each pin's. Every run built on a deck template sets ``minbreak`` right after its ``reset``, and a template whose stimulus section does not fails to parse.
+The windows were set on the R flavour at tt. For any other corner or flavour they are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes on the R flavour of the same cell at tt, so a slow corner does not void its runs as unsettled. The probes run with twice the usual window on both sides. The factor is the greatest ratio of a probe's settling time at the build's cell and corner to its settling time on the reference, and at least 1, so the reference keeps the windows it was set for. The L and SL flavours are faster than R, so at tt their factor comes out 1. The driver runs take their arc's factor and the receiver runs their pin's. The constraint runs and every gate's runs but the receiver gate's take the factor of the cell's first clock-to-output arc, and the receiver gate each pin's. Every run built on a deck template sets ``minbreak`` right after its ``reset``, and a template whose stimulus section does not fails to parse.
 
 OpenSTA and Yosys checks
 ------------------------
@@ -196,11 +196,13 @@ Besides ``make lib`` and ``make test``, the Makefile has these targets. ``CORNER
    * - ``make frag``
      - the fragments of ``CELLS`` at ``CORNER``, without the merge
    * - ``make sample``
-     - the library of each sample corner, tt and ss_droop_hot
+     - the library of each sample corner, tt and ss_droop_hot, from the sample's list
    * - ``make release``
-     - the library of each corner of ``CORNERS`` (default the sample corners)
+     - every cell of ``CELLS`` built whole at each corner of ``CORNERS`` (default tt) and merged, the unseen-point gates on all of them, ``signoff run signoff/release.toml`` and the release report of each corner under ``build/release/``
+   * - ``make release-gates``
+     - the second half of ``make release`` on libraries already built
    * - ``make cached-release``
-     - the sample corners again from the cache alone
+     - the sample again from the cache alone
    * - ``make unseen``
      - the unseen-point gates and the RC comparison
    * - ``make receiver-check``, ``make setup-check``, ``make hold-check``, ``make path-check``

@@ -422,9 +422,12 @@ proc build::merge {corner_name cells build {run {not named}}} {
             error "cells of different flavours have different library conventions"
         }
         set conventions $these
-        if {[file exists $fragment]} {
+        # A cell whose row says its model misses stays out, fragment or not
+        if {[dict exists $pending [leave_out_key $cell $corner_name]]} {
+            puts "merge: $cell left out at $corner_name (pending row [leave_out_key $cell $corner_name])"
+        } elseif {[file exists $fragment]} {
             lappend fragments $fragment
-        } elseif {![dict exists $pending [leave_out_key $cell $corner_name]]} {
+        } else {
             error "$cell has no fragment at $corner_name and no pending row [leave_out_key $cell $corner_name]"
         }
     }

@@ -4,6 +4,7 @@ package require json
 package require csv
 package require allcorner::kit
 package require allcorner::cost
+package require allcorner::gate
 package provide allcorner::release 1.0
 
 namespace eval release {
@@ -343,6 +344,11 @@ proc release::report {root corner cells run {folder {}}} {
         set name [file join build frag $corner $cell.lib]
         if {![file isfile [file join $root $name]]} {
             error "$name does not exist"
+        }
+        # A release builds every table; the CI sample's leave-outs never reach it
+        set left [gate::sample_left_out [file join $root $name] $cell]
+        if {[llength $left]} {
+            error "$name leaves out [join $left {, }] by the CI sample's list, so it is no release fragment"
         }
         set size [file size [file join $root $name]]
         set build [record $root [file join build stats $cell.$corner.tcl]]

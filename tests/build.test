@@ -296,6 +296,21 @@ test build-4.1 {merge fails for a cell with no fragment and no row, and passes o
         [string match "*no fragments to merge for allcorner_ccs_tt" $other]
 } -result {1 1 1 1}
 
+test build-4.8 {a cell whose pending row says it misses stays out of the merge though its fragment exists} -body {
+    set other DFFHQNx1_ASAP7_75t_L
+    with_fakes {} $todo_rows {
+        build::characterise $cell tt $scratch 1 pushout setup_hold
+        build::characterise $other tt $scratch 1 pushout setup_hold
+    }
+    with_fakes {} "$todo_rows\nallcorner:liberty:$cell/tt/present  misses a gate\n" {
+        set path [build::merge tt [list $cell $other] $scratch]
+    }
+    set text [read_text $path]
+    list [regexp -all "cell \\($cell\\)" $text] [regexp -all "cell \\($other\\)" $text]
+} -cleanup {
+    file delete [file join $scratch frag tt $cell.lib] [file join $scratch frag tt DFFHQNx1_ASAP7_75t_L.lib]
+} -result {0 1}
+
 test build-4.3 {a merged library names the run that made it} -body {
     with_fakes {} $todo_rows {
         build::characterise $cell tt $scratch 1 pushout setup_hold

@@ -405,6 +405,17 @@ test constraint-6.1 {crossings and levels are read from the waveform, and a miss
             [write_wave [file join $scratch wave.dat] $rows]} message] $message
 } -result {{105.00 85.00 0.70 0.00 - 145.83} 1 {stimulus: clock or data never crosses 50 % within its ramp} 1 {stimulus: clock or data never crosses 50 % within its ramp}}
 
+# The kit's rise and fall thresholds are equal, so uneven ones show which
+# edge's a capture takes
+test constraint-6.3 {a capture's clock ramps follow the capturing edge's slew thresholds} -body {
+    set uneven [dict merge $conventions {slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
+    set spec {kind setup edge rise related 30 constrained 20 offset 10.0}
+    lmap clock_edge {rise fall} {
+        set plan [capture::capture_plan $uneven $clock_edge 5 $spec 1.0]
+        list [lindex [dict get $plan clock] 1] [dict get $plan fast] [dict get $plan data_ramp]
+    }
+} -result {{37.5 6.25 25.0} {50.0 8.333333333333334 25.0}}
+
 test constraint-6.2 {a falling clock is read on its falling crossing} -body {
     set capture {clock_start 100.0 clock_ramp 10.0 clock_edge fall data_start 80.0 data_ramp 10.0 data_edge rise read 79.0 window_end 200.0}
     set point [dict create vdd 0.7 captures [list $capture]]

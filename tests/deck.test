@@ -98,4 +98,22 @@ test deck-3.1 {run_points from a full cache simulates nothing, its reruns includ
     file delete -force [file join $repo build tests deck_cache]
 } -result {{{2 0 1} {0 2 0}} 1 1}
 
+# Clock levels and the windows' reference
+
+test deck-3.1 {the clock idles at the level its capturing edge leaves, and odd edge counts leave it at the other} -body {
+    list [deck::clock_levels rise] [deck::clock_levels fall] \
+        [lmap count {0 1 2 3} {deck::clock_level {edge rise} $count}] \
+        [lmap count {0 1 2 3} {deck::clock_level {edge fall} $count}] \
+        [catch {deck::clock_levels high} message] $message
+} -result {{0 {{vdd}}} {{{vdd}} 0} {0 1 0 1} {1 0 1 0} 1 {no clock edge 'high'}}
+
+test deck-3.2 {the windows' reference is the R flavour of the same cell at tt; another name fails} -body {
+    list [deck::reference_cell DFFHQNx3_ASAP7_75t_SL] [deck::reference_cell DFFLQNx2_ASAP7_75t_L] \
+        [deck::reference_cell DFFHQNx1_ASAP7_75t_R] \
+        [deck::is_reference {cell DFFHQNx1_ASAP7_75t_R corner {name tt}}] \
+        [deck::is_reference {cell DFFHQNx1_ASAP7_75t_SL corner {name tt}}] \
+        [deck::is_reference {cell DFFHQNx1_ASAP7_75t_R corner {name ss_droop_hot}}] \
+        [catch {deck::reference_cell nokit_ASAP7_75t_X} message] $message
+} -result {DFFHQNx3_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R 1 0 0 1 {cell name 'nokit_ASAP7_75t_X' is not an ASAP7 7.5-track cell of flavour R, L or SL}}
+
 cleanupTests

@@ -320,6 +320,13 @@ test release-5.4 {a missing fragment fails and names it} -body {
     releasetest::report $root
 } -returnCodes error -result {build/frag/tt/DFFHQNx1_ASAP7_75t_R.lib does not exist}
 
+test release-5.4.1 {a fragment that the CI sample's list cut short is no release fragment} -body {
+    set root [releasetest::lay_out sample_fragment]
+    releasetest::edit $root DFFHQNx1_ASAP7_75t_R.tt.lib "   receiver state of CLK:" \
+        "   left out by the CI sample's list: D/hold_rising/rise_constraint\n   receiver state of CLK:"
+    releasetest::report $root
+} -returnCodes error -result {build/frag/tt/DFFHQNx1_ASAP7_75t_R.lib leaves out D/hold_rising/rise_constraint by the CI sample's list, so it is no release fragment}
+
 test release-5.5 {a missing build record fails and names it} -body {
     set root [releasetest::lay_out no_record]
     file delete [releasetest::path $root DFFHQNx1_ASAP7_75t_R.tt.tcl]

@@ -9,9 +9,11 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make lib` | builds the library of the default sample, DFFHQNx1_ASAP7_75t_R at `tt`, into `build/lib/tt/allcorner_ccs_tt.lib` (`make lib CORNER=ss_droop_hot` for another corner) |
-| `make test` | runs the tcltest suite, rebuilds the CI sample (tt and ss_droop_hot) with an empty cache, rebuilds it again from the cache alone (`make cached-release`), runs the unseen-point gates (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time. It fails when any step fails. |
+| `make test` | runs the tcltest suite, rebuilds the CI sample (DFFHQNx1_ASAP7_75t_R and DFFLQNx2_ASAP7_75t_R at tt and ss_droop_hot, less what the sample's list in the `Makefile` leaves out) with an empty cache, rebuilds it again from the cache alone (`make cached-release`), runs the unseen-point gates (`make unseen`), the OpenSTA and Yosys checks and `signoff run signoff/allcorner.toml`, then prints the run cost, the pending list and the elapsed time. It fails when any step fails. |
 
 `.ci/run` installs the Debian packages the flow uses and calls `make test`.
+
+A release is built with `make release CORNERS=tt CELLS="..."`. It builds every listed cell whole, merges them, runs the unseen-point gates on all of them and `signoff run signoff/release.toml`, and writes its report to `build/release/`.
 
 ## Tools
 
@@ -39,8 +41,8 @@ On a fresh machine, from the repository's root:
 | `lib/` reports | `cost.tcl`, `movement.tcl` and `release.tcl` |
 | `bin/allcorner` | the command line behind the make targets |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks of `make sta` and `make synth` |
-| `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), the locked limits files it includes, and `pending` |
-| `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild |
+| `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), `release.toml` (every cell a release builds at tt), the locked limits files they include, and `pending` |
+| `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild, and under `tt/` the judged fragments of release runs |
 | `reports/` | short reports, each naming the run that made its figures |
 | `tests/` | tcltest files, with our own inputs in `cases/` (among them the unseen points and the path cases) and in `faults/` the planted faults that signoff applies to a copy |
 | `doc/` | the design review table and the design pages |
