@@ -252,6 +252,51 @@ test constraint_gate-5.2 {a missing or garbled constraint entry, a wrong count o
         [catch {constraint_gate::check_unseen_pairs $index $index {{7.072 7.072} {226.272 226.272} {20 56.568} {113.136 14.144}} T} message] $message
 } -result {1 {unseen-point list unseen.tcl has no constraint entry} 1 {unseen-point list unseen.tcl: the constraint entry of DFFHQNx1 is empty or not a dict} 1 {unseen-point list unseen.tcl: setup_rising rise_constraint of DFFHQNx1 has a slew 'fast' that is not a positive number} 1 {unseen-point list unseen.tcl: setup_rising rise_constraint of DFFHQNx1 has a pair '28.288' that is not two slews} 1 {unseen-point list unseen.tcl: setup_rising rise_constraint of DFFHQNx1 has 3 slew pairs instead of 4} 1 {constraint: rise_delay is not a rise or fall constraint table} 1 {T: no unseen pair between 160 and 320 ps of index_1} 1 {T: no unseen pair between 160 and 320 ps of index_2} 1 {T: unseen pair {20 56.568} has 20 ps, not strictly between two values of index_1 5 10 20 40 80 160 320}}
 
+test constraint_gate-5.3 {the unseen pairs of DFFHQNx3 and DFFLQNx2 on the kit tables of D in every flavour: the cell's own setup and hold types, four pairs a table inside both indices with the last interval of each, every interval of both axes among them, and the fault check's pair first} -body {
+    set unseen [gate::unseen]
+    set results {}
+    foreach base {DFFHQNx3 DFFLQNx2} {
+        set listed [dict get $unseen constraint $base]
+        foreach flavour {R L SL} {
+            set kit_skeleton [kit::skeleton [kit::liberty_path $flavour] ${base}_ASAP7_75t_$flavour]
+            set types {}
+            set indices {}
+            set constrained {}
+            set related {}
+            set first {}
+            foreach arc [dict get $kit_skeleton pins D arcs] {
+                set type [dict get $arc timing_type]
+                if {![regexp {^(setup|hold)_} $type -> kind]} {
+                    continue
+                }
+                lappend types $type
+                dict for {table info} [dict get $arc tables] {
+                    set pairs [dict get $listed $type $table]
+                    set index_1 [dict get $info index_1]
+                    set index_2 [dict get $info index_2]
+                    constraint_gate::check_unseen_pairs $index_1 $index_2 $pairs "$base $flavour $type $table"
+                    lappend indices [list $index_1 $index_2]
+                    lappend constrained {*}[lmap pair $pairs {lindex $pair 0}]
+                    lappend related {*}[lmap pair $pairs {lindex $pair 1}]
+                    if {"$kind $table" in {{setup rise_constraint} {hold fall_constraint}}} {
+                        lassign [lindex $pairs 0] x y
+                        lappend first [gate::interval $index_1 $x] [gate::interval $index_2 $y]
+                    }
+                }
+            }
+            if {[llength [lsort -unique $indices]] != 1} {
+                error "$base $flavour: the tables of D have different indices"
+            }
+            lassign [lindex $indices 0] index_1 index_2
+            receiver_gate::check_unseen_slews $index_1 $constrained "$base $flavour D"
+            receiver_gate::check_unseen_slews $index_2 $related "$base $flavour CLK"
+            lappend results "$base $flavour [lsort $types] [llength $constrained] $first"
+        }
+        lappend results [lsort [dict keys $listed]]
+    }
+    set results
+} -result {{DFFHQNx3 R hold_rising setup_rising 16 1 1 1 1} {DFFHQNx3 L hold_rising setup_rising 16 1 1 1 1} {DFFHQNx3 SL hold_rising setup_rising 16 1 1 1 1} {hold_rising setup_rising} {DFFLQNx2 R hold_falling setup_falling 16 1 1 1 1} {DFFLQNx2 L hold_falling setup_falling 16 1 1 1 1} {DFFLQNx2 SL hold_falling setup_falling 16 1 1 1 1} {hold_falling setup_falling}}
+
 # Tables read back from a hand-written library
 set constraint_lib [file join $repo tests cases constraint_lib.lib]
 

@@ -338,6 +338,77 @@ test gate-5.8 {a vector missing from a slew row, or a vector of two slews, fails
     set results
 } -result {1 1 1 1}
 
+# The CCS grid of a cell from its clock-to-output arc in the kit, as the
+# build picks it
+proc kit_grid {cell} {
+    set skeleton [kit::skeleton [kit::liberty_path [kit::flavour $cell]] $cell]
+    set arcs [lmap arc [dict get $skeleton pins QN arcs] {
+        if {[dict get $arc timing_type] ni {rising_edge falling_edge}} continue
+        set arc
+    }]
+    if {[llength $arcs] != 1} {
+        error "$cell has [llength $arcs] clock-to-output arcs"
+    }
+    set grid [build::arc_grid [lindex $arcs 0]]
+    grid::ccs $cell [dict get $grid slews] [dict get $grid loads]
+}
+
+# D's least and greatest C1 or C2 at tt over both clock states, from the
+# build's receiver runs of each flavour, rounded outwards
+set measured_range {
+    DFFHQNx3 {R {0.4046 0.6513} L {0.4294 0.6990} SL {0.4579 0.7318}}
+    DFFLQNx2 {R {0.3990 0.6521} L {0.4240 0.6999} SL {0.4525 0.7324}}
+}
+
+test gate-5.9 {the committed cases of DFFHQNx3 and DFFLQNx2 fit the kit's CCS grid of each flavour, each lumped load the mean of its interval less 0.45 fF, the case of the last load interval judged at the driver pin} -body {
+    set results {}
+    foreach base {DFFHQNx3 DFFLQNx2} {
+        set cases [dict get [gate::unseen] playback $base]
+        foreach flavour {R L SL} {
+            set ccs [kit_grid ${base}_ASAP7_75t_$flavour]
+            playback_gate::check_unseen_playback $cases [dict get $ccs slews] [dict get $ccs loads] \
+                [dict get $measured_range $base $flavour] "$base $flavour"
+        }
+        set stored [dict get $ccs loads]
+        set off {}
+        foreach listed $cases {
+            if {[dict get $listed net kind] ne "lumped"} {
+                continue
+            }
+            set c [dict get $listed net c]
+            set k [gate::interval $stored $c]
+            set mean [expr {sqrt([lindex $stored [expr {$k - 1}]] * [lindex $stored $k])}]
+            if {[format %.2f [expr {$mean - 0.45}]] != $c} {
+                lappend off $c
+            }
+        }
+        lappend results $base $stored $off [lmap listed $cases {
+            if {[playback_gate::case_receiver $listed D] ne ""} continue
+            dict get $listed net c
+        }]
+    }
+    set results
+} -result {DFFHQNx3 {1.44 2.88 11.52 46.08 92.16} {} 64.72 DFFLQNx2 {1.44 2.88 11.52 46.08 92.16} {} 64.72}
+
+test gate-5.10 {DFFHQNx1's cases do not fit the DFFHQNx3 grid: with the receiver its lightest lumped load lies below the lightest stored load, two reach a stored load, and none lies in the last load interval} -body {
+    set ccs [kit_grid DFFHQNx3_ASAP7_75t_R]
+    set stored [dict get $ccs loads]
+    lassign [dict get $measured_range DFFHQNx3 R] least greatest
+    set status [catch {playback_gate::check_unseen_playback [unseen_cases] [dict get $ccs slews] $stored \
+        [list $least $greatest] T} message]
+    set spans {}
+    foreach listed [unseen_cases] {
+        if {[dict get $listed net kind] ne "lumped"} {
+            continue
+        }
+        set c [dict get $listed net c]
+        set span [expr {[playback_gate::case_receiver $listed D] eq "" ? [list $c $c]
+            : [list [expr {$c + $least}] [expr {$c + $greatest}]]}]
+        lappend spans [list $c {*}[lmap total $span {gate::interval $stored $total}]]
+    }
+    list $status $message $spans
+} -result {1 {T: 0.57 at 7.072 ps has 0.9746 to 1.2213 fF with its receiver, not strictly inside one interval of the stored loads 1.44 2.88 11.52 46.08 92.16} {{0.57 0 0} {11.07 2 3} {32.13 3 3} {2.43 1 2} {11.07 2 3} {0.57 0 0}}}
+
 # Items and their judgement
 
 set case {slew 28.288 net {kind pi cnear 2.0 r 0.3 cfar 2.5}}

@@ -83,6 +83,49 @@ test receiver_gate-4.3 {a missing or garbled unseen list fails} -body {
         [catch {gate::unseen $empty} message] $message
 } -result {1 1 1 {unseen-point list unseen.tcl: slew 'fast' of DFFHQNx1 D is not a positive number} 1 {unseen-point list empty.tcl has no receiver entry}}
 
+# Every slew index of a pin in a kit skeleton: index_1 of the tables on the
+# pin and of the delay tables it clocks, index_2 of the constraint tables
+# it clocks
+proc pin_indices {skeleton pin} {
+    set indices {}
+    dict for {name data} [dict get $skeleton pins] {
+        foreach arc [dict get $data arcs] {
+            dict for {table info} [dict get $arc tables] {
+                if {$name eq $pin} {
+                    lappend indices [dict get $info index_1]
+                } elseif {[dict get $arc related_pin] eq $pin} {
+                    lappend indices [dict get $info [expr {[string match *_constraint $table] ? "index_2" : "index_1"}]]
+                }
+            }
+        }
+    }
+    return $indices
+}
+
+test receiver_gate-4.4 {the unseen slews of DFFHQNx3 and DFFLQNx2 lie one in each interval of every slew index of their input pins in the kit, in every flavour} -body {
+    set unseen [gate::unseen]
+    set results {}
+    foreach base {DFFHQNx3 DFFLQNx2} {
+        foreach flavour {R L SL} {
+            set kit_skeleton [kit::skeleton [kit::liberty_path $flavour] ${base}_ASAP7_75t_$flavour]
+            set inputs [dict keys [dict filter [dict get $kit_skeleton pins] script {pin data} {
+                expr {[dict get $data direction] eq "input"}
+            }]]
+            set count 0
+            foreach pin $inputs {
+                foreach pin_index [pin_indices $kit_skeleton $pin] {
+                    receiver_gate::check_unseen_slews $pin_index [dict get $unseen receiver $base $pin] \
+                        "$base $flavour $pin"
+                    incr count
+                }
+            }
+            lappend results "$base $flavour [lsort $inputs] $count"
+        }
+        lappend results [lsort [dict keys [dict get $unseen receiver $base]]]
+    }
+    set results
+} -result {{DFFHQNx3 R CLK D 16} {DFFHQNx3 L CLK D 16} {DFFHQNx3 SL CLK D 16} {CLK D} {DFFLQNx2 R CLK D 16} {DFFLQNx2 L CLK D 16} {DFFLQNx2 SL CLK D 16} {CLK D}}
+
 # The gate's own measurement on the synthetic 1 fF pin
 set wave [file join $scratch pin.dat]
 

@@ -14,6 +14,15 @@ dict set unseen receiver DFFHQNx1 [dict create \
     D {7.072 14.144 28.288 56.568 113.136 226.272} \
     CLK {7.072 14.144 28.288 56.568 113.136 226.272}]
 
+# DFFHQNx3 and DFFLQNx2 have the same 5 to 320 ps index on every table in
+# the three flavours, so the same means.
+dict set unseen receiver DFFHQNx3 [dict create \
+    D {7.072 14.144 28.288 56.568 113.136 226.272} \
+    CLK {7.072 14.144 28.288 56.568 113.136 226.272}]
+dict set unseen receiver DFFLQNx2 [dict create \
+    D {7.072 14.144 28.288 56.568 113.136 226.272} \
+    CLK {7.072 14.144 28.288 56.568 113.136 226.272}]
+
 # constraint: {D slew, CLK slew} pairs (ps) of each setup and hold table, by
 # cell, drawn from the same means. Each table has a pair in the last
 # interval of both axes, and the four tables together reach every interval
@@ -27,6 +36,29 @@ dict set unseen constraint DFFHQNx1 [dict create \
     hold_rising {
         rise_constraint {{28.288 14.144} {226.272 113.136} {113.136 226.272} {56.568 7.072}}
         fall_constraint {{7.072 7.072} {14.144 226.272} {226.272 28.288} {113.136 56.568}}
+    }]
+
+# DFFHQNx3 and DFFLQNx2 take the same means in other pairings. DFFLQNx2
+# captures on the falling clock edge, so its tables are those of
+# setup_falling and hold_falling.
+dict set unseen constraint DFFHQNx3 [dict create \
+    setup_rising {
+        rise_constraint {{7.072 7.072} {56.568 226.272} {226.272 14.144} {14.144 113.136}}
+        fall_constraint {{28.288 56.568} {226.272 226.272} {113.136 7.072} {7.072 28.288}}
+    } \
+    hold_rising {
+        rise_constraint {{14.144 28.288} {226.272 56.568} {56.568 226.272} {113.136 14.144}}
+        fall_constraint {{7.072 7.072} {28.288 226.272} {226.272 113.136} {56.568 14.144}}
+    }]
+
+dict set unseen constraint DFFLQNx2 [dict create \
+    setup_falling {
+        rise_constraint {{7.072 7.072} {113.136 226.272} {226.272 28.288} {28.288 14.144}}
+        fall_constraint {{56.568 113.136} {226.272 7.072} {14.144 226.272} {7.072 56.568}}
+    } \
+    hold_falling {
+        rise_constraint {{113.136 28.288} {226.272 14.144} {28.288 226.272} {14.144 7.072}}
+        fall_constraint {{7.072 7.072} {56.568 226.272} {226.272 56.568} {14.144 113.136}}
     }]
 
 # playback: {slew S net NET} cases (ps, fF, kOhm) of the CCS playback, by
@@ -53,5 +85,47 @@ dict set unseen playback DFFHQNx1 {
     {slew 113.136 net {kind pi cnear 5.0 r 1.0 cfar 12.0}}
     {slew 14.144 net {kind line r 1.0 c 10 sections 10}}
     {slew 56.568 net {kind line r 2.0 c 15 sections 10}}
+    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
+}
+
+# DFFHQNx3 and DFFLQNx2 store CCS loads of 1.44, 2.88, 11.52, 46.08 and
+# 92.16 fF, so their lumped loads are the means 2.036, 5.76, 23.04 and
+# 65.17 fF less 0.45 fF for the receiver's C1 (0.40 to 0.62 fF at tt over
+# the three flavours). The pi and line nets are DFFHQNx1's scaled to a grid
+# of twice its loads, capacitors doubled and resistors halved, for totals
+# of 9, 34, 20 and 30 fF. The out-of-range net is DFFHQNx1's, whose 0.1 fF
+# lies further still below the lightest stored load here.
+#
+# The 64.72 fF case of DFFHQNx3 has no receiver because it gives the data
+# pin 348 ps on the rise at ss_droop_hot, past its 320 ps max_transition
+# (R flavour; 46.08 fF gives 257 ps).
+dict set unseen playback DFFHQNx3 {
+    {slew 7.072 net {kind lumped c 1.59}}
+    {slew 14.144 net {kind lumped c 22.59}}
+    {slew 28.288 net {kind lumped c 64.72} receiver none}
+    {slew 56.568 net {kind lumped c 5.31}}
+    {slew 113.136 net {kind lumped c 22.59}}
+    {slew 226.272 net {kind lumped c 1.59}}
+    {slew 28.288 net {kind pi cnear 4.0 r 0.15 cfar 5.0}}
+    {slew 113.136 net {kind pi cnear 10.0 r 0.5 cfar 24.0}}
+    {slew 14.144 net {kind line r 0.5 c 20 sections 10}}
+    {slew 56.568 net {kind line r 1.0 c 30 sections 10}}
+    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
+}
+
+# DFFLQNx2's case in the last load interval has no receiver because any
+# load there gives D a slew past its 320 ps max_transition at ss_droop_hot
+# (R flavour, 362 ps on the rise at 46.08 fF).
+dict set unseen playback DFFLQNx2 {
+    {slew 7.072 net {kind lumped c 1.59}}
+    {slew 14.144 net {kind lumped c 22.59}}
+    {slew 28.288 net {kind lumped c 64.72} receiver none}
+    {slew 56.568 net {kind lumped c 5.31}}
+    {slew 113.136 net {kind lumped c 22.59}}
+    {slew 226.272 net {kind lumped c 1.59}}
+    {slew 28.288 net {kind pi cnear 4.0 r 0.15 cfar 5.0}}
+    {slew 113.136 net {kind pi cnear 10.0 r 0.5 cfar 24.0}}
+    {slew 14.144 net {kind line r 0.5 c 20 sections 10}}
+    {slew 56.568 net {kind line r 1.0 c 30 sections 10}}
     {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
 }
