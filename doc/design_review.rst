@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, and rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository.
 
 .. list-table::
    :header-rows: 1
@@ -669,3 +669,78 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - At ff the output settles on the rail, so a run's charge lies within 1e-5 fC of C times VDD (DFFHQNx1_ASAP7_75t_R, 5.76 fF, falling, at 5, 80 and 160 ps), and printing each current to 1 nA moved the vector's charge past C times VDD before its last point. The rail check failed the three points and the build stopped, in the cost build of 7479c00 at ff outside CI.
      - The whole charge of the fit is held short of C times VDD by the window's span times the current format's step, which bounds what rounding can add; the charge check allows far more.
      - ``tests/driver.test`` driver-3.11 (it fails with the reduction of 7479c00).
+   * - 132
+     - serious
+     - The CI sample was to build one constraint table of DFFLQNx2, but every build reads the one pending list, so a row that excused the other tables in CI would drop them from ``make release`` at tt too, and the cell could never be whole. Building it whole in CI instead was estimated at about 788 s of wall time on 2 cores, past the budget.
+     - The sample's own list in the ``Makefile`` names what the sample leaves out (``allcorner char -leave-out``), with its reasons in ``signoff/allcorner.toml``. The pending list never shrinks a build, and the old row that put off setup and hold at ss_droop_hot became a leave-out of the sample there.
+     - ``tests/build.test`` build-2.2 (no pending row puts off setup and hold), build-2.5 (``make -n`` of the sample carries the leave-outs and of a release none), build-4.7 (a left-out table is named in the header, skipped by the gate with a note, and a table missing without a note stops the gate); the release run at tt builds DFFLQNx2 whole while CI builds its two tables.
+   * - 133
+     - serious
+     - DFFHQNx3 stores CCS loads from 1.44 to 92.16 fF against DFFHQNx1's 0.72 to 46.08 fF, so DFFHQNx1's playback points (1.018, 2.88, 11.52 and 32.58 fF) land on two stored loads, one below the lightest with its receiver, and none in the last interval.
+     - Unseen points come from each cell's own grids, one in the last interval of each axis, the lightest above the lightest stored load with its receiver.
+     - ``tests/playback_gate.test`` gate-5.9 (DFFHQNx3's and DFFLQNx2's cases pass the grid check on the kit's grid of every flavour) and gate-5.10 (DFFHQNx1's cases fail DFFHQNx3's grid); the playback gate of the release run on them.
+   * - 134
+     - serious
+     - The driver deck's clock measure looked for a rising CLK. On DFFLQNx2_ASAP7_75t_R at tt that finds the fast rising clock edge after the window, at 471.3 ps, and gives a delay of -49.6 ps.
+     - The clock source idles at the level its capturing edge leaves, taken from ``clocked_on``, and every clock measure and reading takes the capturing edge's direction.
+     - ``tests/kit.test`` kit-20.1 to 20.4 (roles from the skeleton, a garbled or missing ``clocked_on`` fails); ``tests/constraint.test`` constraint-5.5.1 and 6.2 (a falling-edge capture and its reading); the falling-edge hand check in ``tests/driver.test``.
+   * - 135
+     - moderate
+     - Named by their count of clock edges, the receiver states would put DFFLQNx2's D run with one clock edge into ``clk_high`` although its clock is then low, and the playback gate would hold the receiving flop's clock low in a state the library records as ``clk_high``, which understates its charge by 10 to 20 %.
+     - A data pin's states are named by the physical clock level, and the levels at which a receiving cell is held start from the clock's idle level.
+     - ``tests/receiver.test`` receiver-9.1 and 9.2 (held levels and state-setting edges of a rising and a falling-edge flop).
+   * - 136
+     - serious
+     - ``make release`` goes through the same ``lib`` and ``frag`` targets as the sample, so nothing but habit kept a leave-out off a release, and a gate that judged only the tables a library carries would let a table missing from a release library pass unseen.
+     - Only ``make sample`` passes a leave-out. The setup and hold gate skips a missing table only where the cell's note names it as the sample's leave-out or a pending row leaves its arc out, and otherwise stops. The release report refuses a fragment that names a leave-out. The pending list carries ss_droop_hot among the corners not built whole.
+     - ``tests/build.test`` build-2.5 and build-4.7; ``tests/release.test`` release-5.4.1.
+   * - 137
+     - serious
+     - ``sta/check.tcl`` named DFFHQNx1 and timed the rising clock with ``setup_rising`` and ``hold_rising``, so OpenSTA never read DFFLQNx2's ``falling_edge`` CCS arc or its ``setup_falling`` tables.
+     - The STA and Yosys checks take their cells as arguments, time each flop at the edge its ``clocked_on`` names, look up only the tables the library carries, and map a negative-edge counter onto the falling-edge flop.
+     - ``tests/sta.test`` sta-5.1 to 5.9 and synth-1.4 to 1.6; ``make sta`` and ``make synth`` in CI on both sample cells.
+   * - 138
+     - moderate
+     - ``build::unseen`` ran the path gate on every cell, but the path cases are written for DFFHQNx1 only.
+     - The path gate runs for a cell that ``tests/cases/paths.tcl`` lists and prints a note for every other cell. The timed paths of a falling-edge flop wait, and DFFLQNx2 is timed in CI through ``make sta`` only.
+     - The notes of ``make unseen`` in CI; ``tests/path_gate.test`` path-1.2.
+   * - 139
+     - moderate
+     - The merge took any fragment it found, so a cell whose model missed a gate after its fragment was written could not be left out of the library by its row.
+     - A cell whose pending row ``allcorner:liberty:CELL/CORNER/present`` stands is left out of the merge, fragment or not, with a line saying so.
+     - ``tests/build.test`` build-4.8.
+   * - 140
+     - moderate
+     - DFFLQNx2's rise_transition at 92.16 fF is 412 ps at tt in the kit, and 46.08 fF already gives about 360 ps at ss_droop_hot, past D's 320 ps max_transition, so a receiver case in the last load interval would drive a pin past its limit.
+     - The case in the last load interval has no receiver and is judged at the driver pin, as on DFFHQNx1; the receiver cases stay at or below 34 fF.
+     - ``tests/cases/unseen.tcl`` and gate-5.9.
+   * - 141
+     - minor
+     - The L and SL flavours are faster than R (the kit's DFFHQNx1 cell_fall at 5 ps and 0.72 fF is 45.40, 34.77 and 28.52 ps for R, L and SL), so their window factor against R at tt is always 1, and DFFHQNx3_R and DFFLQNx2_R get 1 by definition against constants set on DFFHQNx1_R and never measured on them.
+     - No change of the floor. The factor's reference is the R flavour of the same cell at tt, measured on the probes; the windows of DFFHQNx3 and DFFLQNx2 stay the constants set on DFFHQNx1, guarded by every run's own settling checks, which run an unsettled point again with twice the window.
+     - ``tests/deck.test`` deck-3.2; the reruns of the release run at tt, counted in ``reports/release-tt.md``.
+   * - 142
+     - minor
+     - DFFHQNx3's driver grid simulates about 58 % more time than DFFHQNx1's (153 against 97 ns, from the 30 ps per fF settling), and ``reports/cost.md`` prices it at DFFHQNx1's cost per point.
+     - No change here; the release report gives each cell's measured runs and CPU time, from which the cost report can be made again.
+     - ``reports/release-tt.md``.
+   * - 143
+     - minor
+     - With a line only as a stage starts and ends, a search would stay silent for minutes.
+     - A stage also prints a line as each of its ngspice workers finishes. The longest silence is one batch, about 95 s of driver runs on DFFHQNx1 at 2 jobs.
+     - ``tests/spice.test`` spice-10.1 to 10.3; the CI log.
+   * - 144
+     - minor
+     - The kit's rise and fall thresholds are equal, so a capture or driver run that took the wrong edge's thresholds would never show.
+     - No change of code; a case with uneven thresholds shows which edge's a capture takes.
+     - ``tests/constraint.test`` constraint-6.3.
+   * - 145
+     - minor
+     - ``constraint::arcs`` and ``table_roles`` took ``_rising`` arcs only, so a falling-edge flop's constraints would have been neither built nor pending.
+     - Both take rising and falling arcs, and a constraint arc whose edge disagrees with ``clocked_on`` stops the plan.
+     - ``tests/constraint.test`` constraint-5.4.
+   * - 146
+     - minor
+     - The reports and docs named neither the release's run in ``reports/release-tt.md``, nor a cell argument for the fault checks.
+     - The release report names its run, and the ``Makefile`` names the fault checks' cell once (``FAULT_CELL``), as it does the path cell and the falling-edge flop of the Yosys check.
+     - ``reports/release-tt.md``; ``tests/release.test``.

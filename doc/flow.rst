@@ -3,6 +3,15 @@ Build flow
 
 A library is built one cell and one corner at a time. ``allcorner char CELL CORNER`` reads the library conventions and the cell's functional skeleton from the kit's TT Liberty of the cell's flavour, and plans the arcs. The clock-to-output arcs are run on the union of the kit's slew and load index and the cell's CCS grid, each input pin is run at each slew in each of its states, and the setup and hold tables are searched where the corner has them. The result is a fragment, ``build/frag/CORNER/CELL.lib``, with a header comment that records how it was made. ``allcorner merge CORNER CELL...`` merges the fragments of a corner into ``build/lib/CORNER/allcorner_ccs_CORNER.lib``.
 
+The roles of a flop's pins come from its ``ff`` group: ``clocked_on`` names the clock and the edge it captures on (``"CLK"`` rising, ``"!CLK"`` falling on DFFLQNx2), ``next_state`` the data pin, and the output's function whether the output shows the captured data inverted. A missing or garbled ``clocked_on`` stops the build. Every deck's clock source idles at the level its capturing edge leaves, low on a rising-edge flop and high on a falling-edge one, so the odd clock edges of every stimulus capture and the driver, receiver and setup and hold stimuli are the same edge sequence on both. Whatever reads a clock crossing or level takes its direction from the capturing edge. The driver arcs of DFFLQNx2 are ``falling_edge`` and its constraints ``setup_falling`` and ``hold_falling``, as in the kit.
+
+The CI sample and a release
+---------------------------
+
+The CI sample is a fixed list in the ``Makefile``: the cells of each sample corner (``SAMPLE_CELLS``) and what the sample leaves out of a cell there (``LEAVE_OUT_CORNER_CELL``, items ``setup_hold``, ``PIN/TYPE`` or ``PIN/TYPE/TABLE``), with the reasons in ``signoff/allcorner.toml``. ``make sample`` passes each list to ``allcorner char -leave-out``, which builds every other table and names the left-out ones in the fragment's header. The pending list never shrinks a build, because every build reads it, so a row that excused a table in CI would also drop it from a release. ``make release`` passes no leave-out, and a release report refuses a fragment that names one.
+
+``make release CORNERS=tt CELLS="..."`` builds each listed cell whole, merges the corner, runs the unseen-point gates on every cell, runs ``signoff run signoff/release.toml`` and writes ``build/release/release-CORNER.md``. ``signoff/release.toml`` names every cell a release builds at tt and includes the locked ``signoff/release.limits.toml``.
+
 The packages
 ------------
 

@@ -37,10 +37,12 @@ A table is only as good as its values between the points it was built from, so w
 
 The item counts are those of DFFHQNx1_ASAP7_75t_R with today's lists. Every report lists each item with its figures and its result, and sums up the misses and the worst error.
 
+The path gate runs only for a cell that ``tests/cases/paths.tcl`` lists (DFFHQNx1 today), and the command prints a note for every other cell. The setup and hold gate judges the listed tables that the library carries. A listed table that the library lacks is skipped with a note when the cell's note in the library names it as left out by the CI sample's list, or when a pending row leaves its arc out. Any other missing table stops the gate. A release build carries no such leave-out, and ``allcorner release-report`` refuses a fragment that names one.
+
 Unseen points
 -------------
 
-The points are listed by cell base name (``DFFHQNx1``) in ``tests/cases/unseen.tcl``, and the timed paths in ``tests/cases/paths.tcl``. No table is built from either. Before any run the gates hold the lists to these rules, the unseen points against the tables they are judged on, and a list that breaks one stops its gate.
+The points are listed by cell base name (``DFFHQNx1``, ``DFFHQNx3``, ``DFFLQNx2``) in ``tests/cases/unseen.tcl``, each derived from that cell's own grids, and the timed paths in ``tests/cases/paths.tcl``. DFFHQNx3 and DFFLQNx2 store CCS loads from 1.44 to 92.16 fF against DFFHQNx1's 0.72 to 46.08 fF, so DFFHQNx1's playback points would land on their stored loads and below the lightest one. No table is built from either. Before any run the gates hold the lists to these rules, the unseen points against the tables they are judged on, and a list that breaks one stops its gate.
 
 .. list-table::
    :header-rows: 1

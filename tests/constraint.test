@@ -325,6 +325,21 @@ test constraint-5.5 {the data edge sits exactly the offset from the clock edge, 
     set results
 } -result {1 1 1 1 1 1 1 1}
 
+# DFFLQNx2's clock idles high, so its capturing edges are the odd clock
+# edges of the same sequence, and they fall
+test constraint-5.5.1 {a falling-edge capture: the same edges as a rising-edge one, read on the falling clock, with QN showing the stored D inverted} -body {
+    set falling [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]
+    set specs [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0] \
+        [dict create kind hold edge fall related 20 constrained 20 offset 5.0]]
+    set rising [capture::stimulus $conventions $skeleton 0.7 5 $specs 1.0]
+    set stimulus [capture::stimulus $conventions $falling 0.7 5 $specs 1.0]
+    set circuit [dict get [deck::context DFFLQNx2_ASAP7_75t_R [corner::get tt 0.7] $conventions $falling $scratch 1] circuit]
+    list [expr {[dict get $stimulus times] eq [dict get $rising times]}] \
+        [lmap capture [dict get $stimulus captures] {dict get $capture clock_edge}] \
+        [lmap capture [dict get $stimulus captures] {list [dict get $capture prior] [dict get $capture stored] [dict get $capture edge]}] \
+        [regexp -inline {pwl\(0 0 20p \{vdd\} \{c1\} \{vdd\} \{c1\+rc1\} 0} $circuit]
+} -result {1 {fall fall} {{0.7 0.0 fall} {0.7 0.0 fall}} {{pwl(0 0 20p {vdd} {c1} {vdd} {c1+rc1} 0}}}
+
 test constraint-5.6 {the output is read after the state-setting clock has settled and before any capture ramp} -body {
     set results {}
     foreach {kind edge offset} {setup rise 400.0 setup rise -200.0 hold rise -150.0 hold fall 300.0} {

@@ -480,5 +480,103 @@ test driver-6.6 {every run built on the deck template sets minbreak right after 
     }
 } -result {1 1 1}
 
+# One real point of DFFLQNx2_ASAP7_75t_R at tt, which captures on the
+# falling clock edge: slew 20 ps, load 1.44 fF. The window factor at the
+# reference corner is exactly 1 (driver-6.4), so no probes are run.
+set falling_cell DFFLQNx2_ASAP7_75t_R
+set falling_skeleton [kit::skeleton $liberty $falling_cell]
+set falling_context [deck::context $falling_cell $corner $conventions $falling_skeleton $scratch 1]
+set falling_arc [build::run_grid $falling_cell [lindex [dict get $falling_skeleton pins QN arcs] 0]]
+set falling_point [driver::point $falling_context $falling_arc 20 1.44 1.0 $driver::tmax]
+set falling_entry [dict get [deck::run_points $falling_context [list $falling_point] driver::post \
+    [list driver::remake $falling_context $falling_arc]] [dict get $falling_point id]]
+
+# Direct ngspice run of the same netlist and card with its own sources and
+# measures. The clock starts high with the supply, and each capturing fall
+# comes 100 ps after a rise. D changes only while the clock is low and at
+# least 250 ps before the fall that captures it, to keep setup from pushing
+# the delay out. Edges start at (ps):
+#   40    clock falls, stores D=0
+#   150   D rises
+#   300   clock rises
+#   400   clock falls, stores D=1, QN falls
+#   550   D falls
+#   800   clock rises
+#   900   clock falls, stores D=0, QN rises
+proc direct_falling_run {folder card netlist vdd temp} {
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "osdi [corner::osdi_path]\nset num_threads=1"
+    close $handle
+
+    set deck [string map [list @card@ $card @netlist@ $netlist @vdd@ $vdd @mid@ [expr {0.5 * $vdd}] @temp@ $temp] {* DFFLQNx2 falling-edge hand check
+.include "@card@"
+.include "@netlist@"
+.temp @temp@
+.options klu
+vvdd VDD 0 pwl(0 0 20p @vdd@)
+vvss VSS 0 0
+vclk CLK 0 pwl(0 0 20p @vdd@ 40p @vdd@ 65p 0 300p 0 325p @vdd@ 400p @vdd@ 425p 0
++ 800p 0 825p @vdd@ 900p @vdd@ 925p 0)
+vd D 0 pwl(0 0 150p 0 175p @vdd@ 550p @vdd@ 575p 0)
+xdut VSS VDD CLK D QN DFFLQNx2_ASAP7_75t_R
+cl QN 0 1.44f
+.tran 0.01p 1100p 0 0.5p uic
+.control
+run
+meas tran fall_delay trig v(CLK) val=@mid@ td=390p fall=1 targ v(QN) val=@mid@ td=390p fall=1
+meas tran rise_delay trig v(CLK) val=@mid@ td=890p fall=1 targ v(QN) val=@mid@ td=890p rise=1
+meas tran fall_from_rise trig v(CLK) val=@mid@ td=290p rise=1 targ v(QN) val=@mid@ td=390p fall=1
+meas tran rise_from_rise trig v(CLK) val=@mid@ td=790p rise=1 targ v(QN) val=@mid@ td=890p rise=1
+print fall_delay
+print rise_delay
+print fall_from_rise
+print rise_from_rise
+quit
+.endc
+.end
+}]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    # ngspice reads .spiceinit from its working folder
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set delays [dict create]
+    foreach name {fall_delay rise_delay fall_from_rise rise_from_rise} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "direct run printed no $name:\n$output"
+        }
+        dict set delays $name [expr {$value * 1e12}]
+    }
+    return $delays
+}
+
+set direct [direct_falling_run [file join $scratch hand] [corner::card_path [dict get $corner card]] \
+    [file join $scratch netlist $falling_cell.sp] [dict get $corner vdd] [dict get $corner temp]]
+
+test driver-8.1 {hand check: on the falling-edge DFFLQNx2 the driver's delay of each QN edge is a direct run's within 1 %} -body {
+    lmap edge {fall rise} {
+        set product [dict get $falling_entry result $edge delay]
+        expr {abs($product / [dict get $direct ${edge}_delay] - 1.0) < 0.01}
+    }
+} -result {1 1}
+
+# The clock's rising 50 % crossing comes 100 ps before its capturing fall.
+# The delay at 1.44 fF is under 100 ps, so one taken from the rising edge is
+# more than twice the right one.
+test driver-8.2 {hand check: the direct run's delay from the clock's rising edge is more than 20 % off the driver's} -body {
+    lmap edge {fall rise} {
+        set product [dict get $falling_entry result $edge delay]
+        expr {abs([dict get $direct ${edge}_from_rise] / $product - 1.0) > 0.2}
+    }
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests
