@@ -174,8 +174,9 @@ proc build::run_grid {cell arc} {
 }
 
 # The context with the corner's window factor, which the constraint runs
-# and the gates' runs take: that of the cell's first clock-to-output arc,
-# from the same probes as its driver runs, so a built cell has them cached
+# and the gates' runs take, and the state-setting pulse of the receiver and
+# constraint runs: both from the probes of the cell's first clock-to-output
+# arc, the same runs as its driver runs make, so a built cell has them cached
 proc build::with_window_factor {context} {
     set cell [dict get $context cell]
     set arcs [dict get [plan $cell [dict get $context skeleton] {} [dict get $context corner name]] driver_arcs]
@@ -183,8 +184,28 @@ proc build::with_window_factor {context} {
         error "$cell has no clock-to-output arc to measure the corner's windows on"
     }
     lassign [lindex $arcs 0] pin index arc
-    set factor [spice::in_phase driver {driver::corner_factor $context [run_grid $cell $arc]}]
-    return [dict replace $context window_factor $factor]
+    set grid [run_grid $cell $arc]
+    set factor [spice::in_phase driver {driver::corner_factor $context $grid}]
+    set pulse [spice::in_phase driver {state_pulse $context $grid}]
+    return [dict replace $context window_factor $factor state_pulse $pulse]
+}
+
+# A clock pulse that sets a state must outlast the cell's own clock to
+# output settling: DFFHQNx3 did not store a value with a 60 ps high phase,
+# whose output takes 102 ps to settle at 1.44 fF. The pulse is the longer
+# edge's settling on the window probe at the smallest slew and the lightest
+# load, from the clock's 50 % crossing (ps, on the print-step grid).
+proc build::state_pulse {context arc} {
+    set slew [lindex [lsort -real [dict get $arc slews]] 0]
+    set load [lindex [lsort -real [dict get $arc loads]] 0]
+    set probe [driver::point $context $arc $slew $load $deck::probe_factor $driver::tmax]
+    set entry [dict get [deck::run_points $context [list $probe] driver::settling \
+        [list driver::remake $context $arc]] [dict get $probe id]]
+    if {![dict exists $entry result]} {
+        error "settling probe [dict get $probe id] of [dict get $context cell] has no result: [dict get $entry void]"
+    }
+    set longest [lindex [lsort -real [dict values [dict get $entry result]]] end]
+    return [deck::grid [expr {ceil($longest / $deck::step) * $deck::step}]]
 }
 
 # NLDM tables on the kit's grid and CCS vectors on the cell's CCS grid, from
@@ -305,6 +326,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
         dict set summary worst_slew [worse_slew [dict get $summary worst_slew] [dict get $tables worst_slew]]
     }
 
+    set context [with_window_factor $context]
     dict for {pin data} [dict get $skeleton pins] {
         if {[dict get $data direction] ne "input"} {
             continue
@@ -328,7 +350,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
     set constraint_note "setup and hold: not built (all left out by the CI sample's list)"
     set step_notes {}
     if {[llength [dict get $sample tables]]} {
-        set constraints [constraint::characterise [with_window_factor $context] $criterion [dict get $sample tables]]
+        set constraints [constraint::characterise $context $criterion [dict get $sample tables]]
         dict set summary constraints [dict get $constraints points]
         dict set summary constraint_runs [dict get $constraints runs]
         dict set summary constraint_checks [dict get $constraints checks]
@@ -688,7 +710,7 @@ proc build::path_gate {context library playback folder prefix command run} {
 # writer into a one-pin library under build/receiver/, and judged by the
 # receiver gate. Returns what build::unseen returns.
 proc build::receiver_pin {cell corner_name pin build jobs run} {
-    set context [context $cell $corner_name $build $jobs]
+    set context [with_window_factor [context $cell $corner_name $build $jobs]]
     set skeleton [dict get $context skeleton]
     if {![dict exists $skeleton pins $pin] || [dict get $skeleton pins $pin direction] ne "input"} {
         error "$pin is not an input pin of $cell"

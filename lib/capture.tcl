@@ -84,8 +84,9 @@ proc capture::reference_offsets {conventions clock_edge related constrained edge
 # One capture's edges, in ps from the start of the capturing clock ramp:
 #   spec  {kind setup|hold edge rise|fall related SLEW constrained SLEW offset PS}
 # Clock edges are {start ramp}, data edges {level start ramp}. clock_edge is
-# the direction of the capturing edge.
-proc capture::capture_plan {conventions clock_edge fast_slew spec factor} {
+# the direction of the capturing edge, and pulse the cell's measured
+# settling after a clock edge, which the state-setting pulse must outlast.
+proc capture::capture_plan {conventions clock_edge fast_slew spec factor pulse} {
     variable settle
     variable window
     variable state_high
@@ -121,7 +122,8 @@ proc capture::capture_plan {conventions clock_edge fast_slew spec factor} {
     # the output is read
     set first [expr {min(0.0, [lindex $data 0 1])}]
     set read [expr {$first - 1.0}]
-    set rise_middle [expr {min($middle - $phase - $state_high, $read - $factor * $settle)}]
+    set high [expr {max($state_high, $pulse)}]
+    set rise_middle [expr {min($middle - $phase - $high, $read - $factor * $settle)}]
     set rise_start [deck::grid [expr {$rise_middle - $fast / 2.0}]]
     set data_end [expr {max([lindex $data end 1] + [lindex $data end 2], [lindex $data 0 1] + [lindex $data 0 2])}]
     set window_end [deck::grid [expr {max($clock_ramp + $factor * $window, $data_end + $edge_gap)}]]
@@ -136,7 +138,7 @@ proc capture::capture_plan {conventions clock_edge fast_slew spec factor} {
 # state-setting cycle: {times TIMES tstop T captures {CAPTURE ...}} where
 # each capture gives its clock, data, read and window times and the
 # output's prior and stored levels in V
-proc capture::stimulus {conventions skeleton vdd fast_slew specs factor} {
+proc capture::stimulus {conventions skeleton vdd fast_slew specs factor pulse} {
     variable start
     variable edge_gap
     variable state_high
@@ -151,7 +153,7 @@ proc capture::stimulus {conventions skeleton vdd fast_slew specs factor} {
     set free $start
     set captures {}
     foreach spec $specs {
-        set plan [capture_plan $conventions $clock_edge $fast_slew $spec $factor]
+        set plan [capture_plan $conventions $clock_edge $fast_slew $spec $factor $pulse]
         set levels [dict get $plan levels]
         set fast [dict get $plan fast]
 
@@ -216,7 +218,7 @@ proc capture::point {context id specs factor tmax} {
     set skeleton [dict get $context skeleton]
     set vdd [dict get $context corner vdd]
     set fast [lindex [receiver::pin_slews $skeleton [dict get $context roles clock]] 0]
-    set stimulus [stimulus $conventions $skeleton $vdd $fast $specs $factor]
+    set stimulus [stimulus $conventions $skeleton $vdd $fast $specs $factor [receiver::state_pulse $context]]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] [load $skeleton] $tmax]
     append control [deck::section $context capture]

@@ -34,29 +34,31 @@ proc receiver::flop_states {roles pin} {
 # ramps on the pin, each in its own window named by its direction. Clock
 # edges 1 and 3 capture (see deck::clock_levels), so a state is named by
 # the level the clock is left at, not by its count of edges.
-proc receiver::flop_stimulus {conventions roles fast_slew pin state slew factor} {
+proc receiver::flop_stimulus {conventions roles fast_slew pin state slew factor pulse} {
     set clock [dict get $roles clock]
     set fast [deck::ramp $conventions $fast_slew [dict get $roles edge]]
     set settle [deck::grid [expr {$factor * 100.0}]]
+    # The state-setting pulse outlasts the cell's measured settling
+    set back [expr {80.0 + max(60.0, $pulse)}]
 
     switch -- [expr {$pin eq $clock ? "clock" : $pin eq [dict get $roles data] ? "data" : ""}]/$state {
         data/clk_low - data/clk_high {
             set level [expr {$state eq "clk_high"}]
             dict set times c1 [list 80.0 $fast]
             if {[deck::clock_level $roles 1] != $level} {
-                dict set times c2 [list 140.0 $fast]
+                dict set times c2 [list $back $fast]
             }
             set source vd
         }
         clock/stored_0 {
             dict set times c1 [list 80.0 $fast]
-            dict set times c2 [list 140.0 $fast]
+            dict set times c2 [list $back $fast]
             set source vclk
         }
         clock/stored_1 {
             dict set times d1 [list 20.0 $fast]
             dict set times c1 [list 80.0 $fast]
-            dict set times c2 [list 140.0 $fast]
+            dict set times c2 [list $back $fast]
             set source vclk
         }
         default {
@@ -87,7 +89,7 @@ proc receiver::flop_stimulus {conventions roles fast_slew pin state slew factor}
 # data, see deck::clock_level for the clock). A receiving cell held at these
 # levels is in the state.
 proc receiver::held_levels {conventions roles pin state} {
-    set stimulus [flop_stimulus $conventions $roles 5 $pin $state 20 1.0]
+    set stimulus [flop_stimulus $conventions $roles 5 $pin $state 20 1.0 0.0]
     set clock [dict get $roles clock]
     set data [dict get $roles data]
     set levels [dict create]
@@ -101,13 +103,22 @@ proc receiver::held_levels {conventions roles pin state} {
     return $levels
 }
 
+# The measured state-setting pulse of a context (see build::state_pulse)
+proc receiver::state_pulse {context} {
+    if {![dict exists $context state_pulse]} {
+        error "the context of [dict get $context cell] at [dict get $context corner name] has no state-setting pulse"
+    }
+    return [dict get $context state_pulse]
+}
+
 proc receiver::point {context pin state slew factor tmax} {
     set conventions [dict get $context conventions]
     set vdd [dict get $context corner vdd]
     set skeleton [dict get $context skeleton]
     set fast [lindex [pin_slews $skeleton $pin] 0]
     set load [lindex [output_loads $skeleton] 0]
-    set stimulus [flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor]
+    set stimulus [flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor \
+        [receiver::state_pulse $context]]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {
@@ -322,6 +333,9 @@ proc receiver::corner_factor {context pin} {
     set slew [lindex [lsort -real [pin_slews [dict get $context skeleton] $pin]] 0]
     set settling {}
     foreach probe_context [deck::probe_contexts $context] {
+        # The reference's probes take the build's pulse, which only sets
+        # the state before the measured ramps
+        dict set probe_context state_pulse [receiver::state_pulse $context]
         set probes [lmap state [flop_states [dict get $context roles] $pin] {
             point $probe_context $pin $state $slew $deck::probe_factor $tmax
         }]

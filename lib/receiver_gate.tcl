@@ -215,7 +215,8 @@ proc receiver_gate::point {context pin state slew factor tmax} {
     set skeleton [dict get $context skeleton]
     set fast [lindex [receiver::pin_slews $skeleton $pin] 0]
     set load [lindex [receiver::output_loads $skeleton] 0]
-    set stimulus [receiver::flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor]
+    set stimulus [receiver::flop_stimulus $conventions [dict get $context roles] $fast $pin $state $slew $factor \
+        [receiver::state_pulse $context]]
     set section [deck::section $context pin_wave]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]

@@ -48,6 +48,24 @@ test build-2.2 {with the todo rows nothing is missing, and no pending row puts o
         [llength [dict get [build::plan $cell $skeleton $pending ss_hot] constraint_arcs]]
 } -result {{} 2 2}
 
+test build-2.6 {the state-setting pulse is the longer edge's settling of the lightest-load probe, rounded up to the print step, in either order; a void probe fails} -setup {
+    rename deck::run_points real_run_points
+    proc deck::run_points {context points post remake} {
+        return [dict create [dict get [lindex $points 0] id] $::fake_probe]
+    }
+} -body {
+    set context [build::context $cell tt $scratch 1]
+    set arc {related_pin CLK slews {20 5 320} loads {46.08 0.72}}
+    set results {}
+    foreach ::fake_probe {{result {fall 71.375 rise 73.875}} {result {fall 101.871 rise 96.875}} {void {unsettled: output rise ends at 0.6 V}}} {
+        lappend results [catch {build::state_pulse $context $arc} value] $value
+    }
+    set results
+} -cleanup {
+    rename deck::run_points {}
+    rename real_run_points deck::run_points
+} -result {0 73.88 0 101.88 1 {settling probe s5c0.72 of DFFHQNx1_ASAP7_75t_R has no result: unsettled: output rise ends at 0.6 V}}
+
 test build-2.3 {the sample's leave-out items drop whole arcs, one table or every table, and nothing else} -body {
     set skeleton [kit::skeleton [kit::liberty_path R] $cell]
     set tables [constraint::plan $skeleton]

@@ -308,7 +308,7 @@ test constraint-5.5 {the data edge sits exactly the offset from the clock edge, 
         set base [capture::offset_base [deck::ramp $conventions $related rise] [deck::ramp $conventions $constrained $edge]]
         set offset [capture::offset $base [capture::steps $base $offset]]
         set stimulus [capture::stimulus $conventions $skeleton 0.7 5 \
-            [list [dict create kind $kind edge $edge related $related constrained $constrained offset $offset]] 1.0]
+            [list [dict create kind $kind edge $edge related $related constrained $constrained offset $offset]] 1.0 0.0]
         set times [dict get $stimulus times]
         set capture [lindex [dict get $stimulus captures] 0]
         set clock [expr {[dict get $capture clock_start] + [dict get $capture clock_ramp] / 2.0}]
@@ -331,8 +331,8 @@ test constraint-5.5.1 {a falling-edge capture: the same edges as a rising-edge o
     set falling [kit::skeleton $liberty DFFLQNx2_ASAP7_75t_R]
     set specs [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0] \
         [dict create kind hold edge fall related 20 constrained 20 offset 5.0]]
-    set rising [capture::stimulus $conventions $skeleton 0.7 5 $specs 1.0]
-    set stimulus [capture::stimulus $conventions $falling 0.7 5 $specs 1.0]
+    set rising [capture::stimulus $conventions $skeleton 0.7 5 $specs 1.0 0.0]
+    set stimulus [capture::stimulus $conventions $falling 0.7 5 $specs 1.0 0.0]
     set circuit [dict get [deck::context DFFLQNx2_ASAP7_75t_R [corner::get tt 0.7] $conventions $falling $scratch 1] circuit]
     list [expr {[dict get $stimulus times] eq [dict get $rising times]}] \
         [lmap capture [dict get $stimulus captures] {dict get $capture clock_edge}] \
@@ -344,7 +344,7 @@ test constraint-5.6 {the output is read after the state-setting clock has settle
     set results {}
     foreach {kind edge offset} {setup rise 400.0 setup rise -200.0 hold rise -150.0 hold fall 300.0} {
         set stimulus [capture::stimulus $conventions $skeleton 0.7 5 \
-            [list [dict create kind $kind edge $edge related 20 constrained 80 offset $offset]] 1.0]
+            [list [dict create kind $kind edge $edge related 20 constrained 80 offset $offset]] 1.0 0.0]
         set times [dict get $stimulus times]
         set capture [lindex [dict get $stimulus captures] 0]
         set read [dict get $capture read]
@@ -361,10 +361,20 @@ test constraint-5.6 {the output is read after the state-setting clock has settle
     set results
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
+# DFFHQNx3 stored nothing with a 60 ps high phase; the pulse measured on
+# the cell lengthens it
+test constraint-5.6.1 {the state-setting pulse lasts the measured settling where that is longer than 60 ps, and 60 ps where it is shorter} -body {
+    lmap pulse {0.0 59.99 60.01 101.88} {
+        set times [dict get [capture::stimulus $conventions $skeleton 0.7 5 \
+            [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]] 1.0 $pulse] times]
+        format %.2f [expr {[lindex [dict get $times c2] 0] - [lindex [dict get $times c1] 0]}]
+    }
+} -result {60.00 60.00 60.01 101.88}
+
 test constraint-5.7 {two captures in one run: each gets its own state-setting cycle, the second after a clock fall} -body {
     set stimulus [capture::stimulus $conventions $skeleton 0.7 5 [list \
         [dict create kind setup edge rise related 20 constrained 20 offset -60.0] \
-        [dict create kind setup edge fall related 20 constrained 20 offset 200.0]] 1.0]
+        [dict create kind setup edge fall related 20 constrained 20 offset 200.0]] 1.0 0.0]
     set times [dict get $stimulus times]
     lassign [dict get $stimulus captures] first second
     list [lsort [dict keys $times]] [dict get $first prior] [dict get $second prior] \
@@ -374,12 +384,13 @@ test constraint-5.7 {two captures in one run: each gets its own state-setting cy
 } -result {{c1 c2 c3 c4 c5 c6 c7 d1 d2} 0.7 0.0 1 1 1}
 
 test constraint-5.8 {a capture with a missing field fails} -body {
-    capture::stimulus $conventions $skeleton 0.7 5 [list [dict create kind setup edge rise related 20 offset 1.0]] 1.0
+    capture::stimulus $conventions $skeleton 0.7 5 [list [dict create kind setup edge rise related 20 offset 1.0]] 1.0 0.0
 } -returnCodes error -result {constraint: capture has no constrained}
 
 test constraint-5.9 {the rendered constraint deck carries the smallest kit load and writes the three waveforms} -body {
     set corner [corner::get tt [dict get $conventions nom_voltage]]
     set context [deck::context $cell $corner $conventions $skeleton [file join $scratch deck] 1]
+    dict set context state_pulse 73.88
     set point [capture::point $context run0 \
         [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]] 1.0 0.5]
     list [regexp -inline {alterparam cload=\S+} [dict get $point control]] \
@@ -426,7 +437,7 @@ test constraint-6.3 {a capture's clock ramps follow the capturing edge's slew th
     set uneven [dict merge $conventions {slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80}]
     set spec {kind setup edge rise related 30 constrained 20 offset 10.0}
     lmap clock_edge {rise fall} {
-        set plan [capture::capture_plan $uneven $clock_edge 5 $spec 1.0]
+        set plan [capture::capture_plan $uneven $clock_edge 5 $spec 1.0 0.0]
         list [lindex [dict get $plan clock] 1] [dict get $plan fast] [dict get $plan data_ramp]
     }
 } -result {{37.5 6.25 25.0} {50.0 8.333333333333334 25.0}}
@@ -450,6 +461,7 @@ test constraint-6.2 {a falling clock is read on its falling crossing} -body {
 set stub_context [deck::context $cell [corner::get tt [dict get $conventions nom_voltage]] \
     $conventions $skeleton [file join $scratch stub] 1]
 dict set stub_context window_factor 1.0
+dict set stub_context state_pulse 73.88
 
 proc stub_table {kind edge {pin D} {when {}}} {
     set type ${kind}_rising

@@ -370,7 +370,7 @@ proc both_references {inverted point values wave} {
 }
 
 test constraint_gate-7.1 {DFFHQNx1 setup rise at D 20 ps, CLK 20 ps, tt: the gate's reference delay agrees with the product's within 0.05 ps, 20 ps passes and -20 ps fails} -body {
-    set context [build::context DFFHQNx1_ASAP7_75t_R tt $scratch 2]
+    set context [dict replace [build::context DFFHQNx1_ASAP7_75t_R tt $scratch 2] state_pulse 73.88]
     set table {kind setup edge rise index_1 20 index_2 20}
     set offset [lindex [capture::reference_offsets [dict get $context conventions] rise 20 20 rise] 0]
     set point [capture::point $context reference [list [constraint::spec $table 0 0 $offset]] 1.0 0.5]

@@ -25,6 +25,7 @@ test deck-1.4 {every time of a rendered driver and pin deck lies on the grid} -b
     set corner [corner::get tt [dict get $conventions nom_voltage]]
     set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton \
         [file join $repo build tests deck] 1]
+    dict set context state_pulse 73.88
     set controls {}
     foreach slew {5 160} load {0.72 23.04} {
         lappend controls [dict get [driver::point $context [dict create slews {5 10 20 40 80 160 320}] \

@@ -366,6 +366,8 @@ set conventions [kit::conventions $liberty]
 set skeleton [kit::skeleton $liberty DFFHQNx1_ASAP7_75t_R]
 set corner [corner::get tt [dict get $conventions nom_voltage]]
 set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
+# The state-setting pulse the window probe measured on this cell at tt
+dict set context state_pulse 73.88
 set results [driver::characterise $context [dict create slews {20} loads {2.88}]]
 set point [dict get $results s20c2.88]
 

@@ -643,7 +643,7 @@ proc first_factors {context body} {
 }
 
 test gate-9.2 {the first runs of every gate take the corner's window factor, the receiver gate its pin's, and a context without one fails} -body {
-    set context [dict replace [build::context $cell tt $scratch 2] window_factor 1.685]
+    set context [dict replace [build::context $cell tt $scratch 2] window_factor 1.685 state_pulse 73.88]
     set case [lindex [unseen_cases] 1]
     set library [file join $repo liberty allcorner_ccs_tt.lib]
     set checks [constraint_gate::checks $library $cell [gate::unseen]]

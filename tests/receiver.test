@@ -165,7 +165,7 @@ set template [deck::parse [deck::read_file [file join $repo tests cases decks li
 # The context keeps the flop's name, skeleton and roles, so the pins, grids
 # and the reference of the window factor are those of DFFHQNx1_ASAP7_75t_R
 set context [dict create cell DFFHQNx1_ASAP7_75t_R corner $corner conventions $conventions skeleton $skeleton \
-    roles [kit::flop_roles $skeleton] build $scratch jobs 2 template $template files {} \
+    roles [kit::flop_roles $skeleton] state_pulse 73.88 build $scratch jobs 2 template $template files {} \
     circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
         temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
 
@@ -208,7 +208,7 @@ test receiver-5.3 {a pin window sized from the probes, just past the limit on ei
     # The slowest edge settles 1 % sooner or later than at the reference
     lmap measured {{rise 29.7 fall 20.0} {rise 30.3 fall 20.0}} {
         set factor [deck::window_factor {rise 30.0 fall 20.0} $measured]
-        dict get [receiver::flop_stimulus $conventions [dict get $context roles] 5 D clk_low 20 $factor] settle
+        dict get [receiver::flop_stimulus $conventions [dict get $context roles] 5 D clk_low 20 $factor 0.0] settle
     }
 } -result {100.0 101.0}
 
@@ -245,9 +245,9 @@ test receiver-9.1 {the levels a state's setting edges leave the other input at, 
 test receiver-9.2 {state-setting clock edges and the measured ramps' directions of a rising and a falling-edge flop} -body {
     lmap roles [list $rising $falling] {
         list [lmap state {clk_low clk_high} {
-            llength [lsearch -all -glob [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D $state 20 1.0] times]] c*]
-        }] [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 CLK stored_0 20 1.0] windows]] \
-            [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D clk_low 20 1.0] windows]]
+            llength [lsearch -all -glob [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D $state 20 1.0 0.0] times]] c*]
+        }] [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 CLK stored_0 20 1.0 0.0] windows]] \
+            [dict keys [dict get [receiver::flop_stimulus $conventions $roles 5 D clk_low 20 1.0 0.0] windows]]
     }
 } -result {{{2 1} {rise fall} {rise fall}} {{1 2} {fall rise} {rise fall}}}
 

@@ -227,7 +227,7 @@ test receiver_gate-6.2 {a pin without the group, a missing table or a short row 
 # place of the cell give C1 = C2 = 1 fF within 1 %
 set template [deck::parse [deck::read_file [file join $repo tests cases decks linear_cap.sp]]]
 set linear [dict create cell linear_cap corner $corner conventions $conventions skeleton $skeleton \
-    roles [kit::flop_roles $skeleton] build $scratch jobs 2 template $template files {} \
+    roles [kit::flop_roles $skeleton] state_pulse 73.88 build $scratch jobs 2 template $template files {} \
     circuit [spice::render [dict get $template circuit] [dict create vdd [dict get $corner vdd] \
         temp [dict get $corner temp] tstep [format %gp $deck::step]]]]
 
@@ -256,7 +256,7 @@ test receiver_gate-7.1 {hand check: the gate reads 1 fF as C1 and C2 within 1 % 
 # Second measurement of one real point: the gate's code and the product's on
 # the same DFFHQNx1 run agree on C1 and C2
 test receiver_gate-7.2 {DFFHQNx1 D at tt, 20 ps, clock low: the gate's C1 and C2 agree with the product's within 0.5 %} -body {
-    set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
+    set context [dict replace [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2] state_pulse 73.88]
     set product [dict get [deck::run_points $context [list [receiver::point $context D clk_low 20 1.0 0.5]] \
         receiver::post [list receiver::remake $context]] D_clk_low_s20 result]
     set gate [dict get [deck::run_points $context [list [receiver_gate::point $context D clk_low 20 1.0 0.5]] \
