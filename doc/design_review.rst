@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, and rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and row 147 from the first release build.
 
 .. list-table::
    :header-rows: 1
@@ -744,3 +744,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The reports and docs named neither the release's run in ``reports/release-tt.md``, nor a cell argument for the fault checks.
      - The release report names its run, and the ``Makefile`` names the fault checks' cell once (``FAULT_CELL``), as it does the path cell and the falling-edge flop of the Yosys check.
      - ``reports/release-tt.md``; ``tests/release.test``.
+   * - 147
+     - serious
+     - The state-setting clock pulse of the constraint runs was 60 ps high, set on DFFHQNx1. DFFHQNx3_ASAP7_75t_R stored nothing with it, so every point of its setup_rising fall_constraint table came out void in the first release build at tt (commit 512f84b), and its receiver runs of CLK in ``stored_1``, which used the same 60 ps, did not check the stored value at all. The kit gives DFFHQNx3 a 62.9 ps minimum high pulse against DFFHQNx1's 35.4 ps.
+     - The state-setting pulse of the receiver and constraint runs lasts at least as long as the cell's own settling after a clock edge, measured on the window probe at the smallest slew and the lightest load (73.88 ps on DFFHQNx1_ASAP7_75t_R, 101.88 ps on DFFHQNx3_ASAP7_75t_R and 91.88 ps on DFFLQNx2_ASAP7_75t_R at tt). The receiver runs still do not read the output to confirm the stored value.
+     - ``tests/build.test`` build-2.6 (the pulse from the probe, in either order, and a void probe fails); ``tests/constraint.test`` constraint-5.6.1 (the pulse just either side of 60 ps); the release run at tt.

@@ -135,7 +135,7 @@ The report *Setup and hold: DFFHQNx1_ASAP7_75t_R at tt* describes the search and
 Windows at slow corners and flavours
 ------------------------------------
 
-The windows were set on the R flavour at tt. For any other corner or flavour they are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes on the R flavour of the same cell at tt, so a slow corner does not void its runs as unsettled. The probes run with twice the usual window on both sides. The factor is the greatest ratio of a probe's settling time at the build's cell and corner to its settling time on the reference, and at least 1, so the reference keeps the windows it was set for. The L and SL flavours are faster than R, so at tt their factor comes out 1. The driver runs take their arc's factor and the receiver runs their pin's. The constraint runs and every gate's runs but the receiver gate's take the factor of the cell's first clock-to-output arc, and the receiver gate each pin's. Every run built on a deck template sets ``minbreak`` right after its ``reset``, and a template whose stimulus section does not fails to parse.
+The windows were set on the R flavour at tt. For any other corner or flavour they are scaled by a factor measured on probe runs (the smallest slew, the lightest and heaviest load of each arc, each state of each input pin) against the same probes on the R flavour of the same cell at tt, so a slow corner does not void its runs as unsettled. The probes run with twice the usual window on both sides. The factor is the greatest ratio of a probe's settling time at the build's cell and corner to its settling time on the reference, and at least 1, so the reference keeps the windows it was set for. The L and SL flavours are faster than R, so at tt their factor comes out 1. The same probe at the smallest slew and the lightest load gives the state-setting pulse of the receiver and constraint runs: a clock pulse that sets a state lasts at least as long as the cell's output takes to settle after a clock edge, and never less than 60 ps. DFFHQNx3, whose output takes 102 ps to settle at 1.44 fF, stored nothing with 60 ps. The driver runs take their arc's factor and the receiver runs their pin's. The constraint runs and every gate's runs but the receiver gate's take the factor of the cell's first clock-to-output arc, and the receiver gate each pin's. Every run built on a deck template sets ``minbreak`` right after its ``reset``, and a template whose stimulus section does not fails to parse.
 
 OpenSTA and Yosys checks
 ------------------------

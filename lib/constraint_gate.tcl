@@ -121,50 +121,13 @@ proc constraint_gate::checks {library_path cell unseen} {
 }
 
 # Output pin of a flop and whether it shows the stored data inverted, from
-# the ff group's next_state and the output's function: {PIN INVERTED}
+# the cell's roles, whose data pin must be the constrained one: {PIN INVERTED}
 proc constraint_gate::output {skeleton data_pin} {
-    set flops {}
-    foreach group [dict get $skeleton state] {
-        if {[dict get $group type] eq "ff"} {
-            lappend flops $group
-        }
+    set roles [kit::flop_roles $skeleton]
+    if {[dict get $roles data] ne $data_pin} {
+        error "next_state of [dict get $skeleton cell] names [dict get $roles data], not $data_pin"
     }
-    if {[llength $flops] != 1} {
-        error "[dict get $skeleton cell] has [llength $flops] ff groups; the gate takes one"
-    }
-    set flop [lindex $flops 0]
-    set next [string map {( {} ) {} { } {}} [dict get $flop attrs next_state]]
-    if {![regexp "^(!?)$data_pin\$" $next -> data_not]} {
-        error "next_state '[dict get $flop attrs next_state]' of [dict get $skeleton cell] is not $data_pin or !$data_pin"
-    }
-    set outputs {}
-    dict for {pin data} [dict get $skeleton pins] {
-        if {[dict get $data direction] eq "output"} {
-            lappend outputs $pin
-        }
-    }
-    if {[llength $outputs] != 1} {
-        error "[dict get $skeleton cell] has [llength $outputs] output pins; the gate takes one"
-    }
-    set output [lindex $outputs 0]
-    set function [string map {( {} ) {} { } {}} [dict get $skeleton pins $output function]]
-    if {![regexp {^(!?)(\w+)$} $function -> output_not variable]} {
-        error "function '$function' of $output is not a state variable"
-    }
-    lassign [dict get $flop names] state complement
-    if {$variable eq $state} {
-        set inverted 0
-    } elseif {$variable eq $complement} {
-        set inverted 1
-    } else {
-        error "function '$function' of $output names neither $state nor $complement"
-    }
-    foreach negation [list $data_not $output_not] {
-        if {$negation eq "!"} {
-            set inverted [expr {!$inverted}]
-        }
-    }
-    return [list $output $inverted]
+    return [list [dict get $roles output] [dict get $roles inverted]]
 }
 
 # pass, fail or void for one capture. An output away from its prior level

@@ -123,8 +123,9 @@ test constraint_gate-4.2 {the output's sense follows next_state and the function
     set other [dict replace $skeleton state [list [dict set flop attrs next_state (D&CLK)]]]
     list [constraint_gate::output $plain D] [constraint_gate::output $complement D] \
         [catch {constraint_gate::output $pair D} message] $message \
-        [catch {constraint_gate::output $other D} message] $message
-} -result {{QN 0} {QN 0} 1 {DFFHQNx1_ASAP7_75t_R has 2 ff groups; the gate takes one} 1 {next_state '(D&CLK)' of DFFHQNx1_ASAP7_75t_R is not D or !D}}
+        [catch {constraint_gate::output $other D} message] $message \
+        [catch {constraint_gate::output $skeleton CLK} message] $message
+} -result {{QN 0} {QN 0} 1 {kit: DFFHQNx1_ASAP7_75t_R has 2 ff groups, not one} 1 {kit: next_state '(D&CLK)' of DFFHQNx1_ASAP7_75t_R is not one pin or its negation} 1 {next_state of DFFHQNx1_ASAP7_75t_R names D, not CLK}}
 
 # Recorded values of a capture: QN falls for a setup rise and rises for a
 # hold rise; the reference delay is 50 ps

@@ -113,19 +113,8 @@ dict set unseen playback DFFHQNx3 {
     {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
 }
 
-# DFFLQNx2's case in the last load interval has no receiver because any
-# load there gives D a slew past its 320 ps max_transition at ss_droop_hot
-# (R flavour, 362 ps on the rise at 46.08 fF).
-dict set unseen playback DFFLQNx2 {
-    {slew 7.072 net {kind lumped c 1.59}}
-    {slew 14.144 net {kind lumped c 22.59}}
-    {slew 28.288 net {kind lumped c 64.72} receiver none}
-    {slew 56.568 net {kind lumped c 5.31}}
-    {slew 113.136 net {kind lumped c 22.59}}
-    {slew 226.272 net {kind lumped c 1.59}}
-    {slew 28.288 net {kind pi cnear 4.0 r 0.15 cfar 5.0}}
-    {slew 113.136 net {kind pi cnear 10.0 r 0.5 cfar 24.0}}
-    {slew 14.144 net {kind line r 0.5 c 20 sections 10}}
-    {slew 56.568 net {kind line r 1.0 c 30 sections 10}}
-    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
-}
+# DFFLQNx2 has DFFHQNx3's grids, so it takes the same cases. Its case in
+# the last load interval has no receiver because any load there gives D a
+# slew past its 320 ps max_transition at ss_droop_hot (R flavour, 362 ps
+# on the rise at 46.08 fF).
+dict set unseen playback DFFLQNx2 [dict get $unseen playback DFFHQNx3]
