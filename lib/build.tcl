@@ -347,7 +347,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
     }
 
     set sample [leave_out $skeleton [constraint::plan $skeleton] $sample_leave_out]
-    set constraint_note "setup and hold: not built (all left out by the CI sample's list)"
+    set constraint_note "setup and hold: not built, the CI sample's list leaves out every table"
     set step_notes {}
     if {[llength [dict get $sample tables]]} {
         set constraints [constraint::characterise $context $criterion [dict get $sample tables]]

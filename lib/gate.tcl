@@ -40,10 +40,10 @@ proc gate::cell_note {library_path cell} {
 proc gate::sample_left_out {library_path cell} {
     set found {}
     foreach line [split [cell_note $library_path $cell] \n] {
-        if {![string match "*left out by the CI sample's list*" $line]} {
+        if {![string match "left out by the CI sample's list*" [string trim $line]]} {
             continue
         }
-        if {![regexp {left out by the CI sample's list: (\S.*\S)\s*$} $line -> items]} {
+        if {![regexp {^\s*left out by the CI sample's list: (\S.*\S)\s*$} $line -> items]} {
             error "[file tail $library_path]: garbled leave-out line of $cell: [string trim $line]"
         }
         foreach item [split $items ,] {

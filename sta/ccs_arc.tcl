@@ -1,14 +1,13 @@
-# Usage: CCS_ARC_LIBS="a.lib [b.lib ...]" CCS_ARC_VERILOG=design.v CCS_ARC_CLOCK_EDGE=rising|falling sta -no_init -no_splash -exit sta/ccs_arc.tcl
+# Usage: CCS_ARC_LIBS="a.lib [b.lib ...]" CCS_ARC_VERILOG=design.v CCS_ARC_CLOCK_EDGE=rising|falling CCS_ARC_LOAD=fF sta -no_init -no_splash -exit sta/ccs_arc.tcl
 
 # The clock's edges have their own slews, so that a lookup at the edge that
 # does not clock the flop misses OpenSTA's figure.
 set clock_slews {rise 20 fall 40}
 set data_slew 30
 set data_delay 100
-set output_load 5.76
 set pi_resistance 0.001
 
-foreach name {CCS_ARC_LIBS CCS_ARC_VERILOG CCS_ARC_CLOCK_EDGE} {
+foreach name {CCS_ARC_LIBS CCS_ARC_VERILOG CCS_ARC_CLOCK_EDGE CCS_ARC_LOAD} {
     if {![info exists env($name)] || ![llength $env($name)]} {
         error "$name is not set"
     }
@@ -20,6 +19,10 @@ if {![file isfile $netlist]} {
 if {$env(CCS_ARC_CLOCK_EDGE) ni {rising falling}} {
     error "CCS_ARC_CLOCK_EDGE '$env(CCS_ARC_CLOCK_EDGE)' is neither rising nor falling"
 }
+if {![string is double -strict $env(CCS_ARC_LOAD)] || $env(CCS_ARC_LOAD) <= 0} {
+    error "CCS_ARC_LOAD '$env(CCS_ARC_LOAD)' is not a positive load in fF"
+}
+set output_load $env(CCS_ARC_LOAD)
 set clock_edge [dict get {rising rise falling fall} $env(CCS_ARC_CLOCK_EDGE)]
 set clock_mark [dict get {rise ^ fall v} $clock_edge]
 

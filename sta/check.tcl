@@ -26,6 +26,8 @@ namespace eval sta_check {
     # interpolates the waveforms and the gap reaches 2.65 % (2.88 fF, fall),
     # so a fixed point moved off a vector load needs its own measurement.
     variable ccs_tolerance 0.01
+    # The CCS check's output load is the stored vector load nearest this
+    variable design_load 5.76
 
     # Setup and hold figures are the margin of sta's own check, a lookup of
     # the same table. Printing four decimals rounds by up to 0.00005 ps, and
@@ -58,11 +60,16 @@ proc sta_check::write_design {cell} {
     return $path
 }
 
-proc sta_check::run_sta {library cell} {
+# A library without CCS vectors (a hand-written constraint case) is given
+# its load
+proc sta_check::run_sta {library cell {load {}}} {
     variable root
     variable seconds
+    if {$load eq ""} {
+        set load [vector_load $library $cell]
+    }
     set environment [dict create CCS_ARC_LIBS [list $library] CCS_ARC_VERILOG [write_design $cell] \
-                         CCS_ARC_CLOCK_EDGE [clock_edge $library $cell]]
+                         CCS_ARC_CLOCK_EDGE [clock_edge $library $cell] CCS_ARC_LOAD $load]
     timing::run_sta $environment $seconds [file join $root sta ccs_arc.tcl]
 }
 
@@ -111,6 +118,42 @@ proc sta_check::clock_edge {file cell} {
         error "$file: the $related_pin to $output_pin arc of $cell is $type, but its ff group is clocked on $clocked_on"
     }
     return $edge
+}
+
+# The CCS check is held to the NLDM table only at a load that has its own
+# vector: the stored load nearest the design load (by ratio), read from the
+# output_current_rise vectors of the clock-to-output arc
+proc sta_check::vector_load {file cell} {
+    variable related_pin
+    variable output_pin
+    variable design_load
+    set node [cell_node $file $cell]
+    set arcs [table::arcs [table::pin $node $output_pin $file] $file -related $related_pin]
+    if {[llength $arcs] != 1} {
+        error "$file: expected one timing arc from $related_pin to $output_pin in $cell, found [llength $arcs]"
+    }
+    set loads {}
+    foreach current [kit::children [lindex $arcs 0] group output_current_rise] {
+        foreach vector [kit::children $current group vector] {
+            set index [kit::children $vector complex index_2]
+            if {[llength $index] != 1 || [llength [lindex $index 0 2]] != 1
+                    || ![kit::is_number [string trim [lindex $index 0 2 0]]]} {
+                error "$file: a vector of the $related_pin to $output_pin arc of $cell has no single index_2 load"
+            }
+            lappend loads [string trim [lindex $index 0 2 0]]
+        }
+    }
+    if {![llength $loads]} {
+        error "$file: the $related_pin to $output_pin arc of $cell has no output_current_rise vectors"
+    }
+    set best {}
+    foreach load [lsort -unique -real $loads] {
+        set distance [expr {abs(log($load / $design_load))}]
+        if {$best eq "" || $distance < [lindex $best 1]} {
+            set best [list $load $distance]
+        }
+    }
+    return [lindex $best 0]
 }
 
 # NLDM table of the library

@@ -314,6 +314,19 @@ test build-4.1 {merge fails for a cell with no fragment and no row, and passes o
         [string match "*no fragments to merge for allcorner_ccs_tt" $other]
 } -result {1 1 1 1}
 
+test build-4.9 {a cell's leave-outs are read from its own note line only; the note that no table was built names none, and a garbled item fails} -body {
+    set head "/* $cell at tt, written by lib/liberty.tcl\n   setup and hold: not built, the CI sample's list leaves out every table\n"
+    set tail "*/\ncell ($cell) \{\n\}\n"
+    set results {}
+    foreach line {{} {   left out by the CI sample's list: D/setup_rising/rise_constraint, D/hold_rising/fall_constraint
+} {   left out by the CI sample's list: D/setup_rising
+}} {
+        set path [write_pending note.lib "$head$line$tail"]
+        lappend results [catch {gate::sample_left_out $path $cell} value] $value
+    }
+    set results
+} -result {0 {} 0 {D/setup_rising/rise_constraint D/hold_rising/fall_constraint} 1 {note.lib: leave-out 'D/setup_rising' of DFFHQNx1_ASAP7_75t_R is not PIN/TYPE/TABLE}}
+
 test build-4.8 {a cell whose pending row says it misses stays out of the merge though its fragment exists} -body {
     set other DFFHQNx1_ASAP7_75t_L
     with_fakes {} $todo_rows {

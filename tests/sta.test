@@ -162,7 +162,7 @@ set case_figures {clock_slew 20 data_slew 30 case.setup_checks 2 case.setup_rise
     case.setup_fall 26.8571 case.hold_checks 2 case.hold_rise -2.5238 case.hold_fall 51.5714}
 
 test sta-4.1 {sta times setup rise and hold fall of a hand-written library off its grid} -body {
-    lassign [sta_check::parse_output [sta_check::run_sta $constraint_case $rising]] figures
+    lassign [sta_check::parse_output [sta_check::run_sta $constraint_case $rising 5.76]] figures
     list [dict get $figures sta_constraint.setup_rise] [dict get $figures sta_constraint.hold_fall] \
         [sta_check::check_constraints $constraint_case $rising sta_constraint $figures]
 } -result {13.4286 51.5714 {sta_constraint DFFHQNx1_ASAP7_75t_R at D 30 ps, rising CLK 20 ps: setup_rising rise table 13.429 sta 13.4286; setup_rising fall table 26.857 sta 26.8571; hold_rising rise table -2.524 sta -2.5238; hold_rising fall table 51.571 sta 51.5714}}
@@ -288,9 +288,26 @@ test sta-5.6 {the falling-edge flop's checks looked up at the rising CLK's slew 
 
 test sta-5.7 {sta told the wrong clock edge of the falling-edge flop fails} -body {
     set environment [dict create CCS_ARC_LIBS [list $falling_case] CCS_ARC_VERILOG [sta_check::write_design $falling] \
-                         CCS_ARC_CLOCK_EDGE rising]
+                         CCS_ARC_CLOCK_EDGE rising CCS_ARC_LOAD 5.76]
     timing::run_sta $environment 60 [file join $repo sta ccs_arc.tcl]
 } -returnCodes error -match glob -result {sta exited with status 1*the rise path to qn is not launched by the rise edge of clk*}
+
+# The CCS delay is held to the NLDM table at a load with its own vector;
+# DFFLQNx2's vectors of 1.44 to 92.16 fF have none at 5.76 fF
+test sta-5.10 {the CCS check's load is the stored vector load nearest 5.76 fF, the lighter on a tie; a cell without vectors fails} -body {
+    set text [statest::read_file $committed]
+    foreach {name map} {
+        wide {{index_2 ("5.76")} {index_2 ("11.52")}}
+        tie {{index_2 ("5.76")} {index_2 ("11.52")} {index_2 ("1.44")} {index_2 ("2.88")}}
+        shifted {{index_2 ("5.76")} {index_2 ("8.0")}}
+        bare {output_current_rise output_current_none}
+    } {
+        statest::write_file [file join $scratch $name.lib] [string map $map $text]
+    }
+    list [sta_check::vector_load $committed $rising] \
+        {*}[lmap name {wide tie shifted} {sta_check::vector_load [file join $scratch $name.lib] $rising}] \
+        [catch {sta_check::vector_load [file join $scratch bare.lib] $rising} message] [file tail $message]
+} -result {5.76 11.52 2.88 8.0 1 {bare.lib: the CLK to QN arc of DFFHQNx1_ASAP7_75t_R has no output_current_rise vectors}}
 
 test sta-5.8 {the design takes the cell in its flop} -body {
     regexp -inline -line {^.* flop \(.*$} [statest::read_file [sta_check::write_design $falling]]
