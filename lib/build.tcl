@@ -474,6 +474,10 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
     set notes {}
     set cost {}
     foreach cell $cells {
+        # Progress lines name the cell being judged
+        if {$spice::label ne ""} {
+            set spice::label "$cell $corner_name"
+        }
         set context [with_window_factor [context $cell $corner_name $build $jobs]]
         set pins {}
         dict for {pin data} [dict get $context skeleton pins] {

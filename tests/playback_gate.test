@@ -325,7 +325,7 @@ test gate-5.7 {the CCS grid and the receiver range of D read from the committed 
     list [playback_gate::grid $library $cell D] \
         [catch {playback_gate::grid $liberty $cell D} message] [string match "cell $cell in * has no output current vectors" $message] \
         [catch {playback_gate::grid $library $cell SE} message] [string match "no pin SE in cell $cell in *" $message]
-} -result {{slews {5 10 20 40 80 160 320} loads {0.72 1.44 5.76 23.04 46.08} receiver {0.4121 0.6507}} 1 1 1 1}
+} -result {{slews {5 10 20 40 80 160 320} loads {0.72 1.44 5.76 23.04 46.08} receiver {0.4121 0.6506}} 1 1 1 1}
 
 test gate-5.8 {a vector missing from a slew row, or a vector of two slews, fails the grid} -body {
     set text [deck::read_file $library]

@@ -114,8 +114,8 @@ test sta-1.5 {no library or no cells named fails} -body {
 } -result [lrepeat 3 {1 {usage: tclsh sta/check.tcl -cells "CELL [CELL ...]" LIBERTY [LIBERTY ...]}}]
 
 test sta-1.6 {a cell the library does not hold fails, and the other cell is still checked} -body {
-    statest::run sta -cells [list $falling $rising] $committed
-} -match glob -result {1 {FAIL *allcorner_ccs_tt.lib DFFLQNx2_ASAP7_75t_R: *allcorner_ccs_tt.lib holds no cell DFFLQNx2_ASAP7_75t_R
+    statest::run sta -cells [list DFFHQNx3_ASAP7_75t_R $rising] $committed
+} -match glob -result {1 {FAIL *allcorner_ccs_tt.lib DFFHQNx3_ASAP7_75t_R: *allcorner_ccs_tt.lib holds no cell DFFHQNx3_ASAP7_75t_R
 ok allcorner_ccs_tt DFFHQNx1_ASAP7_75t_R at rising CLK 20 ps, 5.76 fF: *
 ok allcorner_ccs_tt DFFHQNx1_ASAP7_75t_R at D 30 ps, rising CLK 20 ps: *}}
 
@@ -324,10 +324,12 @@ test sta-5.9 {the clock edge and slew at flop/CLK of a report} -body {
         [catch {sta_check::report_clock $report key $rising} message] $message
 } -result {{falling 40.000} 1 {report_checks for key has no single flop/CLK line with its slew}}
 
-test synth-1.1 {the committed library maps the counter with four flops and says it holds no falling-edge flop} -body {
-    statest::run synth -flop $rising -negedge $falling $committed
-} -match glob -result {0 {ok allcorner_ccs_tt counter4: * cells, *4 DFFHQNx1_ASAP7_75t_R,* in *counter4_allcorner_ccs_tt.v
-ok allcorner_ccs_tt holds no DFFLQNx2_ASAP7_75t_R, so counter4_negedge is not mapped}}
+test synth-1.1 {the committed library maps each counter onto four flops of its edge, and says when it holds no falling-edge flop} -body {
+    list [statest::run synth -flop $rising -negedge $falling $committed] \
+        [statest::run synth -flop $rising -negedge DFFLQNx2_ASAP7_75t_L $committed]
+} -match glob -result {{0 {ok allcorner_ccs_tt counter4: * cells, *4 DFFHQNx1_ASAP7_75t_R,* in *counter4_allcorner_ccs_tt.v
+ok allcorner_ccs_tt counter4_negedge: * cells, *4 DFFLQNx2_ASAP7_75t_R,* in *counter4_negedge_allcorner_ccs_tt.v}} {0 {ok allcorner_ccs_tt counter4: * cells, *4 DFFHQNx1_ASAP7_75t_R,* in *counter4_allcorner_ccs_tt.v
+ok allcorner_ccs_tt holds no DFFLQNx2_ASAP7_75t_L, so counter4_negedge is not mapped}}}
 
 test synth-1.2 {a missing library fails} -body {
     statest::run synth -flop $rising [file join $scratch nowhere.lib]

@@ -229,7 +229,7 @@ test timing-2.14 {a prima run prints no Elmore delays, and one that does fails} 
 
 test timing-2.13 {the data pin's capacitance on each edge, read from the library} -body {
     timing::data_pin_caps $committed $design
-} -result {rise 0.543 fall 0.5423}
+} -result {rise 0.5428 fall 0.5423}
 
 test timing-2.10 {a report block in a timing run fails, as does one left open} -body {
     list [timingtest::message {timingtest::collect "${good_output}report begin extra\nx\nreport end\n"}] \
