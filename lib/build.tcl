@@ -19,6 +19,8 @@ package provide allcorner::build 1.0
 namespace eval build {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable project allcorner
+    # The signoff configurations under signoff/, by name
+    variable configurations {allcorner release}
     variable todo allcorner_ccs:todo
     variable pending_path [file join $root signoff pending]
 }
@@ -70,6 +72,20 @@ proc build::todo_key {cell pin arc corner} {
 proc build::leave_out_key {cell corner} {
     variable project
     return $project:liberty:$cell/$corner/present
+}
+
+# The pending row that leaves a cell out at a corner, under the name of the
+# signoff configuration that judges it (the CI sample's or the release's),
+# or empty
+proc build::leave_out_row {pending cell corner} {
+    variable configurations
+    foreach name $configurations {
+        set key $name:liberty:$cell/$corner/present
+        if {[dict exists $pending $key]} {
+            return $key
+        }
+    }
+    return {}
 }
 
 # A constraint arc that misses is left out of the fragment only under its
@@ -391,7 +407,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
     file delete $fragment
     set key [leave_out_key $cell $corner_name]
     if {[llength $misses]} {
-        if {[dict exists $pending $key]} {
+        if {[leave_out_row $pending $cell $corner_name] ne ""} {
             dict set summary left_out $misses
             return $summary
         }
@@ -445,8 +461,9 @@ proc build::merge {corner_name cells build {run {not named}}} {
         }
         set conventions $these
         # A cell whose row says its model misses stays out, fragment or not
-        if {[dict exists $pending [leave_out_key $cell $corner_name]]} {
-            puts "merge: $cell left out at $corner_name (pending row [leave_out_key $cell $corner_name])"
+        set row [leave_out_row $pending $cell $corner_name]
+        if {$row ne ""} {
+            puts "merge: $cell left out at $corner_name (pending row $row)"
         } elseif {[file exists $fragment]} {
             lappend fragments $fragment
         } else {
@@ -474,6 +491,12 @@ proc build::unseen {corner_name cells build jobs library_path run {criterion pus
     set notes {}
     set cost {}
     foreach cell $cells {
+        # A cell its row leaves out of the library is not in it to judge
+        set row [leave_out_row $pending $cell $corner_name]
+        if {$row ne ""} {
+            lappend notes "gates not run for $cell at $corner_name: left out of the library (pending row $row)"
+            continue
+        }
         # Progress lines name the cell being judged
         if {$spice::label ne ""} {
             set spice::label "$cell $corner_name"

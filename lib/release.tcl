@@ -291,7 +291,9 @@ proc release::count_text {summary} {
 
 # reports/release-CORNER.md. The signoff folder and the names in the report
 # are relative to the project's root.
-proc release::report {root corner cells run {folder {}}} {
+# left: CELL -> {ROW REASON} for each cell a pending row leaves out of the
+# library; it is named below the table and read nowhere else
+proc release::report {root corner cells run {folder {}} {left {}}} {
     variable signoff_folder
     if {$folder eq ""} {
         set folder $signoff_folder
@@ -346,9 +348,9 @@ proc release::report {root corner cells run {folder {}}} {
             error "$name does not exist"
         }
         # A release builds every table; the CI sample's leave-outs never reach it
-        set left [gate::sample_left_out [file join $root $name] $cell]
-        if {[llength $left]} {
-            error "$name leaves out [join $left {, }] by the CI sample's list, so it is no release fragment"
+        set sample_left [gate::sample_left_out [file join $root $name] $cell]
+        if {[llength $sample_left]} {
+            error "$name leaves out [join $sample_left {, }] by the CI sample's list, so it is no release fragment"
         }
         set size [file size [file join $root $name]]
         set build [record $root [file join build stats $cell.$corner.tcl]]
@@ -392,6 +394,13 @@ proc release::report {root corner cells run {folder {}}} {
     lappend lines "" "| cell | kit median (%) | kit entries | arcs, worst relative | arcs, worst absolute | receiver gate | setup and hold gate | playback gate | fragment (bytes) | build runs | build CPU s |"
     lappend lines "| --- | ---: | ---: | --- | --- | --- | --- | --- | ---: | ---: | ---: |"
     lappend lines {*}$rows
+    if {[dict size $left]} {
+        lappend lines "" "These cells were built and judged but left out of the library, each under its pending row:" ""
+        dict for {cell row} $left {
+            lassign $row key reason
+            lappend lines "- $cell: \`$key\` $reason"
+        }
+    }
     lappend lines "" [format "The library's kit median in %s is %.2f %% (%s). signoff's reference item %s reads \"%s\"." \
         $report_name [dict get $reference value] [dict get $reference figure] [dict get $reference name] [dict get $reference text]]
     lappend lines "" [format "The gate record %s does not split the gates' runs or CPU time by cell, so they are given once for the corner: %d runs and %.1f s CPU for %s (%s)." \

@@ -327,20 +327,27 @@ test build-4.9 {a cell's leave-outs are read from its own note line only; the no
     set results
 } -result {0 {} 0 {D/setup_rising/rise_constraint D/hold_rising/fall_constraint} 1 {note.lib: leave-out 'D/setup_rising' of DFFHQNx1_ASAP7_75t_R is not PIN/TYPE/TABLE}}
 
-test build-4.8 {a cell whose pending row says it misses stays out of the merge though its fragment exists} -body {
+test build-4.8 {a cell whose pending row, under the CI sample's or the release's configuration, says it misses stays out of the merge though its fragment exists; another name does not} -body {
     set other DFFHQNx1_ASAP7_75t_L
     with_fakes {} $todo_rows {
         build::characterise $cell tt $scratch 1 pushout setup_hold
         build::characterise $other tt $scratch 1 pushout setup_hold
     }
-    with_fakes {} "$todo_rows\nallcorner:liberty:$cell/tt/present  misses a gate\n" {
+    set results {}
+    foreach name {allcorner release} {
+        with_fakes {} "$todo_rows\n$name:liberty:$cell/tt/present  misses a gate\n" {
+            set path [build::merge tt [list $cell $other] $scratch]
+        }
+        set text [read_text $path]
+        lappend results [regexp -all "cell \\($cell\\)" $text] [regexp -all "cell \\($other\\)" $text]
+    }
+    with_fakes {} "$todo_rows\nnokit:liberty:$cell/tt/present  another configuration\n" {
         set path [build::merge tt [list $cell $other] $scratch]
     }
-    set text [read_text $path]
-    list [regexp -all "cell \\($cell\\)" $text] [regexp -all "cell \\($other\\)" $text]
+    lappend results [regexp -all "cell \\($cell\\)" [read_text $path]]
 } -cleanup {
     file delete [file join $scratch frag tt $cell.lib] [file join $scratch frag tt DFFHQNx1_ASAP7_75t_L.lib]
-} -result {0 1}
+} -result {0 1 0 1 1}
 
 test build-4.3 {a merged library names the run that made it} -body {
     with_fakes {} $todo_rows {
@@ -444,6 +451,14 @@ test build-4.7 {tables the sample's list leaves out are written nowhere and name
     {D/hold_rising/fall_constraint D/hold_rising/rise_constraint D/setup_rising/fall_constraint} 5 3 \
     "setup and hold gate not run on D setup_rising fall_constraint of $cell at tt: left out by the CI sample's list" \
     1 "cut.lib has no setup_rising fall_constraint of $cell D, and neither the cell's note nor a pending row leaves it out"]
+
+test build-4.10 {the gates pass over a cell that its row leaves out of the library, with a note} -body {
+    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    with_gate_fakes "${pulse_row}release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present  misses a gate\n" {
+        set gate [build::unseen tt [list $cell DFFHQNx1_ASAP7_75t_SL] $scratch 1 $library test]
+    }
+    list [dict get $gate items] [dict get $gate notes]
+} -result {17 {{gates not run for DFFHQNx1_ASAP7_75t_SL at tt: left out of the library (pending row release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present)}}}
 
 test build-4.6 {the playback gate runs after the receiver gate, on playback::run unless told otherwise, and a playback command that does not exist fails it before any run} -body {
     set library [file join $repo liberty allcorner_ccs_tt.lib]

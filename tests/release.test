@@ -320,6 +320,13 @@ test release-5.4 {a missing fragment fails and names it} -body {
     releasetest::report $root
 } -returnCodes error -result {build/frag/tt/DFFHQNx1_ASAP7_75t_R.lib does not exist}
 
+test release-5.4.2 {a cell a pending row leaves out is named with its row below the table, and the others are tabulated} -body {
+    set text [release::report [releasetest::lay_out left_out] tt [list $releasetest::cell] "test run" {} \
+        {DFFHQNx1_ASAP7_75t_SL {release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present {misses by 4.5 ps}}}]
+    list [llength [regexp -all -inline -line {^\| DFFHQNx1_ASAP7_75t_R \|} $text]] \
+        [regexp -inline -line {^- DFFHQNx1_ASAP7_75t_SL: .*$} $text]
+} -result {1 {{- DFFHQNx1_ASAP7_75t_SL: `release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present` misses by 4.5 ps}}}
+
 test release-5.4.1 {a fragment that the CI sample's list cut short is no release fragment} -body {
     set root [releasetest::lay_out sample_fragment]
     releasetest::edit $root DFFHQNx1_ASAP7_75t_R.tt.lib "   receiver state of CLK:" \
