@@ -275,7 +275,7 @@ proc release::record {root name} {
         error "$name does not exist"
     }
     set record [cost::read_record [file join $root $name]]
-    foreach key {runs cpu} {
+    foreach key {runs cached cpu} {
         if {![dict exists $record $key] || ![kit::is_number [dict get $record $key]]} {
             error "$name has no number of $key"
         }
@@ -355,10 +355,10 @@ proc release::report {root corner cells run {folder {}} {left {}}} {
         set size [file size [file join $root $name]]
         set build [record $root [file join build stats $cell.$corner.tcl]]
 
-        lappend rows [format "| %s | %.2f | %d | %s | %s | %s | %s | %s | %d | %d | %.1f |" $cell \
+        lappend rows [format "| %s | %.2f | %d | %s | %s | %s | %s | %s | %d | %d | %d | %.1f |" $cell \
             [median $values] [llength $values] \
             $relative_text $absolute_text $receiver_text $constraint_text $playback_text \
-            $size [dict get $build runs] [dict get $build cpu]]
+            $size [dict get $build runs] [dict get $build cached] [dict get $build cpu]]
     }
 
     # Gate record
@@ -391,8 +391,8 @@ proc release::report {root corner cells run {folder {}} {left {}}} {
     set lines [list "# Release at $corner" ""]
     lappend lines "Made by \`allcorner release-report\` (lib/release.tcl), run: $run. It tabulates what these commands wrote and judges nothing itself: \`bin/allcorner char CELL $corner\` of each cell below (build/frag/$corner and build/stats), \`bin/allcorner unseen $corner [join $cells]\` (build/unseen and $gate_name) and signoff's run of configuration [dict get $report name] ($folder)."
     lappend lines "" "The kit median is the median error of a cell's delays and slews against the kit's tables, as a share of the kit's value, over its rows of $csv_name. This is the measure of signoff's reference check, which takes it over the library. The arcs columns give the largest difference of a table value from signoff's own ngspice run (table minus ngspice) over the cell's delay and slew items of the arcs check. Each gate column gives the worst figure that the gate's report ends with, and a receiver error is a share of ngspice."
-    lappend lines "" "| cell | kit median (%) | kit entries | arcs, worst relative | arcs, worst absolute | receiver gate | setup and hold gate | playback gate | fragment (bytes) | build runs | build CPU s |"
-    lappend lines "| --- | ---: | ---: | --- | --- | --- | --- | --- | ---: | ---: | ---: |"
+    lappend lines "" "| cell | kit median (%) | kit entries | arcs, worst relative | arcs, worst absolute | receiver gate | setup and hold gate | playback gate | fragment (bytes) | build runs | runs from the cache | build CPU s |"
+    lappend lines "| --- | ---: | ---: | --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: |"
     lappend lines {*}$rows
     if {[dict size $left]} {
         lappend lines "" "These cells were built and judged but left out of the library, each under its pending row:" ""
@@ -403,8 +403,8 @@ proc release::report {root corner cells run {folder {}} {left {}}} {
     }
     lappend lines "" [format "The library's kit median in %s is %.2f %% (%s). signoff's reference item %s reads \"%s\"." \
         $report_name [dict get $reference value] [dict get $reference figure] [dict get $reference name] [dict get $reference text]]
-    lappend lines "" [format "The gate record %s does not split the gates' runs or CPU time by cell, so they are given once for the corner: %d runs and %.1f s CPU for %s (%s)." \
-        $gate_name [dict get $gate runs] [dict get $gate cpu] [join [dict get $gate gate_cells] {, }] [join $phases {, }]]
+    lappend lines "" [format "The gate record %s does not split the gates' runs or CPU time by cell, so they are given once for the corner: %d runs, %d more taken from the cache, and %.1f s CPU for %s (%s)." \
+        $gate_name [dict get $gate runs] [dict get $gate cached] [dict get $gate cpu] [join [dict get $gate gate_cells] {, }] [join $phases {, }]]
     lappend lines "" "## Signoff" ""
     set verdict "signoff's verdict is [dict get $report verdict]"
     if {[dict exists $report release] && [dict get $report release] eq "true"} {

@@ -115,7 +115,7 @@ test release-1.1 {the cut CI run: one row of every figure, the library's figure,
     set root [releasetest::lay_out normal]
     set text [releasetest::report $root]
     set size [file size [file join $cases DFFHQNx1_ASAP7_75t_R.tt.lib]]
-    list [expr {[releasetest::line $text "| DFFHQNx1"] eq "| DFFHQNx1_ASAP7_75t_R | 3.57 | 6 | -1.53 % at slew/CLK-QN/fall/between (22.92 against 23.28 ps) | -1.60 ps at slew/CLK-QN/rise (413.04 against 414.64 ps) | -1.08 % at unseen slews, 104 items, 0 misses | +1.00 ps, 16 items, 0 misses | driver slew +2.28 ps, 50 % of its bound (case line:1.0,10,10, clock slew 14.144 ps, fall), 22 items, 0 misses | $size | 1416 | 620.7 |"}] \
+    list [expr {[releasetest::line $text "| DFFHQNx1"] eq "| DFFHQNx1_ASAP7_75t_R | 3.57 | 6 | -1.53 % at slew/CLK-QN/fall/between (22.92 against 23.28 ps) | -1.60 ps at slew/CLK-QN/rise (413.04 against 414.64 ps) | -1.08 % at unseen slews, 104 items, 0 misses | +1.00 ps, 16 items, 0 misses | driver slew +2.28 ps, 50 % of its bound (case line:1.0,10,10, clock slew 14.144 ps, fall), 22 items, 0 misses | $size | 1416 | 0 | 620.7 |"}] \
         [releasetest::line $text "Made by"] \
         [releasetest::line $text "The library's"] \
         [releasetest::line $text "The gate record"] \
@@ -124,7 +124,7 @@ test release-1.1 {the cut CI run: one row of every figure, the library's figure,
 } -result [list 1 \
     {Made by `allcorner release-report` (lib/release.tcl), run: test run. It tabulates what these commands wrote and judges nothing itself: `bin/allcorner char CELL tt` of each cell below (build/frag/tt and build/stats), `bin/allcorner unseen tt DFFHQNx1_ASAP7_75t_R` (build/unseen and build/stats/gate.tt.tcl) and signoff's run of configuration allcorner (build/signoff/release).} \
     {The library's kit median in build/signoff/release/report.json is 3.57 % (kit_median_error_tt_plain_pct). signoff's reference item tt/plain reads "3.5702 % (at most 25), the median of 6 entries; DFFHQNx1_ASAP7_75t_R is furthest, at 3.57%".} \
-    {The gate record build/stats/gate.tt.tcl does not split the gates' runs or CPU time by cell, so they are given once for the corner: 449 runs and 400.4 s CPU for DFFHQNx1_ASAP7_75t_R (receiver_gate 52 runs and 40.3 s, playback_gate 30 runs and 35.0 s, path_gate 15 runs and 57.6 s, constraint_gate 352 runs and 267.5 s).} \
+    {The gate record build/stats/gate.tt.tcl does not split the gates' runs or CPU time by cell, so they are given once for the corner: 449 runs, 6 more taken from the cache, and 400.4 s CPU for DFFHQNx1_ASAP7_75t_R (receiver_gate 52 runs and 40.3 s, playback_gate 30 runs and 35.0 s, path_gate 15 runs and 57.6 s, constraint_gate 352 runs and 267.5 s).} \
     {signoff's verdict is PASS, not at the release bars.} \
     {{| lock | pass | 2 |} {| logic | pass | 1 |} {| liberty | pass | 2 |} {| arcs | pass | 6 |} {| reference | pass | 1 |} {| spec | n/a | 0 |} {| rebuilt | pass | 1 |} {| goals | pass | 1 |} {| faults | pass | 1 |}}]
 
