@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and row 147 from the first release build.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and rows 147 to 150 from the first release build and the CI run that followed.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - DFFHQNx3's CCS loads run from 1.44 to 92.16 fF, so DFFHQNx1's playback points would land on stored loads, below the lightest load with the receiver, and in no last interval.
      - The playback points of each cell are checked against that cell's own CCS grid, read from the written library: every slew strictly between grid slews, every net's total with the receiver's least and greatest capacitance strictly inside one interval of stored loads, a lumped case in the last interval of each axis, and an out-of-range net.
-     - ``tests/playback_gate.test`` gate-5.1 to 5.5 (each rule just inside and just past) and gate-5.7; the gate runs the check before any run. DFFHQNx3's own points wait with its cell row.
+     - ``tests/playback_gate.test`` gate-5.1 to 5.5 (each rule just inside and just past) and gate-5.7; the gate runs the check before any run. DFFHQNx3's and DFFLQNx2's own points are row 133's.
    * - 56
      - serious
      - Near the rail the equal-time lookup placed the driver pin between the loads by its voltage, but there the loads' voltages cross: the clock's feedthrough lifts the 0.72 fF curve 3 % the wrong way at a 5 ps falling clock. A pin loaded with exactly 0.72 fF walked along the load axis, ran 0.32 ps ahead of its own curve and stopped as out of range. A separate reader's probe found 9 of 42 lumped loads on the table's own grid failing at tt, some with a per-step iteration whose loop gain was 1.3 (1.44 fF, 5 ps rising).
@@ -678,7 +678,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - serious
      - DFFHQNx3 stores CCS loads from 1.44 to 92.16 fF against DFFHQNx1's 0.72 to 46.08 fF, so DFFHQNx1's playback points (1.018, 2.88, 11.52 and 32.58 fF) land on two stored loads, one below the lightest with its receiver, and none in the last interval.
      - Unseen points come from each cell's own grids, one in the last interval of each axis, the lightest above the lightest stored load with its receiver.
-     - ``tests/playback_gate.test`` gate-5.9 (DFFHQNx3's and DFFLQNx2's cases pass the grid check on the kit's grid of every flavour) and gate-5.10 (DFFHQNx1's cases fail DFFHQNx3's grid); the playback gate of the release run on them.
+     - ``tests/playback_gate.test`` gate-5.9 (DFFHQNx3's and DFFLQNx2's cases pass the grid check on the kit's grid of every flavour) and gate-5.10 (DFFHQNx1's cases fail DFFHQNx3's grid); the playback gate of the release at tt passed all 22 items of each of the six cells (``reports/release-tt.md``).
    * - 134
      - serious
      - The driver deck's clock measure looked for a rising CLK. On DFFLQNx2_ASAP7_75t_R at tt that finds the fast rising clock edge after the window, at 471.3 ps, and gives a delay of -49.6 ps.
@@ -718,7 +718,7 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - minor
      - The L and SL flavours are faster than R (the kit's DFFHQNx1 cell_fall at 5 ps and 0.72 fF is 45.40, 34.77 and 28.52 ps for R, L and SL), so their window factor against R at tt is always 1, and DFFHQNx3_R and DFFLQNx2_R get 1 by definition against constants set on DFFHQNx1_R and never measured on them.
      - No change of the floor. The factor's reference is the R flavour of the same cell at tt, measured on the probes; the windows of DFFHQNx3 and DFFLQNx2 stay the constants set on DFFHQNx1, guarded by every run's own settling checks, which run an unsettled point again with twice the window.
-     - ``tests/deck.test`` deck-3.2; the reruns of the release run at tt, counted in ``reports/release-tt.md``.
+     - ``tests/deck.test`` deck-3.2; ``make lib`` of the release at fa90a1e voided and reran no run in any of its nine cells at tt (their build records under ``build/stats``).
    * - 142
      - minor
      - DFFHQNx3's driver grid simulates about 58 % more time than DFFHQNx1's (153 against 97 ns, from the 30 ps per fF settling), and ``reports/cost.md`` prices it at DFFHQNx1's cost per point.
@@ -749,3 +749,18 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The state-setting clock pulse of the constraint runs was 60 ps high, set on DFFHQNx1. DFFHQNx3_ASAP7_75t_R stored nothing with it, so every point of its setup_rising fall_constraint table came out void in the first release build at tt (commit 512f84b), and its receiver runs of CLK in ``stored_1``, which used the same 60 ps, did not check the stored value at all. The kit gives DFFHQNx3 a 62.9 ps minimum high pulse against DFFHQNx1's 35.4 ps.
      - The state-setting pulse of the receiver and constraint runs lasts at least as long as the cell's own settling after a clock edge, measured on the window probe at the smallest slew and the lightest load (73.88 ps on DFFHQNx1_ASAP7_75t_R, 101.88 ps on DFFHQNx3_ASAP7_75t_R and 91.88 ps on DFFLQNx2_ASAP7_75t_R at tt). The receiver runs still do not read the output to confirm the stored value.
      - ``tests/build.test`` build-2.6 (the pulse from the probe, in either order, and a void probe fails); ``tests/constraint.test`` constraint-5.6.1 (the pulse just either side of 60 ps); the release run at tt.
+   * - 148
+     - serious
+     - DFFHQNx1_ASAP7_75t_SL's setup_rising fall_constraint table steps from -5.6 to +8.1 ps between CLK 160 and 320 ps (row D 40 ps), so the table interpolates 0.19 ps at D 56.568 ps, CLK 226.272 ps where a 0.5 ps sweep finds -4.31 ps, 4.50 ps past the 1.5 ps bound, in the release at tt.
+     - None yet: the row or column at a missed interval, which the plan allows, is not built. The cell is left out of the release library under ``release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present`` with its error and run, and the merge, the gates and the release report pass over it.
+     - The setup and hold gate of ``make release-gates`` at d387649; ``tests/build.test`` build-4.8 and build-4.10, ``tests/release.test`` release-5.4.2.
+   * - 149
+     - moderate
+     - The CCS check of ``make sta`` held the CCS delay to the NLDM table within 1 % at 5.76 fF, which is a stored vector load of DFFHQNx1 but lies between DFFLQNx2's (2.88 and 11.52 fF), where OpenSTA interpolates the waveforms; DFFLQNx2_ASAP7_75t_R missed by -1.53 % at tt and -1.68 % at ss_droop_hot in the .ci/run of fa90a1e.
+     - The check takes each cell's stored vector load nearest 5.76 fF (2.88 fF on DFFLQNx2, the lighter of the two equally near), as its own comment always asked; the 1 % bound stays.
+     - ``tests/sta.test`` sta-5.10.
+   * - 150
+     - moderate
+     - The note of a fragment with no setup and hold table read as a garbled leave-out line, because the leave-out reader matched its words anywhere in a line, and the ss_droop_hot gates stopped in the .ci/run of fa90a1e.
+     - The reader takes only lines that start with the leave-out's own words, and the note was reworded.
+     - ``tests/build.test`` build-4.9.

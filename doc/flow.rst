@@ -10,6 +10,8 @@ The CI sample and a release
 
 The CI sample is a fixed list in the ``Makefile``: the cells of each sample corner (``SAMPLE_CELLS``) and what the sample leaves out of a cell there (``LEAVE_OUT_CORNER_CELL``, items ``setup_hold``, ``PIN/TYPE`` or ``PIN/TYPE/TABLE``), with the reasons in ``signoff/allcorner.toml``. ``make sample`` passes each list to ``allcorner char -leave-out``, which builds every other table and names the left-out ones in the fragment's header. The pending list never shrinks a build, because every build reads it, so a row that excused a table in CI would also drop it from a release. ``make release`` passes no leave-out, and a release report refuses a fragment that names one.
 
+The sample adds DFFLQNx2_ASAP7_75t_R to DFFHQNx1_ASAP7_75t_R, because it is the one cell kind whose own code paths (the falling-edge stimulus, its search and its gate) the sample must run. At tt it is built whole but for two of its four constraint tables: setup_falling rise_constraint and hold_falling fall_constraint are kept, because they run both the setup and the hold capture and store the same value, so they share their references. The .ci/run of fa90a1e with this sample took 2009 s on 2 cores, with its ss_droop_hot gates stopped early by a fault mended since (design review row 150).
+
 ``make release CORNERS=tt CELLS="..."`` builds each listed cell whole, merges the corner, runs the unseen-point gates on every cell, runs ``signoff run signoff/release.toml`` and writes ``build/release/release-CORNER.md``. ``signoff/release.toml`` names every cell a release builds at tt and includes the locked ``signoff/release.limits.toml``.
 
 The packages

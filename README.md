@@ -42,7 +42,7 @@ A release is built with `make release CORNERS=tt CELLS="..."`. It builds every l
 | `bin/allcorner` | the command line behind the make targets |
 | `sta/`, `synth/` | the OpenSTA and Yosys checks of `make sta` and `make synth` |
 | `signoff/` | `allcorner.toml` (the CI sample as signoff judges it), `release.toml` (every cell a release builds at tt), the locked limits files they include, and `pending` |
-| `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild, and under `tt/` the judged fragments of release runs |
+| `liberty/` | the committed tt library of the sample, which signoff compares with CI's rebuild, and under `tt/` the fragments a release run built and judged at tt, each naming its run |
 | `reports/` | short reports, each naming the run that made its figures |
 | `tests/` | tcltest files, with our own inputs in `cases/` (among them the unseen points and the path cases) and in `faults/` the planted faults that signoff applies to a copy |
 | `doc/` | the design review table and the design pages |
