@@ -25,40 +25,14 @@ namespace eval timing {
 
 # Pins of a flop
 
-# Clock, data and output pin of a flop from its kit skeleton: the ff
-# group's clocked_on and next_state, and the one output pin
+# Clock, data and output pin of a flop from its kit skeleton. The timed
+# paths are written for flops that capture on the rising clock edge.
 proc timing::roles {cell} {
-    set skeleton [kit::skeleton [kit::liberty_path [kit::flavour $cell]] $cell]
-    set flops [lmap group [dict get $skeleton state] {
-        if {[dict get $group type] ne "ff"} continue
-        set group
-    }]
-    if {[llength $flops] != 1} {
-        error "$cell has [llength $flops] ff groups, and a timed path takes a flop with one"
+    set roles [kit::flop_roles [kit::skeleton [kit::liberty_path [kit::flavour $cell]] $cell]]
+    if {[dict get $roles edge] ne "rise"} {
+        error "$cell captures on the falling clock edge, and a timed path takes a rising-edge flop"
     }
-    set attributes [dict get [lindex $flops 0] attrs]
-    set pins [dict get $skeleton pins]
-    set roles [dict create]
-    foreach {role attribute} {clock clocked_on data next_state} {
-        if {![dict exists $attributes $attribute]} {
-            error "the ff group of $cell has no $attribute"
-        }
-        set value [dict get $attributes $attribute]
-        if {![regexp {^!?\s*\(?\s*(\w+)\s*\)?$} $value -> pin]
-            || ![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
-            error "$attribute '$value' of $cell is not one input pin"
-        }
-        dict set roles $role $pin
-    }
-    set outputs [lmap {pin data} $pins {
-        if {[dict get $data direction] ne "output"} continue
-        set pin
-    }]
-    if {[llength $outputs] != 1} {
-        error "$cell has [llength $outputs] output pins, and a timed path takes a flop with one"
-    }
-    dict set roles output [lindex $outputs 0]
-    return $roles
+    return [dict filter $roles key clock data output]
 }
 
 # Design

@@ -334,6 +334,16 @@ test release-5.4.1 {a fragment that the CI sample's list cut short is no release
     releasetest::report $root
 } -returnCodes error -result {build/frag/tt/DFFHQNx1_ASAP7_75t_R.lib leaves out D/hold_rising/rise_constraint by the CI sample's list, so it is no release fragment}
 
+test release-5.5.1 {a build record without its count of cached runs, or with a garbled one, fails} -body {
+    set results {}
+    foreach {name to} {no_cached {} garbled_cached {cached many }} {
+        set root [releasetest::lay_out $name]
+        releasetest::edit $root DFFHQNx1_ASAP7_75t_R.tt.tcl {cached 0 } $to
+        lappend results [catch {releasetest::report $root} message] $message
+    }
+    set results
+} -result {1 {build/stats/DFFHQNx1_ASAP7_75t_R.tt.tcl has no number of cached} 1 {build/stats/DFFHQNx1_ASAP7_75t_R.tt.tcl has no number of cached}}
+
 test release-5.5 {a missing build record fails and names it} -body {
     set root [releasetest::lay_out no_record]
     file delete [releasetest::path $root DFFHQNx1_ASAP7_75t_R.tt.tcl]

@@ -129,9 +129,9 @@ proc timingtest::message {script} {
 
 # The design
 
-test timing-1.1 {pins of the flop come from its kit skeleton} -body {
-    timing::roles $cell
-} -result {clock CLK data D output QN}
+test timing-1.1 {pins of the flop come from its kit skeleton; a falling-edge flop is refused} -body {
+    list [timing::roles $cell] [catch {timing::roles DFFLQNx2_ASAP7_75t_R} message] $message
+} -result {{clock CLK data D output QN} 1 {DFFLQNx2_ASAP7_75t_R captures on the falling clock edge, and a timed path takes a rising-edge flop}}
 
 test timing-1.2 {one clock port per slew in order of first use, and a flop pair per case} -body {
     set cases [dict get [path_gate::cases $cell] cases]
