@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and rows 147 to 150 from the first release build and the CI run that followed.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and rows 147 to 150 from the first release build and the CI run that followed. Rows from 151 on came with the driver capacitance: row 151 is the fault of the shielded driver pin, rows 152 to 156 came from a fresh read of that issue and our plan alone, with probe runs of the plan's fit on nine cell and corner pairs outside the repository, and rows 157 to 159 from our own tests and gate runs.
 
 .. list-table::
    :header-rows: 1
@@ -764,3 +764,48 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The note of a fragment with no setup and hold table read as a garbled leave-out line, because the leave-out reader matched its words anywhere in a line, and the ss_droop_hot gates stopped in the .ci/run of fa90a1e.
      - The reader takes only lines that start with the leave-out's own words, and the note was reworded.
      - ``tests/build.test`` build-4.9.
+   * - 151
+     - serious
+     - DFFHQNx3_ASAP7_75t_SL at tt, 14.144 ps, pi 4 fF, 2 kOhm, 40 fF: the playback's driver-pin slew came out 10.4 ps long (bound 5.9), because the stored lumped curves lose more current into the cell's own output than a slow shielded pin.
+     - A fitted driver capacitance per CCS edge behind the vectors, and 16-point vectors on the flip-flops.
+     - The playback gate's shielded cases in ``tests/cases/unseen.tcl``; ``tests/driver.test`` driver-9.1 to 9.8, ``tests/playback.test`` playback-8.1 to 8.4.
+   * - 152
+     - serious
+     - With the driver capacitance on the pin, the out-of-range net of 0.1 fF behind 5 kOhm and 10 fF played back on DFFHQNx1_ASAP7_75t_R at tt and ss_droop_hot and on DFFLQNx2_ASAP7_75t_R's fall at ss_droop_hot, so its range items failed.
+     - The out-of-range net is 0.01 fF behind 20 kOhm and 10 fF, refused on both edges of DFFHQNx1_R and DFFLQNx2_R at both corners and of DFFHQNx3_SL at tt in our runs. The old net stays as a judged case of DFFHQNx1, where it played back within 1.4 ps of ngspice at tt.
+     - The playback gate's range items; ``tests/playback_gate.test`` gate-5.1, 5.2, 6.6 and 8.1.
+   * - 153
+     - moderate
+     - DFFHQNx3_ASAP7_75t_R at ss_droop_hot puts D's slew behind the new shielded net at 379 ps on the rise, past its 320 ps ``max_transition``, so the playback refuses it there.
+     - None yet. The issue asks for the case into D, and DFFHQNx3 is not built at ss_droop_hot. The case must turn to ``receiver none`` before a release builds DFFHQNx3 there.
+     - The reader's run; the note of ``tests/cases/unseen.tcl``.
+   * - 154
+     - minor
+     - Adding DFFHQNx1's case after the out-of-range net moved that net's position in the list, so gate-5.2's check of a list with no out-of-range net removed another case and passed without testing it.
+     - The test names the out-of-range net's position.
+     - ``tests/playback_gate.test`` gate-5.2.
+   * - 155
+     - minor
+     - A library without the two driver capacitance attributes stops the playback, which broke the playback tests' hand-check library and the committed sample library.
+     - ``tests/cases/playback/make_constant.tcl`` writes both attributes at 0 fF, and the sample library was rebuilt.
+     - ``tests/playback.test``; signoff's ``rebuilt`` check.
+   * - 156
+     - minor
+     - The point count per cell sits in ``lib/grid.tcl``, which no driver run's cache key covered, so a 16-point run could be served to a 12-point build.
+     - Each driver point carries its cell's count, and a run's key holds the point's own fields.
+     - ``tests/vector.test`` vector-1.13 and 1.14, ``tests/driver.test`` driver-3.5.
+   * - 157
+     - serious
+     - A case marked ``receiver none`` on a pi net was judged against ngspice's far end while the playback and the replay gave the driver pin: DFFHQNx1_ASAP7_75t_R's pi 2 fF, 4 kOhm, 20 fF read 88 ps early.
+     - The reference of such a case reads the driver pin.
+     - The playback gate's cases without a receiver.
+   * - 158
+     - moderate
+     - A line net puts no capacitor on the driver pin, so with a driver capacitance of 0 fF the current into the net divided 0 by 0.
+     - The share of the driver capacitance is taken only when there is one.
+     - ``tests/playback.test`` playback-2.4, 2.4.1 and 7.2.
+   * - 159
+     - minor
+     - The two calibration nets pull the fit apart: fitted alone on DFFHQNx3_ASAP7_75t_SL at tt, net A gave 2.4 fF and net B 0.9 fF on the fall.
+     - None. The fitted value is a compromise for shielded nets, and the playback gate's shielded cases judge it.
+     - The playback gate.

@@ -35,6 +35,8 @@ The packages
      - deck rendering, ngspice runs, the sorting of their output, the result cache and the progress lines
    * - ``lib/driver.tcl``
      - the clock-to-output runs, their NLDM delay and slew, and the reduction of the CCS current vectors
+   * - ``lib/driver_capacitance.tcl``
+     - the calibration runs and the fit of each CCS edge's driver capacitance
    * - ``lib/vector.tcl``
      - the CCS vector checks shared by the reduction and the Liberty writer
    * - ``lib/grid.tcl``
@@ -71,7 +73,7 @@ The gates' files are listed in *Unseen-point gates*, section *Where the code is*
 CCS driver vectors
 ------------------
 
-Each output edge of a driver run is cut from the output's onset (where its charge, having gone below zero in the clock's feedthrough, comes back through zero before the 50 % crossing) to the window's end, and reduced to at most 12 points. The knots are the onset and the end, where the vector holds the simulated currents, the times at which ngspice saw the output cross the lower slew threshold, the output threshold and the upper slew threshold, the current's peak, and then the samples that a straight line between knots misses most. The currents at the knots are a least-squares fit of the dense current that puts exactly the threshold's share of C times VDD on the load at each threshold knot and the run's charge at the end, and that keeps every other knot at least 1 nA along the edge, so that every segment, the last one too, drives the edge. Before the fit the dense charge must reach each threshold within 0.05 ps of ngspice's crossing, or a thousandth of the transition where that is more, so a vector is never bent to a crossing its own waveform does not make.
+Each output edge of a driver run is cut from the output's onset (where its charge, having gone below zero in the clock's feedthrough, comes back through zero before the 50 % crossing) to the window's end, and reduced to at most 16 points on the flip-flops and 12 on the other cells (``grid::points``). The knots are the onset and the end, where the vector holds the simulated currents, the times at which ngspice saw the output cross the lower slew threshold, the output threshold and the upper slew threshold, the current's peak, and then the samples that a straight line between knots misses most. The currents at the knots are a least-squares fit of the dense current that puts exactly the threshold's share of C times VDD on the load at each threshold knot and the run's charge at the end, and that keeps every other knot at least 1 nA along the edge, so that every segment, the last one too, drives the edge. Before the fit the dense charge must reach each threshold within 0.05 ps of ngspice's crossing, or a thousandth of the transition where that is more, so a vector is never bent to a crossing its own waveform does not make.
 
 ``lib/vector.tcl`` then checks the vector as printed, once in the reduction and again in the Liberty writer, which fails the fragment on any miss:
 
@@ -82,7 +84,7 @@ Each output edge of a driver run is cut from the output's onset (where its charg
    * - check
      - bound
    * - points
-     - at most 12, at increasing printed times
+     - at most the cell's count (16 or 12), at increasing printed times
    * - direction
      - the first current and the charge of every segment along the edge
    * - rail
@@ -95,6 +97,36 @@ Each output edge of a driver run is cut from the output's onset (where its charg
      - within 1 % of the run's transition
 
 The output is taken as OpenSTA builds it from a vector: its voltage at each point by trapezoids of the current into the vector's own load, and linear in time between points. Each fragment's header names its worst own-slew error, and ``allcorner char`` prints it.
+
+Driver capacitance
+------------------
+
+A vector records the current into its load, but the cell's output stage also charges its own output node, and the share it loses there grows with the speed of the pin. A pin behind a resistor moves slowly late in its swing, where a lumped load of the same instant and voltage still moves fast, so at equal time and voltage the shielded pin takes more current than any stored curve. On DFFHQNx3_ASAP7_75t_SL at tt (fall, 14.144 ps clock, 4 fF, 2 kOhm, 40 fF) ngspice gave 0.2049 mA at 70 % of the swing where the lumped loads around it gave 0.1933 mA, and the playback's driver-pin slew came out 10.4 ps long.
+
+The playback therefore treats the driver as a current source behind a capacitance C_o on the driver pin. A stored curve at load C_k drove its load at dV/dt = I_k / C_k, so the source gave I_k (C_k + C_o) / C_k, and a lumped load equal to a stored one replays its own curve for any C_o. The library gives C_o per CCS edge in the timing group that holds the vectors, as our own attributes ``allcorner_driver_capacitance_rise`` and ``allcorner_driver_capacitance_fall`` (fF), declared by ``define`` lines at the top of every merged library. OpenSTA and Yosys read and ignore them. The playback stops on a library without them.
+
+C_o is not a fixed capacitor. Forcing the pin of a settled DFFHQNx3_ASAP7_75t_SL with voltage ramps gave 0.6 to 2.0 fF, depending on the voltage and the ramp rate, because part of it is the output stage's gate moving with the pin. So ``lib/driver_capacitance.tcl`` fits it to what the playback needs. Two extra runs of the driver deck at the CCS grid's middle slew drive pi nets without a receiver:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - net
+     - near capacitor
+     - resistor
+     - far capacitor
+   * - A
+     - second-lightest CCS load
+     - R_d
+     - second-heaviest CCS load
+   * - B
+     - second-lightest CCS load
+     - 4 R_d
+     - middle CCS load
+
+R_d is the cell's own drive resistance, the slope of its NLDM delay between the middle and the second-heaviest CCS load at that slew, averaged over the two edges. From 20 to 90 % of each run's swing, every 1 %, the pin's time, voltage, current and slope are sampled, and C_o minimises the squared difference between the source current that the playback's own lookup takes from the written vectors and the pin current plus C_o times its slope, over both nets. The search scans 0 to the middle CCS load in 24 steps and refines the best point by 40 golden-section steps. A best point on the upper bound, a void run or a pin that does not cross 20 and 90 % fails the cell's build. The fragment header gives each edge's C_o, its root-mean-square miss as a share of the peak current, and the nets.
+
+The two nets pull C_o different ways (fitted alone on DFFHQNx3_ASAP7_75t_SL at tt, about 2.4 and 0.9 fF on the fall), so the value is a compromise for shielded nets in general, and the playback gate's shielded cases are the check on it.
 
 Progress lines
 --------------

@@ -77,8 +77,8 @@ Beside each case, ngspice also drives the same net from a PWL current source tha
 
 Two cases are treated differently.
 
-* The one lumped case in the last load interval drives no receiver (``receiver none``) and is judged at the driver pin, because any load there gives D a slew past its 320 ps ``max_transition`` at ss_droop_hot.
-* The net marked ``expect out_of_range`` runs ahead of the lightest stored curve. It has no ngspice run, and each of its edges passes only when the playback refuses it with its out-of-range error. Figures or any other error fail it.
+* A case marked ``receiver none`` drives the net alone and is judged at the driver pin, in ngspice as in the playback and the replay: the delay runs from the clock's 50 % to the driver pin's 50 % and both slews are the driver pin's. The lumped case in the last load interval is one, because any load there gives D a slew past its 320 ps ``max_transition`` at ss_droop_hot. The strongly shielded net of DFFHQNx1 (2 fF, 4 kOhm, 20 fF) and of DFFLQNx2 (4 fF, 2 kOhm, 40 fF) is another, because D's slew behind it is past ``max_transition`` at tt already on the R flavour. DFFHQNx3 drives that net into D.
+* The net marked ``expect out_of_range`` (0.01 fF, 20 kOhm, 10 fF) runs ahead of the lightest stored curve even with the cell's driver capacitance on the pin. It has no ngspice run, and each of its edges passes only when the playback refuses it with its out-of-range error. Figures or any other error fail it.
 
 The report also gives the playback's CPU time for each case, both edges together.
 

@@ -4,6 +4,7 @@ package require allcorner::kit
 package require allcorner::corner
 package require allcorner::deck
 package require allcorner::driver
+package require allcorner::driver_capacitance
 package require allcorner::receiver
 package require allcorner::liberty
 package require allcorner::grid
@@ -179,6 +180,18 @@ proc build::arc_grid {arc} {
     return [dict create slews [lindex $grid 0] loads [lindex $grid 1]]
 }
 
+# Header line of a driver capacitance measurement
+proc build::capacitance_note {measured} {
+    set nets [join [lmap net [dict get $measured nets] {
+        format "%g fF, %g kOhm, %g fF" {*}$net
+    }] "; "]
+    set edges [join [lmap edge {rise fall} {
+        format "%s %.4f fF (rms %.2f %% of the peak current)" $edge [dict get $measured $edge capacitance] \
+            [expr {100.0 * [dict get $measured $edge rms] / [dict get $measured $edge peak]}]
+    }] ", "]
+    return "driver capacitance: $edges, fitted at [dict get $measured slew] ps on pi nets of $nets"
+}
+
 # The slews and loads a driver arc is run at: the kit's grid and the
 # cell's CCS grid together
 proc build::run_grid {cell arc} {
@@ -186,7 +199,8 @@ proc build::run_grid {cell arc} {
     set ccs_grid [grid::ccs $cell [dict get $grid slews] [dict get $grid loads]]
     return [dict create related_pin [dict get $arc related_pin] \
         slews [lsort -real -unique [concat [dict get $grid slews] [dict get $ccs_grid slews]]] \
-        loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]]]
+        loads [lsort -real -unique [concat [dict get $grid loads] [dict get $ccs_grid loads]]] \
+        points [dict get $ccs_grid points]]
 }
 
 # The context with the corner's window factor, which the constraint runs
@@ -269,7 +283,7 @@ proc build::driver_tables {grid ccs_grid results vdd} {
                 dict lappend ccs $edge [dict create slew $slew load $load \
                     reference_time [dict get $data reference_time] times $times currents $currents \
                     transition [dict get $data transition] crossing [dict get $data crossing] \
-                    charge [dict get $data charge] vdd $vdd]
+                    charge [dict get $data charge] vdd $vdd points [dict get $ccs_grid points]]
                 set worst_slew [worse_slew $worst_slew [dict create error [dict get $data slew_error] \
                     slew $slew load $load edge $edge]]
             }
@@ -330,14 +344,28 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
     set summary [dict create cell $cell corner $corner_name worst_charge 0.0 worst_slew {} \
         receiver_states {} constraints {} constraints_left_out {}]
 
+    set capacitance_notes {}
     foreach item [dict get $plan driver_arcs] {
         lassign $item pin index arc
         set grid [arc_grid $arc]
         set ccs_grid [grid::ccs $cell [dict get $grid slews] [dict get $grid loads]]
-        set results [spice::in_phase driver {driver::characterise $context [run_grid $cell $arc]}]
+        set run_grid [run_grid $cell $arc]
+        set results [spice::in_phase driver {driver::characterise $context $run_grid}]
         set tables [driver_tables $grid $ccs_grid $results [dict get $corner vdd]]
         lappend misses {*}[dict get $tables misses]
-        dict set measured arcs $pin/$index [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
+        set entry [dict create tables [dict get $tables tables] ccs [dict get $tables ccs]]
+        if {![llength [dict get $tables misses]]} {
+            # A fit that cannot be made is a miss of the arc, like a void run
+            if {[catch {spice::in_phase driver_capacitance {driver_capacitance::measure $context $run_grid \
+                    $ccs_grid [dict get $tables tables] [dict get $tables ccs]}} capacitance]} {
+                lappend misses "driver capacitance of $pin arc $index: $capacitance"
+            } else {
+                dict set entry driver_capacitance [dict create \
+                    rise [dict get $capacitance rise capacitance] fall [dict get $capacitance fall capacitance]]
+                lappend capacitance_notes [capacitance_note $capacitance]
+            }
+        }
+        dict set measured arcs $pin/$index $entry
         dict set summary worst_charge [expr {max([dict get $summary worst_charge], [dict get $tables worst_charge])}]
         dict set summary worst_slew [worse_slew [dict get $summary worst_slew] [dict get $tables worst_slew]]
     }
@@ -415,7 +443,7 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
     }
     set header [list "card [dict get $corner card], VDD [dict get $corner vdd] V, [dict get $corner temp] C" \
         "run: $run" "measuring code [measuring_digest]" \
-        [slew_note [dict get $summary worst_slew]] $constraint_note {*}$step_notes]
+        [slew_note [dict get $summary worst_slew]] {*}$capacitance_notes $constraint_note {*}$step_notes]
     foreach line [dict get $summary constraints_left_out] {
         lappend header "left out: $line"
     }
@@ -429,10 +457,11 @@ proc build::characterise {cell corner_name build jobs {criterion pushout} {sampl
 }
 
 # Digest of the code that measures the build's runs: the packages of the
-# driver, receiver and constraint runs' posts, with all they require. A
+# driver, driver capacitance, receiver and constraint runs' posts, with all
+# they require (the capacitance fit takes the playback's lookup). A
 # fragment records it, so one made by other measuring code can be named.
 proc build::measuring_digest {{library {}}} {
-    return [spice::key {*}[lmap post {driver::post receiver::post capture::post capture::reference_post} {
+    return [spice::key {*}[lmap post {driver::post driver_capacitance::post receiver::post capture::post capture::reference_post} {
         spice::code_digest $post $library
     }]]
 }

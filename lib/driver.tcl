@@ -82,6 +82,7 @@ proc driver::point {context arc slew load factor tmax} {
     }
     append control [deck::section $context driver_wave]
     return [dict create id [format s%gc%g $slew $load] slew $slew load $load factor $factor tmax $tmax \
+        points [dict get $arc points] \
         control $control sim_ns [expr {[dict get $stimulus tstop] / 1000.0}] \
         windows [dict get $stimulus windows] levels $levels vdd $vdd]
 }
@@ -171,7 +172,7 @@ proc driver::post {point values wave} {
         }
         set run [dict create load $load vdd $vdd sign $sign charge $charge crossing $crossing \
             transition $transition from [lindex $anchors 0 1] middle [lindex $anchors 1 1] \
-            to [lindex $anchors end 1] anchors $anchors]
+            to [lindex $anchors end 1] anchors $anchors points [dict get $point points]]
         set vector [reduce $kept_times $kept_currents $run]
         dict set result $edge [dict create delay $delay transition $transition \
             charge $charge charge_error $charge_error \
@@ -263,7 +264,7 @@ proc driver::onset {times currents sign crossing} {
     return $onset
 }
 
-# Reduce a dense current waveform to at most vector::max_points points
+# Reduce a dense current waveform to at most the run's points
 # that keep the run's slew thresholds and 50 % crossing exactly. The knots
 # are the first and last samples, the crossing of each anchor in run (a
 # {time share} list: the output reaches share of its swing at time), the
@@ -276,7 +277,7 @@ proc driver::onset {times currents sign crossing} {
 # the numbers as the library writes them.
 proc driver::reduce {times currents run} {
     variable time_step
-    foreach key {load vdd sign charge anchors} {
+    foreach key {load vdd sign charge anchors points} {
         if {![dict exists $run $key]} {
             error "vector reduction has no $key"
         }
@@ -328,7 +329,7 @@ proc driver::reduce {times currents run} {
         }
     }
     set chosen [lsort -integer -unique [expr {$near ? $fixed : [concat $fixed $peak]}]]
-    while {[llength $chosen] < $vector::max_points} {
+    while {[llength $chosen] < [dict get $run points]} {
         set best -1
         set best_score 0.0
         foreach left [lrange $chosen 0 end-1] right [lrange $chosen 1 end] {

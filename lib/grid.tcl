@@ -3,15 +3,18 @@
 package provide allcorner::grid 1.0
 
 namespace eval grid {
-    # Positions in the kit arc's seven-point slew and load index. The
-    # extra load of ICGx2 sits a factor of 4 below the kit's smallest.
+    # Positions in the kit arc's seven-point slew and load index, and the
+    # most points a vector may keep. The extra load of ICGx2 sits a factor
+    # of 4 below the kit's smallest. The flip-flops keep 16 points because
+    # 12 misstated the current between 65 and 92 % of the swing by up to
+    # 7 %, which a resistively shielded driver pin runs through.
     variable picks {
-        DFFHQNx1 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0}
-        DFFHQNx3 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0}
-        DFFLQNx2 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0}
-        DHLx1    {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0}
-        SDFHx1   {slews {0 2 4 5 6} loads {0 2 4 6} below 0}
-        ICGx2    {slews {0 1 2 3 4 5 6} loads {0 2 4 6} below 1}
+        DFFHQNx1 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0 points 16}
+        DFFHQNx3 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0 points 16}
+        DFFLQNx2 {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0 points 16}
+        DHLx1    {slews {0 1 2 3 4 5 6} loads {0 1 3 5 6} below 0 points 12}
+        SDFHx1   {slews {0 2 4 5 6} loads {0 2 4 6} below 0 points 12}
+        ICGx2    {slews {0 1 2 3 4 5 6} loads {0 2 4 6} below 1 points 12}
     }
     variable index_points 7
     variable widest_gap 4
@@ -22,6 +25,20 @@ proc grid::base {cell} {
         error "grid: cell $cell has no ASAP7 flavour suffix (_ASAP7_75t_R, _L or _SL)"
     }
     return $base
+}
+
+proc grid::pick {cell} {
+    variable picks
+    set base [base $cell]
+    if {![dict exists $picks $base]} {
+        error "grid: no CCS grid for $base (known: [join [dict keys $picks] {, }])"
+    }
+    return [dict get $picks $base]
+}
+
+# Most points a CCS vector of the cell may keep
+proc grid::points {cell} {
+    return [dict get [pick $cell] points]
 }
 
 proc grid::increasing {name values} {
@@ -42,16 +59,11 @@ proc grid::increasing {name values} {
 }
 
 proc grid::ccs {cell slews loads} {
-    variable picks
     variable widest_gap
-    set base [base $cell]
-    if {![dict exists $picks $base]} {
-        error "grid: no CCS grid for $base (known: [join [dict keys $picks] {, }])"
-    }
+    set pick [pick $cell]
     increasing slew $slews
     increasing load $loads
 
-    set pick [dict get $picks $base]
     set ccs_slews [lmap i [dict get $pick slews] {lindex $slews $i}]
     set ccs_loads [lmap i [dict get $pick loads] {lindex $loads $i}]
     if {[dict get $pick below]} {
@@ -63,5 +75,5 @@ proc grid::ccs {cell slews loads} {
             error "grid: CCS loads of $cell jump from $smaller to $larger fF, more than a factor of $widest_gap"
         }
     }
-    return [dict create slews $ccs_slews loads $ccs_loads]
+    return [dict create slews $ccs_slews loads $ccs_loads points [dict get $pick points]]
 }

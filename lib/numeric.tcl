@@ -37,6 +37,23 @@ proc numeric::tridiagonal {diagonal upper rhs} {
     return $x
 }
 
+# Linear interpolation in increasing xs; x outside them is an error
+proc numeric::linear {xs ys x} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "linear interpolation needs two or more matching points"
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "linear interpolation at $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set k [lsearch -sorted -real -bisect $xs $x]
+    if {$k >= [llength $xs] - 1} {
+        return [lindex $ys end]
+    }
+    set x0 [lindex $xs $k]
+    set y0 [lindex $ys $k]
+    return [expr {$y0 + ([lindex $ys $k+1] - $y0) * ($x - $x0) / ([lindex $xs $k+1] - $x0)}]
+}
+
 # Monotone piecewise cubic through (xs, ys) at x (Fritsch and Carlson).
 # xs must increase strictly and x lie within them.
 proc numeric::pchip {xs ys x} {

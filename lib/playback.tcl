@@ -2,7 +2,8 @@
 # written library's output current vectors. At each step it solves
 # Kirchhoff's current law on the net with the driver current looked up at
 # the driver pin's present voltage, and the receiver pin takes its C1 until
-# it crosses 50 % and its C2 after.
+# it crosses 50 % and its C2 after. The driver is a current source behind
+# the cell's own output capacitance, which the library gives per edge.
 
 package require allcorner::kit
 package require allcorner::table
@@ -94,10 +95,11 @@ proc playback::total_capacitance {net} {
 
 # Curves
 #
-# A curve is {load times currents charges peaks}: the current is linear
-# between its points and zero outside them; the charge is its exact
+# A curve is {load times currents charges peaks gain}: the current is
+# linear between its points and zero outside them; the charge is its exact
 # integral, signed so that it grows along the edge, and peaks its running
-# maximum, which the first passage bisects.
+# maximum, which the first passage bisects. The gain turns the current into
+# the load into the source current behind the driver capacitance.
 
 proc playback::curve {load times currents sign} {
     set charges [list 0.0]
@@ -111,7 +113,20 @@ proc playback::curve {load times currents sign} {
         lappend charges $total
         lappend peaks $peak
     }
-    return [list $load $times $currents $charges $peaks]
+    return [list $load $times $currents $charges $peaks 1.0]
+}
+
+# The curves with the driver capacitance C behind the pin. A stored curve
+# drove its load C_k at dV/dt = I_k / C_k, so the source delivered
+# I_k (C_k + C) / C_k; a lumped load equal to a stored one replays that
+# curve exactly, whatever C is.
+proc playback::behind {curves capacitance} {
+    if {![string is double -strict $capacitance] || $capacitance < 0} {
+        error "driver capacitance '$capacitance' is not a capacitance of 0 fF or more"
+    }
+    return [lmap curve $curves {
+        lreplace $curve 5 5 [expr {1.0 + $capacitance / [lindex $curve 0]}]
+    }]
 }
 
 # Current and signed charge of a curve at time t
@@ -330,11 +345,11 @@ proc playback::lookup {curves t progress vdd sign position} {
 proc playback::equal_time {curves t sign position} {
     set k [expr {min(int($position), [llength $curves] - 2)}]
     set fraction [expr {$position - $k}]
-    set low [lindex [curve_at [lindex $curves $k] $t $sign] 0]
+    set low [expr {[lindex $curves $k 5] * [lindex [curve_at [lindex $curves $k] $t $sign] 0]}]
     if {$fraction == 0.0} {
         return $low
     }
-    set high [lindex [curve_at [lindex $curves $k+1] $t $sign] 0]
+    set high [expr {[lindex $curves $k+1 5] * [lindex [curve_at [lindex $curves $k+1] $t $sign] 0]}]
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
@@ -373,7 +388,7 @@ proc playback::equal_voltage {curves t progress vdd sign} {
                 continue
             }
             lappend times $time
-            lappend currents $current
+            lappend currents [expr {[lindex $curve 5] * $current}]
         }
         set first 0
     }
@@ -403,9 +418,11 @@ proc playback::equal_voltage {curves t progress vdd sign} {
 # current times the response to a unit current at the driver pin, and only
 # the driver pin's voltage needs solving against the lookup. A capacitance
 # that changes (the receiver's C1 to C2) takes one backward Euler step, so
-# the trapezoidal history cannot ring.
+# the trapezoidal history cannot ring. The driver capacitance sits on the
+# driver pin's node; the current into the net is the source current less
+# the share of the node's capacitor current that flows into it.
 
-proc playback::integrate {curves caps conductances receiver levels vdd sign} {
+proc playback::integrate {curves caps conductances receiver levels vdd sign driver_capacitance} {
     variable step
     variable step_limit
     set count [llength $caps]
@@ -438,6 +455,7 @@ proc playback::integrate {curves caps conductances receiver levels vdd sign} {
         set capacitance [expr {$capacitance + $c + $c_receiver}]
     }
     set position [load_position $curves $capacitance]
+    lset caps 0 [expr {[lindex $caps 0] + $driver_capacitance}]
 
     for {set n 1} {$n <= $step_limit} {incr n} {
         set t [expr {$t0 + $n * $step}]
@@ -476,6 +494,12 @@ proc playback::integrate {curves caps conductances receiver levels vdd sign} {
         foreach v $volts u $new history $histories weight $weights flag $euler {
             lappend next_histories [expr {$flag ? $weight * ($u - $v) : $weight * ($u - $v) - $history}]
         }
+        # A line puts no capacitor of its own on the driver pin
+        set into_net $current
+        if {$driver_capacitance > 0} {
+            set node [expr {[lindex $caps 0] + [lindex $receiver_caps 0]}]
+            set into_net [expr {$current - $driver_capacitance / $node * [lindex $next_histories 0]}]
+        }
         set old $volts
         set volts $new
         set histories $next_histories
@@ -484,7 +508,7 @@ proc playback::integrate {curves caps conductances receiver levels vdd sign} {
             set matrix {}
         }
         lappend times $t
-        lappend drives $current
+        lappend drives $into_net
 
         # Threshold crossings of the driver pin and the last node
         foreach node [lsort -unique [list 0 $last]] {
@@ -573,9 +597,10 @@ proc playback::residual {v curves t base response start vdd sign position} {
 }
 
 # One pass on a net, with the receiver's C1 and C2 given
-proc playback::pass {blend net receiver levels vdd sign} {
+proc playback::pass {blend net receiver levels vdd sign driver_capacitance} {
     lassign [network $net] caps conductances
-    set result [integrate [dict get $blend curves] $caps $conductances $receiver $levels $vdd $sign]
+    set result [integrate [behind [dict get $blend curves] $driver_capacitance] $caps $conductances \
+        $receiver $levels $vdd $sign $driver_capacitance]
     set crossings [dict get $result crossings]
     set last [expr {[llength $receiver] ? [llength $caps] - 1 : 0}]
     return [dict create \
@@ -596,9 +621,10 @@ proc playback::simulate {model slew net edge} {
     set levels [lmap name {lower middle upper} {dict get $model thresholds $edge $name}]
     set rows [rows [dict get $model vectors $edge] $sign]
     set blend [blend $rows $slew [lindex $levels 1] $vdd $sign]
+    set driver [dict get $model driver_capacitance $edge]
 
     if {![dict exists $model receiver]} {
-        set result [pass $blend $net {} $levels $vdd $sign]
+        set result [pass $blend $net {} $levels $vdd $sign $driver]
         dict set result passes 1
         return $result
     }
@@ -615,7 +641,7 @@ proc playback::simulate {model slew net edge} {
         set point [dict create input_net_transition $guess]
         set c1 [table::lookup [dict get $tables c1] $point]
         set c2 [table::lookup [dict get $tables c2] $point]
-        set result [pass $blend $net [dict create c1 $c1 c2 $c2] $levels $vdd $sign]
+        set result [pass $blend $net [dict create c1 $c1 c2 $c2] $levels $vdd $sign $driver]
         set seen [dict get $result slew]
         if {$seen < [lindex $index 0] || $seen > [lindex $index end]} {
             return -code error -errorcode [list PLAYBACK RECEIVER_RANGE [lindex $index 0] [lindex $index end]] \
@@ -696,7 +722,7 @@ proc playback::model {path cell {receiver {}}} {
         foreach arc [kit::children $pin_node group timing] {
             if {[llength [kit::children $arc group output_current_*]]} {
                 lappend found [list [lindex $pin_node 2 0] [kit::required $arc related_pin \
-                    "a timing group of pin [lindex $pin_node 2 0] of $cell" $path]]
+                    "a timing group of pin [lindex $pin_node 2 0] of $cell" $path] $arc]
             }
         }
     }
@@ -706,10 +732,16 @@ proc playback::model {path cell {receiver {}}} {
     if {[llength $found] > 1} {
         error "cell $cell in $path has [llength $found] arcs with output current vectors; the playback takes a cell with one"
     }
-    lassign [lindex $found 0] pin related
+    lassign [lindex $found 0] pin related arc
     dict set model arc [dict create pin $pin related $related]
     foreach edge {rise fall} {
         dict set model vectors $edge [table::vectors $library $cell $pin $edge $path -related $related]
+        set name allcorner_driver_capacitance_$edge
+        set value [kit::required $arc $name "the timing group of pin $pin of $cell with vectors" $path]
+        if {![kit::is_number $value] || $value < 0} {
+            error "$name of $cell in $path is '$value', not a capacitance of 0 fF or more"
+        }
+        dict set model driver_capacitance $edge [expr {double($value)}]
     }
 
     # The receiver pin's C1 and C2, rising and falling

@@ -612,7 +612,9 @@ proc playback_gate::point {context id net receiver_pin receiver_load slew factor
     set fast [lindex [receiver::pin_slews [dict get $context skeleton] [dict get $roles clock]] 0]
     set load [expr {[gate::net_total $net] + $receiver_load}]
     set stimulus [driver::flop_stimulus $conventions $roles $fast $slew $load $factor]
-    set receiver [dict get [gate::net_lines $net QL net] last]
+    # A case without a receiver is judged at the driver pin, as the
+    # playback and the replay judge it
+    set receiver [expr {$receiver_pin eq "" ? [dict get $roles output] : [dict get [gate::net_lines $net QL net] last]}]
     set control [deck::stimulus_control $context [dict get $stimulus times] \
         [dict get $stimulus tstop] $load $tmax]
     dict for {edge window} [dict get $stimulus windows] {

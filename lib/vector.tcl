@@ -4,7 +4,6 @@
 package provide allcorner::vector 1.0
 
 namespace eval vector {
-    variable max_points 12
     # Against the run the vector came from
     variable charge_tolerance 0.01
     variable crossing_tolerance_ps 0.2
@@ -94,12 +93,12 @@ proc vector::point_crossing {times charges goal} {
 # The checks of one vector against the run it came from. run holds load
 # (fF), vdd (V), sign (1 rise, -1 fall), charge (fC, signed), crossing (the
 # time on the vector's time axis at which the output passes middle, ps),
-# transition (ps), and the output threshold and the slew's ends as shares
-# of the swing (middle, from, to). Returns the errors
+# transition (ps), the output threshold and the slew's ends as shares of
+# the swing (middle, from, to), and the most points the cell's vectors may
+# keep (points). Returns the errors
 # {charge_error C crossing_error X slew_error S}; a vector that fails a
 # check is an error naming it.
 proc vector::check {times currents run} {
-    variable max_points
     variable charge_tolerance
     variable crossing_tolerance_ps
     variable slew_tolerance
@@ -112,6 +111,11 @@ proc vector::check {times currents run} {
     if {$sign != 1 && $sign != -1} {
         error "vector check has sign $sign, not 1 or -1"
     }
+    if {![dict exists $run points] || ![string is integer -strict [dict get $run points]]
+            || [dict get $run points] < 2} {
+        error "vector check has no point count of two or more"
+    }
+    set max_points [dict get $run points]
     if {$load <= 0 || $vdd <= 0 || $transition <= 0
             || !($from > 0 && $from < $middle && $middle < $to && $to < 1)} {
         error "vector check has a load, supply, transition or threshold share out of range"

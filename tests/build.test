@@ -55,7 +55,7 @@ test build-2.6 {the state-setting pulse is the longer edge's settling of the lig
     }
 } -body {
     set context [build::context $cell tt $scratch 1]
-    set arc {related_pin CLK slews {20 5 320} loads {46.08 0.72}}
+    set arc {related_pin CLK slews {20 5 320} loads {46.08 0.72} points 16}
     set results {}
     foreach ::fake_probe {{result {fall 71.375 rise 73.875}} {result {fall 101.871 rise 96.875}} {void {unsettled: output rise ends at 0.6 V}}} {
         lappend results [catch {build::state_pulse $context $arc} value] $value
@@ -99,6 +99,7 @@ test build-2.5 {a sample leave-out reaches the sample's build and no release bui
 # can be shown without 77 ngspice runs. The real runs are judged by signoff.
 namespace eval fake {
     variable void_point {}
+    variable capacitance_error {}
 }
 
 # A straight ramp of T = transition / 0.8 ps that carries the load's
@@ -143,11 +144,23 @@ proc fake::receiver {context pin} {
     return $results
 }
 
+# A driver capacitance fit of the fake vectors, or its failure
+proc fake::capacitance {context arc ccs_grid tables ccs} {
+    variable capacitance_error
+    if {$capacitance_error ne ""} {
+        error $capacitance_error
+    }
+    return {nets {{1.44 3 23.04} {1.44 12 5.76}} slew 40
+        rise {capacitance 1.25 rms 0.002 peak 0.1} fall {capacitance 1.75 rms 0.004 peak 0.1}}
+}
+
 proc with_fakes {void_point pending_text body} {
     rename ::driver::characterise ::fake::real_driver
     rename ::receiver::characterise ::fake::real_receiver
+    rename ::driver_capacitance::measure ::fake::real_capacitance
     interp alias {} ::driver::characterise {} ::fake::driver
     interp alias {} ::receiver::characterise {} ::fake::receiver
+    interp alias {} ::driver_capacitance::measure {} ::fake::capacitance
     set fake::void_point $void_point
     set saved $build::pending_path
     set build::pending_path [write_pending case $pending_text]
@@ -155,8 +168,10 @@ proc with_fakes {void_point pending_text body} {
     set build::pending_path $saved
     interp alias {} ::driver::characterise {}
     interp alias {} ::receiver::characterise {}
+    interp alias {} ::driver_capacitance::measure {}
     rename ::fake::real_driver ::driver::characterise
     rename ::fake::real_receiver ::receiver::characterise
+    rename ::fake::real_capacitance ::driver_capacitance::measure
     return -options $options $result
 }
 
@@ -268,6 +283,23 @@ test build-3.10 {the worse own slew is the larger in size, in either order; an e
         [build::worse_slew {} {}] [catch {build::worse_slew $small {error x slew 5 load 1 edge rise}} message] $message \
         [build::slew_note {}]
 } -result {-0.004 -0.004 0.002 0.002 {} 1 {own slew error 'x' is not a number} {CCS vectors: none written}}
+
+test build-3.11 {the fitted driver capacitance of each edge goes into the CCS arc and its note into the header; a fit that cannot be made is a miss of the arc without a row} -body {
+    with_fakes {} $todo_rows {
+        set summary [build::characterise $cell tt $scratch 1 pushout setup_hold]
+    }
+    set text [read_text [dict get $summary fragment]]
+    set fake::capacitance_error "driver capacitance fit ends on its upper bound of 5.76 fF"
+    with_fakes {} $todo_rows {
+        set failed [catch {build::characterise $cell tt $scratch 1 pushout setup_hold} message]
+    }
+    list [regexp -all -inline {allcorner_driver_capacitance_\w+ : [^;]*;} $text] \
+        [regexp -inline {driver capacitance: [^\n]+} $text] $failed \
+        [string match "*has 1 misses and no pending row*driver capacitance of QN arc 0: driver capacitance fit ends on its upper bound of 5.76 fF" $message]
+} -cleanup {
+    set fake::capacitance_error {}
+    file delete [file join $scratch frag tt $cell.lib]
+} -result {{{allcorner_driver_capacitance_rise : 1.25;} {allcorner_driver_capacitance_fall : 1.75;}} {{driver capacitance: rise 1.2500 fF (rms 2.00 % of the peak current), fall 1.7500 fF (rms 4.00 % of the peak current), fitted at 40 ps on pi nets of 1.44 fF, 3 kOhm, 23.04 fF; 1.44 fF, 12 kOhm, 5.76 fF}} 1 1}
 
 test build-3.7 {constraint tables go into the fragment with the criterion, the load and each table's step in its header} -body {
     with_constraint_fake {} {
@@ -461,7 +493,7 @@ test build-4.10 {the gates pass over a cell that its row leaves out of the libra
 } -result {17 {{gates not run for DFFHQNx1_ASAP7_75t_SL at tt: left out of the library (pending row release:liberty:DFFHQNx1_ASAP7_75t_SL/tt/present)}}}
 
 test build-4.6 {the playback gate runs after the receiver gate, on playback::run unless told otherwise, and a playback command that does not exist fails it before any run} -body {
-    set library [file join $repo liberty allcorner_ccs_tt.lib]
+    set library [file join $repo tests cases playback constant.lib]
     rename ::receiver_gate::run ::fake::real_receiver_gate
     interp alias {} ::receiver_gate::run {} ::fake::receiver_gate
     set results {}

@@ -28,7 +28,7 @@ test deck-1.4 {every time of a rendered driver and pin deck lies on the grid} -b
     dict set context state_pulse 73.88
     set controls {}
     foreach slew {5 160} load {0.72 23.04} {
-        lappend controls [dict get [driver::point $context [dict create slews {5 10 20 40 80 160 320}] \
+        lappend controls [dict get [driver::point $context [dict create slews {5 10 20 40 80 160 320} points 16] \
             $slew $load 2.0 0.25] control]
     }
     lappend controls [dict get [receiver::point $context D clk_low 320 4.0 0.5] control]

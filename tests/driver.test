@@ -27,14 +27,14 @@ proc smooth_pulse {peak_time tau scale} {
 
 # The run of a dense waveform on the load its charge takes through 0.7 V:
 # its 10, 50 and 90 % times are the anchors and its slew the transition
-proc dense_run {times currents sign} {
+proc dense_run {times currents sign {points 12}} {
     set charge [vector::integral $times $currents]
     set anchors [lmap share {0.1 0.5 0.9} {
         list [vector::charge_crossing $times $currents [expr {$share * $charge}]] $share
     }]
     dict create load [expr {abs($charge) / 0.7}] vdd 0.7 sign $sign charge $charge \
         crossing [lindex $anchors 1 0] transition [expr {[lindex $anchors 2 0] - [lindex $anchors 0 0]}] \
-        middle 0.5 from 0.1 to 0.9 anchors $anchors
+        middle 0.5 from 0.1 to 0.9 anchors $anchors points $points
 }
 
 # The pulse from its first sample above 1 uA, where the onset would start it
@@ -48,12 +48,12 @@ proc negate {values} {
     lmap value $values {expr {-$value}}
 }
 
-test driver-3.1 {smooth pulse on either edge: 12 points, the thresholds as knots, and every check passed} -body {
+test driver-3.1 {smooth pulse on either edge: the run's 12 or 16 points, the thresholds as knots, and every check passed} -body {
     lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
     set results {}
-    foreach sign {1 -1} {
+    foreach {sign points} {1 12 -1 12 1 16 -1 16} {
         set signed [expr {$sign > 0 ? $currents : [negate $currents]}]
-        set run [dense_run $times $signed $sign]
+        set run [dense_run $times $signed $sign $points]
         set reduced [driver::reduce $times $signed $run]
         set knots [lmap anchor [dict get $run anchors] {
             expr {[lsearch -exact -real [dict get $reduced times] [format %.2f [lindex $anchor 0]]] >= 0}
@@ -63,7 +63,7 @@ test driver-3.1 {smooth pulse on either edge: 12 points, the thresholds as knots
             [expr {abs([dict get $errors slew_error]) < 0.001}] [expr {abs([dict get $errors charge_error]) < 0.001}]
     }
     set results
-} -result {12 {1 1 1} 1 1 12 {1 1 1} 1 1}
+} -result {12 {1 1 1} 1 1 12 {1 1 1} 1 1 16 {1 1 1} 1 1 16 {1 1 1} 1 1}
 
 test driver-3.2 {the first and last points hold the simulated currents} -body {
     lassign [from_rise [smooth_pulse 8.0 15.0 0.05]] times currents
@@ -83,7 +83,7 @@ test driver-3.3 {hand check: a constant current into a capacitor is a straight r
         lappend currents [expr {$t <= 140.0 ? 0.05 : 0.0}]
     }
     set run [dict create load 10.0 vdd 0.7 sign 1 charge 7.0 crossing 70.0 transition 112.0 \
-        middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}}]
+        middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}} points 12]
     set reduced [driver::reduce [lrange $times 1 end] [lrange $currents 1 end] $run]
     set charges [vector::point_charges [dict get $reduced times] [dict get $reduced currents] 1]
     set low [vector::point_crossing [dict get $reduced times] $charges 0.7]
@@ -105,7 +105,7 @@ test driver-3.11 {an output that settles on the rail: the whole charge is held s
     foreach sign {1 -1} {
         set signed [lmap i $currents {expr {$sign * $i}}]
         set run [dict create load 10.0 vdd 0.7 sign $sign charge [expr {$sign * 7.0}] crossing 70.0 transition 112.0 \
-            middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}}]
+            middle 0.5 from 0.1 to 0.9 anchors {{14.0 0.1} {70.0 0.5} {126.0 0.9}} points 12]
         set reduced [driver::reduce $times $signed $run]
         set charges [vector::point_charges [dict get $reduced times] [dict get $reduced currents] $sign]
         lappend results [expr {[lindex $charges end-1] < 7.0}] [expr {[lindex $charges end] <= 7.0}] \
@@ -132,14 +132,15 @@ test driver-3.4 {the larger of two peaks is kept, in either order} -body {
     set results
 } -result {1 1}
 
-test driver-3.5 {mismatched, too short or anchorless input fails} -body {
+test driver-3.5 {mismatched, too short, anchorless or countless input fails} -body {
     lassign [smooth_pulse 8.0 15.0 0.05] times currents
     set run [dense_run $times $currents 1]
     list [catch {driver::reduce {0 1 2} {0 1} $run} message] $message \
         [catch {driver::reduce {0 1} {0 1} $run}] \
         [catch {driver::reduce $times $currents [dict remove $run anchors]} message] $message \
-        [catch {driver::reduce $times $currents [dict replace $run anchors {{500.0 0.5}}]} message] $message
-} -result {1 {vector reduction needs matching times and currents} 1 1 {vector reduction has no anchors} 1 {vector anchor at 500.0 ps lies outside the waveform}}
+        [catch {driver::reduce $times $currents [dict replace $run anchors {{500.0 0.5}}]} message] $message \
+        [catch {driver::reduce $times $currents [dict remove $run points]} message] $message
+} -result {1 {vector reduction needs matching times and currents} 1 1 {vector reduction has no anchors} 1 {vector anchor at 500.0 ps lies outside the waveform} 1 {vector reduction has no points}}
 
 test driver-3.6 {the old reduction's vector of a pulse is 4 % long on its own slew and the checks refuse it; the reduction now keeps it} -body {
     source [file join $repo tests cases vectors old_reduction.tcl]
@@ -360,6 +361,155 @@ test driver-6.3 {a missing or garbled settling time fails} -body {
     }
 } -result {{no reference settling times} {probe a has no settling time at the corner} {probe b has no reference settling time} {settling time 'abc' of probe a is not a positive number} {settling time '0' of probe a is not a positive number} {settling time '-5.0' of probe a is not a positive number}}
 
+# Driver capacitance
+
+# NLDM delay tables on the kit's wide load index: the delay grows by the
+# given ps per fF with the load and by a quarter of the slew
+proc delay_tables {rise_slope fall_slope} {
+    set slews {5 10 20 40 80 160 320}
+    set loads {1.44 2.88 5.76 11.52 23.04 46.08 92.16}
+    set tables {}
+    foreach name {cell_rise cell_fall} slope [list $rise_slope $fall_slope] {
+        dict set tables $name [dict create index_1 $slews index_2 $loads values [lmap slew $slews {
+            lmap load $loads {expr {20.0 + $slew / 4.0 + $slope * $load}}
+        }]]
+    }
+    return $tables
+}
+set wide_ccs_loads {1.44 2.88 11.52 46.08 92.16}
+
+test driver-9.1 {drive resistance: the mean delay slope of both edges between the middle and the second-heaviest CCS load, with the edges either way round} -body {
+    lmap {rise fall} {2.0 3.0 3.0 2.0 1.001 -1.0} {
+        format %.4f [driver_capacitance::drive_resistance [delay_tables $rise $fall] 40 $wide_ccs_loads]
+    }
+} -result {2.5000 2.5000 0.0005}
+
+test driver-9.2 {drive resistance: a flat or falling delay, a missing table, or a slew or load the table lacks fails} -body {
+    set results {}
+    foreach {tables slew loads} [list \
+            [delay_tables 0.0 0.0] 40 $wide_ccs_loads \
+            [delay_tables 1.0 -1.0] 40 $wide_ccs_loads \
+            [delay_tables -2.0 -3.0] 40 $wide_ccs_loads \
+            [dict remove [delay_tables 2.0 3.0] cell_fall] 40 $wide_ccs_loads \
+            [delay_tables 2.0 3.0] 30 $wide_ccs_loads \
+            [delay_tables 2.0 3.0] 40 {1.44 2.88 11.52 50 92.16} \
+            [delay_tables 2.0 3.0] 40 {1.44 11.52 11.52}] {
+        catch {driver_capacitance::drive_resistance $tables $slew $loads} message
+        lappend results $message
+    }
+    set results
+} -result {{driver capacitance: the delay does not grow with the load at 40 ps (0.0 0.0 ps/fF)} {driver capacitance: the delay does not grow with the load at 40 ps (1.0 -1.0 ps/fF)} {driver capacitance: the delay does not grow with the load at 40 ps (-2.0 -3.0 ps/fF)} {driver capacitance: no cell_fall table} {driver capacitance: cell_rise has no entry at 30 ps and 11.52 or 46.08 fF} {driver capacitance: cell_rise has no entry at 40 ps and 11.52 or 50 fF} {driver capacitance: the CCS loads 1.44 11.52 11.52 have no load between the middle one and the heaviest}}
+
+test driver-9.3 {calibration nets of DFFHQNx3's CCS loads at 1 kOhm: the second-lightest load at the pin, the second-heaviest behind R and the middle one behind 4 R} -body {
+    driver_capacitance::calibration_nets $wide_ccs_loads 1.0
+} -result {{2.88 1 46.08} {2.88 4 11.52}}
+
+test driver-9.4 {the calibration circuit replaces the one load capacitor line with the pi net; none or two such lines fail} -body {
+    set text "* deck\nxdut VSS VDD CLK D QN DFFHQNx3_ASAP7_75t_R\nvq QN QL 0\ncl QL 0 {cload}\n.tran 0.01p {tstop} 0 {tmax} uic\n"
+    set context [dict create cell DFFHQNx3_ASAP7_75t_R circuit $text]
+    set results [list [split [driver_capacitance::circuit $context {2.88 1 46.08}] \n]]
+    foreach broken [list [string map {"cl QL" "cx QL"} $text] "$text  cl QL 0 {cload}\n"] {
+        lappend results [catch {driver_capacitance::circuit [dict replace $context circuit $broken] {2.88 1 46.08}} message] $message
+    }
+    set results
+} -result {{{* deck} {xdut VSS VDD CLK D QN DFFHQNx3_ASAP7_75t_R} {vq QN QL 0} {cnear QL 0 2.88f} {rnet QL far 1k} {cfar far 0 46.08f} {.tran 0.01p {tstop} 0 {tmax} uic} {}} 1 {the deck circuit of DFFHQNx3_ASAP7_75t_R has 0 lines 'cl QL 0 {cload}' instead of 1} 1 {the deck circuit of DFFHQNx3_ASAP7_75t_R has 2 lines 'cl QL 0 {cload}' instead of 1}}
+
+# A driver pin that leaves its rail at 100 ps and moves 0.01 V/ps on a
+# constant 0.01 mA until it has moved top V (0.7 V is the whole swing),
+# sampled every 0.1 ps from 0 to 300 ps
+proc pin_ramp {edge top} {
+    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    set rail [expr {$edge eq "rise" ? 0.0 : 0.7}]
+    set times {}
+    set currents {}
+    set voltages {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 0.1}]
+        set moved [expr {min(max(($t - 100.0) * 0.01, 0.0), $top)}]
+        lappend times $t
+        lappend currents [expr {$sign * 0.01}]
+        lappend voltages [expr {$rail + $sign * $moved}]
+    }
+    list $times $currents $voltages
+}
+
+test driver-9.5 {samples of a ramp: 71 from 20 to 90 % of the swing, t from the clock's crossing at 90 ps, the current and the slope, on both edges} -body {
+    set results {}
+    foreach edge {rise fall} sign {1.0 -1.0} {
+        set samples [driver_capacitance::samples {*}[pin_ramp $edge 0.7] 50.0 250.0 90.0 0.7 $edge]
+        set off 0
+        foreach sample $samples {
+            lassign $sample t share current slope
+            if {abs($t - (10.0 + 70.0 * $share)) > 1e-6 || abs($current - $sign * 0.01) > 1e-9
+                    || abs($slope - $sign * 0.01) > 1e-9} {
+                incr off
+            }
+        }
+        lappend results [llength $samples] $off [lmap value [lindex $samples 0] {format %.4f $value}] \
+            [lmap value [lindex $samples end] {format %.4f $value}]
+    }
+    set results
+} -result {71 0 {24.0000 0.2000 0.0100 0.0100} {73.0000 0.9000 0.0100 0.0100} 71 0 {24.0000 0.2000 -0.0100 -0.0100} {73.0000 0.9000 -0.0100 -0.0100}}
+
+test driver-9.6 {samples: a pin that reaches 90.1 % of its swing passes, one that stops at 89.9 % fails, on both edges; a window of under three points fails} -body {
+    set results {}
+    foreach edge {rise fall} {
+        foreach top {0.6307 0.6293} {
+            lappend results [catch {driver_capacitance::samples {*}[pin_ramp $edge $top] 50.0 250.0 90.0 0.7 $edge} message]
+        }
+    }
+    lappend results $message [catch {driver_capacitance::samples {*}[pin_ramp rise 0.7] 50.0 50.15 90.0 0.7 rise} message] $message
+} -result {0 1 0 1 {the pin never reaches 90 % of its fall swing} 1 {the rise window holds 2 samples}}
+
+# Stored curves of a source J = a t (a = 0.001 mA/ps) behind C fF into
+# loads of 1, 2, 4 and 8 fF: curve k carries J C_k / (C_k + C). Pins of 3
+# and 6 fF behind the same source carry J - C dV/dt, sampled at every 1 %
+# from 20 to 90 % of the swing, where each lies between two curves'
+# passages.
+proc source_curves {capacitance sign} {
+    lmap load {1 2 4 8} {
+        playback::curve $load {0.0 400.0} [list 0.0 [expr {$sign * 0.4 * $load / ($load + $capacitance)}]] $sign
+    }
+}
+
+proc source_samples {capacitance sign} {
+    set samples {}
+    foreach pin {3.0 6.0} {
+        for {set n 20} {$n <= 90} {incr n} {
+            set share [expr {$n / 100.0}]
+            set t [expr {sqrt(2.0 * $share * 0.7 * ($pin + $capacitance) / 0.001)}]
+            set slope [expr {$sign * 0.001 * $t / ($pin + $capacitance)}]
+            lappend samples [list $t $share [expr {$pin * $slope}] $slope]
+        }
+    }
+    return $samples
+}
+
+test driver-9.7 {the fit recovers the capacitance behind the curves within 1e-3 fF, 0.5 and 2.5 fF on both edges} -body {
+    set results {}
+    foreach capacitance {0.5 2.5} {
+        foreach sign {1.0 -1.0} {
+            set fitted [driver_capacitance::fit [source_curves $capacitance $sign] \
+                [source_samples $capacitance $sign] 4.0 0.7 $sign]
+            lappend results [expr {abs([dict get $fitted capacitance] - $capacitance) < 1e-3}] \
+                [expr {[dict get $fitted rms] < 1e-6}]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test driver-9.8 {the fit fails at or past its upper bound, without samples, and on a bound of 0 or a garbled one} -body {
+    set results {}
+    foreach {capacitance largest} {4.0 4.0 5.0 4.0} {
+        lappend results [catch {driver_capacitance::fit [source_curves $capacitance 1.0] \
+            [source_samples $capacitance 1.0] $largest 0.7 1.0} message] $message
+    }
+    foreach {samples largest} [list {} 4.0 [source_samples 0.5 1.0] 0 [source_samples 0.5 1.0] four] {
+        lappend results [catch {driver_capacitance::fit [source_curves 0.5 1.0] $samples $largest 0.7 1.0} message] $message
+    }
+    set results
+} -result {1 {driver capacitance fit ends on its upper bound of 4 fF} 1 {driver capacitance fit ends on its upper bound of 4 fF} 1 {driver capacitance fit has no samples} 1 {driver capacitance fit has no upper bound above 0 fF} 1 {driver capacitance fit has no upper bound above 0 fF}}
+
 # One real point of DFFHQNx1_ASAP7_75t_R at tt: slew 20 ps, load 2.88 fF
 set liberty [kit::liberty_path R]
 set conventions [kit::conventions $liberty]
@@ -368,7 +518,7 @@ set corner [corner::get tt [dict get $conventions nom_voltage]]
 set context [deck::context DFFHQNx1_ASAP7_75t_R $corner $conventions $skeleton $scratch 2]
 # The state-setting pulse the window probe measured on this cell at tt
 dict set context state_pulse 73.88
-set results [driver::characterise $context [dict create slews {20} loads {2.88}]]
+set results [driver::characterise $context [dict create slews {20} loads {2.88} points 16]]
 set point [dict get $results s20c2.88]
 
 test driver-4.1 {hand check: the vector's charge is C times VDD, with the sign of its edge} -body {
@@ -448,13 +598,13 @@ test driver-4.5 {the vector's own slew on its load matches the NLDM transition w
 } -result {{1 1} {1 1}}
 
 test driver-6.4 {at the reference corner the factor is exactly 1, so the windows stay those set for it} -body {
-    driver::corner_factor $context [dict create slews {20} loads {2.88}]
+    driver::corner_factor $context [dict create slews {20} loads {2.88} points 16]
 } -result 1.0
 
 test driver-6.7 {a second ask for the same factor runs and reads nothing} -body {
     set runs [dict get $spice::stats runs]
     set cached [dict get $spice::stats cached]
-    list [driver::corner_factor $context [dict create slews {20} loads {2.88}]] \
+    list [driver::corner_factor $context [dict create slews {20} loads {2.88} points 16]] \
         [expr {[dict get $spice::stats runs] - $runs}] [expr {[dict get $spice::stats cached] - $cached}]
 } -result {1.0 0 0}
 
@@ -466,7 +616,7 @@ test driver-6.5 {a probe without a result fails the arc} -setup {
         return [dict create [dict get [lindex $points 0] id] {void {unsettled: output rise ends at 0.6 V}}]
     }
 } -body {
-    driver::corner_factor $context [dict create slews {20} loads {2.88}]
+    driver::corner_factor $context [dict create slews {20} loads {2.88} points 16]
 } -cleanup {
     rename deck::run_points {}
     rename real_run_points deck::run_points
@@ -475,7 +625,7 @@ test driver-6.5 {a probe without a result fails the arc} -setup {
 
 test driver-6.6 {every run built on the deck template sets minbreak right after its reset} -body {
     set specs [list [dict create kind setup edge rise related 20 constrained 20 offset 10.0]]
-    lmap control [list [dict get [driver::point $context {slews {20}} 20 2.88 1.0 0.5] control] \
+    lmap control [list [dict get [driver::point $context {slews {20} points 16} 20 2.88 1.0 0.5] control] \
             [dict get [receiver::point $context D clk_low 20 1.0 0.5] control] \
             [dict get [capture::point $context c $specs 1.0 0.5] control]] {
         regexp {\nreset\noption minbreak=1e-18\nrun\n} $control

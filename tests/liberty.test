@@ -49,8 +49,9 @@ proc libtest::widest {kind} {
 
 
 # A vector's run figures taken from the vector itself at 0.7 V: the
-# writer's checks then hold it to its own charge, crossing and slew
-proc libtest::with_run {vector edge} {
+# writer's checks then hold it to its own charge, crossing and slew, and
+# to the cell's most points
+proc libtest::with_run {vector edge points} {
     set sign [expr {$edge eq "rise" ? 1 : -1}]
     set times [dict get $vector times]
     set currents [dict get $vector currents]
@@ -58,29 +59,33 @@ proc libtest::with_run {vector edge} {
     set charges [vector::point_charges $times $currents $sign]
     set at [lmap share {0.1 0.5 0.9} {vector::point_crossing $times $charges [expr {$share * $swing}]}]
     dict merge $vector [dict create vdd 0.7 charge [vector::integral $times $currents] \
-        crossing [lindex $at 1] transition [expr {[lindex $at 2] - [lindex $at 0]}]]
+        crossing [lindex $at 1] transition [expr {[lindex $at 2] - [lindex $at 0]}] points $points]
 }
 
-# Twelve points that the writer's checks pass, every number printed at the
-# widest those checks allow: times just under the top of the time format,
-# 0.02 ps or more apart so that none ends in a zero that trimming would
-# drop, and currents with six decimals in 1 to 10 mA. A falling vector's
-# currents are all negative; a rising one alternates between a positive
-# and a smaller negative current, each segment still driving the edge.
-# The vector carries 99.9 % of the load's charge at 0.7 V.
-proc libtest::widest_vector {edge slew load reference} {
+# As many points as the cell's vectors may keep (12 or 16) that the
+# writer's checks pass, every number printed at the widest those checks
+# allow: times just under the top of the time format, 0.02 ps or more apart
+# so that none ends in a zero that trimming would drop, and currents with
+# six decimals in 1 to 10 mA. A falling vector's currents are all negative; a
+# rising one alternates between a positive and a smaller negative current,
+# each segment still driving the edge. The vector carries 99.9 % of the
+# load's charge at 0.7 V.
+proc libtest::widest_vector {edge slew load reference points} {
     set goal [expr {0.999 * $load * 0.7}]
-    set step [expr {0.02 * ceil($goal / (11 * 4.4 * 0.02))}]
-    set level [expr {$goal / (11 * $step)}]
-    set times [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {format %.2f [expr {99980.01 + $k * $step}]}]
+    set segments [expr {$points - 1}]
+    set step [expr {0.02 * ceil($goal / ($segments * 4.4 * 0.02))}]
+    set level [expr {$goal / ($segments * $step)}]
+    set indexes [lsearch -all [lrepeat $points x] x]
+    set times [lmap k $indexes {format %.2f [expr {99980.01 + $k * $step}]}]
     if {$edge eq "fall"} {
-        set currents [lrepeat 12 [format %.6f [expr {-$level}]]]
+        set currents [lrepeat $points [format %.6f [expr {-$level}]]]
     } else {
         set high 9.999999
         set low [format %.6f [expr {-($high - 2.0 * $level)}]]
-        set currents [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {expr {$k % 2 ? $low : $high}}]
+        set currents [lmap k $indexes {expr {$k % 2 ? $low : $high}}]
     }
-    with_run [dict create slew $slew load $load reference_time $reference times $times currents $currents] $edge
+    with_run [dict create slew $slew load $load reference_time $reference times $times currents $currents] \
+        $edge $points
 }
 
 # A plain 4-point vector of an edge that carries the load's charge at 0.7 V
@@ -89,7 +94,7 @@ proc libtest::plain_vector {edge slew load} {
     set shape {0.0003053 0.02 0.0074544 0.0000140}
     set scale [expr {0.999 * $load * 0.7 / [vector::integral {0 6.4 9 34} $shape]}]
     set currents [lmap i $shape {format %.6f [expr {$sign * $scale * $i}]}]
-    with_run [dict create slew $slew load $load reference_time 3.125 times {0 6.4 9 34} currents $currents] $edge
+    with_run [dict create slew $slew load $load reference_time 3.125 times {0 6.4 9 34} currents $currents] $edge 16
 }
 
 proc libtest::ccs_arc {skeleton arc} {
@@ -142,6 +147,7 @@ proc libtest::full {cell} {
                 set table [lindex [dict values [dict get $arc tables]] 0]
                 set grid [grid::ccs $cell [dict get $table index_1] [dict get $table index_2]]
                 set ccs {}
+                set driver {}
                 foreach edge {rise fall} {
                     if {![dict exists $arc tables cell_$edge]} {
                         continue
@@ -149,12 +155,14 @@ proc libtest::full {cell} {
                     set vectors {}
                     foreach slew [dict get $grid slews] {
                         foreach load [dict get $grid loads] {
-                            lappend vectors [widest_vector $edge $slew $load $reference]
+                            lappend vectors [widest_vector $edge $slew $load $reference [dict get $grid points]]
                         }
                     }
                     dict set ccs $edge $vectors
+                    dict set driver $edge $capacitance
                 }
                 dict set found ccs $ccs
+                dict set found driver_capacitance $driver
             }
             dict set measured arcs $key $found
         }
@@ -182,7 +190,7 @@ proc libtest::small {} {
     set caps [dict create capacitance 0.5 rise_capacitance 0.5 fall_capacitance 0.45 \
         rise_capacitance_range {0.4 0.5} fall_capacitance_range {0.4 0.45}]
     set measured [dict create pins [dict create CLK $caps D $caps] \
-        arcs [dict create QN/0 [dict create tables $tables ccs $ccs]]]
+        arcs [dict create QN/0 [dict create tables $tables ccs $ccs driver_capacitance {rise 1.25 fall 2.5}]]]
     return [list $skeleton $measured]
 }
 
@@ -444,6 +452,35 @@ test liberty-3.11 {a garbled vector, or one without its run's figures, fails the
         [libtest::write_with fall 3 [list apply {{vector} {dict replace $vector charge abc}}]]
 } -result {{liberty: current 'x' is not a number} {liberty: a CCS vector of output_current_rise of arc QN/0 of DFFHQNx1_ASAP7_75t_R has no transition of its run} {liberty: output_current_fall of arc QN/0 of DFFHQNx1_ASAP7_75t_R at slew 320 load 46.08: vector check has no number charge of its run}}
 
+test liberty-3.12 {an arc with CCS vectors and no driver capacitance, or without one edge's, fails; 0 and 99.9999 fF are written, one step past either fails, and a garbled one fails} -body {
+    lassign [libtest::small] skeleton measured
+    set results {}
+    foreach change {none {rise 1.25} {fall 2.5} {rise 0 fall 99.9999} {rise -0.0001 fall 2.5}
+            {rise 1.25 fall 100.0000} {rise abc fall 2.5}} {
+        set changed $measured
+        if {$change eq "none"} {
+            dict unset changed arcs QN/0 driver_capacitance
+        } else {
+            dict set changed arcs QN/0 driver_capacitance $change
+        }
+        if {[catch {liberty::cell $skeleton $changed} message]} {
+            lappend results $message
+        } else {
+            lappend results [regexp -all -inline {allcorner_driver_capacitance_\w+ : [^;]*;} [dict get $message text]]
+        }
+    }
+    set results
+} -result {{liberty: arc QN/0 of DFFHQNx1_ASAP7_75t_R has CCS vectors but no driver capacitance of its rise edge} {liberty: arc QN/0 of DFFHQNx1_ASAP7_75t_R has CCS vectors but no driver capacitance of its fall edge} {liberty: arc QN/0 of DFFHQNx1_ASAP7_75t_R has CCS vectors but no driver capacitance of its rise edge} {{allcorner_driver_capacitance_rise : 0;} {allcorner_driver_capacitance_fall : 99.9999;}} {liberty: capacitance -0.0001 fF is outside 0 .. 99.9999} {liberty: capacitance 100.0000 fF is outside 0 .. 99.9999} {liberty: capacitance 'abc' is not a number}}
+
+test liberty-3.13 {the driver capacitance of each edge is written once, in capacitance format, in the timing group that holds the vectors and ahead of them} -body {
+    lassign [libtest::small] skeleton measured
+    dict set measured arcs QN/0 driver_capacitance {rise 1.23456 fall 2.5}
+    set text [dict get [liberty::cell $skeleton $measured] text]
+    regexp {timing \(\) \{\n      related_pin : "CLK";.*?\n    \}\n} $text group
+    list [regexp -all -inline -line {^\s*allcorner_driver_capacitance_.*$} $text] \
+        [regexp {allcorner_driver_capacitance_rise : 1.2346;\n      allcorner_driver_capacitance_fall : 2.5;\n      output_current_rise \(\) \{} $group]
+} -result {{{      allcorner_driver_capacitance_rise : 1.2346;} {      allcorner_driver_capacitance_fall : 2.5;}} 1}
+
 # Cells
 
 test liberty-4.1 {a measured arc the skeleton lacks fails} -body {
@@ -568,7 +605,7 @@ test liberty-6.7 {widest values appear as written in a full-size fragment} -body
         [expr {[llength [lsearch -all -glob $currents -*]] > [llength $currents] / 2}]
 } -result {{1 1 1 1} 8 8 1}
 
-test liberty-6.8 {merged library of the six full-size fragments reads in OpenSTA without a warning} -body {
+test liberty-6.8 {merged library of the six full-size fragments, with its driver capacitance defines and attributes, reads in OpenSTA without a warning} -body {
     set merged [liberty::merge [file join $scratch full_merged.lib] allcorner_ccs_synthetic \
         $conventions_r $corner_tt $full_paths "tests/liberty.test"]
     set script [libtest::write_file [file join $scratch read.tcl] [string map [list @merged [list $merged]] {
@@ -577,8 +614,12 @@ test liberty-6.8 {merged library of the six full-size fragments reads in OpenSTA
     }]]
     set output [exec sta -no_init -no_splash -exit $script 2>@1]
     set complaints [regexp -all -inline -line {^(?:Warning|Error).*$} $output]
-    list [llength $full_paths] $complaints [regexp -inline -line {^cells \d+$} $output]
-} -result {6 {} {{cells 6}}}
+    set text [libtest::read_file $merged]
+    list [llength $full_paths] [regexp -all -line {^  define \(allcorner_driver_capacitance_(rise|fall), timing, float\);$} $text] \
+        [regexp -all {allcorner_driver_capacitance_rise : 99.9999;} $text] \
+        [regexp -all {allcorner_driver_capacitance_fall : 99.9999;} $text] \
+        $complaints [regexp -inline -line {^cells \d+$} $output]
+} -result {6 2 6 6 {} {{cells 6}}}
 
 test liberty-6.9 {the merged library parses with our kit reader} -body {
     set tree [kit::parse [file join $scratch full_merged.lib]]
@@ -622,6 +663,14 @@ test liberty-7.5 {the merged library keeps each fragment's header lines above it
     list [regexp {  /\* receiver state of CLK: rise stored_1\n +card 7nm_TT, VDD 0.7 V, 25 C \*/\n  cell \(DFFHQNx1_ASAP7_75t_R\)} $merged] \
         [regexp -all {templates } $merged]
 } -result {1 0}
+
+test liberty-7.6 {a merged library starts with the define lines of both driver capacitance attributes} -body {
+    set merged [liberty::merge [file join $scratch defines.lib] x $conventions_r $corner_tt \
+        [list [file join $scratch full SDFHx1_ASAP7_75t_R.lib]] test]
+    join [lrange [split [libtest::read_file $merged] \n] 1 3] \n
+} -result "library (x) \{
+  define (allcorner_driver_capacitance_rise, timing, float);
+  define (allcorner_driver_capacitance_fall, timing, float);"
 
 # CCS grid of each cell
 
@@ -674,6 +723,15 @@ test liberty-8.7 {the widest gap is found whichever end it is at} -body {
     list [catch {grid::ccs SDFHx1_ASAP7_75t_R $slews {1 2 4.1 8 16 32 64}} first] $first \
         [catch {grid::ccs SDFHx1_ASAP7_75t_R $slews {1 2 4 8 16 32 64.1}} last] $last
 } -result {1 {grid: CCS loads of SDFHx1_ASAP7_75t_R jump from 1 to 4.1 fF, more than a factor of 4} 1 {grid: CCS loads of SDFHx1_ASAP7_75t_R jump from 16 to 64.1 fF, more than a factor of 4}}
+
+test liberty-8.8 {the most points of a vector: 16 for the three flip-flops, 12 for the others, in any flavour, and grid::ccs gives the same; an unknown base cell or a name without a flavour fails} -body {
+    list [lmap base $first_release {list $base [grid::points ${base}_ASAP7_75t_R]}] \
+        [grid::points DFFLQNx2_ASAP7_75t_SL] [grid::points ICGx2_ASAP7_75t_L] \
+        [dict get [grid::ccs DFFHQNx3_ASAP7_75t_R $slews $loads_wide] points] \
+        [dict get [grid::ccs DHLx1_ASAP7_75t_R $slews $loads_narrow] points] \
+        [catch {grid::points DFFHQNx2_ASAP7_75t_R} message] $message \
+        [catch {grid::points DFFHQNx1} message] $message
+} -result {{{DFFHQNx1 16} {DFFHQNx3 16} {DFFLQNx2 16} {DHLx1 12} {ICGx2 12} {SDFHx1 12}} 16 12 16 12 1 {grid: no CCS grid for DFFHQNx2 (known: DFFHQNx1, DFFHQNx3, DFFLQNx2, DHLx1, SDFHx1, ICGx2)} 1 {grid: cell DFFHQNx1 has no ASAP7 flavour suffix (_ASAP7_75t_R, _L or _SL)}}
 
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}

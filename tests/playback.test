@@ -11,10 +11,11 @@ set constant_lib [file join $repo tests cases playback constant.lib]
 # Models built in the test
 #
 # Each vector is {slew reference load times currents}; the thresholds are
-# the kit's 10, 50 and 90 %.
-proc model_of {vectors {receiver {}} {vdd 0.7}} {
+# the kit's 10, 50 and 90 %, and both edges take the driver capacitance.
+proc model_of {vectors {receiver {}} {vdd 0.7} {driver 0.0}} {
     set model [dict create vdd $vdd]
     foreach edge {rise fall} sign {1 -1} {
+        dict set model driver_capacitance $edge $driver
         set list {}
         foreach vector $vectors {
             lassign $vector slew reference load times currents
@@ -344,6 +345,16 @@ test playback-6.2 {the monotone cubic meets its knots, stays within monotone dat
         [catch {numeric::pchip {0 1 1} {0 1 2} 0.5} message] $message
 } -result {{0.000000 0.100000 1.000000 1.100000} 1 1 {monotone cubic evaluated at 4.01 outside 0 to 4} 1 {monotone cubic abscissae 1 and 1 do not increase}}
 
+test playback-6.5 {linear interpolation inside, on a knot and at both ends; just outside either end, mismatched lists or a single point fail} -body {
+    set xs {0 10 30}
+    set ys {1.0 2.0 -2.0}
+    list [lmap x {0 5 10 20 30} {format %.6f [numeric::linear $xs $ys $x]}] \
+        [catch {numeric::linear $xs $ys -0.001} message] $message \
+        [catch {numeric::linear $xs $ys 30.001} message] $message \
+        [catch {numeric::linear $xs {1.0 2.0} 5} message] $message \
+        [catch {numeric::linear {0} {1.0} 0} message] $message
+} -result {{1.000000 1.500000 2.000000 0.000000 -2.000000} 1 {linear interpolation at -0.001 lies outside 0 to 30} 1 {linear interpolation at 30.001 lies outside 0 to 30} 1 {linear interpolation needs two or more matching points} 1 {linear interpolation needs two or more matching points}}
+
 test playback-6.3 {the first passage of a ramp of current solves its charge exactly} -body {
     # 0.01 mA/ps from 0: charge 0.005 t^2, so 0.5 fC at 10 ps with 0.1 mA
     set curve [playback::curve 1.0 {0 20} {0 0.2} 1.0]
@@ -425,5 +436,78 @@ test playback-7.4 {a missing vector and a garbled vector fail} -body {
         [catch {playback::run $garbled DFFHQNx1_ASAP7_75t_R 10 [playback::parse_load 2] rise} message] \
         [string match {*holds '0.0.1', which is not a number} $message]
 } -result {1 1 1 1}
+
+# Driver capacitance
+
+test playback-8.1 {a lumped load equal to a stored load replays its own curve whatever the driver capacitance: 0 and 2 fF agree within 1e-3 ps on both edges} -body {
+    set behind [changed_library behind_2 {
+        {allcorner_driver_capacitance_rise : 0;} {allcorner_driver_capacitance_rise : 2;}
+        {allcorner_driver_capacitance_fall : 0;} {allcorner_driver_capacitance_fall : 2;}}]
+    set results {}
+    foreach edge {rise fall} {
+        set bare [playback::run $constant_lib DFFHQNx1_ASAP7_75t_R 10 [playback::parse_load 4] $edge]
+        set loaded [playback::run $behind DFFHQNx1_ASAP7_75t_R 10 [playback::parse_load 4] $edge]
+        foreach key {delay slew driver_slew} {
+            lappend results [within [dict get $loaded $key] [dict get $bare $key] 1e-3]
+        }
+    }
+    set results
+} -result [lrepeat 6 ok]
+
+test playback-8.2 {the reported current is the current into the net: behind 2 fF the source gives 0.015 mA into 4 fF, and the net takes the stored 0.01 mA from 10 to 90 %, on both edges} -body {
+    set behind [changed_library behind_2 {
+        {allcorner_driver_capacitance_rise : 0;} {allcorner_driver_capacitance_rise : 2;}
+        {allcorner_driver_capacitance_fall : 0;} {allcorner_driver_capacitance_fall : 2;}}]
+    set results {}
+    foreach edge {rise fall} sign {1 -1} {
+        set result [playback::run $behind DFFHQNx1_ASAP7_75t_R 10 [playback::parse_load 4] $edge]
+        # A straight ramp passes 10 % half a slew before 50 %
+        set from [expr {[dict get $result delay] - 0.5 * [dict get $result slew]}]
+        set worst 0.0
+        set count 0
+        foreach t [lindex [dict get $result current] 0] current [lindex [dict get $result current] 1] {
+            if {$t >= $from} {
+                set worst [expr {max($worst, abs($current - $sign * 0.01))}]
+                incr count
+            }
+        }
+        lappend results [expr {$count > 100}] [expr {$worst <= 1e-6}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test playback-8.3 {a library without either edge's driver capacitance, or with a garbled or negative one, fails naming the attribute; 0 fF passes} -body {
+    set results {}
+    foreach {name mapping} {
+        no_rise {{        allcorner_driver_capacitance_rise : 0;
+} {}}
+        no_fall {{        allcorner_driver_capacitance_fall : 0;
+} {}}
+        garbled {{allcorner_driver_capacitance_fall : 0;} {allcorner_driver_capacitance_fall : abc;}}
+        negative {{allcorner_driver_capacitance_rise : 0;} {allcorner_driver_capacitance_rise : -1;}}
+        just_negative {{allcorner_driver_capacitance_rise : 0;} {allcorner_driver_capacitance_rise : -0.0001;}}
+    } {
+        set path [changed_library $name $mapping]
+        catch {playback::model $path DFFHQNx1_ASAP7_75t_R} message
+        lappend results [string map [list $path LIB] $message]
+    }
+    lappend results [dict get [playback::model $constant_lib DFFHQNx1_ASAP7_75t_R] driver_capacitance]
+} -result {{kit: attribute allcorner_driver_capacitance_rise is missing from the timing group of pin QN of DFFHQNx1_ASAP7_75t_R with vectors in LIB} {kit: attribute allcorner_driver_capacitance_fall is missing from the timing group of pin QN of DFFHQNx1_ASAP7_75t_R with vectors in LIB} {allcorner_driver_capacitance_fall of DFFHQNx1_ASAP7_75t_R in LIB is 'abc', not a capacitance of 0 fF or more} {allcorner_driver_capacitance_rise of DFFHQNx1_ASAP7_75t_R in LIB is '-1', not a capacitance of 0 fF or more} {allcorner_driver_capacitance_rise of DFFHQNx1_ASAP7_75t_R in LIB is '-0.0001', not a capacitance of 0 fF or more} {rise 0.0 fall 0.0}}
+
+test playback-8.4 {behind C each curve gains 1 + C / C_k, and both lookups take the gain; 0 fF leaves the curves, a negative or garbled capacitance fails} -body {
+    set curves [lmap load {1 4 16} {
+        playback::curve $load [list 0.0 1.0 [expr {0.5 + $load * 70.0}] [expr {0.51 + $load * 70.0}]] {0.0 0.01 0.01 0.0} 1.0
+    }]
+    # At 30 ps every curve holds 0.01 mA; the 4 fF curve passes 50 % at
+    # 0.5 + 0.35 * 4 / 0.01 = 140.5 ps
+    set behind [playback::behind $curves 2.0]
+    list [lmap curve $behind {format %.4f [lindex $curve 5]}] \
+        [expr {[playback::behind $curves 0] eq $curves}] \
+        [format %.6f [playback::equal_time $behind 30.0 1.0 1.0]] \
+        [format %.6f [playback::equal_time $behind 30.0 1.0 1.5]] \
+        [format %.6f [playback::equal_voltage $behind 140.5 0.5 0.7 1.0]] \
+        [catch {playback::behind $curves -0.0001} message] $message \
+        [catch {playback::behind $curves abc} message] $message
+} -result {{3.0000 1.5000 1.1250} 1 0.015000 0.013125 0.015000 1 {driver capacitance '-0.0001' is not a capacitance of 0 fF or more} 1 {driver capacitance 'abc' is not a capacitance of 0 fF or more}}
 
 cleanupTests

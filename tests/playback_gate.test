@@ -237,7 +237,7 @@ proc unseen_cases {} {
     return [dict get [gate::unseen] playback DFFHQNx1]
 }
 
-test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 2 pi, 2 ten-section lines and 1 out-of-range net, all fitting the DFFHQNx1 grid} -body {
+test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 4 pi, one of them without a receiver, 2 ten-section lines and 1 out-of-range net, all fitting the DFFHQNx1 grid} -body {
     set cases [unseen_cases]
     playback_gate::check_unseen_playback $cases $slews $loads $receiver_range DFFHQNx1
     set kinds {}
@@ -248,7 +248,7 @@ test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 2 
         if {[dict get $case net kind] ne "line"} continue
         dict get $case net sections
     }]] [llength [lmap case $cases {if {[playback_gate::case_receiver $case D] ne ""} continue; set case}]]
-} -result {{lumped 6 pi 2 line 2 range 1} 10 1}
+} -result {{lumped 6 pi 4 line 2 range 1} 10 2}
 
 test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches a stored load with its receiver, no lumped case in the last interval of either axis, or no out-of-range net, fails} -body {
     set cases [unseen_cases]
@@ -267,7 +267,8 @@ test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches 
     catch {playback_gate::check_unseen_playback [lreplace $cases 2 2 {slew 28.288 net {kind lumped c 11.07}}] \
         $slews $loads $receiver_range T} message
     lappend results $message
-    catch {playback_gate::check_unseen_playback [lrange $cases 0 end-1] $slews $loads $receiver_range T} message
+    # The out-of-range net left out
+    catch {playback_gate::check_unseen_playback [lreplace $cases 11 11] $slews $loads $receiver_range T} message
     lappend results $message
 } -result {{T: 0.57 at 10 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 0.57 at 330 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: pi:0.1,5.0,10 at 4.9 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 5.31 at 14.144 ps has 5.7221 to 5.9607 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: 50 at 14.144 ps has 50.4121 to 50.6507 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: no lumped case between the grid slews 160 and 320 ps} {T: no lumped case between the stored loads 23.04 and 46.08 fF} {T: no out-of-range net}}
 
@@ -360,7 +361,7 @@ set measured_range {
     DFFLQNx2 {R {0.3990 0.6521} L {0.4240 0.6999} SL {0.4525 0.7324}}
 }
 
-test gate-5.9 {the committed cases of DFFHQNx3 and DFFLQNx2 fit the kit's CCS grid of each flavour, each lumped load the mean of its interval less 0.45 fF, the case of the last load interval judged at the driver pin} -body {
+test gate-5.9 {the committed cases of DFFHQNx3 and DFFLQNx2 fit the kit's CCS grid of each flavour, each lumped load the mean of its interval less 0.45 fF, the case of the last load interval judged at the driver pin, and DFFLQNx2's shielded net too} -body {
     set results {}
     foreach base {DFFHQNx3 DFFLQNx2} {
         set cases [dict get [gate::unseen] playback $base]
@@ -384,11 +385,11 @@ test gate-5.9 {the committed cases of DFFHQNx3 and DFFLQNx2 fit the kit's CCS gr
         }
         lappend results $base $stored $off [lmap listed $cases {
             if {[playback_gate::case_receiver $listed D] ne ""} continue
-            dict get $listed net c
+            gate::net_label [dict get $listed net]
         }]
     }
     set results
-} -result {DFFHQNx3 {1.44 2.88 11.52 46.08 92.16} {} 64.72 DFFLQNx2 {1.44 2.88 11.52 46.08 92.16} {} 64.72}
+} -result {DFFHQNx3 {1.44 2.88 11.52 46.08 92.16} {} 64.72 DFFLQNx2 {1.44 2.88 11.52 46.08 92.16} {} {64.72 pi:4.0,2.0,40}}
 
 test gate-5.10 {DFFHQNx1's cases do not fit the DFFHQNx3 grid: with the receiver its lightest lumped load lies below the lightest stored load, two reach a stored load, and none lies in the last load interval} -body {
     set ccs [kit_grid DFFHQNx3_ASAP7_75t_R]
@@ -412,7 +413,7 @@ test gate-5.10 {DFFHQNx1's cases do not fit the DFFHQNx3 grid: with the receiver
 # Items and their judgement
 
 set case {slew 28.288 net {kind pi cnear 2.0 r 0.3 cfar 2.5}}
-set range_case {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
+set range_case {slew 28.288 net {kind pi cnear 0.01 r 20.0 cfar 10} expect out_of_range}
 set ngspice {delay 100.0 slew 20.0 driver_slew 40.0}
 proc played {delay slew driver_slew} {
     dict create result [dict create delay $delay slew $slew driver_slew $driver_slew cpu 0.8 \
@@ -460,7 +461,7 @@ test gate-6.5 {a void reference run, a failed playback, a void replay or a playb
 } -result {0 {{ngspice run void: Error: measure m_r50_rise out of interval}} 0 {{playback failed: out of range: driver ahead of 0.72 fF}} 0 {{replay void: Timestep too small}} 0 {{the playback's current was not replayed}}}
 
 proc fake_playback {library cell slew net edge receiver} {
-    if {[dict get $net kind] eq "pi" && [dict get $net cnear] < 1} {
+    if {[dict get $net kind] eq "pi" && [dict get $net cnear] < 0.05} {
         return -code error -errorcode {PLAYBACK RANGE} "out of range: the driver pin runs ahead of the 0.72 fF curve"
     }
     return [dict get [played 100.0 20.0 40.0] result]
@@ -522,9 +523,9 @@ test gate-7.2 {the report: a row of every case and edge with its bounds, the rep
     set lines [split [playback_gate::report $cell tt $library $items test {make unseen at abc1234}] \n]
     list [lindex $lines 2] [lsearch -all -inline -glob $lines {| pi:2.0,0.3,2.5 | 28.288 | *}] \
         [lsearch -all -inline -glob $lines {| line:2.0,20,10 | 56.568 | fall | *}] \
-        [lsearch -all -inline -glob $lines {| pi:0.1,5.0,10 *}] \
+        [lsearch -all -inline -glob $lines {| pi:0.01,20.0,10 *}] \
         [lsearch -all -inline -glob $lines {| receiver slew | *}] [lsearch -all -inline -glob $lines {- *}] [lindex $lines end-1]
-} -result {{Made by test (lib/playback_gate.tcl) from allcorner_ccs_tt.lib; run: make unseen at abc1234.} {{| pi:2.0,0.3,2.5 | 28.288 | rise | 200.00 | 209.50 | +9.50 | 10.00 | 100.00 | 104.00 | +4.00 | 5.00 | 20.00 | 21.00 | +1.00 | 2.00 | pass |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | 100.00 | - | - | - | 20.00 | - | - | - | 40.00 | - | - | MISS |} {| pi:2.0,0.3,2.5 | 28.288 | rise | 201.00 | 101.00 | 20.50 | +8.50 | +3.00 | +0.50 | +1.00 | +1.00 | +0.50 |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | - | - | - | - | - | - | - | - |} {| pi:2.0,0.3,2.5 | 28.288 | 1.60 |}} {{| line:2.0,20,10 | 56.568 | fall | 30.00 | 31.60 | +1.60 | 2.00 | 20.00 | 21.90 | +1.90 | 2.00 | 20.00 | 21.50 | +1.50 | 2.00 | pass |} {| line:2.0,20,10 | 56.568 | fall | 31.00 | 21.00 | 21.00 | +0.60 | +0.90 | +0.50 | +1.00 | +1.00 | +1.00 |}} {{| pi:0.1,5.0,10 | 28.288 | rise | out of range: ahead | pass |}} {{| receiver slew | +1.90 | 20.00 | +9.50 | 2.00 | 95 | line:2.0,20,10 | 56.568 | fall |}} {{- pi:2.0,0.3,2.5 at 28.288 ps, fall: ngspice run void: Timestep too small; the playback's current was not replayed}} {4 items, 1 misses.}}
+} -result {{Made by test (lib/playback_gate.tcl) from allcorner_ccs_tt.lib; run: make unseen at abc1234.} {{| pi:2.0,0.3,2.5 | 28.288 | rise | 200.00 | 209.50 | +9.50 | 10.00 | 100.00 | 104.00 | +4.00 | 5.00 | 20.00 | 21.00 | +1.00 | 2.00 | pass |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | 100.00 | - | - | - | 20.00 | - | - | - | 40.00 | - | - | MISS |} {| pi:2.0,0.3,2.5 | 28.288 | rise | 201.00 | 101.00 | 20.50 | +8.50 | +3.00 | +0.50 | +1.00 | +1.00 | +0.50 |} {| pi:2.0,0.3,2.5 | 28.288 | fall | - | - | - | - | - | - | - | - | - |} {| pi:2.0,0.3,2.5 | 28.288 | 1.60 |}} {{| line:2.0,20,10 | 56.568 | fall | 30.00 | 31.60 | +1.60 | 2.00 | 20.00 | 21.90 | +1.90 | 2.00 | 20.00 | 21.50 | +1.50 | 2.00 | pass |} {| line:2.0,20,10 | 56.568 | fall | 31.00 | 21.00 | 21.00 | +0.60 | +0.90 | +0.50 | +1.00 | +1.00 | +1.00 |}} {{| pi:0.01,20.0,10 | 28.288 | rise | out of range: ahead | pass |}} {{| receiver slew | +1.90 | 20.00 | +9.50 | 2.00 | 95 | line:2.0,20,10 | 56.568 | fall |}} {{- pi:2.0,0.3,2.5 at 28.288 ps, fall: ngspice run void: Timestep too small; the playback's current was not replayed}} {4 items, 1 misses.}}
 
 test gate-7.3 {the miss text names the cell, case, slew, edge and every reason} -body {
     playback_gate::miss_text $cell [playback_gate::item $case rise [dict create result $ngspice] [played 106.0 20.0 40.0] \
@@ -569,16 +570,16 @@ proc with_run_fakes {body} {
     return -options $options $result
 }
 
-test gate-8.1 {the gate: 22 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
+test gate-8.1 {the gate: 26 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
     set context [dict create cell $cell conventions $conventions roles {clock CLK edge rise data D output QN inverted 1}]
     with_run_fakes {
         set items [playback_gate::run $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
             [unseen_cases] fake_playback D]
     }
-    list [llength $items] [llength $fake::references] [lsearch -exact $fake::references pi:0.1,5.0,10] \
+    list [llength $items] [llength $fake::references] [lsearch -exact $fake::references pi:0.01,20.0,10] \
         [lmap item $items {if {[dict get $item pass]} continue; list [dict get $item case] [dict get $item edge]}] \
         [lsort -unique [lmap item $items {dict get $item kind}]]
-} -result {22 10 -1 {{2.43 rise} {2.43 fall}} {figures out_of_range}}
+} -result {26 12 -1 {{2.43 rise} {2.43 fall}} {figures out_of_range}}
 
 test gate-8.2 {the gate refuses a playback command that does not exist and cases that do not fit the grid, before any run} -body {
     set context [dict create cell $cell]
@@ -671,8 +672,8 @@ test gate-9.1 {DFFHQNx1 at tt, 14.144 ps, 11.52 fF into D of a second flop: one 
     set context [build::with_window_factor [build::context $cell tt $scratch 2]]
     set case {slew 14.144 net {kind lumped c 11.52}}
     set reference [dict get [playback_gate::reference $context [list $case] D 0.4121 {rise {CLK low} fall {CLK low}}] [playback_gate::case_id $case] result]
-    set points [lmap load {11.52 12.52} {driver::point $context {slews {5}} 14.144 $load 1.0 0.5}]
-    set driver [deck::run_points $context $points driver::post [list driver::remake $context {slews {5}}]]
+    set points [lmap load {11.52 12.52} {driver::point $context {slews {5} points 16} 14.144 $load 1.0 0.5}]
+    set driver [deck::run_points $context $points driver::post [list driver::remake $context {slews {5} points 16}]]
     set results {}
     foreach edge {rise fall} {
         set figures [dict get $reference $edge]

@@ -13,7 +13,7 @@ package require allcorner::vector
 set ramp_times {0 14 28 42 56 70 84 98 126 140}
 set ramp_currents [lrepeat 10 0.05]
 set ramp_run [dict create load 10.0 vdd 0.7 sign 1 charge 7.0 crossing 70.0 transition 112.0 \
-    middle 0.5 from 0.1 to 0.9]
+    middle 0.5 from 0.1 to 0.9 points 12]
 
 # The ramp on a falling edge
 proc falling {currents} {
@@ -31,7 +31,7 @@ proc run_of {times currents sign} {
     set swing [expr {$load * 0.7}]
     set low [vector::point_crossing $times $charges [expr {0.1 * $swing}]]
     set high [vector::point_crossing $times $charges [expr {0.9 * $swing}]]
-    dict create load $load vdd 0.7 sign $sign charge $charge middle 0.5 from 0.1 to 0.9 \
+    dict create load $load vdd 0.7 sign $sign charge $charge middle 0.5 from 0.1 to 0.9 points 12 \
         crossing [vector::point_crossing $times $charges [expr {0.5 * $swing}]] transition [expr {$high - $low}]
 }
 
@@ -66,17 +66,39 @@ test vector-1.5 {the own slew is OpenSTA's: linear between points, not the charg
     # 90 % times are 31.62 and 94.87 ps, while linear voltage between the
     # two points gives 10 and 90 ps
     set run [dict create load [expr {5.0 / 0.7}] vdd 0.7 sign 1 charge 5.0 crossing 50.0 transition 80.0 \
-        middle 0.5 from 0.1 to 0.9]
+        middle 0.5 from 0.1 to 0.9 points 12]
     list [expr {abs([dict get [vector::check {0 100} {0.000001 0.1} $run] slew_error]) < 1e-4}] \
         [catch {vector::check {0 100} {0.000001 0.1} [dict replace $run transition 63.25]}]
 } -result {1 1}
 
-test vector-1.6 {12 points pass, 13 fail} -body {
+test vector-1.6 {12 points pass, 13 fail on a 12-point run} -body {
     set times {0 7 14 21 28 35 42 56 70 84 98 126 140}
     set currents [lrepeat 13 0.05]
     list [catch {vector::check [lreplace $times 1 1] [lrange $currents 1 end] $ramp_run}] \
         [catch {vector::check $times $currents $ramp_run} message] $message
 } -result {0 1 {vector has 13 points, more than 12}}
+
+test vector-1.13 {16 points pass, 17 fail on a 16-point run, on either edge} -body {
+    # The ramp cut at 7 ps steps from 0 to 105 ps, then 126 and 140 ps
+    set times {0 7 14 21 28 35 42 49 56 63 70 77 84 91 98 105 126 140}
+    set currents [lrepeat 18 0.05]
+    set sixteen [dict replace $ramp_run points 16]
+    set results {}
+    foreach sign {1 -1} run [list $sixteen [dict replace $sixteen sign -1 charge -7.0]] {
+        set signed [lmap i $currents {expr {$sign * $i}}]
+        lappend results [catch {vector::check [lreplace $times 1 2] [lrange $signed 2 end] $run}] \
+            [catch {vector::check [lreplace $times 1 1] [lrange $signed 1 end] $run} message] $message
+    }
+    set results
+} -result {0 1 {vector has 17 points, more than 16} 0 1 {vector has 17 points, more than 16}}
+
+test vector-1.14 {a run without a point count, or with a garbled one or one below two, fails} -body {
+    lmap run [list [dict remove $ramp_run points] [dict replace $ramp_run points many] \
+            [dict replace $ramp_run points 12.5] [dict replace $ramp_run points 1]] {
+        catch {vector::check $ramp_times $ramp_currents $run} message
+        set message
+    }
+} -result [lrepeat 4 {vector check has no point count of two or more}]
 
 test vector-1.7 {times that repeat or go back fail} -body {
     lmap times {{0 14 28 28 56 70 84 98 126 140} {0 14 28 27.99 56 70 84 98 126 140}} {

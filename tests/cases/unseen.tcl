@@ -71,9 +71,12 @@ dict set unseen constraint DFFLQNx2 [dict create \
 # receiver and is judged at the driver pin, because any load there gives
 # the data pin a slew past its 320 ps max_transition at ss_droop_hot (354
 # ps on the rise at 23.04 fF). The pi and line totals (4.5, 17, 10 and
-# 15 fF) lie between stored loads with their receiver. The last net puts
-# 0.1 fF at the driver pin and 10 fF behind 5 kOhm, so the driver pin runs
-# ahead of the lightest stored curve and the playback must refuse it.
+# 15 fF) lie between stored loads with their receiver. The out-of-range
+# net puts 0.01 fF at the driver pin and 10 fF behind 20 kOhm, so the
+# driver pin runs ahead of the lightest stored curve and the playback must
+# refuse it. The net with 0.1 fF behind 5 kOhm was that net until the
+# playback put the cell's driver capacitance (0.47 to 0.54 fF at tt) on
+# the pin; it is judged like the others now.
 dict set unseen playback DFFHQNx1 {
     {slew 7.072 net {kind lumped c 0.57}}
     {slew 14.144 net {kind lumped c 11.07}}
@@ -85,7 +88,9 @@ dict set unseen playback DFFHQNx1 {
     {slew 113.136 net {kind pi cnear 5.0 r 1.0 cfar 12.0}}
     {slew 14.144 net {kind line r 1.0 c 10 sections 10}}
     {slew 56.568 net {kind line r 2.0 c 15 sections 10}}
-    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
+    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10}}
+    {slew 28.288 net {kind pi cnear 0.01 r 20.0 cfar 10} expect out_of_range}
+    {slew 14.144 net {kind pi cnear 2.0 r 4.0 cfar 20} receiver none}
 }
 
 # DFFHQNx3 and DFFLQNx2 store CCS loads of 1.44, 2.88, 11.52, 46.08 and
@@ -93,12 +98,22 @@ dict set unseen playback DFFHQNx1 {
 # 65.17 fF less 0.45 fF for the receiver's C1 (0.40 to 0.62 fF at tt over
 # the three flavours). The pi and line nets are DFFHQNx1's scaled to a grid
 # of twice its loads, capacitors doubled and resistors halved, for totals
-# of 9, 34, 20 and 30 fF. The out-of-range net is DFFHQNx1's, whose 0.1 fF
-# lies further still below the lightest stored load here.
+# of 9, 34, 20 and 30 fF. The out-of-range net is DFFHQNx1's, whose 0.01 fF
+# lies further still below the lightest stored load here. DFFHQNx1's net
+# of 0.1 fF behind 5 kOhm still runs ahead of the lightest curve here at tt,
+# so it is not judged on these cells.
 #
 # The 64.72 fF case of DFFHQNx3 has no receiver because it gives the data
 # pin 348 ps on the rise at ss_droop_hot, past its 320 ps max_transition
 # (R flavour; 46.08 fF gives 257 ps).
+#
+# The last net shields the driver pin strongly (4 fF at the pin, 40 fF
+# behind 2 kOhm), where the driver pin runs off every stored curve. Its D
+# slew at tt is 258 to 283 ps over the flavours of DFFHQNx3. On DFFLQNx2
+# (336.75 ps on the rise, R flavour, at tt) and on DFFHQNx1 with the net
+# scaled to its loads (335 ps) the data pin's slew is past max_transition,
+# so there the net is judged at the driver pin alone.
+set shielded {slew 14.144 net {kind pi cnear 4.0 r 2.0 cfar 40}}
 dict set unseen playback DFFHQNx3 {
     {slew 7.072 net {kind lumped c 1.59}}
     {slew 14.144 net {kind lumped c 22.59}}
@@ -110,11 +125,14 @@ dict set unseen playback DFFHQNx3 {
     {slew 113.136 net {kind pi cnear 10.0 r 0.5 cfar 24.0}}
     {slew 14.144 net {kind line r 0.5 c 20 sections 10}}
     {slew 56.568 net {kind line r 1.0 c 30 sections 10}}
-    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10} expect out_of_range}
+    {slew 28.288 net {kind pi cnear 0.01 r 20.0 cfar 10} expect out_of_range}
 }
 
 # DFFLQNx2 has DFFHQNx3's grids, so it takes the same cases. Its case in
 # the last load interval has no receiver because any load there gives D a
 # slew past its 320 ps max_transition at ss_droop_hot (R flavour, 362 ps
 # on the rise at 46.08 fF).
-dict set unseen playback DFFLQNx2 [dict get $unseen playback DFFHQNx3]
+dict set unseen playback DFFLQNx2 [concat [dict get $unseen playback DFFHQNx3] \
+    [list [dict replace $shielded receiver none]]]
+dict set unseen playback DFFHQNx3 [concat [dict get $unseen playback DFFHQNx3] [list $shielded]]
+unset shielded

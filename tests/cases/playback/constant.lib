@@ -1,8 +1,12 @@
 /* Written by tests/cases/playback/make_constant.tcl. Hand-check library of
    the playback tests: every vector ramps to 0.01 mA over its first 1 ps and
    holds it until it has moved its load through the 0.7 V swing, on 2 slews
-   by 3 loads; D has C1 0.4 fF and C2 0.6 fF. */
+   by 3 loads; D has C1 0.4 fF and C2 0.6 fF. The driver capacitance of
+   both edges is 0 fF, so the source current is the stored current and the
+   hand figures hold as they are. */
 library (playback_constant) {
+  define (allcorner_driver_capacitance_rise, timing, float);
+  define (allcorner_driver_capacitance_fall, timing, float);
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -37,6 +41,8 @@ library (playback_constant) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
+        allcorner_driver_capacitance_rise : 0;
+        allcorner_driver_capacitance_fall : 0;
         output_current_rise () {
           vector (ccs_current) { reference_time : 5; index_1 ("10"); index_2 ("1"); index_3 ("0, 1, 70.50, 70.51"); values ("0, 0.01, 0.01, 0"); }
           vector (ccs_current) { reference_time : 5; index_1 ("10"); index_2 ("4"); index_3 ("0, 1, 280.50, 280.51"); values ("0, 0.01, 0.01, 0"); }

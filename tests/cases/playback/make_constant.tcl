@@ -7,8 +7,12 @@ set vdd 0.7
 set template {/* Written by tests/cases/playback/make_constant.tcl. Hand-check library of
    the playback tests: every vector ramps to 0.01 mA over its first 1 ps and
    holds it until it has moved its load through the 0.7 V swing, on 2 slews
-   by 3 loads; D has C1 0.4 fF and C2 0.6 fF. */
+   by 3 loads; D has C1 0.4 fF and C2 0.6 fF. The driver capacitance of
+   both edges is 0 fF, so the source current is the stored current and the
+   hand figures hold as they are. */
 library (playback_constant) {
+  define (allcorner_driver_capacitance_rise, timing, float);
+  define (allcorner_driver_capacitance_fall, timing, float);
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -43,6 +47,8 @@ library (playback_constant) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
+        allcorner_driver_capacitance_rise : 0;
+        allcorner_driver_capacitance_fall : 0;
         output_current_rise () {
 @rise@
         }

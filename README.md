@@ -1,6 +1,6 @@
 # allcorner_ccs
 
-allcorner_ccs re-characterises ASAP7 sequential cells at the corners the kit does not ship (0.70 V and 0.63 V, -40, 25 and 125 C, on the TT, SS and FF model cards). For each cell and corner it runs ngspice on the kit's extracted netlist and writes a Liberty fragment with CCS output current vectors and thin NLDM tables on the clock-to-output arcs, setup and hold tables found by bisection, and the pin capacitances and CCS receiver model (C1 and C2, `receiver_capacitance`) of every input. The fragments of one corner are merged into a library that OpenSTA and Yosys read. Every number in it comes from our own ngspice runs. Only the conventions and the functional skeleton of each cell are read from the kit's TT Liberty.
+allcorner_ccs re-characterises ASAP7 sequential cells at the corners the kit does not ship (0.70 V and 0.63 V, -40, 25 and 125 C, on the TT, SS and FF model cards). For each cell and corner it runs ngspice on the kit's extracted netlist and writes a Liberty fragment with CCS output current vectors, the driver capacitance that the playback puts behind them, and thin NLDM tables on the clock-to-output arcs, setup and hold tables found by bisection, and the pin capacitances and CCS receiver model (C1 and C2, `receiver_capacitance`) of every input. The fragments of one corner are merged into a library that OpenSTA and Yosys read. Every number in it comes from our own ngspice runs. Only the conventions and the functional skeleton of each cell are read from the kit's TT Liberty.
 
 ## Two commands
 
@@ -34,7 +34,7 @@ A release is built with `make release CORNERS=tt CELLS="..."`. It builds every l
 | --- | --- |
 | `corners.tcl` | the 18 corners by name, model card, supply and temperature |
 | `decks/` | one SPICE deck template per cell, shared by its three flavours |
-| `lib/` measurement | `kit.tcl`, `netlist.tcl`, `corner.tcl`, `deck.tcl`, `spice.tcl`, `driver.tcl`, `grid.tcl`, `receiver.tcl`, `capture.tcl` and `constraint.tcl` |
+| `lib/` measurement | `kit.tcl`, `netlist.tcl`, `corner.tcl`, `deck.tcl`, `spice.tcl`, `driver.tcl`, `driver_capacitance.tcl`, `grid.tcl`, `receiver.tcl`, `capture.tcl` and `constraint.tcl` |
 | `lib/` output | `vector.tcl`, `liberty.tcl` and `build.tcl` |
 | `lib/` timing | `table.tcl`, `playback.tcl`, `numeric.tcl`, `spef.tcl` and `timing.tcl` |
 | `lib/` gates | `gate.tcl`, `gate_runs.tcl`, `receiver_gate.tcl`, `constraint_gate.tcl`, `playback_gate.tcl`, `path_gate.tcl` and `rc_comparison.tcl` |
