@@ -3,7 +3,7 @@ Design review
 
 This table carries the faults found in the plan before any code was written, and those found since while building it. Each row gives the failing case, its severity, the fix (or why there is none), and the test or run that covers it. A part that is not built yet is named with its row in ``signoff/pending``, which is where the case's rule waits until the part arrives.
 
-Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and rows 147 to 150 from the first release build and the CI run that followed. Rows from 151 on came with the driver capacitance: row 151 is the fault of the shielded driver pin, rows 152 to 156 came from a fresh read of that issue and our plan alone, with probe runs of the plan's fit on nine cell and corner pairs outside the repository, and rows 157 to 159 from our own tests and gate runs.
+Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were found while building the first cell, rows 38 to 48 while building the receiver model, rows 49 to 54 while building setup and hold, rows 55 to 65 while building the playback delay calculator, and rows from 66 on while making the constraint runs cheaper and the cache key narrower. Row 55 restates row 27 of the plan's third round, and row 66 restates its row 29. Rows 67 to 82 came from a reader who was given only the issue and our plan for the cheaper runs, and worked cases through it, row 83 from the CI run that followed, and rows 84 to 93 from a second reader who was given only the issue and the rules as built. Rows from 94 on came while building the timed paths, SPEF and SDF. Row 94 restates row 28 of the plan's review, rows 95 to 103 came from a fresh read of the issue and our plan for the timed paths alone, rows 104 to 107 from our own runs, rows 108 to 113 from a fresh read of the rules against the work as built, and rows 114 to 118 from a fresh read of the issue and the plan of the vectors' onset alone, which ran the onset on 28 driver edges at tt, ss_droop_hot and ff_cold outside the repository. Rows from 119 on came with the vectors that keep their run's slew, the corner windows on every run and the gates split one to a file: row 119 restates row 32 of the plan's fourth round, rows 120 to 128 came from a fresh read of that issue and our plan alone, with probe runs of DFFHQNx1_ASAP7_75t_R at tt, ss_droop_hot and ss_droop_cold outside the repository, and rows 129 and 130 from our own runs and tests. Rows from 132 on came with the other flip-flops (DFFHQNx3, the falling-edge DFFLQNx2 and the L and SL flavours): rows 132 and 133 restate rows 26 and 27 of the plan's review, rows 134 to 146 came from a fresh read of that issue and our plan alone, with probe runs of DFFLQNx2_ASAP7_75t_R and DFFHQNx1 in all three flavours at tt outside the repository, and rows 147 to 150 from the first release build and the CI run that followed. Rows from 151 on came with the driver capacitance: row 151 is the fault of the shielded driver pin, rows 152 to 156 came from a fresh read of that issue and our plan alone, with probe runs of the plan's fit on nine cell and corner pairs outside the repository, and rows 157 to 160 from our own tests, gate runs and the release build.
 
 .. list-table::
    :header-rows: 1
@@ -772,8 +772,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
    * - 152
      - serious
      - With the driver capacitance on the pin, the out-of-range net of 0.1 fF behind 5 kOhm and 10 fF played back on DFFHQNx1_ASAP7_75t_R at tt and ss_droop_hot and on DFFLQNx2_ASAP7_75t_R's fall at ss_droop_hot, so its range items failed.
-     - The out-of-range net is 0.01 fF behind 20 kOhm and 10 fF, refused on both edges of DFFHQNx1_R and DFFLQNx2_R at both corners and of DFFHQNx3_SL at tt in our runs. The old net stays as a judged case of DFFHQNx1, where it played back within 1.4 ps of ngspice at tt.
-     - The playback gate's range items; ``tests/playback_gate.test`` gate-5.1, 5.2, 6.6 and 8.1.
+     - The out-of-range net is 0.01 fF behind 20 kOhm and 10 fF, refused on both edges of DFFHQNx1_R and DFFLQNx2_R at both corners and of DFFHQNx3_SL at tt in our runs. The old net now lies on the range's edge: DFFHQNx1_R played it back within 1.4 ps of ngspice at tt, and DFFHQNx1_L refused its rise 0.10 ps ahead in the release at 17af248, so it is in neither list.
+     - The playback gate's range items; ``tests/playback_gate.test`` gate-5.2, 6.6 and 8.1.
    * - 153
      - moderate
      - DFFHQNx3_ASAP7_75t_R at ss_droop_hot puts D's slew behind the new shielded net at 379 ps on the rise, past its 320 ps ``max_transition``, so the playback refuses it there.
@@ -809,3 +809,8 @@ Rows 1 to 25 restate the plan's own review in our words. Rows 26 to 37 were foun
      - The two calibration nets pull the fit apart: fitted alone on DFFHQNx3_ASAP7_75t_SL at tt, net A gave 2.4 fF and net B 0.9 fF on the fall.
      - None. The fitted value is a compromise for shielded nets, and the playback gate's shielded cases judge it.
      - The playback gate.
+   * - 160
+     - serious
+     - With 16-point vectors on DFFHQNx1_ASAP7_75t_R, the wire delay of OpenSTA's ``ccs_ceff`` on the path gate's line of 2 kOhm and 15 fF, rising, went from 1.98 to 2.00 ps long to 2.00 to 2.03 ps, past its 2 ps bound, in the release at 17af248 and the CI run that followed.
+     - DFFHQNx1 keeps 12 points, on which its shielded nets play back within their bounds. The wire delay item stays within 0.02 ps of its bound, as it stood before.
+     - The path gate in CI.

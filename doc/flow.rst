@@ -73,7 +73,7 @@ The gates' files are listed in *Unseen-point gates*, section *Where the code is*
 CCS driver vectors
 ------------------
 
-Each output edge of a driver run is cut from the output's onset (where its charge, having gone below zero in the clock's feedthrough, comes back through zero before the 50 % crossing) to the window's end, and reduced to at most 16 points on the flip-flops and 12 on the other cells (``grid::points``). The knots are the onset and the end, where the vector holds the simulated currents, the times at which ngspice saw the output cross the lower slew threshold, the output threshold and the upper slew threshold, the current's peak, and then the samples that a straight line between knots misses most. The currents at the knots are a least-squares fit of the dense current that puts exactly the threshold's share of C times VDD on the load at each threshold knot and the run's charge at the end, and that keeps every other knot at least 1 nA along the edge, so that every segment, the last one too, drives the edge. Before the fit the dense charge must reach each threshold within 0.05 ps of ngspice's crossing, or a thousandth of the transition where that is more, so a vector is never bent to a crossing its own waveform does not make.
+Each output edge of a driver run is cut from the output's onset (where its charge, having gone below zero in the clock's feedthrough, comes back through zero before the 50 % crossing) to the window's end, and reduced to at most 16 points on DFFHQNx3 and DFFLQNx2 and 12 on the other cells (``grid::points``). DFFHQNx1 keeps 12 because with 16 the wire delay that OpenSTA's ``ccs_ceff`` gives on the path gate's 2 kOhm line went from 1.98 to 2.01 ps long, past its 2 ps bound (``make release`` at 17af248). The knots are the onset and the end, where the vector holds the simulated currents, the times at which ngspice saw the output cross the lower slew threshold, the output threshold and the upper slew threshold, the current's peak, and then the samples that a straight line between knots misses most. The currents at the knots are a least-squares fit of the dense current that puts exactly the threshold's share of C times VDD on the load at each threshold knot and the run's charge at the end, and that keeps every other knot at least 1 nA along the edge, so that every segment, the last one too, drives the edge. Before the fit the dense charge must reach each threshold within 0.05 ps of ngspice's crossing, or a thousandth of the transition where that is more, so a vector is never bent to a crossing its own waveform does not make.
 
 ``lib/vector.tcl`` then checks the vector as printed, once in the reduction and again in the Liberty writer, which fails the fragment on any miss:
 

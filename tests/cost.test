@@ -14,11 +14,11 @@ file mkdir $scratch
 namespace eval costtest {
     variable cell DFFHQNx1_ASAP7_75t_R
     variable count {driver_points 49 receiver_runs 28 constraint_points 196
-        receiver_gate_runs 52 constraint_gate_runs 352 playback_cases 12}
+        receiver_gate_runs 52 constraint_gate_runs 352 playback_cases 11}
 }
 
 # A gate record of DFFHQNx1 (52 receiver gate runs, 352 constraint gate
-# runs, 12 playback cases) at a corner, with CPU times per stage; 14 probe
+# runs, 11 playback cases) at a corner, with CPU times per stage; 14 probe
 # runs came from the build's cache
 proc costtest::gate_record {corner receiver constraint playback} {
     variable cell
@@ -33,7 +33,7 @@ proc costtest::gate_record {corner receiver constraint playback} {
 
 # Gate records that cost 1, 0.5 and 3 s a unit at every corner given
 proc costtest::gates {args} {
-    lmap corner $args {gate_record $corner 52 176 36}
+    lmap corner $args {gate_record $corner 52 176 33}
 }
 
 # A record of the kit's DFFHQNx1 (49 driver points, 28 receiver runs, 196
@@ -87,8 +87,8 @@ test cost-1.3 {an input arc the count does not know, and a cell not in the libra
 
 test cost-2.1 {cost per unit: driver CPU over driver points, receiver CPU over runs, reference, search and step check CPU over constraint points, and each gate's CPU over its units} -body {
     set costs [cost::unit_costs [list [costtest::record tt 98 56 392 1176 392] [costtest::record ss_hot 196 112 784 3136] \
-        [costtest::record ff_cold 49 28 196 784] [costtest::gate_record tt 52 352 12] \
-        [costtest::gate_record ss_hot 104 704 24] [costtest::gate_record ff_cold 26 176 6]] \
+        [costtest::record ff_cold 49 28 196 784] [costtest::gate_record tt 52 352 11] \
+        [costtest::gate_record ss_hot 104 704 22] [costtest::gate_record ff_cold 26 176 5.5]] \
         [dict create $costtest::cell $costtest::count]]
     lmap class {tt ss ff} {
         list $class [dict get $costs $class corners] [dict get $costs $class driver] \
@@ -100,7 +100,7 @@ test cost-2.1 {cost per unit: driver CPU over driver points, receiver CPU over r
 test cost-2.2 {two records of a class are pooled} -body {
     set costs [cost::unit_costs [list [costtest::record tt 98 56 392 1568] [costtest::record tt_hot 196 112 784 3136] \
         [costtest::record ss 98 56 392 1568] [costtest::record ff 98 56 392 1568] \
-        [costtest::gate_record tt 52 352 12] [costtest::gate_record tt_hot 156 1056 36] {*}[costtest::gates ss ff]] \
+        [costtest::gate_record tt 52 352 11] [costtest::gate_record tt_hot 156 1056 33] {*}[costtest::gates ss ff]] \
         [dict create $costtest::cell $costtest::count]]
     list [dict get $costs tt corners] [dict get $costs tt driver] [dict get $costs tt constraint] \
         [dict get $costs tt receiver_gate] [dict get $costs tt playback_gate]
@@ -124,7 +124,7 @@ test cost-2.4 {a record missing a stage fails, so does one whose class measured 
 test cost-2.8 {a class without a gate record fails, and so does a gate record without a stage, naming no cell, with a garbled number or with a stage that simulated nothing} -body {
     set builds [list [costtest::record tt 98 56 392 1568] [costtest::record ss 98 56 392 1568] [costtest::record ff 98 56 392 1568]]
     set counts [dict create $costtest::cell $costtest::count]
-    set gate [costtest::gate_record ff 52 176 36]
+    set gate [costtest::gate_record ff 52 176 33]
     set results [list [catch {cost::unit_costs [concat $builds [costtest::gates tt ss]] $counts} message] $message]
     set garbled $gate
     dict set garbled phases receiver_gate cpu x
@@ -189,7 +189,7 @@ test cost-3.3 {the gates' work of the kit's DFFHQNx1: 26 receiver gate runs a pi
     lmap cell {DFFHQNx1_ASAP7_75t_R ICGx2_ASAP7_75t_R} {
         dict filter [dict get $counts $cell] key *gate_runs playback_*
     }
-} -result {{receiver_gate_runs 52 constraint_gate_runs 352 playback_cases 12 playback_listed DFFHQNx1} {receiver_gate_runs 78 constraint_gate_runs 1408 playback_cases 12 playback_listed DFFHQNx1}}
+} -result {{receiver_gate_runs 52 constraint_gate_runs 352 playback_cases 11 playback_listed DFFHQNx1} {receiver_gate_runs 78 constraint_gate_runs 1408 playback_cases 11 playback_listed DFFHQNx1}}
 
 test cost-3.2 {every corner of corners.tcl falls in a class, six in each} -body {
     set corners [cost::release_corners]
@@ -218,7 +218,7 @@ test cost-4.2 {the report names its records and the command, and gives the total
         [regexp {\| DFFHQNx1_ASAP7_75t_R \| ss \| 2262 \|} $text] \
         [regexp {\| tt \| tt \| DFFHQNx1_ASAP7_75t_R \| 2.000 \| 2.000 \| 10.000 \| 1.000 \| 0.500 \| 3.000 \|} $text] \
         [regexp {\| SDFHx1 \| scan flip-flop \| 147 \| 168 \| 5292 \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| projected with the costs per unit of DFFHQNx1_ASAP7_75t_R \(flip-flop\) \|} $text] \
-        [regexp {\| DFFHQNx1_ASAP7_75t_R \| ff \| 52 \| 52.0 \| 352 \| 176.0 \| 30 \| 36.0 \|} $text] \
+        [regexp {\| DFFHQNx1_ASAP7_75t_R \| ff \| 52 \| 52.0 \| 352 \| 176.0 \| 30 \| 33.0 \|} $text] \
         [regexp -line {^The projected total is [0-9.]+ CPU hours, (within|over) the plan's 280 hours, and it (meets|misses) our target of under 100 hours\.$} $text]
 } -result {1 1 1 1 1 1}
 

@@ -724,14 +724,14 @@ test liberty-8.7 {the widest gap is found whichever end it is at} -body {
         [catch {grid::ccs SDFHx1_ASAP7_75t_R $slews {1 2 4 8 16 32 64.1}} last] $last
 } -result {1 {grid: CCS loads of SDFHx1_ASAP7_75t_R jump from 1 to 4.1 fF, more than a factor of 4} 1 {grid: CCS loads of SDFHx1_ASAP7_75t_R jump from 16 to 64.1 fF, more than a factor of 4}}
 
-test liberty-8.8 {the most points of a vector: 16 for the three flip-flops, 12 for the others, in any flavour, and grid::ccs gives the same; an unknown base cell or a name without a flavour fails} -body {
+test liberty-8.8 {the most points of a vector: 16 for DFFHQNx3 and DFFLQNx2, 12 for the others, in any flavour, and grid::ccs gives the same; an unknown base cell or a name without a flavour fails} -body {
     list [lmap base $first_release {list $base [grid::points ${base}_ASAP7_75t_R]}] \
         [grid::points DFFLQNx2_ASAP7_75t_SL] [grid::points ICGx2_ASAP7_75t_L] \
         [dict get [grid::ccs DFFHQNx3_ASAP7_75t_R $slews $loads_wide] points] \
         [dict get [grid::ccs DHLx1_ASAP7_75t_R $slews $loads_narrow] points] \
         [catch {grid::points DFFHQNx2_ASAP7_75t_R} message] $message \
         [catch {grid::points DFFHQNx1} message] $message
-} -result {{{DFFHQNx1 16} {DFFHQNx3 16} {DFFLQNx2 16} {DHLx1 12} {ICGx2 12} {SDFHx1 12}} 16 12 16 12 1 {grid: no CCS grid for DFFHQNx2 (known: DFFHQNx1, DFFHQNx3, DFFLQNx2, DHLx1, SDFHx1, ICGx2)} 1 {grid: cell DFFHQNx1 has no ASAP7 flavour suffix (_ASAP7_75t_R, _L or _SL)}}
+} -result {{{DFFHQNx1 12} {DFFHQNx3 16} {DFFLQNx2 16} {DHLx1 12} {ICGx2 12} {SDFHx1 12}} 16 12 16 12 1 {grid: no CCS grid for DFFHQNx2 (known: DFFHQNx1, DFFHQNx3, DFFLQNx2, DHLx1, SDFHx1, ICGx2)} 1 {grid: cell DFFHQNx1 has no ASAP7 flavour suffix (_ASAP7_75t_R, _L or _SL)}}
 
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}

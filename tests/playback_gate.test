@@ -237,7 +237,7 @@ proc unseen_cases {} {
     return [dict get [gate::unseen] playback DFFHQNx1]
 }
 
-test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 4 pi, one of them without a receiver, 2 ten-section lines and 1 out-of-range net, all fitting the DFFHQNx1 grid} -body {
+test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 3 pi, one of them without a receiver, 2 ten-section lines and 1 out-of-range net, all fitting the DFFHQNx1 grid} -body {
     set cases [unseen_cases]
     playback_gate::check_unseen_playback $cases $slews $loads $receiver_range DFFHQNx1
     set kinds {}
@@ -248,7 +248,7 @@ test gate-5.1 {the committed cases: 6 lumped, one of them without a receiver, 4 
         if {[dict get $case net kind] ne "line"} continue
         dict get $case net sections
     }]] [llength [lmap case $cases {if {[playback_gate::case_receiver $case D] ne ""} continue; set case}]]
-} -result {{lumped 6 pi 4 line 2 range 1} 10 2}
+} -result {{lumped 6 pi 3 line 2 range 1} 10 2}
 
 test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches a stored load with its receiver, no lumped case in the last interval of either axis, or no out-of-range net, fails} -body {
     set cases [unseen_cases]
@@ -268,7 +268,7 @@ test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches 
         $slews $loads $receiver_range T} message
     lappend results $message
     # The out-of-range net left out
-    catch {playback_gate::check_unseen_playback [lreplace $cases 11 11] $slews $loads $receiver_range T} message
+    catch {playback_gate::check_unseen_playback [lreplace $cases 10 10] $slews $loads $receiver_range T} message
     lappend results $message
 } -result {{T: 0.57 at 10 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 0.57 at 330 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: pi:0.1,5.0,10 at 4.9 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 5.31 at 14.144 ps has 5.7221 to 5.9607 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: 50 at 14.144 ps has 50.4121 to 50.6507 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: no lumped case between the grid slews 160 and 320 ps} {T: no lumped case between the stored loads 23.04 and 46.08 fF} {T: no out-of-range net}}
 
@@ -570,7 +570,7 @@ proc with_run_fakes {body} {
     return -options $options $result
 }
 
-test gate-8.1 {the gate: 26 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
+test gate-8.1 {the gate: 24 items, the unsettled reference a miss on both edges, the out-of-range net passing on its error and never simulated} -body {
     set context [dict create cell $cell conventions $conventions roles {clock CLK edge rise data D output QN inverted 1}]
     with_run_fakes {
         set items [playback_gate::run $context $library [dict create slews $slews loads $loads receiver $receiver_range] \
@@ -579,7 +579,7 @@ test gate-8.1 {the gate: 26 items, the unsettled reference a miss on both edges,
     list [llength $items] [llength $fake::references] [lsearch -exact $fake::references pi:0.01,20.0,10] \
         [lmap item $items {if {[dict get $item pass]} continue; list [dict get $item case] [dict get $item edge]}] \
         [lsort -unique [lmap item $items {dict get $item kind}]]
-} -result {26 12 -1 {{2.43 rise} {2.43 fall}} {figures out_of_range}}
+} -result {24 11 -1 {{2.43 rise} {2.43 fall}} {figures out_of_range}}
 
 test gate-8.2 {the gate refuses a playback command that does not exist and cases that do not fit the grid, before any run} -body {
     set context [dict create cell $cell]

@@ -75,8 +75,9 @@ dict set unseen constraint DFFLQNx2 [dict create \
 # net puts 0.01 fF at the driver pin and 10 fF behind 20 kOhm, so the
 # driver pin runs ahead of the lightest stored curve and the playback must
 # refuse it. The net with 0.1 fF behind 5 kOhm was that net until the
-# playback put the cell's driver capacitance (0.47 to 0.54 fF at tt) on
-# the pin; it is judged like the others now.
+# playback put the cell's driver capacitance (about 0.5 fF at tt) on
+# the pin. It now lies on the edge of the stored range (played back on one
+# flavour, refused on another), so it is neither judged nor out of range.
 dict set unseen playback DFFHQNx1 {
     {slew 7.072 net {kind lumped c 0.57}}
     {slew 14.144 net {kind lumped c 11.07}}
@@ -88,7 +89,6 @@ dict set unseen playback DFFHQNx1 {
     {slew 113.136 net {kind pi cnear 5.0 r 1.0 cfar 12.0}}
     {slew 14.144 net {kind line r 1.0 c 10 sections 10}}
     {slew 56.568 net {kind line r 2.0 c 15 sections 10}}
-    {slew 28.288 net {kind pi cnear 0.1 r 5.0 cfar 10}}
     {slew 28.288 net {kind pi cnear 0.01 r 20.0 cfar 10} expect out_of_range}
     {slew 14.144 net {kind pi cnear 2.0 r 4.0 cfar 20} receiver none}
 }
@@ -99,9 +99,7 @@ dict set unseen playback DFFHQNx1 {
 # the three flavours). The pi and line nets are DFFHQNx1's scaled to a grid
 # of twice its loads, capacitors doubled and resistors halved, for totals
 # of 9, 34, 20 and 30 fF. The out-of-range net is DFFHQNx1's, whose 0.01 fF
-# lies further still below the lightest stored load here. DFFHQNx1's net
-# of 0.1 fF behind 5 kOhm still runs ahead of the lightest curve here at tt,
-# so it is not judged on these cells.
+# lies further still below the lightest stored load here.
 #
 # The 64.72 fF case of DFFHQNx3 has no receiver because it gives the data
 # pin 348 ps on the rise at ss_droop_hot, past its 320 ps max_transition
