@@ -1,8 +1,9 @@
 /* DFFHQNx1_ASAP7_75t_L at tt, written by lib/liberty.tcl
    card 7nm_TT, VDD 0.7 V, 25 C
-   run: make lib at commit fa90a1e
-   measuring code 70e04de3ea9e9f6fdb1dfef93d814e2fb81a34b876c38f4fb9316f5a78f000ba
+   run: make lib at commit 6015af9
+   measuring code 970af1bc595bbec5daf70455333a92dfb739fe91725723768a5e6c163e13192e
    CCS vectors: worst own slew +0.063 % of its run's (20 ps, 0.72 fF, fall)
+   driver capacitance: rise 0.4314 fF (rms 1.02 % of the peak current), fall 0.4969 fF (rms 1.48 % of the peak current), fitted at 40 ps on pi nets of 1.44 fF, 3.196 kOhm, 23.04 fF; 1.44 fF, 12.78 kOhm, 5.76 fF
    setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)
    D/0/rise_constraint: searched at a 1 ps maximum step, and a second simulation at 0.5 ps put the boundary within 0.1 ps of the final bracket at its 4 extreme points
    D/0/fall_constraint: searched at a 1 ps maximum step, and a second simulation at 0.5 ps put the boundary within 0.1 ps of the final bracket at its 4 extreme points
@@ -76,6 +77,8 @@ cell (DFFHQNx1_ASAP7_75t_L) {
           "16.413, 21.719, 30.627, 46.89, 78.953, 144.715, 279.944" \
         );
       }
+      allcorner_driver_capacitance_rise : 0.4314;
+      allcorner_driver_capacitance_fall : 0.4969;
       output_current_rise () {
         vector (ccs_current) { reference_time : 3.12; index_1 ("5"); index_2 ("0.72"); index_3 ("28.61, 31.5, 33.79, 37.5, 41.22, 41.5, 45, 49.14, 52.5, 57.5, 64.5, 87.5"); values ("0.003757, 0.00931, 0.01821, 0.029101, 0.032103, 0.032328, 0.028261, 0.013549, 0.004633, 0.000907, 0.000155, 0.000023"); }
         vector (ccs_current) { reference_time : 3.12; index_1 ("5"); index_2 ("1.44"); index_3 ("29.21, 32, 35.29, 39.5, 45, 45.21, 49.5, 56.64, 62, 69, 79, 109"); values ("0.00637, 0.01442, 0.029228, 0.041709, 0.047007, 0.04737, 0.041547, 0.017968, 0.006162, 0.00139, 0.000125, 0.00001"); }

@@ -1,8 +1,9 @@
 /* DFFHQNx1_ASAP7_75t_R at tt, written by lib/liberty.tcl
    card 7nm_TT, VDD 0.7 V, 25 C
-   run: make lib at commit fa90a1e
-   measuring code 70e04de3ea9e9f6fdb1dfef93d814e2fb81a34b876c38f4fb9316f5a78f000ba
+   run: make lib at commit 6015af9
+   measuring code 970af1bc595bbec5daf70455333a92dfb739fe91725723768a5e6c163e13192e
    CCS vectors: worst own slew +0.051 % of its run's (10 ps, 0.72 fF, rise)
+   driver capacitance: rise 0.4585 fF (rms 1.05 % of the peak current), fall 0.5311 fF (rms 1.69 % of the peak current), fitted at 40 ps on pi nets of 1.44 fF, 3.846 kOhm, 23.04 fF; 1.44 fF, 15.38 kOhm, 5.76 fF
    setup and hold: pushout criterion, output load 0.72 fF (the smallest of the kit index)
    D/0/rise_constraint: searched at a 1 ps maximum step, and a second simulation at 0.5 ps put the boundary within 0.1 ps of the final bracket at its 4 extreme points
    D/0/fall_constraint: searched at a 1 ps maximum step, and a second simulation at 0.5 ps put the boundary within 0.1 ps of the final bracket at its 4 extreme points
@@ -76,6 +77,8 @@ cell (DFFHQNx1_ASAP7_75t_R) {
           "19.792, 26.206, 36.521, 55.279, 92.367, 168.879, 326.36" \
         );
       }
+      allcorner_driver_capacitance_rise : 0.4585;
+      allcorner_driver_capacitance_fall : 0.5311;
       output_current_rise () {
         vector (ccs_current) { reference_time : 3.12; index_1 ("5"); index_2 ("0.72"); index_3 ("38.23, 43.1, 47.5, 52, 52.04, 54.5, 56.5, 61.54, 65, 69, 74.5, 87.5"); values ("0.004722, 0.015969, 0.023956, 0.026142, 0.026007, 0.025173, 0.023602, 0.012062, 0.004763, 0.001579, 0.000308, 0.000081"); }
         vector (ccs_current) { reference_time : 3.12; index_1 ("5"); index_2 ("1.44"); index_3 ("38.96, 45.09, 50.5, 57.11, 57.5, 60, 62.5, 70.63, 76, 82.5, 91, 109"); values ("0.007461, 0.025429, 0.034703, 0.038078, 0.037918, 0.03712, 0.034447, 0.016015, 0.00639, 0.001959, 0.00032, 0.000049"); }

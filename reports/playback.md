@@ -30,3 +30,20 @@ The playback's CPU time per case and edge is printed by `allcorner bench` at the
 ## ss_droop_hot with windows sized at the corner
 
 The ss_droop_hot driver tables were built again with the window factor measured at the corner (1.685 on the driver arc). In the `.ci/run` of 9567d15 (2 cores, empty HOME and cache) the ss_droop_hot playback gate passed its 22 items. Its worst errors were +2.20 ps of 159.98 ps in delay (27 % of the bound, 11.07 fF at 14.144 ps, rise), +3.11 ps of 140.75 ps in receiver slew (44 %) and +2.99 ps of 140.21 ps in driver slew (43 %, both on the 1 kOhm 10 fF line at 14.144 ps, fall). `playback-gate.DFFHQNx1_ASAP7_75t_R.ss_droop_hot.md` is from that run. The tt report and the other figures above are from the run of d895f4e.
+
+## Resistively shielded driver pins
+
+The playback puts each CCS edge's driver capacitance, which the library gives beside the vectors, on the driver pin (see *Build flow*, "Driver capacitance"). Before it did, the pi net of 4 fF, 2 kOhm and 40 fF at a 14.144 ps clock slew missed the driver-pin slew on five of six DFFHQNx3 and DFFLQNx2 cells at tt, by up to 10.39 ps against a 5.90 ps bound (DFFHQNx3_ASAP7_75t_SL, fall), on the committed tt fragments of fa90a1e. The figures below come from `make release` at 6015af9 on the nine cells at tt (the playback gate's reports under `build/unseen/`; DFFHQNx3_ASAP7_75t_SL's is `playback-gate.DFFHQNx3_ASAP7_75t_SL.tt.md`). DFFHQNx3 drives the net into D; DFFLQNx2 drives it, and DFFHQNx1 the net of 2 fF, 4 kOhm and 20 fF, without a receiver, judged at the driver pin.
+
+| cell | edge | driver slew ngspice (ps) | playback (ps) | error (ps) | bound (ps) |
+| --- | --- | ---: | ---: | ---: | ---: |
+| DFFHQNx3_ASAP7_75t_SL | fall | 118.06 | 119.85 | +1.79 | 5.90 |
+| DFFHQNx3_ASAP7_75t_SL | rise | 144.21 | 146.92 | +2.72 | 7.21 |
+| DFFHQNx3_ASAP7_75t_L | fall | 129.54 | 132.42 | +2.88 | 6.48 |
+| DFFHQNx3_ASAP7_75t_L | rise | 159.37 | 161.87 | +2.51 | 7.97 |
+| DFFHQNx3_ASAP7_75t_R | fall | 150.51 | 152.32 | +1.81 | 7.53 |
+| DFFHQNx3_ASAP7_75t_R | rise | 184.51 | 186.44 | +1.93 | 9.23 |
+| DFFHQNx1_ASAP7_75t_R | fall | 190.70 | 193.28 | +2.58 | 9.54 |
+| DFFHQNx1_ASAP7_75t_R | rise | 240.99 | 243.14 | +2.15 | 12.05 |
+
+The whole release judged 1212 items with no miss. The out-of-range net is now 0.01 fF behind 20 kOhm and 10 fF; the old one (0.1 fF behind 5 kOhm) sits on the edge of the stored range once the driver capacitance is on the pin, and is in neither list.
