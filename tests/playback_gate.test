@@ -270,7 +270,7 @@ test gate-5.2 {a slew on a grid value or outside it, a lumped load that reaches 
     # The out-of-range net left out
     catch {playback_gate::check_unseen_playback [lreplace $cases 10 10] $slews $loads $receiver_range T} message
     lappend results $message
-} -result {{T: 0.57 at 10 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 0.57 at 330 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: pi:0.1,5.0,10 at 4.9 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 5.31 at 14.144 ps has 5.7221 to 5.9607 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: 50 at 14.144 ps has 50.4121 to 50.6507 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: no lumped case between the grid slews 160 and 320 ps} {T: no lumped case between the stored loads 23.04 and 46.08 fF} {T: no out-of-range net}}
+} -result {{T: 0.57 at 10 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 0.57 at 330 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: pi:0.01,20.0,10 at 4.9 ps has a slew not strictly between two grid slews of 5 10 20 40 80 160 320} {T: 5.31 at 14.144 ps has 5.7221 to 5.9607 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: 50 at 14.144 ps has 50.4121 to 50.6507 fF with its receiver, not strictly inside one interval of the stored loads 0.72 1.44 5.76 23.04 46.08} {T: no lumped case between the grid slews 160 and 320 ps} {T: no lumped case between the stored loads 23.04 and 46.08 fF} {T: no out-of-range net}}
 
 test gate-5.3 {a pi or line total that reaches a stored load with its receiver, or lies beyond the heaviest, fails; a case without a receiver counts its net alone, and the out-of-range net is exempt} -body {
     set cases [unseen_cases]
